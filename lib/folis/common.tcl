@@ -1,0 +1,239 @@
+# common.tcl -- paths, the specification's values, the run folder, and
+# running a tool whose exit status cannot be trusted (Magic, Netgen, ngspice).
+#
+# Every tool step writes a log and must print a closing sentinel line; a step
+# whose sentinel is missing is "could not run", never a pass.
+
+namespace eval folis {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable spec {}
+}
+
+# The project's root folder.
+proc folis::root {} { variable root; return $root }
+
+# The specification's values (the project's copy of values.tcl), as a dict.
+proc folis::spec {args} {
+    variable spec
+    if {$spec eq ""} {
+        set f [file join [root] spec values.tcl]
+        if {![file readable $f]} {
+            error "folis: $f is missing: the specification's values cannot be read"
+        }
+        set i [interp create -safe]
+        set code [catch {
+            $i invokehidden source $f
+            $i eval {set folis_spec}
+        } res]
+        interp delete $i
+        if {$code} { error "folis: $f could not be read: $res" }
+        set spec $res
+    }
+    if {[llength $args] == 0} { return $spec }
+    return [dict get $spec {*}$args]
+}
+
+# Cells of the specification (every lab), in lab order.
+proc folis::spec_cells {} {
+    set out {}
+    dict for {lab cells} [spec labs] { lappend out {*}$cells }
+    return $out
+}
+
+# Cells that the project has built sources for (a folder under cells/).
+proc folis::cells {} {
+    set out {}
+    foreach c [spec_cells] {
+        if {[file isdirectory [file join [root] cells $c]]} { lappend out $c }
+    }
+    return $out
+}
+
+proc folis::cellname {cell} { return "[spec cell_prefix]$cell" }
+
+# Corner names of §4 and a corner's fields.
+proc folis::corners {{use {}}} {
+    set out {}
+    dict for {name d} [spec corners] {
+        if {$use eq "" || $use in [dict get $d use]} { lappend out $name }
+    }
+    return $out
+}
+
+# Accepts a corner's full name (tt_025C_0v45) or its process (tt) and a vdd.
+proc folis::corner_name {c {vdd 0.45}} {
+    if {[dict exists [spec corners] $c]} { return $c }
+    dict for {name d} [spec corners] {
+        if {[dict get $d process] eq $c && abs([dict get $d vdd] - $vdd) < 1e-9} {
+            return $name
+        }
+    }
+    error "unknown corner '$c' at vdd $vdd: the corners are [join [corners] {, }]" {} \
+        {FOLIS USAGE}
+}
+
+# The run folder: $FOLIS_RUN, or run/ under the root. Git ignores run/.
+proc folis::rundir {args} {
+    global env
+    if {[info exists env(FOLIS_RUN)] && $env(FOLIS_RUN) ne ""} {
+        set r [file normalize $env(FOLIS_RUN)]
+    } else {
+        set r [file join [root] run]
+    }
+    set d [file join $r {*}$args]
+    return $d
+}
+
+proc folis::mkrundir {args} {
+    set d [rundir {*}$args]
+    file mkdir $d
+    return $d
+}
+
+# The process kit: $PDK_ROOT/$PDK. Errors name what is missing.
+proc folis::pdk {} {
+    global env
+    foreach v {PDK_ROOT PDK} {
+        if {![info exists env($v)] || $env($v) eq ""} {
+            error "the kit is not set: \$$v is empty (the kit lives in \$PDK_ROOT/\$PDK)" {} \
+                {FOLIS CANNOTRUN}
+        }
+    }
+    set p [file join $env(PDK_ROOT) $env(PDK)]
+    if {![file isdirectory $p]} {
+        error "the kit $env(PDK) is not under $env(PDK_ROOT) ($p is missing)" {} \
+            {FOLIS CANNOTRUN}
+    }
+    return $p
+}
+
+proc folis::pdkfile {args} {
+    set f [file join [pdk] {*}$args]
+    if {![file exists $f]} {
+        error "kit file missing: $f" {} {FOLIS CANNOTRUN}
+    }
+    return $f
+}
+
+# An executable on PATH, or a could-not-run error naming it.
+proc folis::tool {name} {
+    set p [auto_execok $name]
+    if {$p eq ""} {
+        error "tool '$name' is not on PATH" {} {FOLIS CANNOTRUN}
+    }
+    return [lindex $p 0]
+}
+
+# Runs a command line, output to LOG; returns the log's text. The exit status
+# is recorded but never taken as a verdict: callers read the log.
+# opts: -env {VAR value ...}  -stdin FILE  -timeout seconds (default 600)
+proc folis::run {log cmdline args} {
+    global env
+    set opts [dict merge {-env {} -stdin /dev/null -timeout 600} $args]
+    set saved {}
+    dict for {k v} [dict get $opts -env] {
+        if {[info exists env($k)]} { dict set saved $k $env($k) } else { dict set saved $k "" }
+        set env($k) $v
+    }
+    file mkdir [file dirname $log]
+    set to [dict get $opts -timeout]
+    set timeout [auto_execok timeout]
+    set pre {}
+    if {$timeout ne ""} { set pre [list {*}$timeout -k 10 $to] }
+    set code [catch {
+        exec {*}$pre {*}$cmdline < [dict get $opts -stdin] > $log 2>@1
+    } err opt]
+    dict for {k v} $saved {
+        if {$v eq ""} { unset -nocomplain env($k) } else { set env($k) $v }
+    }
+    set status 0
+    if {$code} {
+        set ec [dict get $opt -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} { set status [lindex $ec 2] } else { set status -1 }
+    }
+    if {$status == 124 || $status == 137} {
+        error "[lindex $cmdline 0] timed out after $to s (log $log)" {} {FOLIS CANNOTRUN}
+    }
+    if {$status == -1} {
+        error "[lindex $cmdline 0] could not start: $err" {} {FOLIS CANNOTRUN}
+    }
+    return [readfile $log]
+}
+
+proc folis::readfile {f} {
+    if {![file readable $f]} {
+        error "file missing: $f" {} {FOLIS CANNOTRUN}
+    }
+    set fh [open $f r]
+    set t [read $fh]
+    close $fh
+    return $t
+}
+
+proc folis::writefile {f text} {
+    file mkdir [file dirname $f]
+    set fh [open $f w]
+    puts -nonewline $fh $text
+    close $fh
+    return $f
+}
+
+# The sentinel a Magic, Netgen or ngspice step prints as its last act.
+proc folis::sentinel {step} { return "FOLIS-END $step" }
+
+proc folis::require_sentinel {text step log} {
+    if {![regexp -line "^[sentinel $step]\$" $text]} {
+        set tail [join [lrange [split [string trim $text] \n] end-5 end] "\n    "]
+        error "$step did not finish: no '[sentinel $step]' line in $log; its last lines:\n    $tail" \
+            {} {FOLIS CANNOTRUN}
+    }
+}
+
+# Runs a Magic batch script from magic/ with the kit's rc file.
+# vars: environment for the script (FOLIS_* variables).
+proc folis::magic {script log vars} {
+    set p [pdk]
+    set rc [pdkfile libs.tech magic $::env(PDK).magicrc]
+    set m [tool magic]
+    set s [file join [root] magic $script]
+    if {![file readable $s]} { error "Magic script missing: $s" {} {FOLIS CANNOTRUN} }
+    set text [run $log [list $m -dnull -noconsole -rcfile $rc $s] -env $vars]
+    require_sentinel $text [file rootname $script] $log
+    return $text
+}
+
+# Raises a usage error (exit 1 in folis.tcl).
+proc folis::usage_error {msg} { error $msg {} {FOLIS USAGE} }
+
+# Looks up a cell of the specification and its sources; errors name what exists.
+proc folis::cell_sources {cell} {
+    if {$cell ni [spec_cells]} {
+        usage_error "unknown cell '$cell': the specification's cells are [join [spec_cells] {, }]; built so far: [join [cells] {, }]"
+    }
+    set dir [file join [root] cells $cell]
+    if {![file isdirectory $dir]} {
+        usage_error "cell '$cell' is in the specification but not built yet (no folder $dir); built so far: [join [cells] {, }]"
+    }
+    set name [cellname $cell]
+    set mag [file join $dir $name.mag]
+    set cdl [file join $dir $name.cdl]
+    foreach f [list $mag $cdl] {
+        if {![file readable $f]} { error "cell '$cell': source missing: $f" {} {FOLIS CANNOTRUN} }
+    }
+    return [dict create cell $cell name $name dir $dir mag $mag cdl $cdl]
+}
+
+# A gate's result: status is pass, fail or cannot-run.
+proc folis::result {gate status reason args} {
+    return [dict create gate $gate status $status reason $reason {*}$args]
+}
+
+# Runs BODY; a FOLIS CANNOTRUN error (or any other error) becomes a
+# cannot-run result of GATE.
+proc folis::gate {gate body} {
+    set code [catch {uplevel 1 $body} res opt]
+    if {$code == 1} {
+        return [result $gate cannot-run $res]
+    }
+    return $res
+}

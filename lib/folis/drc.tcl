@@ -1,0 +1,85 @@
+# drc.tcl -- the DRC gate (Folis library specification, §5.1).
+# Runs magic/drc.tcl on a cell and reads its report. The verdict is read from
+# the report alone: every row of §5.1 must be present, finished, and hold zero
+# errors; anything missing is could-not-run.
+
+namespace eval folis::drc {}
+
+# The rows the Magic script builds, in its order.
+proc folis::drc::rows {} {
+    set out {}
+    foreach r {tap_cell_tap tap_kitinv_cell_kitinv_tap tap_cell_cell_tap} {
+        foreach o {N FS FN} { lappend out row_${r}_$o }
+    }
+    return $out
+}
+
+# Runs DRC on the cell NAME whose .mag is in MAGDIR; writes into OUTDIR.
+# Returns a gate result: status, reason, report, errors (row -> count).
+proc folis::drc::run {name magdir outdir} {
+    folis::gate DRC {
+        file mkdir $outdir
+        set report [file join $outdir $name.drc.rpt]
+        set log [file join $outdir $name.drc.log]
+        file delete -force $report
+        set spec [folis::spec]
+        folis::magic drc.tcl $log [dict create \
+            FOLIS_CELL $name FOLIS_MAGDIR [file normalize $magdir] \
+            FOLIS_REPORT $report FOLIS_STYLE [dict get $spec drc_style] \
+            FOLIS_TAP [dict get $spec tap_cell] \
+            FOLIS_KITINV sky130_fd_sc_hd__inv_1 FOLIS_ROWS {}]
+        parse $report
+    }
+}
+
+# Reads a DRC report. Returns a gate result.
+proc folis::drc::parse {report} {
+    set text [folis::readfile $report]
+    set lines [split $text \n]
+    set counts {}
+    set errors {}
+    set open {}
+    set ended 0
+    foreach l $lines {
+        if {$l eq "" || [string match "#*" $l]} continue
+        if {[regexp {^ERROR (.*)$} $l -> msg]} {
+            return [folis::result DRC cannot-run $msg report $report]
+        }
+        if {[regexp {^begin (\S+)$} $l -> r]} { set open $r; continue }
+        if {[regexp {^error (\S+) \| ([-0-9. ]+) \| (.*)$} $l -> r box why]} {
+            lappend errors [list $r $box $why]; continue
+        }
+        if {[regexp {^count (\S+) (\d+) total (\d+)$} $l -> r n total]} {
+            # Magic's total counts merged areas: only "0 means clean".
+            if {($n == 0) != ($total == 0)} {
+                return [folis::result DRC cannot-run "row $r: listed $n errors but Magic's total is $total" report $report]
+            }
+            dict set counts $r $n; continue
+        }
+        if {[regexp {^end (\S+)$} $l -> r]} {
+            if {$r ne $open} { return [folis::result DRC cannot-run "report: 'end $r' without its begin" report $report] }
+            set open {}; continue
+        }
+        if {$l eq [folis::sentinel drc]} { set ended 1; continue }
+        if {[regexp {^(units|cell|layers|place) } $l]} continue
+        return [folis::result DRC cannot-run "report: line not understood: $l" report $report]
+    }
+    if {!$ended} { return [folis::result DRC cannot-run "report has no closing line: $report" report $report] }
+    if {$open ne ""} { return [folis::result DRC cannot-run "report: row $open never ended" report $report] }
+    foreach r [rows] {
+        if {![dict exists $counts $r]} {
+            return [folis::result DRC cannot-run "report has no row $r" report $report]
+        }
+    }
+    set bad {}
+    foreach r [rows] {
+        if {[dict get $counts $r] > 0} { lappend bad "$r: [dict get $counts $r]" }
+    }
+    set rowerrs [lmap e $errors {expr {[lindex $e 0] eq "lone" ? [continue] : $e}}]
+    if {[llength $bad]} {
+        set first [lindex $rowerrs 0]
+        return [folis::result DRC fail "errors in [join $bad {, }]; first: [lindex $first 2] at [lindex $first 1] um" \
+            report $report counts $counts errors $rowerrs]
+    }
+    return [folis::result DRC pass "0 errors in [llength [rows]] rows" report $report counts $counts errors {}]
+}
