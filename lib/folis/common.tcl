@@ -117,6 +117,8 @@ proc folis::pdkfile {args} {
 
 # An executable on PATH, or a could-not-run error naming it.
 proc folis::tool {name} {
+    # auto_execok caches what it found; PATH may have changed since.
+    unset -nocomplain ::auto_execs($name)
     set p [auto_execok $name]
     if {$p eq ""} {
         error "tool '$name' is not on PATH" {} {FOLIS CANNOTRUN}
@@ -236,4 +238,22 @@ proc folis::gate {gate body} {
         return [result $gate cannot-run $res]
     }
     return $res
+}
+
+# The cell's description as data (cells/CELL/cell.tcl): function, inputs,
+# outputs, power, body, kit_twin. Lines starting with # are comments.
+proc folis::cell_info {cell {dir ""}} {
+    if {$dir eq ""} { set dir [file join [root] cells $cell] }
+    set f [file join $dir cell.tcl]
+    set lines {}
+    foreach l [split [readfile $f] \n] {
+        if {[string match "#*" [string trimleft $l]]} continue
+        lappend lines $l
+    }
+    set d [join $lines \n]
+    if {[catch {dict size $d}]} { error "$f is not a list of keys and values" {} {FOLIS CANNOTRUN} }
+    foreach k {cell function inputs outputs power body} {
+        if {![dict exists $d $k]} { error "$f has no '$k'" {} {FOLIS CANNOTRUN} }
+    }
+    return $d
 }

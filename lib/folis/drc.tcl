@@ -28,12 +28,15 @@ proc folis::drc::run {name magdir outdir} {
             FOLIS_REPORT $report FOLIS_STYLE [dict get $spec drc_style] \
             FOLIS_TAP [dict get $spec tap_cell] \
             FOLIS_KITINV sky130_fd_sc_hd__inv_1 FOLIS_ROWS {}]
-        parse $report
+        parse_report $report
     }
 }
 
 # Reads a DRC report. Returns a gate result.
 proc folis::drc::parse {report} {
+    folis::gate DRC { parse_report $report }
+}
+proc folis::drc::parse_report {report} {
     set text [folis::readfile $report]
     set lines [split $text \n]
     set counts {}

@@ -47,12 +47,15 @@ proc folis::lvs::run {name layout reference outdir} {
             -env [dict create FOLIS_LAYOUT $layout FOLIS_REFERENCE $reference FOLIS_CELL $name \
                       FOLIS_SETUP $setup FOLIS_REPORT $report]]
         folis::require_sentinel $text lvs $log
-        verdict $name $report $json $layout $reference
+        verdict_of $name $report $json $layout $reference
     }
 }
 
 # Reads Netgen's report and JSON and checks the port order. Returns a gate result.
 proc folis::lvs::verdict {name report json layout reference} {
+    folis::gate LVS { verdict_of $name $report $json $layout $reference }
+}
+proc folis::lvs::verdict_of {name report json layout reference} {
     set text [folis::readfile $report]
     set i [string last "Final result:" $text]
     if {$i < 0} {

@@ -1,0 +1,93 @@
+# tests/lib.tcl -- the test harness every tests/test_*.tcl sources.
+#   test NAME BODY            passes when BODY returns, fails when it errors
+#   known_miss NAME REASON BODY
+#                             a case that is kept although it fails today: a
+#                             failure prints MISS and is a row of the unmet
+#                             list (it does not fail CI); a pass prints PASS
+# Each case prints one line: PASS name | FAIL name: why | MISS name: why.
+
+set ::T(root) [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $::T(root) lib]
+package require folis
+set ::T(file) [file rootname [file tail $::argv0]]
+
+proc test {name body} {
+    set code [catch {uplevel #0 $body} res opt]
+    if {$code == 1} {
+        puts "FAIL $name: [string map {\n { | }} $res]"
+        if {[info exists ::env(FOLIS_TEST_VERBOSE)]} { puts [dict get $opt -errorinfo] }
+    } else {
+        puts "PASS $name"
+    }
+    flush stdout
+}
+
+proc known_miss {name reason body} {
+    set code [catch {uplevel #0 $body} res]
+    if {$code == 1} {
+        puts "MISS $name: $reason ([string map {\n { | }} $res])"
+    } else {
+        puts "PASS $name"
+    }
+    flush stdout
+}
+
+proc assert {cond {msg "assertion failed"}} {
+    if {![uplevel 1 [list expr $cond]]} { error "$msg ($cond)" }
+}
+proc assert_eq {got want {msg ""}} {
+    if {$got ne $want} { error "$msg: got {$got}, want {$want}" }
+}
+proc assert_near {got want rel {msg ""}} {
+    if {![string is double -strict $got] || ![string is double -strict $want]} {
+        error "$msg: not numbers: got {$got}, want {$want}"
+    }
+    set d [expr {abs($got - $want)}]
+    if {$d > $rel * abs($want)} {
+        error "$msg: got $got, want $want within [expr {$rel*100}] %"
+    }
+}
+proc assert_match {pattern text {msg ""}} {
+    if {![regexp -- $pattern $text]} { error "$msg: /$pattern/ not in: [string range $text 0 400]" }
+}
+
+# A fresh folder for this test file's work, under its own run folder.
+proc scratch {name} {
+    set d [folis::rundir scratch $::T(file) $name]
+    file delete -force $d
+    file mkdir $d
+    return $d
+}
+
+# Runs tclsh folis.tcl ARGS in a child; returns {status stdout+stderr}.
+# -env {VAR value}: extra environment (value "" unsets).
+proc folis_cmd {args} {
+    set envd {}
+    if {[lindex $args 0] eq "-env"} { set envd [lindex $args 1]; set args [lrange $args 2 end] }
+    set saved [array get ::env]
+    dict for {k v} $envd { if {$v eq ""} { unset -nocomplain ::env($k) } else { set ::env($k) $v } }
+    set code [catch {exec [info nameofexecutable] [file join $::T(root) folis.tcl] {*}$args 2>@1 </dev/null} out opt]
+    array unset ::env
+    array set ::env $saved
+    set st 0
+    if {$code} {
+        set ec [dict get $opt -errorcode]
+        set st [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+    }
+    return [list $st $out]
+}
+
+# Copies the source folder SRC to DEST and applies PATCH there (patch -p1).
+# A patch's first lines say it is a deliberate test bug.
+proc apply_patch {patch src dest} {
+    set pf [file join $::T(root) tests patches $patch]
+    set fh [open $pf]; set head [read $fh 400]; close $fh
+    if {![string match -nocase "*deliberate test bug*" $head]} {
+        error "$pf does not say in its first lines that it is a deliberate test bug"
+    }
+    file delete -force $dest
+    file mkdir [file dirname $dest]
+    file copy $src $dest
+    exec patch -s -p1 -d $dest -i $pf
+    return $dest
+}

@@ -1,0 +1,278 @@
+# test_gates.tcl -- the DRC, LVS and LEF gates of inv_1 (Folis library
+# specification, §5.1, §5.2, §5.4), on the reference and on damaged copies
+# (patches in tests/patches, each applied to a copy of cells/inv_1).
+source [file join [file dirname [info script]] lib.tcl]
+
+set ref [file join $::T(root) cells inv_1]
+set name folis__inv_1
+
+proc variant {patch} {
+    return [apply_patch $patch.patch $::ref [file join [scratch $patch] inv_1]]
+}
+proc drc_of {dir} { return [folis::drc::run $::name $dir [file join $dir out drc]] }
+proc lvs_of {dir} {
+    set n [folis::extract::run $::name $dir [file join $dir out ext]]
+    return [folis::lvs::run $::name [dict get $n lvs] [file join $dir $::name.cdl] [file join $dir out lvs]]
+}
+proc lef_of {dir} {
+    set f [folis::lef::write $::name $dir [file join $dir out lef]]
+    return [folis::lef::check $f $::name inv_1 $::ref]
+}
+proc status_is {r want} {
+    if {[dict get $r status] ne $want} {
+        error "[dict get $r gate] is [dict get $r status], want $want: [dict get $r reason]"
+    }
+}
+
+# --- DRC -------------------------------------------------------------------
+test drc_reference_clean {
+    set d [scratch ref]
+    file copy $::ref [file join $d inv_1]
+    set r [drc_of [file join $d inv_1]]
+    status_is $r pass
+    # Every row of §5.1 was checked, flipped ones too.
+    assert {[llength [dict keys [dict get $r counts]]] == 10}
+}
+test drc_met1_spacing_just_past_fails {
+    set r [drc_of [variant drc_met1_past]]
+    status_is $r fail
+    assert_match {met1\.2} [dict get $r reason] "rule named"
+}
+test drc_met1_spacing_just_inside_passes {
+    status_is [drc_of [variant drc_met1_inside]] pass
+}
+test drc_missing_top_cell_cannot_run {
+    set d [file join [scratch missing] inv_1]
+    file mkdir $d
+    status_is [drc_of $d] cannot-run
+}
+test drc_empty_top_cell_cannot_run {
+    set d [file join [scratch empty] inv_1]
+    file mkdir $d
+    folis::writefile [file join $d $name.mag] "magic\ntech sky130A\nmagscale 1 2\n<< properties >>\nstring FIXED_BBOX 0 0 276 544\n<< end >>\n"
+    status_is [drc_of $d] cannot-run
+}
+test drc_garbled_mag_cannot_run {
+    set d [file join [scratch garbled] inv_1]
+    file mkdir $d
+    folis::writefile [file join $d $name.mag] "this is not a layout\n"
+    status_is [drc_of $d] cannot-run
+}
+test drc_without_magic_on_path_cannot_run {
+    set d [scratch nomagic]
+    file copy $::ref [file join $d inv_1]
+    set saved $::env(PATH)
+    set ::env(PATH) /nonexistent
+    set r [drc_of [file join $d inv_1]]
+    set ::env(PATH) $saved
+    status_is $r cannot-run
+    assert_match {magic} [dict get $r reason]
+}
+test drc_wrong_kit_cannot_run {
+    set saved $::env(PDK)
+    set ::env(PDK) nokit
+    set d [scratch nokit]
+    file copy $::ref [file join $d inv_1]
+    set r [drc_of [file join $d inv_1]]
+    set ::env(PDK) $saved
+    status_is $r cannot-run
+    assert_match {nokit} [dict get $r reason]
+}
+test drc_report_garbled_or_cut_cannot_run {
+    set d [scratch report]
+    file copy $::ref [file join $d inv_1]
+    set r [drc_of [file join $d inv_1]]
+    status_is $r pass
+    set text [folis::readfile [dict get $r report]]
+    # Cut before the closing line.
+    set cut [file join $d cut.rpt]
+    folis::writefile $cut [string range $text 0 [expr {[string first "FOLIS-END" $text] - 1}]]
+    status_is [folis::drc::parse $cut] cannot-run
+    # One row missing.
+    set miss [file join $d miss.rpt]
+    regsub {begin row_tap_cell_cell_tap_FS\n.*?end row_tap_cell_cell_tap_FS\n} $text {} t2
+    folis::writefile $miss $t2
+    status_is [folis::drc::parse $miss] cannot-run
+    # A line nobody wrote.
+    set junk [file join $d junk.rpt]
+    folis::writefile $junk [string map {"end lone" "end lone\nsomething odd"} $text]
+    status_is [folis::drc::parse $junk] cannot-run
+    # A count that disagrees with Magic's total.
+    set bad [file join $d bad.rpt]
+    folis::writefile $bad [string map {"count row_tap_cell_tap_N 0 total 0" "count row_tap_cell_tap_N 0 total 2"} $text]
+    status_is [folis::drc::parse $bad] cannot-run
+    # The report file removed.
+    status_is [folis::drc::parse [file join $d none.rpt]] cannot-run
+}
+test drc_one_row_failing_fails {
+    # One row with an error while the others are clean: the verdict is fail.
+    set d [scratch onerow]
+    file copy $::ref [file join $d inv_1]
+    set r [drc_of [file join $d inv_1]]
+    set text [folis::readfile [dict get $r report]]
+    set f [file join $d one.rpt]
+    folis::writefile $f [string map {"count row_tap_cell_cell_tap_FN 0 total 0"
+        "error row_tap_cell_cell_tap_FN | 0.1 0.1 0.2 0.2 | Metal1 spacing < 0.14um (met1.2)\ncount row_tap_cell_cell_tap_FN 1 total 1"} $text]
+    set r [folis::drc::parse $f]
+    status_is $r fail
+    assert_match {row_tap_cell_cell_tap_FN} [dict get $r reason]
+}
+
+# --- LVS -------------------------------------------------------------------
+test lvs_reference_matches {
+    set d [scratch lvsref]
+    file copy $::ref [file join $d inv_1]
+    status_is [lvs_of [file join $d inv_1]] pass
+}
+test lvs_cdl_w_just_past_tolerance_fails {
+    set r [lvs_of [variant lvs_cdl_w_past]]
+    status_is $r fail
+    assert_match {property} [dict get $r reason]
+}
+test lvs_cdl_w_just_inside_tolerance_passes {
+    status_is [lvs_of [variant lvs_cdl_w_inside]] pass
+}
+test lvs_cdl_ports_swapped_fails_lvs_alone {
+    set d [variant lvs_cdl_ports_swapped]
+    set r [lvs_of $d]
+    status_is $r fail
+    assert_match {order} [dict get $r reason]
+    status_is [drc_of $d] pass
+}
+test lvs_layout_ports_swapped_fails {
+    set r [lvs_of [variant lvs_mag_ports_swapped]]
+    status_is $r fail
+    assert_match {layout .subckt} [dict get $r reason]
+}
+test lvs_removed_contact_fails {
+    set d [variant lvs_open_contact]
+    status_is [lvs_of $d] fail
+}
+test lvs_missing_cdl_cannot_run {
+    set d [file join [scratch nocdl] inv_1]
+    file copy $::ref $d
+    file delete [file join $d $name.cdl]
+    status_is [lvs_of $d] cannot-run
+}
+test lvs_garbled_report_cannot_run {
+    set d [file join [scratch lvsg] inv_1]
+    file copy $::ref $d
+    set r [lvs_of $d]
+    status_is $r pass
+    set rpt [dict get $r report]
+    set text [folis::readfile $rpt]
+    set json [file rootname $rpt].json
+    set lay [file join $d out ext $name.lvs.spice]
+    set cdl [file join $d $name.cdl]
+    # No Final result line.
+    folis::writefile $rpt [string map {"Final result:" "Final rslt:"} $text]
+    status_is [folis::lvs::verdict $name $rpt $json $lay $cdl] cannot-run
+    # JSON cut in half.
+    folis::writefile $rpt $text
+    set jt [folis::readfile $json]
+    folis::writefile $json [string range $jt 0 [expr {[string length $jt]/2}]]
+    status_is [folis::lvs::verdict $name $rpt $json $lay $cdl] cannot-run
+    # JSON removed.
+    file delete $json
+    status_is [folis::lvs::verdict $name $rpt $json $lay $cdl] cannot-run
+}
+test lvs_match_text_with_property_errors_fails {
+    # "match uniquely" followed by property errors is a fail, not a pass.
+    set d [file join [scratch lvsp] inv_1]
+    file copy $::ref $d
+    set r [lvs_of $d]
+    set rpt [dict get $r report]
+    set text [folis::readfile $rpt]
+    append text "\nFinal result: Circuits match uniquely.\nProperty errors were found.\n"
+    folis::writefile $rpt $text
+    set r [folis::lvs::verdict $name $rpt [file rootname $rpt].json [file join $d out ext $name.lvs.spice] [file join $d $name.cdl]]
+    status_is $r fail
+}
+test lvs_port_order_judge {
+    assert {[folis::lvs::port_order_ok {A VGND VNB VPB VPWR Y}]}
+    assert {![folis::lvs::port_order_ok {Y VGND VNB VPB VPWR A}]}
+    assert {![folis::lvs::port_order_ok {A VGND VNB VPWR VPB Y}]}
+}
+
+# --- LEF -------------------------------------------------------------------
+test lef_reference_passes {
+    set d [file join [scratch lefref] inv_1]
+    file copy $::ref $d
+    status_is [lef_of $d] pass
+}
+test lef_pin_off_li1_fails {
+    set r [lef_of [variant lef_pin_on_met1]]
+    status_is $r fail
+    assert_match {pin A has a shape on met1} [dict get $r reason]
+}
+test lef_wrong_site_fails {
+    set r [lef_of [variant lef_wrong_site]]
+    status_is $r fail
+    assert_match {SITE} [dict get $r reason]
+}
+test lef_pin_outside_cell_fails {
+    set r [lef_of [variant lef_pin_outside]]
+    status_is $r fail
+    assert_match {outside} [dict get $r reason]
+}
+# Just past and just inside the cell's edge, on each side, on one pin while
+# the others stay inside.
+test lef_pin_edge_limits {
+    set d [file join [scratch lefedge] inv_1]
+    file copy $::ref $d
+    set f [folis::lef::write $name $d [file join $d out]]
+    set text [folis::readfile $f]
+    set A "RECT 0.320 0.995 0.650 1.325 ;"
+    foreach {rect want} {
+        {RECT -0.005 0.995 0.650 1.325 ;} fail
+        {RECT 0.000 0.995 0.650 1.325 ;} pass
+        {RECT 0.320 0.995 1.385 1.325 ;} fail
+        {RECT 0.320 0.995 1.380 1.325 ;} pass
+        {RECT 0.320 -0.005 0.650 1.325 ;} fail
+        {RECT 0.320 0.000 0.650 1.325 ;} pass
+        {RECT 0.320 0.995 0.650 2.725 ;} fail
+        {RECT 0.320 0.995 0.650 2.720 ;} pass
+    } {
+        set g [file join $d edge.lef]
+        folis::writefile $g [string map [list $A $rect] $text]
+        set r [folis::lef::check $g $name inv_1 $::ref]
+        if {[dict get $r status] ne $want} { error "$rect: [dict get $r status], want $want: [dict get $r reason]" }
+    }
+    # A rail past its §2 band.
+    set g [file join $d rail.lef]
+    folis::writefile $g [string map {"RECT 0.000 2.480 1.380 2.960 ;" "RECT 0.000 2.480 1.380 2.965 ;"} $text]
+    status_is [folis::lef::check $g $name inv_1 $::ref] fail
+}
+test lef_size_and_fields {
+    set d [file join [scratch leff] inv_1]
+    file copy $::ref $d
+    set f [folis::lef::write $name $d [file join $d out]]
+    set text [folis::readfile $f]
+    foreach {from to} {
+        "SIZE 1.380 BY 2.720" "SIZE 1.390 BY 2.720"
+        "SIZE 1.380 BY 2.720" "SIZE 1.380 BY 2.730"
+        "CLASS CORE ;" "CLASS BLOCK ;"
+        "SYMMETRY X Y R90" "SYMMETRY X Y"
+        "ORIGIN 0.000 0.000" "ORIGIN 0.010 0.000"
+        "DIRECTION OUTPUT" "DIRECTION INPUT"
+        "SHAPE ABUTMENT ;" ""
+    } {
+        set g [file join $d f.lef]
+        folis::writefile $g [string map [list $from $to] $text]
+        set r [folis::lef::check $g $name inv_1 $::ref]
+        if {[dict get $r status] ne "fail"} { error "'$from' -> '$to' was not caught: [dict get $r status]" }
+    }
+}
+test lef_garbled_or_missing_cannot_run {
+    set d [file join [scratch lefg] inv_1]
+    file copy $::ref $d
+    set f [folis::lef::write $name $d [file join $d out]]
+    set text [folis::readfile $f]
+    set g [file join $d cut.lef]
+    folis::writefile $g [string range $text 0 [expr {[string first "PIN VPB" $text]}]]
+    status_is [folis::lef::check $g $name inv_1 $::ref] cannot-run
+    set g [file join $d junk.lef]
+    folis::writefile $g [string map {"USE SIGNAL ;" "USE SIGNAL ;\n    WHAT IS THIS"} $text]
+    status_is [folis::lef::check $g $name inv_1 $::ref] cannot-run
+    status_is [folis::lef::check [file join $d none.lef] $name inv_1 $::ref] cannot-run
+}
