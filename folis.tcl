@@ -8,6 +8,7 @@
 #   tclsh folis.tcl grade LAB DIR          grade the submission in DIR
 #   tclsh folis.tcl block                  the tiny block, through every check
 #   tclsh folis.tcl unmet                  the unmet list
+#   tclsh folis.tcl views                  the last build's small views into views/
 #
 # Exit status: 0 done, 1 usage error or a failed gate, 2 could not run.
 
@@ -21,14 +22,15 @@ proc usage {{msg ""}} {
   sim CELL -corner C [-vdd V]   run the cell's ngspice session at corner C and print its measures
   grade LAB DIR                 grade the submission in DIR (lab1 ...)
   block                         the tiny block: synthesis, place and route, DRC, LVS, STA
-  unmet                         print the unmet list}
+  unmet                         print the unmet list
+  views                         copy the last build's small views into views/ (to commit)}
     exit 1
 }
 
 if {[llength $argv] == 0} { usage }
 set cmd [lindex $argv 0]
 set args [lrange $argv 1 end]
-if {$cmd ni {build sim grade block unmet}} { usage "unknown command '$cmd'" }
+if {$cmd ni {build sim grade block unmet views}} { usage "unknown command '$cmd'" }
 
 if {[catch {package require folis} err]} {
     puts stderr "folis: the folis package could not be loaded: $err"
@@ -42,11 +44,16 @@ set code [catch {
         grade { folis::grade::main {*}$args }
         block { folis::block::main {*}$args }
         unmet { folis::unmet::main {*}$args }
+        views { folis::build::views {*}$args }
     }
 } res opt]
 if {$code == 1} {
     set ec [dict get $opt -errorcode]
-    if {[lrange $ec 0 1] eq {FOLIS USAGE}} { usage $res }
+    if {[lrange $ec 0 1] eq {FOLIS USAGE}} {
+        puts stderr "folis: $res"
+        puts stderr "(tclsh folis.tcl with no argument prints the usage)"
+        exit 1
+    }
     if {[lrange $ec 0 1] eq {FOLIS CANNOTRUN}} {
         puts stderr "folis: could not run: $res"
         exit 2

@@ -100,8 +100,12 @@ proc folis::lef::check {file name cell {descdir ""}} {
         set why {}
         set eps 1e-6
         # Macro fields.
-        if {![dict exists $m class] || [dict get $m class] ne "CORE"} {
-            lappend why "CLASS is '[expr {[dict exists $m class] ? [dict get $m class] : {}}]', not CORE"
+        # §5.4: CLASS CORE; a fill cell is CORE SPACER, as the kit's fill
+        # cells are (its cell.tcl says so with lefclass).
+        set wantclass [expr {[dict exists $info lefclass] ? [dict get $info lefclass] : "CORE"}]
+        if {[lindex $wantclass 0] ne "CORE"} { error "cell.tcl of $cell: lefclass '$wantclass' is not a CORE class" {} {FOLIS CANNOTRUN} }
+        if {![dict exists $m class] || [dict get $m class] ne $wantclass} {
+            lappend why "CLASS is '[expr {[dict exists $m class] ? [dict get $m class] : {}}]', not $wantclass"
         }
         if {![dict exists $m origin] || [lindex [dict get $m origin] 0] != 0 || [lindex [dict get $m origin] 1] != 0} {
             lappend why "ORIGIN is not 0 0"

@@ -1,0 +1,34 @@
+#!/usr/bin/env bash
+# Installs what Folis uses and is missing on this machine. The EDA tools
+# (Magic, Netgen, ngspice, OpenROAD/OpenSTA, Yosys, Icarus Verilog) and the
+# sky130A kit come with this kind of machine; Debian's packages bring the
+# rest. Prints what it installed; exits non-zero naming what is missing.
+set -u
+export DEBIAN_FRONTEND=noninteractive
+apt_need=()
+command -v tclsh >/dev/null 2>&1 || apt_need+=(tcl)
+echo 'package require json; package require struct::list' | tclsh >/dev/null 2>&1 || apt_need+=(tcllib)
+command -v patch >/dev/null 2>&1 || apt_need+=(patch)
+command -v make >/dev/null 2>&1 || apt_need+=(make)
+command -v timeout >/dev/null 2>&1 || apt_need+=(coreutils)
+command -v magic >/dev/null 2>&1 || apt_need+=(magic)
+command -v netgen >/dev/null 2>&1 || apt_need+=(netgen-lvs)
+command -v ngspice >/dev/null 2>&1 || apt_need+=(ngspice)
+command -v yosys >/dev/null 2>&1 || apt_need+=(yosys)
+command -v iverilog >/dev/null 2>&1 || apt_need+=(iverilog)
+if [ ${#apt_need[@]} -gt 0 ]; then
+    echo "setup: installing ${apt_need[*]}"
+    apt-get update -q >/dev/null && apt-get install -y -q "${apt_need[@]}" >/dev/null || {
+        echo "setup: apt-get install ${apt_need[*]} failed"; exit 1; }
+fi
+missing=()
+for t in tclsh patch make magic netgen ngspice yosys iverilog openroad sta; do
+    command -v "$t" >/dev/null 2>&1 || missing+=("$t")
+done
+: "${PDK_ROOT:=/opt/pdk}"; : "${PDK:=sky130A}"
+[ -d "$PDK_ROOT/$PDK" ] || missing+=("the kit $PDK_ROOT/$PDK")
+if [ ${#missing[@]} -gt 0 ]; then
+    echo "setup: missing: ${missing[*]} (OpenROAD, OpenSTA and the kit are not in Debian's packages)"
+    exit 1
+fi
+echo "setup: every tool found"

@@ -1,0 +1,66 @@
+# Folis
+
+Folis is a library of subthreshold-sized SKY130 standard cells (0.45 V) and a
+set of graded layout labs for a VLSI course. Each lab has a reference cell,
+drawn in Magic by the project, and a Tcl grader that checks a student's copy.
+The numbers everything is judged by are in the Folis library specification
+(`../shared/spec/`, copied unchanged into `spec/values.tcl` by `make spec`).
+
+## Two commands on a fresh machine
+
+```
+make          # the main job: build inv_1 and fill_1 (every view), then the tiny block
+make test     # the tests; ends with "N passed, N failed"
+```
+
+Both first run `.ci/setup.sh`, which installs what is missing from Debian's
+packages (Tcl, tcllib, patch, make, and the EDA tools if absent) and stops,
+naming it, when a tool that Debian does not carry (OpenROAD, OpenSTA, the
+sky130A kit under `$PDK_ROOT`) is missing. CI runs `bash .ci/run`: setup,
+`make test`, the unmet list, and the closing `N passed, N failed` line.
+
+## The command
+
+```
+tclsh folis.tcl build inv_1                 every view of a cell into the run folder
+tclsh folis.tcl sim inv_1 -corner ss -vdd 0.45
+                                            the cell's ngspice session; prints its measures
+tclsh folis.tcl grade lab1 DIR              grade the submission in DIR (see labs/lab1)
+tclsh folis.tcl block                       the tiny block through every check
+tclsh folis.tcl unmet                       the unmet list
+tclsh folis.tcl views                       copy the last build's small views into views/
+```
+
+With no argument or a wrong one it prints its usage and exits 1; an unknown
+cell, lab or corner is named with what exists, and nothing is written.
+Generated files go to the run folder, `run/` (or `$FOLIS_RUN`), which git
+ignores.
+
+## Layout of the tree
+
+| folder | what it holds |
+| --- | --- |
+| `cells/<cell>/` | a cell's sources: `folis__<cell>.mag` (layout), `.cdl` (hand-written netlist), `cell.tcl` (function and pins as data), `README.md` (function, pins, kit twin, sizing) |
+| `magic/` | one Magic batch script per view: `drc.tcl`, `extract.tcl`, `lef.tcl`, `gds.tcl`; each prints `FOLIS-END <step>` as its last act |
+| `netgen/` | the Netgen LVS script |
+| `lib/folis/` | the Tcl package behind `folis.tcl`, a module per thing it makes: `drc`, `lvs`, `extract`, `lef`, `spice`, `liberty`, `verilog`, `grade`, `block`, `unmet`, and `build` which runs them in order |
+| `views/` | committed small views: `lef/`, `lib/` (Liberty), `verilog/` |
+| `labs/` | a folder per lab: its handout and the reference figures its grader uses |
+| `block/` | the tiny block: RTL, SDC, and the OpenROAD, Magic and Netgen scripts |
+| `reports/` | short committed reports, each naming the command and corner that made it |
+| `tests/` | `run.tcl` (the runner), `lib.tcl` (the harness), `test_*.tcl`, `patches/` (planted faults applied to copies) |
+| `spec/values.tcl` | the specification's values, copied unchanged |
+
+## How a gate decides
+
+Magic and Netgen exit 0 on every failure, so no exit status is read as a
+verdict. Each step writes its own report and a closing sentinel line; the
+Tcl module reads the report. A missing tool, file, report section or
+sentinel, an unparsed line, a crash or a time-out is "could not run", never
+a pass and never a zero count.
+
+## The unmet list
+
+`tclsh folis.tcl unmet` prints every cell, lab, corner, view, fault and block
+row of the specification not yet built or passing, and every test case kept
+as a known miss. No release is cut while it holds a row.
