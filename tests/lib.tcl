@@ -66,7 +66,7 @@ proc folis_cmd {args} {
     if {[lindex $args 0] eq "-env"} { set envd [lindex $args 1]; set args [lrange $args 2 end] }
     set saved [array get ::env]
     dict for {k v} $envd { if {$v eq ""} { unset -nocomplain ::env($k) } else { set ::env($k) $v } }
-    set code [catch {exec [info nameofexecutable] [file join $::T(root) folis.tcl] {*}$args 2>@1 </dev/null} out opt]
+    set code [catch {exec [info nameofexecutable] [file join $::T(root) folis.tcl] {*}$args </dev/null 2>@1} out opt]
     array unset ::env
     array set ::env $saved
     set st 0

@@ -1,0 +1,91 @@
+# test_cli.tcl -- folis.tcl's usage and errors: no argument or a wrong one
+# prints usage and exits 1; an unknown cell, lab or corner names what exists,
+# exits 1 and writes nothing.
+source [file join [file dirname [info script]] lib.tcl]
+
+# Runs folis.tcl with a fresh, empty run folder; returns {status output files}.
+proc fresh_cmd {args} {
+    set d [scratch fresh[incr ::fresh]]
+    set r [folis_cmd -env [list FOLIS_RUN [file join $d run]] {*}$args]
+    set files [glob -nocomplain -directory $d *]
+    return [list {*}$r $files]
+}
+
+test no_argument_prints_usage_exit_1 {
+    lassign [fresh_cmd] st out files
+    assert_eq $st 1 "exit"
+    assert_match {usage: tclsh folis.tcl} $out
+    assert_eq $files {} "files written"
+}
+test wrong_command_prints_usage_exit_1 {
+    lassign [fresh_cmd frobnicate] st out files
+    assert_eq $st 1 "exit"
+    assert_match {usage:} $out
+    assert_match {unknown command 'frobnicate'} $out
+}
+test unknown_cell_names_cells_exit_1 {
+    foreach c {{build inv_99} {sim inv_99 -corner tt}} {
+        lassign [fresh_cmd {*}$c] st out files
+        assert_eq $st 1 "$c exit"
+        assert_match {unknown cell 'inv_99'} $out
+        assert_match {inv_1} $out
+        assert_eq $files {} "$c wrote files"
+    }
+}
+test spec_cell_not_built_exit_1 {
+    lassign [fresh_cmd build nand3_1] st out files
+    assert_eq $st 1 "exit"
+    assert_match {not built yet} $out
+    assert_eq $files {} "files written"
+}
+test unknown_corner_names_corners_exit_1 {
+    foreach c {zz ff tt_025C_0v30} {
+        lassign [fresh_cmd sim inv_1 -corner $c] st out files
+        assert_eq $st 1 "exit for $c"
+        assert_match {tt_025C_0v45} $out
+        assert_match {fs_025C_0v45} $out
+        assert_eq $files {} "files written for $c"
+    }
+    lassign [fresh_cmd sim inv_1 -corner tt -vdd 0.30] st out files
+    assert_eq $st 1 "exit for -vdd 0.30"
+    assert_eq $files {} "files written for -vdd 0.30"
+}
+test unknown_lab_names_labs_exit_1 {
+    lassign [fresh_cmd grade lab9 [file join $::T(root) cells inv_1]] st out files
+    assert_eq $st 1 "exit"
+    assert_match {lab1} $out
+    assert_eq $files {} "files written"
+    lassign [fresh_cmd grade lab2 [file join $::T(root) cells inv_1]] st out files
+    assert_eq $st 1 "exit for lab2"
+    assert_match {not built yet} $out
+    lassign [fresh_cmd grade lab1 /nonexistent/folder] st out files
+    assert_eq $st 1 "exit for a missing folder"
+    assert_match {/nonexistent/folder} $out
+    assert_eq $files {} "files written"
+}
+test unmet_prints_rows {
+    lassign [folis_cmd unmet] st out
+    assert_eq $st 0 "exit"
+    assert_match {Unmet list} $out
+    assert_match {cell folis__nand3_1} $out
+    assert_match {lab2} $out
+    assert_match {checker8} $out
+    lassign [folis_cmd unmet extra] st out
+    assert_eq $st 1 "exit with an argument"
+}
+test values_copy_is_unchanged {
+    # spec/values.tcl is a copy of the specification's values.tcl, unchanged.
+    set shared [file normalize [file join $::T(root) .. shared spec values.tcl]]
+    if {![file exists $shared]} { error "the specification's values.tcl is not beside the project ($shared)" }
+    assert_eq [folis::readfile [file join $::T(root) spec values.tcl]] [folis::readfile $shared] "spec/values.tcl"
+}
+test missing_values_file_cannot_run {
+    set d [scratch novalues]
+    # A copy of the package with no spec/values.tcl beside it.
+    file mkdir [file join $d lib]
+    file copy [file join $::T(root) lib folis] [file join $d lib folis]
+    file copy [file join $::T(root) folis.tcl] $d
+    set r [catch {exec [info nameofexecutable] [file join $d folis.tcl] unmet 2>@1} out opt]
+    assert {$r == 1} "exit 0 without values.tcl"
+    assert_match {values.tcl} $out
+}
