@@ -132,7 +132,7 @@ proc folis::grade::delay_verdict {sub ref ratio} {
                 return [folis::result delay cannot-run "no delay of arc $arc at $corner"]
             }
             set sv [dict get $sub $corner $arc]
-            if {![string is double -strict $sv] || $sv <= 0 || ![string is double -strict $rv] || $rv <= 0} {
+            if {![positive $sv] || ![positive $rv]} {
                 return [folis::result delay cannot-run "arc $arc at $corner: delay '$sv' against '$rv' is not a positive number"]
             }
             incr n
@@ -145,6 +145,10 @@ proc folis::grade::delay_verdict {sub ref ratio} {
     if {$n == 0} { return [folis::result delay cannot-run "the reference has no arc"] }
     if {[llength $why]} { return [folis::result delay fail [join $why {; }]] }
     return [folis::result delay pass "$n arcs within [format %.2f $ratio] x the reference"]
+}
+
+proc folis::grade::positive {x} {
+    return [expr {[string is double -strict $x] && ![regexp -nocase {nan|inf} $x] && $x > 0}]
 }
 
 # The reference's delays (labs/LAB/reference.tcl: a dict cell -> corner ->
