@@ -64,11 +64,18 @@ proc scratch {name} {
 proc folis_cmd {args} {
     set envd {}
     if {[lindex $args 0] eq "-env"} { set envd [lindex $args 1]; set args [lrange $args 2 end] }
-    set saved [array get ::env]
-    dict for {k v} $envd { if {$v eq ""} { unset -nocomplain ::env($k) } else { set ::env($k) $v } }
+    set saved {}
+    dict for {k v} $envd {
+        dict set saved $k [expr {[info exists ::env($k)] ? [list 1 $::env($k)] : [list 0 {}]}]
+        if {$v eq ""} { unset -nocomplain ::env($k) } else { set ::env($k) $v }
+    }
     set code [catch {exec [info nameofexecutable] [file join $::T(root) folis.tcl] {*}$args </dev/null 2>@1} out opt]
-    array unset ::env
-    array set ::env $saved
+    # Restored one variable at a time: unsetting the whole array would cut
+    # Tcl's link to the process environment.
+    dict for {k sv} $saved {
+        lassign $sv had v
+        if {$had} { set ::env($k) $v } else { unset -nocomplain ::env($k) }
+    }
     set st 0
     if {$code} {
         set ec [dict get $opt -errorcode]
