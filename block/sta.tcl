@@ -1,0 +1,35 @@
+# sta.tcl -- OpenSTA script (sta -no_init -exit): timing of a Folis block at
+# one library corner (Folis library specification, §10), with the SPEF
+# extracted at that corner's RC.
+# Environment: FOLIS_LIB (the corner's Folis Liberty), FOLIS_NETLIST (no
+#   power pins, no fill or tap), FOLIS_TOP, FOLIS_SPEF, FOLIS_SDC (the
+#   block's SDC, then the sign-off derates and limits: a Tcl list of files),
+#   FOLIS_CORNER (name, for the report).
+# Prints the reports, then lines the caller reads:
+#   folis: endpoints N unconstrained M
+#   folis: worst_slack max VALUE
+#   folis: violators max_slew N max_capacitance N max_fanout N
+# and last the sentinel FOLIS-END sta.
+read_liberty $env(FOLIS_LIB)
+read_verilog $env(FOLIS_NETLIST)
+link_design $env(FOLIS_TOP)
+foreach f $env(FOLIS_SDC) { read_sdc -echo $f }
+read_spef $env(FOLIS_SPEF)
+puts "folis: corner $env(FOLIS_CORNER)"
+report_checks -path_delay max -group_path_count 100 -fields {slew cap input_pins} -digits 3
+report_checks -path_delay min -digits 3
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+report_worst_slack -max -digits 3
+set nend 0
+set nunc 0
+foreach p [get_ports -quiet *] {
+    if {[get_property $p direction] ne "output"} continue
+    incr nend
+    set paths [find_timing_paths -to $p -path_delay max]
+    if {[llength $paths] == 0} { incr nunc; puts "folis: unconstrained [get_full_name $p]"; continue }
+    puts "folis: slack [get_full_name $p] [get_property [lindex $paths 0] slack]"
+}
+puts "folis: endpoints $nend unconstrained $nunc"
+puts "folis: worst_slack max [sta::format_time [sta::worst_slack_cmd max] 3]"
+puts "folis: violators max_slew [sta::max_slew_violation_count] max_capacitance [sta::max_capacitance_violation_count] max_fanout [sta::max_fanout_violation_count]"
+puts "FOLIS-END sta"

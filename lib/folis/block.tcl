@@ -1,0 +1,646 @@
+# block.tcl -- `tclsh folis.tcl block`: the tiny block through every check
+# (Folis library specification, §10; a small form of checker8 built from
+# folis__inv_1, folis__fill_1 and the kit's tap).
+#
+# Steps, each read from its own report and closing sentinel line:
+#   liberty  the Folis Liberty of each timing corner (the build's run/views/,
+#            else the committed views/lib/)
+#   views    the Folis cells' LEF and GDS, from their .mag (Magic)
+#   synth    Yosys to the Folis Liberty; the netlist's cells are counted
+#   pnr      OpenROAD: floorplan, taps, power grid, pins, placement, routing
+#            (0 violations), fill, DEF, netlists, SPEF at each corner's RC
+#   merge    Magic: the block GDS from the DEF and the cells' GDS
+#   drc      Magic drc(full) on the merged GDS: 0 errors, each one listed
+#   lvs      Magic extraction of the merged GDS against the OpenROAD netlist
+#            with power pins, over the cells' CDLs (Netgen)
+#   sta-C    OpenSTA at library corner C with the SPEF of C's RC rules:
+#            setup met (worst slack >= 0), no limit violated
+# main prints one line per step (step, status, reason) and returns 0 when
+# every step passed, 1 when any failed, 2 when any could not run.
+
+namespace eval folis::block {}
+
+# The design: its sources and what its synthesised netlist must hold.
+# map: how Yosys maps the logic (block/synth.tcl): "abc" is abc -liberty;
+# "inv" maps Yosys's inverters to folis__inv_1 (block/inv_map.v). The tiny
+# block is built from folis__inv_1 alone, and ABC refuses a library of
+# fewer than three cell classes ("Library with only 2 cell classes cannot be
+# used", seen with Yosys 0.69), so tiny uses "inv".
+proc folis::block::design {} {
+    set r [folis::root]
+    return [dict create \
+        top tiny \
+        rtl [file join $r block tiny tiny.v] \
+        sdc [list [file join $r block tiny tiny.sdc] [file join $r block signoff.sdc]] \
+        cells {folis__inv_1 8} \
+        map inv \
+        folis_cells {inv_1 fill_1} \
+        fill fill_1 \
+        outputs 4 \
+        die {0 0 30 30} \
+        core {4.6 5.44 25.3 24.48}]
+}
+
+# Rows the lead lists as unmet: steps of the flow that wait for a cell.
+proc folis::block::unmet {} {
+    return [list "repair_design/repair_timing wait for buf_2"]
+}
+
+# The Liberty corners of §4 (use "timing") and, for each, the file that
+# main reads: run/views/lib/, run/views/, then the committed views/lib/.
+proc folis::block::liberty_candidates {corner} {
+    set f "[folis::spec library]__$corner.lib"
+    return [list [folis::rundir views lib $f] [folis::rundir views $f] \
+                 [file join [folis::root] views lib $f]]
+}
+
+proc folis::block::liberty {corner} {
+    set tried [liberty_candidates $corner]
+    foreach f $tried {
+        if {[file readable $f]} { return $f }
+    }
+    error "the Folis Liberty of corner $corner is missing: none of [join $tried {, }] exists" \
+        {} {FOLIS CANNOTRUN}
+}
+
+# Cells of a Liberty file that have a pin with a function.
+proc folis::block::liberty_logic_cells {file} {
+    set t [folis::readfile $file]
+    set out {}
+    set parts [regexp -all -inline -indices {\ncell\s*\(|\n\s+cell\s*\(} $t]
+    set starts [lmap p $parts {lindex $p 0}]
+    lappend starts [string length $t]
+    for {set i 0} {$i < [llength $starts] - 1} {incr i} {
+        set chunk [string range $t [lindex $starts $i] [expr {[lindex $starts $i+1] - 1}]]
+        if {[regexp {cell\s*\(\s*"?([^")\s]+)"?\s*\)} $chunk -> name] && [regexp {\mfunction\s*:} $chunk]} {
+            lappend out $name
+        }
+    }
+    return $out
+}
+
+# Corner -> {rc rules-file}: §10's corner and RC pairs (values corner_rc
+# and rc_rules), the rules under the kit's libs.tech/openlane.
+proc folis::block::corner_rc {} {
+    set out {}
+    foreach c [folis::corners timing] {
+        set rc [folis::spec corner_rc $c]
+        set rules [folis::spec rc_rules $rc]
+        dict set out $c [list $rc [file join [folis::pdk] libs.tech openlane $rules]]
+    }
+    return $out
+}
+
+# The kit's routing tracks: "layer xoff xpitch yoff ypitch ..." read from
+# libs.tech/openlane/sky130_fd_sc_hd/tracks.info (lines "LAYER X|Y OFF PITCH").
+proc folis::block::tracks {} {
+    set f [folis::pdkfile libs.tech openlane sky130_fd_sc_hd tracks.info]
+    set d {}
+    set layers {}
+    foreach l [split [folis::readfile $f] \n] {
+        set l [string trim $l]
+        if {$l eq ""} continue
+        if {![regexp {^(\S+)\s+([XY])\s+([0-9.]+)\s+([0-9.]+)$} $l -> layer xy off pitch]} {
+            error "$f: line not understood: $l" {} {FOLIS CANNOTRUN}
+        }
+        if {$layer ni $layers} { lappend layers $layer }
+        dict set d $layer $xy [list $off $pitch]
+    }
+    set out {}
+    foreach layer $layers {
+        foreach xy {X Y} {
+            if {![dict exists $d $layer $xy]} { error "$f: layer $layer has no $xy line" {} {FOLIS CANNOTRUN} }
+        }
+        lappend out $layer {*}[dict get $d $layer X] {*}[dict get $d $layer Y]
+    }
+    if {[llength $out] == 0} { error "$f holds no track" {} {FOLIS CANNOTRUN} }
+    return $out
+}
+
+# Runs a script of block/ (Magic) with the kit's rc file; checks its sentinel.
+proc folis::block::magic {script log vars sentinel} {
+    set rc [folis::pdkfile libs.tech magic $::env(PDK).magicrc]
+    set m [folis::tool magic]
+    set s [file join [folis::root] block $script]
+    if {![file readable $s]} { error "Magic script missing: $s" {} {FOLIS CANNOTRUN} }
+    set text [folis::run $log [list $m -dnull -noconsole -rcfile $rc $s] -env $vars]
+    folis::require_sentinel $text $sentinel $log
+    return $text
+}
+
+# ---- synth ---------------------------------------------------------------
+
+# Instances of a structural Verilog netlist: a dict master -> count.
+# Anything but declarations, instances and their connections is an error.
+proc folis::block::netlist_cells {file} {
+    set t [folis::readfile $file]
+    regsub -all {/\*.*?\*/} $t {} t
+    regsub -all {//[^\n]*} $t {} t
+    set counts {}
+    set modules 0
+    foreach stmt [split $t ";"] {
+        set s [string trim [regsub -all {\s+} $stmt { }]]
+        if {$s eq "" || $s eq "endmodule"} continue
+        regsub {^endmodule\s*} $s {} s
+        if {$s eq ""} continue
+        if {[regexp {^module } $s]} { incr modules; continue }
+        if {[regexp {^(input|output|inout|wire)\M} $s]} continue
+        if {[regexp {^assign\M} $s]} {
+            error "$file: an assign statement, not a cell: $s" {} {FOLIS CANNOTRUN}
+        }
+        if {[regexp {^(\\?[A-Za-z_][A-Za-z0-9_$]*) (\\\S+ |[A-Za-z_][A-Za-z0-9_$]* ?)\(.*\)$} $s -> master inst]} {
+            dict incr counts $master
+            continue
+        }
+        error "$file: statement not understood: [string range $s 0 120]" {} {FOLIS CANNOTRUN}
+    }
+    if {$modules != 1} { error "$file: $modules modules, want 1" {} {FOLIS CANNOTRUN} }
+    return $counts
+}
+
+# The synth verdict: the netlist holds exactly the design's cells.
+proc folis::block::check_cells {file want} {
+    if {[catch {netlist_cells $file} counts opt]} {
+        return [folis::result synth cannot-run $counts]
+    }
+    set why {}
+    dict for {m n} $want {
+        set got [expr {[dict exists $counts $m] ? [dict get $counts $m] : 0}]
+        if {$got != $n} { lappend why "$got $m, want $n" }
+    }
+    dict for {m n} $counts {
+        if {![dict exists $want $m]} { lappend why "$n $m, a cell the design does not use" }
+    }
+    if {[llength $why]} {
+        return [folis::result synth fail "netlist $file: [join $why {; }]"]
+    }
+    set desc [join [lmap {m n} $want {set x "$n $m"}] {, }]
+    return [folis::result synth pass "$desc, no other cell" netlist $file]
+}
+
+proc folis::block::synth {d lib out} {
+    folis::gate synth {
+        set net [file join $out [dict get $d top].syn.v]
+        set stat [file join $out [dict get $d top].stat.txt]
+        file delete -force $net $stat
+        set logic [liberty_logic_cells $lib]
+        foreach m [dict keys [dict get $d cells]] {
+            if {$m ni $logic} { error "$lib has no cell $m with a function" {} {FOLIS CANNOTRUN} }
+        }
+        set map [dict get $d map]
+        set text [folis::run [file join $out synth.log] \
+            [list [folis::tool yosys] -q -c [file join [folis::root] block synth.tcl]] \
+            -env [dict create FOLIS_RTL [dict get $d rtl] FOLIS_TOP [dict get $d top] \
+                FOLIS_LIB $lib FOLIS_NETLIST $net FOLIS_STAT $stat FOLIS_MAP $map \
+                TMPDIR /tmp TERM [expr {[info exists ::env(TERM)] && $::env(TERM) ne "" ? $::env(TERM) : "dumb"}]]]
+        folis::require_sentinel $text synth [file join $out synth.log]
+        dict merge [check_cells $net [dict get $d cells]] [dict create map $map]
+    }
+}
+
+# ---- pnr -----------------------------------------------------------------
+
+# The router's verdict from OpenROAD's log and the -output_drc report: the
+# last "Number of violations = N" must read 0 and the report list none.
+proc folis::block::route_verdict {log drcfile} {
+    set t [folis::readfile $log]
+    set ns [regexp -all -inline {Number of violations = (\d+)} $t]
+    if {[llength $ns] == 0} {
+        return [folis::result pnr cannot-run "no 'Number of violations' line in $log"]
+    }
+    set n [lindex $ns end]
+    if {![file exists $drcfile]} {
+        return [folis::result pnr cannot-run "the router's DRC report $drcfile is missing"]
+    }
+    set m [regexp -all {violation type:} [folis::readfile $drcfile]]
+    if {$n > 0 || $m > 0} {
+        return [folis::result pnr fail "detailed_route left $n violations ($m listed in $drcfile)"]
+    }
+    return [folis::result pnr pass "detailed_route: 0 violations"]
+}
+
+# The placed masters, from the OpenROAD script's "folis: master M N" lines:
+# each design cell exactly as many times as the netlist holds it, and at
+# least one of each of OTHERS (tap, fill); no other master.
+proc folis::block::placed_verdict {text cells others} {
+    set masters {}
+    foreach {- m n} [regexp -all -inline -line {^folis: master (\S+) (\d+)$} $text] { dict set masters $m $n }
+    if {[dict size $masters] == 0} { return [folis::result pnr cannot-run "OpenROAD's log lists no placed master"] }
+    set why {}
+    dict for {m n} $cells {
+        set got [expr {[dict exists $masters $m] ? [dict get $masters $m] : 0}]
+        if {$got != $n} { lappend why "placed $got $m, want $n" }
+    }
+    foreach m $others {
+        if {![dict exists $masters $m]} { lappend why "no $m placed" }
+    }
+    dict for {m n} $masters {
+        if {![dict exists $cells $m] && $m ni $others} { lappend why "placed $n $m, a master the block does not use" }
+    }
+    if {[llength $why]} { return [folis::result pnr fail [join $why {; }]] }
+    return [folis::result pnr pass "placed [join [lmap {m n} $masters {set x "$n $m"}] {, }]"]
+}
+
+proc folis::block::pnr {d lib lefs out} {
+    folis::gate pnr {
+        set top [dict get $d top]
+        set outs [list $top.def $top.pg.v $top.sta.v $top.full.v $top.route.drc]
+        set rcx {}
+        dict for {c p} [corner_rc] {
+            lassign $p rc rules
+            if {![file readable $rules]} { error "kit RC rules missing: $rules" {} {FOLIS CANNOTRUN} }
+            lappend rcx $c $rules
+            lappend outs $top.$c.spef
+        }
+        foreach f $outs { file delete -force [file join $out $f] }
+        set hd [file join libs.ref sky130_fd_sc_hd]
+        set log [file join $out openroad.log]
+        set text [folis::run $log \
+            [list [folis::tool openroad] -no_init -no_splash -threads 2 -exit [file join [folis::root] block openroad.tcl]] \
+            -env [dict create FOLIS_TOP $top FOLIS_NETLIST [file join $out $top.syn.v] \
+                FOLIS_TLEF [folis::pdkfile {*}$hd techlef sky130_fd_sc_hd__nom.tlef] \
+                FOLIS_TAPLEF [folis::pdkfile {*}$hd lef sky130_fd_sc_hd.lef] \
+                FOLIS_LEFS $lefs FOLIS_LIB $lib FOLIS_SDC [lindex [dict get $d sdc] 0] \
+                FOLIS_TAP [folis::spec tap_cell] FOLIS_FILL [folis::cellname [dict get $d fill]] \
+                FOLIS_DIE [dict get $d die] FOLIS_CORE [dict get $d core] \
+                FOLIS_TRACKS [tracks] FOLIS_RCX $rcx FOLIS_OUT $out]]
+        folis::require_sentinel $text openroad $log
+        foreach f $outs {
+            if {![file exists [file join $out $f]]} { error "OpenROAD did not write [file join $out $f]" {} {FOLIS CANNOTRUN} }
+        }
+        dict for {c p} [corner_rc] {
+            set s [file join $out $top.$c.spef]
+            if {![regexp -line {^\*D_NET } [folis::readfile $s]]} {
+                error "$s holds no *D_NET: no parasitics" {} {FOLIS CANNOTRUN}
+            }
+        }
+        set r [placed_verdict $text [dict get $d cells] [list [folis::spec tap_cell] [folis::cellname [dict get $d fill]]]]
+        if {[dict get $r status] ne "pass"} { return $r }
+        set placed [dict get $r reason]
+        set r [route_verdict $log [file join $out $top.route.drc]]
+        if {[dict get $r status] eq "pass"} {
+            dict set r reason "[dict get $r reason]; $placed"
+        }
+        set r
+    }
+}
+
+# ---- merge and drc -------------------------------------------------------
+
+proc folis::block::merge {d def gdslist out} {
+    folis::gate merge {
+        set top [dict get $d top]
+        set gds [file join $out $top.gds]
+        file delete -force $gds
+        magic merge.tcl [file join $out merge.log] [dict create FOLIS_TOP $top FOLIS_DEF $def \
+            FOLIS_GDS $gdslist FOLIS_OUT $gds \
+            FOLIS_TLEF [folis::pdkfile libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]] merge
+        if {![file exists $gds] || [file size $gds] < 1000} {
+            error "merged GDS $gds missing or too small to hold the block" {} {FOLIS CANNOTRUN}
+        }
+        folis::result merge pass "wrote $gds ([file size $gds] bytes)" gds $gds
+    }
+}
+
+# Reads the block DRC report. Returns a gate result with errors (a list of
+# {box rule}).
+proc folis::block::drc_parse {report} {
+    if {[catch {folis::readfile $report} text]} {
+        return [folis::result drc cannot-run $text report $report]
+    }
+    set errors {}
+    set count {}
+    set ended 0
+    set cell 0
+    foreach l [split $text \n] {
+        if {$l eq "" || [string match "#*" $l]} continue
+        if {$ended} { return [folis::result drc cannot-run "report: a line after the closing line: $l" report $report] }
+        if {[regexp {^ERROR (.*)$} $l -> msg]} { return [folis::result drc cannot-run $msg report $report] }
+        if {[regexp {^error \| ([-0-9. ]+) \| (.+)$} $l -> box why]} { lappend errors [list $box $why]; continue }
+        if {[regexp {^count (\d+) total (\d+)$} $l -> n total]} {
+            if {$count ne ""} { return [folis::result drc cannot-run "report: two count lines" report $report] }
+            if {($n == 0) != ($total == 0)} {
+                return [folis::result drc cannot-run "listed $n errors but Magic's total is $total" report $report]
+            }
+            set count $n; continue
+        }
+        if {$l eq [folis::sentinel blockdrc]} { set ended 1; continue }
+        if {[regexp {^cell \S+ width [0-9.]+ height [0-9.]+$} $l]} { set cell 1; continue }
+        if {[regexp {^units } $l]} continue
+        return [folis::result drc cannot-run "report: line not understood: $l" report $report]
+    }
+    if {!$ended} { return [folis::result drc cannot-run "report has no closing line: $report" report $report] }
+    if {!$cell} { return [folis::result drc cannot-run "report names no top cell: $report" report $report] }
+    if {$count eq ""} { return [folis::result drc cannot-run "report has no count line: $report" report $report] }
+    if {$count != [llength $errors]} {
+        return [folis::result drc cannot-run "count $count but [llength $errors] error lines" report $report]
+    }
+    if {$count > 0} {
+        lassign [lindex $errors 0] box why
+        return [folis::result drc fail "$count errors; first: $why at $box um (all in $report)" report $report errors $errors]
+    }
+    return [folis::result drc pass "0 errors (drc(full))" report $report errors {}]
+}
+
+proc folis::block::drc {top gds out} {
+    folis::gate drc {
+        set report [file join $out $top.drc.rpt]
+        file delete -force $report
+        magic drc.tcl [file join $out drc.log] [dict create FOLIS_TOP $top FOLIS_GDSFILE $gds \
+            FOLIS_STYLE [folis::spec drc_style] FOLIS_REPORT $report] blockdrc
+        drc_parse $report
+    }
+}
+
+# ---- lvs -----------------------------------------------------------------
+
+# Netgen's verdict for a block: the text after the last "Final result:"
+# starts "Circuits match uniquely." with no property errors; in the JSON the
+# top cell has no bad nets, elements or properties and equal pin sets. The
+# top's port order is the netlist's own (§2's order applies to cells).
+proc folis::block::lvs_verdict {report json} {
+    set text [folis::readfile $report]
+    set i [string last "Final result:" $text]
+    if {$i < 0} { return [folis::result lvs cannot-run "no 'Final result:' in $report" report $report] }
+    set final [string trim [string range $text [expr {$i + 13}] end]]
+    set why {}
+    if {![string match "Circuits match uniquely.*" $final]} {
+        lappend why "Netgen: [lindex [split $final \n] 0]"
+    }
+    if {[string first "Property errors were found" $final] >= 0} {
+        lappend why "Netgen: property errors"
+    }
+    if {[catch {::json::json2dict [folis::readfile $json]} j]} {
+        return [folis::result lvs cannot-run "$json is not JSON: $j" report $report]
+    }
+    set topd [lindex $j end]
+    if {[catch {dict get $topd name}] || ![dict exists $topd pins]} {
+        return [folis::result lvs cannot-run "$json: the top cell has no name or pins" report $report]
+    }
+    foreach k {badnets badelements properties} {
+        if {[dict exists $topd $k] && [llength [dict get $topd $k]] > 0} { lappend why "Netgen JSON: $k not empty" }
+    }
+    lassign [dict get $topd pins] p1 p2
+    if {[lsort $p1] ne [lsort $p2]} { lappend why "pin sets differ: layout {$p1}, reference {$p2}" }
+    if {[llength $why]} { return [folis::result lvs fail [join $why {; }] report $report] }
+    return [folis::result lvs pass "circuits match uniquely, no property errors ([llength $p1] pins)" report $report]
+}
+
+# Extracts the merged GDS (Magic) and compares it with the reference
+# Verilog netlist over the cells' CDLs (Netgen).
+proc folis::block::lvs {top gds verilog cdls out} {
+    package require json
+    folis::gate lvs {
+        set lay [file join $out $top.lvs.spice]
+        set report [file join $out $top.lvs.rpt]
+        set json [file join $out $top.lvs.json]
+        file delete -force $lay $report $json
+        magic extract.tcl [file join $out extract.log] [dict create FOLIS_TOP $top \
+            FOLIS_GDSFILE $gds FOLIS_OUTDIR $out] blockext
+        set t [folis::readfile $lay]
+        if {![regexp -line "^\\.subckt [string map {. \\.} $top]( |\$)" $t] || ![regexp -line {^X} $t]} {
+            error "extraction: $lay has no .subckt $top line or no device" {} {FOLIS CANNOTRUN}
+        }
+        set log [file join $out lvs.log]
+        set text [folis::run $log [list [folis::tool netgen] -batch source [file join [folis::root] block lvs.tcl]] \
+            -env [dict create FOLIS_LAYOUT $lay FOLIS_VERILOG $verilog FOLIS_CDLS $cdls FOLIS_TOP $top \
+                FOLIS_SETUP [folis::pdkfile libs.tech netgen $::env(PDK)_setup.tcl] FOLIS_REPORT $report]]
+        folis::require_sentinel $text blocklvs $log
+        lvs_verdict $report $json
+    }
+}
+
+# ---- sta -----------------------------------------------------------------
+
+# Reads an OpenSTA log of block/sta.tcl. The verdict: every output has a
+# constrained path, the worst slack (the least of the per-output slacks,
+# which must agree with OpenSTA's own worst slack) is >= 0, and no limit is
+# violated.
+proc folis::block::finite {x} {
+    expr {[string is double -strict $x] && $x == $x && abs($x) < 1e30}
+}
+
+proc folis::block::sta_parse {log step noutputs} {
+    if {[catch {folis::readfile $log} t]} {
+        return [folis::result $step cannot-run $t]
+    }
+    if {![regexp -line "^[folis::sentinel sta]\$" $t]} {
+        return [folis::result $step cannot-run "no '[folis::sentinel sta]' line in $log"]
+    }
+    set slacks {}
+    foreach {- p s} [regexp -all -inline -line {^folis: slack (\S+) (\S+)$} $t] {
+        if {![finite $s]} {
+            return [folis::result $step cannot-run "slack of $p is not a finite number: $s ($log)"]
+        }
+        dict set slacks $p $s
+    }
+    if {![regexp -line {^folis: endpoints (\d+) unconstrained (\d+)$} $t -> nend nunc]} {
+        return [folis::result $step cannot-run "no endpoints line in $log"]
+    }
+    if {![regexp -line {^folis: worst_slack max (\S+)$} $t -> wsta] || ![finite $wsta]} {
+        return [folis::result $step cannot-run "no finite worst slack in $log"]
+    }
+    if {![regexp -line {^folis: violators max_slew (\d+) max_capacitance (\d+) max_fanout (\d+)$} $t -> vs vc vf]} {
+        return [folis::result $step cannot-run "no violators line in $log"]
+    }
+    if {$nend != $noutputs} {
+        return [folis::result $step cannot-run "$nend outputs timed, the design has $noutputs ($log)"]
+    }
+    set why {}
+    if {$nunc > 0} { lappend why "$nunc outputs without a constrained path" }
+    if {[dict size $slacks] + $nunc != $nend} {
+        return [folis::result $step cannot-run "[dict size $slacks] slack lines for $nend outputs ($log)"]
+    }
+    set worst {}
+    set wport {}
+    dict for {p s} $slacks {
+        if {$worst eq "" || $s < $worst} { set worst $s; set wport $p }
+    }
+    if {$worst ne "" && abs($worst - $wsta) > 0.01 + 1e-6 * abs($wsta)} {
+        return [folis::result $step cannot-run "worst slack $wsta from OpenSTA, $worst from the outputs ($log)"]
+    }
+    if {$worst eq ""} { set worst $wsta }
+    if {$worst < 0} { lappend why "setup not met: worst slack $worst ns at $wport" }
+    foreach {k v} [list max_slew $vs max_capacitance $vc max_fanout $vf] {
+        if {$v > 0} { lappend why "$v $k violations" }
+    }
+    if {[llength $why]} { return [folis::result $step fail [join $why {; }] worst_slack $worst] }
+    return [folis::result $step pass "worst slack $worst ns at $wport, no limit violated" worst_slack $worst]
+}
+
+proc folis::block::sta {d corner lib netlist spef out} {
+    set step sta-$corner
+    folis::gate $step {
+        set log [file join $out sta.$corner.log]
+        foreach f [concat [list $lib $netlist $spef] [dict get $d sdc]] {
+            if {![file readable $f]} { error "$step: input missing: $f" {} {FOLIS CANNOTRUN} }
+        }
+        folis::run $log [list [folis::tool sta] -no_init -exit [file join [folis::root] block sta.tcl]] \
+            -env [dict create FOLIS_LIB $lib FOLIS_NETLIST $netlist FOLIS_TOP [dict get $d top] \
+                FOLIS_SPEF $spef FOLIS_SDC [dict get $d sdc] FOLIS_CORNER $corner]
+        dict merge [sta_parse $log $step [dict get $d outputs]] [dict create report $log]
+    }
+}
+
+# ---- main ----------------------------------------------------------------
+
+# The Folis cells' LEF and GDS into OUT.
+proc folis::block::views {d out} {
+    folis::gate views {
+        set lefs {}
+        set gds {}
+        set cdls {}
+        foreach c [dict get $d folis_cells] {
+            set src [folis::cell_sources $c]
+            set name [dict get $src name]
+            set lef [file join $out $name.lef]
+            file delete -force $lef
+            folis::magic lef.tcl [file join $out $name.lef.log] [dict create FOLIS_CELL $name \
+                FOLIS_MAGDIR [dict get $src dir] FOLIS_OUTDIR $out]
+            set lt [folis::readfile $lef]
+            if {![regexp -line {^\s*SITE unithd ;} $lt]} {
+                error "$lef has no SITE unithd (tapcell needs it)" {} {FOLIS CANNOTRUN}
+            }
+            lappend lefs $lef
+            lappend gds [folis::extract::gds $name [dict get $src dir] $out]
+            if {$c ne [dict get $d fill]} { lappend cdls [dict get $src cdl] }
+        }
+        folis::result views pass "LEF and GDS of [join [dict get $d folis_cells] {, }]" \
+            lefs $lefs gds $gds cdls $cdls
+    }
+}
+
+proc folis::block::main {args} {
+    if {[llength $args] != 0} { folis::usage_error "block takes no arguments" }
+    set d [design]
+    set top [dict get $d top]
+    set out [folis::mkrundir block $top]
+    set results {}
+    set libs {}
+    foreach c [folis::corners timing] {
+        set r [folis::gate liberty-$c {
+            set f [liberty $c]
+            folis::result liberty-$c pass $f file $f
+        }]
+        lappend results $r
+        if {[dict get $r status] eq "pass"} { dict set libs $c [dict get $r file] }
+    }
+    set ttc [lindex [folis::corners timing] 0]
+    set steps {views synth pnr merge drc lvs}
+    foreach c [folis::corners timing] { lappend steps sta-$c }
+    set ok [dict create]
+    # A step whose inputs did not pass is could-not-run, naming them.
+    set r [views $d [file join $out views]]
+    lappend results $r
+    if {[dict get $r status] eq "pass"} { dict set ok views $r }
+    foreach step [lrange $steps 1 end] {
+        switch -glob -- $step {
+            synth { set deps [list views liberty-$ttc] }
+            pnr   { set deps [list synth] }
+            merge { set deps [list pnr] }
+            drc   { set deps [list merge] }
+            lvs   { set deps [list merge] }
+            sta-* { set deps [list pnr liberty-[string range $step 4 end]] }
+        }
+        set missing {}
+        foreach s $deps {
+            if {[string match liberty-* $s]} {
+                if {![dict exists $libs [string range $s 8 end]]} { lappend missing $s }
+            } elseif {![dict exists $ok $s]} { lappend missing $s }
+        }
+        if {[llength $missing]} {
+            set r [folis::result $step cannot-run "needs [join $missing {, }], which did not pass"]
+            lappend results $r
+            continue
+        }
+        set v [dict get $ok views]
+        switch -glob -- $step {
+            synth { set r [synth $d [dict get $libs $ttc] [file join $out pnr]] }
+            pnr   { set r [pnr $d [dict get $libs $ttc] [dict get $v lefs] [file join $out pnr]] }
+            merge { set r [merge $d [file join $out pnr $top.def] [dict get $v gds] [file join $out gds]] }
+            drc   { set r [drc $top [file join $out gds $top.gds] [file join $out drc]] }
+            lvs   { set r [lvs $top [file join $out gds $top.gds] [file join $out pnr $top.pg.v] [dict get $v cdls] [file join $out lvs]] }
+            sta-* {
+                set c [string range $step 4 end]
+                set r [sta $d $c [dict get $libs $c] [file join $out pnr $top.sta.v] \
+                    [file join $out pnr $top.$c.spef] [file join $out sta]]
+            }
+        }
+        lappend results $r
+        if {[dict get $r status] eq "pass"} { dict set ok $step $r }
+    }
+    set worst 0
+    foreach r $results {
+        puts [format "%-18s %-10s %s" [dict get $r gate] [dict get $r status] [dict get $r reason]]
+        switch [dict get $r status] {
+            fail { set worst [expr {max($worst, 1)}] }
+            cannot-run { set worst 2 }
+        }
+    }
+    foreach u [unmet] { puts [format "%-18s %-10s %s" unmet listed $u] }
+    return $worst
+}
+
+# ---- the fill cell's LVS -------------------------------------------------
+
+# LVS of a cell without devices (folis__fill_1). Netgen does not compare two
+# empty circuits: its final result reads "... has no elements and/or nodes.
+# Not checked." and its JSON names no top cell, which folis::lvs::run reads
+# as could-not-run. For that answer only, the verdict is read here: Netgen's
+# "Cell pin lists are equivalent.", no element line in either netlist's
+# .subckt, the same ports on both .subckt lines, in §2's order. Any other
+# answer is folis::lvs::run's own.
+proc folis::block::empty_cell_lvs {name layout reference outdir} {
+    set r [folis::lvs::run $name $layout $reference $outdir]
+    if {[dict get $r status] eq "pass" || ![dict exists $r report] || ![file readable [dict get $r report]]} {
+        return $r
+    }
+    folis::gate LVS {
+        set report [dict get $r report]
+        set text [folis::readfile $report]
+        set i [string last "Final result:" $text]
+        if {$i < 0 || ![regexp {^\s*Verify:\s+cell \S+ has no elements and/or nodes\.\s+Not checked\.\s*$} \
+                [string range $text [expr {$i + 13}] end]]} {
+            return $r
+        }
+        set why {}
+        if {[string first "Cell pin lists are equivalent." $text] < 0} {
+            lappend why "Netgen: the pin lists are not equivalent"
+        }
+        set ports {}
+        foreach {what f} [list layout $layout reference $reference] {
+            set p [folis::lvs::subckt_ports $f $name]
+            dict set ports $what $p
+            if {![folis::lvs::port_order_ok $p]} {
+                lappend why "$what .subckt ports {$p} are not in §2's order {[lsort -ascii $p]}"
+            }
+            set n [count_elements $f $name]
+            if {$n > 0} { lappend why "$what netlist holds $n elements" }
+        }
+        if {[dict get $ports layout] ne [dict get $ports reference]} {
+            lappend why "ports differ: layout {[dict get $ports layout]}, reference {[dict get $ports reference]}"
+        }
+        if {[llength $why]} {
+            return [folis::result LVS fail [join $why {; }] report $report]
+        }
+        folis::result LVS pass "no devices in either netlist, ports equal and in §2's order (Netgen: empty cells, not compared)" report $report
+    }
+}
+
+# Element lines (anything but comments, directives and blank lines) inside
+# the .subckt NAME of a SPICE file; an unterminated .subckt is an error.
+proc folis::block::count_elements {file name} {
+    set in 0
+    set n 0
+    foreach l [split [folis::readfile $file] \n] {
+        set l [string trim $l]
+        if {!$in} {
+            if {[regexp -nocase "^\\.subckt\\s+[string map {. \\.} $name](\\s|\$)" $l]} { set in 1 }
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $l]} { return $n }
+        if {$l eq "" || [string index $l 0] in {* + .}} continue
+        incr n
+    }
+    error "$file: no .subckt $name ... .ends" {} {FOLIS CANNOTRUN}
+}

@@ -1,0 +1,114 @@
+# tests/bench/plant.tcl -- structural edits of a Liberty text, for the planted
+# cases of tests/test_bench.tcl on a COPY of the real Liberty. The real
+# Liberty's numbers change with each build, so these edits find groups and
+# attributes by name instead of applying a patch; each edit checks that it
+# changed exactly what it names, and errors otherwise. (The same cases as
+# patches, on the fixed fixture: tests/patches/bench_*.patch.)
+#
+#   bench::plant::edit TEXT CELL KIND  -> the edited text
+#   KIND: table_x2 swap_cell swap_transition sense_positive maxtrans_min
+#         leak_swap
+
+namespace eval bench::plant {}
+
+# The index just past the brace that closes the one opened at OPEN.
+proc bench::plant::close_brace {text open} {
+    set depth 0
+    set n [string length $text]
+    for {set i $open} {$i < $n} {incr i} {
+        switch -- [string index $text $i] {
+            "\{" { incr depth }
+            "\}" { incr depth -1; if {$depth == 0} { return [expr {$i + 1}] } }
+        }
+    }
+    error "plant: unbalanced braces after offset $open"
+}
+
+# {start end} of the body of group `cell (CELL) {...}`.
+proc bench::plant::cell_span {text cell} {
+    if {![regexp -indices "cell\\s*\\(\\s*\"?[string map {. \\.} $cell]\"?\\s*\\)\\s*\\\{" $text m]} {
+        error "plant: no cell ($cell) group in the Liberty text"
+    }
+    set open [lindex $m 1]
+    return [list $open [close_brace $text $open]]
+}
+
+proc bench::plant::edit {text cell kind} {
+    lassign [cell_span $text $cell] s e
+    set head [string range $text 0 [expr {$s-1}]]
+    set body [string range $text $s [expr {$e-1}]]
+    set tail [string range $text $e end]
+    switch -- $kind {
+        table_x2 {
+            # Every value of the cell_rise table times 2 (indices unchanged).
+            if {![regexp -indices {cell_rise\s*\([^)]*\)\s*\{} $body m]} { error "plant: no cell_rise table in $cell" }
+            set gs [lindex $m 1]
+            set ge [close_brace $body $gs]
+            set grp [string range $body $gs [expr {$ge-1}]]
+            if {![regexp -indices {values\s*\(([^)]*)\)} $grp -> vi]} { error "plant: cell_rise of $cell has no values" }
+            set vals [string range $grp {*}$vi]
+            set n 0
+            set new {}
+            foreach tok [regexp -all -inline {[-+0-9.eE]+|[^-+0-9.eE]+} $vals] {
+                if {[string is double -strict $tok]} { append new [expr {2.0 * $tok}]; incr n } else { append new $tok }
+            }
+            if {$n < 4} { error "plant: cell_rise of $cell: only $n values doubled" }
+            set grp [string replace $grp {*}$vi $new]
+            set body [string replace $body $gs [expr {$ge-1}] $grp]
+        }
+        swap_cell       { set body [swap $body cell_rise cell_fall $cell] }
+        swap_transition { set body [swap $body rise_transition fall_transition $cell] }
+        sense_positive {
+            set n [regsub -all {timing_sense\s*:\s*"?negative_unate"?} $body {timing_sense : positive_unate} body]
+            if {$n != 1} { error "plant: $n negative_unate timing_sense in $cell, not 1" }
+        }
+        maxtrans_min {
+            # max_transition written as the least input transition index of
+            # the cell_rise table (instead of the greatest).
+            set m [bench::lib::read_text $text plant]
+            set t [dict get [lindex [dict get $m cells $cell pins Y timing] 0] tables cell_rise]
+            set least [bench::lib::least [bench::lib::slew_index $t]]
+            set n [regsub -all {max_transition\s*:\s*[^;]+;} $body "max_transition : $least;" body]
+            if {$n != 1} { error "plant: $n max_transition in $cell, not 1" }
+        }
+        leak_swap {
+            # The values of the two leakage_power groups exchanged.
+            set spans {}
+            set i 0
+            while {[regexp -indices -start $i {leakage_power\s*\(\s*\)\s*\{} $body m]} {
+                set gs [lindex $m 1]
+                set ge [close_brace $body $gs]
+                lappend spans [list $gs $ge]
+                set i $ge
+            }
+            if {[llength $spans] != 2} { error "plant: [llength $spans] leakage_power groups in $cell, not 2" }
+            set vals {}
+            foreach sp $spans {
+                set g [string range $body [lindex $sp 0] [expr {[lindex $sp 1]-1}]]
+                if {![regexp {value\s*:\s*([^;]+);} $g -> v]} { error "plant: a leakage_power of $cell has no value" }
+                lappend vals [string trim $v]
+            }
+            if {[lindex $vals 0] == [lindex $vals 1]} { error "plant: both leakage values of $cell are equal" }
+            # Replace from the last group back, so offsets stay valid.
+            set out $body
+            foreach k {1 0} other {0 1} {
+                lassign [lindex $spans $k] gs ge
+                set g [string range $out $gs [expr {$ge-1}]]
+                regsub {value\s*:\s*[^;]+;} $g "value : [lindex $vals $other];" g
+                set out [string replace $out $gs [expr {$ge-1}] $g]
+            }
+            set body $out
+        }
+        default { error "plant: unknown kind '$kind'" }
+    }
+    return "$head$body$tail"
+}
+
+# The group names A and B exchanged (A ( -> B (, B ( -> A ().
+proc bench::plant::swap {body a b cell} {
+    set na [regsub -all "\\m$a\\s*\\(" $body "@@PLANT@@ (" body]
+    set nb [regsub -all "\\m$b\\s*\\(" $body "$a (" body]
+    set body [string map [list "@@PLANT@@ (" "$b ("] $body]
+    if {$na != 1 || $nb != 1} { error "plant: $cell has $na $a and $nb $b tables, not one each" }
+    return $body
+}

@@ -1,0 +1,409 @@
+# test_block.tcl -- the tiny block through `tclsh folis.tcl block` (Folis
+# library specification, §10), its gates read from synthetic reports, and
+# planted faults: a shape moved in the block GDS and in the block DEF (DRC),
+# two inverter outputs swapped in the reference netlist (LVS), a missing
+# Liberty (could not run).
+source [file join [file dirname [info script]] lib.tcl]
+
+# ---- a stand-in Liberty, used only while no Folis Liberty exists ---------
+# Until the Liberty writer's views/lib/folis__{tt,ss}_025C_0v45.lib exist
+# (in the run folder's views/ or the committed views/lib/), this test writes
+# a stand-in into its own run folder (never committed). Its numbers are
+# plausible guesses for inv_1 at 0.45 V (delays 100-2000 ns), not measured.
+proc standin_liberty {corner file} {
+    set k [expr {$corner eq "ss_025C_0v45" ? 3.0 : 1.0}]
+    set proc [string range $corner 0 1]
+    set tr {10 100 500 1000 5000}
+    set ld {0.0005 0.002 0.006 0.02 0.05}
+    proc tbl {tr ld k d0 a r} {
+        set rows {}
+        foreach t $tr {
+            set row {}
+            foreach c $ld { lappend row [format %.3f [expr {$k*($d0 + $a*$t + $r*$c)}]] }
+            lappend rows "\"[join $row {, }]\""
+        }
+        return [join $rows ", \\\n                    "]
+    }
+    set idx "index_1 (\"[join $tr {, }]\"); index_2 (\"[join $ld {, }]\");"
+    set t ""
+    append t "/* STAND-IN Liberty for block flow development: the numbers are plausible\n"
+    append t "   guesses, not a characterisation of folis__inv_1. */\n"
+    append t "library (folis__$corner) {\n"
+    append t "  delay_model : table_lookup;\n  time_unit : \"1ns\";\n  voltage_unit : \"1V\";\n"
+    append t "  current_unit : \"1uA\";\n  capacitive_load_unit (1, pf);\n  leakage_power_unit : \"1nW\";\n"
+    append t "  pulling_resistance_unit : \"1kohm\";\n"
+    append t "  input_threshold_pct_rise : 50; input_threshold_pct_fall : 50;\n"
+    append t "  output_threshold_pct_rise : 50; output_threshold_pct_fall : 50;\n"
+    append t "  slew_lower_threshold_pct_rise : 10; slew_upper_threshold_pct_rise : 90;\n"
+    append t "  slew_lower_threshold_pct_fall : 10; slew_upper_threshold_pct_fall : 90;\n"
+    append t "  nom_process : 1; nom_temperature : 25; nom_voltage : 0.45;\n"
+    append t "  operating_conditions ($corner) { process : 1; temperature : 25; voltage : 0.45; }\n"
+    append t "  default_operating_conditions : $corner;\n"
+    append t "  voltage_map (VPWR, 0.45); voltage_map (VPB, 0.45); voltage_map (VGND, 0); voltage_map (VNB, 0);\n"
+    append t "  lu_table_template (t5x5) { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance; $idx }\n"
+    append t "  cell (folis__inv_1) {\n    area : 3.7536;\n    cell_leakage_power : 0.01;\n"
+    foreach {p d} {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} {
+        if {$d in {nwell pwell}} {
+            append t "    pg_pin ($p) { pg_type : $d; physical_connection : device_layer; voltage_name : $p; }\n"
+        } else {
+            append t "    pg_pin ($p) { pg_type : $d; voltage_name : $p; }\n"
+        }
+    }
+    append t "    pin (A) { direction : input; capacitance : 0.0015; related_power_pin : VPWR; related_ground_pin : VGND; }\n"
+    append t "    pin (Y) {\n      direction : output; function : \"!A\"; max_capacitance : 0.05; max_transition : 5000;\n"
+    append t "      related_power_pin : VPWR; related_ground_pin : VGND;\n"
+    append t "      timing () {\n        related_pin : \"A\"; timing_sense : negative_unate; timing_type : combinational;\n"
+    foreach {g d0 a r} {cell_rise 60 0.25 45000 cell_fall 40 0.2 30000 rise_transition 40 0.05 90000 fall_transition 30 0.05 60000} {
+        append t "        $g (t5x5) { $idx values ([tbl $tr $ld $k $d0 $a $r]); }\n"
+    }
+    append t "      }\n    }\n  }\n"
+    append t "  cell (folis__fill_1) {\n    area : 1.2512;\n    dont_use : true;\n"
+    foreach {p d} {VPWR primary_power VGND primary_ground} {
+        append t "    pg_pin ($p) { pg_type : $d; voltage_name : $p; }\n"
+    }
+    append t "  }\n}\n"
+    file mkdir [file dirname $file]
+    set fh [open $file w]; puts -nonewline $fh $t; close $fh
+    return $file
+}
+
+set ::B(standin) 0
+foreach c [folis::corners timing] {
+    if {[catch {folis::block::liberty $c} f]} {
+        set f [standin_liberty $c [folis::rundir views lib folis__$c.lib]]
+    }
+    # A stand-in written by an earlier run of this test is known by its header.
+    if {[string match "/\* STAND-IN*" [folis::readfile $f]]} { set ::B(standin) 1 }
+}
+if {$::B(standin)} {
+    puts "note: the Liberty in use is this test's stand-in in [folis::rundir views lib] (no Folis Liberty exists yet)"
+}
+set ::B(top) tiny
+set ::B(out) [folis::rundir block tiny]
+
+# Runs `tclsh folis.tcl ARGS` in a child with FOLIS_RUN set to RUN; returns
+# {status output}. Only FOLIS_RUN is set and put back, element by element.
+proc folis_child {tree run args} {
+    set had [info exists ::env(FOLIS_RUN)]
+    if {$had} { set saved $::env(FOLIS_RUN) }
+    set ::env(FOLIS_RUN) $run
+    set code [catch {exec [info nameofexecutable] [file join $tree folis.tcl] {*}$args </dev/null 2>@1} out opt]
+    if {$had} { set ::env(FOLIS_RUN) $saved } else { unset ::env(FOLIS_RUN) }
+    set st 0
+    if {$code} {
+        set ec [dict get $opt -errorcode]
+        set st [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+    }
+    return [list $st $out]
+}
+
+# ---- the whole block -----------------------------------------------------
+test block_all_steps_pass[expr {$::B(standin) ? "_standin_liberty" : ""}] {
+    lassign [folis_child $::T(root) [folis::rundir] block] st out
+    foreach l [split $out \n] { puts "  | $l" }
+    set steps {}
+    foreach l [split $out \n] {
+        if {[regexp {^(\S+)\s+(pass|fail|cannot-run|listed)\s+(.*)$} $l -> step status reason]} {
+            dict set steps $step $status
+        }
+    }
+    foreach s {liberty-tt_025C_0v45 liberty-ss_025C_0v45 views synth pnr merge drc lvs sta-tt_025C_0v45 sta-ss_025C_0v45} {
+        assert {[dict exists $steps $s]} "no line for step $s"
+        assert_eq [dict get $steps $s] pass "step $s"
+    }
+    assert_eq $st 0 "exit status"
+    assert_match {synth\s+pass\s+8 folis__inv_1, no other cell} $out "synth line"
+    assert_match {unmet\s+listed\s+repair_design/repair_timing wait for buf_2} $out "unmet row"
+}
+
+test block_spef_max_rc_above_nom {
+    # tt reads the nominal RC SPEF, ss the maximum: every net's total
+    # capacitance at max is at least nom's, and some are larger.
+    set tot {}
+    foreach c {tt_025C_0v45 ss_025C_0v45} {
+        set f [file join $::B(out) pnr $::B(top).$c.spef]
+        foreach {- net cap} [regexp -all -inline -line {^\*D_NET (\S+) ([0-9.eE+-]+)$} [folis::readfile $f]] {
+            dict set tot $c $net $cap
+        }
+    }
+    assert {[dict size [dict get $tot tt_025C_0v45]] > 0} "no *D_NET in the tt SPEF"
+    assert_eq [lsort [dict keys [dict get $tot tt_025C_0v45]]] [lsort [dict keys [dict get $tot ss_025C_0v45]]] "nets of the two SPEFs"
+    set larger 0
+    dict for {n v} [dict get $tot tt_025C_0v45] {
+        set m [dict get $tot ss_025C_0v45 $n]
+        assert {$m >= $v} "net $n: max RC $m below nom $v"
+        if {$m > $v} { incr larger }
+    }
+    assert {$larger > 0} "the max RC SPEF equals the nom one"
+}
+
+# ---- planted faults on copies of the block's outputs ---------------------
+test block_drc_planted_gds_shape_moved_fails {
+    set d [scratch gds_moved]
+    set in [file join $::B(out) gds $::B(top).gds]
+    set copy [file join $d in.gds]
+    file copy $in $copy
+    set moved [file join $d moved.gds]
+    # A Magic edit on the copy: the polycont of folis__inv_1 (0.40-0.57 x
+    # 1.075-1.245 um in the cell) moved 0.1 um left, off its poly pad.
+    set s [folis::writefile [file join $d edit.tcl] [string map [list @IN $copy @OUT $moved] {
+drc off
+gds readonly false
+gds read @IN
+load folis__inv_1
+units microns
+box 0.40 1.075 0.57 1.245
+select area polycont
+if {[llength [lindex [what -list] 0]] == 0} { puts "folis: nothing selected"; quit -noprompt }
+move w 0.1
+select clear
+load tiny
+gds write @OUT
+puts "FOLIS-END edit"
+quit -noprompt
+}]]
+    set rc [folis::pdkfile libs.tech magic $::env(PDK).magicrc]
+    set t [folis::run [file join $d edit.log] [list [folis::tool magic] -dnull -noconsole -rcfile $rc $s]]
+    folis::require_sentinel $t edit [file join $d edit.log]
+    set r [folis::block::drc $::B(top) $moved [file join $d drc]]
+    assert_eq [dict get $r status] fail "block DRC of the moved polycont: [dict get $r reason]"
+    set e [lindex [dict get $r errors] 0]
+    assert_match {^-?[0-9.]+ -?[0-9.]+ -?[0-9.]+ -?[0-9.]+$} [lindex $e 0] "error coordinates"
+    assert_match {\S} [lindex $e 1] "error rule text"
+}
+
+test block_drc_planted_def_cell_moved_fails {
+    set d [scratch def_moved]
+    set def [folis::readfile [file join $::B(out) pnr $::B(top).def]]
+    # u0 moved up half a row (1.36 um): its n-diffusion lands in the row's nwell.
+    assert {[regexp {\n\s*- u0 folis__inv_1 \+ PLACED \( (\d+) (\d+) \)} $def -> x y]} "u0 in the DEF"
+    set n [regsub {(\n\s*- u0 folis__inv_1 \+ PLACED \( )(\d+) (\d+)( \))} $def "\\1$x [expr {$y + 1360}]\\4" def]
+    assert_eq $n 1 "u0's placement line"
+    set f [folis::writefile [file join $d $::B(top).def] $def]
+    set gds [lsort [glob [file join $::B(out) views *.gds]]]
+    set m [folis::block::merge [folis::block::design] $f $gds [file join $d gds]]
+    assert_eq [dict get $m status] pass "merge of the moved DEF: [dict get $m reason]"
+    set r [folis::block::drc $::B(top) [dict get $m gds] [file join $d drc]]
+    assert_eq [dict get $r status] fail "block DRC of the moved cell: [dict get $r reason]"
+}
+
+test block_lvs_planted_outputs_swapped_fails {
+    set d [scratch lvs_swap]
+    set v [folis::readfile [file join $::B(out) pnr $::B(top).pg.v]]
+    # Two inverter outputs swapped: the one driving y[2] drives y[3] and back.
+    set v2 [string map {".Y(y\[2\])" ".Y(@A)" ".Y(y\[3\])" ".Y(@B)"} $v]
+    set v2 [string map {".Y(@A)" ".Y(y\[3\])" ".Y(@B)" ".Y(y\[2\])"} $v2]
+    assert {$v2 ne $v} "the swap changed nothing"
+    set f [folis::writefile [file join $d $::B(top).pg.v] $v2]
+    set cdl [file join $::T(root) cells inv_1 folis__inv_1.cdl]
+    set r [folis::block::lvs $::B(top) [file join $::B(out) gds $::B(top).gds] $f [list $cdl] [file join $d lvs]]
+    assert_eq [dict get $r status] fail "block LVS with swapped outputs: [dict get $r reason]"
+    # The same run on the unchanged netlist passes.
+    set r [folis::block::lvs $::B(top) [file join $::B(out) gds $::B(top).gds] [file join $::B(out) pnr $::B(top).pg.v] [list $cdl] [file join $d lvs_same]]
+    assert_eq [dict get $r status] pass "block LVS of the unchanged netlist: [dict get $r reason]"
+}
+
+test block_missing_liberty_cannot_run {
+    # A copy of the project's sources without views/, run with an empty run folder.
+    set d [scratch nolib]
+    set tree [file join $d tree]
+    file mkdir $tree
+    foreach x {folis.tcl lib block cells magic netgen spec} {
+        file copy [file join $::T(root) $x] [file join $tree $x]
+    }
+    lassign [folis_child $tree [file join $d run] block] st out
+    assert_eq $st 2 "exit status without a Liberty; output: $out"
+    assert_match {liberty-tt_025C_0v45\s+cannot-run\s+.*folis__tt_025C_0v45\.lib} $out "the missing file is named"
+    assert_match {synth\s+cannot-run\s+needs} $out "synth waits for the Liberty"
+}
+
+test block_liberty_run_views_before_committed {
+    set saved [expr {[info exists ::env(FOLIS_RUN)] ? $::env(FOLIS_RUN) : ""}]
+    set d [scratch libpick]
+    set ::env(FOLIS_RUN) $d
+    set code [catch {
+        set cands [folis::block::liberty_candidates tt_025C_0v45]
+        assert_eq [lindex $cands 0] [file join $d views lib folis__tt_025C_0v45.lib] "first place"
+        assert_eq [lindex $cands end] [file join $::T(root) views lib folis__tt_025C_0v45.lib] "last place"
+        folis::writefile [file join $d views lib folis__tt_025C_0v45.lib] "library (x) { }\n"
+        assert_eq [folis::block::liberty tt_025C_0v45] [file join $d views lib folis__tt_025C_0v45.lib] "run/views first"
+    } err]
+    set ::env(FOLIS_RUN) $saved
+    if {$code} { error $err }
+}
+
+# ---- the gates on synthetic reports --------------------------------------
+proc netlist_with {n {extra ""}} {
+    set t "module tiny(a, y);\n  input \[3:0\] a;\n  output \[3:0\] y;\n  wire \[3:0\] n;\n"
+    for {set i 0} {$i < $n} {incr i} { append t "  folis__inv_1 u$i (\n    .A(a\[0\]),\n    .Y(n\[0\])\n  );\n" }
+    append t $extra "endmodule\n"
+    return $t
+}
+foreach {tag n extra want} {
+    8_inverters_pass 8 "" pass
+    7_inverters_fail 7 "" fail
+    9_inverters_fail 9 "" fail
+    other_cell_fails 8 "  folis__buf_2 b0 (.A(a\[1\]), .X(y\[1\]));\n" fail
+    assign_cannot_run 8 "  assign y\[0\] = a\[0\];\n" cannot-run
+    garbled_cannot_run 8 "  folis__inv_1 u9 .A(a);\n" cannot-run
+} {
+    test block_synth_gate_$tag [string map [list @N $n @E [list $extra] @W $want @T $tag] {
+        set f [folis::writefile [file join [scratch synth_@T] n.v] [netlist_with @N @E]]
+        set r [folis::block::check_cells $f {folis__inv_1 8}]
+        assert_eq [dict get $r status] @W "synth gate: [dict get $r reason]"
+    }]
+}
+test block_synth_gate_missing_netlist_cannot_run {
+    set r [folis::block::check_cells [file join [scratch synth_missing] none.v] {folis__inv_1 8}]
+    assert_eq [dict get $r status] cannot-run "synth gate: [dict get $r reason]"
+}
+
+foreach {tag log drc want} {
+    0_pass      "Number of violations = 3.\nNumber of violations = 0.\n" "" pass
+    1_fail      "Number of violations = 0.\nNumber of violations = 1.\n" "" fail
+    drc_listed_fail "Number of violations = 0.\n" "violation type: Short\n" fail
+    no_line_cannot_run "detailed_route crashed\n" "" cannot-run
+} {
+    set ::B(route,$tag) [list [subst -nocommands -novariables $log] [subst -nocommands -novariables $drc]]
+    test block_route_gate_$tag [string map [list @W $want @T $tag] {
+        set d [scratch route_@T]
+        lassign $::B(route,@T) log drc
+        set r [folis::block::route_verdict [folis::writefile [file join $d or.log] $log] [folis::writefile [file join $d r.drc] $drc]]
+        assert_eq [dict get $r status] @W "route gate: [dict get $r reason]"
+    }]
+}
+test block_route_gate_missing_drc_report_cannot_run {
+    set d [scratch route_nodrc]
+    set r [folis::block::route_verdict [folis::writefile [file join $d or.log] "Number of violations = 0.\n"] [file join $d none.drc]]
+    assert_eq [dict get $r status] cannot-run "route gate: [dict get $r reason]"
+}
+
+foreach {tag lines want} {
+    8_pass        {folis__inv_1 8 sky130_fd_sc_hd__tapvpwrvgnd_1 4 folis__fill_1 20} pass
+    7_fail        {folis__inv_1 7 sky130_fd_sc_hd__tapvpwrvgnd_1 4 folis__fill_1 20} fail
+    9_fail        {folis__inv_1 9 sky130_fd_sc_hd__tapvpwrvgnd_1 4 folis__fill_1 20} fail
+    no_tap_fail   {folis__inv_1 8 folis__fill_1 20} fail
+    no_fill_fail  {folis__inv_1 8 sky130_fd_sc_hd__tapvpwrvgnd_1 4} fail
+    other_fail    {folis__inv_1 8 sky130_fd_sc_hd__tapvpwrvgnd_1 4 folis__fill_1 20 sky130_fd_sc_hd__inv_1 1} fail
+    none_cannot_run {} cannot-run
+} {
+    test block_placed_gate_$tag [string map [list @L [list $lines] @W $want] {
+        set t "OpenROAD log\n"
+        foreach {m n} @L { append t "folis: master $m $n\n" }
+        set r [folis::block::placed_verdict $t {folis__inv_1 8} {sky130_fd_sc_hd__tapvpwrvgnd_1 folis__fill_1}]
+        assert_eq [dict get $r status] @W "placement gate: [dict get $r reason]"
+    }]
+}
+
+test block_merge_missing_def_cannot_run {
+    set d [scratch merge_nodef]
+    set gds [lsort [glob [file join $::B(out) views *.gds]]]
+    set r [folis::block::merge [folis::block::design] [file join $d none.def] $gds [file join $d gds]]
+    assert_eq [dict get $r status] cannot-run "merge: [dict get $r reason]"
+}
+
+test block_merge_garbled_def_cannot_run {
+    set d [scratch merge_garbled]
+    set def [folis::readfile [file join $::B(out) pnr $::B(top).def]]
+    set f [folis::writefile [file join $d $::B(top).def] [string range $def 0 [expr {[string first "COMPONENTS" $def] - 1}]]]
+    set gds [lsort [glob [file join $::B(out) views *.gds]]]
+    set r [folis::block::merge [folis::block::design] $f $gds [file join $d gds]]
+    assert_eq [dict get $r status] cannot-run "merge of a DEF cut before its components: [dict get $r reason]"
+}
+
+set ::B(drchead) "# DRC report\nunits um_per_internal 0.005\ncell tiny width 21.690 height 30.000\n"
+foreach {tag body want} {
+    0_errors_pass "count 0 total 0\nFOLIS-END blockdrc\n" pass
+    1_error_fails "error | 1.000 2.000 1.100 2.100 | Metal1 spacing < 0.14um (met1.2)\ncount 1 total 1\nFOLIS-END blockdrc\n" fail
+    no_sentinel_cannot_run "count 0 total 0\n" cannot-run
+    garbled_line_cannot_run "errr | 1 2 3 4 | x\ncount 0 total 0\nFOLIS-END blockdrc\n" cannot-run
+    count_mismatch_cannot_run "error | 1.000 2.000 1.100 2.100 | Metal1 spacing (met1.2)\ncount 2 total 2\nFOLIS-END blockdrc\n" cannot-run
+    no_count_cannot_run "FOLIS-END blockdrc\n" cannot-run
+    total_disagrees_cannot_run "count 0 total 3\nFOLIS-END blockdrc\n" cannot-run
+} {
+    set ::B(drc,$tag) [subst -nocommands -novariables $body]
+    test block_drc_gate_$tag [string map [list @W $want @T $tag] {
+        set f [folis::writefile [file join [scratch drc_@T] r.rpt] "$::B(drchead)$::B(drc,@T)"]
+        set r [folis::block::drc_parse $f]
+        assert_eq [dict get $r status] @W "block DRC gate: [dict get $r reason]"
+    }]
+}
+test block_drc_gate_missing_report_cannot_run {
+    set r [folis::block::drc_parse [file join [scratch drc_missing] none.rpt]]
+    assert_eq [dict get $r status] cannot-run "block DRC gate: [dict get $r reason]"
+}
+
+# LVS verdict on the block run's own report, then on garbled copies.
+test block_lvs_gate_real_report_passes {
+    set r [folis::block::lvs_verdict [file join $::B(out) lvs $::B(top).lvs.rpt] [file join $::B(out) lvs $::B(top).lvs.json]]
+    assert_eq [dict get $r status] pass "block LVS gate: [dict get $r reason]"
+}
+test block_lvs_gate_mismatch_fails {
+    set d [scratch lvs_mismatch]
+    set t [folis::readfile [file join $::B(out) lvs $::B(top).lvs.rpt]]
+    set i [string last "Final result:" $t]
+    set f [folis::writefile [file join $d r.rpt] "[string range $t 0 [expr {$i - 1}]]Final result: Netlists do not match.\n"]
+    set r [folis::block::lvs_verdict $f [file join $::B(out) lvs $::B(top).lvs.json]]
+    assert_eq [dict get $r status] fail "block LVS gate: [dict get $r reason]"
+}
+test block_lvs_gate_garbled_json_cannot_run {
+    set d [scratch lvs_json]
+    set j [folis::writefile [file join $d r.json] "\[ \x7b\"name\": \[\"tiny\""]
+    set r [folis::block::lvs_verdict [file join $::B(out) lvs $::B(top).lvs.rpt] $j]
+    assert_eq [dict get $r status] cannot-run "block LVS gate: [dict get $r reason]"
+}
+test block_lvs_gate_truncated_report_cannot_run {
+    set d [scratch lvs_trunc]
+    set t [folis::readfile [file join $::B(out) lvs $::B(top).lvs.rpt]]
+    set f [folis::writefile [file join $d r.rpt] [string range $t 0 [expr {[string first "Final result:" $t] - 1}]]]
+    set r [folis::block::lvs_verdict $f [file join $::B(out) lvs $::B(top).lvs.json]]
+    assert_eq [dict get $r status] cannot-run "block LVS gate: [dict get $r reason]"
+}
+
+# STA verdict: worst slack >= 0 (0 passes, -0.001 fails), no violator, every
+# output constrained; the worst is the least slack, in either order.
+proc sta_log {slacks worst {viol {0 0 0}} {unc 0} {sentinel 1}} {
+    set t "folis: corner tt_025C_0v45\n"
+    foreach {p s} $slacks { append t "folis: slack $p $s\n" }
+    set n [expr {[llength $slacks] / 2 + $unc}]
+    for {set i 0} {$i < $unc} {incr i} { append t "folis: unconstrained u$i\n" }
+    append t "folis: endpoints $n unconstrained $unc\n"
+    append t "folis: worst_slack max $worst\n"
+    append t "folis: violators max_slew [lindex $viol 0] max_capacitance [lindex $viol 1] max_fanout [lindex $viol 2]\n"
+    if {$sentinel} { append t "FOLIS-END sta\n" }
+    return $t
+}
+foreach {tag slacks worst viol unc sentinel nout want} {
+    slack_0_passes           {y[0] 0.000 y[1] 5 y[2] 6 y[3] 7}       0.000  {0 0 0} 0 1 4 pass
+    slack_plus_passes        {y[0] 0.001 y[1] 5 y[2] 6 y[3] 7}       0.001  {0 0 0} 0 1 4 pass
+    slack_minus_fails        {y[0] -0.001 y[1] 5 y[2] 6 y[3] 7}      -0.001 {0 0 0} 0 1 4 fail
+    worst_first_fails        {y[0] -1 y[1] 5 y[2] 6 y[3] 7}          -1     {0 0 0} 0 1 4 fail
+    worst_last_fails         {y[0] 7 y[1] 6 y[2] 5 y[3] -1}          -1     {0 0 0} 0 1 4 fail
+    max_slew_1_fails         {y[0] 1 y[1] 5 y[2] 6 y[3] 7}          1      {1 0 0} 0 1 4 fail
+    max_cap_1_fails          {y[0] 1 y[1] 5 y[2] 6 y[3] 7}          1      {0 1 0} 0 1 4 fail
+    max_fanout_1_fails       {y[0] 1 y[1] 5 y[2] 6 y[3] 7}          1      {0 0 1} 0 1 4 fail
+    unconstrained_fails      {y[0] 1 y[1] 5 y[2] 6}                 1      {0 0 0} 1 1 4 fail
+    no_sentinel_cannot_run   {y[0] 1 y[1] 5 y[2] 6 y[3] 7}          1      {0 0 0} 0 0 4 cannot-run
+    endpoints_short_cannot_run {y[0] 1 y[1] 5 y[2] 6}               1      {0 0 0} 0 1 4 cannot-run
+    worst_disagrees_cannot_run {y[0] 1 y[1] 5 y[2] 6 y[3] 7}        5      {0 0 0} 0 1 4 cannot-run
+    nonnumeric_cannot_run    {y[0] INF y[1] 5 y[2] 6 y[3] 7}        5      {0 0 0} 0 1 4 cannot-run
+} {
+    test block_sta_gate_$tag [string map [list @S [list $slacks] @K $worst @V [list $viol] @U $unc @E $sentinel @N $nout @W $want @T $tag] {
+        set f [folis::writefile [file join [scratch sta_@T] sta.log] [sta_log @S @K @V @U @E]]
+        set r [folis::block::sta_parse $f sta-tt_025C_0v45 @N]
+        assert_eq [dict get $r status] @W "STA gate: [dict get $r reason]"
+        if {"@T" in {worst_first_fails worst_last_fails}} {
+            assert_eq [dict get $r worst_slack] -1 "the worst slack is the least"
+        }
+    }]
+}
+test block_sta_gate_missing_log_cannot_run {
+    set r [folis::block::sta_parse [file join [scratch sta_missing] none.log] sta-tt_025C_0v45 4]
+    assert_eq [dict get $r status] cannot-run "STA gate: [dict get $r reason]"
+}
+test block_sta_gate_real_logs_pass {
+    foreach c [folis::corners timing] {
+        set r [folis::block::sta_parse [file join $::B(out) sta sta.$c.log] sta-$c 4]
+        assert_eq [dict get $r status] pass "STA gate at $c: [dict get $r reason]"
+    }
+}

@@ -1,0 +1,24 @@
+# block/ -- the Folis block flow
+
+`tclsh folis.tcl block` runs `folis::block::main` (lib/folis/block.tcl) on the
+tiny block, a small form of the checker8 block of the Folis library
+specification, §10: four inputs a[3:0], four outputs y[3:0], each input
+through two folis__inv_1 to its output. Outputs go to the run folder
+(`$FOLIS_RUN/block/tiny/`), never to the tree.
+
+| file | run by | what it does |
+| --- | --- | --- |
+| tiny/tiny.v | Yosys | the RTL; each rank of inverters is a module kept apart until mapped |
+| tiny/tiny.sdc | OpenROAD, OpenSTA | virtual clock vclk 20000 ns, I/O delays 2000 ns, input transition 1000 ns, load 0.006 pF |
+| signoff.sdc | OpenSTA | derates (cell 1.10/0.90, net 1.05/0.95) and limits (5000 ns, 0.05 pF, fanout 8) |
+| synth.tcl, inv_map.v | yosys -c | synthesis to the Folis Liberty; the netlist must hold 8 folis__inv_1 and nothing else |
+| openroad.tcl | openroad | floorplan (unithd), kit tracks, taps every 14 um, met1 rails + met4 straps, pins, placement, routing, fill, DEF, netlists, SPEF per corner RC |
+| merge.tcl | Magic | the block GDS: the cells' GDS, the tech LEF, the DEF |
+| drc.tcl | Magic | drc(full) on the merged GDS; every error with rule and box |
+| extract.tcl | Magic | the flat LVS netlist of the merged GDS |
+| lvs.tcl | Netgen | extracted block against the OpenROAD netlist with power pins over the cells' CDLs |
+| sta.tcl | sta | one run per library corner with that corner's SPEF |
+
+Each script ends by printing a `FOLIS-END <step>` line; a step without it
+could not run. Repair steps (repair_design, repair_timing) need a buffer and
+wait for buf_2: that is a row of the unmet list.
