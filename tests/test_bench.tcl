@@ -9,7 +9,7 @@
 #      from the fixture's own formulas; its limits on each side; and the
 #      planted Liberty bugs as patches (tests/patches/bench_*.patch).
 #   3. The real Liberty (views/lib/folis__CORNER.lib, or $FOLIS_BENCH_LIBDIR)
-#      against one ngspice session per corner on the R+C netlist extracted
+#      against one ngspice session per corner on the C netlist extracted
 #      from cells/inv_1; the same planted bugs as structural edits of a copy.
 #      A missing Liberty fails as could-not-run.
 #   4. FO4 figures of the reports against the bench's FO4 circuit.
@@ -326,11 +326,11 @@ proc libdir {} {
 }
 proc libfile {corner} { return [file join [libdir] folis__$corner.lib] }
 
-# The R+C netlist of inv_1, extracted once.
+# The extracted C netlist of inv_1 (the one characterisation runs on), extracted once.
 proc netlist {} {
     if {![info exists ::NETLIST]} {
         set d [folis::mkrundir bench ext]
-        set ::NETLIST [dict get [folis::extract::run $::CELL [file join $::T(root) cells inv_1] $d] rc]
+        set ::NETLIST [dict get [folis::extract::run $::CELL [file join $::T(root) cells inv_1] $d] c]
     }
     return $::NETLIST
 }
@@ -438,13 +438,13 @@ proc fo4 {corner} {
     return $res
 }
 
-proc fo4_against {file key corner} {
+proc fo4_against {file key corner {extra {}}} {
     set row [bench::md_row $file $corner $key]
     set f [folis::spec pdp_frequency_hz]
     set bf [bench::fo4_figures [fo4 $corner] $f]
     set res {}
-    foreach {col k tol} {tpLH tpLH 0.10 tpHL tpHL 0.10 tpd tpd 0.10 {tr Y} tr 0.10 {tf Y} tf 0.10
-                         E/cycle ecycle_fJ 0.15 leakage leakage_pW 0.15 P_avg pavg_nW 0.15 PDP pdp_aJ 0.15} {
+    foreach {col k tol} [concat {tpLH tpLH 0.10 tpHL tpHL 0.10 tpd tpd 0.10 {tr Y} tr 0.10 {tf Y} tf 0.10
+                         E/cycle ecycle_fJ 0.15 leakage leakage_pW 0.15 P_avg pavg_nW 0.15 PDP pdp_aJ 0.15} $extra] {
         lappend res [bench::within "$col" [dict get $bf $k] [bench::md_num $row $col $file] $tol]
     }
     return $res
@@ -489,6 +489,6 @@ foreach corner $::CORNERS {
     test "fo4 $corner: reports/inv_1_fo4.md against the bench" [list apply {{corner} {
         set f [file join $::T(root) reports inv_1_fo4.md]
         if {![file exists $f]} { error "$f is missing: the FO4 report cannot be compared" {} {FOLIS CANNOTRUN} }
-        assert_all_pass [fo4_against $f inv_1 $corner]
+        assert_all_pass [fo4_against $f inv_1 $corner {E/transition etrans_fJ 0.15}]
     }} $corner]
 }

@@ -276,3 +276,44 @@ test lef_garbled_or_missing_cannot_run {
     status_is [folis::lef::check $g $name inv_1 $::ref] cannot-run
     status_is [folis::lef::check [file join $d none.lef] $name inv_1 $::ref] cannot-run
 }
+
+# --- Extraction: the C and R+C netlists compared ---------------------------
+set xdir [file join [folis::rundir] scratch extract]
+set xnets [folis::extract::run $name $ref $xdir]
+test extract_reference_c_and_rc_agree_but_for_extresist {
+    set r [folis::extract::compare [dict get $xnets c] [dict get $xnets rc]]
+    status_is $r pass
+    assert_match {Y 0.1\+0.234} [dict get $r reason] "Y's substrate and coupling capacitance"
+}
+# The Y-A coupling capacitor of the R+C netlist raised by 1.05 x the
+# smaller of Y's and A's limits (cap_tolerance) fails; by 0.95 x it passes.
+# One substrate capacitor of either netlist changed by 0.01 fF fails:
+# extresist does not explain it.
+foreach {f want} {1.05 fail 0.95 pass} {
+    test "extract_rc_coupling_raised_$f\_limit_$want" [list apply {{f want} {
+        set d [scratch xc$f]
+        set t [folis::readfile [dict get $::xnets rc]]
+        assert {[regexp -line {^(C\S+ Y A )([0-9.]+)f$} $t -> head v]} "the Y-A coupling in the R+C netlist"
+        set cs [folis::extract::cap_split [dict get $::xnets c] VNB]
+        set lim [expr {min([folis::extract::cap_tolerance [expr {[dict get $cs Y sub] + [dict get $cs Y coup]}]],
+                           [folis::extract::cap_tolerance [expr {[dict get $cs A sub] + [dict get $cs A coup]}]])}]
+        set nf [folis::writefile [file join $d rc.spice] [regsub -line {^(C\S+ Y A )([0-9.]+)f$} $t "\\1[expr {$v + $f * $lim}]f"]]
+        set r [folis::extract::compare [dict get $::xnets c] $nf]
+        status_is $r $want
+        if {$want eq "fail"} { assert_match {net (Y|A): couplings} [dict get $r reason] }
+    }} $f $want]
+}
+foreach which {c rc} {
+    test "extract_$which\_substrate_cap_changed_fails" [list apply {{which} {
+        set d [scratch xs$which]
+        set t [folis::readfile [dict get $::xnets $which]]
+        assert {[regexp -line {^(C\S+ Y VNB )([0-9.]+)f} $t -> head v]} "Y to VNB in the $which netlist"
+        set f [folis::writefile [file join $d n.spice] [regsub -line {^(C\S+ Y VNB )([0-9.]+)f} $t "\\1[expr {$v + 0.01}]f"]]
+        set c [dict get $::xnets c]; set rc [dict get $::xnets rc]
+        if {$which eq "c"} { set c $f } else { set rc $f }
+        status_is [folis::extract::compare $c $rc] fail
+    }} $which]
+}
+test extract_compare_missing_netlist_cannot_run {
+    status_is [folis::extract::compare [file join $xdir nokit.spice] [dict get $xnets rc]] cannot-run
+}

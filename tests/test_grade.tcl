@@ -151,3 +151,94 @@ test delay_judge_missing_or_garbled_cannot_run {
     assert_eq [dict get [folis::grade::delay_verdict $sub [ref_delays] 1.10] status] cannot-run
     assert_eq [dict get [folis::grade::delay_verdict {} {} 1.10] status] cannot-run
 }
+
+# --- Whole grades (each runs Magic, Netgen and four ngspice sessions) -----
+# The grader's own session logs of the reference, kept for the -logs cases.
+set reflogs [file join [folis::rundir] scratch reflogs]
+proc keep_logs {} {
+    file delete -force $::reflogs
+    file mkdir $::reflogs
+    foreach c [folis::corners swing] {
+        set f [folis::rundir grade lab1 sub inv_1 sim $c $::name.$c.log]
+        if {![file exists $f]} { error "the grader left no log $f" }
+        file copy $f [file join $::reflogs $c.log]
+    }
+}
+proc assert_lines {out want} {
+    dict for {g st} $want {
+        lassign [line_of $out $g] s k
+        assert_eq $k $st "$g"
+    }
+}
+
+test reference_copy_scores_100 {
+    lassign [grade [submission refcopy]] st out
+    assert_eq $st 0 "exit status ($out)"
+    assert_eq [total_of $out] 100 "total"
+    assert_lines $out {DRC pass LVS pass swing pass delay pass LEF pass}
+    assert_match {could not run: none} $out
+    keep_logs
+}
+
+# §8.4: the sessions' logs handed to the grader with -logs instead of running
+# ngspice: intact, they give the same grade; truncated, swing and delay
+# are could-not-run and the exit status is 2.
+test reference_logs_intact_score_100 {
+    lassign [grade [submission logsok] -logs $::reflogs] st out
+    assert_eq $st 0 "exit status ($out)"
+    assert_eq [total_of $out] 100 "total"
+}
+foreach {tag how} {
+    truncated_tt   {tt_025C_0v45 half}
+    truncated_fs   {fs_025C_0v45 half}
+    sentinel_lost  {ss_025C_0v45 nosentinel}
+    missing_sf     {sf_025C_0v45 missing}
+} {
+    test "truncated_log_$tag\_swing_and_delay_could_not_run" [list apply {{tag how} {
+        lassign $how corner kind
+        set logs [file join [scratch logs_$tag] logs]
+        file copy $::reflogs $logs
+        set f [file join $logs $corner.log]
+        set t [folis::readfile $f]
+        switch $kind {
+            half       { folis::writefile $f [string range $t 0 [expr {[string length $t] / 2}]] }
+            nosentinel { folis::writefile $f [string map {"FOLIS-END sim" ""} $t] }
+            missing    { file delete $f }
+        }
+        lassign [grade [submission sub_$tag] -logs $logs] st out
+        assert_eq $st 2 "exit status ($out)"
+        assert_lines $out {DRC pass LVS pass swing cannot-run delay cannot-run LEF pass}
+        assert_eq [total_of $out] 60 "total: DRC, LVS and LEF only"
+        assert_match "swing: ngspice: $corner" $out "the corner is named in the could-not-run list"
+    }} $tag $how]
+}
+
+# §8.5: one device's W just past the tolerance, two ports swapped on the
+# CDL's .subckt line: LVS alone fails. The layout is the reference's, byte
+# for byte, so its sessions are the reference's: the grade reads the
+# reference's logs (-logs) rather than running them again.
+foreach {patch want total} {
+    lvs_cdl_w_past        fail 75
+    lvs_cdl_w_inside      pass 100
+    lvs_cdl_ports_swapped fail 75
+} {
+    test "grader_$patch\_lvs_$want" [list apply {{patch want total} {
+        set d [submission $patch $patch]
+        lassign [grade $d -logs $::reflogs] st out
+        assert_eq $st 0 "exit status ($out)"
+        assert_lines $out [list DRC pass LVS $want swing pass delay pass LEF pass]
+        assert_eq [total_of $out] $total "total"
+    }} $patch $want $total]
+}
+
+# §8.3: the PMOS widened (tests/patches/inv_1_pmos_wide.patch): swing fails
+# at fs only; DRC, LVS and LEF still pass. The grader runs its own sessions.
+test grader_pmos_wide_fails_swing_at_fs_only {
+    lassign [grade [submission pmoswide inv_1_pmos_wide]] st out
+    assert_eq $st 0 "exit status ($out)"
+    assert_lines $out {DRC pass LVS pass swing fail LEF pass}
+    # The one failure listed is fs's VOL: tt, ss and sf pass.
+    assert {[regexp -line {^swing +0/20 +fail +fs_025C_0v45 A=1: VOL of Y is [0-9.]+ % of VDD, above 10.0 %$} $out]} \
+        "the swing line names fs alone: [lindex [regexp -inline -line {^swing .*$} $out] 0]"
+    assert {[total_of $out] <= 80} "total lowered by the swing check's 20"
+}

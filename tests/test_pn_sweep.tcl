@@ -116,7 +116,7 @@ test log_of_another_corner_fails {
 
 # --- the DUT copy ------------------------------------------------------------------
 set rcdir [scratch ext]
-set rc [dict get [folis::extract::run folis__inv_1 [file join $::T(root) cells inv_1] $rcdir] rc]
+set rc [dict get [folis::extract::run folis__inv_1 [file join $::T(root) cells inv_1] $rcdir] c]
 set rctext [folis::readfile $rc]
 test dut_pfet_scaled_with_its_junctions {
     set d [folis::pnsweep::dut_subckt $rctext $rc 3]

@@ -5,7 +5,7 @@ timestamp 1765958400
 << nwell >>
 rect -38 261 130 582
 << pwell >>
-rect 20 -11 72 11
+rect 20 0 72 22
 << locali >>
 rect 0 527 92 561
 rect 0 -17 92 17
@@ -18,7 +18,7 @@ rect 0 -48 92 48
 << labels >>
 flabel metal1 s 29 -17 63 17 0 FreeSans 200 0 0 0 VGND
 port 1 nsew ground bidirectional abutment
-flabel pwell s 29 -11 63 11 0 FreeSans 200 0 0 0 VNB
+flabel pwell s 29 0 63 22 0 FreeSans 200 0 0 0 VNB
 port 2 nsew ground bidirectional
 flabel nwell s 29 527 63 561 0 FreeSans 200 0 0 0 VPB
 port 3 nsew power bidirectional

@@ -9,12 +9,13 @@
 # Exit status: 0 written, 1 usage error, 2 could not run (the reason printed).
 #
 # What is run:
-#  - Magic extracts folis__inv_1 (R+C netlist) into $FOLIS_RUN/lab1_pn_sweep/ext.
+#  - Magic extracts folis__inv_1 (the netlist with parasitic capacitance
+#    that the characteriser reads) into $FOLIS_RUN/lab1_pn_sweep/ext.
 #  - For each k, a copy of that netlist renamed folis__inv_1_pn<k> whose
 #    pfet has w = k x (the nfet's w); its ad/as are w x Ld and pd/ps are
 #    2 x (w + Ld), where Ld = ad/w of the extracted pfet (the drain/source
 #    diffusion's length along the channel, kept). The copy keeps the
-#    reference layout's wiring R and C: only the pfet and its junctions change.
+#    reference layout's wiring capacitance: only the pfet and its junctions change.
 #  - One ngspice session per corner. tt and ss hold, per ratio, the chain
 #    pulse -> inv_1 (driver) -> DUT -> 4 x inv_1 (FO4), the DUT on its own
 #    supply VDUT<k>, the drivers and loads on other supplies; and, per ratio,
@@ -50,7 +51,7 @@ proc folis::pnsweep::num {s what} {
     return $s
 }
 
-# Reads the extracted R+C netlist text of folis__inv_1; returns a dict:
+# Reads the extracted netlist text of folis__inv_1; returns a dict:
 # wn (the nfet's w), wp, ld (the pfet's ad/w), and the lines.
 proc folis::pnsweep::read_rc {text file} {
     set nf {}; set pf {}
@@ -352,11 +353,11 @@ proc folis::pnsweep::report {res meta ratios} {
     lappend L "- Command: `[dict get $meta command]`"
     lappend L "- Date: [dict get $meta date]; [dict get $meta ngspice]; models"
     lappend L "  `[dict get $meta models]`"
-    lappend L "- Inverter under test: the R+C netlist Magic extracts from"
+    lappend L "- Inverter under test: the C netlist (devices and parasitic capacitance) Magic extracts from"
     lappend L "  `cells/inv_1/folis__inv_1.mag` (nfet_01v8_lvt Wn = [dict get $meta wn] um, L = 0.15 um),"
     lappend L "  its pfet_01v8 set to Wp = k x Wn; its ad/as = Wp x Ld and pd/ps ="
     lappend L "  2 x (Wp + Ld), with Ld = [fmt [dict get $meta ld]] um the extracted pfet's ad/w. The"
-    lappend L "  wiring R and C are the reference layout's, not re-extracted for a wider pfet."
+    lappend L "  wiring capacitance is the reference layout's, not re-extracted for a wider pfet."
     lappend L "- Bench: ideal pulse (ramps [format %g [expr {$::folis::pnsweep::t_ramp * 1e9}]] ns, period [format %g [expr {1e6 / $f}]] us) -> inv_1 ->"
     lappend L "  DUT -> 4 x inv_1 (FO4), driver and loads the extracted inv_1 unchanged, on"
     lappend L "  supplies of their own. `.option gmin=1e-18`, maximum step 1/4000 of the half"
@@ -536,7 +537,7 @@ proc folis::pnsweep::main {args} {
     set f [folis::spec pdp_frequency_hz]
     set out [folis::mkrundir lab1_pn_sweep]
     set nets [folis::extract::run folis__inv_1 [file join $root cells inv_1] [file join $out ext]]
-    set rcfile [dict get $nets rc]
+    set rcfile [dict get $nets c]
     set rctext [folis::readfile $rcfile]
     set info [read_rc $rctext $rcfile]
     set duts {}

@@ -1,6 +1,15 @@
 # extract.tcl -- the extracted netlists and the GDS of a cell, from its .mag
-# (magic/extract.tcl and magic/gds.tcl). Folis library specification, §5.5:
-# characterisation runs on the R+C netlist.
+# (magic/extract.tcl and magic/gds.tcl). Folis library specification, §5.5.
+#
+# Characterisation runs on the C netlist (devices and every parasitic
+# capacitance). The R+C netlist is written and compared with it (compare):
+# Magic 8.3.629's extresist adds each coupling capacitor a second time, to
+# the substrate, on both of its nets, and keeps the coupling capacitor too
+# (the Magic issue "`extresist` converts coupling capacitance to substrate
+# capacitance and can double-count preserved coupling caps"). On inv_1 that
+# is 0.23 fF more on Y and 0.17 fF more on A (about 10 % of A's input
+# capacitance), while its resistors (at most 1.5 kOhm) against the devices'
+# subthreshold on-resistance (tens of MOhm) move no delay.
 
 namespace eval folis::extract {}
 
@@ -41,18 +50,67 @@ proc folis::extract::gds {name magdir outdir} {
     return $f
 }
 
-# Total capacitance (fF) on each net of a C or R+C netlist: a node name
-# NET.tN or NET.nN belongs to NET. Used to compare the two extractions.
-proc folis::extract::net_caps {file} {
-    set caps {}
+# The capacitance of each net of a C or R+C netlist, split into the part to
+# SUBSTRATE and the part to other nets (couplings), in fF: dict NET {sub fF
+# coup fF}. A node NET.tN or NET.nN belongs to NET. Also returns the largest
+# resistor (Ohm) under the key {} {rmax R}.
+proc folis::extract::cap_split {file substrate} {
+    set d {}
+    set rmax 0.0
     foreach l [split [folis::readfile $file] \n] {
-        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f} $l -> a b v]} {
-            foreach n [list $a $b] {
-                regsub {\.[tn]\d+$} $n {} n
-                if {![dict exists $caps $n]} { dict set caps $n 0.0 }
-                dict set caps $n [expr {[dict get $caps $n] + $v}]
-            }
+        if {[regexp {^R\S*\s+\S+\s+\S+\s+([0-9.eE+-]+)\s*$} $l -> r]} { set rmax [expr {max($rmax, $r)}] }
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f} $l -> a b v]} continue
+        regsub {\.[tn]\d+$} $a {} a
+        regsub {\.[tn]\d+$} $b {} b
+        foreach {n o} [list $a $b $b $a] {
+            if {$n eq $substrate} continue
+            set k [expr {$o eq $substrate ? "sub" : "coup"}]
+            foreach kk {sub coup} { if {![dict exists $d $n $kk]} { dict set d $n $kk 0.0 } }
+            dict set d $n $k [expr {[dict get $d $n $k] + $v}]
         }
     }
-    return $caps
+    dict set d {} rmax $rmax
+    return $d
+}
+
+# The allowed difference (fF) on a net of TOTAL fF: 1 % + 0.0005 fF.
+proc folis::extract::cap_tolerance {total} { return [expr {0.01 * $total + 0.0005}] }
+
+# Compares the C and R+C netlists of one cell (tool-facts: compare them
+# before trusting either). They must hold the same couplings on each net and,
+# to the substrate (VNB), R+C = C + that net's couplings: the one known
+# difference (see the head of this file), within cap_tolerance (on inv_1
+# the largest other difference is VGND's 0.0016 fF, 0.4 %). Returns a
+# gate result; any other difference fails.
+proc folis::extract::compare {cfile rcfile {substrate VNB}} {
+    folis::gate extract {
+        set c [cap_split $cfile $substrate]
+        set r [cap_split $rcfile $substrate]
+        set bad {}
+        set parts {}
+        set nets [lsort -unique [concat [dict keys $c] [dict keys $r]]]
+        foreach n $nets {
+            if {$n eq ""} continue
+            foreach {w x} [list C $c R+C $r] {
+                if {![dict exists $x $n]} { lappend bad "net $n is in one netlist only (not in $w)" }
+            }
+            if {[llength $bad]} continue
+            set cs [dict get $c $n sub]; set cc [dict get $c $n coup]
+            set rs [dict get $r $n sub]; set rcp [dict get $r $n coup]
+            set tol [cap_tolerance [expr {$cs + $cc}]]
+            if {abs($rcp - $cc) > $tol} {
+                lappend bad [format "net %s: couplings %.4g fF (C) against %.4g fF (R+C)" $n $cc $rcp]
+            }
+            if {abs($rs - ($cs + $cc)) > $tol} {
+                lappend bad [format "net %s: to %s %.4g fF in R+C, not C's %.4g + couplings %.4g fF" $n $substrate $rs $cs $cc]
+            }
+            lappend parts [format "%s %.3g+%.3g" $n $cs $cc]
+        }
+        if {[llength $bad]} {
+            folis::result extract fail "the C and R+C netlists differ beyond extresist's duplicated couplings: [join $bad {; }]"
+        } else {
+            folis::result extract pass [format "C netlist, fF to %s + couplings per net: %s; R+C the same plus the couplings again to %s (extresist), largest R %.0f Ohm" \
+                $substrate [join $parts {, }] $substrate [dict get $r {} rmax]]
+        }
+    }
 }

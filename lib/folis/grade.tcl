@@ -154,7 +154,9 @@ proc folis::grade::positive {x} {
 # The reference's delays (labs/LAB/reference.tcl: a dict cell -> corner ->
 # arc -> ns, written by `make views` from the reference build).
 proc folis::grade::reference {lab} {
-    set f [file join [folis::root] labs $lab reference.tcl]
+    return [reference_file [file join [folis::root] labs $lab reference.tcl]]
+}
+proc folis::grade::reference_file {f} {
     set lines {}
     foreach l [split [folis::readfile $f] \n] {
         if {![string match "#*" [string trimleft $l]]} { lappend lines $l }
@@ -162,6 +164,16 @@ proc folis::grade::reference {lab} {
     set d [join $lines \n]
     if {[catch {dict size $d}]} { error "$f is not a dict" {} {FOLIS CANNOTRUN} }
     return $d
+}
+
+# The §6 load of every session: the reference folis__inv_1 (cells/inv_1 of
+# this repository, never the submission's), extracted into DIR. Returns its
+# C netlist (the one characterisation runs on, extract.tcl).
+proc folis::grade::reference_load {dir} {
+    set f [file join $dir ext [folis::cellname inv_1].spice]
+    if {[file exists $f]} { return $f }
+    set src [folis::cell_sources inv_1]
+    return [dict get [folis::extract::run [dict get $src name] [dict get $src dir] [file join $dir ext]] c]
 }
 
 # Arc delays of a cell's measures, as the grader judges them: the FO4
@@ -301,24 +313,40 @@ proc folis::grade::grade_cell {cell name dir src cw logs refdelays} {
         foreach g {swing delay} { dict set r $g [folis::result $g cannot-run "log refused: $logwhy"] }
         return $r
     }
+    # One ngspice session per corner of §4 (full at the library corners), on
+    # the submission's extracted C netlist, loaded by the reference inv_1 (§6), two
+    # at once; with -logs, the sessions' logs are read from LOGDIR/CORNER.log
+    # instead of running ngspice.
     set measures {}
     set simerr ""
-    foreach corner [folis::corners swing] {
-        set full [expr {"liberty" in [dict get [folis::spec corners] $corner use]}]
-        set out [file join $cw sim $corner]
-        if {$logs ne ""} {
+    if {$nets eq ""} { set simerr "extraction: $exterr" }
+    if {$simerr eq "" && [catch {reference_load [file join [file dirname $cw] reference]} load]} {
+        set simerr "the reference inv_1 could not be extracted for the load: $load"
+    }
+    set joblist {}
+    if {$simerr eq ""} {
+        foreach corner [folis::corners swing] {
+            set full [expr {"liberty" in [folis::spec corners $corner use]}]
+            if {[catch {folis::spice::prepare $name [dict get $nets c] $corner [file join $cw sim $corner] \
+                    -full $full -load $load} job]} {
+                set simerr "$corner: $job"; break
+            }
+            lappend joblist $job
+        }
+    }
+    if {$simerr eq "" && $logs ne ""} {
+        foreach corner [folis::corners swing] job $joblist {
             set log [file join $logs $corner.log]
             set why [screen_log $log]
             if {$why ne ""} { set simerr "$corner: $why"; break }
-            if {[catch {folis::spice::parse_log $log $name $corner $full} m]} { set simerr "$corner: $m"; break }
-        } elseif {$nets eq ""} {
-            set simerr "extraction: $exterr"; break
-        } else {
-            if {[catch {folis::spice::characterise $name [dict get $nets rc] $corner $out -full $full} m]} {
-                set simerr "$corner: $m"; break
-            }
+            if {[catch {folis::spice::finish $job [folis::readfile $log]} m]} { set simerr "$corner: $m"; break }
+            lappend measures $m
         }
-        lappend measures $m
+    } elseif {$simerr eq ""} {
+        foreach corner [folis::corners swing] jr [folis::spice::run_jobs $joblist 2] {
+            if {[lindex $jr 0] ne "ok"} { set simerr "$corner: [lindex $jr 1]"; break }
+            lappend measures [lindex $jr 1]
+        }
     }
     if {$simerr ne ""} {
         foreach g {swing delay} { dict set r $g [folis::result $g cannot-run "ngspice: $simerr"] }

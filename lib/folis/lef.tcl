@@ -175,7 +175,7 @@ proc folis::lef::check {file name cell {descdir ""}} {
         if {[llength $why]} {
             folis::result LEF fail [join $why {; }] file $file
         } else {
-            folis::result LEF pass "SIZE $w x $h, SITE [dict get $t site], CLASS CORE, [dict size $pins] pins" file $file
+            folis::result LEF pass "SIZE $w x $h, SITE [dict get $t site], CLASS $wantclass, [dict size $pins] pins" file $file
         }
     }
 }

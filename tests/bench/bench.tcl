@@ -568,7 +568,8 @@ proc bench::md_num {row prefix file} {
 
 # The bench's FO4 figures in the report units of Lab 1 (ns, fJ, pW, nW, aJ)
 # at frequency F: E/cycle = the supply energy of one rise and one fall plus
-# the mean leakage over one period; P_avg = E/cycle x F; PDP = P_avg x tpd.
+# the mean leakage over one period; P_avg = E/cycle x F; PDP = P_avg x tpd;
+# E/transition = the supply energy of one rise and one fall, halved.
 proc bench::fo4_figures {fo4 f} {
     set T [expr {1.0 / $f}]
     set leak [expr {([dict get $fo4 leakage_0] + [dict get $fo4 leakage_1]) / 2.0}]
@@ -577,6 +578,7 @@ proc bench::fo4_figures {fo4 f} {
     set pavg [expr {$ecyc * $f}]
     return [dict create tpLH [expr {[dict get $fo4 cell_rise]*1e9}] tpHL [expr {[dict get $fo4 cell_fall]*1e9}] \
         tpd [expr {$tpd*1e9}] tr [expr {[dict get $fo4 rise_transition]*1e9}] tf [expr {[dict get $fo4 fall_transition]*1e9}] \
+        etrans_fJ [expr {[dict get $fo4 energy_cycle] / 2.0 * 1e15}] \
         ecycle_fJ [expr {$ecyc*1e15}] leakage_pW [expr {$leak*1e12}] pavg_nW [expr {$pavg*1e9}] \
         pdp_aJ [expr {$pavg * $tpd * 1e18}]]
 }

@@ -1,0 +1,727 @@
+# spice.tcl -- characterisation of a cell with ngspice (Folis library
+# specification, §4, §5.3, §5.5, §6).
+#
+# One ngspice session per cell and corner (batch, one thread) on the
+# netlist with parasitic capacitance that Magic extracts (folis::extract::run,
+# key c; extract.tcl tells why not the R+C one). The deck is
+# written by spice/deck.sp.tcl; its .control section prints every measure on
+# a line of its own,
+#     FOLIS-MEAS <key> <value in SI units>
+# and prints "FOLIS-END sim" as its last act. This file writes the deck, runs
+# ngspice, reads the log back (a missing sentinel, a missing or non-numeric
+# measure, a failed .meas or an ngspice error line is could-not-run) and
+# returns the measures dict, also written to OUTDIR/measures.tcl.
+#
+# Measures dict (read by the Liberty writer):
+#   cell corner process temp vdd netlist
+#   units {time ns capacitance pF energy pJ power nW voltage V}
+#   swing {{inputs {A 0} outputs {Y V}} ...}              DC, volts, §6 load
+#   pins {A {direction input capacitance C rise_capacitance C fall_capacitance C}
+#         Y {direction output function {!A}}}
+#   arcs {{related A pin Y sense negative_unate type combinational
+#          slews {ns ...} loads {pF ...} cell_rise {{row per slew} ...} cell_fall ...
+#          rise_transition ... fall_transition ... rise_power ... fall_power ...}}
+#   leakage {{when A value nW} {when !A value nW}}
+#   cell_leakage nW
+#   fo4 {load pF delay_rise ns delay_fall ns delay ns transition_rise ns
+#        transition_fall ns energy pJ (per transition) ecycle pJ (one
+#        100 kHz period) leakage nW pdp pJ (P_avg at 100 kHz x mean delay)}
+# Only cell..units, swing, pins (without capacitances) and leakage without
+# -full 1.
+
+namespace eval folis::spice {
+    # The power and body pins of every cell (§2).
+    variable power_pins {VGND VNB VPB VPWR}
+    # Each cell's outputs and their functions in Liberty syntax (the cell's
+    # description: the function its name gives in §1). A cell missing here
+    # needs -function {OUT EXPR ...}.
+    variable functions {
+        inv_1   {Y {!A}}
+        inv_2   {Y {!A}}
+        inv_4   {Y {!A}}
+        nand2_1 {Y {!(A&B)}}
+        nor2_1  {Y {!(A|B)}}
+        nand3_1 {Y {!(A&B&C)}}
+        nor3_1  {Y {!(A|B|C)}}
+    }
+    # Loads of the NLDM tables, as fanouts of the library's inv_1 (§6: FO1 to
+    # FO16 of inv_1's input capacitance).
+    variable fanouts {1 2 4 8 16}
+    # Number of input slews of the NLDM tables (§6: at least 5).
+    variable nslews 5
+}
+# The last slew index over the greatest FO16 output transition seen with the
+# FO4 slew.
+proc folis::spice::slew_margin {} { return 1.05 }
+
+# ---------------------------------------------------------------- the cell
+
+# Port names on the .subckt line of NAME in FILE, in the file's order.
+proc folis::spice::ports_of {file name} {
+    set text [folis::readfile $file]
+    regsub -all {\n\+} $text { } text
+    foreach l [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+(\\S+)\\s*(.*)\$" $l -> n ports] && $n eq $name} {
+            set out {}
+            foreach p $ports {
+                if {[string first = $p] >= 0} break
+                lappend out $p
+            }
+            if {[llength $out] == 0} { error "$file: .subckt $name has no ports" {} {FOLIS CANNOTRUN} }
+            return $out
+        }
+    }
+    error "$file: no .subckt $name line" {} {FOLIS CANNOTRUN}
+}
+
+# The cell's pins and function: dict ports inputs outputs function
+# (function: OUT EXPR ...). FN overrides the table.
+proc folis::spice::cell_info {name netlist {fn {}}} {
+    variable power_pins
+    variable functions
+    set ports [ports_of $netlist $name]
+    if {$fn eq ""} {
+        set short [string range $name [string length [folis::spec cell_prefix]] end]
+        if {![dict exists $functions $short]} {
+            error "no function known for $name: the characteriser's table has [join [dict keys $functions] {, }]; give -function" \
+                {} {FOLIS USAGE}
+        }
+        set fn [dict get $functions $short]
+    }
+    foreach p $power_pins {
+        if {$p ni $ports} { error "$netlist: .subckt $name lacks the power or body pin $p" {} {FOLIS CANNOTRUN} }
+    }
+    set outputs [dict keys $fn]
+    foreach o $outputs {
+        if {$o ni $ports} { error "$netlist: .subckt $name has no output port $o (its function names it)" {} {FOLIS CANNOTRUN} }
+    }
+    set inputs {}
+    foreach p $ports {
+        if {$p ni $power_pins && $p ni $outputs} { lappend inputs $p }
+    }
+    dict for {o e} $fn {
+        foreach v [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $e] {
+            if {$v ni $inputs} { error "$name: the function of $o names $v, which is not an input port ($inputs)" {} {FOLIS CANNOTRUN} }
+        }
+    }
+    return [dict create ports $ports inputs $inputs outputs $outputs function $fn]
+}
+
+# Evaluates a Liberty function (! & | ^ and parentheses, also * + and ')
+# for ASSIGN (a dict pin -> 0/1). Returns 0 or 1.
+proc folis::spice::eval_fn {expr assign} {
+    set e [string map {' "" * & + |} $expr]
+    set vars [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $e]
+    foreach v [lsort -unique $vars] {
+        if {![dict exists $assign $v]} { error "function $expr: no value for $v" }
+    }
+    # Substitute each name with its value, longest names first.
+    set map {}
+    foreach v [lsort -command {apply {{a b} {expr {[string length $b] - [string length $a]}}}} [lsort -unique $vars]] {
+        lappend map $v [dict get $assign $v]
+    }
+    set e [string map $map $e]
+    set e [string map {& && | ||} $e]
+    if {![regexp {^[01!&|^() \t]*$} $e]} { error "function $expr: cannot read it" }
+    return [expr "($e) ? 1 : 0"]
+}
+
+# Every input vector, A..Z order of the inputs, first input as the MSB.
+proc folis::spice::vectors {inputs} {
+    set n [llength $inputs]
+    set out {}
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        set v {}
+        set i 0
+        foreach p $inputs {
+            dict set v $p [expr {($k >> ($n - 1 - $i)) & 1}]
+            incr i
+        }
+        lappend out $v
+    }
+    return $out
+}
+
+# Liberty 'when' text of a vector: A&!B.
+proc folis::spice::when_of {vec} {
+    set t {}
+    dict for {p v} $vec { lappend t [expr {$v ? $p : "!$p"}] }
+    return [join $t &]
+}
+
+# The arcs of a cell: for each output and each input, the sense from the
+# truth table and the first side-input vector that makes the output follow
+# the input. Non-unate arcs are not characterised yet (error).
+proc folis::spice::arcs_of {info} {
+    set out {}
+    foreach o [dict get $info outputs] {
+        set e [dict get $info function $o]
+        foreach p [dict get $info inputs] {
+            set others [lsearch -all -inline -not -exact [dict get $info inputs] $p]
+            set pos 0; set neg 0; set side {}
+            foreach sv [vectors $others] {
+                set f0 [eval_fn $e [dict merge $sv [list $p 0]]]
+                set f1 [eval_fn $e [dict merge $sv [list $p 1]]]
+                if {$f1 > $f0} { incr pos }
+                if {$f1 < $f0} { incr neg }
+                if {$f1 != $f0 && $side eq "" } { set side [expr {$sv eq "" ? {-} : $sv}] }
+            }
+            if {$pos == 0 && $neg == 0} continue
+            if {$pos && $neg} {
+                error "$o of [dict get $info function]: the arc from $p is non-unate, which the characteriser does not handle yet" \
+                    {} {FOLIS CANNOTRUN}
+            }
+            if {$side eq "-"} { set side {} }
+            lappend out [dict create related $p pin $o \
+                sense [expr {$pos ? "positive_unate" : "negative_unate"}] side $side]
+        }
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------- the session
+
+# Characterises NAME from NETLIST (the extracted C netlist) at CORNER into OUTDIR.
+# Options: -full 0|1 (NLDM tables, power, pin capacitance, FO4 figures),
+#          -load NETLIST (the extracted folis__inv_1, the §6 load; default:
+#                NETLIST itself when NAME is folis__inv_1),
+#          -function {OUT EXPR ...}, -timeout seconds,
+#          -steps F (maximum transient step divided by F; default 1).
+proc folis::spice::characterise {name netlist corner outdir args} {
+    set job [prepare $name $netlist $corner $outdir {*}$args]
+    set ng [folis::tool ngspice]
+    set out [folis::run [dict get $job log] [list $ng -b [dict get $job deck]] \
+        -timeout [dict get $job p timeout]]
+    return [finish $job $out]
+}
+
+# Writes the deck of a session; returns the job: p deck log mfile keys.
+proc folis::spice::prepare {name netlist corner outdir args} {
+    set p [plan $name $netlist $corner {*}$args]
+    file mkdir $outdir
+    set c [dict get $p corner]
+    set job [dict create p $p deck [file join $outdir $name.$c.sp] \
+        log [file join $outdir $name.$c.log] mfile [file join $outdir measures.tcl]]
+    file delete -force [dict get $job log] [dict get $job mfile]
+    lassign [make_deck $p] text keys
+    dict set job keys $keys
+    folis::writefile [dict get $job deck] $text
+    return $job
+}
+
+# Reads a finished session's log text; writes and returns the measures.
+proc folis::spice::finish {job text} {
+    set m [read_log [dict get $job p] $text [dict get $job log] [dict get $job keys]]
+    write_measures [dict get $job mfile] $m
+    return $m
+}
+
+# Runs several prepared jobs, at most JOBS ngspice processes at once (one
+# thread each). Returns one entry per job, in order: {ok MEASURES} or
+# {cannot-run REASON}.
+proc folis::spice::run_jobs {joblist {jobs 2}} {
+    variable pj
+    set ng [folis::tool ngspice]
+    set timeout [auto_execok timeout]
+    array unset pj
+    set n [llength $joblist]
+    set next 0
+    set running 0
+    set results [lrepeat $n {}]
+    while {$next < $n || $running > 0} {
+        while {$running < $jobs && $next < $n} {
+            set job [lindex $joblist $next]
+            set cmd [list $ng -b [dict get $job deck]]
+            if {$timeout ne ""} { set cmd [list {*}$timeout -k 10 [dict get $job p timeout] {*}$cmd] }
+            set ch [open "|$cmd </dev/null 2>@1" r]
+            fconfigure $ch -blocking 0 -translation auto
+            set pj($ch) [list $next ""]
+            fileevent $ch readable [list folis::spice::collect $ch]
+            incr next
+            incr running
+        }
+        vwait folis::spice::pj(done)
+        foreach ch [array names pj file*] {
+            lassign $pj($ch) idx text ended
+            if {$ended ne ""} {
+                set job [lindex $joblist $idx]
+                folis::writefile [dict get $job log] $text
+                if {$ended in {124 137}} {
+                    lset results $idx [list cannot-run "ngspice timed out after [dict get $job p timeout] s (log [dict get $job log])"]
+                } elseif {[catch {finish $job $text} m]} {
+                    lset results $idx [list cannot-run $m]
+                } else {
+                    lset results $idx [list ok $m]
+                }
+                unset pj($ch)
+                incr running -1
+            }
+        }
+    }
+    return $results
+}
+proc folis::spice::collect {ch} {
+    variable pj
+    lassign $pj($ch) idx text
+    append text [read $ch]
+    if {[eof $ch]} {
+        fconfigure $ch -blocking 1
+        set st 0
+        if {[catch {close $ch} err opt]} {
+            set ec [dict get $opt -errorcode]
+            set st [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
+        }
+        set pj($ch) [list $idx $text $st]
+        set pj(done) 1
+        return
+    }
+    set pj($ch) [list $idx $text]
+}
+
+# The plan of a session (the dict the deck template reads); options as
+# for characterise. Checks the inputs; writes nothing.
+proc folis::spice::plan {name netlist corner args} {
+    set opts [dict merge {-full 0 -load {} -function {} -timeout 600 -steps 1} $args]
+    foreach k [dict keys $opts] {
+        if {$k ni {-full -load -function -timeout -steps}} { folis::usage_error "characterise: unknown option $k" }
+    }
+    set corner [folis::corner_name $corner]
+    set cd [folis::spec corners $corner]
+    set netlist [file normalize $netlist]
+    if {![file readable $netlist]} { error "netlist missing: $netlist" {} {FOLIS CANNOTRUN} }
+    set load [dict get $opts -load]
+    set inv [folis::cellname inv_1]
+    if {$load eq ""} {
+        if {$name ne $inv} {
+            error "characterise $name: give -load, the extracted $inv netlist (the §6 load)" {} {FOLIS USAGE}
+        }
+        set load $netlist
+    }
+    set load [file normalize $load]
+    set info [cell_info $name $netlist [dict get $opts -function]]
+    set linfo [cell_info $inv $load]
+    set full [expr {[dict get $opts -full] ? 1 : 0}]
+    set arcs [expr {$full ? [arcs_of $info] : {}}]
+    if {$full && [llength $arcs] == 0} { error "$name has no arc to characterise" {} {FOLIS CANNOTRUN} }
+    set models [folis::pdkfile libs.tech combined sky130.lib.spice]
+    return [dict create name $name netlist $netlist load $load inv $inv info $info linfo $linfo \
+        arcs $arcs full $full models $models process [dict get $cd process] \
+        temp [dict get $cd temp] vdd [dict get $cd vdd] corner $corner steps [dict get $opts -steps] \
+        timeout [dict get $opts -timeout]]
+}
+
+# The deck (spice/deck.sp.tcl) and the measure keys it prints.
+proc folis::spice::make_deck {p} {
+    namespace eval ::folis::spice::deck {}
+    set tpl [file join [folis::root] spice deck.sp.tcl]
+    if {![file readable $tpl]} { error "deck template missing: $tpl" {} {FOLIS CANNOTRUN} }
+    set code [catch {apply [list {p} "source [list $tpl]" ::folis::spice::deck] $p} res opt]
+    if {$code} { return -options $opt $res }
+    return $res
+}
+
+# Reads the measures from an ngspice log. KEYS: every key the deck prints.
+# Returns the dict in the units of the measures dict.
+proc folis::spice::read_log {p text log keys} {
+    folis::require_sentinel $text sim $log
+    set bad {}
+    foreach l [split $text \n] {
+        if {[regexp -nocase {^\s*error\b|\mfailed!|timestep too small|singular matrix|no such variable|could not find a valid modelname|\mnan\M|\minf\M} $l]
+            && ![string match FOLIS-MEAS* $l]} {
+            lappend bad [string trim $l]
+        }
+    }
+    set raw {}
+    foreach l [split $text \n] {
+        if {[string match FOLIS-MEAS* $l]} {
+            if {![regexp {^FOLIS-MEAS (\S+)(?: +(\S*))?\s*$} $l -> k v]} {
+                error "$log: cannot read the measure line '$l'" {} {FOLIS CANNOTRUN}
+            }
+            if {$k ni $keys} {
+                error "$log: measure '$k' is not one the deck asks for" {} {FOLIS CANNOTRUN}
+            }
+            if {![string is double -strict $v] || $v ne $v || [catch {expr {abs($v) < 1e30}} fin] || !$fin} {
+                set why [expr {$v eq "" ? "has no value (its .meas failed)" : "is not a number ('$v')"}]
+                set more [expr {[llength $bad] ? "; ngspice: [join [lrange $bad 0 3] { | }]" : ""}]
+                error "$log: measure $k $why$more" {} {FOLIS CANNOTRUN}
+            }
+            if {[dict exists $raw $k] && [dict get $raw $k] != $v} {
+                error "$log: measure $k printed twice with different values" {} {FOLIS CANNOTRUN}
+            }
+            dict set raw $k [expr {double($v)}]
+        }
+    }
+    foreach k $keys {
+        if {![dict exists $raw $k]} {
+            error "$log: measure $k missing (the log ends before it or its line was lost)" {} {FOLIS CANNOTRUN}
+        }
+    }
+    if {[llength $bad]} {
+        error "$log: ngspice reported: [join [lrange $bad 0 5] { | }]" {} {FOLIS CANNOTRUN}
+    }
+    # Each transient's output must have settled, at the end of each half
+    # period, to the DC level of the same input vector (within 1 % of VDD):
+    # otherwise the half period was too short and its energy is not whole.
+    set vdd [dict get $p vdd]
+    dict for {k v} $raw {
+        if {[regexp {^settle\.(\S+)\.(\d+)\.(\S+)$} $k -> id vec o]} {
+            set dc [dict get $raw swing.$vec.$o]
+            if {abs($v - $dc) > 0.01 * $vdd} {
+                error "$log: transient $id: output $o ended its half period at $v V, not at its DC level $dc V: the half period was too short" \
+                    {} {FOLIS CANNOTRUN}
+            }
+        }
+    }
+    return [assemble $p $raw $log]
+}
+
+# Builds the measures dict from the raw SI measures.
+proc folis::spice::assemble {p raw log} {
+    set vdd [dict get $p vdd]
+    set info [dict get $p info]
+    set m [dict create cell [dict get $p name] corner [dict get $p corner] \
+        process [dict get $p process] temp [dict get $p temp] vdd $vdd netlist [dict get $p netlist] \
+        units {time ns capacitance pF energy pJ power nW voltage V}]
+    # DC swing and leakage per vector.
+    set swing {}; set leak {}; set lsum 0.0; set k 0
+    foreach vec [vectors [dict get $info inputs]] {
+        set outs {}
+        foreach o [dict get $info outputs] {
+            dict set outs $o [num [dict get $raw swing.$k.[string tolower $o]]]
+        }
+        lappend swing [dict create inputs $vec outputs $outs]
+        set i [dict get $raw leak.$k]
+        set pw [expr {$i * $vdd * 1e9}]
+        lappend leak [dict create when [when_of $vec] value [num $pw]]
+        set lsum [expr {$lsum + $pw}]
+        incr k
+    }
+    dict set m swing $swing
+    set pins {}
+    foreach i [dict get $info inputs] { dict set pins $i [dict create direction input] }
+    dict for {o e} [dict get $info function] { dict set pins $o [dict create direction output function $e] }
+    dict set m leakage $leak
+    # Liberty's cell_leakage_power: the mean over the input states.
+    dict set m cell_leakage [num [expr {$lsum / $k}]]
+    if {![dict get $p full]} {
+        dict set m pins $pins
+        return $m
+    }
+    variable fanouts
+    variable nslews
+    set cinv [dict get $raw cinv]
+    set loads {}
+    foreach f $fanouts { lappend loads [num [expr {$f * $cinv * 1e12}]] }
+    set arcs {}
+    set a 0
+    foreach arc [dict get $p arcs] {
+        set slews {}
+        for {set i 1} {$i <= $nslews} {incr i} { lappend slews [num [expr {[dict get $raw n$a.slew$i] * 1e9}]] }
+        check_increasing $slews "arc [dict get $arc related]->[dict get $arc pin] slews" $log
+        check_increasing $loads "loads" $log
+        set d [dict create related [dict get $arc related] pin [dict get $arc pin] \
+            sense [dict get $arc sense] type combinational slews $slews loads $loads]
+        foreach t {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+            set rows {}
+            for {set i 1} {$i <= $nslews} {incr i} {
+                set row {}
+                for {set j 1} {$j <= [llength $fanouts]} {incr j} {
+                    set v [dict get $raw n$a.$i.$j.$t]
+                    set scale [expr {[string match *power $t] ? 1e12 : 1e9}]
+                    lappend row [num [expr {$v * $scale}]]
+                }
+                lappend rows $row
+            }
+            dict set d $t $rows
+        }
+        # max_transition (the last slew) must hold every output transition of
+        # the tables: an output of this cell driven at the table's corners
+        # must stay inside the tables it drives.
+        set top [lindex $slews end]
+        foreach t {rise_transition fall_transition} {
+            foreach row [dict get $d $t] {
+                foreach v $row {
+                    if {$v > $top} {
+                        error "$log: $t $v ns exceeds the last slew index $top ns (max_transition)" {} {FOLIS CANNOTRUN}
+                    }
+                }
+            }
+        }
+        lappend arcs $d
+        # Pin capacitance of the related pin: from the ideal source's charge
+        # at the middle slew and the FO4-sized load of the NLDM bench.
+        set r [dict get $arc related]
+        if {![dict exists $pins $r capacitance]} {
+            set cr [expr {[dict get $raw n$a.cin_rise] * 1e12}]
+            set cf [expr {[dict get $raw n$a.cin_fall] * 1e12}]
+            dict set pins $r capacitance [num [expr {($cr + $cf) / 2}]]
+            dict set pins $r rise_capacitance [num $cr]
+            dict set pins $r fall_capacitance [num $cf]
+        }
+        incr a
+    }
+    foreach i [dict get $info inputs] {
+        if {![dict exists $pins $i capacitance]} {
+            error "$log: input $i has no arc, so no capacitance was measured" {} {FOLIS CANNOTRUN}
+        }
+    }
+    dict set m pins $pins
+    dict set m arcs $arcs
+    # FO4 figures (first arc, §6): energies in J from the DUT's VPWR.
+    set dr [expr {[dict get $raw fo4.delay_rise] * 1e9}]
+    set df [expr {[dict get $raw fo4.delay_fall] * 1e9}]
+    set er [dict get $raw fo4.energy_rise]
+    set ef [dict get $raw fo4.energy_fall]
+    set leakw [expr {[dict get $m cell_leakage] * 1e-9}]
+    set period [expr {1.0 / [folis::spec pdp_frequency_hz]}]
+    dict set m fo4 [dict create \
+        load [num [expr {[folis::spec load fanout] * $cinv * 1e12}]] \
+        delay_rise [num $dr] delay_fall [num $df] delay [num [expr {($dr + $df) / 2}]] \
+        transition_rise [num [expr {[dict get $raw fo4.transition_rise] * 1e9}]] \
+        transition_fall [num [expr {[dict get $raw fo4.transition_fall] * 1e9}]] \
+        energy [num [expr {($er + $ef) / 2 * 1e12}]] \
+        leakage [dict get $m cell_leakage] \
+        ecycle [num [expr {($er + $ef + $leakw * $period) * 1e12}]] \
+        pdp [num [expr {($er + $ef + $leakw * $period) / $period * ($dr + $df) / 2 * 1e-9 * 1e12}]] \
+        cinv [num [expr {$cinv * 1e12}]]]
+    return $m
+}
+
+proc folis::spice::num {v} { return [format %.6g $v] }
+
+proc folis::spice::check_increasing {l what log} {
+    for {set i 1} {$i < [llength $l]} {incr i} {
+        if {!([lindex $l $i] > [lindex $l [expr {$i - 1}]])} {
+            error "$log: $what are not increasing: $l" {} {FOLIS CANNOTRUN}
+        }
+    }
+}
+
+# Writes the measures dict as plain Tcl dict text, one key a line.
+proc folis::spice::write_measures {file m} {
+    set t "# Folis measures: [dict get $m cell] at [dict get $m corner] (folis::spice::characterise)\n"
+    dict for {k v} $m { append t [list $k $v] \n }
+    folis::writefile $file $t
+}
+
+# Reads a measures file back.
+proc folis::spice::read_measures {file} {
+    set t [folis::readfile $file]
+    set lines {}
+    foreach l [split $t \n] { if {![string match #* $l]} { lappend lines $l } }
+    set d [join $lines \n]
+    if {[catch {dict size $d}]} { error "$file is not a Tcl dict" {} {FOLIS CANNOTRUN} }
+    return $d
+}
+
+# ---------------------------------------------------------------- the swing gate
+
+# §5.3: every vector, every output, every corner of §4. MEASURES_LIST holds
+# one measures dict per corner. Returns a gate result with the worst VOL and
+# the worst (lowest) VOH as fractions of VDD.
+proc folis::spice::swing_verdict {measures_list} {
+    folis::gate swing {
+        set volmax [folis::spec swing vol_max_frac]
+        set vohmin [folis::spec swing voh_min_frac]
+        set byc {}
+        foreach m $measures_list {
+            if {[catch {dict get $m corner} c]} { error "a measures dict has no corner" {} {FOLIS CANNOTRUN} }
+            dict set byc $c $m
+        }
+        set fails {}
+        set worst_vol {}; set worst_voh {}
+        foreach c [folis::corners swing] {
+            if {![dict exists $byc $c]} {
+                return [folis::result swing cannot-run "no measures for corner $c (§5.3 judges every corner of §4: [join [folis::corners swing] {, }])"]
+            }
+            set m [dict get $byc $c]
+            foreach k {vdd swing pins} {
+                if {![dict exists $m $k]} { return [folis::result swing cannot-run "$c: the measures have no $k"] }
+            }
+            set vdd [dict get $m vdd]
+            if {![string is double -strict $vdd] || $vdd <= 0} {
+                return [folis::result swing cannot-run "$c: vdd '$vdd' is not a positive number"]
+            }
+            if {[llength [dict get $m swing]] == 0} { return [folis::result swing cannot-run "$c: no input vector measured"] }
+            foreach row [dict get $m swing] {
+                if {[catch {dict get $row inputs} vec] || [catch {dict get $row outputs} outs]} {
+                    return [folis::result swing cannot-run "$c: a swing row is not {inputs .. outputs ..}: $row"]
+                }
+                set vname [join [lmap {k v} $vec {string cat $k=$v}] ,]
+                dict for {o v} $outs {
+                    if {![string is double -strict $v]} {
+                        return [folis::result swing cannot-run "$c $vname: $o is not a number ('$v')"]
+                    }
+                    if {![dict exists $m pins $o function]} {
+                        return [folis::result swing cannot-run "$c: output $o has no function in the measures"]
+                    }
+                    set want [eval_fn [dict get $m pins $o function] $vec]
+                    set f [expr {$v / $vdd}]
+                    set pct [format %.2f [expr {100 * $f}]]
+                    set where [list corner $c vector $vname output $o frac $f]
+                    if {$want == 0} {
+                        if {$worst_vol eq "" || $f > [dict get $worst_vol frac]} { set worst_vol $where }
+                        if {!($v <= $volmax * $vdd)} {
+                            lappend fails "$c $vname: VOL of $o is $pct % of VDD, above [expr {100 * $volmax}] %"
+                        }
+                    } else {
+                        if {$worst_voh eq "" || $f < [dict get $worst_voh frac]} { set worst_voh $where }
+                        if {!($v >= $vohmin * $vdd)} {
+                            lappend fails "$c $vname: VOH of $o is $pct % of VDD, below [expr {100 * $vohmin}] %"
+                        }
+                    }
+                }
+            }
+        }
+        set w {}
+        foreach {nm x} [list "worst VOL" $worst_vol "worst VOH" $worst_voh] {
+            if {$x ne ""} {
+                lappend w "$nm [format %.2f [expr {100 * [dict get $x frac]}]] % ([dict get $x corner] [dict get $x vector] [dict get $x output])"
+            }
+        }
+        if {[llength $fails]} {
+            folis::result swing fail [join $fails {; }] worst_vol $worst_vol worst_voh $worst_voh
+        } else {
+            folis::result swing pass "every corner, vector and output inside [expr {100*$volmax}] %/[expr {100*$vohmin}] % of VDD: [join $w {, }]" \
+                worst_vol $worst_vol worst_voh $worst_voh
+        }
+    }
+}
+
+# ---------------------------------------------------------------- sim, report
+
+# The session of a cell at a corner: extraction into the run folder, then
+# characterise (-full 1 when the corner's use includes liberty). Returns
+# the measures dict.
+proc folis::spice::run_cell {cell corner} {
+    set src [folis::cell_sources $cell]
+    set name [dict get $src name]
+    set ext [folis::extract::run $name [dict get $src dir] [folis::mkrundir cells $cell ext]]
+    set load [dict get $ext c]
+    set inv [folis::cellname inv_1]
+    if {$name ne $inv} {
+        set isrc [folis::cell_sources inv_1]
+        set load [dict get [folis::extract::run $inv [dict get $isrc dir] [folis::mkrundir cells inv_1 ext]] c]
+    }
+    set full [expr {"liberty" in [folis::spec corners $corner use]}]
+    return [characterise $name [dict get $ext c] $corner [folis::rundir cells $cell sim $corner] \
+        -full $full -load $load]
+}
+
+# tclsh folis.tcl sim CELL -corner C [-vdd V]
+proc folis::spice::main {args} {
+    set use "sim takes CELL -corner C \[-vdd V\]"
+    if {[llength $args] < 1 || [string match -* [lindex $args 0]]} { folis::usage_error $use }
+    set cell [lindex $args 0]
+    set opts [dict create -vdd 0.45]
+    foreach {k v} [lrange $args 1 end] {
+        if {$k ni {-corner -vdd}} { folis::usage_error "sim: unknown option '$k'; $use" }
+        if {$v eq ""} { folis::usage_error "sim: $k needs a value; $use" }
+        dict set opts $k $v
+    }
+    if {![dict exists $opts -corner]} { folis::usage_error "sim: -corner is missing; $use; the corners are [join [folis::corners] {, }]" }
+    if {![string is double -strict [dict get $opts -vdd]]} { folis::usage_error "sim: -vdd '[dict get $opts -vdd]' is not a number" }
+    set corner [folis::corner_name [dict get $opts -corner] [dict get $opts -vdd]]
+    folis::cell_sources $cell
+    set m [run_cell $cell $corner]
+    puts [format_measures $m]
+    puts "measures: [file join [folis::rundir cells $cell sim $corner] measures.tcl]"
+    return 0
+}
+
+# The measures as readable text.
+proc folis::spice::format_measures {m} {
+    set u [dict get $m units]
+    set t {}
+    lappend t "[dict get $m cell] at [dict get $m corner] (process [dict get $m process], [dict get $m temp] C, VDD [dict get $m vdd] V)"
+    lappend t "netlist [dict get $m netlist]"
+    foreach row [dict get $m swing] {
+        set ins [join [lmap {k v} [dict get $row inputs] {string cat $k=$v}] " "]
+        set outs [join [lmap {k v} [dict get $row outputs] {format "%s=%.4g V (%.2f %% of VDD)" $k $v [expr {100.0*$v/[dict get $m vdd]}]}] " "]
+        lappend t "swing   $ins -> $outs"
+    }
+    foreach l [dict get $m leakage] { lappend t [format "leakage %-8s %.4g nW" [dict get $l when] [dict get $l value]] }
+    lappend t [format "cell_leakage %.4g nW" [dict get $m cell_leakage]]
+    dict for {p d} [dict get $m pins] {
+        lappend t "pin $p [dict map {k v} $d {set v}]"
+    }
+    if {[dict exists $m arcs]} {
+        foreach a [dict get $m arcs] {
+            lappend t "arc [dict get $a related] -> [dict get $a pin] [dict get $a sense]"
+            lappend t "  slews (ns)  [dict get $a slews]"
+            lappend t "  loads (pF)  [dict get $a loads]"
+            foreach k {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+                lappend t "  $k ([expr {[string match *power $k] ? {pJ} : {ns}}])"
+                foreach r [dict get $a $k] { lappend t "    $r" }
+            }
+        }
+    }
+    if {[dict exists $m fo4]} {
+        set f [dict get $m fo4]
+        lappend t [format "FO4 (load %.4g pF): delay rise %.4g ns, fall %.4g ns, mean %.4g ns; transition rise %.4g ns, fall %.4g ns" \
+            [dict get $f load] [dict get $f delay_rise] [dict get $f delay_fall] [dict get $f delay] \
+            [dict get $f transition_rise] [dict get $f transition_fall]]
+        lappend t [format "FO4 energy per transition %.4g fJ, per 10 us cycle %.4g fJ; leakage %.4g pW; PDP at 100 kHz (P_avg x tpd) %.4g aJ" \
+            [expr {[dict get $f energy]*1e3}] [expr {[dict get $f ecycle]*1e3}] [expr {[dict get $f leakage]*1e3}] [expr {[dict get $f pdp]*1e6}]]
+    }
+    return [join $t \n]
+}
+
+# Writes the FO4 report (markdown) from the tt and ss measures dicts, in
+# the units and columns of Lab 1's P/N sweep report (ns, fJ, pW, nW, aJ), one
+# section per corner with one table row named after the cell's short name.
+# MADE_BY: the command that ran the two sessions, as the report names it.
+proc folis::spice::fo4_report {file tt ss {made_by {}}} {
+    foreach m [list $tt $ss] {
+        if {![dict exists $m fo4]} { error "fo4_report: the measures of [dict get $m corner] have no FO4 figures (run with -full 1)" {} {FOLIS CANNOTRUN} }
+    }
+    set cell [dict get $tt cell]
+    set short [string range $cell [string length [folis::spec cell_prefix]] end]
+    set f [folis::spec pdp_frequency_hz]
+    set khz [format %g [expr {$f / 1e3}]]
+    if {$made_by eq ""} {
+        set made_by "`tclsh folis.tcl sim $short -corner [dict get $tt process]` and `tclsh folis.tcl sim $short -corner [dict get $ss process]` (the same sessions run inside `tclsh folis.tcl build $short`)"
+    }
+    set t {}
+    lappend t "# $cell: FO4 figures at [dict get $tt corner] and [dict get $ss corner]" ""
+    lappend t "Made by $made_by:"
+    lappend t "one ngspice session per corner on the netlist with parasitic capacitance that Magic extracts from"
+    lappend t "cells/$short/$cell.mag; written by folis::spice::fo4_report."
+    lappend t ""
+    lappend t "- Bench (Folis library specification, §6): an ideal ramp drives an inv_1, which"
+    lappend t "  drives the driver inv_1, whose only load is the cell under test; the cell's"
+    lappend t "  output drives four inv_1 inputs (FO4). Every inv_1 is the extracted folis__inv_1."
+    lappend t "- Delay 50 % to 50 % from the cell's input to its output; transition 10 % to 90 %."
+    lappend t "  tpd = (tpLH + tpHL) / 2."
+    lappend t "- E/transition: energy drawn from the cell's own VPWR source over one output edge"
+    lappend t "  (leakage taken out), mean of the rising and the falling edge; the load's"
+    lappend t "  charging energy is included, the driver's and loads' own energy is not."
+    lappend t "- E/cycle: one rising and one falling edge plus the leakage over one period at"
+    lappend t "  $khz kHz. P_avg = E/cycle x $khz kHz. PDP = P_avg x tpd (nW x ns = aJ)."
+    lappend t "- Leakage: DC power from the cell's VPWR, mean of the input states, FO4 load on the output."
+    foreach m [list $tt $ss] {
+        set fo [dict get $m fo4]
+        set dr [dict get $fo delay_rise]; set df [dict get $fo delay_fall]
+        set tpd [dict get $fo delay]
+        set etr [expr {[dict get $fo energy] * 1e3}]
+        set leak_pw [expr {[dict get $fo leakage] * 1e3}]
+        set ecyc [expr {[dict get $fo ecycle] * 1e3}]
+        set pavg [expr {$ecyc * 1e-15 * $f * 1e9}]
+        set pdp [expr {[dict get $fo pdp] * 1e6}]
+        lappend t "" "## Corner [dict get $m corner] ([dict get $m process], [dict get $m temp] C, VDD [dict get $m vdd] V)" ""
+        lappend t "| cell | tpLH (ns) | tpHL (ns) | tpd (ns) | tr Y (ns) | tf Y (ns) | E/transition (fJ) | E/cycle (fJ) | leakage (pW) | P_avg (nW) | PDP (aJ) | FO4 load (fF) |"
+        lappend t "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"
+        set row [list $short]
+        foreach v [list $dr $df $tpd [dict get $fo transition_rise] [dict get $fo transition_fall] \
+                      $etr $ecyc $leak_pw $pavg $pdp [expr {[dict get $fo load] * 1e3}]] {
+            lappend row [format %.4g $v]
+        }
+        lappend t "| [join $row { | }] |"
+    }
+    lappend t ""
+    lappend t "The comparison with the kit's sky130_fd_sc_hd__inv_1, extracted and measured by the same"
+    lappend t "bench (§6 Reporting), is not in this report yet: it is a row of the unmet list (kit_comparison)."
+    lappend t ""
+    folis::writefile $file [join $t \n]
+    return $file
+}

@@ -1,0 +1,59 @@
+# test_build.tcl -- `tclsh folis.tcl build` end to end (fill_1, then inv_1:
+# every gate, every view), and the committed small views (views/, the FO4
+# report, Lab 1's reference delays) equal to what this build writes.
+source [file join [file dirname [info script]] lib.tcl]
+
+set gates {DRC extract LVS LEF GDS sim swing liberty Verilog report}
+
+test build_fill_1_every_gate_passes {
+    lassign [folis_cmd build fill_1] st out
+    assert_eq $st 0 "exit status ($out)"
+    foreach g {DRC extract LVS LEF GDS} {
+        assert {[regexp -line "^$g +pass " $out]} "$g passes: $out"
+    }
+}
+test build_inv_1_every_gate_passes {
+    lassign [folis_cmd build inv_1] st out
+    assert_eq $st 0 "exit status ($out)"
+    foreach g $::gates {
+        assert {[regexp -line "^$g +pass " $out]} "$g passes: $out"
+    }
+    assert_eq [llength [regexp -all -line -inline {^liberty +pass } $out]] 2 "one Liberty per library corner"
+}
+
+# The committed views are the build's output, byte for byte: a change to a
+# cell or to a writer that is not followed by `make views` fails here.
+test committed_views_equal_the_build {
+    set root $::T(root)
+    set pairs {}
+    foreach c [folis::corners liberty] { lappend pairs views/lib/folis__$c.lib [folis::rundir views lib folis__$c.lib] }
+    lappend pairs views/verilog/folis.v [folis::rundir views verilog folis.v]
+    foreach n {folis__inv_1 folis__fill_1} { lappend pairs views/lef/$n.lef [folis::rundir views lef $n.lef] }
+    lappend pairs reports/inv_1_fo4.md [folis::rundir reports inv_1_fo4.md]
+    lappend pairs labs/lab1/reference.tcl [folis::rundir labs lab1 reference.tcl]
+    set diff {}
+    foreach {tree built} $pairs {
+        if {![file exists [file join $root $tree]]} { lappend diff "$tree is not committed"; continue }
+        if {![file exists $built]} { lappend diff "the build wrote no $built"; continue }
+        if {[folis::readfile [file join $root $tree]] ne [folis::readfile $built]} {
+            lappend diff "$tree differs from $built (run `make views`)"
+        }
+    }
+    if {[llength $diff]} { error [join $diff "; "] }
+}
+
+test build_unknown_cell_is_usage_and_touches_nothing {
+    set fresh [file join [folis::rundir] fresh_nocell]
+    file delete -force $fresh
+    lassign [folis_cmd -env [list FOLIS_RUN $fresh] build nocell] st out
+    assert_eq $st 1 "exit status"
+    assert_match {inv_1} $out "names the cells that exist"
+    assert {![file exists $fresh]} "no file touched"
+}
+test views_before_a_build_cannot_run {
+    set fresh [file join [folis::rundir] fresh_views]
+    file delete -force $fresh
+    lassign [folis_cmd -env [list FOLIS_RUN $fresh] views] st out
+    assert_eq $st 2 "exit status ($out)"
+    assert_match {run `tclsh folis.tcl build` first} $out
+}

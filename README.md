@@ -43,6 +43,7 @@ ignores.
 | `cells/<cell>/` | a cell's sources: `folis__<cell>.mag` (layout), `.cdl` (hand-written netlist), `cell.tcl` (function and pins as data), `README.md` (function, pins, kit twin, sizing) |
 | `magic/` | one Magic batch script per view: `drc.tcl`, `extract.tcl`, `lef.tcl`, `gds.tcl`; each prints `FOLIS-END <step>` as its last act |
 | `netgen/` | the Netgen LVS script |
+| `spice/` | `deck.sp.tcl`, the template of the characterisation deck (one ngspice session per cell and corner) |
 | `lib/folis/` | the Tcl package behind `folis.tcl`, a module per thing it makes: `drc`, `lvs`, `extract`, `lef`, `spice`, `liberty`, `verilog`, `grade`, `block`, `unmet`, and `build` which runs them in order |
 | `views/` | committed small views: `lef/`, `lib/` (Liberty), `verilog/` |
 | `labs/` | a folder per lab: its handout and the reference figures its grader uses |
@@ -58,6 +59,37 @@ verdict. Each step writes its own report and a closing sentinel line; the
 Tcl module reads the report. A missing tool, file, report section or
 sentinel, an unparsed line, a crash or a time-out is "could not run", never
 a pass and never a zero count.
+
+## Characterisation
+
+`tclsh folis.tcl build CELL` runs one ngspice session per corner of §4 (two
+at a time, one thread each) on the netlist that Magic extracts from the
+cell's `.mag` with every parasitic capacitance (`NAME.spice`). DC swing and
+leakage of every input vector at tt, ss, sf and fs; at tt and ss also the
+5 x 5 NLDM tables (input slews from the cell's own FO1 transition to 1.05 x
+its FO16 transition; loads FO1 to FO16 of inv_1's input capacitance),
+internal energy, pin capacitance and the FO4 figures.
+
+The R+C netlist (`NAME.rc.spice`) is written as well, but not simulated:
+Magic 8.3.629's `extresist` adds every coupling capacitor a second time to the
+substrate while keeping it (the Magic issue "`extresist` converts coupling
+capacitance to substrate capacitance and can double-count preserved coupling
+caps"). The build's extract step checks that this is the only difference
+between the two netlists. On inv_1 it adds 0.17 fF to A (about 12 % of its
+input capacitance) and 0.23 fF to Y; its largest resistor, 1.5 kOhm, is
+negligible against the devices' subthreshold on-resistance.
+
+The FO4 figures of inv_1 are in `reports/inv_1_fo4.md`, written by
+`tclsh folis.tcl build inv_1` (tt_025C_0v45 and ss_025C_0v45) and copied by
+`tclsh folis.tcl views`; a separate ngspice bench (`tests/bench/`, no code
+shared with the characteriser) checks each figure and each Liberty entry type
+(`tests/test_bench.tcl`).
+
+## Speed
+
+`make benchmark` prints the wall time of `build inv_1` (every view, both
+library corners), `grade lab1` of the reference, and the tiny block. It is a
+benchmark, not a test.
 
 ## The unmet list
 

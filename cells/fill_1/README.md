@@ -9,7 +9,8 @@ Filler of the Folis library (Lab 4; Folis library specification, §1 and §2).
 - Size: one unithd site, 0.46 um x 2.72 um (FIXED_BBOX 0 0 92 544 in the
   .mag's 5 nm units); LEF CLASS CORE SPACER, SITE unithd, SYMMETRY X Y R90.
 - Pins, in §2's port order: VGND (met1 rail, y -0.24..0.24), VNB (pwell
-  marker under the VGND rail), VPB (nwell, x -0.19..0.65, y 1.305..2.91),
+  marker inside the cell above its lower edge, y 0..0.11, so that every pin
+  shape lies inside the cell, §5.4), VPB (nwell, x -0.19..0.65, y 1.305..2.91),
   VPWR (met1 rail, y 2.48..2.96). li1 runs under each rail with one mcon to
   the met1 rail, as in the reference inverter.
 - Netlist: folis__fill_1.cdl, an empty `.subckt folis__fill_1 VGND VNB VPB

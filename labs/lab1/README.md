@@ -18,7 +18,7 @@ with its reason:
 | --- | --- | --- |
 | DRC | 25 | Magic `drc(full)`: zero errors in every abutment row of §5.1, flipped rows too |
 | LVS | 25 | Netgen with the kit's setup: unique match, W and L within 1 %, `.subckt` ports in §2 order on both netlists |
-| swing | 20 | extracted R+C netlist, FO4 load, DC: VOL <= 10 % and VOH >= 90 % of VDD at tt, ss, sf and fs |
+| swing | 20 | extracted netlist with parasitic capacitance, FO4 load, DC: VOL <= 10 % and VOH >= 90 % of VDD at tt, ss, sf and fs |
 | delay | 20 | FO4 delay of each arc and edge at tt and ss at most 1.10 x the reference's (`reference.tcl`) |
 | LEF | 10 | §5.4: SIZE, SITE unithd, CLASS CORE, SYMMETRY X Y R90, ORIGIN 0 0, pins, layers, shapes inside the cell |
 
