@@ -8,18 +8,7 @@
 # tool-facts: `ext2spice lvs` resets the thresholds, so cthresh and rthresh
 # are set on their own lines after it.
 
-set cell   $env(FOLIS_CELL)
-set magdir $env(FOLIS_MAGDIR)
-set outdir $env(FOLIS_OUTDIR)
-
-drc off
-units internal
-path search [concat $magdir [path search]]
-if {![file readable [file join $magdir $cell.mag]]} {
-    puts "folis: no file [file join $magdir $cell.mag]"
-    quit -noprompt
-}
-load $cell
+source [file join [file dirname [info script]] load_cell.tcl]
 select top cell
 extract path $outdir
 # ext2spice reads the .ext from the current folder.

@@ -50,7 +50,7 @@ proc ::folis::spice::deck::inst {iname ports cell map} {
 # Index of vector VEC in the list of every vector of INPUTS.
 proc ::folis::spice::deck::vindex {inputs vec} {
     set k 0
-    foreach v [folis::spice::vectors $inputs] {
+    foreach v [folis::vectors $inputs] {
         if {$v eq $vec} { return $k }
         incr k
     }
@@ -118,7 +118,7 @@ lappend n [inst S $ports $name $map]
 foreach o $outputs { fo_load S_[string tolower $o] s_[string tolower $o] $fan }
 lappend c "set num_threads=1"
 set k 0
-foreach vec [folis::spice::vectors $inputs] {
+foreach vec [folis::vectors $inputs] {
     dict for {pin v} $vec { lappend c "alter vsi_[string tolower $pin] = [expr {$v ? $vdd : 0}]" }
     lappend c "op"
     foreach o $outputs {

@@ -417,6 +417,64 @@ test "bench: its time step (1/200 of the estimated transition) agrees with 1/800
     }
 }
 
+# 5. DC swing: the levels the characteriser reports (each vector at each
+# corner of §4, and the swing gate's worst VOL and worst VOH) against the
+# bench's own DC deck (tests/bench/swing.sp.in), within 2 % of the bench's
+# value + 1 uV: a factor of 2, VOL and VOH swapped, or a best value reported
+# as the worst each fail.
+set swing_cmp {}
+test "swing: every vector at every corner against the bench, and the gate's worst values" {
+    set jl {}
+    foreach c [folis::corners swing] {
+        lappend jl [folis::spice::prepare $::CELL [netlist] $c [folis::mkrundir swing char $c]]
+    }
+    set ms {}
+    foreach c [folis::corners swing] r [folis::spice::run_jobs $jl 2] {
+        if {[lindex $r 0] ne "ok"} { error "characteriser at $c: [lindex $r 1]" }
+        lappend ms [lindex $r 1]
+    }
+    set res {}
+    set bvol {}; set bvoh {}
+    foreach m $ms {
+        set c [dict get $m corner]
+        set b [bench::swing [netlist] $c [folis::mkrundir swing bench]]
+        set vdd [dict get $b vdd]
+        foreach row [dict get $m swing] {
+            set a [dict get $row inputs A]
+            set v [dict get $row outputs Y]
+            lappend res [bench::within "$c A=$a Y" [dict get $b a$a] $v 0.02 1e-6]
+        }
+        lappend bvol [list [expr {[dict get $b a1] / $vdd}] $c]
+        lappend bvoh [list [expr {[dict get $b a0] / $vdd}] $c]
+    }
+    set verdict [folis::spice::swing_verdict $ms]
+    lassign [lindex [lsort -real -decreasing -index 0 $bvol] 0] wvol wvolc
+    lassign [lindex [lsort -real -increasing -index 0 $bvoh] 0] wvoh wvohc
+    lappend res [bench::within "worst VOL (fraction of VDD)" $wvol [dict get $verdict worst_vol frac] 0.02 1e-6]
+    lappend res [bench::within "worst VOH (fraction of VDD)" $wvoh [dict get $verdict worst_voh frac] 0.02 1e-6]
+    assert_eq [dict get $verdict worst_vol corner] $wvolc "corner of the worst VOL"
+    assert_eq [dict get $verdict worst_voh corner] $wvohc "corner of the worst VOH"
+    set ::swing_cmp [list $ms $res]
+    assert_all_pass $res
+}
+test "swing: the comparison fails on a factor of 2, on VOL and VOH swapped, and on the best value in place of the worst" {
+    if {$::swing_cmp eq ""} { error "the swing comparison above did not run" {} {FOLIS CANNOTRUN} }
+    lassign $::swing_cmp ms
+    set m [lindex $ms end]
+    set c [dict get $m corner]
+    set b [bench::swing [netlist] $c [folis::mkrundir swing bench]]
+    set vol [dict get $b a1]; set voh [dict get $b a0]
+    assert_eq [dict get [bench::within VOL $vol [expr {2 * $vol}] 0.02 1e-6] status] fail "VOL x 2"
+    assert_eq [dict get [bench::within VOL $vol [expr {$vol / 2}] 0.02 1e-6] status] fail "VOL / 2"
+    assert_eq [dict get [bench::within VOH $voh $vol 0.02 1e-6] status] fail "VOL reported as VOH"
+    assert_eq [dict get [bench::within VOL $vol $voh 0.02 1e-6] status] fail "VOH reported as VOL"
+    # The least VOL over the corners in place of the greatest.
+    set vols [lmap x $ms {expr {[dict get [lindex [dict get $x swing] 1] outputs Y] / [dict get $x vdd]}}]
+    set hi [tcl::mathfunc::max {*}$vols]; set lo [tcl::mathfunc::min {*}$vols]
+    assert {$hi > 1.1 * $lo} "the corners' VOL differ ([join $vols {, }])"
+    assert_eq [dict get [bench::within "worst VOL" $hi $lo 0.02 1e-6] status] fail "least VOL as the worst"
+}
+
 # ---------------------------------------------------------------------------
 # 4. FO4 figures of the reports
 
@@ -489,6 +547,11 @@ foreach corner $::CORNERS {
     test "fo4 $corner: reports/inv_1_fo4.md against the bench" [list apply {{corner} {
         set f [file join $::T(root) reports inv_1_fo4.md]
         if {![file exists $f]} { error "$f is missing: the FO4 report cannot be compared" {} {FOLIS CANNOTRUN} }
-        assert_all_pass [fo4_against $f inv_1 $corner {E/transition etrans_fJ 0.15}]
+        set res [fo4_against $f inv_1 $corner {E/transition etrans_fJ 0.15}]
+        # The FO4 load: four times the input capacitance the bench measures.
+        lassign [real $corner] m pts b
+        lappend res [bench::within "FO4 load" [expr {4 * [dict get $b capacitance] * 1e3}] \
+            [bench::md_num [bench::md_row $f $corner inv_1] "FO4 load" $f] 0.15]
+        assert_all_pass $res
     }} $corner]
 }

@@ -213,7 +213,7 @@ if {$tt ne ""} {
         assert_eq [lmap l [dict get $::tt leakage] {dict get $l when}] {!A A}
     }
     test tt_measures_file_reads_back {
-        set m [folis::spice::read_measures [file join $::simdir tt measures.tcl]]
+        set m [folis::liberty::read_measures [file join $::simdir tt measures.tcl]]
         assert_eq [dict keys $m] [dict keys $::tt] "keys"
         dict for {k v} $::tt { assert_eq [dict get $m $k] $v "measures.tcl key $k" }
     }
@@ -407,7 +407,7 @@ test cli_sim_missing_corner_usage {
 # ---------------------------------------------------------------- all corners
 
 set ss {}
-catch { set ss [folis::spice::read_measures [folis::rundir cells inv_1 sim ss_025C_0v45 measures.tcl]] }
+catch { set ss [folis::liberty::read_measures [folis::rundir cells inv_1 sim ss_025C_0v45 measures.tcl]] }
 set ref {}
 set wide [file join [folis::rundir] scratch test_spice wide]
 test reference_swing_every_corner {

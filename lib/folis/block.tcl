@@ -569,14 +569,7 @@ proc folis::block::main {args} {
         lappend results $r
         if {[dict get $r status] eq "pass"} { dict set ok $step $r }
     }
-    set worst 0
-    foreach r $results {
-        puts [format "%-18s %-10s %s" [dict get $r gate] [dict get $r status] [dict get $r reason]]
-        switch [dict get $r status] {
-            fail { set worst [expr {max($worst, 1)}] }
-            cannot-run { set worst 2 }
-        }
-    }
+    set worst [folis::print_results $results 18]
     foreach u [unmet] { puts [format "%-18s %-10s %s" unmet listed $u] }
     return $worst
 }

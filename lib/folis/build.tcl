@@ -22,14 +22,7 @@ proc folis::build::main {args} {
     set cell [lindex $args 0]
     set src [folis::cell_sources $cell]
     set results [cell $src]
-    set worst 0
-    foreach r $results {
-        puts [format "%-8s %-10s %s" [dict get $r gate] [dict get $r status] [dict get $r reason]]
-        switch [dict get $r status] {
-            fail { set worst [expr {max($worst, 1)}] }
-            cannot-run { set worst 2 }
-        }
-    }
+    set worst [folis::print_results $results]
     puts "views in [folis::rundir views]"
     return $worst
 }

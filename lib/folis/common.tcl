@@ -257,3 +257,32 @@ proc folis::cell_info {cell {dir ""}} {
     }
     return $d
 }
+
+# Every input vector of INPUTS (a list of pin names): dicts pin -> 0/1 in
+# binary order, the first input as the most significant bit.
+proc folis::vectors {inputs} {
+    set n [llength $inputs]
+    set out {}
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        set v {}
+        set i 0
+        foreach p $inputs { dict set v $p [expr {($k >> ($n - 1 - $i)) & 1}]; incr i }
+        lappend out $v
+    }
+    return $out
+}
+
+# Prints one line per gate result (gate, status, reason; the gate column
+# WIDTH wide) and returns the exit status: 0 when all passed, 1 when one
+# failed, 2 when one could not run.
+proc folis::print_results {results {width 8}} {
+    set worst 0
+    foreach r $results {
+        puts [format "%-${width}s %-10s %s" [dict get $r gate] [dict get $r status] [dict get $r reason]]
+        switch [dict get $r status] {
+            fail { set worst [expr {max($worst, 1)}] }
+            cannot-run { set worst 2 }
+        }
+    }
+    return $worst
+}

@@ -456,22 +456,10 @@ proc folis::liberty::function_eval {ast values} {
     error "bad function tree: $ast"
 }
 
-# Every assignment of INPUTS (a list of dicts), in binary order.
-proc folis::liberty::vectors {inputs} {
-    set n [llength $inputs]
-    set out {}
-    for {set k 0} {$k < (1 << $n)} {incr k} {
-        set v {}
-        set i 0
-        foreach p $inputs { dict set v $p [expr {($k >> ($n - 1 - $i)) & 1}]; incr i }
-        lappend out $v
-    }
-    return $out
-}
 
 proc folis::liberty::vectors_where {ast inputs} {
     set out {}
-    foreach v [vectors $inputs] { if {[function_eval $ast $v]} { lappend out $v } }
+    foreach v [folis::vectors $inputs] { if {[function_eval $ast $v]} { lappend out $v } }
     return $out
 }
 
@@ -479,7 +467,7 @@ proc folis::liberty::vectors_where {ast inputs} {
 # negative_unate, non_unate, or none (no dependence).
 proc folis::liberty::function_sense {ast pin inputs} {
     set pos 0; set neg 0
-    foreach v [vectors [lsearch -all -inline -not -exact $inputs $pin]] {
+    foreach v [folis::vectors [lsearch -all -inline -not -exact $inputs $pin]] {
         dict set v $pin 0; set f0 [function_eval $ast $v]
         dict set v $pin 1; set f1 [function_eval $ast $v]
         if {$f1 > $f0} { set pos 1 }
@@ -790,7 +778,7 @@ puts "@END@"
                     if {![dict exists $cd pins $o function]} continue
                     set ast [function_ast [dict get $cd pins $o function]]
                     append rt "  assign $o = [function_verilog $ast];\n"
-                    lappend tt [lmap vv [vectors $ins] {function_eval $ast $vv}]
+                    lappend tt [lmap vv [folis::vectors $ins] {function_eval $ast $vv}]
                 }
                 append rt "endmodule\n"
                 lappend classes [list [llength $ins] $tt]

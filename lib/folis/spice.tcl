@@ -126,21 +126,6 @@ proc folis::spice::eval_fn {expr assign} {
     return [expr "($e) ? 1 : 0"]
 }
 
-# Every input vector, A..Z order of the inputs, first input as the MSB.
-proc folis::spice::vectors {inputs} {
-    set n [llength $inputs]
-    set out {}
-    for {set k 0} {$k < (1 << $n)} {incr k} {
-        set v {}
-        set i 0
-        foreach p $inputs {
-            dict set v $p [expr {($k >> ($n - 1 - $i)) & 1}]
-            incr i
-        }
-        lappend out $v
-    }
-    return $out
-}
 
 # Liberty 'when' text of a vector: A&!B.
 proc folis::spice::when_of {vec} {
@@ -159,7 +144,7 @@ proc folis::spice::arcs_of {info} {
         foreach p [dict get $info inputs] {
             set others [lsearch -all -inline -not -exact [dict get $info inputs] $p]
             set pos 0; set neg 0; set side {}
-            foreach sv [vectors $others] {
+            foreach sv [folis::vectors $others] {
                 set f0 [eval_fn $e [dict merge $sv [list $p 0]]]
                 set f1 [eval_fn $e [dict merge $sv [list $p 1]]]
                 if {$f1 > $f0} { incr pos }
@@ -384,7 +369,7 @@ proc folis::spice::assemble {p raw log} {
         units {time ns capacitance pF energy pJ power nW voltage V}]
     # DC swing and leakage per vector.
     set swing {}; set leak {}; set lsum 0.0; set k 0
-    foreach vec [vectors [dict get $info inputs]] {
+    foreach vec [folis::vectors [dict get $info inputs]] {
         set outs {}
         foreach o [dict get $info outputs] {
             dict set outs $o [num [dict get $raw swing.$k.[string tolower $o]]]
@@ -504,15 +489,6 @@ proc folis::spice::write_measures {file m} {
     folis::writefile $file $t
 }
 
-# Reads a measures file back.
-proc folis::spice::read_measures {file} {
-    set t [folis::readfile $file]
-    set lines {}
-    foreach l [split $t \n] { if {![string match #* $l]} { lappend lines $l } }
-    set d [join $lines \n]
-    if {[catch {dict size $d}]} { error "$file is not a Tcl dict" {} {FOLIS CANNOTRUN} }
-    return $d
-}
 
 # ---------------------------------------------------------------- the swing gate
 

@@ -582,3 +582,28 @@ proc bench::fo4_figures {fo4 f} {
         ecycle_fJ [expr {$ecyc*1e15}] leakage_pW [expr {$leak*1e12}] pavg_nW [expr {$pavg*1e9}] \
         pdp_aJ [expr {$pavg * $tpd * 1e18}]]
 }
+
+# ---------------------------------------------------------------------------
+# DC swing (swing.sp.in): the output of inv_1 with the FO4 load for A = 0 and
+# A = VDD at CORNER. Returns {a0 V a1 V vdd V}.
+proc bench::swing {netlist corner outdir} {
+    variable dir
+    set cd [folis::spec corners $corner]
+    set tpl [file join $dir swing.sp.in]
+    set deck [fill [folis::readfile $tpl] [dict create MODELS [folis::pdkfile libs.tech combined sky130.lib.spice] \
+        PROCESS [dict get $cd process] TEMP [dict get $cd temp] NETLIST [file normalize $netlist] \
+        CELL folis__inv_1 VDD [g [dict get $cd vdd]]]]
+    file mkdir $outdir
+    set deckf [folis::writefile [file join $outdir swing_$corner.sp] $deck]
+    set log [file join $outdir swing_$corner.log]
+    set out [folis::run $log [list [folis::tool ngspice] -b $deckf] -timeout 300]
+    folis::require_sentinel $out bench $log
+    set raw [parse $out $log]
+    if {[llength [dict get $raw errors]]} {
+        error "bench: ngspice reported errors in $log: [join [lrange [dict get $raw errors] 0 3] { | }]" {} {FOLIS CANNOTRUN}
+    }
+    foreach k {swing_a0 swing_a1} {
+        if {![dict exists $raw $k]} { error "bench: $log has no $k" {} {FOLIS CANNOTRUN} }
+    }
+    return [dict create a0 [dict get $raw swing_a0] a1 [dict get $raw swing_a1] vdd [dict get $cd vdd]]
+}
