@@ -351,8 +351,12 @@ if {$full} {
         # Slews: from the smallest transition at FO1 to 1.05 x the largest at
         # FO16 (measured with the FO4 slew; a slower input stretches the
         # output edge a little, and max_transition, the last index, must
-        # hold every output transition of the tables).
-        lappend c "let k_ratio = [folis::spice::slew_margin] * \$s_q${a}hi_tmax2 / \$s_q${a}lo_tmin"
+        # hold every output transition of the tables), and at least to the
+        # block's input transition (§10), so that no timing at a block input
+        # reads past the table.
+        lappend c "let k_top = [folis::spice::slew_margin] * \$s_q${a}hi_tmax2"
+        lappend c "if k_top < [folis::spice::slew_floor]" "  let k_top = [folis::spice::slew_floor]" "end"
+        lappend c "let k_ratio = k_top / \$s_q${a}lo_tmin"
         for {set i 1} {$i <= $ns} {incr i} {
             lappend c "let k_slew = \$s_q${a}lo_tmin * exp(ln(k_ratio) * [expr {($i - 1.0) / ($ns - 1)}])"
             keep s_n${a}_slew$i k_slew

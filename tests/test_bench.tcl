@@ -263,13 +263,13 @@ test "compare: the output transition at the greatest load just past max_transiti
     }
 }
 
-test "compare: fall_power past its limit (15 % of the bench + 5 % of rise_power) fails, inside passes, on each side" {
+test "compare: fall_power past its limit (15 % of the bench + 1 % of rise_power) fails, inside passes, on each side" {
     set m [bench::lib::read $::FIXLIB]
     set b0 [fixture_figures $m]
     # Point 1: the Liberty's fall_power is fixed; the stand-in bench figure is
     # moved so that the Liberty lies just inside or just past the limit.
     set lib [dict get $b0 points 1 fall_power]
-    set floor [expr {0.05 * [dict get $b0 points 1 rise_power]}]
+    set floor [expr {[bench::fall_power_floor] * [dict get $b0 points 1 rise_power]}]
     foreach {side eps want} {1 -0.001 pass 1 0.001 fail -1 -0.001 pass -1 0.001 fail} {
         # Find bench with |lib - bench| = 0.15 |bench| + floor, scaled by (1 + eps).
         if {$side > 0} { set bench [expr {($lib - $floor) / 1.15}] } else { set bench [expr {($lib + $floor) / 0.85}] }
@@ -372,6 +372,11 @@ foreach corner $::CORNERS {
         sense_positive  {^timing_sense$}
         maxtrans_min    {^max_transition}
         leak_swap       {^leakage A=}
+        rise_power_x2   {^rise_power@}
+        fall_power_x2   {^fall_power@}
+        power_swap      {^(rise|fall)_power@}
+        cap_x2          {^capacitance A}
+        maxcap_min      {^max_capacitance}
     } {
         test "planted on the real $corner Liberty: $kind fails" [list apply {{corner kind pattern} {
             lassign [real $corner] m pts b

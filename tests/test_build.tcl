@@ -57,3 +57,16 @@ test views_before_a_build_cannot_run {
     assert_eq $st 2 "exit status ($out)"
     assert_match {run `tclsh folis.tcl build` first} $out
 }
+
+# The Liberty's area of inv_1 is the LEF's SIZE (written by Magic from the
+# cell's FIXED_BBOX), at both library corners: the writer's own area reading
+# is not what is compared.
+test liberty_area_equals_the_lef_size {
+    set lef [folis::readfile [folis::rundir views lef folis__inv_1.lef]]
+    assert {[regexp {SIZE ([0-9.]+) BY ([0-9.]+) ;} $lef -> w h]} "SIZE in the LEF"
+    foreach c [folis::corners liberty] {
+        set t [folis::readfile [folis::rundir views lib folis__$c.lib]]
+        assert {[regexp {cell \("folis__inv_1"\) \{\s*area : ([0-9.eE+-]+);} $t -> a]} "area of inv_1 in the $c Liberty"
+        assert_near $a [expr {$w * $h}] 1e-6 "$c area against the LEF's $w x $h"
+    }
+}

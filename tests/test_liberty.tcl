@@ -522,9 +522,15 @@ test "check fails: timing_sense positive_unate on the inverter" {
     assert_match {timing_sense is not negative_unate} [dict get $r reason] reason
 }
 
-test "check fails: the leakage_power of one input state removed" {
-    set r [check_edit leak {"when : \"!A\";" "" "value : 0.0874;" ""}]
+test "check fails: the leakage_power group of one input state removed" {
+    set d [scratch check_leak]
+    set t [folis::readfile $::ttlib]
+    set n [regsub {\n\s*leakage_power \(\) \{[^{}]*when : "!A";[^{}]*\}} $t "" t]
+    assert_eq $n 1 "one leakage_power group removed"
+    set f [folis::writefile [file join $d folis__tt_025C_0v45.lib] $t]
+    set r [folis::liberty::check $f [file join $d chk]]
     assert_eq [status_of $r] fail "status ([dict get $r reason])"
+    assert_match {leakage_power for 1 of 2 input states} [dict get $r reason] reason
 }
 
 test "check fails: a cell_rise table of 4 x 5 (one index_1 value and its row removed)" {

@@ -190,6 +190,23 @@ set ext [folis::extract::run $inv [file join $::T(root) cells inv_1] [folis::mkr
 set rc [dict get $ext c]
 set simdir [folis::rundir sim]
 
+# A load netlist of its own that defines the cell's own .subckt name (the
+# grader's reference inv_1 for a submitted inv_1) goes into the deck as a
+# renamed copy, and every load instance names the copy.
+test load_netlist_of_its_own_is_included_renamed {
+    set d [scratch ownload]
+    file copy -force $::rc [file join $d ref.spice]
+    set job [folis::spice::prepare $::inv $::rc fs_025C_0v45 [file join $d sim] -load [file join $d ref.spice]]
+    set deck [folis::readfile [dict get $job deck]]
+    set copy [file join $d sim folis_load__inv_1.spice]
+    assert_match "\\.include $copy" $deck "the renamed copy is included"
+    assert_match {(?n)^\.subckt folis_load__inv_1 A VGND VNB VPB VPWR Y$} [folis::readfile $copy] "renamed .subckt line"
+    set loads [regexp -all -line -inline {^XS_y_\d+ .*$} $deck]
+    assert_eq [llength $loads] 4 "four load instances on the swing bench"
+    foreach l $loads { assert_match {folis_load__inv_1$} $l "load instance names the copy" }
+    assert {![regexp -line {^XS .* folis_load__inv_1$} $deck]} "the cell itself is not the copy"
+}
+
 # Full tt session, reused below.
 set tt {}
 test tt_full_session {
@@ -247,7 +264,8 @@ if {$tt ne ""} {
     test tt_slews_span_cell_transitions {
         # The first slew is the least FO1 transition, the last 1.05 x the
         # greatest FO16 transition (both measured with the FO4 slew at the
-        # input), and every output transition of the tables is at most the last.
+        # input) or the block's input transition (§10) if that is more, and
+        # every output transition of the tables is at most the last.
         set log [file join $::simdir tt folis__inv_1.tt_025C_0v45.log]
         set t [folis::readfile $log]
         foreach k {range_lo.t1 range_lo.t2 range_hi.t1 range_hi.t2} {
@@ -257,7 +275,8 @@ if {$tt ne ""} {
         assert {[dict get $rng range_lo.t1] != [dict get $rng range_lo.t2]} "unequal rise and fall transitions"
         set slews [dict get $::arc slews]
         assert_near [lindex $slews 0] [expr {min([dict get $rng range_lo.t1], [dict get $rng range_lo.t2])}] 1e-4 "first slew = least FO1 transition"
-        assert_near [lindex $slews end] [expr {1.05 * max([dict get $rng range_hi.t1], [dict get $rng range_hi.t2])}] 1e-4 "last slew = 1.05 x greatest FO16 transition"
+        set want [expr {max(1.05 * max([dict get $rng range_hi.t1], [dict get $rng range_hi.t2]), [dict get [folis::spec sdc] input_transition])}]
+        assert_near [lindex $slews end] $want 1e-4 "last slew = 1.05 x greatest FO16 transition, at least the block's input transition"
         foreach t {rise_transition fall_transition} {
             foreach row [dict get $::arc $t] { foreach v $row { assert {$v <= [lindex $slews end]} "$t $v inside max_transition" } }
         }
@@ -335,6 +354,13 @@ if {$tt ne ""} {
             folis::spice::read_log $::p $ok LOG $::keys
         }} $t]
     }
+    test log_with_a_subckt_redefinition_cannot_run {
+        # What ngspice prints when two netlists define one .subckt name (it
+        # keeps the first): the loads would not be the netlist asked for.
+        set i [string first "FOLIS-END sim" $::realog]
+        set bad "[string range $::realog 0 $i-1]Warning: redefinition of .subckt folis__inv_1, ignored\n[string range $::realog $i end]"
+        assert_match "redefinition of .subckt" [cannot_run_on $bad "subckt redefined"]
+    }
     test log_garbled_line_cannot_run {
         regsub -line {^FOLIS-MEAS (n0.2.2.cell_fall) (\S+)$} $realog {FOLIS-MEAS \1 \2 junk} bad
         set e [cannot_run_on $bad "garbled line"]
@@ -408,6 +434,29 @@ test cli_sim_missing_corner_usage {
 
 set ss {}
 catch { set ss [folis::liberty::read_measures [folis::rundir cells inv_1 sim ss_025C_0v45 measures.tcl]] }
+# The last slew index is the greater of 1.05 x the greatest FO16 transition
+# and the block's input transition: at tt the input transition is the
+# greater, at ss the FO16 transition (both orders of the two inputs).
+test last_slew_is_the_greater_at_tt_and_at_ss {
+    assert {$::tt ne "" && $::ss ne ""} "tt and ss measures exist"
+    set floor [dict get [folis::spec sdc] input_transition]
+    set seen {}
+    foreach m [list $::tt $::ss] logf [list [file join $::simdir tt folis__inv_1.tt_025C_0v45.log] \
+            [folis::rundir cells inv_1 sim ss_025C_0v45 folis__inv_1.ss_025C_0v45.log]] {
+        set c [dict get $m corner]
+        set log [folis::readfile $logf]
+        set hi 0
+        foreach k {range_hi.t1 range_hi.t2} {
+            assert {[regexp -line "^FOLIS-MEAS n0\\.$k (\\S+)\$" $log -> v]} "$k in the $c log"
+            set hi [expr {max($hi, 1.05 * $v * 1e9)}]
+        }
+        set last [lindex [dict get [lindex [dict get $m arcs] 0] slews] end]
+        assert_near $last [expr {max($hi, $floor)}] 1e-4 "$c last slew"
+        lappend seen [expr {$hi > $floor ? "fo16" : "floor"}]
+    }
+    assert_eq [lsort $seen] {floor fo16} "one corner of each kind ([join $seen {, }])"
+}
+
 set ref {}
 set wide [file join [folis::rundir] scratch test_spice wide]
 test reference_swing_every_corner {

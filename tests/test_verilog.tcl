@@ -24,16 +24,20 @@ foreach c {tt ss} {
         [list [fixture inv_1 ${c}_025C_0v45]]]
 }
 
-# cell_rise and cell_fall of inv_1 at the middle of each index, read from a
-# Liberty file: {rise fall}.
+# cell_rise and cell_fall of inv_1 at the middle of each index, taken from
+# the fixture measures the Liberty LIBFILE was written from (not from the
+# Liberty parser the Verilog writer uses): {rise fall}, in ns.
 proc mid_delays {libfile} {
-    set t [lindex [dict get [folis::liberty::parse $libfile] cells folis__inv_1 pins Y timing] 0]
+    regexp {folis__(\w+_025C_0v45)\.lib$} $libfile -> corner
+    set m [fixture inv_1 $corner]
+    assert_eq [dict get $m units time] ns "fixture time unit"
+    set a [lindex [dict get $m arcs] 0]
     set out {}
     foreach k {cell_rise cell_fall} {
-        set tb [dict get $t $k]
-        set i [expr {([llength [dict get $tb index_1]] - 1) / 2}]
-        set j [expr {([llength [dict get $tb index_2]] - 1) / 2}]
-        lappend out [lindex [dict get $tb values] $i $j]
+        set rows [dict get $a $k]
+        set i [expr {([llength [dict get $a slews]] - 1) / 2}]
+        set j [expr {([llength [dict get $a loads]] - 1) / 2}]
+        lappend out [lindex $rows $i $j]
     }
     return $out
 }

@@ -1,5 +1,5 @@
 * folis__inv_1 -- Folis library, Lab 1 reference inverter (Y = !A).
-* Written by hand: X-devices with the kit's full device names, ports in the
+* Hand-written, not extracted: X-devices with the kit's full device names, ports in the
 * ASCII order of Folis library specification, §2.
 * nfet_01v8_lvt 0.42 um and pfet_01v8 0.84 um (P/N = 2/1), L = 0.15 um.
 .subckt folis__inv_1 A VGND VNB VPB VPWR Y

@@ -118,7 +118,8 @@ proc folis::build::cell {src} {
         foreach m $measures { dict set by [dict get $m corner] $m }
         set rep [folis::rundir reports ${cell}_fo4.md]
         file mkdir [file dirname $rep]
-        folis::spice::fo4_report $rep [dict get $by tt_025C_0v45] [dict get $by ss_025C_0v45]
+        lassign [folis::corners liberty] c1 c2
+        folis::spice::fo4_report $rep [dict get $by $c1] [dict get $by $c2] "`tclsh folis.tcl build $cell`"
         write_reference $cell $name $by
         folis::result report pass "[file tail $rep]"
     }]

@@ -551,7 +551,11 @@ proc folis::liberty::write {file corner measures_list args} {
     lappend L " * Units: time 1 ns, capacitance 1 pF, voltage 1 V, leakage power 1 nW,"
     lappend L " * current 1 uA, pulling resistance 1 kohm."
     lappend L " * internal_power tables (rise_power, fall_power) hold the internal energy"
-    lappend L " * per output transition in pJ (voltage unit x capacitance unit = 1 V x 1 pF)."
+    lappend L " * per output transition in pJ (capacitance unit x voltage unit squared ="
+    lappend L " * 1 pF x 1 V x 1 V): rise_power is the energy drawn from VPWR while the"
+    lappend L " * output rises less C_load x VDD^2 (the energy drawn to charge the load);"
+    lappend L " * fall_power is the energy drawn from VPWR while it falls, which can be"
+    lappend L " * negative (the input's edge pushes charge back into VPWR)."
     lappend L " * NLDM tables: index_1 = input transition (ns), index_2 = output load (pF)."
     lappend L " * Delay from [num $pin_pct] % of the input to [num $out_pct] % of the output;"
     lappend L " * transition from [num $lo] % to [num $hi] %."
@@ -622,6 +626,7 @@ proc folis::liberty::write {file corner measures_list args} {
         foreach e [dict get $c leakage] {
             lassign $e w v
             lappend L "        leakage_power () {"
+            lappend L "            related_pg_pin : [q VPWR];"
             lappend L "            when : [q $w];"
             lappend L "            value : [num $v];"
             lappend L "        }"
@@ -667,6 +672,7 @@ proc folis::liberty::write {file corner measures_list args} {
                 lappend L "            }"
                 lappend L "            internal_power () {"
                 lappend L "                related_pin : [q [dict get $a related]];"
+                lappend L "                related_pg_pin : [q VPWR];"
                 foreach t $power_tables { lappend L {*}[table_lines $t folis_power_$k $a] }
                 lappend L "            }"
             }
@@ -1123,7 +1129,7 @@ namespace eval folis::liberty {
         lu_table_template { simple {variable_1 variable_2} complex {index_1 index_2} group {} }
         power_lut_template { simple {variable_1 variable_2} complex {index_1 index_2} group {} }
         cell { simple {area cell_leakage_power} complex {} group {leakage_power pg_pin pin} }
-        leakage_power { simple {when value} complex {} group {} }
+        leakage_power { simple {related_pg_pin when value} complex {} group {} }
         pg_pin { simple {voltage_name pg_type related_bias_pin physical_connection} complex {} group {} }
         pin {
             simple {direction capacitance rise_capacitance fall_capacitance function
@@ -1132,7 +1138,7 @@ namespace eval folis::liberty {
         }
         timing { simple {related_pin timing_sense timing_type} complex {}
             group {cell_rise cell_fall rise_transition fall_transition} }
-        internal_power { simple {related_pin} complex {} group {rise_power fall_power} }
+        internal_power { simple {related_pin related_pg_pin} complex {} group {rise_power fall_power} }
         table { simple {} complex {index_1 index_2 values} group {} }
     }
 }

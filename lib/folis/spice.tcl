@@ -53,6 +53,8 @@ namespace eval folis::spice {
 # The last slew index over the greatest FO16 output transition seen with the
 # FO4 slew.
 proc folis::spice::slew_margin {} { return 1.05 }
+# The least last slew index (s): the block's input transition (§10, in ns).
+proc folis::spice::slew_floor {} { return [expr {[dict get [folis::spec sdc] input_transition] * 1e-9}] }
 
 # ---------------------------------------------------------------- the cell
 
@@ -188,6 +190,20 @@ proc folis::spice::prepare {name netlist corner outdir args} {
     set job [dict create p $p deck [file join $outdir $name.$c.sp] \
         log [file join $outdir $name.$c.log] mfile [file join $outdir measures.tcl]]
     file delete -force [dict get $job log] [dict get $job mfile]
+    # A load netlist of its own (the grader's reference inv_1, say) defines
+    # the same .subckt name as the cell's netlist when the cell is inv_1:
+    # ngspice keeps the first definition and ignores the second with a
+    # warning, so the loads would be the cell itself. The load goes in as a
+    # copy with its .subckt renamed.
+    if {[dict get $p load] ne [dict get $p netlist]} {
+        set lname [string map {__ _load__} [dict get $p inv]]
+        set text [folis::readfile [dict get $p load]]
+        set k [regsub -all -line -nocase "^(\\.subckt\\s+|\\.ends\\s+)[dict get $p inv](\\s|\$)" $text "\\1$lname\\2" text]
+        if {$k == 0} { error "[dict get $p load]: no .subckt [dict get $p inv] line" {} {FOLIS CANNOTRUN} }
+        dict set p load [folis::writefile [file join $outdir $lname.spice] $text]
+        dict set p inv $lname
+        dict set job p $p
+    }
     lassign [make_deck $p] text keys
     dict set job keys $keys
     folis::writefile [dict get $job deck] $text
@@ -311,7 +327,7 @@ proc folis::spice::read_log {p text log keys} {
     folis::require_sentinel $text sim $log
     set bad {}
     foreach l [split $text \n] {
-        if {[regexp -nocase {^\s*error\b|\mfailed!|timestep too small|singular matrix|no such variable|could not find a valid modelname|\mnan\M|\minf\M} $l]
+        if {[regexp -nocase {^\s*error\b|\mfailed!|timestep too small|singular matrix|no such variable|could not find a valid modelname|redefinition of|\mnan\M|\minf\M} $l]
             && ![string match FOLIS-MEAS* $l]} {
             lappend bad [string trim $l]
         }

@@ -153,7 +153,11 @@ proc folis::verilog::write {file liberty_files args} {
             foreach tg $tgs {
                 if {![dict exists $tg related_pin]} { error "$f0: cell $c pin $o: a timing group without related_pin" }
                 set r [dict get $tg related_pin]
-                set sense [expr {[dict exists $tg timing_sense] ? [dict get $tg timing_sense] : "non_unate"}]
+                if {![dict exists $tg timing_sense]} { error "$f0: cell $c arc $r -> $o: no timing_sense" }
+                set sense [dict get $tg timing_sense]
+                if {![dict exists {positive_unate +=> negative_unate -=> non_unate =>} $sense]} {
+                    error "$f0: cell $c arc $r -> $o: timing_sense '$sense' is not positive_unate, negative_unate or non_unate"
+                }
                 set pol [dict get {positive_unate +=> negative_unate -=> non_unate =>} $sense]
                 set rf {}
                 set where {}

@@ -25,8 +25,9 @@
 #     rise and fall (delay, transition) differed by 13 % to 35 % at the
 #     bench's points in the runs made while writing it, and at ss by 2 to 4
 #     times, so a swapped edge fails at one point at least. The bench's own
-#     step error was under 0.1 % (1/200 against 1/800 of the transition; a
-#     test repeats this); bilinear interpolation between indices adds a few %.
+#     step error, 1/200 against 1/800 of the transition, is held under 1 % by
+#     a test (at two points, every table kind); bilinear interpolation
+#     between indices adds a few %.
 #   internal energy 15 %, leakage 15 %, capacitance 15 %: a factor of 2 is 50 %
 #     or 100 % off; the two leakage states differ by more than 10 times.
 
@@ -34,6 +35,9 @@ namespace eval bench {
     variable dir [file dirname [file normalize [info script]]]
     variable tol [dict create timing 0.10 energy 0.15 leakage 0.15 capacitance 0.15]
 }
+# fall_power's limit: 15 % of the bench's value + this fraction of the same
+# point's rise_power (see checks).
+proc bench::fall_power_floor {} { return 0.01 }
 source [file join $bench::dir liberty.tcl]
 
 # ---------------------------------------------------------------------------
@@ -160,6 +164,7 @@ proc bench::simulate {netlist corner m points outdir args} {
         VLO_R [g [expr {$vdd*[dict get $th slew_lower_rise]}]] VHI_R [g [expr {$vdd*[dict get $th slew_upper_rise]}]] \
         VLO_F [g [expr {$vdd*[dict get $th slew_lower_fall]}]] VHI_F [g [expr {$vdd*[dict get $th slew_upper_fall]}]]]
     set deck [fill $head $base]
+    set ramps {}
     foreach p $points {
         # The index is the transition between the Liberty's slew thresholds,
         # times slew_derate_from_library; the ideal ramp runs rail to rail.
@@ -167,6 +172,7 @@ proc bench::simulate {netlist corner m points outdir args} {
         set trf [expr {$sl / ([dict get $th slew_upper_fall] - [dict get $th slew_lower_fall])}]
         set trr [expr {$sl / ([dict get $th slew_upper_rise] - [dict get $th slew_lower_rise])}]
         set t0 [expr {max($trf, $trr) / 10.0}]
+        dict set ramps [dict get $p k] [dict create t0 $t0 fall $trf rise $trr]
         append deck [fill $block [dict merge $base [dict create K [dict get $p k] \
             LOAD [g [expr {[dict get $p load] * $pf}]] TRAMP_F [g $trf] TRAMP_R [g $trr] \
             T0 [g $t0] TEND_F [g [expr {$t0 + $trf}]] TEND_R [g [expr {$t0 + $trr}]]]]]
@@ -186,15 +192,7 @@ proc bench::simulate {netlist corner m points outdir args} {
     }
     dict set raw vdd $vdd
     dict set raw log $log
-    dict set raw ramps {}
-    foreach p $points {
-        set sl [expr {[dict get $p slew] * $ns / [dict get $th slew_derate]}]
-        set trf [expr {$sl / ([dict get $th slew_upper_fall] - [dict get $th slew_lower_fall])}]
-        set trr [expr {$sl / ([dict get $th slew_upper_rise] - [dict get $th slew_lower_rise])}]
-        dict set raw ramps [dict get $p k] [dict create t0 [expr {max($trf, $trr) / 10.0}] \
-            fall [expr {$sl / ([dict get $th slew_upper_fall] - [dict get $th slew_lower_fall])}] \
-            rise [expr {$sl / ([dict get $th slew_upper_rise] - [dict get $th slew_lower_rise])}]]
-    }
+    dict set raw ramps $ramps
     return $raw
 }
 
@@ -412,9 +410,11 @@ proc bench::checks {m cell corner b} {
         # fall_power: the energy VPWR gives while Y falls is small and can be
         # negative (A's rise pushes charge back into VPWR through the gate
         # and wiring capacitance), so a relative limit alone is undefined
-        # near 0: its limit adds 5 % of the same point's rise_power.
+        # near 0: its limit adds 1 % of the same point's rise_power (about
+        # 3e-6 pJ on inv_1, where fall_power is -8e-6 to -2.2e-5 pJ, so a
+        # factor of 2 or a fall_power of 0 still fails).
         set rp [fig $b points $k rise_power]
-        foreach {kind floor} [list rise_power 0 fall_power [expr {0.05 * abs($rp)}]] {
+        foreach {kind floor} [list rise_power 0 fall_power [expr {[fall_power_floor] * abs($rp)}]] {
             set v [bench::lib::lookup [table $m $pw $kind] [dict get $p slew] [dict get $p load]]
             lappend res [within "$kind@$k ([g [dict get $p slew]], [g [dict get $p load]])" [fig $b points $k $kind] $v [dict get $tol energy] $floor]
         }

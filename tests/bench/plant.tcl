@@ -6,8 +6,9 @@
 # patches, on the fixed fixture: tests/patches/bench_*.patch.)
 #
 #   bench::plant::edit TEXT CELL KIND  -> the edited text
-#   KIND: table_x2 swap_cell swap_transition sense_positive maxtrans_min
-#         leak_swap
+#   KIND: table_x2 (cell_rise) rise_power_x2 fall_power_x2 power_swap
+#         swap_cell swap_transition sense_positive maxtrans_min maxcap_min
+#         leak_swap cap_x2
 
 namespace eval bench::plant {}
 
@@ -39,22 +40,29 @@ proc bench::plant::edit {text cell kind} {
     set body [string range $text $s [expr {$e-1}]]
     set tail [string range $text $e end]
     switch -- $kind {
-        table_x2 {
-            # Every value of the cell_rise table times 2 (indices unchanged).
-            if {![regexp -indices {cell_rise\s*\([^)]*\)\s*\{} $body m]} { error "plant: no cell_rise table in $cell" }
+        table_x2      { set body [x2 $body cell_rise $cell] }
+        rise_power_x2 { set body [x2 $body rise_power $cell] }
+        fall_power_x2 { set body [x2 $body fall_power $cell] }
+        power_swap    { set body [swap $body rise_power fall_power $cell] }
+        cap_x2 {
+            # Pin A's capacitance attribute times 2.
+            if {![regexp -indices {pin\s*\(\s*"?A"?\s*\)\s*\{} $body m]} { error "plant: no pin (A) in $cell" }
             set gs [lindex $m 1]
             set ge [close_brace $body $gs]
             set grp [string range $body $gs [expr {$ge-1}]]
-            if {![regexp -indices {values\s*\(([^)]*)\)} $grp -> vi]} { error "plant: cell_rise of $cell has no values" }
-            set vals [string range $grp {*}$vi]
-            set n 0
-            set new {}
-            foreach tok [regexp -all -inline {[-+0-9.eE]+|[^-+0-9.eE]+} $vals] {
-                if {[string is double -strict $tok]} { append new [expr {2.0 * $tok}]; incr n } else { append new $tok }
-            }
-            if {$n < 4} { error "plant: cell_rise of $cell: only $n values doubled" }
-            set grp [string replace $grp {*}$vi $new]
+            if {![regexp {(\m|[^_])capacitance\s*:\s*([-+0-9.eE]+)\s*;} $grp all pre v]} { error "plant: pin A of $cell has no capacitance" }
+            set n [regsub {(\m|[^_])capacitance\s*:\s*[-+0-9.eE]+\s*;} $grp "\\1capacitance : [expr {2.0 * $v}];" grp]
+            if {$n != 1} { error "plant: pin A of $cell: $n capacitance attributes changed" }
             set body [string replace $body $gs [expr {$ge-1}] $grp]
+        }
+        maxcap_min {
+            # max_capacitance written as the least load index of the
+            # cell_rise table (instead of the greatest).
+            set m [bench::lib::read_text $text plant]
+            set t [dict get [lindex [dict get $m cells $cell pins Y timing] 0] tables cell_rise]
+            set least [bench::lib::least [bench::lib::load_index $t]]
+            set n [regsub -all {max_capacitance\s*:\s*[^;]+;} $body "max_capacitance : $least;" body]
+            if {$n != 1} { error "plant: $n max_capacitance in $cell, not 1" }
         }
         swap_cell       { set body [swap $body cell_rise cell_fall $cell] }
         swap_transition { set body [swap $body rise_transition fall_transition $cell] }
@@ -102,6 +110,25 @@ proc bench::plant::edit {text cell kind} {
         default { error "plant: unknown kind '$kind'" }
     }
     return "$head$body$tail"
+}
+
+# Every value of the table group TABLE (the first of that name) times 2,
+# indices unchanged.
+proc bench::plant::x2 {body table cell} {
+    if {![regexp -indices "\\m$table\\s*\\(\[^)\]*\\)\\s*\\\{" $body m]} { error "plant: no $table table in $cell" }
+    set gs [lindex $m 1]
+    set ge [close_brace $body $gs]
+    set grp [string range $body $gs [expr {$ge-1}]]
+    if {![regexp -indices {values\s*\(([^)]*)\)} $grp -> vi]} { error "plant: $table of $cell has no values" }
+    set vals [string range $grp {*}$vi]
+    set n 0
+    set new {}
+    foreach tok [regexp -all -inline {[-+0-9.eE]+|[^-+0-9.eE]+} $vals] {
+        if {[string is double -strict $tok]} { append new [expr {2.0 * $tok}]; incr n } else { append new $tok }
+    }
+    if {$n < 4} { error "plant: $table of $cell: only $n values doubled" }
+    set grp [string replace $grp {*}$vi $new]
+    return [string replace $body $gs [expr {$ge-1}] $grp]
 }
 
 # The group names A and B exchanged (A ( -> B (, B ( -> A ().

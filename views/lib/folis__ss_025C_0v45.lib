@@ -6,7 +6,11 @@
  * Units: time 1 ns, capacitance 1 pF, voltage 1 V, leakage power 1 nW,
  * current 1 uA, pulling resistance 1 kohm.
  * internal_power tables (rise_power, fall_power) hold the internal energy
- * per output transition in pJ (voltage unit x capacitance unit = 1 V x 1 pF).
+ * per output transition in pJ (capacitance unit x voltage unit squared =
+ * 1 pF x 1 V x 1 V): rise_power is the energy drawn from VPWR while the
+ * output rises less C_load x VDD^2 (the energy drawn to charge the load);
+ * fall_power is the energy drawn from VPWR while it falls, which can be
+ * negative (the input's edge pushes charge back into VPWR).
  * NLDM tables: index_1 = input transition (ns), index_2 = output load (pF).
  * Delay from 50 % of the input to 50 % of the output;
  * transition from 10 % to 90 %.
@@ -70,10 +74,12 @@ library ("folis__ss_025C_0v45") {
         area : 3.7536;
         cell_leakage_power : 0.000236595;
         leakage_power () {
+            related_pg_pin : "VPWR";
             when : "!A";
             value : 9.05603e-06;
         }
         leakage_power () {
+            related_pg_pin : "VPWR";
             when : "A";
             value : 0.000464135;
         }
@@ -155,6 +161,7 @@ library ("folis__ss_025C_0v45") {
             }
             internal_power () {
                 related_pin : "A";
+                related_pg_pin : "VPWR";
                 rise_power (folis_power_5x5) {
                     index_1 ("430.562, 841.273, 1643.76, 3211.73, 6275.39");
                     index_2 ("0.00142611, 0.00285222, 0.00570444, 0.0114089, 0.0228178");

@@ -6,7 +6,11 @@
  * Units: time 1 ns, capacitance 1 pF, voltage 1 V, leakage power 1 nW,
  * current 1 uA, pulling resistance 1 kohm.
  * internal_power tables (rise_power, fall_power) hold the internal energy
- * per output transition in pJ (voltage unit x capacitance unit = 1 V x 1 pF).
+ * per output transition in pJ (capacitance unit x voltage unit squared =
+ * 1 pF x 1 V x 1 V): rise_power is the energy drawn from VPWR while the
+ * output rises less C_load x VDD^2 (the energy drawn to charge the load);
+ * fall_power is the energy drawn from VPWR while it falls, which can be
+ * negative (the input's edge pushes charge back into VPWR).
  * NLDM tables: index_1 = input transition (ns), index_2 = output load (pF).
  * Delay from 50 % of the input to 50 % of the output;
  * transition from 10 % to 90 %.
@@ -70,10 +74,12 @@ library ("folis__tt_025C_0v45") {
         area : 3.7536;
         cell_leakage_power : 0.00165496;
         leakage_power () {
+            related_pg_pin : "VPWR";
             when : "!A";
             value : 9.66227e-05;
         }
         leakage_power () {
+            related_pg_pin : "VPWR";
             when : "A";
             value : 0.0032133;
         }
@@ -101,77 +107,78 @@ library ("folis__tt_025C_0v45") {
             direction : input;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00148353;
-            rise_capacitance : 0.00148329;
-            fall_capacitance : 0.00148377;
+            capacitance : 0.00148341;
+            rise_capacitance : 0.00148331;
+            fall_capacitance : 0.0014835;
         }
         pin ("Y") {
             direction : output;
             function : "!A";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            max_transition : 932.272;
+            max_transition : 1000;
             max_capacitance : 0.0237266;
             timing () {
                 related_pin : "A";
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (folis_delay_5x5) {
-                    index_1 ("99.2128, 173.705, 304.127, 532.475, 932.272");
+                    index_1 ("99.2128, 176.777, 314.981, 561.231, 1000");
                     index_2 ("0.00148291, 0.00296582, 0.00593164, 0.0118633, 0.0237266");
                     values ("85.3311, 106.345, 148.197, 231.729, 398.672", \
-                        "117.401, 138.374, 180.216, 263.764, 430.718", \
-                        "170.212, 194.568, 236.341, 319.884, 486.84", \
-                        "239.766, 281.772, 334.775, 418.235, 585.153", \
-                        "322.23, 393.491, 484.445, 590.605, 757.361");
+                        "118.726, 139.699, 181.538, 265.084, 432.038", \
+                        "174.099, 199.247, 241.016, 324.551, 491.511", \
+                        "247.062, 291.253, 347.063, 430.642, 597.535", \
+                        "332.977, 408.981, 506.171, 619.688, 786.568");
                 }
                 cell_fall (folis_delay_5x5) {
-                    index_1 ("99.2128, 173.705, 304.127, 532.475, 932.272");
+                    index_1 ("99.2128, 176.777, 314.981, 561.231, 1000");
                     index_2 ("0.00148291, 0.00296582, 0.00593164, 0.0118633, 0.0237266");
                     values ("105.877, 133.801, 189.131, 299.149, 518.638", \
-                        "143.258, 171.173, 226.572, 336.719, 556.329", \
-                        "209.248, 237.07, 292.444, 402.669, 622.402", \
-                        "324.738, 353.02, 408.306, 518.49, 738.24", \
-                        "507.814, 552.582, 611.624, 721.714, 941.498");
+                        "144.805, 172.72, 228.12, 338.273, 557.879", \
+                        "214.753, 242.573, 297.936, 408.165, 627.906", \
+                        "338.802, 367.646, 422.909, 533.099, 752.842", \
+                        "536.666, 584.605, 646.118, 756.142, 975.943");
                 }
                 rise_transition (folis_delay_5x5) {
-                    index_1 ("99.2128, 173.705, 304.127, 532.475, 932.272");
+                    index_1 ("99.2128, 176.777, 314.981, 561.231, 1000");
                     index_2 ("0.00148291, 0.00296582, 0.00593164, 0.0118633, 0.0237266");
                     values ("76.6302, 116.233, 198.866, 365.475, 698.675", \
-                        "90.3224, 125.123, 201.719, 365.479, 698.683", \
-                        "128.862, 155.189, 220.889, 371.668, 698.694", \
-                        "217.173, 231.458, 278.505, 406.825, 708.493", \
-                        "370.284, 392.263, 418.194, 509.062, 767.548");
+                        "91.0413, 125.654, 201.978, 365.482, 698.685", \
+                        "132.623, 158.258, 223.061, 372.748, 698.696", \
+                        "228.597, 242.438, 287.204, 412.765, 711.327", \
+                        "395.16, 419.107, 444.992, 529.813, 781.084");
                 }
                 fall_transition (folis_delay_5x5) {
-                    index_1 ("99.2128, 173.705, 304.127, 532.475, 932.272");
+                    index_1 ("99.2128, 176.777, 314.981, 561.231, 1000");
                     index_2 ("0.00148291, 0.00296582, 0.00593164, 0.0118633, 0.0237266");
                     values ("94.1494, 147.065, 252.897, 464.556, 887.868", \
-                        "95.4054, 147.073, 252.902, 464.556, 887.872", \
-                        "106.786, 152.907, 253.524, 464.555, 887.879", \
-                        "142.938, 179.174, 267.276, 466.15, 887.872", \
-                        "232.346, 251.777, 318.203, 491.558, 890.062");
+                        "95.5494, 147.085, 252.903, 464.557, 887.876", \
+                        "108.13, 153.774, 253.789, 464.569, 887.885", \
+                        "148.46, 183.457, 269.983, 467.04, 887.902", \
+                        "249.28, 266.282, 329.095, 498.173, 891.871");
                 }
             }
             internal_power () {
                 related_pin : "A";
+                related_pg_pin : "VPWR";
                 rise_power (folis_power_5x5) {
-                    index_1 ("99.2128, 173.705, 304.127, 532.475, 932.272");
+                    index_1 ("99.2128, 176.777, 314.981, 561.231, 1000");
                     index_2 ("0.00148291, 0.00296582, 0.00593164, 0.0118633, 0.0237266");
                     values ("0.000289217, 0.000290478, 0.00029177, 0.000292376, 0.000292671", \
-                        "0.000287338, 0.000289005, 0.000290701, 0.000291538, 0.000292224", \
-                        "0.00028577, 0.000287461, 0.000289355, 0.000290833, 0.000291346", \
-                        "0.000285263, 0.000286465, 0.000288193, 0.000289883, 0.000290926", \
-                        "0.000287628, 0.000287736, 0.000288358, 0.000289504, 0.000290382");
+                        "0.000287377, 0.000289077, 0.000290668, 0.000291484, 0.000292219", \
+                        "0.000285633, 0.000287368, 0.000289248, 0.000290792, 0.000291565", \
+                        "0.000285275, 0.000286393, 0.000288108, 0.00028969, 0.000290872", \
+                        "0.000288245, 0.000288151, 0.000288526, 0.000289563, 0.000290512");
                 }
                 fall_power (folis_power_5x5) {
-                    index_1 ("99.2128, 173.705, 304.127, 532.475, 932.272");
+                    index_1 ("99.2128, 176.777, 314.981, 561.231, 1000");
                     index_2 ("0.00148291, 0.00296582, 0.00593164, 0.0118633, 0.0237266");
                     values ("-1.65022e-05, -1.33533e-05, -1.04001e-05, -8.13474e-06, -7.19774e-06", \
-                        "-2.05983e-05, -1.73579e-05, -1.37146e-05, -1.06056e-05, -8.81034e-06", \
-                        "-2.42509e-05, -2.14155e-05, -1.77755e-05, -1.4038e-05, -1.12774e-05", \
-                        "-2.70147e-05, -2.49184e-05, -2.18757e-05, -1.82243e-05, -1.48495e-05", \
-                        "-2.79872e-05, -2.70901e-05, -2.53056e-05, -2.25377e-05, -1.92961e-05");
+                        "-2.07334e-05, -1.74863e-05, -1.38304e-05, -1.06995e-05, -8.76335e-06", \
+                        "-2.44604e-05, -2.1656e-05, -1.80418e-05, -1.42813e-05, -1.14678e-05", \
+                        "-2.72008e-05, -2.51919e-05, -2.22163e-05, -1.86324e-05, -1.53014e-05", \
+                        "-2.78985e-05, -2.71984e-05, -2.5619e-05, -2.30472e-05, -1.98942e-05");
                 }
             }
         }

@@ -1,6 +1,6 @@
 # folis__inv_1: FO4 figures at tt_025C_0v45 and ss_025C_0v45
 
-Made by `tclsh folis.tcl sim inv_1 -corner tt` and `tclsh folis.tcl sim inv_1 -corner ss` (the same sessions run inside `tclsh folis.tcl build inv_1`):
+Made by `tclsh folis.tcl build inv_1`:
 one ngspice session per corner on the netlist with parasitic capacitance that Magic extracts from
 cells/inv_1/folis__inv_1.mag; written by folis::spice::fo4_report.
 
