@@ -13,7 +13,8 @@
 #   FOLIS_OUT       output folder: TOP.def, TOP.pg.v (with power pins, fill
 #                   and tap removed), TOP.sta.v (no power pins, no fill or
 #                   tap), TOP.full.v, TOP.CORNER.spef, TOP.route.drc
-# Prints "folis: NAME VALUE" lines the caller reads, then FOLIS-END openroad.
+# Prints "folis: NAME VALUE" lines the caller reads (placed masters, the RC
+# rules of each SPEF), then FOLIS-END openroad.
 set top  $::env(FOLIS_TOP)
 set out  $::env(FOLIS_OUT)
 set tap  $::env(FOLIS_TAP)
@@ -52,7 +53,15 @@ place_pins -hor_layers met3 -ver_layers met2
 global_placement -skip_io -density 0.6
 detailed_placement
 check_placement -verbose
-puts "folis: repair_design/repair_timing wait for buf_2"
+# The repair steps (repair_design, repair_timing) need a buffer: they are
+# run from block/repair.tcl, which does not exist until buf_2 does (the
+# unmet list's block_repair row stays until that file exists).
+set repair [file join [file dirname [info script]] repair.tcl]
+if {[file exists $repair]} {
+    source $repair
+} else {
+    puts "folis: repair_design/repair_timing wait for buf_2"
+}
 
 set_routing_layers -signal met1-met4
 global_route
@@ -67,9 +76,12 @@ write_verilog -remove_cells [list $tap $fill] [file join $out $top.sta.v]
 
 # Parasitics: one SPEF per corner, each with its own RC rules.
 define_process_corner -ext_model_index 0 X
+# After each write_spef, the line "folis: spef CORNER RULES" names the rules
+# that SPEF was extracted with (the caller checks them against corner_rc).
 foreach {corner rules} $::env(FOLIS_RCX) {
     extract_parasitics -ext_model_file $rules
     write_spef [file join $out $top.$corner.spef]
+    puts "folis: spef $corner $rules"
 }
 
 set block [ord::get_db_block]

@@ -5,16 +5,26 @@
 #   power pins, no fill or tap), FOLIS_TOP, FOLIS_SPEF, FOLIS_SDC (the
 #   block's SDC, then the sign-off derates and limits: a Tcl list of files),
 #   FOLIS_CORNER (name, for the report).
-# Prints the reports, then lines the caller reads:
+# Prints OpenSTA's parasitic annotation report between the lines
+#   folis: annotation begin / folis: annotation end
+# then the timing reports, then lines the caller reads:
 #   folis: endpoints N unconstrained M
 #   folis: worst_slack max VALUE
 #   folis: violators max_slew N max_capacitance N max_fanout N
+#   folis: limit K slack S limit L   (K max_slew, max_capacitance, max_fanout:
+#                                     the worst slack of that check, ns/pF)
 # and last the sentinel FOLIS-END sta.
 read_liberty $env(FOLIS_LIB)
 read_verilog $env(FOLIS_NETLIST)
 link_design $env(FOLIS_TOP)
 foreach f $env(FOLIS_SDC) { read_sdc -echo $f }
 read_spef $env(FOLIS_SPEF)
+# read_spef only warns on a net it cannot find, and OpenSTA times such a net
+# without parasitics: the caller reads this report (every signal net's
+# driver annotated; the power ports VPWR and VGND may be unannotated).
+puts "folis: annotation begin"
+report_parasitic_annotation -report_unannotated
+puts "folis: annotation end"
 puts "folis: corner $env(FOLIS_CORNER)"
 report_checks -path_delay max -group_path_count 100 -fields {slew cap input_pins} -digits 3
 report_checks -path_delay min -digits 3
@@ -32,4 +42,10 @@ foreach p [get_ports -quiet *] {
 puts "folis: endpoints $nend unconstrained $nunc"
 puts "folis: worst_slack max [sta::format_time [sta::worst_slack_cmd max] 3]"
 puts "folis: violators max_slew [sta::max_slew_violation_count] max_capacitance [sta::max_capacitance_violation_count] max_fanout [sta::max_fanout_violation_count]"
+# The violator counts above take a slack within OpenSTA's fuzzy zero (a
+# limit exceeded by 0.000001 pF was not counted, seen with OpenSTA 3.1.0):
+# the worst slack of each limit check, unrounded, is printed as well.
+foreach k {max_slew max_capacitance max_fanout} {
+    puts "folis: limit $k slack [sta::${k}_check_slack] limit [sta::${k}_check_limit]"
+}
 puts "FOLIS-END sta"

@@ -2,15 +2,17 @@
 # library specification, §10), its gates read from synthetic reports, and
 # planted faults: a shape moved in the block GDS and in the block DEF (DRC),
 # two inverter outputs swapped in the reference netlist (LVS), a missing
-# Liberty (could not run).
+# Liberty and a stand-in Liberty (could not run), a SPEF net renamed (STA
+# could not run), the RC rules of the two corners swapped (pnr fails), limits
+# just past the design's values (STA fails).
 source [file join [file dirname [info script]] lib.tcl]
 
-# ---- a stand-in Liberty, used only while no Folis Liberty exists ---------
-# Until the Liberty writer's views/lib/folis__{tt,ss}_025C_0v45.lib exist
-# (in the run folder's views/ or the committed views/lib/), this test writes
-# a stand-in into its own run folder (never committed). Its numbers are
-# plausible guesses for inv_1 at 0.45 V (delays 100-2000 ns), not measured.
-proc standin_liberty {corner file} {
+# ---- a stand-in Liberty, for the cases that need a Liberty to refuse -------
+# Written into a scratch folder of this test's run folder, never where the
+# block looks for its Liberty (the block refuses it: its header says
+# STAND-IN). Its numbers are plausible guesses for inv_1 at 0.45 V (delays
+# 100-2000 ns), not measured. FUNC: pin Y's function.
+proc standin_liberty {corner file {func "!A"}} {
     set k [expr {$corner eq "ss_025C_0v45" ? 3.0 : 1.0}]
     set proc [string range $corner 0 1]
     set tr {10 100 500 1000 5000}
@@ -50,7 +52,8 @@ proc standin_liberty {corner file} {
         }
     }
     append t "    pin (A) { direction : input; capacitance : 0.0015; related_power_pin : VPWR; related_ground_pin : VGND; }\n"
-    append t "    pin (Y) {\n      direction : output; function : \"!A\"; max_capacitance : 0.05; max_transition : 5000;\n"
+    set fattr [expr {$func eq "" ? "" : " function : \"$func\";"}]
+    append t "    pin (Y) {\n      direction : output;$fattr max_capacitance : 0.05; max_transition : 5000;\n"
     append t "      related_power_pin : VPWR; related_ground_pin : VGND;\n"
     append t "      timing () {\n        related_pin : \"A\"; timing_sense : negative_unate; timing_type : combinational;\n"
     foreach {g d0 a r} {cell_rise 60 0.25 45000 cell_fall 40 0.2 30000 rise_transition 40 0.05 90000 fall_transition 30 0.05 60000} {
@@ -67,19 +70,43 @@ proc standin_liberty {corner file} {
     return $file
 }
 
-set ::B(standin) 0
-foreach c [folis::corners timing] {
-    if {[catch {folis::block::liberty $c} f]} {
-        set f [standin_liberty $c [folis::rundir views lib folis__$c.lib]]
-    }
-    # A stand-in written by an earlier run of this test is known by its header.
-    if {[string match "/\* STAND-IN*" [folis::readfile $f]]} { set ::B(standin) 1 }
-}
-if {$::B(standin)} {
-    puts "note: the Liberty in use is this test's stand-in in [folis::rundir views lib] (no Folis Liberty exists yet)"
-}
 set ::B(top) tiny
 set ::B(out) [folis::rundir block tiny]
+
+# ---- the Folis Liberty the flow needs --------------------------------------
+# The block reads the Folis Liberty from this test's run folder (views/) or
+# the committed views/lib/. When neither holds one (or only a stand-in),
+# `tclsh folis.tcl build inv_1` writes it into this test's run folder, its
+# ngspice sessions one at a time.
+test block_folis_liberty_found_or_built {
+    set need {}
+    foreach c [folis::corners timing] {
+        if {[catch {folis::block::liberty $c} err]} { lappend need "$c: $err" }
+    }
+    if {[llength $need]} {
+        puts "note: [join $need {; }]; building inv_1 into [folis::rundir]"
+        set d [scratch build]
+        set w [folis::writefile [file join $d build1.tcl] {
+lappend auto_path [file join [lindex $argv 0] lib]
+package require folis
+set folis::build::jobs 1
+exit [folis::build::main inv_1]
+}]
+        set code [catch {exec [info nameofexecutable] $w $::T(root) </dev/null 2>@1} out]
+        folis::writefile [file join $d build.out] $out
+        foreach l [split $out \n] { if {[regexp {^(liberty|sim) } $l]} { puts "  | $l" } }
+        assert {[regexp -all -line {^liberty\s+pass\s} $out] == [llength [folis::corners liberty]]} "the build's Liberty steps (all in [file join $d build.out])"
+    }
+    foreach c [folis::corners timing] {
+        set f [folis::block::liberty $c]
+        assert {![folis::block::standin $f]} "$f is a stand-in"
+    }
+}
+
+# Files planted in the block's run folder and beside it before the flow runs:
+# the flow must remove the first (its own folder) and keep the second.
+set ::B(stale) [folis::writefile [file join $::B(out) sta stale_marker.txt] "stale: from an earlier run\n"]
+set ::B(beside) [folis::writefile [folis::rundir block beside.txt] "not the block's folder\n"]
 
 # Runs `tclsh folis.tcl ARGS` in a child with FOLIS_RUN set to RUN; returns
 # {status output}. Only FOLIS_RUN is set and put back, element by element.
@@ -98,7 +125,7 @@ proc folis_child {tree run args} {
 }
 
 # ---- the whole block -----------------------------------------------------
-test block_all_steps_pass[expr {$::B(standin) ? "_standin_liberty" : ""}] {
+test block_all_steps_pass {
     lassign [folis_child $::T(root) [folis::rundir] block] st out
     foreach l [split $out \n] { puts "  | $l" }
     set steps {}
@@ -114,6 +141,28 @@ test block_all_steps_pass[expr {$::B(standin) ? "_standin_liberty" : ""}] {
     assert_eq $st 0 "exit status"
     assert_match {synth\s+pass\s+8 folis__inv_1, no other cell} $out "synth line"
     assert_match {unmet\s+listed\s+repair_design/repair_timing wait for buf_2} $out "unmet row"
+}
+
+test block_run_folder_cleared_at_start {
+    # Planted before the flow ran (above): gone from the block's folder,
+    # kept beside it.
+    assert {![file exists $::B(stale)]} "$::B(stale) from before the run is still there"
+    assert {[file exists $::B(beside)]} "$::B(beside), beside the block's folder, was removed"
+}
+
+test block_run_folder_in_tree_refused {
+    # FOLIS_RUN set to a copy of the project's tree: the block's run folder
+    # would be the copy's block/tiny/, which holds the design's sources.
+    set d [scratch intree]
+    set tree [file join $d tree]
+    file mkdir $tree
+    foreach x {folis.tcl lib block cells magic netgen spec} {
+        file copy [file join $::T(root) $x] [file join $tree $x]
+    }
+    lassign [folis_child $tree $tree block] st out
+    assert_eq $st 2 "exit status with the run folder in the tree; output: $out"
+    assert_match {not cleared} $out "the refusal is said"
+    assert {[file exists [file join $tree block tiny tiny.v]]} "the copy's block/tiny/tiny.v was removed"
 }
 
 test block_spef_max_rc_above_nom {
@@ -230,6 +279,71 @@ test block_liberty_run_views_before_committed {
     } err]
     set ::env(FOLIS_RUN) $saved
     if {$code} { error $err }
+}
+
+# A Liberty with the stand-in header where the block looks first: refused,
+# naming the file; the header's words in another case and place, too.
+foreach {tag head} {
+    header_cannot_run  ""
+    lowercase_later_cannot_run "/* Folis library */\n/* a stand-in liberty of guessed numbers */\n"
+} {
+    set ::B(standin,$tag) $head
+    test block_liberty_standin_$tag [string map [list @T $tag] {
+        set saved [expr {[info exists ::env(FOLIS_RUN)] ? $::env(FOLIS_RUN) : ""}]
+        set d [scratch standin_@T]
+        set ::env(FOLIS_RUN) $d
+        set code [catch {
+            set f [standin_liberty tt_025C_0v45 [file join $d views lib folis__tt_025C_0v45.lib]]
+            if {$::B(standin,@T) ne ""} {
+                set t [folis::readfile $f]
+                set t [string range $t [string first "library (" $t] end]
+                folis::writefile $f "$::B(standin,@T)$t"
+            }
+            assert {[catch {folis::block::liberty tt_025C_0v45} err opt]} "a stand-in Liberty was taken"
+            assert_eq [lrange [dict get $opt -errorcode] 0 1] {FOLIS CANNOTRUN} "error code"
+            assert {[string first $f $err] >= 0} "the file is not named: $err"
+        } err]
+        set ::env(FOLIS_RUN) $saved
+        if {$code} { error $err }
+    }]
+}
+
+test block_liberty_standin_whole_flow_cannot_run {
+    # The block run with a stand-in at both corners: both liberty steps and
+    # every step that needs them could not run.
+    set d [scratch standin_flow]
+    foreach c [folis::corners timing] { standin_liberty $c [file join $d run views lib folis__$c.lib] }
+    lassign [folis_child $::T(root) [file join $d run] block] st out
+    assert_eq $st 2 "exit status; output: $out"
+    foreach c [folis::corners timing] {
+        assert_match "liberty-$c\\s+cannot-run\\s+\\S+folis__$c\\.lib carries the stand-in header" $out "liberty-$c"
+    }
+    assert_match {synth\s+cannot-run\s+needs} $out "synth waits for the Liberty"
+}
+
+# The inv map's cell: the Liberty's folis__inv_1 must be !A.
+set ::B(standin) [scratch standin]
+foreach {tag func want} {
+    notA_accepted  "!A"  ok
+    A_cannot_run   "A"   error
+    garbled_cannot_run "!(A" error
+    removed_cannot_run "" error
+} {
+    test block_synth_inv_function_$tag [string map [list @T $tag @F [list $func] @W $want] {
+        set lib [standin_liberty tt_025C_0v45 [file join $::B(standin) inv_@T.lib] @F]
+        set code [catch {folis::block::inv_map_check $lib} err opt]
+        if {"@W" eq "ok"} {
+            assert_eq $code 0 "inv map check of function @F: $err"
+        } else {
+            assert_eq $code 1 "inv map check of function @F"
+            assert_eq [lrange [dict get $opt -errorcode] 0 1] {FOLIS CANNOTRUN} "error code of: $err"
+            # Through the synth step: could not run, Yosys's netlist not written.
+            set out [scratch synth_inv_@T]
+            set r [folis::block::synth [folis::block::design] $lib $out]
+            assert_eq [dict get $r status] cannot-run "synth with inv_1 function @F: [dict get $r reason]"
+            assert {![file exists [file join $out tiny.syn.v]]} "a netlist was written"
+        }
+    }]
 }
 
 # ---- the gates on synthetic reports --------------------------------------
@@ -362,14 +476,25 @@ test block_lvs_gate_truncated_report_cannot_run {
 
 # STA verdict: worst slack >= 0 (0 passes, -0.001 fails), no violator, every
 # output constrained; the worst is the least slack, in either order.
-proc sta_log {slacks worst {viol {0 0 0}} {unc 0} {sentinel 1}} {
-    set t "folis: corner tt_025C_0v45\n"
+# ANN: the lines between "folis: annotation begin" and "end" (OpenSTA's
+# report of the block's own run: only the power ports unannotated); "none"
+# leaves the section out.
+set ::B(ann,power) "Found 2 unannotated drivers.\n VGND\n VPWR\nFound 0 partially unannotated drivers.\n"
+# LIM: the worst slack of the max_slew, max_capacitance and max_fanout
+# checks ("-" leaves that line out).
+proc sta_log {slacks worst {viol {0 0 0}} {unc 0} {sentinel 1} {ann power} {lim {591.7 0.0145 7}}} {
+    set t ""
+    if {$ann ne "none"} { append t "folis: annotation begin\n$::B(ann,$ann)folis: annotation end\n" }
+    append t "folis: corner tt_025C_0v45\n"
     foreach {p s} $slacks { append t "folis: slack $p $s\n" }
     set n [expr {[llength $slacks] / 2 + $unc}]
     for {set i 0} {$i < $unc} {incr i} { append t "folis: unconstrained u$i\n" }
     append t "folis: endpoints $n unconstrained $unc\n"
     append t "folis: worst_slack max $worst\n"
     append t "folis: violators max_slew [lindex $viol 0] max_capacitance [lindex $viol 1] max_fanout [lindex $viol 2]\n"
+    foreach k {max_slew max_capacitance max_fanout} v $lim l {5000 0.05 8} {
+        if {$v ne "-"} { append t "folis: limit $k slack $v limit $l\n" }
+    }
     if {$sentinel} { append t "FOLIS-END sta\n" }
     return $t
 }
@@ -397,6 +522,43 @@ foreach {tag slacks worst viol unc sentinel nout want} {
         }
     }]
 }
+# The parasitic annotation report: power ports alone may be unannotated.
+foreach {tag ann want} {
+    none_unannotated_passes "Found 0 unannotated drivers.\nFound 0 partially unannotated drivers.\n" pass
+    signal_driver_unannotated_cannot_run "Found 3 unannotated drivers.\n VGND\n VPWR\n u4/Y\nFound 0 partially unannotated drivers.\n" cannot-run
+    input_port_unannotated_cannot_run "Found 3 unannotated drivers.\n VGND\n VPWR\n a\[0\]\nFound 0 partially unannotated drivers.\n" cannot-run
+    partial_cannot_run "Found 2 unannotated drivers.\n VGND\n VPWR\nFound 1 partially unannotated drivers.\n u7/Y\n  u6/A\n" cannot-run
+    count_disagrees_cannot_run "Found 3 unannotated drivers.\n VGND\n VPWR\nFound 0 partially unannotated drivers.\n" cannot-run
+    garbled_cannot_run "Found two unannotated drivers.\n VGND\n VPWR\nFound 0 partially unannotated drivers.\n" cannot-run
+    no_partial_line_cannot_run "Found 2 unannotated drivers.\n VGND\n VPWR\n" cannot-run
+    empty_cannot_run "" cannot-run
+    missing_cannot_run none cannot-run
+} {
+    if {$ann ne "none"} { set ::B(ann,$tag) [subst -nocommands -novariables $ann]; set ann $tag }
+    test block_sta_gate_annotation_$tag [string map [list @A $ann @W $want @T $tag] {
+        set f [folis::writefile [file join [scratch sta_ann_@T] sta.log] [sta_log {y[0] 1 y[1] 5 y[2] 6 y[3] 7} 1 {0 0 0} 0 1 @A]]
+        set r [folis::block::sta_parse $f sta-tt_025C_0v45 4]
+        assert_eq [dict get $r status] @W "STA gate: [dict get $r reason]"
+    }]
+}
+
+# The worst slack of each limit check: below 0 fails even when OpenSTA's
+# violator count reads 0; a line missing or not a number could not run.
+foreach {tag lim want} {
+    cap_slack_0_passes          {591.7 0 7}            pass
+    cap_slack_minus_fails       {591.7 -1.1e-06 7}     fail
+    slew_slack_minus_fails      {-0.001 0.0145 7}      fail
+    fanout_slack_minus_fails    {591.7 0.0145 -1}      fail
+    cap_line_missing_cannot_run {591.7 - 7}            cannot-run
+    slew_slack_inf_cannot_run   {INF 0.0145 7}         cannot-run
+} {
+    test block_sta_gate_limit_$tag [string map [list @L [list $lim] @W $want @T $tag] {
+        set f [folis::writefile [file join [scratch sta_lim_@T] sta.log] [sta_log {y[0] 1 y[1] 5 y[2] 6 y[3] 7} 1 {0 0 0} 0 1 power @L]]
+        set r [folis::block::sta_parse $f sta-tt_025C_0v45 4]
+        assert_eq [dict get $r status] @W "STA gate: [dict get $r reason]"
+    }]
+}
+
 test block_sta_gate_missing_log_cannot_run {
     set r [folis::block::sta_parse [file join [scratch sta_missing] none.log] sta-tt_025C_0v45 4]
     assert_eq [dict get $r status] cannot-run "STA gate: [dict get $r reason]"
@@ -406,4 +568,177 @@ test block_sta_gate_real_logs_pass {
         set r [folis::block::sta_parse [file join $::B(out) sta sta.$c.log] sta-$c 4]
         assert_eq [dict get $r status] pass "STA gate at $c: [dict get $r reason]"
     }
+}
+
+# ---- the RC rules of each SPEF -------------------------------------------
+# The pnr step reads the "folis: spef CORNER RULES" lines of OpenROAD's log
+# against folis::block::corner_rc (values.tcl's corner and RC pairs).
+proc spef_lines {pairs} {
+    set t "OpenROAD log\n"
+    foreach {c rc} $pairs {
+        if {$rc eq "-"} { append t "folis: spef $c\n"; continue }
+        set rules [file join [folis::pdk] libs.tech openlane [folis::spec rc_rules $rc]]
+        append t "folis: spef $c $rules\n"
+    }
+    return $t
+}
+foreach {tag pairs want} {
+    pairs_of_spec_pass   {tt_025C_0v45 nom ss_025C_0v45 max} pass
+    tt_ss_swapped_fails  {tt_025C_0v45 max ss_025C_0v45 nom} fail
+    tt_min_fails         {tt_025C_0v45 min ss_025C_0v45 max} fail
+    extra_corner_fails   {tt_025C_0v45 nom ss_025C_0v45 max sf_025C_0v45 max} fail
+    ss_line_missing_cannot_run {tt_025C_0v45 nom} cannot-run
+    no_line_cannot_run   {} cannot-run
+    garbled_line_cannot_run {tt_025C_0v45 nom ss_025C_0v45 -} cannot-run
+    two_lines_cannot_run {tt_025C_0v45 nom ss_025C_0v45 max tt_025C_0v45 nom} cannot-run
+} {
+    test block_spef_rules_gate_$tag [string map [list @P [list $pairs] @W $want] {
+        set r [folis::block::spef_rules_verdict [spef_lines @P] [folis::block::corner_rc]]
+        assert_eq [dict get $r status] @W "SPEF rules gate: [dict get $r reason]"
+    }]
+}
+
+# OpenROAD run on the block's own netlist with block/openroad.tcl, then with
+# a copy patched to extract tt with ss's rules and ss with tt's.
+foreach {tag patch want} {
+    unchanged_passes "" pass
+    planted_rc_swapped_fails block_openroad_rc_swapped.patch fail
+} {
+    test block_pnr_$tag [string map [list @P $patch @W $want @T $tag] {
+        set d [scratch pnr_@T]
+        set script [file join $::T(root) block openroad.tcl]
+        if {"@P" ne ""} {
+            set script [file join [apply_patch @P [file join $::T(root) block] [file join $d block]] openroad.tcl]
+        }
+        set out [file join $d pnr]
+        file mkdir $out
+        file copy [file join $::B(out) pnr $::B(top).syn.v] $out
+        set lefs [lsort [glob [file join $::B(out) views *.lef]]]
+        set r [folis::block::pnr [folis::block::design] [folis::block::liberty tt_025C_0v45] $lefs $out $script]
+        assert_eq [dict get $r status] @W "pnr: [dict get $r reason]"
+        if {"@W" eq "fail"} { assert_match {SPEF of tt_025C_0v45 was written with \S+max} [dict get $r reason] "the reason" }
+    }]
+}
+
+# ---- STA on the tool -----------------------------------------------------
+# The tt corner's STA step on the block's own outputs, with one input changed.
+proc sta_run {tag sdcs spef} {
+    set d [folis::block::design]
+    dict set d sdc $sdcs
+    set c tt_025C_0v45
+    return [folis::block::sta $d $c [folis::block::liberty $c] [file join $::B(out) pnr $::B(top).sta.v] $spef [file join [scratch sta_tool_$tag] sta]]
+}
+
+test block_sta_spef_net_renamed_cannot_run {
+    set spef [folis::readfile [file join $::B(out) pnr $::B(top).tt_025C_0v45.spef]]
+    # n[2] renamed in the SPEF's name map: OpenSTA only warns, and the net's
+    # driver goes unannotated.
+    set n [regsub -line {^(\*\d+) n\[2\]$} $spef {\1 n_renamed[2]} spef2]
+    assert_eq $n 1 "n\[2\] in the name map"
+    set f [folis::writefile [file join [scratch sta_renamed] $::B(top).tt_025C_0v45.spef] $spef2]
+    set r [sta_run renamed [dict get [folis::block::design] sdc] $f]
+    assert_eq [dict get $r status] cannot-run "STA with a renamed SPEF net: [dict get $r reason]"
+    assert_match {annotates no net of \S+/Y} [dict get $r reason] "the unannotated driver is named"
+    # The unchanged copy passes.
+    set f [folis::writefile [file join [scratch sta_same] $::B(top).tt_025C_0v45.spef] $spef]
+    set r [sta_run same [dict get [folis::block::design] sdc] $f]
+    assert_eq [dict get $r status] pass "STA with the unchanged SPEF: [dict get $r reason]"
+}
+
+# The design's largest slew and capacitance as OpenSTA checks them: every
+# pin checked against limits below all of them, the largest value listed.
+proc sta_worst_values {} {
+    set d [scratch sta_worst]
+    set c tt_025C_0v45
+    set s [folis::writefile [file join $d worst.tcl] [string map [list @LIB [folis::block::liberty $c] \
+        @NET [file join $::B(out) pnr $::B(top).sta.v] @SDC [dict get [folis::block::design] sdc] \
+        @SPEF [file join $::B(out) pnr $::B(top).$c.spef]] {
+read_liberty {@LIB}
+read_verilog {@NET}
+link_design tiny
+foreach f {@SDC} { read_sdc $f }
+read_spef {@SPEF}
+set_max_transition 0.001 [current_design]
+set_max_capacitance 0.000001 [current_design]
+report_check_types -max_slew -max_capacitance -violators -digits 6
+puts "FOLIS-END worst"
+}]]
+    set t [folis::run [file join $d worst.log] [list [folis::tool sta] -no_init -exit $s]]
+    folis::require_sentinel $t worst [file join $d worst.log]
+    set i [string first "max capacitance" $t]
+    assert {[string first "max slew" $t] >= 0 && $i >= 0} "the report has no max slew or max capacitance section ($d)"
+    set out {}
+    foreach {k part} [list max_slew [string range $t 0 $i] max_capacitance [string range $t $i end]] {
+        set vals {}
+        foreach {- p lim v sl} [regexp -all -inline -line {^(\S+)\s+([0-9.]+)\s+([0-9.]+)\s+(-[0-9.]+) \(VIOLATED\)$} $part] { lappend vals $v }
+        assert {[llength $vals] > 1} "$k: [llength $vals] pins listed ($d)"
+        dict set out $k [tcl::mathfunc::max {*}$vals]
+    }
+    return $out
+}
+
+# A limit of signoff.sdc set one step below the design's value (violated)
+# and one step above it (met): slew in steps of 0.001 ns, capacitance of
+# 0.000001 pF (OpenSTA's -digits 6).
+set ::B(worst) {}
+foreach {tag cmd key step dir want} {
+    max_slew_just_past_fails          set_max_transition  max_slew        0.001    -1 fail
+    max_slew_just_inside_passes       set_max_transition  max_slew        0.001     1 pass
+    max_capacitance_just_past_fails   set_max_capacitance max_capacitance 0.000001 -1 fail
+    max_capacitance_just_inside_passes set_max_capacitance max_capacitance 0.000001  1 pass
+} {
+    test block_sta_tool_$tag [string map [list @T $tag @C $cmd @K $key @S $step @D $dir @W $want] {
+        if {$::B(worst) eq ""} { set ::B(worst) [sta_worst_values] }
+        set v [format %.6f [expr {[dict get $::B(worst) @K] + @D * @S}]]
+        lassign [dict get [folis::block::design] sdc] sdc signoff
+        set t [folis::readfile $signoff]
+        assert_eq [regsub -line {^@C \S+ } $t "@C $v " t] 1 "the @C line"
+        set f [folis::writefile [file join [scratch sta_limit_@T] signoff.sdc] $t]
+        set r [sta_run @T [list $sdc $f] [file join $::B(out) pnr $::B(top).tt_025C_0v45.spef]]
+        assert_eq [dict get $r status] @W "STA with @C $v (design's @K [dict get $::B(worst) @K]): [dict get $r reason]"
+        if {"@W" eq "fail"} { assert_match {@K violations} [dict get $r reason] "the reason" }
+    }]
+}
+
+# ---- more report gates ---------------------------------------------------
+test block_drc_gate_no_cell_line_cannot_run {
+    set f [folis::writefile [file join [scratch drc_nocell] r.rpt] "# DRC report\nunits um_per_internal 0.005\ncount 0 total 0\nFOLIS-END blockdrc\n"]
+    set r [folis::block::drc_parse $f]
+    assert_eq [dict get $r status] cannot-run "block DRC gate: [dict get $r reason]"
+}
+test block_drc_gate_error_line_cannot_run {
+    set f [folis::writefile [file join [scratch drc_errline] r.rpt] "$::B(drchead)ERROR top cell tiny is empty\ncount 0 total 0\nFOLIS-END blockdrc\n"]
+    set r [folis::block::drc_parse $f]
+    assert_eq [dict get $r status] cannot-run "block DRC gate: [dict get $r reason]"
+}
+test block_lvs_gate_property_errors_fails {
+    set d [scratch lvs_prop]
+    set t [folis::readfile [file join $::B(out) lvs $::B(top).lvs.rpt]]
+    assert {[string last "Final result:" $t] >= 0} "the block's LVS report has no final result"
+    set f [folis::writefile [file join $d r.rpt] "[string trimright $t]\nProperty errors were found.\n"]
+    set r [folis::block::lvs_verdict $f [file join $::B(out) lvs $::B(top).lvs.json]]
+    assert_eq [dict get $r status] fail "block LVS gate: [dict get $r reason]"
+}
+
+# ---- the unmet list's block_repair row -----------------------------------
+# The row stays while block/openroad.tcl runs no repair step (it runs them
+# from block/repair.tcl, which does not exist yet), even once buf_2 exists.
+set ::B(repair_row) "block repair steps (repair_design, repair_timing) (§10): waiting for buf_2: OpenROAD's repair steps stop without a buffer"
+foreach {tag plant want} {
+    stays_with_buf_2_mag  {cells/buf_2/folis__buf_2.mag} 1
+    stays_in_the_tree     {} 1
+    clears_with_repair_script {block/repair.tcl} 0
+} {
+    test block_unmet_repair_row_$tag [string map [list @T $tag @P [list $plant] @W $want] {
+        set d [scratch unmet_@T]
+        set tree [file join $d tree]
+        file mkdir $tree
+        foreach x {folis.tcl lib block cells magic netgen spec} {
+            file copy [file join $::T(root) $x] [file join $tree $x]
+        }
+        foreach p @P { folis::writefile [file join $tree $p] "# planted by test_block\n" }
+        lassign [folis_child $tree [file join $d run] unmet] st out
+        assert_eq $st 0 "unmet exit status: $out"
+        assert_eq [expr {[string first $::B(repair_row) $out] >= 0}] @W "the block_repair row listed (with @P)"
+    }]
 }

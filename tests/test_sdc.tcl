@@ -20,7 +20,11 @@ proc spec_values {} {
 
 # Reads SDC files in a safe interpreter where each SDC command of §10 records
 # what it sets. Any other command, a missing file or an unknown option is an
-# error naming the file.
+# error naming the file. Refused as well: -min or -max on an I/O delay (the
+# specification gives one value for both, and a recorder that kept one
+# would let the other go unchecked), and a derate line that names both
+# -cell_delay and -net_delay or both -late and -early (OpenSTA applies such
+# a line to both kinds; one recorded value would hide the other).
 proc read_sdc_values {files} {
     set i [interp create -safe]
     $i eval {
@@ -46,14 +50,21 @@ proc read_sdc_values {files} {
             dict set ::rec clock [dict get $o -name]
             dict set ::rec period [dict get $o -period]
         }
+        proc no_min_max {cmd argv} {
+            foreach a $argv {
+                if {$a in {-min -max}} { error "$cmd $argv: $a refused (one value for min and max)" }
+            }
+        }
         proc set_input_delay {args} {
-            lassign [opts set_input_delay {-clock 1 -max 0 -min 0} $args] o pos
+            no_min_max set_input_delay $args
+            lassign [opts set_input_delay {-clock 1} $args] o pos
             lassign $pos v obj
             if {$obj ne "ALL_INPUTS"} { error "set_input_delay on $obj, not on every input" }
             dict set ::rec input_delay $v; dict set ::rec input_delay_clock [dict get $o -clock]
         }
         proc set_output_delay {args} {
-            lassign [opts set_output_delay {-clock 1 -max 0 -min 0} $args] o pos
+            no_min_max set_output_delay $args
+            lassign [opts set_output_delay {-clock 1} $args] o pos
             lassign $pos v obj
             if {$obj ne "ALL_OUTPUTS"} { error "set_output_delay on $obj, not on every output" }
             dict set ::rec output_delay $v; dict set ::rec output_delay_clock [dict get $o -clock]
@@ -68,6 +79,12 @@ proc read_sdc_values {files} {
         }
         proc set_timing_derate {args} {
             lassign [opts set_timing_derate {-late 0 -early 0 -cell_delay 0 -net_delay 0} $args] o pos
+            if {[dict exists $o -cell_delay] && [dict exists $o -net_delay]} {
+                error "set_timing_derate $args: both -cell_delay and -net_delay on one line refused"
+            }
+            if {[dict exists $o -late] && [dict exists $o -early]} {
+                error "set_timing_derate $args: both -late and -early on one line refused"
+            }
             set when [expr {[dict exists $o -late] ? "late" : [dict exists $o -early] ? "early" : ""}]
             set what [expr {[dict exists $o -cell_delay] ? "cell" : [dict exists $o -net_delay] ? "net" : ""}]
             if {$when eq "" || $what eq "" || [llength $pos] != 1} { error "set_timing_derate $args: not understood" }
@@ -187,4 +204,100 @@ test sdc_planted_unknown_command_fails {
     lassign [block_sdc_files] sdc signoff
     set f [folis::writefile [file join $d tiny.sdc] "[folis::readfile $sdc]\nset_clock_uncertainty 5 \[all_outputs\]\n"]
     assert {[catch {read_sdc_values [list $f $signoff]} err]} "an unknown SDC command must not be read silently"
+}
+
+# ---- planted changes of one printed digit --------------------------------
+
+# Copies FILE with the value on its one line starting PREFIX changed from
+# its printed token OLD to NEW; errors unless exactly one token changed.
+proc plant_value {file prefix old new dest} {
+    set out {}
+    set n 0
+    foreach l [split [folis::readfile $file] \n] {
+        if {[string match "$prefix*" $l]} {
+            incr n [regsub -all -- "(\\s)[string map {. \\.} $old](\\s|\$)" $l "\\1$new\\2" l]
+        }
+        lappend out $l
+    }
+    if {$n != 1} { error "$file: $n tokens '$old' on lines starting '$prefix', want 1" }
+    return [folis::writefile $dest [join $out \n]]
+}
+
+# The printed token of a quantity on its line (the first number after PREFIX).
+proc printed_value {file prefix} {
+    set hits {}
+    foreach l [split [folis::readfile $file] \n] {
+        if {[string match "$prefix*" $l] && [regexp {\s(-?[0-9]+(?:\.[0-9]+)?)(?:\s|$)} [string range $l [string length $prefix] end] -> v]} {
+            lappend hits $v
+        }
+    }
+    if {[llength $hits] != 1} { error "$file: [llength $hits] values on lines starting '$prefix'" }
+    return [lindex $hits 0]
+}
+
+# TOKEN with its least printed digit moved by DIR (+1 or -1), printed with
+# as many decimals as TOKEN.
+proc digit_step {token dir} {
+    set dec [expr {[string first . $token] < 0 ? 0 : [string length $token] - [string first . $token] - 1}]
+    return [format %.${dec}f [expr {$token + $dir * 10.0 ** (-$dec)}]]
+}
+
+# Quantity, its file (0 tiny.sdc, 1 signoff.sdc), the line's start, the key
+# sdc_differences names it by.
+set ::S(planted) {
+    period           0 {create_clock -name vclk -period} period
+    input_delay      0 {set_input_delay}        input_delay
+    output_delay     0 {set_output_delay}       output_delay
+    input_transition 0 {set_input_transition}   input_transition
+    output_load      0 {set_load}               output_load
+    max_transition   1 {set_max_transition}     {limit max_transition}
+    max_capacitance  1 {set_max_capacitance}    {limit max_capacitance}
+    max_fanout       1 {set_max_fanout}         {limit max_fanout}
+    derate_cell_late  1 {set_timing_derate -late  -cell_delay} {derate cell_late}
+    derate_cell_early 1 {set_timing_derate -early -cell_delay} {derate cell_early}
+    derate_net_late   1 {set_timing_derate -late  -net_delay}  {derate net_late}
+    derate_net_early  1 {set_timing_derate -early -net_delay}  {derate net_early}
+}
+foreach {q which prefix key} $::S(planted) {
+    foreach {side dir} {up 1 down -1} {
+        test sdc_planted_${q}_last_digit_${side}_fails [string map [list @W $which @P [list $prefix] @K $key @D $dir @Q $q @S $side] {
+            set files [block_sdc_files]
+            set f [lindex $files @W]
+            set old [printed_value $f @P]
+            set new [digit_step $old @D]
+            set d [scratch @Q_@S]
+            lset files @W [plant_value $f @P $old $new [file join $d [file tail $f]]]
+            set rec [read_sdc_values $files]
+            set why [sdc_differences $rec [spec_values]]
+            assert {[lsearch -glob $why "@K *"] >= 0} "@Q $old -> $new must differ from the specification's: $why"
+        }]
+    }
+    # Just inside: the same value printed with one more zero passes.
+    test sdc_planted_${q}_same_value_other_form_passes [string map [list @W $which @P [list $prefix] @Q $q] {
+        set files [block_sdc_files]
+        set f [lindex $files @W]
+        set old [printed_value $f @P]
+        set new [expr {[string first . $old] < 0 ? "$old.0" : "${old}0"}]
+        set d [scratch @Q_same]
+        lset files @W [plant_value $f @P $old $new [file join $d [file tail $f]]]
+        assert_eq [sdc_differences [read_sdc_values $files] [spec_values]] {} "@Q $old written $new"
+    }]
+}
+
+# ---- refused forms -------------------------------------------------------
+foreach {tag which line} {
+    input_delay_max  0 {set_input_delay 2000 -max -clock vclk [all_inputs]}
+    output_delay_min 0 {set_output_delay 2000 -min -clock vclk [all_outputs]}
+    derate_cell_and_net 1 {set_timing_derate -late -cell_delay -net_delay 1.10}
+    derate_late_and_early 1 {set_timing_derate -late -early -cell_delay 1.10}
+} {
+    set ::S(line,$tag) $line
+    test sdc_planted_${tag}_refused [string map [list @W $which @T $tag] {
+        set files [block_sdc_files]
+        set f [lindex $files @W]
+        set d [scratch refused_@T]
+        lset files @W [folis::writefile [file join $d [file tail $f]] "[folis::readfile $f]\n$::S(line,@T)\n"]
+        assert {[catch {read_sdc_values $files} err]} "the line '$::S(line,@T)' must not be read"
+        assert_match {refused} $err "the reason"
+    }]
 }

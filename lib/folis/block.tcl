@@ -4,19 +4,24 @@
 #
 # Steps, each read from its own report and closing sentinel line:
 #   liberty  the Folis Liberty of each timing corner (the build's run/views/,
-#            else the committed views/lib/)
+#            else the committed views/lib/); a stand-in Liberty is refused
 #   views    the Folis cells' LEF and GDS, from their .mag (Magic)
-#   synth    Yosys to the Folis Liberty; the netlist's cells are counted
+#   synth    Yosys to the Folis Liberty (for the inv map, the Liberty's
+#            folis__inv_1 must be !A); the netlist's cells are counted
 #   pnr      OpenROAD: floorplan, taps, power grid, pins, placement, routing
 #            (0 violations), fill, DEF, netlists, SPEF at each corner's RC
+#            (the RC rules of each SPEF, as the script names them, must be
+#            corner_rc's)
 #   merge    Magic: the block GDS from the DEF and the cells' GDS
 #   drc      Magic drc(full) on the merged GDS: 0 errors, each one listed
 #   lvs      Magic extraction of the merged GDS against the OpenROAD netlist
 #            with power pins, over the cells' CDLs (Netgen)
 #   sta-C    OpenSTA at library corner C with the SPEF of C's RC rules:
-#            setup met (worst slack >= 0), no limit violated
-# main prints one line per step (step, status, reason) and returns 0 when
-# every step passed, 1 when any failed, 2 when any could not run.
+#            every signal net's driver annotated from the SPEF, setup met
+#            (worst slack >= 0), no limit violated
+# main first empties the block's run folder (run/block/tiny/, that folder
+# only), then prints one line per step (step, status, reason) and returns 0
+# when every step passed, 1 when any failed, 2 when any could not run.
 
 namespace eval folis::block {}
 
@@ -41,8 +46,11 @@ proc folis::block::design {} {
         core {4.6 5.44 25.3 24.48}]
 }
 
-# Rows the lead lists as unmet: steps of the flow that wait for a cell.
+# Rows the lead lists as unmet: steps of the flow that wait for a cell. The
+# repair steps are run by block/openroad.tcl from block/repair.tcl, which
+# does not exist yet (unmet.tcl's block_repair row reads the same file).
 proc folis::block::unmet {} {
+    if {[file exists [file join [folis::root] block repair.tcl]]} { return {} }
     return [list "repair_design/repair_timing wait for buf_2"]
 }
 
@@ -54,13 +62,27 @@ proc folis::block::liberty_candidates {corner} {
                  [file join [folis::root] views lib $f]]
 }
 
+# The first of the candidates that exists. A Liberty that carries the
+# stand-in header ("STAND-IN Liberty", as tests/test_block.tcl's guessed
+# numbers say of themselves) is refused, never timed.
 proc folis::block::liberty {corner} {
     set tried [liberty_candidates $corner]
     foreach f $tried {
-        if {[file readable $f]} { return $f }
+        if {[file readable $f]} {
+            if {[standin $f]} {
+                error "$f carries the stand-in header (guessed numbers, not a Folis Liberty): refused" \
+                    {} {FOLIS CANNOTRUN}
+            }
+            return $f
+        }
     }
     error "the Folis Liberty of corner $corner is missing: none of [join $tried {, }] exists" \
         {} {FOLIS CANNOTRUN}
+}
+
+# 1 when FILE says anywhere that it is a stand-in Liberty (any case).
+proc folis::block::standin {file} {
+    return [regexp -nocase {stand-in\s+liberty} [folis::readfile $file]]
 }
 
 # Cells of a Liberty file that have a pin with a function.
@@ -77,6 +99,34 @@ proc folis::block::liberty_logic_cells {file} {
         }
     }
     return $out
+}
+
+# The "inv" map (block/inv_map.v) puts folis__inv_1 (.A, .Y) where Yosys
+# has an inverter. The Liberty's folis__inv_1 must have input pin A and
+# output pin Y whose function (folis::liberty::function_ast) reads A alone
+# and is 1 at A=0, 0 at A=1. Anything else is a could-not-run error naming
+# the file.
+proc folis::block::inv_map_check {lib} {
+    set cell [folis::cellname inv_1]
+    if {[catch {folis::liberty::parse $lib} l]} { error "$lib: $l" {} {FOLIS CANNOTRUN} }
+    if {![dict exists $l cells $cell]} { error "$lib has no cell $cell (the inv map's cell)" {} {FOLIS CANNOTRUN} }
+    set pins [dict get $l cells $cell pins]
+    foreach {p dir} {A input Y output} {
+        if {![dict exists $pins $p direction] || [dict get $pins $p direction] ne $dir} {
+            error "$lib: $cell has no $dir pin $p (inv_map.v connects .A and .Y)" {} {FOLIS CANNOTRUN}
+        }
+    }
+    if {![dict exists $pins Y function]} { error "$lib: $cell pin Y has no function" {} {FOLIS CANNOTRUN} }
+    set f [dict get $pins Y function]
+    if {[catch {folis::liberty::function_ast $f} ast]} {
+        error "$lib: $cell pin Y function \"$f\" not understood: $ast" {} {FOLIS CANNOTRUN}
+    }
+    if {[folis::liberty::function_vars $ast] ne "A" || [folis::liberty::function_eval $ast {A 0}] != 1
+            || [folis::liberty::function_eval $ast {A 1}] != 0} {
+        error "$lib: $cell pin Y function is \"$f\", not !A: the inv map would put it where Yosys has an inverter" \
+            {} {FOLIS CANNOTRUN}
+    }
+    return $f
 }
 
 # Corner -> {rc rules-file}: §10's corner and RC pairs (values corner_rc
@@ -188,6 +238,7 @@ proc folis::block::synth {d lib out} {
             if {$m ni $logic} { error "$lib has no cell $m with a function" {} {FOLIS CANNOTRUN} }
         }
         set map [dict get $d map]
+        if {$map eq "inv"} { inv_map_check $lib }
         set text [folis::run [file join $out synth.log] \
             [list [folis::tool yosys] -q -c [file join [folis::root] block synth.tcl]] \
             -env [dict create FOLIS_RTL [dict get $d rtl] FOLIS_TOP [dict get $d top] \
@@ -241,7 +292,43 @@ proc folis::block::placed_verdict {text cells others} {
     return [folis::result pnr pass "placed [join [lmap {m n} $masters {set x "$n $m"}] {, }]"]
 }
 
-proc folis::block::pnr {d lib lefs out} {
+# The RC rules of each SPEF, from the OpenROAD script's "folis: spef CORNER
+# RULES" lines (one after each write_spef), against RC (corner_rc's dict):
+# one line per corner of RC, naming that corner's rules file, and no other.
+proc folis::block::spef_rules_verdict {text rc} {
+    set got {}
+    foreach l [split $text \n] {
+        if {![string match "folis: spef*" $l]} continue
+        if {![regexp {^folis: spef (\S+) (\S+)$} $l -> c rules]} {
+            return [folis::result pnr cannot-run "OpenROAD's log: SPEF line not understood: $l"]
+        }
+        if {[dict exists $got $c]} { return [folis::result pnr cannot-run "OpenROAD's log: two SPEF lines for $c"] }
+        dict set got $c $rules
+    }
+    set why {}
+    set done {}
+    dict for {c p} $rc {
+        if {![dict exists $got $c]} {
+            return [folis::result pnr cannot-run "OpenROAD's log names no RC rules for the SPEF of $c (no 'folis: spef $c RULES' line)"]
+        }
+        set want [lindex $p 1]
+        set r [dict get $got $c]
+        if {[file normalize $r] ne [file normalize $want]} {
+            lappend why "the SPEF of $c was written with $r, corner_rc gives $want"
+        } else {
+            lappend done "$c [lindex $p 0]"
+        }
+    }
+    dict for {c r} $got {
+        if {![dict exists $rc $c]} { lappend why "a SPEF line for $c, a corner corner_rc does not hold" }
+    }
+    if {[llength $why]} { return [folis::result pnr fail [join $why {; }]] }
+    return [folis::result pnr pass "SPEF RC rules [join $done {, }]"]
+}
+
+# SCRIPT: the OpenROAD script (block/openroad.tcl unless given).
+proc folis::block::pnr {d lib lefs out {script ""}} {
+    if {$script eq ""} { set script [file join [folis::root] block openroad.tcl] }
     folis::gate pnr {
         set top [dict get $d top]
         set outs [list $top.def $top.pg.v $top.sta.v $top.full.v $top.route.drc]
@@ -256,7 +343,7 @@ proc folis::block::pnr {d lib lefs out} {
         set hd [file join libs.ref sky130_fd_sc_hd]
         set log [file join $out openroad.log]
         set text [folis::run $log \
-            [list [folis::tool openroad] -no_init -no_splash -threads 2 -exit [file join [folis::root] block openroad.tcl]] \
+            [list [folis::tool openroad] -no_init -no_splash -threads 2 -exit $script] \
             -env [dict create FOLIS_TOP $top FOLIS_NETLIST [file join $out $top.syn.v] \
                 FOLIS_TLEF [folis::pdkfile {*}$hd techlef sky130_fd_sc_hd__nom.tlef] \
                 FOLIS_TAPLEF [folis::pdkfile {*}$hd lef sky130_fd_sc_hd.lef] \
@@ -278,8 +365,11 @@ proc folis::block::pnr {d lib lefs out} {
         if {[dict get $r status] ne "pass"} { return $r }
         set placed [dict get $r reason]
         set r [route_verdict $log [file join $out $top.route.drc]]
+        if {[dict get $r status] ne "pass"} { return $r }
+        set routed [dict get $r reason]
+        set r [spef_rules_verdict $text [corner_rc]]
         if {[dict get $r status] eq "pass"} {
-            dict set r reason "[dict get $r reason]; $placed"
+            dict set r reason "$routed; $placed; [dict get $r reason]"
         }
         set r
     }
@@ -412,12 +502,60 @@ proc folis::block::lvs {top gds verilog cdls out} {
 
 # ---- sta -----------------------------------------------------------------
 
-# Reads an OpenSTA log of block/sta.tcl. The verdict: every output has a
+# Reads an OpenSTA log of block/sta.tcl. The verdict: the SPEF annotates
+# every signal net's driver (else could-not-run), every output has a
 # constrained path, the worst slack (the least of the per-output slacks,
 # which must agree with OpenSTA's own worst slack) is >= 0, and no limit is
-# violated.
+# violated: each violator count 0 and each limit check's worst slack >= 0.
 proc folis::block::finite {x} {
     expr {[string is double -strict $x] && $x == $x && abs($x) < 1e30}
+}
+
+# Drivers that may be unannotated: the power ports (no SPEF net).
+proc folis::block::unannotated_ok {} { return {VPWR VGND} }
+
+# OpenSTA's `report_parasitic_annotation -report_unannotated` between the
+# lines "folis: annotation begin" and "folis: annotation end" of TEXT:
+#   Found N unannotated drivers.            then N lines " DRIVER"
+#   Found M partially unannotated drivers.  then per driver " DRIVER" and
+#                                           its unannotated loads "  LOAD"
+# Returns "" when every driver but unannotated_ok's is fully annotated,
+# else an error message; a report missing or not understood is an error too.
+proc folis::block::annotation_problem {text log} {
+    set b [regexp -all -line {^folis: annotation begin$} $text]
+    set e [regexp -all -line {^folis: annotation end$} $text]
+    if {$b != 1 || $e != 1 || ![regexp {(?:^|\n)folis: annotation begin\n(.*?)folis: annotation end(?:\n|$)} $text -> body]} {
+        return "no parasitic annotation report (one 'folis: annotation begin' ... 'end') in $log"
+    }
+    set state start
+    set un {}
+    set part {}
+    set nun ""
+    set npart ""
+    foreach l [split $body \n] {
+        if {[string trim $l] eq ""} continue
+        if {[regexp {^Found (\d+) unannotated drivers\.$} $l -> n] && $state eq "start"} {
+            set nun $n; set state un; continue
+        }
+        if {[regexp {^Found (\d+) partially unannotated drivers\.$} $l -> n] && $state eq "un"} {
+            set npart $n; set state part; continue
+        }
+        if {$state eq "un" && [regexp {^ (\S+)$} $l -> p]} { lappend un $p; continue }
+        if {$state eq "part" && [regexp {^ (\S+)$} $l -> p]} { lappend part $p; continue }
+        if {$state eq "part" && [llength $part] && [regexp {^  \S+$} $l]} continue
+        return "parasitic annotation report: line not understood: $l ($log)"
+    }
+    if {$state ne "part"} { return "parasitic annotation report: no 'Found N ... drivers.' lines ($log)" }
+    if {[llength $un] != $nun || [llength $part] != $npart} {
+        return "parasitic annotation report: counts $nun and $npart, [llength $un] and [llength $part] drivers listed ($log)"
+    }
+    set bad {}
+    foreach p $un { if {$p ni [unannotated_ok]} { lappend bad $p } }
+    set why {}
+    if {[llength $bad]} { lappend why "the SPEF annotates no net of [join $bad {, }]" }
+    if {[llength $part]} { lappend why "the SPEF annotates the nets of [join $part {, }] in part" }
+    if {[llength $why]} { return "[join $why {; }]: OpenSTA timed them without their parasitics ($log)" }
+    return ""
 }
 
 proc folis::block::sta_parse {log step noutputs} {
@@ -427,6 +565,8 @@ proc folis::block::sta_parse {log step noutputs} {
     if {![regexp -line "^[folis::sentinel sta]\$" $t]} {
         return [folis::result $step cannot-run "no '[folis::sentinel sta]' line in $log"]
     }
+    set why [annotation_problem $t $log]
+    if {$why ne ""} { return [folis::result $step cannot-run $why] }
     set slacks {}
     foreach {- p s} [regexp -all -inline -line {^folis: slack (\S+) (\S+)$} $t] {
         if {![finite $s]} {
@@ -442,6 +582,14 @@ proc folis::block::sta_parse {log step noutputs} {
     }
     if {![regexp -line {^folis: violators max_slew (\d+) max_capacitance (\d+) max_fanout (\d+)$} $t -> vs vc vf]} {
         return [folis::result $step cannot-run "no violators line in $log"]
+    }
+    set lims {}
+    foreach k {max_slew max_capacitance max_fanout} {
+        set ls [regexp -all -inline -line "^folis: limit $k slack (\\S+) limit (\\S+)\$" $t]
+        if {[llength $ls] != 3 || ![finite [lindex $ls 1]] || ![finite [lindex $ls 2]]} {
+            return [folis::result $step cannot-run "want one 'folis: limit $k slack S limit L' line with finite numbers in $log (no $k limit checked?)"]
+        }
+        dict set lims $k [lrange $ls 1 2]
     }
     if {$nend != $noutputs} {
         return [folis::result $step cannot-run "$nend outputs timed, the design has $noutputs ($log)"]
@@ -462,7 +610,12 @@ proc folis::block::sta_parse {log step noutputs} {
     if {$worst eq ""} { set worst $wsta }
     if {$worst < 0} { lappend why "setup not met: worst slack $worst ns at $wport" }
     foreach {k v} [list max_slew $vs max_capacitance $vc max_fanout $vf] {
-        if {$v > 0} { lappend why "$v $k violations" }
+        if {$v > 0} {
+            lappend why "$v $k violations"
+        } elseif {[lindex [dict get $lims $k] 0] < 0} {
+            lassign [dict get $lims $k] ls ll
+            lappend why "$k violations: worst slack $ls against limit $ll (OpenSTA's violator count reads 0)"
+        }
     }
     if {[llength $why]} { return [folis::result $step fail [join $why {; }] worst_slack $worst] }
     return [folis::result $step pass "worst slack $worst ns at $wport, no limit violated" worst_slack $worst]
@@ -510,11 +663,30 @@ proc folis::block::views {d out} {
     }
 }
 
+# Empties the block's run folder OUT (that folder only) before a run, so
+# that no step and no test reads a file of an earlier run; returns OUT.
+# Refused (could not run) when OUT is or holds the project's root or one of
+# the design's sources (FOLIS_RUN set to the tree).
+proc folis::block::clear_out {d out} {
+    set out [file normalize $out]
+    set r [folis::root]
+    foreach k [concat [list $r [file join $r block]] [dict get $d rtl] [dict get $d sdc]] {
+        set k [file normalize $k]
+        if {$k eq $out || [string equal -length [string length $out/] $out/ $k]} {
+            error "the block's run folder $out holds $k: not cleared, not run (set FOLIS_RUN to a run folder)" \
+                {} {FOLIS CANNOTRUN}
+        }
+    }
+    file delete -force $out
+    file mkdir $out
+    return $out
+}
+
 proc folis::block::main {args} {
     if {[llength $args] != 0} { folis::usage_error "block takes no arguments" }
     set d [design]
     set top [dict get $d top]
-    set out [folis::mkrundir block $top]
+    set out [clear_out $d [folis::rundir block $top]]
     set results {}
     set libs {}
     foreach c [folis::corners timing] {

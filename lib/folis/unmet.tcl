@@ -26,7 +26,7 @@ namespace eval folis::unmet {
         checker8 {§10} {the block checker8 (a[7:0], b[7:0] -> eq, gt, pa, pb) from Folis cells}
             block/checker8/checker8.v {not built: needs nand/nor/xor/xnor cells; the tiny block of inv_1 stands in}
         block_repair {§10} {block repair steps (repair_design, repair_timing)}
-            cells/buf_2/folis__buf_2.mag {waiting for buf_2: OpenROAD's repair steps stop without a buffer}
+            block/repair.tcl {waiting for buf_2: OpenROAD's repair steps stop without a buffer}
         phase2_libraries {§4, §10} {phase 2: 0.30 V and 0.60 V libraries at tt and ss, the block timed at each}
             views/lib/folis__tt_025C_0v30.lib {phase 2, not started}
         phase2_corners {§4} {phase 2: full FS and SF sweeps (make corners)}

@@ -12,13 +12,19 @@ through two folis__inv_1 to its output. Outputs go to the run folder
 | tiny/tiny.sdc | OpenROAD, OpenSTA | virtual clock vclk 20000 ns, I/O delays 2000 ns, input transition 1000 ns, load 0.006 pF |
 | signoff.sdc | OpenSTA | derates (cell 1.10/0.90, net 1.05/0.95) and limits (5000 ns, 0.05 pF, fanout 8) |
 | synth.tcl, inv_map.v | yosys -c | synthesis to the Folis Liberty; the netlist must hold 8 folis__inv_1 and nothing else |
-| openroad.tcl | openroad | floorplan (unithd), kit tracks, taps every 14 um, met1 rails + met4 straps, pins, placement, routing, fill, DEF, netlists, SPEF per corner RC |
+| openroad.tcl | openroad | floorplan (unithd), kit tracks, taps every 14 um, met1 rails + met4 straps, pins, placement, routing, fill, DEF, netlists, SPEF per corner RC; after each SPEF a line `folis: spef CORNER RULES`, which the pnr step checks against values.tcl's corner and RC pairs |
 | merge.tcl | Magic | the block GDS: the cells' GDS, the tech LEF, the DEF |
 | drc.tcl | Magic | drc(full) on the merged GDS; every error with rule and box |
 | extract.tcl | Magic | the flat LVS netlist of the merged GDS |
 | lvs.tcl | Netgen | extracted block against the OpenROAD netlist with power pins over the cells' CDLs |
-| sta.tcl | sta | one run per library corner with that corner's SPEF |
+| sta.tcl | sta | one run per library corner with that corner's SPEF; prints `report_parasitic_annotation -report_unannotated` (the step could not run unless every driver but the power ports VPWR and VGND is annotated) and the worst slack of each limit check (below 0 fails even when OpenSTA's violator count reads 0) |
 
 Each script ends by printing a `FOLIS-END <step>` line; a step without it
-could not run. Repair steps (repair_design, repair_timing) need a buffer and
-wait for buf_2: that is a row of the unmet list.
+could not run. Each run first empties `$FOLIS_RUN/block/tiny/` (that folder
+only; refused when it would hold the project's sources). A Liberty whose
+text says it is a stand-in is refused (could not run). With the inv map,
+the Liberty's folis__inv_1 must have Y = !A.
+
+Repair steps (repair_design, repair_timing) need a buffer and wait for
+buf_2: openroad.tcl runs them from `repair.tcl` once that file exists (it
+does not yet), and the unmet list's block_repair row stays until it does.
