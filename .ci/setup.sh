@@ -22,7 +22,7 @@ if [ ${#apt_need[@]} -gt 0 ]; then
         echo "setup: apt-get install ${apt_need[*]} failed"; exit 1; }
 fi
 missing=()
-for t in tclsh patch make magic netgen ngspice yosys iverilog openroad sta; do
+for t in tclsh patch make timeout magic netgen ngspice yosys iverilog openroad sta; do
     command -v "$t" >/dev/null 2>&1 || missing+=("$t")
 done
 : "${PDK_ROOT:=/opt/pdk}"; : "${PDK:=sky130A}"

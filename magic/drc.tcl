@@ -67,6 +67,13 @@ if {[llength $layers] == 0} {
 select clear
 
 drc style $style
+# An unknown style name only prints a message and keeps the old style: the
+# style in force is read back.
+if {[drc list style] ne $style} {
+    puts $out "ERROR DRC style is '[drc list style]', not '$style'"
+    close $out
+    quit -noprompt
+}
 
 # Checks the current top cell; writes its errors to the report.
 proc check_top {name} {
@@ -76,14 +83,17 @@ proc check_top {name} {
     drc catchup
     set n 0
     set lines {}
+    # In microns, both the boxes and the rule texts' distances ("Metal1
+    # spacing < 0.14") read in um; in internal units the texts read "< 28".
+    units microns
     foreach {why boxes} [drc listall why] {
         foreach b $boxes {
             lassign $b a b2 c d
-            lappend lines [format "error %s | %.3f %.3f %.3f %.3f | %s" $name \
-                [expr {$a*$um}] [expr {$b2*$um}] [expr {$c*$um}] [expr {$d*$um}] $why]
+            lappend lines [format "error %s | %.3f %.3f %.3f %.3f | %s" $name $a $b2 $c $d $why]
             incr n
         }
     }
+    units internal
     set total [drc list count total]
     puts $out "begin $name"
     foreach l $lines { puts $out $l }

@@ -4,10 +4,10 @@
 # {DECK-TEXT KEYS}, KEYS being every measure key the deck prints.
 #
 # Benches, all in one netlist and one session (one thread):
-#  S  swing: one copy of the cell per input vector, inputs tied to 0 or VDD,
-#     each output driving four inputs of the extracted folis__inv_1 (§6 load);
-#     one `op` gives VOL/VOH and, from each copy's own VPWR source, the
-#     leakage of that input state.
+#  S  swing: one copy of the cell, its inputs ideal sources, each output
+#     driving four inputs of the extracted folis__inv_1 (§6 load); for each
+#     input vector, `alter` then `op` gives VOL/VOH and, from the cell's own
+#     VPWR source, the leakage of that input state.
 #  F  FO4 (-full 1, first arc): ideal ramp -> inv_1 -> driver inv_1 (its
 #     only load is the cell: §6, "the input driven by the library's own
 #     inv_1") -> the cell -> four inv_1 inputs. The first inv_1's input
@@ -17,14 +17,16 @@
 #  N  NLDM (-full 1, one bench per arc): an ideal ramp into the related pin,
 #     the other inputs at the values that make the output follow it, a lumped
 #     capacitor on the output, the cell's own VPWR source.
-# The control section runs: op; a coarse FO4 transient (fixed 50 us half
-# periods) that sets the FO4 windows and step; the FO4 transient; per arc two
+# The control section runs: one op per vector; a coarse FO4 transient (fixed
+# 20 us half periods, 10 ns step) that sets the FO4 windows and step; the FO4
+# transient; per arc two
 # transients at FO1 and FO16 with the FO4 slew that set the slew index (from
 # the smallest output transition at FO1 to the largest at FO16, geometric);
 # then one transient per (slew, load). Every transient's half period comes
 # from the delays and transitions already measured, its maximum step is
-# about 1/150 to 1/300 of the shortest edge in it, and the output is checked
-# (in Tcl) to have settled at the end of each half period.
+# about 1/25 to 1/50 of the shortest edge in it (halving it moves no table
+# entry by 1 %: test_spice's tt_step_halved_agrees), and the output is
+# checked (in Tcl) to have settled at the end of each half period.
 #
 # Energies: the charge drawn from the cell's VPWR source over a half period,
 # less the DC leakage of the vector it ends in times the half period, times
@@ -251,7 +253,7 @@ if {$full} {
     lappend c "destroy all"
     lappend c "save [join $save]"
     # Coarse FO4 run: 50 us half periods, 25 ns step.
-    lappend c "* coarse FO4 run: sets the FO4 windows"
+    lappend c "* coarse FO4 run (20 us half periods, 10 ns step): sets the FO4 windows"
     pulse_times c 100e-9 100e-9 20e-6 10e-9
     alter_pwl vfin c
     tran c

@@ -16,6 +16,8 @@ proc test {name body} {
     if {$code == 1} {
         puts "FAIL $name: [string map {\n { | }} $res]"
         if {[info exists ::env(FOLIS_TEST_VERBOSE)]} { puts [dict get $opt -errorinfo] }
+    } elseif {$code ni {0 2}} {
+        puts "FAIL $name: the body ended by break or continue (code $code), not by finishing"
     } else {
         puts "PASS $name"
     }
@@ -24,7 +26,7 @@ proc test {name body} {
 
 proc known_miss {name reason body} {
     set code [catch {uplevel #0 $body} res]
-    if {$code == 1} {
+    if {$code ni {0 2}} {
         puts "MISS $name: $reason ([string map {\n { | }} $res])"
     } else {
         puts "PASS $name"

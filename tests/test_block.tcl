@@ -159,9 +159,11 @@ test block_run_folder_in_tree_refused {
     foreach x {folis.tcl lib block cells magic netgen spec} {
         file copy [file join $::T(root) $x] [file join $tree $x]
     }
+    # folis::rundir refuses a FOLIS_RUN that holds the repository (a usage
+    # error, exit 1) before the block's own clearing guard is reached.
     lassign [folis_child $tree $tree block] st out
-    assert_eq $st 2 "exit status with the run folder in the tree; output: $out"
-    assert_match {not cleared} $out "the refusal is said"
+    assert_eq $st 1 "exit status with the run folder in the tree; output: $out"
+    assert_match {holds the repository} $out "the refusal is said"
     assert {[file exists [file join $tree block tiny tiny.v]]} "the copy's block/tiny/tiny.v was removed"
 }
 

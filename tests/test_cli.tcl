@@ -89,3 +89,28 @@ test missing_values_file_cannot_run {
     assert {$r == 1} "exit 0 without values.tcl"
     assert_match {values.tcl} $out
 }
+
+# The run folder is never the tree's own: FOLIS_RUN at the repository, above
+# it, or in its sources is a usage error that writes nothing; under a run*
+# folder of it, it is taken.
+test run_folder_in_the_sources_refused {
+    foreach bad [list $::T(root) [file dirname $::T(root)] [file join $::T(root) cells]] {
+        lassign [folis_cmd -env [list FOLIS_RUN $bad] unmet] st out
+        assert_eq $st 1 "FOLIS_RUN=$bad: exit status ($out)"
+        assert_match {FOLIS_RUN} $out "the variable is named"
+    }
+    assert {![file exists [file join $::T(root) cells grade]]} "nothing written in cells/"
+    lassign [folis_cmd -env [list FOLIS_RUN [file join $::T(root) run tests cli_ok]] unmet] st out
+    assert_eq $st 0 "a folder under run/ ($out)"
+}
+# A submission folder inside the grader's work folder (or holding it) is a
+# usage error, and the submission is left as it was.
+test grade_submission_overlapping_the_work_folder_refused {
+    set sub [file join [folis::rundir] grade lab1 sub]
+    file mkdir $sub
+    set mag [folis::writefile [file join $sub folis__inv_1.mag] [folis::readfile [file join $::T(root) cells inv_1 folis__inv_1.mag]]]
+    lassign [folis_cmd grade lab1 $sub] st out
+    assert_eq $st 1 "exit status ($out)"
+    assert_match {overlap} $out
+    assert {[file exists $mag]} "the submission's .mag is still there"
+}

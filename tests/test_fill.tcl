@@ -71,8 +71,13 @@ test fill_planted_mcon_off_li_fails_drc {
 test fill_planted_class_core_fails_lef {
     set d [scratch class]
     set src [apply_patch fill_1_class_core.patch $::F(src) [file join $d src]]
-    set why [fill_lef_problems [fill_lef $src [file join $d lef]]]
+    set lef [fill_lef $src [file join $d lef]]
+    set why [fill_lef_problems $lef]
     assert {[lsearch -glob $why "*CLASS CORE SPACER*"] >= 0} "the LEF check must name the class: $why"
+    # The build's own LEF gate fails it too.
+    set r [folis::lef::check $lef $::F(name) fill_1]
+    assert_eq [dict get $r status] fail "the LEF gate: [dict get $r reason]"
+    assert_match {CLASS is 'CORE', not CORE SPACER} [dict get $r reason]
 }
 
 test fill_planted_ports_swapped_fails_lvs {
@@ -102,7 +107,7 @@ test fill_lvs_garbled_layout_netlist_cannot_run {
     set d [scratch garbled]
     set f [folis::writefile [file join $d lay.spice] ".subckt folis__fill_1 VGND VNB VPB VPWR\nthis is not spice\n"]
     set r [folis::block::empty_cell_lvs $::F(name) $f [file join $::F(src) $::F(name).cdl] [file join $d lvs]]
-    assert {[dict get $r status] ne "pass"} "a garbled netlist must not pass: [dict get $r reason]"
+    assert_eq [dict get $r status] cannot-run "a garbled netlist: [dict get $r reason]"
 }
 
 test fill_lef_missing_mag_cannot_run {

@@ -103,6 +103,39 @@ test drc_report_garbled_or_cut_cannot_run {
     status_is [folis::drc::parse $bad] cannot-run
     # The report file removed.
     status_is [folis::drc::parse [file join $d none.rpt]] cannot-run
+    # The closing line moved to the top.
+    set top [file join $d top.rpt]
+    folis::writefile $top "FOLIS-END drc\n[string map {"FOLIS-END drc" ""} $text]"
+    status_is [folis::drc::parse $top] cannot-run
+    # A row written twice (a second, clean copy after it).
+    set twice [file join $d twice.rpt]
+    regexp {begin row_tap_cell_tap_N\n.*?end row_tap_cell_tap_N\n} $text row
+    folis::writefile $twice [string map [list "FOLIS-END drc" "${row}FOLIS-END drc"] $text]
+    status_is [folis::drc::parse $twice] cannot-run
+    # An error line under a count of 0 (the count must equal the row's error
+    # lines), and a count of 1 with no error line.
+    set hidden [file join $d hidden.rpt]
+    folis::writefile $hidden [string map {"count row_tap_cell_tap_N 0 total 0" "error row_tap_cell_tap_N | 0.360 0.235 0.500 0.240 | Metal1 spacing < 0.14 (met1.2)\ncount row_tap_cell_tap_N 0 total 0"} $text]
+    status_is [folis::drc::parse $hidden] cannot-run
+    set phantom [file join $d phantom.rpt]
+    folis::writefile $phantom [string map {"count row_tap_cell_tap_N 0 total 0" "count row_tap_cell_tap_N 1 total 1"} $text]
+    status_is [folis::drc::parse $phantom] cannot-run
+}
+# A DRC style Magic does not know is refused by Magic with a message only,
+# the old style kept: the script reads the style back and reports it.
+test drc_unknown_style_cannot_run {
+    set d [scratch style]
+    set report [file join $d r.rpt]
+    # The script stops before its closing line, so folis::magic itself
+    # says it did not finish; the report holds the reason.
+    set code [catch {folis::magic drc.tcl [file join $d drc.log] [dict create FOLIS_CELL $::name FOLIS_MAGDIR $::ref \
+        FOLIS_REPORT $report FOLIS_STYLE drc(nokit) FOLIS_TAP [folis::spec tap_cell] \
+        FOLIS_KITINV sky130_fd_sc_hd__inv_1 FOLIS_ROWS {}]} e opt]
+    assert_eq $code 1 "Magic's run must not finish: $e"
+    assert_eq [lrange [dict get $opt -errorcode] 0 1] {FOLIS CANNOTRUN}
+    set r [folis::drc::parse $report]
+    status_is $r cannot-run
+    assert_match {DRC style is '[^']+', not 'drc\(nokit\)'} [dict get $r reason]
 }
 test drc_one_row_failing_fails {
     # One row with an error while the others are clean: the verdict is fail.
@@ -172,6 +205,13 @@ test lvs_garbled_report_cannot_run {
     set jt [folis::readfile $json]
     folis::writefile $json [string range $jt 0 [expr {[string length $jt]/2}]]
     status_is [folis::lvs::verdict $name $rpt $json $lay $cdl] cannot-run
+    # The JSON's top cell another cell's (the reference side renamed).
+    regsub {("name": \[\s*"folis__inv_1",\s*)"folis__inv_1"} $jt {\1"folis__nokit"} jt2
+    folis::writefile $json $jt2
+    assert {[folis::readfile $json] ne $jt} "top cell name changed in the JSON"
+    status_is [folis::lvs::verdict $name $rpt $json $lay $cdl] cannot-run
+    folis::writefile $json $jt
+    status_is [folis::lvs::verdict $name $rpt $json $lay $cdl] pass
     # JSON removed.
     file delete $json
     status_is [folis::lvs::verdict $name $rpt $json $lay $cdl] cannot-run
@@ -324,5 +364,24 @@ test extract_largest_resistor_both_orders {
     foreach {tag lines} {up {"R0 a b 5.5" "R1 b c 7.25"} down {"R0 a b 7.25" "R1 b c 5.5"}} {
         set f [folis::writefile [file join $d $tag.spice] ".subckt x a c\n[join $lines \n]\nC0 a VNB 0.1f\n.ends\n"]
         assert_eq [dict get [folis::extract::cap_split $f VNB] {} rmax] 7.25 "$tag"
+    }
+}
+
+# The closing line of a tool's log: on a line of its own, followed only by
+# blank lines or a tool's own exit lines; anything else after it, or no
+# closing line, is could-not-run.
+test sentinel_must_close_the_log {
+    folis::require_sentinel "a\nFOLIS-END sim\n\n" sim LOG
+    folis::require_sentinel "a\nFOLIS-END sim\nNote: Simulation executed from .control section \n" sim LOG
+    folis::require_sentinel "FOLIS-END liberty-yosys\n\nEnd of script. Logfile hash: 1, time: 0s\nYosys 0.69+post\nTime spent: 1%\n" liberty-yosys LOG
+    foreach {text why} {
+        "a\nFOLIS-END sim\nmore output\n" "a line after it"
+        "a\nFOLIS-END sim x\n" "not on a line of its own"
+        "a\nb\n" "missing"
+        "" "empty log"
+    } {
+        set code [catch {folis::require_sentinel $text sim LOG} e opt]
+        assert_eq $code 1 "$why: must fail"
+        assert_eq [lrange [dict get $opt -errorcode] 0 1] {FOLIS CANNOTRUN} "$why: error code"
     }
 }

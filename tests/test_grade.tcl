@@ -161,7 +161,7 @@ proc keep_logs {} {
     foreach c [folis::corners swing] {
         set f [folis::rundir grade lab1 sub inv_1 sim $c $::name.$c.log]
         if {![file exists $f]} { error "the grader left no log $f" }
-        file copy $f [file join $::reflogs $c.log]
+        file copy $f [file join $::reflogs $::name.$c.log]
     }
 }
 proc assert_lines {out want} {
@@ -181,8 +181,9 @@ test reference_copy_scores_100 {
 }
 
 # §8.4: the sessions' logs handed to the grader with -logs instead of running
-# ngspice: intact, they give the same grade; truncated, swing and delay
-# are could-not-run and the exit status is 2.
+# ngspice: intact, they give the same grade; one truncated, cut of its
+# closing line, or missing makes the checks that read it could-not-run (swing
+# reads every corner, delay tt and ss) and the exit status 2.
 test reference_logs_intact_score_100 {
     lassign [grade [submission logsok] -logs $::reflogs] st out
     assert_eq $st 0 "exit status ($out)"
@@ -194,11 +195,11 @@ foreach {tag how} {
     sentinel_lost  {ss_025C_0v45 nosentinel}
     missing_sf     {sf_025C_0v45 missing}
 } {
-    test "truncated_log_$tag\_swing_and_delay_could_not_run" [list apply {{tag how} {
+    test "truncated_log_$tag\_checks_that_read_it_could_not_run" [list apply {{tag how} {
         lassign $how corner kind
         set logs [file join [scratch logs_$tag] logs]
         file copy $::reflogs $logs
-        set f [file join $logs $corner.log]
+        set f [file join $logs $::name.$corner.log]
         set t [folis::readfile $f]
         switch $kind {
             half       { folis::writefile $f [string range $t 0 [expr {[string length $t] / 2}]] }
@@ -207,9 +208,17 @@ foreach {tag how} {
         }
         lassign [grade [submission sub_$tag] -logs $logs] st out
         assert_eq $st 2 "exit status ($out)"
-        assert_lines $out {DRC pass LVS pass swing cannot-run delay cannot-run LEF pass}
-        assert_eq [total_of $out] 60 "total: DRC, LVS and LEF only"
+        if {$corner in [folis::corners liberty]} {
+            assert_lines $out {DRC pass LVS pass swing cannot-run delay cannot-run LEF pass}
+            assert_eq [total_of $out] 60 "total: DRC, LVS and LEF only"
+            assert_match "delay: ngspice: $corner" $out "delay names the corner"
+        } else {
+            assert_lines $out {DRC pass LVS pass swing cannot-run delay pass LEF pass}
+            assert_eq [total_of $out] 80 "total: all but swing"
+        }
         assert_match "swing: ngspice: $corner" $out "the corner is named in the could-not-run list"
+        # One line per check.
+        assert_eq [llength [regexp -all -line -inline {^(?:DRC|LVS|swing|delay|LEF) } $out]] 5 "five check lines"
     }} $tag $how]
 }
 
@@ -241,4 +250,47 @@ test grader_pmos_wide_fails_swing_at_fs_only {
     assert {[regexp -line {^swing +0/20 +fail +fs_025C_0v45 A=1: VOL of Y is [0-9.]+ % of VDD, above 10.0 %$} $out]} \
         "the swing line names fs alone: [lindex [regexp -inline -line {^swing .*$} $out] 0]"
     assert {[total_of $out] <= 80} "total lowered by the swing check's 20"
+}
+
+# Logs of another layout (the reference's, for the widened PMOS) are not this
+# submission's: swing and delay could not run, never a pass.
+test logs_of_another_layout_could_not_run {
+    lassign [grade [submission logsother inv_1_pmos_wide] -logs $::reflogs] st out
+    assert_eq $st 2 "exit status ($out)"
+    assert_lines $out {swing cannot-run delay cannot-run}
+    assert_match {another deck or netlist} $out
+}
+
+# A CDL that is a link (here to a file outside the submission) is refused
+# unread: LVS could not run, and the target's text is not printed.
+test cdl_as_a_link_refused_unread {
+    set d [submission cdllink]
+    set target [folis::writefile [file join [scratch cdllink_target] secret.txt] "SECRET-LINE-7\n"]
+    file delete [file join $d $::name.cdl]
+    file link -symbolic [file join $d $::name.cdl] $target
+    lassign [grade $d -logs $::reflogs] st out
+    assert_eq $st 2 "exit status ($out)"
+    assert_lines $out {LVS cannot-run}
+    assert_match {is a link, not a plain file} $out
+    assert {![string match *SECRET-LINE-7* $out]} "the link's target was printed"
+}
+
+# A submission folder whose name holds a space grades as its copy does.
+test submission_folder_with_a_space_scores_100 {
+    set d [file join [scratch spaced] "my inv"]
+    file copy [submission spacedsrc] $d
+    lassign [grade $d -logs $::reflogs] st out
+    assert_eq $st 0 "exit status ($out)"
+    assert_eq [total_of $out] 100 "total"
+}
+
+# A comment that holds '&' or the word 'system' is harmless and accepted; a
+# comment with a Tcl bracket is refused.
+test cdl_comments_screened_for_substitution_only {
+    set d [scratch cdlcomment]
+    set good [folis::readfile [file join $ref $name.cdl]]
+    set f [folis::writefile [file join $d ok.cdl] "* P & N, system of two devices\n$good"]
+    assert_eq [folis::grade::screen_cdl $f] "" "comment with & and a word"
+    set f [folis::writefile [file join $d bad.cdl] "* \[exec id\]\n$good"]
+    assert {[folis::grade::screen_cdl $f] ne ""} "comment with brackets refused"
 }

@@ -310,8 +310,11 @@ if {$tt ne ""} {
     }
 
     # ---- log reading: truncated, garbled, failed measures are could-not-run.
-    set p [folis::spice::plan $inv $rc tt -full 1 -load $rc]
-    lassign [folis::spice::make_deck $p] deck keys
+    # The same deck as the tt session's (same netlist and options), so its
+    # title matches the log's "Circuit:" line.
+    set job [folis::spice::prepare $inv $rc tt [scratch logread] -full 1]
+    set p [dict get $job p]
+    set keys [dict get $job keys]
     set logf [file join $simdir tt folis__inv_1.tt_025C_0v45.log]
     set realog [folis::readfile $logf]
     proc cannot_run_on {text what} {
@@ -360,6 +363,17 @@ if {$tt ne ""} {
         set i [string first "FOLIS-END sim" $::realog]
         set bad "[string range $::realog 0 $i-1]Warning: redefinition of .subckt folis__inv_1, ignored\n[string range $::realog $i end]"
         assert_match "redefinition of .subckt" [cannot_run_on $bad "subckt redefined"]
+    }
+    test log_of_another_deck_or_netlist_cannot_run {
+        # The title's digest changed (another netlist), and the line removed.
+        regsub -line {^(Circuit: .* sha256 )([0-9a-f]+)\s*$} $::realog {\1feed} other
+        assert {$other ne $::realog} "the Circuit line's digest replaced"
+        assert_match "log of another deck or netlist" [cannot_run_on $other "another netlist's log"]
+        regsub -line {^Circuit: .*$} $::realog {} nocirc
+        assert_match "no 'Circuit:' line" [cannot_run_on $nocirc "no Circuit line"]
+        # A measure in hexadecimal is not a number here.
+        regsub -line {^(FOLIS-MEAS n0.2.2.cell_fall) \S+$} $::realog {\1 0x10} hex
+        assert_match "n0.2.2.cell_fall is not a number" [cannot_run_on $hex "hexadecimal value"]
     }
     test log_garbled_line_cannot_run {
         regsub -line {^FOLIS-MEAS (n0.2.2.cell_fall) (\S+)$} $realog {FOLIS-MEAS \1 \2 junk} bad

@@ -18,7 +18,7 @@ proc folis::spec {args} {
     if {$spec eq ""} {
         set f [file join [root] spec values.tcl]
         if {![file readable $f]} {
-            error "folis: $f is missing: the specification's values cannot be read"
+            error "$f is missing: the specification's values cannot be read (make spec copies them)" {} {FOLIS CANNOTRUN}
         }
         set i [interp create -safe]
         set code [catch {
@@ -26,7 +26,7 @@ proc folis::spec {args} {
             $i eval {set folis_spec}
         } res]
         interp delete $i
-        if {$code} { error "folis: $f could not be read: $res" }
+        if {$code} { error "$f could not be read: $res" {} {FOLIS CANNOTRUN} }
         set spec $res
     }
     if {[llength $args] == 0} { return $spec }
@@ -77,6 +77,17 @@ proc folis::rundir {args} {
     global env
     if {[info exists env(FOLIS_RUN)] && $env(FOLIS_RUN) ne ""} {
         set r [file normalize $env(FOLIS_RUN)]
+        # Never the tree's own folders: the repository, a folder above it,
+        # or a folder inside it other than a run* folder (git ignores those).
+        set root [root]
+        set rp [file split $r]
+        set tp [file split $root]
+        if {[lrange $tp 0 [llength $rp]-1] eq $rp} {
+            error "FOLIS_RUN '$r' holds the repository $root: choose a run folder outside it or under run/" {} {FOLIS USAGE}
+        }
+        if {[lrange $rp 0 [llength $tp]-1] eq $tp && ![string match run* [lindex $rp [llength $tp]]]} {
+            error "FOLIS_RUN '$r' lies in the repository's sources: choose a folder outside it or under run/" {} {FOLIS USAGE}
+        }
     } else {
         set r [file join [root] run]
     }
@@ -183,11 +194,35 @@ proc folis::writefile {f text} {
 # The sentinel a Magic, Netgen or ngspice step prints as its last act.
 proc folis::sentinel {step} { return "FOLIS-END $step" }
 
+# The sentinel must stand on a line of its own, and after it only blank lines
+# or the lines a tool prints on its own when it exits (trailers).
 proc folis::require_sentinel {text step log} {
-    if {![regexp -line "^[sentinel $step]\$" $text]} {
+    set lines [split $text \n]
+    set i [lsearch -exact -all $lines [sentinel $step]]
+    if {[llength $i] == 0} {
         set tail [join [lrange [split [string trim $text] \n] end-5 end] "\n    "]
         error "$step did not finish: no '[sentinel $step]' line in $log; its last lines:\n    $tail" \
             {} {FOLIS CANNOTRUN}
+    }
+    foreach l [lrange $lines [expr {[lindex $i end] + 1}] end] {
+        if {[string trim $l] eq ""} continue
+        set known 0
+        foreach re [trailers] { if {[regexp $re $l]} { set known 1; break } }
+        if {!$known} {
+            error "$step: '$l' follows '[sentinel $step]' in $log (the step printed on after its closing line)" \
+                {} {FOLIS CANNOTRUN}
+        }
+    }
+}
+# What tools print after a script's last line: ngspice's note on a .control
+# run, Yosys's closing statistics.
+proc folis::trailers {} {
+    return {
+        {^Note: Simulation executed from \.control section\s*$}
+        {^End of script\. Logfile hash: }
+        {^Yosys \d+\.\d+}
+        {^Time spent: }
+        {^ngspice-\d+ done\s*$}
     }
 }
 

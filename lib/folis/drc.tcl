@@ -38,21 +38,41 @@ proc folis::drc::parse {report} {
 }
 proc folis::drc::parse_report {report} {
     set text [folis::readfile $report]
-    set lines [split $text \n]
+    set lines [lmap l [split $text \n] {expr {[string trim $l] eq "" ? [continue] : $l}}]
+    # The script's own ERROR lines first (it stops there, before its end).
+    foreach l $lines {
+        if {[regexp {^ERROR (.*)$} $l -> msg]} { return [folis::result DRC cannot-run $msg report $report] }
+    }
+    # The closing line is the report's last line, and only there.
+    if {[lindex $lines end] ne [folis::sentinel drc]} {
+        return [folis::result DRC cannot-run "report does not end with its closing line: $report" report $report]
+    }
+    set lines [lrange $lines 0 end-1]
     set counts {}
     set errors {}
     set open {}
-    set ended 0
+    set seen {}
+    set nopen 0
     foreach l $lines {
-        if {$l eq "" || [string match "#*" $l]} continue
+        if {[string match "#*" $l]} continue
         if {[regexp {^ERROR (.*)$} $l -> msg]} {
             return [folis::result DRC cannot-run $msg report $report]
         }
-        if {[regexp {^begin (\S+)$} $l -> r]} { set open $r; continue }
+        if {[regexp {^begin (\S+)$} $l -> r]} {
+            if {$open ne ""} { return [folis::result DRC cannot-run "report: row $r begins inside row $open" report $report] }
+            if {$r in $seen} { return [folis::result DRC cannot-run "report: row $r appears twice" report $report] }
+            lappend seen $r
+            set open $r; set nopen 0; continue
+        }
         if {[regexp {^error (\S+) \| ([-0-9. ]+) \| (.*)$} $l -> r box why]} {
-            lappend errors [list $r $box $why]; continue
+            if {$r ne $open} { return [folis::result DRC cannot-run "report: an error of row $r outside its row" report $report] }
+            lappend errors [list $r $box $why]; incr nopen; continue
         }
         if {[regexp {^count (\S+) (\d+) total (\d+)$} $l -> r n total]} {
+            if {$r ne $open} { return [folis::result DRC cannot-run "report: the count of row $r outside its row" report $report] }
+            if {$n != $nopen} {
+                return [folis::result DRC cannot-run "row $r: count $n but $nopen error lines" report $report]
+            }
             # Magic's total counts merged areas: only "0 means clean".
             if {($n == 0) != ($total == 0)} {
                 return [folis::result DRC cannot-run "row $r: listed $n errors but Magic's total is $total" report $report]
@@ -61,13 +81,12 @@ proc folis::drc::parse_report {report} {
         }
         if {[regexp {^end (\S+)$} $l -> r]} {
             if {$r ne $open} { return [folis::result DRC cannot-run "report: 'end $r' without its begin" report $report] }
+            if {![dict exists $counts $r]} { return [folis::result DRC cannot-run "report: row $r ended without its count" report $report] }
             set open {}; continue
         }
-        if {$l eq [folis::sentinel drc]} { set ended 1; continue }
         if {[regexp {^(units|cell|layers|place) } $l]} continue
         return [folis::result DRC cannot-run "report: line not understood: $l" report $report]
     }
-    if {!$ended} { return [folis::result DRC cannot-run "report has no closing line: $report" report $report] }
     if {$open ne ""} { return [folis::result DRC cannot-run "report: row $open never ended" report $report] }
     foreach r [rows] {
         if {![dict exists $counts $r]} {

@@ -29,6 +29,15 @@ proc folis::grade::built_labs {} {
 
 # --- Screening of submitted files ------------------------------------------
 
+# "" when FILE is a plain, readable file; else the reason. A link, a folder,
+# a device or a pipe is refused unread (a link could point anywhere).
+proc folis::grade::plain_file {file} {
+    if {[catch {file lstat $file st}]} { return "missing: $file" }
+    if {$st(type) ne "file"} { return "[file tail $file] is a $st(type), not a plain file: refused" }
+    if {![file readable $file]} { return "[file tail $file] is not readable" }
+    return ""
+}
+
 # Characters that could reach a Tcl or shell interpreter.
 proc folis::grade::unsafe_chars {line} {
     return [regexp {[\[\]$`\\;|&<>{}]} $line]
@@ -37,7 +46,7 @@ proc folis::grade::unsafe_chars {line} {
 # A .mag: header lines, layer sections, rect lines, labels, ports and a few
 # known properties. Returns "" when acceptable, else the reason.
 proc folis::grade::screen_mag {file} {
-    if {![file readable $file]} { return "missing: $file" }
+    set why [plain_file $file]; if {$why ne ""} { return $why }
     set n 0
     set props {FIXED_BBOX LEFclass LEFsite LEFsymmetry LEFview path}
     foreach l [split [folis::readfile $file] \n] {
@@ -72,7 +81,7 @@ proc folis::grade::screen_mag {file} {
 # A CDL: comments, .subckt, .ends, X-device lines of the kit's devices with
 # numeric parameters, and continuation lines.
 proc folis::grade::screen_cdl {file} {
-    if {![file readable $file]} { return "missing: $file" }
+    set why [plain_file $file]; if {$why ne ""} { return $why }
     set devs [folis::spec devices]
     set n 0
     set subckts 0
@@ -81,11 +90,16 @@ proc folis::grade::screen_cdl {file} {
         set where "[file tail $file] line $n"
         set t [string trim $l]
         if {$t eq ""} continue
+        # A comment is never read by Netgen, but Tcl and shell substitution
+        # characters are refused in it too; other lines get the full screen.
+        if {[string match "\\**" $t]} {
+            if {[regexp {[\[\]$`\\]} $t]} { return "$where: a comment holding one of \[ \] \$ ` \\ is refused: $t" }
+            continue
+        }
         if {[unsafe_chars $t] || [regexp -nocase {(^|\s)(shell|exec|system|source)(\s|$)} $t] ||
             [string match "!*" $t]} {
             return "$where holds a shell escape, an interpreter word or a refused character: $t"
         }
-        if {[string match "\\**" $t]} continue
         if {[regexp -nocase {^\.subckt\s+\S+(\s+[A-Za-z_][A-Za-z0-9_]*)+\s*$} $t]} { incr subckts; continue }
         if {[regexp -nocase {^\.ends(\s+\S+)?$} $t]} continue
         if {[regexp -nocase {^\.} $t]} { return "$where: control line refused: $t" }
@@ -103,7 +117,7 @@ proc folis::grade::screen_cdl {file} {
 # An ngspice log given to the grader with -logs: lines of ngspice's own
 # output; refused if it holds control lines, shell escapes or brackets.
 proc folis::grade::screen_log {file} {
-    if {![file readable $file]} { return "missing: $file" }
+    set why [plain_file $file]; if {$why ne ""} { return $why }
     set n 0
     foreach l [split [folis::readfile $file] \n] {
         incr n
@@ -144,7 +158,7 @@ proc folis::grade::delay_verdict {sub ref ratio} {
     }
     if {$n == 0} { return [folis::result delay cannot-run "the reference has no arc"] }
     if {[llength $why]} { return [folis::result delay fail [join $why {; }]] }
-    return [folis::result delay pass "$n arcs within [format %.2f $ratio] x the reference"]
+    return [folis::result delay pass "$n delays (arc, edge and corner) within [format %.2f $ratio] x the reference's"]
 }
 
 proc folis::grade::positive {x} {
@@ -180,6 +194,11 @@ proc folis::grade::reference_load {dir} {
 # delay of each edge. Returns {arc value}.
 proc folis::grade::arc_delays {m} {
     set out {}
+    # The FO4 bench measures the first arc only: a cell of more arcs needs
+    # each arc's own FO4 delay, which the characteriser does not give yet.
+    if {[llength [dict get $m arcs]] != 1} {
+        error "[dict get $m cell] has [llength [dict get $m arcs]] arcs; the delay judge reads one FO4 delay per edge and handles one-arc cells only" {} {FOLIS CANNOTRUN}
+    }
     foreach arc [dict get $m arcs] {
         set from [dict get $arc related]; set to [dict get $arc pin]
         foreach edge {rise fall} {
@@ -227,8 +246,10 @@ proc folis::grade::print {results} {
         set st [dict get $r status]
         set score [expr {$st eq "pass" ? [dict get $w $gate] : 0}]
         incr total $score
-        puts [format "%-6s %3d/%-3d %-10s %s" $gate $score [dict get $w $gate] $st [dict get $r reason]]
-        if {$st eq "cannot-run"} { lappend cannot "$gate: [dict get $r reason]" }
+        # One line per check: a reason that holds a tool's log lines is joined.
+        set why [regsub -all {\s*\n\s*} [string trim [dict get $r reason]] { | }]
+        puts [format "%-6s %3d/%-3d %-10s %s" $gate $score [dict get $w $gate] $st $why]
+        if {$st eq "cannot-run"} { lappend cannot "$gate: $why" }
     }
     puts "total  $total/100"
     if {[llength $cannot]} {
@@ -243,7 +264,16 @@ proc folis::grade::print {results} {
 # Grades the submission in DIR; returns a dict gate -> result.
 proc folis::grade::grade {lab dir logs} {
     set cells [dict get [folis::spec labs] $lab]
-    set work [folis::rundir grade $lab [file tail $dir]]
+    # The work folder: named after DIR, with anything but letters, digits,
+    # '_', '.' and '-' made '_' (Magic splits its search path at spaces).
+    regsub -all {[^A-Za-z0-9_.-]} [file tail $dir] _ tag
+    if {$tag in {"" . ..}} { set tag submission }
+    set work [folis::rundir grade $lab $tag]
+    set nd [file split [file normalize $dir]]
+    set nw [file split [file normalize $work]]
+    if {[lrange $nd 0 [llength $nw]-1] eq $nw || [lrange $nw 0 [llength $nd]-1] eq $nd} {
+        folis::usage_error "grade: the submission folder $dir and the grader's work folder $work overlap; copy the submission elsewhere"
+    }
     file delete -force $work
     file mkdir $work
     set ref [reference $lab]
@@ -314,10 +344,11 @@ proc folis::grade::grade_cell {cell name dir src cw logs refdelays} {
         return $r
     }
     # One ngspice session per corner of §4 (full at the library corners), on
-    # the submission's extracted C netlist, loaded by the reference inv_1 (§6), two
-    # at once; with -logs, the sessions' logs are read from LOGDIR/CORNER.log
-    # instead of running ngspice.
-    set measures {}
+    # the submission's extracted C netlist, loaded by the reference inv_1
+    # (§6), two at once; with -logs, each session's log is read from
+    # LOGDIR/NAME.CORNER.log instead (its title must be this deck's: see
+    # folis::spice::read_log). Swing reads every corner; delay reads the
+    # library corners only.
     set simerr ""
     if {$nets eq ""} { set simerr "extraction: $exterr" }
     if {$simerr eq "" && [catch {reference_load [file join [file dirname $cw] reference]} load]} {
@@ -334,29 +365,52 @@ proc folis::grade::grade_cell {cell name dir src cw logs refdelays} {
             lappend joblist $job
         }
     }
-    if {$simerr eq "" && $logs ne ""} {
-        foreach corner [folis::corners swing] job $joblist {
-            set log [file join $logs $corner.log]
-            set why [screen_log $log]
-            if {$why ne ""} { set simerr "$corner: $why"; break }
-            if {[catch {folis::spice::finish $job [folis::readfile $log]} m]} { set simerr "$corner: $m"; break }
-            lappend measures $m
-        }
-    } elseif {$simerr eq ""} {
-        foreach corner [folis::corners swing] jr [folis::spice::run_jobs $joblist 2] {
-            if {[lindex $jr 0] ne "ok"} { set simerr "$corner: [lindex $jr 1]"; break }
-            lappend measures [lindex $jr 1]
-        }
-    }
     if {$simerr ne ""} {
         foreach g {swing delay} { dict set r $g [folis::result $g cannot-run "ngspice: $simerr"] }
         return $r
     }
-    dict set r swing [folis::spice::swing_verdict $measures]
+    set got {}
+    set whys {}
+    if {$logs ne ""} {
+        foreach corner [folis::corners swing] job $joblist {
+            set log [file join $logs $name.$corner.log]
+            set why [screen_log $log]
+            if {$why ne ""} { dict set whys $corner $why; continue }
+            dict set job log $log
+            if {[catch {folis::spice::finish $job [folis::readfile $log]} m]} {
+                dict set whys $corner $m
+            } else {
+                dict set got $corner $m
+            }
+        }
+    } else {
+        foreach corner [folis::corners swing] jr [folis::spice::run_jobs $joblist 2] {
+            if {[lindex $jr 0] eq "ok"} { dict set got $corner [lindex $jr 1] } else { dict set whys $corner [lindex $jr 1] }
+        }
+    }
+    set why_of {{whys corners} {
+        set out {}
+        dict for {c w} $whys { if {$c in $corners} { lappend out "$c: $w" } }
+        return [join $out "; "]
+    }}
+    set sw [apply $why_of $whys [folis::corners swing]]
+    if {$sw ne ""} {
+        dict set r swing [folis::result swing cannot-run "ngspice: $sw"]
+    } else {
+        dict set r swing [folis::spice::swing_verdict [dict values $got]]
+    }
+    set dw [apply $why_of $whys [folis::corners liberty]]
+    if {$dw ne ""} {
+        dict set r delay [folis::result delay cannot-run "ngspice: $dw"]
+        return $r
+    }
     set sub {}
-    foreach m $measures {
-        set corner [dict get $m corner]
-        if {[dict exists $refdelays $corner]} { dict set sub $corner [arc_delays $m] }
+    foreach corner [folis::corners liberty] {
+        if {[catch {arc_delays [dict get $got $corner]} d]} {
+            dict set r delay [folis::result delay cannot-run "$corner: $d"]
+            return $r
+        }
+        dict set sub $corner $d
     }
     dict set r delay [delay_verdict $sub $refdelays [folis::spec grade_delay_ratio_max]]
     return $r

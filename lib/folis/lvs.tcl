@@ -78,6 +78,10 @@ proc folis::lvs::verdict_of {name report json layout reference} {
     if {![dict exists $top name] || ![dict exists $top pins]} {
         return [folis::result LVS cannot-run "$json: the top cell has no name or pins" report $report]
     }
+    # The top cell compared must be this cell on both sides.
+    if {[dict get $top name] ne [list $name $name]} {
+        return [folis::result LVS cannot-run "$json: the top cell compared is {[dict get $top name]}, not $name on both sides" report $report]
+    }
     foreach k {badnets badelements properties} {
         if {[dict exists $top $k] && [llength [dict get $top $k]] > 0} {
             lappend why "Netgen JSON: $k not empty"

@@ -29,6 +29,8 @@
 # Only cell..units, swing, pins (without capacitances) and leakage without
 # -full 1.
 
+package require sha256
+
 namespace eval folis::spice {
     # The power and body pins of every cell (§2).
     variable power_pins {VGND VNB VPB VPWR}
@@ -205,9 +207,35 @@ proc folis::spice::prepare {name netlist corner outdir args} {
         dict set job p $p
     }
     lassign [make_deck $p] text keys
+    # The title (ngspice echoes it, lower-cased, on its "Circuit:" line)
+    # carries a SHA-256 of the netlists and of the rest of the deck: a log is
+    # read only against the deck and netlist that made it (the grader's
+    # -logs, say).
+    set body [string range $text [expr {[string first \n $text] + 1}] end]
+    # (.include lines name run folders; the files they name are in the digest.)
+    set hbody [join [lsearch -all -inline -not -glob [split $body \n] ".include *"] \n]
+    set digest [sha2::sha256 -hex "[canon [dict get $p netlist]]\n[canon [dict get $p load]]\n$hbody"]
+    set title "* Folis deck [dict get $p name] [dict get $p corner] sha256 $digest"
+    dict set p title $title
+    dict set job p $p
     dict set job keys $keys
-    folis::writefile [dict get $job deck] $text
+    folis::writefile [dict get $job deck] "$title\n$body"
     return $job
+}
+
+# A netlist's text in an order-free form, for the deck's digest: Magic
+# writes the same parasitics in a different order, under other element
+# names, from one run to the next. Each R or C line loses its name and
+# sorts its two nodes; the lines are sorted.
+proc folis::spice::canon {file} {
+    set out {}
+    foreach l [split [folis::readfile $file] \n] {
+        if {[regexp {^([RC])\S*\s+(\S+)\s+(\S+)\s+(.*)$} $l -> k a b rest]} {
+            set l "$k [lsort [list $a $b]] $rest"
+        }
+        lappend out $l
+    }
+    return [join [lsort $out] \n]
 }
 
 # Reads a finished session's log text; writes and returns the measures.
@@ -325,6 +353,14 @@ proc folis::spice::make_deck {p} {
 # Returns the dict in the units of the measures dict.
 proc folis::spice::read_log {p text log keys} {
     folis::require_sentinel $text sim $log
+    # The log must be of this deck: its "Circuit:" line is the deck's title.
+    if {![dict exists $p title]} { error "$log: no deck title to read the log against" {} {FOLIS CANNOTRUN} }
+    if {![regexp -line {^Circuit: (.*?)\s*$} $text -> circ]} {
+        error "$log: no 'Circuit:' line (not an ngspice log of a Folis deck)" {} {FOLIS CANNOTRUN}
+    }
+    if {[string tolower $circ] ne [string tolower [dict get $p title]]} {
+        error "$log is the log of another deck or netlist: its title is '$circ', this deck's '[dict get $p title]'" {} {FOLIS CANNOTRUN}
+    }
     set bad {}
     foreach l [split $text \n] {
         if {[regexp -nocase {^\s*error\b|\mfailed!|timestep too small|singular matrix|no such variable|could not find a valid modelname|redefinition of|\mnan\M|\minf\M} $l]
@@ -341,7 +377,7 @@ proc folis::spice::read_log {p text log keys} {
             if {$k ni $keys} {
                 error "$log: measure '$k' is not one the deck asks for" {} {FOLIS CANNOTRUN}
             }
-            if {![string is double -strict $v] || $v ne $v || [catch {expr {abs($v) < 1e30}} fin] || !$fin} {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v] || !(abs($v) < 1e30)} {
                 set why [expr {$v eq "" ? "has no value (its .meas failed)" : "is not a number ('$v')"}]
                 set more [expr {[llength $bad] ? "; ngspice: [join [lrange $bad 0 3] { | }]" : ""}]
                 error "$log: measure $k $why$more" {} {FOLIS CANNOTRUN}

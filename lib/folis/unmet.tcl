@@ -8,7 +8,9 @@
 #     whose presence shows it built (a row stays until that file exists);
 #  3. the test cases kept as known misses: every `known_miss` in tests/
 #     (read from the sources), with the last run's outcome where
-#     run/tests/results.txt holds one.
+#     run/tests/results.txt holds one, and every MISS of that file.
+# A row of 1 or 2 is listed while its sources are missing: the list does not
+# run the gates (a failing gate fails its tests, and so CI).
 
 namespace eval folis::unmet {
     # {key} {section} {what} {built when this file exists, from the root} {reason while missing}
@@ -95,6 +97,14 @@ proc folis::unmet::known_misses {} {
             set state [expr {[dict exists $last $key] ? [dict get $last $key] : "not run"}]
             if {$state eq "PASS"} continue
             lappend out [list miss_$name "test case $key (kept as a known miss; last run: $state)" $reason]
+            dict unset last $key
+        }
+    }
+    # A MISS of the last run that the sources' pattern did not find (a
+    # known_miss written another way) is listed too.
+    dict for {key state} $last {
+        if {$state eq "MISS"} {
+            lappend out [list miss_[string map {/ _} $key] "test case $key (a known miss in the last run)" "see run/tests/results.txt"]
         }
     }
     return $out

@@ -31,9 +31,11 @@ tclsh folis.tcl unmet                       the unmet list
 tclsh folis.tcl views                       copy the last build's small views into views/
 ```
 
-With no argument or a wrong one it prints its usage and exits 1; an unknown
-cell, lab or corner is named with what exists, and nothing is written.
-Generated files go to the run folder, `run/` (or `$FOLIS_RUN`), which git
+With no argument or an unknown command it prints its usage and exits 1; a
+known command given wrong arguments says what is wrong and exits 1; an
+unknown cell, lab or corner is named with what exists. None of these writes a
+file. Generated files go to the run folder, `run/` (or `$FOLIS_RUN`, which
+must lie outside the repository or under a `run*` folder of it), which git
 ignores.
 
 ## Layout of the tree
@@ -94,5 +96,7 @@ benchmark, not a test.
 ## The unmet list
 
 `tclsh folis.tcl unmet` prints every cell, lab, corner, view, fault and block
-row of the specification not yet built or passing, and every test case kept
-as a known miss. No release is cut while it holds a row.
+row of the specification not yet built (its sources are not in the tree), and
+every test case kept as a known miss (from the tests' sources and the last
+test run's results). It does not run the gates: a built cell whose gate fails
+fails its tests, and so CI. No release is cut while the list holds a row.

@@ -26,13 +26,23 @@ Exit status: 0 when every check ran, 2 when any could not run, 1 for a
 usage error. A check that could not run scores zero.
 
 What the grader refuses: it never executes anything from the submission.
+Only plain files are read (a link, a folder or a device is refused unread).
 A `.mag` holding anything but layout records (layer sections, rectangles,
-labels, ports, the properties above), or a CDL holding a control line
-(`.control`, `.include`, ...), a shell escape, or any of `[ ] $ ` \ ; | &`,
-is refused and the checks that need it could not run. Logs handed in
-(`*.log`) are screened the same way. `-logs LOGDIR` grades swing and delay
-from the ngspice logs of an earlier run (LOGDIR/CORNER.log) instead of
-running ngspice again; those logs are screened and parsed, never run.
+labels, ports, and the properties FIXED_BBOX, LEFclass, LEFsite,
+LEFsymmetry, LEFview and path), or a CDL holding a control line
+(`.control`, `.include`, ...), a shell escape, or any of `[ ] $ ` \ ; | &`
+outside a comment (`[ ] $ ` \` in a comment), is refused and the checks
+that need it could not run. Logs handed in (`*.log`) are screened for
+control lines, shell words and `[ ] $ ``.
+
+`-logs LOGDIR` grades swing and delay from the ngspice logs of an earlier
+grader run (LOGDIR/folis__inv_1.CORNER.log, as the grader writes them under
+its run folder's `sim/CORNER/`) instead of running ngspice again. Those logs
+are screened and parsed, never run, and each must be the log of this
+submission's own deck: its title carries a SHA-256 of the extracted netlist
+and the deck, so another layout's log is could-not-run. Swing reads the four
+corners' logs, delay those of tt and ss; a log that is cut short or missing
+makes the checks that read it could-not-run.
 
 `reference.tcl` holds the reference's FO4 delays, written by `make views`
 from the reference build.
