@@ -132,7 +132,10 @@ proc build_row {name items orient} {
         set o N
         if {$orient eq "FS" || ($orient eq "FN" && $c eq $cell)} { set o $orient }
         switch $o { FS { getcell $c v } FN { getcell $c h } default { getcell $c } }
-        puts $out "place $name $c $o [format %.3f [expr {$x*$::um}]]"
+        # The placed abutment box, read back from Magic (tool-facts: a small
+        # overlap gives no DRC error, so the pitch is checked on its own).
+        set ab [instance list abutment]
+        puts $out "place $name $c $o [format %.3f [expr {$x*$::um}]] abut [join [lmap v $ab {format %.3f [expr {$v*$::um}]}]]"
         set x [expr {$x + $w}]
     }
     return $x

@@ -117,6 +117,17 @@ test drc_report_garbled_or_cut_cannot_run {
     set hidden [file join $d hidden.rpt]
     folis::writefile $hidden [string map {"count row_tap_cell_tap_N 0 total 0" "error row_tap_cell_tap_N | 0.360 0.235 0.500 0.240 | Metal1 spacing < 0.14 (met1.2)\ncount row_tap_cell_tap_N 0 total 0"} $text]
     status_is [folis::drc::parse $hidden] cannot-run
+    # A cell of a row placed 0.01 um off its neighbour (an overlap DRC does
+    # not see), and a row with its placement lines removed.
+    set shifted [file join $d shifted.rpt]
+    set n [regsub -line {^(place row_tap_cell_tap_N folis__inv_1 N \S+ abut )(\S+)} $text {\1@} t3]
+    assert_eq $n 1 "one placement line edited"
+    regexp -line {^place row_tap_cell_tap_N folis__inv_1 N \S+ abut (\S+)} $text -> x0
+    folis::writefile $shifted [string map [list @ [format %.3f [expr {$x0 - 0.01}]]] $t3]
+    status_is [folis::drc::parse $shifted] cannot-run
+    set noplace [file join $d noplace.rpt]
+    folis::writefile $noplace [regsub -all -line {^place row_tap_cell_cell_tap_FS .*\n} $text {}]
+    status_is [folis::drc::parse $noplace] cannot-run
     set phantom [file join $d phantom.rpt]
     folis::writefile $phantom [string map {"count row_tap_cell_tap_N 0 total 0" "count row_tap_cell_tap_N 1 total 1"} $text]
     status_is [folis::drc::parse $phantom] cannot-run

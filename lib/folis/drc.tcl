@@ -53,6 +53,8 @@ proc folis::drc::parse_report {report} {
     set open {}
     set seen {}
     set nopen 0
+    set rowx {}
+    set height ""
     foreach l $lines {
         if {[string match "#*" $l]} continue
         if {[regexp {^ERROR (.*)$} $l -> msg]} {
@@ -84,13 +86,28 @@ proc folis::drc::parse_report {report} {
             if {![dict exists $counts $r]} { return [folis::result DRC cannot-run "report: row $r ended without its count" report $report] }
             set open {}; continue
         }
-        if {[regexp {^(units|cell|layers|place) } $l]} continue
+        if {[regexp {^place (\S+) (\S+) (\S+) (\S+) abut (\S+) (\S+) (\S+) (\S+)$} $l -> r c o x x0 y0 x1 y1]} {
+            # Each cell's abutment box starts where the last one ended, on
+            # the row's baseline, one cell height tall.
+            if {$height eq ""} { return [folis::result DRC cannot-run "report: a placement line before the cell line" report $report] }
+            if {![dict exists $rowx $r]} { dict set rowx $r 0.0 }
+            if {abs($x0 - [dict get $rowx $r]) > 1e-6 || abs($y0) > 1e-6 || abs($y1 - $height) > 1e-6} {
+                return [folis::result DRC cannot-run "row $r: $c placed at {$x0 $y0 $x1 $y1} um, not abutting at x = [dict get $rowx $r] um on a [format %.3f $height] um row" report $report]
+            }
+            dict set rowx $r $x1
+            continue
+        }
+        if {[regexp {^cell \S+ width \S+ height (\S+)$} $l -> height]} continue
+        if {[regexp {^(units|layers) } $l]} continue
         return [folis::result DRC cannot-run "report: line not understood: $l" report $report]
     }
     if {$open ne ""} { return [folis::result DRC cannot-run "report: row $open never ended" report $report] }
     foreach r [rows] {
         if {![dict exists $counts $r]} {
             return [folis::result DRC cannot-run "report has no row $r" report $report]
+        }
+        if {![dict exists $rowx $r]} {
+            return [folis::result DRC cannot-run "report: row $r has no placement lines" report $report]
         }
     }
     set bad {}
