@@ -21,8 +21,27 @@ test build_inv_1_every_gate_passes {
     assert_eq [llength [regexp -all -line -inline {^liberty +pass } $out]] 2 "one Liberty per library corner"
 }
 
-# The committed views are the build's output, byte for byte: a change to a
-# cell or to a writer that is not followed by `make views` fails here.
+# "" when texts A and B are the same but for numbers that differ by at most
+# 1e-5 of their size (Magic writes a netlist's parasitics in a different
+# order from run to run, which can move the sixth digit of a sum); else the
+# first difference.
+proc same_text {a b} {
+    set re {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
+    set ta [regexp -all -inline "$re|\[^-+0-9.\]+|." $a]
+    set tb [regexp -all -inline "$re|\[^-+0-9.\]+|." $b]
+    if {[llength $ta] != [llength $tb]} { return "[llength $ta] against [llength $tb] tokens" }
+    foreach x $ta y $tb {
+        if {$x eq $y} continue
+        if {[string is double -strict $x] && [string is double -strict $y] &&
+            abs($x - $y) <= 1e-5 * max(abs($x), abs($y))} continue
+        return "'$x' against '$y'"
+    }
+    return ""
+}
+
+# The committed views are the build's output (numbers to 1e-5, see
+# same_text): a change to a cell or to a writer that is not followed by
+# `make views` fails here.
 test committed_views_equal_the_build {
     set root $::T(root)
     set pairs {}
@@ -35,13 +54,21 @@ test committed_views_equal_the_build {
     foreach {tree built} $pairs {
         if {![file exists [file join $root $tree]]} { lappend diff "$tree is not committed"; continue }
         if {![file exists $built]} { lappend diff "the build wrote no $built"; continue }
-        if {[folis::readfile [file join $root $tree]] ne [folis::readfile $built]} {
-            lappend diff "$tree differs from $built (run `make views`)"
-        }
+        set why [same_text [folis::readfile [file join $root $tree]] [folis::readfile $built]]
+        if {$why ne ""} { lappend diff "$tree differs from $built: $why (run `make views`)" }
     }
     if {[llength $diff]} { error [join $diff "; "] }
 }
 
+test same_text_numbers_to_1e-5_and_nothing_else {
+    assert_eq [same_text "a 1.00000 b" "a 1.00000 b"] "" "equal"
+    assert_eq [same_text "a 1.000001 b" "a 1.000002 b"] "" "sixth digit"
+    assert {[same_text "a 1.0001 b" "a 1.0 b"] ne ""} "1e-4 apart"
+    assert {[same_text "a 2.0 b" "a 1.0 b"] ne ""} "a factor of 2"
+    assert {[same_text "a 1.0 b" "a 1.0 c"] ne ""} "a word"
+    assert {[same_text "rise 1.0" "fall 1.0"] ne ""} "rise against fall"
+    assert {[same_text "a 1.0 b" "a 1.0 b 2"] ne ""} "one more token"
+}
 test build_unknown_cell_is_usage_and_touches_nothing {
     set fresh [file join [folis::rundir] fresh_nocell]
     file delete -force $fresh
