@@ -33,12 +33,7 @@ proc fill_lef_problems {lef} {
     return $why
 }
 
-proc fill_lef {magdir out} {
-    file mkdir $out
-    folis::magic lef.tcl [file join $out lef.log] [dict create FOLIS_CELL $::F(name) \
-        FOLIS_MAGDIR $magdir FOLIS_OUTDIR $out]
-    return [file join $out $::F(name).lef]
-}
+proc fill_lef {magdir out} { return [folis::lef::write $::F(name) $magdir $out] }
 
 test fill_drc_clean {
     set d [scratch drc]

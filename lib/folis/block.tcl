@@ -646,10 +646,7 @@ proc folis::block::views {d out} {
         foreach c [dict get $d folis_cells] {
             set src [folis::cell_sources $c]
             set name [dict get $src name]
-            set lef [file join $out $name.lef]
-            file delete -force $lef
-            folis::magic lef.tcl [file join $out $name.lef.log] [dict create FOLIS_CELL $name \
-                FOLIS_MAGDIR [dict get $src dir] FOLIS_OUTDIR $out]
+            set lef [folis::lef::write $name [dict get $src dir] $out]
             set lt [folis::readfile $lef]
             if {![regexp -line {^\s*SITE unithd ;} $lt]} {
                 error "$lef has no SITE unithd (tapcell needs it)" {} {FOLIS CANNOTRUN}

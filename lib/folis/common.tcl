@@ -239,6 +239,17 @@ proc folis::magic {script log vars} {
     return $text
 }
 
+# Runs a Magic view script (magic/SCRIPT.tcl) that writes OUTDIR/NAME.EXT
+# from the .mag in MAGDIR; returns that file's path (its log beside it).
+proc folis::magic_view {script name magdir ext outdir} {
+    file mkdir $outdir
+    set f [file join $outdir $name.$ext]
+    file delete -force $f
+    magic $script.tcl [file join $outdir $name.$ext.log] [dict create \
+        FOLIS_CELL $name FOLIS_MAGDIR [file normalize $magdir] FOLIS_OUTDIR [file normalize $outdir]]
+    return $f
+}
+
 # Raises a usage error (exit 1 in folis.tcl).
 proc folis::usage_error {msg} { error $msg {} {FOLIS USAGE} }
 

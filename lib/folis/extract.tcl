@@ -38,11 +38,7 @@ proc folis::extract::run {name magdir outdir} {
 
 # The cell's GDS, written from the .mag into OUTDIR (never committed).
 proc folis::extract::gds {name magdir outdir} {
-    file mkdir $outdir
-    set f [file join $outdir $name.gds]
-    file delete -force $f
-    folis::magic gds.tcl [file join $outdir $name.gds.log] [dict create \
-        FOLIS_CELL $name FOLIS_MAGDIR [file normalize $magdir] FOLIS_OUTDIR [file normalize $outdir]]
+    set f [folis::magic_view gds $name $magdir gds $outdir]
     # tool-facts: a failed gds write leaves a 66-byte file.
     if {![file exists $f] || [file size $f] < 200} {
         error "GDS of $name: $f missing or too small to hold a cell" {} {FOLIS CANNOTRUN}

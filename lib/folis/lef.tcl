@@ -11,11 +11,7 @@
 namespace eval folis::lef {}
 
 proc folis::lef::write {name magdir outdir} {
-    file mkdir $outdir
-    set f [file join $outdir $name.lef]
-    file delete -force $f
-    folis::magic lef.tcl [file join $outdir $name.lef.log] [dict create \
-        FOLIS_CELL $name FOLIS_MAGDIR [file normalize $magdir] FOLIS_OUTDIR [file normalize $outdir]]
+    set f [folis::magic_view lef $name $magdir lef $outdir]
     if {![file exists $f]} { error "LEF of $name: $f was not written" {} {FOLIS CANNOTRUN} }
     return $f
 }

@@ -43,32 +43,23 @@ source [file join $bench::dir liberty.tcl]
 # ---------------------------------------------------------------------------
 # Points
 
-# The timing group of CELL/OUT related to IN, or an error naming the file.
-proc bench::arc {m cell out in} {
+# The one group KIND (timing or internal_power) of CELL/OUT related to IN,
+# or an error naming the file.
+proc bench::group_of {m cell out in kind} {
     set f [dict get $m file]
     if {![dict exists $m cells $cell]} { error "$f: no cell $cell" {} {FOLIS CANNOTRUN} }
     if {![dict exists $m cells $cell pins $out]} { error "$f: cell $cell has no pin $out" {} {FOLIS CANNOTRUN} }
     set hits {}
-    foreach t [dict get $m cells $cell pins $out timing] {
+    foreach t [dict get $m cells $cell pins $out $kind] {
         if {[dict get $t related_pin] eq $in} { lappend hits $t }
     }
     if {[llength $hits] != 1} {
-        error "$f: cell $cell pin $out has [llength $hits] timing groups related to $in, not 1" {} {FOLIS CANNOTRUN}
+        error "$f: cell $cell pin $out has [llength $hits] $kind groups related to $in, not 1" {} {FOLIS CANNOTRUN}
     }
     return [lindex $hits 0]
 }
-
-proc bench::power_arc {m cell out in} {
-    set f [dict get $m file]
-    set hits {}
-    foreach t [dict get $m cells $cell pins $out internal_power] {
-        if {[dict get $t related_pin] eq $in} { lappend hits $t }
-    }
-    if {[llength $hits] != 1} {
-        error "$f: cell $cell pin $out has [llength $hits] internal_power groups related to $in, not 1" {} {FOLIS CANNOTRUN}
-    }
-    return [lindex $hits 0]
-}
+proc bench::arc {m cell out in} { return [group_of $m $cell $out $in timing] }
+proc bench::power_arc {m cell out in} { return [group_of $m $cell $out $in internal_power] }
 
 proc bench::table {m arc kind} {
     if {![dict exists $arc tables $kind]} {

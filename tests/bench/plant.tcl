@@ -55,30 +55,14 @@ proc bench::plant::edit {text cell kind} {
             if {$n != 1} { error "plant: pin A of $cell: $n capacitance attributes changed" }
             set body [string replace $body $gs [expr {$ge-1}] $grp]
         }
-        maxcap_min {
-            # max_capacitance written as the least load index of the
-            # cell_rise table (instead of the greatest).
-            set m [bench::lib::read_text $text plant]
-            set t [dict get [lindex [dict get $m cells $cell pins Y timing] 0] tables cell_rise]
-            set least [bench::lib::least [bench::lib::load_index $t]]
-            set n [regsub -all {max_capacitance\s*:\s*[^;]+;} $body "max_capacitance : $least;" body]
-            if {$n != 1} { error "plant: $n max_capacitance in $cell, not 1" }
-        }
+        maxcap_min { set body [least_limit $text $body $cell max_capacitance load_index] }
         swap_cell       { set body [swap $body cell_rise cell_fall $cell] }
         swap_transition { set body [swap $body rise_transition fall_transition $cell] }
         sense_positive {
             set n [regsub -all {timing_sense\s*:\s*"?negative_unate"?} $body {timing_sense : positive_unate} body]
             if {$n != 1} { error "plant: $n negative_unate timing_sense in $cell, not 1" }
         }
-        maxtrans_min {
-            # max_transition written as the least input transition index of
-            # the cell_rise table (instead of the greatest).
-            set m [bench::lib::read_text $text plant]
-            set t [dict get [lindex [dict get $m cells $cell pins Y timing] 0] tables cell_rise]
-            set least [bench::lib::least [bench::lib::slew_index $t]]
-            set n [regsub -all {max_transition\s*:\s*[^;]+;} $body "max_transition : $least;" body]
-            if {$n != 1} { error "plant: $n max_transition in $cell, not 1" }
-        }
+        maxtrans_min { set body [least_limit $text $body $cell max_transition slew_index] }
         leak_swap {
             # The values of the two leakage_power groups exchanged.
             set spans {}
@@ -129,6 +113,18 @@ proc bench::plant::x2 {body table cell} {
     if {$n < 4} { error "plant: $table of $cell: only $n values doubled" }
     set grp [string replace $grp {*}$vi $new]
     return [string replace $body $gs [expr {$ge-1}] $grp]
+}
+
+# ATTR (max_transition or max_capacitance) written as the least value of the
+# cell_rise table's index (INDEX: slew_index or load_index) instead of the
+# greatest.
+proc bench::plant::least_limit {text body cell attr index} {
+    set m [bench::lib::read_text $text plant]
+    set t [dict get [lindex [dict get $m cells $cell pins Y timing] 0] tables cell_rise]
+    set least [bench::lib::least [bench::lib::$index $t]]
+    set n [regsub -all "$attr\\s*:\\s*\[^;\]+;" $body "$attr : $least;" body]
+    if {$n != 1} { error "plant: $n $attr in $cell, not 1" }
+    return $body
 }
 
 # The group names A and B exchanged (A ( -> B (, B ( -> A ().
