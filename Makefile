@@ -1,5 +1,6 @@
 # Folis: common targets. The main job is `make` (build inv_1 and fill_1,
-# then the tiny block); the tests are `make test`.
+# then the tiny block); the tests are `make test`. `make help` lists them.
+# The kit's default is the same as folis.tcl's: /opt/pdk/sky130A.
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 TCLSH ?= tclsh
@@ -8,9 +9,23 @@ export TMPDIR := /tmp
 
 CELLS := inv_1 fill_1
 
-.PHONY: all setup build block test unmet views spec benchmark lab1-sweep clean
+.PHONY: all help setup build block test unmet views spec benchmark lab1-sweep clean
 
 all: build block
+
+help:
+	@echo 'make            the main job: build inv_1 and fill_1 (every view), then the tiny block'
+	@echo 'make test       the tests (tests/run.tcl); ends with "N passed, N failed"'
+	@echo 'make build      build every cell of CELLS ($(CELLS)) into the run folder (run/)'
+	@echo 'make block      the tiny block through every check'
+	@echo 'make unmet      print the unmet list'
+	@echo 'make views      build, then copy the published small views into views/, reports/, labs/'
+	@echo 'make lab1-sweep Lab 1 P/N sweep of inv_1 into reports/lab1_pn_sweep.md'
+	@echo 'make benchmark  wall times of build inv_1, grade lab1 and the block (not a test)'
+	@echo 'make spec       copy the specification values (../shared/spec/values.tcl) into spec/'
+	@echo 'make setup      install what is missing (.ci/setup.sh)'
+	@echo 'make clean      remove the run folder run/'
+	@echo 'Kit: PDK_ROOT=$(PDK_ROOT) PDK=$(PDK); tclsh folis.tcl help gives the command-line usage.'
 
 setup:
 	@bash .ci/setup.sh

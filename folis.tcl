@@ -15,26 +15,53 @@
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here lib]
 
-proc usage {{msg ""}} {
-    if {$msg ne ""} { puts stderr "folis: $msg" }
-    puts stderr {usage: tclsh folis.tcl COMMAND ...
-  build CELL                    make every view of CELL (run folder: $FOLIS_RUN or run/)
+proc usage_text {} {
+    return {usage: tclsh folis.tcl COMMAND ...
+  build CELL                    make every view of CELL; publish its views when every gate passed
   sim CELL -corner C [-vdd V]   run the cell's ngspice session at corner C and print its measures
-  grade LAB DIR                 grade the submission in DIR (lab1 ...)
+  grade LAB DIR [DIR ...] [-j N] [-logs LOGDIR]
+                                grade each submission folder DIR (N at once, default 1);
+                                -logs reads the ngspice logs in LOGDIR instead of running ngspice
   block                         the tiny block: synthesis, place and route, DRC, LVS, STA
   unmet                         print the unmet list
-  views                         copy the last build's small views into views/ (to commit)}
+  views                         copy the last build's published views into views/ (to commit)
+  help                          this text (also -h, --help)
+Run folder: $FOLIS_RUN, or run/ here. $FOLIS_RUN must lie outside the repository,
+or be run/ or run-NAME/ at its top (git ignores those).
+Kit: $PDK_ROOT/$PDK (default /opt/pdk/sky130A, as the Makefile).}
+}
+proc usage {{msg ""}} {
+    if {$msg ne ""} { puts stderr "folis: $msg" }
+    puts stderr [usage_text]
     exit 1
 }
 
 if {[llength $argv] == 0} { usage }
 set cmd [lindex $argv 0]
 set args [lrange $argv 1 end]
+if {$cmd in {help -h --help}} {
+    puts [usage_text]
+    exit 0
+}
 if {$cmd ni {build sim grade block unmet views}} { usage "unknown command '$cmd'" }
+
+# The kit's default, the same as the Makefile's.
+foreach {v d} {PDK_ROOT /opt/pdk PDK sky130A} {
+    if {![info exists env($v)] || $env($v) eq ""} { set env($v) $d }
+}
 
 if {[catch {package require folis} err]} {
     puts stderr "folis: the folis package could not be loaded: $err"
     exit 2
+}
+
+# Long commands end their tool processes when interrupted (SIGINT, SIGTERM).
+if {$cmd in {build sim grade block}} {
+    set why [folis::trap_interrupts]
+    if {$why ne ""} {
+        puts stderr "folis: could not run: $why; without it an interrupt would leave ngspice, Magic or Netgen running"
+        exit 2
+    }
 }
 
 set code [catch {

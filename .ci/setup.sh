@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Installs what Folis uses and is missing on this machine. The EDA tools
+# Installs what Folis uses and is missing on this machine (Tclx ends the
+# tools' processes when a long command is interrupted). The EDA tools
 # (Magic, Netgen, ngspice, OpenROAD/OpenSTA, Yosys, Icarus Verilog) and the
 # sky130A kit come with this kind of machine; Debian's packages bring the
 # rest. Prints what it installed; exits non-zero naming what is missing.
@@ -8,6 +9,7 @@ export DEBIAN_FRONTEND=noninteractive
 apt_need=()
 command -v tclsh >/dev/null 2>&1 || apt_need+=(tcl)
 echo 'package require json; package require struct::list' | tclsh >/dev/null 2>&1 || apt_need+=(tcllib)
+echo 'package require Tclx' | tclsh >/dev/null 2>&1 || apt_need+=(tclx8.4)
 command -v patch >/dev/null 2>&1 || apt_need+=(patch)
 command -v make >/dev/null 2>&1 || apt_need+=(make)
 command -v timeout >/dev/null 2>&1 || apt_need+=(coreutils)

@@ -73,26 +73,54 @@ proc folis::corner_name {c {vdd 0.45}} {
 }
 
 # The run folder: $FOLIS_RUN, or run/ under the root. Git ignores run/.
+# $FOLIS_RUN is resolved to its real path first (a link into the sources is
+# the sources). It must lie outside the repository, or be a folder that the
+# repository's .gitignore hides: run/ or run-NAME/ at its top (or below them).
 proc folis::rundir {args} {
     global env
     if {[info exists env(FOLIS_RUN)] && $env(FOLIS_RUN) ne ""} {
-        set r [file normalize $env(FOLIS_RUN)]
-        # Never the tree's own folders: the repository, a folder above it,
-        # or a folder inside it other than a run* folder (git ignores those).
-        set root [root]
+        set r [realpath $env(FOLIS_RUN)]
+        set root [realpath [root]]
         set rp [file split $r]
         set tp [file split $root]
+        set rule "choose a folder outside the repository, or run/ or run-NAME/ at its top (git ignores those)"
         if {[lrange $tp 0 [llength $rp]-1] eq $rp} {
-            error "FOLIS_RUN '$r' holds the repository $root: choose a run folder outside it or under run/" {} {FOLIS USAGE}
+            error "FOLIS_RUN '$env(FOLIS_RUN)' (really $r) holds the repository $root: $rule" {} {FOLIS USAGE}
         }
-        if {[lrange $rp 0 [llength $tp]-1] eq $tp && ![string match run* [lindex $rp [llength $tp]]]} {
-            error "FOLIS_RUN '$r' lies in the repository's sources: choose a folder outside it or under run/" {} {FOLIS USAGE}
+        if {[lrange $rp 0 [llength $tp]-1] eq $tp} {
+            set first [lindex $rp [llength $tp]]
+            if {$first ne "run" && ![string match run-?* $first]} {
+                error "FOLIS_RUN '$env(FOLIS_RUN)' (really $r) lies in the repository's sources: $rule" {} {FOLIS USAGE}
+            }
         }
     } else {
         set r [file join [root] run]
     }
-    set d [file join $r {*}$args]
-    return $d
+    return [file join $r {*}$args]
+}
+
+# The real path of F: every link resolved, also in its last part and in
+# parts that do not exist yet (they are kept as written).
+proc folis::realpath {f} {
+    set f [file normalize $f]
+    set parts [file split $f]
+    set out [lindex $parts 0]
+    set hops 0
+    for {set i 1} {$i < [llength $parts]} {incr i} {
+        set next [file join $out [lindex $parts $i]]
+        if {![catch {file type $next} ty] && $ty eq "link"} {
+            if {[incr hops] > 40} { error "too many links in $f" {} {FOLIS USAGE} }
+            set to [file readlink $next]
+            if {[file pathtype $to] ne "absolute"} { set to [file join $out $to] }
+            set rest [lrange $parts [expr {$i + 1}] end]
+            set parts [file split [file normalize [file join $to {*}$rest]]]
+            set out [lindex $parts 0]
+            set i 0
+            continue
+        }
+        set out $next
+    }
+    return $out
 }
 
 proc folis::mkrundir {args} {
@@ -140,12 +168,14 @@ proc folis::tool {name} {
 # Runs a command line, output to LOG; returns the log's text. The exit status
 # is recorded but never taken as a verdict: callers read the log.
 # opts: -env {VAR value ...}  -stdin FILE  -timeout seconds (default 600)
+# The child runs through a pipe while this process waits in the event loop,
+# so an interrupt (folis::interrupted) ends it at once (folis::children).
 proc folis::run {log cmdline args} {
     global env
     set opts [dict merge {-env {} -stdin /dev/null -timeout 600} $args]
     set saved {}
     dict for {k v} [dict get $opts -env] {
-        if {[info exists env($k)]} { dict set saved $k $env($k) } else { dict set saved $k "" }
+        if {[info exists env($k)]} { dict set saved $k [list 1 $env($k)] } else { dict set saved $k [list 0 {}] }
         set env($k) $v
     }
     file mkdir [file dirname $log]
@@ -153,24 +183,103 @@ proc folis::run {log cmdline args} {
     set timeout [auto_execok timeout]
     set pre {}
     if {$timeout ne ""} { set pre [list {*}$timeout -k 10 $to] }
-    set code [catch {
-        exec {*}$pre {*}$cmdline < [dict get $opts -stdin] > $log 2>@1
-    } err opt]
-    dict for {k v} $saved {
-        if {$v eq ""} { unset -nocomplain env($k) } else { set env($k) $v }
+    set code [catch {open "|[list {*}$pre {*}$cmdline] < [list [dict get $opts -stdin]] 2>@1" r} ch]
+    dict for {k sv} $saved {
+        lassign $sv had v
+        if {$had} { set env($k) $v } else { unset -nocomplain env($k) }
     }
-    set status 0
     if {$code} {
-        set ec [dict get $opt -errorcode]
-        if {[lindex $ec 0] eq "CHILDSTATUS"} { set status [lindex $ec 2] } else { set status -1 }
+        error "[lindex $cmdline 0] could not start: $ch" {} {FOLIS CANNOTRUN}
     }
+    set status [wait_pipe $ch]
+    set text [set ::folis::pipe_text($ch)]
+    unset ::folis::pipe_text($ch)
+    writefile $log $text
     if {$status == 124 || $status == 137} {
         error "[lindex $cmdline 0] timed out after $to s (log $log)" {} {FOLIS CANNOTRUN}
     }
-    if {$status == -1} {
-        error "[lindex $cmdline 0] could not start: $err" {} {FOLIS CANNOTRUN}
+    return $text
+}
+
+# Reads a command pipe to its end in the event loop; returns the exit
+# status (its output is left in ::folis::pipe_text(CH)). Its processes are
+# registered children while it runs.
+proc folis::wait_pipe {ch} {
+    set pids [pid $ch]
+    children add {*}$pids
+    set ::folis::pipe_text($ch) ""
+    set ::folis::pipe_done($ch) ""
+    fconfigure $ch -blocking 0 -translation auto
+    fileevent $ch readable [list folis::pipe_read $ch]
+    while {$::folis::pipe_done($ch) eq ""} { vwait ::folis::pipe_done($ch) }
+    set st $::folis::pipe_done($ch)
+    unset ::folis::pipe_done($ch)
+    children done {*}$pids
+    return $st
+}
+proc folis::pipe_read {ch} {
+    append ::folis::pipe_text($ch) [read $ch]
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set st 0
+    if {[catch {close $ch} err opt]} {
+        set ec [dict get $opt -errorcode]
+        set st [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
     }
-    return [readfile $log]
+    set ::folis::pipe_done($ch) $st
+}
+
+# --- Children and interrupts -------------------------------------------------
+# Every tool process this one starts is registered while it runs. Tools run
+# under `timeout`, which puts them in a process group of their own, so an
+# interrupt of this process does not reach them by itself: on SIGINT or
+# SIGTERM, folis::interrupted ends each registered child (timeout passes the
+# signal on to the tool) and exits; nothing is published after it.
+namespace eval folis { variable children {} }
+proc folis::children {op args} {
+    variable children
+    switch -- $op {
+        add  { lappend children {*}$args }
+        done { foreach p $args { set children [lsearch -all -inline -not -exact $children $p] } }
+        list { return $children }
+        default { error "folis::children add|done|list" }
+    }
+    return $children
+}
+
+# Installs the interrupt trap (Tclx's `signal`). Returns "" when installed,
+# else the reason (Tclx missing).
+proc folis::trap_interrupts {} {
+    if {[catch {package require Tclx} err]} {
+        return "Tclx is missing ($err): install Debian's tclx8.4 (make setup does)"
+    }
+    signal trap {SIGINT SIGTERM} {folis::interrupted %S}
+    return ""
+}
+proc folis::interrupted {sig} {
+    variable children
+    set n 0
+    foreach p $children {
+        if {![catch {exec kill -TERM $p}]} { incr n }
+    }
+    puts stderr "folis: interrupted by $sig: ended $n child process(es); nothing was published by the step in progress"
+    flush stderr
+    exit [expr {$sig eq "SIGINT" ? 130 : 143}]
+}
+
+# --- Progress ------------------------------------------------------------------
+# folis::step WHAT BODY: prints to stderr when a long step starts and when it
+# ends, with its time, and returns BODY's result (errors pass through).
+proc folis::step {what body} {
+    set t0 [clock milliseconds]
+    puts stderr "\[[clock format [expr {$t0 / 1000}] -format %H:%M:%S]\] $what ..."
+    flush stderr
+    set code [catch {uplevel 1 $body} res opt]
+    set dt [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    set how [expr {$code == 1 ? "stopped after" : "done in"}]
+    puts stderr "\[[clock format [clock seconds] -format %H:%M:%S]\] $what $how $dt s"
+    flush stderr
+    return -options $opt $res
 }
 
 proc folis::readfile {f} {

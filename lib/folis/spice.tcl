@@ -178,10 +178,9 @@ proc folis::spice::arcs_of {info} {
 #          -steps F (maximum transient step divided by F; default 1).
 proc folis::spice::characterise {name netlist corner outdir args} {
     set job [prepare $name $netlist $corner $outdir {*}$args]
-    set ng [folis::tool ngspice]
-    set out [folis::run [dict get $job log] [list $ng -b [dict get $job deck]] \
-        -timeout [dict get $job p timeout]]
-    return [finish $job $out]
+    lassign [lindex [run_jobs [list $job] 1] 0] st m
+    if {$st ne "ok"} { error $m {} {FOLIS CANNOTRUN} }
+    return $m
 }
 
 # Writes the deck of a session; returns the job: p deck log mfile keys.
@@ -245,66 +244,27 @@ proc folis::spice::finish {job text} {
     return $m
 }
 
-# Runs several prepared jobs, at most JOBS ngspice processes at once (one
-# thread each). Returns one entry per job, in order: {ok MEASURES} or
+# Runs several prepared jobs through the one session runner
+# (folis::ngspice::run), at most JOBS ngspice processes at once (one thread
+# each). Returns one entry per job, in order: {ok MEASURES} or
 # {cannot-run REASON}.
 proc folis::spice::run_jobs {joblist {jobs 2}} {
-    variable pj
-    set ng [folis::tool ngspice]
-    set timeout [auto_execok timeout]
-    array unset pj
-    set n [llength $joblist]
-    set next 0
-    set running 0
-    set results [lrepeat $n {}]
-    while {$next < $n || $running > 0} {
-        while {$running < $jobs && $next < $n} {
-            set job [lindex $joblist $next]
-            set cmd [list $ng -b [dict get $job deck]]
-            if {$timeout ne ""} { set cmd [list {*}$timeout -k 10 [dict get $job p timeout] {*}$cmd] }
-            set ch [open "|$cmd </dev/null 2>@1" r]
-            fconfigure $ch -blocking 0 -translation auto
-            set pj($ch) [list $next ""]
-            fileevent $ch readable [list folis::spice::collect $ch]
-            incr next
-            incr running
-        }
-        vwait folis::spice::pj(done)
-        foreach ch [array names pj file*] {
-            lassign $pj($ch) idx text ended
-            if {$ended ne ""} {
-                set job [lindex $joblist $idx]
-                folis::writefile [dict get $job log] $text
-                if {$ended in {124 137}} {
-                    lset results $idx [list cannot-run "ngspice timed out after [dict get $job p timeout] s (log [dict get $job log])"]
-                } elseif {[catch {finish $job $text} m]} {
-                    lset results $idx [list cannot-run $m]
-                } else {
-                    lset results $idx [list ok $m]
-                }
-                unset pj($ch)
-                incr running -1
-            }
+    set runs {}
+    foreach job $joblist {
+        lappend runs [dict create deck [dict get $job deck] log [dict get $job log] timeout [dict get $job p timeout]]
+    }
+    set results {}
+    foreach job $joblist r [folis::ngspice::run $runs $jobs] {
+        lassign $r st text
+        if {$st ne "ok"} {
+            lappend results $r
+        } elseif {[catch {finish $job $text} m]} {
+            lappend results [list cannot-run $m]
+        } else {
+            lappend results [list ok $m]
         }
     }
     return $results
-}
-proc folis::spice::collect {ch} {
-    variable pj
-    lassign $pj($ch) idx text
-    append text [read $ch]
-    if {[eof $ch]} {
-        fconfigure $ch -blocking 1
-        set st 0
-        if {[catch {close $ch} err opt]} {
-            set ec [dict get $opt -errorcode]
-            set st [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
-        }
-        set pj($ch) [list $idx $text $st]
-        set pj(done) 1
-        return
-    }
-    set pj($ch) [list $idx $text]
 }
 
 # The plan of a session (the dict the deck template reads); options as
@@ -352,50 +312,9 @@ proc folis::spice::make_deck {p} {
 # Reads the measures from an ngspice log. KEYS: every key the deck prints.
 # Returns the dict in the units of the measures dict.
 proc folis::spice::read_log {p text log keys} {
-    folis::require_sentinel $text sim $log
     # The log must be of this deck: its "Circuit:" line is the deck's title.
     if {![dict exists $p title]} { error "$log: no deck title to read the log against" {} {FOLIS CANNOTRUN} }
-    if {![regexp -line {^Circuit: (.*?)\s*$} $text -> circ]} {
-        error "$log: no 'Circuit:' line (not an ngspice log of a Folis deck)" {} {FOLIS CANNOTRUN}
-    }
-    if {[string tolower $circ] ne [string tolower [dict get $p title]]} {
-        error "$log is the log of another deck or netlist: its title is '$circ', this deck's '[dict get $p title]'" {} {FOLIS CANNOTRUN}
-    }
-    set bad {}
-    foreach l [split $text \n] {
-        if {[regexp -nocase {^\s*error\b|\mfailed!|timestep too small|singular matrix|no such variable|could not find a valid modelname|redefinition of|\mnan\M|\minf\M} $l]
-            && ![string match FOLIS-MEAS* $l]} {
-            lappend bad [string trim $l]
-        }
-    }
-    set raw {}
-    foreach l [split $text \n] {
-        if {[string match FOLIS-MEAS* $l]} {
-            if {![regexp {^FOLIS-MEAS (\S+)(?: +(\S*))?\s*$} $l -> k v]} {
-                error "$log: cannot read the measure line '$l'" {} {FOLIS CANNOTRUN}
-            }
-            if {$k ni $keys} {
-                error "$log: measure '$k' is not one the deck asks for" {} {FOLIS CANNOTRUN}
-            }
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v] || !(abs($v) < 1e30)} {
-                set why [expr {$v eq "" ? "has no value (its .meas failed)" : "is not a number ('$v')"}]
-                set more [expr {[llength $bad] ? "; ngspice: [join [lrange $bad 0 3] { | }]" : ""}]
-                error "$log: measure $k $why$more" {} {FOLIS CANNOTRUN}
-            }
-            if {[dict exists $raw $k] && [dict get $raw $k] != $v} {
-                error "$log: measure $k printed twice with different values" {} {FOLIS CANNOTRUN}
-            }
-            dict set raw $k [expr {double($v)}]
-        }
-    }
-    foreach k $keys {
-        if {![dict exists $raw $k]} {
-            error "$log: measure $k missing (the log ends before it or its line was lost)" {} {FOLIS CANNOTRUN}
-        }
-    }
-    if {[llength $bad]} {
-        error "$log: ngspice reported: [join [lrange $bad 0 5] { | }]" {} {FOLIS CANNOTRUN}
-    }
+    set raw [folis::ngspice::require [folis::ngspice::parse $text $log $keys [dict get $p title]] $log]
     # Each transient's output must have settled, at the end of each half
     # period, to the DC level of the same input vector (within 1 % of VDD):
     # otherwise the half period was too short and its energy is not whole.
