@@ -44,7 +44,7 @@ test fill_drc_clean {
 test fill_lvs_passes_as_empty_cell {
     set d [scratch lvs]
     set n [folis::extract::run $::F(name) $::F(src) [file join $d ext]]
-    set r [folis::block::empty_cell_lvs $::F(name) [dict get $n lvs] [file join $::F(src) $::F(name).cdl] [file join $d lvs]]
+    set r [folis::lvs::empty_cell $::F(name) [dict get $n lvs] [file join $::F(src) $::F(name).cdl] [file join $d lvs]]
     assert_eq [dict get $r status] pass "LVS: [dict get $r reason]"
     assert_eq [folis::lvs::subckt_ports [dict get $n lvs] $::F(name)] {VGND VNB VPB VPWR} "extracted ports"
 }
@@ -79,7 +79,7 @@ test fill_planted_ports_swapped_fails_lvs {
     set d [scratch ports]
     set src [apply_patch fill_1_ports_swapped.patch $::F(src) [file join $d src]]
     set n [folis::extract::run $::F(name) $src [file join $d ext]]
-    set r [folis::block::empty_cell_lvs $::F(name) [dict get $n lvs] [file join $src $::F(name).cdl] [file join $d lvs]]
+    set r [folis::lvs::empty_cell $::F(name) [dict get $n lvs] [file join $src $::F(name).cdl] [file join $d lvs]]
     assert_eq [dict get $r status] fail "LVS: [dict get $r reason]"
     assert_match {order} [dict get $r reason] "the reason names the port order"
 }
@@ -88,20 +88,20 @@ test fill_planted_device_in_cdl_fails_lvs {
     set d [scratch device]
     set src [apply_patch fill_1_device.patch $::F(src) [file join $d src]]
     set n [folis::extract::run $::F(name) $src [file join $d ext]]
-    set r [folis::block::empty_cell_lvs $::F(name) [dict get $n lvs] [file join $src $::F(name).cdl] [file join $d lvs]]
+    set r [folis::lvs::empty_cell $::F(name) [dict get $n lvs] [file join $src $::F(name).cdl] [file join $d lvs]]
     assert_eq [dict get $r status] fail "LVS: [dict get $r reason]"
 }
 
 test fill_lvs_missing_layout_netlist_cannot_run {
     set d [scratch missing]
-    set r [folis::block::empty_cell_lvs $::F(name) [file join $d nothere.spice] [file join $::F(src) $::F(name).cdl] [file join $d lvs]]
+    set r [folis::lvs::empty_cell $::F(name) [file join $d nothere.spice] [file join $::F(src) $::F(name).cdl] [file join $d lvs]]
     assert_eq [dict get $r status] cannot-run "LVS: [dict get $r reason]"
 }
 
 test fill_lvs_garbled_layout_netlist_cannot_run {
     set d [scratch garbled]
     set f [folis::writefile [file join $d lay.spice] ".subckt folis__fill_1 VGND VNB VPB VPWR\nthis is not spice\n"]
-    set r [folis::block::empty_cell_lvs $::F(name) $f [file join $::F(src) $::F(name).cdl] [file join $d lvs]]
+    set r [folis::lvs::empty_cell $::F(name) $f [file join $::F(src) $::F(name).cdl] [file join $d lvs]]
     assert_eq [dict get $r status] cannot-run "a garbled netlist: [dict get $r reason]"
 }
 

@@ -45,7 +45,7 @@ proc folis::build::cell {src} {
     lappend res [folis::extract::compare [dict get $nets c] [dict get $nets rc]]
     if {$nets eq ""} { return $res }
     if {[llength [dict get $info outputs]] == 0} {
-        lappend res [folis::block::empty_cell_lvs $name [dict get $nets lvs] [dict get $src cdl] [file join $out lvs]]
+        lappend res [folis::lvs::empty_cell $name [dict get $nets lvs] [dict get $src cdl] [file join $out lvs]]
     } else {
         lappend res [folis::lvs::run $name [dict get $nets lvs] [dict get $src cdl] [file join $out lvs]]
     }

@@ -46,23 +46,62 @@ proc folis::extract::gds {name magdir outdir} {
     return $f
 }
 
+# A SPICE number: digits with an optional exponent and an optional scale
+# suffix (t g meg k m u n p f a, any case), which may be followed by a unit
+# word (F, Ohm): "0.094f", "9.4e-17", "94aF", "1.5k", "261.125". Returns the
+# value in base units (F, Ohm), or "" when TEXT is not such a number. As in
+# SPICE, a lone "F" or "f" is femto, and "M" is milli, not mega.
+proc folis::extract::number {text} {
+    if {![regexp -nocase {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)(meg|[tgkmunpfa])?(f|ohm)?$} \
+            $text -> v s u]} {
+        return ""
+    }
+    set scale [dict get {"" 1.0 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18} \
+        [string tolower $s]]
+    return [expr {double($v) * $scale}]
+}
+
 # The capacitance of each net of a C or R+C netlist, split into the part to
 # SUBSTRATE and the part to other nets (couplings), in fF: dict NET {sub fF
 # coup fF}. A node NET.tN or NET.nN belongs to NET. Also returns the largest
-# resistor (Ohm) under the key {} {rmax R}.
+# resistor (Ohm) under the key {} {rmax R}. Every R and C line must read as
+# NAME NODE NODE VALUE with an optional "$ comment" (VALUE with or without a
+# scale suffix, see number), and may not be continued on a "+" line; any
+# other R or C line is could-not-run, naming the file and the line.
 proc folis::extract::cap_split {file substrate} {
     set d {}
     set rmax 0.0
+    set n 0
+    set last ""
     foreach l [split [folis::readfile $file] \n] {
-        if {[regexp {^R\S*\s+\S+\s+\S+\s+([0-9.eE+-]+)\s*$} $l -> r]} { set rmax [expr {max($rmax, $r)}] }
-        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f} $l -> a b v]} continue
+        incr n
+        set t [string trim $l]
+        set kind [string toupper [string index $t 0]]
+        if {$kind eq "+" && $last in {R C}} {
+            error "$file line $n: the $last line above is continued on a '+' line, which the extraction compare does not read: $t" \
+                {} {FOLIS CANNOTRUN}
+        }
+        if {$kind ne "+"} { set last $kind }
+        if {$kind ni {R C}} continue
+        # A trailing "$ comment" (ext2spice marks floating nodes so).
+        regsub {\s+\$.*$} $t {} t
+        set f [regexp -inline -all {\S+} $t]
+        set v ""
+        if {[llength $f] == 4} { set v [number [lindex $f 3]] }
+        if {$v eq ""} {
+            error "$file line $n: not a line NAME NODE NODE VALUE that the extraction compare can read: $l" \
+                {} {FOLIS CANNOTRUN}
+        }
+        lassign $f - a b
+        if {$kind eq "R"} { set rmax [expr {max($rmax, $v)}]; continue }
+        set v [expr {$v * 1e15}]
         regsub {\.[tn]\d+$} $a {} a
         regsub {\.[tn]\d+$} $b {} b
-        foreach {n o} [list $a $b $b $a] {
-            if {$n eq $substrate} continue
+        foreach {n1 o} [list $a $b $b $a] {
+            if {$n1 eq $substrate} continue
             set k [expr {$o eq $substrate ? "sub" : "coup"}]
-            foreach kk {sub coup} { if {![dict exists $d $n $kk]} { dict set d $n $kk 0.0 } }
-            dict set d $n $k [expr {[dict get $d $n $k] + $v}]
+            foreach kk {sub coup} { if {![dict exists $d $n1 $kk]} { dict set d $n1 $kk 0.0 } }
+            dict set d $n1 $k [expr {[dict get $d $n1 $k] + $v}]
         }
     }
     dict set d {} rmax $rmax

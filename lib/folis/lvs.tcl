@@ -5,7 +5,12 @@
 # holds no "Property errors were found"; in the JSON, the top cell has no bad
 # nets, elements or properties and equal pin lists. Netgen does not see two
 # ports swapped on a .subckt line, so the port order of both netlists is
-# checked against §2's (ASCII order of the names) here.
+# checked against §2's (ASCII order of the names) here. Before Netgen runs,
+# both netlists are read here line by line (read_netlist): a line Netgen
+# would read in its own way (a cut-off cell, a W of "0.4x2", a directive) is
+# could-not-run, not a verdict.
+#
+# The fill cell (no devices) has its own verdict: empty_cell.
 
 package require json
 namespace eval folis::lvs {}
@@ -33,9 +38,106 @@ proc folis::lvs::port_order_ok {ports} {
     return [expr {$ports eq [lsort -ascii $ports]}]
 }
 
+# Reads the .subckt NAME of a SPICE netlist FILE (the CDL or Magic's LVS
+# netlist) and returns a dict: ports {...}, elements N. Read: blank lines,
+# "*" comments, "+" continuations, one ".subckt NAME ports", X lines (an
+# instance name, its nodes, a model, then name=value parameters whose values
+# are numbers, see folis::extract::number), ".ends" or ".ends NAME", and
+# ".end" after it. Any other line (another element kind, a directive, a
+# second .subckt, a value that is not a number) or a .subckt without .ends
+# is could-not-run, naming the file and line.
+proc folis::lvs::read_netlist {file name} {
+    set text [folis::readfile $file]
+    set lines {}
+    set n 0
+    foreach l [split $text \n] {
+        incr n
+        set t [string trim $l]
+        if {[string index $t 0] eq "+"} {
+            if {[llength $lines] == 0 || [lindex $lines end 1] eq ""} {
+                error "$file line $n: a '+' line continues nothing" {} {FOLIS CANNOTRUN}
+            }
+            lset lines end 1 "[lindex $lines end 1] [string range $t 1 end]"
+            continue
+        }
+        if {$t eq "" || [string index $t 0] eq "*"} { lappend lines [list $n ""]; continue }
+        lappend lines [list $n $t]
+    }
+    set state before
+    set ports {}
+    set elements 0
+    foreach nl $lines {
+        lassign $nl n t
+        if {$t eq ""} continue
+        set where "$file line $n"
+        set w [regexp -inline -all {\S+} $t]
+        set key [string tolower [lindex $w 0]]
+        switch -- $state {
+            before {
+                if {$key eq ".subckt" && [lindex $w 1] eq $name} {
+                    set ports [lrange $w 2 end]
+                    foreach p $ports {
+                        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $p]} {
+                            error "$where: port '$p' of .subckt $name is not a plain name" {} {FOLIS CANNOTRUN}
+                        }
+                    }
+                    set state in
+                    continue
+                }
+                error "$where: expected '.subckt $name', read: $t" {} {FOLIS CANNOTRUN}
+            }
+            in {
+                if {$key eq ".ends"} {
+                    if {[llength $w] > 2 || ([llength $w] == 2 && [lindex $w 1] ne $name)} {
+                        error "$where: '.ends' of another cell than $name: $t" {} {FOLIS CANNOTRUN}
+                    }
+                    set state after
+                    continue
+                }
+                if {![string match {[xX]*} $key]} {
+                    error "$where: only X-device lines are read inside .subckt $name (write each device as an X line with the kit's full model name): $t" \
+                        {} {FOLIS CANNOTRUN}
+                }
+                set params {}
+                set rest [lrange $w 1 end]
+                while {[llength $rest] && [string first = [lindex $rest end]] >= 0} {
+                    set params [linsert $params 0 [lindex $rest end]]
+                    set rest [lrange $rest 0 end-1]
+                }
+                if {[llength $rest] < 2} {
+                    error "$where: an X line needs nodes and a model: $t" {} {FOLIS CANNOTRUN}
+                }
+                foreach tok $rest {
+                    if {![regexp {^[A-Za-z0-9_.:#<>\[\]/-]+$} $tok]} {
+                        error "$where: '$tok' is not a node or model name: $t" {} {FOLIS CANNOTRUN}
+                    }
+                }
+                foreach pv $params {
+                    if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.+)$} $pv -> - v] || [folis::extract::number $v] eq ""} {
+                        error "$where: parameter '$pv' is not name=number: $t" {} {FOLIS CANNOTRUN}
+                    }
+                }
+                incr elements
+            }
+            after {
+                if {$key eq ".end" && [llength $w] == 1} { set state end; continue }
+                error "$where: a line after '.ends' of $name: $t" {} {FOLIS CANNOTRUN}
+            }
+            end {
+                error "$where: a line after '.end': $t" {} {FOLIS CANNOTRUN}
+            }
+        }
+    }
+    if {$state eq "before"} { error "$file has no '.subckt $name' line" {} {FOLIS CANNOTRUN} }
+    if {$state eq "in"} { error "$file: .subckt $name has no '.ends' (the file is cut off?)" {} {FOLIS CANNOTRUN} }
+    return [dict create ports $ports elements $elements]
+}
+
 # Runs LVS of LAYOUT against REFERENCE for cell NAME; report in OUTDIR.
 proc folis::lvs::run {name layout reference outdir} {
     folis::gate LVS {
+        read_netlist $layout $name
+        read_netlist $reference $name
         file mkdir $outdir
         set report [file join $outdir $name.lvs.rpt]
         set json [file join $outdir $name.lvs.json]
@@ -49,6 +151,24 @@ proc folis::lvs::run {name layout reference outdir} {
         folis::require_sentinel $text lvs $log
         verdict_of $name $report $json $layout $reference
     }
+}
+
+# The devices and values Netgen's report TEXT names under its property
+# errors, as ": DEVICE P A against B (delta D, cutoff C); ..." ("" when it
+# names none: the verdict does not depend on this, it only says where).
+#   sky130_fd_pr__nfet_01v8_lvt:0 vs. sky130_fd_pr__nfet_01v8_lvt:0:
+#    w circuit1: 0.42   circuit2: 0.4158   (delta=1.01%, cutoff=1%)
+proc folis::lvs::property_errors {text} {
+    set out {}
+    set dev ""
+    foreach l [split $text \n] {
+        if {[regexp {^(\S+) vs\. \S+:$} $l -> d]} { set dev $d; continue }
+        if {$dev ne "" && [regexp {^\s+(\S+) circuit1: (\S+)\s+circuit2: (\S+)\s+\(delta=([^,]+), cutoff=([^)]+)\)} \
+                $l -> p a b dl c]} {
+            lappend out "$dev $p $a against $b (delta $dl, cutoff $c)"
+        }
+    }
+    return [expr {[llength $out] ? ": [join [lsort -unique $out] {; }]" : ""}]
 }
 
 # Reads Netgen's report and JSON and checks the port order. Returns a gate result.
@@ -67,7 +187,7 @@ proc folis::lvs::verdict_of {name report json layout reference} {
         lappend why "Netgen: [lindex [split $final \n] 0]"
     }
     if {[string first "Property errors were found" $final] >= 0} {
-        lappend why "Netgen: property errors (W or L outside the setup's tolerance)"
+        lappend why "Netgen: property errors (W or L outside the setup's tolerance)[property_errors $text]"
     }
     # The JSON's last element is the top cell.
     set jt [folis::readfile $json]
@@ -102,4 +222,68 @@ proc folis::lvs::verdict_of {name report json layout reference} {
         return [folis::result LVS fail [join $why {; }] report $report]
     }
     return [folis::result LVS pass "circuits match uniquely, no property errors, ports in §2 order" report $report]
+}
+
+# ---- the fill cell's LVS (moved here from block.tcl) ---------------------
+
+# LVS of a cell without devices (folis__fill_1). Netgen does not compare two
+# empty circuits: its final result reads "... has no elements and/or nodes.
+# Not checked." and its JSON names no top cell, which run reads
+# as could-not-run. For that answer only, the verdict is read here: Netgen's
+# "Cell pin lists are equivalent.", no element line in either netlist's
+# .subckt, the same ports on both .subckt lines, in §2's order. Any other
+# answer is run's own.
+proc folis::lvs::empty_cell {name layout reference outdir} {
+    set r [run $name $layout $reference $outdir]
+    if {[dict get $r status] eq "pass" || ![dict exists $r report] || ![file readable [dict get $r report]]} {
+        return $r
+    }
+    folis::gate LVS {
+        set report [dict get $r report]
+        set text [folis::readfile $report]
+        set i [string last "Final result:" $text]
+        if {$i < 0 || ![regexp {^\s*Verify:\s+cell \S+ has no elements and/or nodes\.\s+Not checked\.\s*$} \
+                [string range $text [expr {$i + 13}] end]]} {
+            return $r
+        }
+        set why {}
+        if {[string first "Cell pin lists are equivalent." $text] < 0} {
+            lappend why "Netgen: the pin lists are not equivalent"
+        }
+        set ports {}
+        foreach {what f} [list layout $layout reference $reference] {
+            set p [subckt_ports $f $name]
+            dict set ports $what $p
+            if {![port_order_ok $p]} {
+                lappend why "$what .subckt ports {$p} are not in §2's order {[lsort -ascii $p]}"
+            }
+            set n [count_elements $f $name]
+            if {$n > 0} { lappend why "$what netlist holds $n elements" }
+        }
+        if {[dict get $ports layout] ne [dict get $ports reference]} {
+            lappend why "ports differ: layout {[dict get $ports layout]}, reference {[dict get $ports reference]}"
+        }
+        if {[llength $why]} {
+            return [folis::result LVS fail [join $why {; }] report $report]
+        }
+        folis::result LVS pass "no devices in either netlist, ports equal and in §2's order (Netgen: empty cells, not compared)" report $report
+    }
+}
+
+# Element lines (anything but comments, directives and blank lines) inside
+# the .subckt NAME of a SPICE file; an unterminated .subckt is an error.
+proc folis::lvs::count_elements {file name} {
+    set in 0
+    set n 0
+    foreach l [split [folis::readfile $file] \n] {
+        set l [string trim $l]
+        if {!$in} {
+            if {[regexp -nocase "^\\.subckt\\s+[string map {. \\.} $name](\\s|\$)" $l]} { set in 1 }
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $l]} { return $n }
+        if {$l eq "" || [string index $l 0] in {* + .}} continue
+        incr n
+    }
+    error "$file: no .subckt $name ... .ends" {} {FOLIS CANNOTRUN}
 }
