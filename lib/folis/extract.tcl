@@ -126,10 +126,12 @@ proc folis::extract::compare {cfile rcfile {substrate VNB}} {
         set nets [lsort -unique [concat [dict keys $c] [dict keys $r]]]
         foreach n $nets {
             if {$n eq ""} continue
+            # Every net is judged (a net that failed does not stop the rest).
+            set missing 0
             foreach {w x} [list C $c R+C $r] {
-                if {![dict exists $x $n]} { lappend bad "net $n is in one netlist only (not in $w)" }
+                if {![dict exists $x $n]} { lappend bad "net $n is in one netlist only (not in $w)"; set missing 1 }
             }
-            if {[llength $bad]} continue
+            if {$missing} continue
             set cs [dict get $c $n sub]; set cc [dict get $c $n coup]
             set rs [dict get $r $n sub]; set rcp [dict get $r $n coup]
             set tol [cap_tolerance [expr {$cs + $cc}]]

@@ -1,0 +1,157 @@
+# test_extract.tcl -- the C and R+C netlists of inv_1 compared
+# (folis::extract::compare, Folis library specification, §5.5): every R and
+# C line read, with or without a unit suffix; an unreadable line is
+# could-not-run naming the file and line; a coupling lowered just past and
+# just inside the limit; one net failing while the others pass. The raised
+# coupling and the substrate cases are in test_gates.tcl.
+source [file join [file dirname [info script]] lib.tcl]
+
+set ref [file join $::T(root) cells inv_1]
+set name folis__inv_1
+set xnets [folis::extract::run $name $ref [file join [folis::rundir] scratch extract]]
+set cfile [dict get $xnets c]
+set rcfile [dict get $xnets rc]
+
+proc status_is {r want} {
+    if {[dict get $r status] ne $want} {
+        error "[dict get $r gate] is [dict get $r status], want $want: [dict get $r reason]"
+    }
+}
+# TEXT with every "C... VALUEf" capacitor value rewritten by SCRIPT (a
+# command prefix given the value in fF, returning the new value text).
+proc map_caps {text script} {
+    set out {}
+    foreach l [split $text \n] {
+        if {[regexp {^(C\S+ \S+ \S+ )([0-9.eE+-]+)f(.*)$} $l -> head v tail]} {
+            set l "$head[{*}$script $v]$tail"
+        }
+        lappend out $l
+    }
+    return [join $out \n]
+}
+
+# --- values with and without a suffix ------------------------------------
+test extract_number_reads_suffixes {
+    foreach {text want} {
+        0.09403f 9.403e-17   9.403e-17 9.403e-17   94.03aF 9.403e-17   0.09403fF 9.403e-17
+        1.5k 1500   1.5K 1500   2meg 2e6   2M 2e-3   261.125 261.125   .5p 5e-13   3kOhm 3000
+    } {
+        set got [folis::extract::number $text]
+        assert_near $got $want 1e-12 "$text"
+    }
+    foreach text {1x 0.4x2 f 1e {} 1.2.3 0.1ff2 1megf2} {
+        assert_eq [folis::extract::number $text] "" "'$text' is not a number"
+    }
+}
+# The reference's R+C netlist with every capacitor written in farads
+# without a suffix compares equal to the C netlist: the values are read, not
+# dropped.
+test extract_no_suffix_values_read_in_farads {
+    set d [scratch nosuffix]
+    set f [folis::writefile [file join $d rc.spice] [map_caps [folis::readfile $::rcfile] {apply {{v} {format %.6e [expr {$v * 1e-15}]}}}]]
+    assert {![regexp -line {^C\S+ \S+ \S+ \S+f} [folis::readfile $f]]} "no f suffix left"
+    set r [folis::extract::compare $::cfile $f]
+    status_is $r pass
+    assert_match {Y 0.1\+0.234} [dict get $r reason] "Y read as in the C netlist"
+}
+# Two netlists without suffixes whose capacitors differ entirely do not
+# compare equal (they did when lines without an "f" were skipped).
+test extract_no_suffix_netlists_differing_fail {
+    set d [scratch nosuffixdiff]
+    set c  [folis::writefile [file join $d c.spice]  [map_caps [folis::readfile $::cfile]  {apply {{v} {format %.6e [expr {$v * 1e-15}]}}}]]
+    set rc [folis::writefile [file join $d rc.spice] [map_caps [folis::readfile $::rcfile] {apply {{v} {format %.6e [expr {3 * $v * 1e-15}]}}}]]
+    set r [folis::extract::compare $c $rc]
+    status_is $r fail
+    foreach n {A Y VGND VPWR VPB} { assert_match "net $n: " [dict get $r reason] "net $n named" }
+}
+
+# --- unreadable lines ----------------------------------------------------
+test extract_garbled_netlist_cannot_run {
+    set d [scratch garbled]
+    set t [folis::readfile $::rcfile]
+    set lines [split $t \n]
+    set ci [lsearch -regexp $lines {^C6 }]
+    set ri [lsearch -regexp $lines {^R2 }]
+    assert {$ci > 0 && $ri > 0} "C6 and R2 in the R+C netlist"
+    foreach {what idx new} [list \
+        c_bad_value   $ci "C6 Y A 0.05x296f" \
+        c_no_value    $ci "C6 Y A" \
+        c_extra_word  $ci "C6 Y A 0.05296f m=2" \
+        r_bad_value   $ri "R2 Y Y.t0 25o.949" \
+        r_no_value    $ri "R2 Y Y.t0" \
+        c_continued   $ci "C6 Y A 0.05296f\n+ m=2" \
+    ] {
+        set f [folis::writefile [file join $d $what.spice] [join [lreplace $lines $idx $idx $new] \n]]
+        set r [folis::extract::compare $::cfile $f]
+        if {[dict get $r status] ne "cannot-run"} { error "$what: [dict get $r status], want cannot-run: [dict get $r reason]" }
+        set line [expr {$idx + 1 + ($what eq "c_continued")}]
+        assert_match "$what\\.spice line $line:" [dict get $r reason] "$what: file and line named"
+    }
+    # The same in the C netlist (the other argument).
+    set cl [split [folis::readfile $::cfile] \n]
+    set i [lsearch -regexp $cl {^C6 }]
+    set f [folis::writefile [file join $d c.spice] [join [lreplace $cl $i $i "C6 Y A fF"] \n]]
+    set r [folis::extract::compare $f $::rcfile]
+    status_is $r cannot-run
+    assert_match "c\\.spice line [expr {$i + 1}]:" [dict get $r reason]
+}
+
+# --- limits --------------------------------------------------------------
+# The Y-A coupling of the R+C netlist lowered by 1.05 x the smaller of Y's
+# and A's limits (cap_tolerance) fails; by 0.95 x it passes.
+set cs [folis::extract::cap_split $cfile VNB]
+set lim [expr {min([folis::extract::cap_tolerance [expr {[dict get $cs Y sub] + [dict get $cs Y coup]}]],
+                   [folis::extract::cap_tolerance [expr {[dict get $cs A sub] + [dict get $cs A coup]}]])}]
+foreach {f want} {1.05 fail 0.95 pass} {
+    test "extract_rc_coupling_lowered_$f\_limit_$want" [list apply {{f want} {
+        set d [scratch low$f]
+        set t [folis::readfile $::rcfile]
+        assert {[regexp -line {^(C\S+ Y A )([0-9.]+)f$} $t -> head v]} "the Y-A coupling in the R+C netlist"
+        set nf [folis::writefile [file join $d rc.spice] [regsub -line {^(C\S+ Y A )([0-9.]+)f$} $t "\\1[expr {$v - $f * $::lim}]f"]]
+        set r [folis::extract::compare $::cfile $nf]
+        status_is $r $want
+        if {$want eq "fail"} {
+            assert_match {net (Y|A): couplings} [dict get $r reason]
+            foreach n {VGND VPWR VPB} { assert {![string match "*net $n:*" [dict get $r reason]]} "net $n passes: [dict get $r reason]" }
+        }
+    }} $f $want]
+}
+# One net failing while the others pass: VPB's substrate capacitance in the
+# R+C netlist raised by twice its limit; only VPB is named.
+test extract_one_net_fails_others_pass {
+    set d [scratch onenet]
+    set t [folis::readfile $::rcfile]
+    set tol [folis::extract::cap_tolerance [expr {[dict get $::cs VPB sub] + [dict get $::cs VPB coup]}]]
+    assert {[regexp -line {^(C\S+ VPB VNB )([0-9.]+)f$} $t -> head v]} "VPB to VNB in the R+C netlist"
+    set f [folis::writefile [file join $d rc.spice] [regsub -line {^(C\S+ VPB VNB )([0-9.]+)f$} $t "\\1[expr {$v + 2 * $tol}]f"]]
+    set r [folis::extract::compare $::cfile $f]
+    status_is $r fail
+    assert_match {net VPB: to VNB} [dict get $r reason]
+    foreach n {A Y VGND VPWR} { assert {![string match "*net $n:*" [dict get $r reason]]} "net $n passes: [dict get $r reason]" }
+}
+
+# --- the largest resistor, values with suffixes, both orders --------------
+test extract_largest_resistor_with_suffix_both_orders {
+    set d [scratch rmax]
+    foreach {tag lines} {up {"R0 a b 900" "R1 b c 1.5k"} down {"R0 a b 1.5k" "R1 b c 900"}} {
+        set f [folis::writefile [file join $d $tag.spice] ".subckt x a c\n[join $lines \n]\nC0 a VNB 0.1f\n.ends\n"]
+        assert_eq [dict get [folis::extract::cap_split $f VNB] {} rmax] 1500.0 "$tag"
+    }
+}
+
+# A net with capacitors in the C netlist only (its capacitor lines removed
+# from the R+C netlist) fails, and the nets after it are still judged: a
+# second net changed past its limit is named too.
+test extract_net_missing_from_one_netlist_fails_and_rest_judged {
+    set d [scratch missingnet]
+    set t [folis::readfile $::rcfile]
+    set t [regsub -all -line {^C\S+ (VPB(\.[tn]\d+)? \S+|\S+ VPB(\.[tn]\d+)?) .*\n} $t {}]
+    assert {![regexp -line {^C\S+ .*\mVPB\M} $t]} "no VPB capacitor left"
+    set tol [folis::extract::cap_tolerance [expr {[dict get $::cs Y sub] + [dict get $::cs Y coup]}]]
+    assert {[regexp -line {^(C\S+ Y VNB )([0-9.]+)f$} $t -> head v]} "Y to VNB in the R+C netlist"
+    set t [regsub -line {^(C\S+ Y VNB )([0-9.]+)f$} $t "\\1[expr {$v + 2 * $tol}]f"]
+    set r [folis::extract::compare $::cfile [folis::writefile [file join $d rc.spice] $t]]
+    status_is $r fail
+    assert_match {net VPB is in one netlist only \(not in R\+C\)} [dict get $r reason]
+    assert_match {net Y: to VNB} [dict get $r reason]
+}
