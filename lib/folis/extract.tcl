@@ -119,8 +119,12 @@ proc folis::extract::cap_tolerance {total} { return [expr {0.01 * $total + 0.000
 # gate result; any other difference fails.
 proc folis::extract::compare {cfile rcfile {substrate VNB}} {
     folis::gate extract {
-        set c [cap_split $cfile $substrate]
-        set r [cap_split $rcfile $substrate]
+        foreach v {c r} f [list $cfile $rcfile] {
+            if {[catch {cap_split $f $substrate} $v]} {
+                error "[set $v]. The netlists were not compared: extract the cell again (tclsh folis.tcl build CELL); if Magic wrote that line, the compare must learn to read it" \
+                    {} {FOLIS CANNOTRUN}
+            }
+        }
         set bad {}
         set parts {}
         set nets [lsort -unique [concat [dict keys $c] [dict keys $r]]]

@@ -6,9 +6,13 @@
 #   present with the direction and use of the cell's function; signal pins on
 #   li1, VPWR and VGND on met1 with SHAPE ABUTMENT; every pin shape inside
 #   the cell (see inside_limits for what "inside" means for the rails and
-#   the wells, which §2 centres on the cell's edges).
+#   the wells, which §2 centres on the cell's edges);
+# and from the cell's .mag (lef_mag.tcl): every port label on the layer §2
+# gives its pin (mag_labels), SIZE equal to the .mag's FIXED_BBOX and every
+# drawn shape inside it (drawn_extent).
 
 namespace eval folis::lef {}
+source [file join [file dirname [info script]] lef_mag.tcl]
 
 proc folis::lef::write {name magdir outdir} {
     set f [folis::magic_view lef $name $magdir lef $outdir]
@@ -87,11 +91,23 @@ proc folis::lef::inside_limits {pin w h} {
     }
 }
 
-# Judges a LEF file for cell CELL (its description in DESCDIR/cell.tcl).
-proc folis::lef::check {file name cell {descdir ""}} {
+# Judges a LEF file for cell CELL (its description in DESCDIR/cell.tcl)
+# and the .mag NAME.mag in MAGDIR it was written from. Without MAGDIR the
+# .mag is read from DESCDIR, or without that from the cell's own folder
+# (cells/CELL): a caller that wrote the LEF from another folder (the grader,
+# from the submission) must pass that folder as MAGDIR.
+proc folis::lef::check {file name cell {descdir ""} {magdir ""}} {
     folis::gate LEF {
         set m [parse $file $name]
         set info [folis::cell_info $cell $descdir]
+        if {$magdir eq ""} {
+            set magdir [expr {$descdir ne "" ? $descdir : [file join [folis::root] cells $cell]}]
+        }
+        set magfile [file join $magdir $name.mag]
+        if {[catch {read_mag $magfile} mag]} {
+            error "$mag. The LEF gate did not judge the layout: save the cell from Magic (its .mag as Magic writes it, flat, magscale 1 2) and run again" \
+                {} {FOLIS CANNOTRUN}
+        }
         set t [folis::spec template]
         set why {}
         set eps 1e-6
@@ -125,6 +141,7 @@ proc folis::lef::check {file name cell {descdir ""}} {
         if {abs($h - [dict get $t height]) > $eps} {
             lappend why "SIZE height $h is not [dict get $t height]"
         }
+        lappend why {*}[drawn_extent $mag $magfile $w $h]
         # Pins.
         set want {}
         foreach p [dict get $info inputs]  { dict set want $p {INPUT SIGNAL} }
@@ -168,10 +185,89 @@ proc folis::lef::check {file name cell {descdir ""}} {
                 }
             }
         }
+        lappend why {*}[mag_labels $mag $magfile $want]
         if {[llength $why]} {
-            folis::result LEF fail [join $why {; }] file $file
+            folis::result LEF fail [join $why {; }] file $file mag $magfile
         } else {
-            folis::result LEF pass "SIZE $w x $h, SITE [dict get $t site], CLASS $wantclass, [dict size $pins] pins" file $file
+            folis::result LEF pass "SIZE $w x $h, SITE [dict get $t site], CLASS $wantclass, [dict size $pins] pins; port labels of [file tail $magfile] on §2's layers" \
+                file $file mag $magfile
         }
     }
+}
+
+# The layer §2 gives pin P, as Magic names it: signal pins li1 (locali),
+# VPWR and VGND met1 (metal1), VPB nwell, VNB pwell (as the kit's cells
+# label them).
+proc folis::lef::label_layer {p} {
+    set t [folis::spec template]
+    set l [switch -- $p {
+        VPWR - VGND { dict get $t rail_layer }
+        VPB { string cat nwell }
+        VNB { string cat pwell }
+        default { dict get $t signal_pin_layer }
+    }]
+    set mt [magic_type $l]
+    if {$mt eq ""} { error "the kit's Magic tech file has no layer '$l' (§2's layer for $p)" {} {FOLIS CANNOTRUN} }
+    return [list $l $mt]
+}
+
+# §5.4: every port label of the .mag (read by read_mag) on the layer §2 gives
+# its pin. WANT: the cell's pins (dict pin -> direction and use). Returns what
+# is wrong; a pin of the cell without a port label is could-not-run.
+proc folis::lef::mag_labels {mag magfile want} {
+    set why {}
+    set seen {}
+    foreach pl [dict get $mag ports] {
+        lassign $pl p layer line
+        if {![dict exists $want $p]} {
+            lappend why "[file tail $magfile] line $line: port label $p is not a pin of the cell"
+            continue
+        }
+        dict set seen $p 1
+        lassign [label_layer $p] l mt
+        if {$layer ne $mt} {
+            lappend why "pin $p: its port label in [file tail $magfile] line $line is on $layer, not $l ($mt; §2)"
+        }
+    }
+    foreach p [dict keys $want] {
+        if {![dict exists $seen $p]} {
+            error "$magfile: pin $p has no port label (a label followed by a 'port' line), so its layer cannot be judged: label the pin on §2's layer and make the label a port (Magic: port make)" \
+                {} {FOLIS CANNOTRUN}
+        }
+    }
+    return $why
+}
+
+# The .mag's FIXED_BBOX against the LEF's SIZE {W H}, and every drawn shape
+# of the .mag inside the cell: nwell inside §2's nwell box (it overhangs the
+# cell's sides), any other layer inside the cell's width and between the
+# bottom of VGND's rail band and the top of VPWR's (§2 centres the rails on
+# the edges). Returns what is wrong; no FIXED_BBOX is could-not-run.
+proc folis::lef::drawn_extent {mag magfile w h} {
+    set eps 1e-6
+    set why {}
+    set b [dict get $mag bbox]
+    if {[llength $b] != 4} {
+        error "$magfile has no FIXED_BBOX property (§2: the boundary is the cell's FIXED_BBOX): set it (Magic: property FIXED_BBOX {0 0 W H})" {} {FOLIS CANNOTRUN}
+    }
+    lassign $b bx0 by0 bx1 by1
+    if {abs($bx0) > $eps || abs($by0) > $eps || abs($bx1 - $w) > $eps || abs($by1 - $h) > $eps} {
+        lappend why "SIZE $w BY $h is not the .mag's FIXED_BBOX {$b} ([file tail $magfile])"
+    }
+    set t [folis::spec template]
+    set nwell [inside_limits VPB $w $h]
+    set other [list 0 [lindex [dict get $t vgnd_y] 0] $w [lindex [dict get $t vpwr_y] 1]]
+    set out {}
+    foreach r [dict get $mag paint] {
+        lassign $r ty c line
+        lassign [expr {$ty eq "nwell" ? $nwell : $other}] lx0 ly0 lx1 ly1
+        lassign $c x0 y0 x1 y1
+        if {$x0 < $lx0 - $eps || $y0 < $ly0 - $eps || $x1 > $lx1 + $eps || $y1 > $ly1 + $eps} {
+            lappend out "$ty {$c} (line $line)"
+        }
+    }
+    if {[llength $out]} {
+        lappend why "the .mag draws beyond SIZE $w BY $h: [join [lrange $out 0 4] {, }][expr {[llength $out] > 5 ? " and [expr {[llength $out] - 5}] more" : ""}]"
+    }
+    return $why
 }

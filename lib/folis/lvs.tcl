@@ -136,8 +136,12 @@ proc folis::lvs::read_netlist {file name} {
 # Runs LVS of LAYOUT against REFERENCE for cell NAME; report in OUTDIR.
 proc folis::lvs::run {name layout reference outdir} {
     folis::gate LVS {
-        read_netlist $layout $name
-        read_netlist $reference $name
+        foreach f [list $layout $reference] {
+            if {[catch {read_netlist $f $name} e]} {
+                error "$e. LVS did not run: correct that netlist (the CDL is hand-written X-device lines; the layout's netlist is Magic's, written again by extraction)" \
+                    {} {FOLIS CANNOTRUN}
+            }
+        }
         file mkdir $outdir
         set report [file join $outdir $name.lvs.rpt]
         set json [file join $outdir $name.lvs.json]
