@@ -60,14 +60,28 @@ test lef_reference_passes_with_its_labels {
     assert_match {port labels of folis__inv_1\.mag on §2's layers} [dict get $r reason]
     assert_eq [dict get $r mag] [file join $rdir $name.mag] "the .mag read"
 }
-# Without a .mag folder, the .mag beside cell.tcl (DESCDIR), or without that
-# the cell's own folder, is read (build.tcl's call form).
-test lef_call_forms_read_the_cells_mag {
-    set r [folis::lef::check $rlef $name inv_1]
+# Without a .mag folder: the folder lef::write wrote the LEF from (the
+# grader's and the build's call form, folis::lef::check FILE NAME CELL);
+# for a LEF it did not write, the .mag beside cell.tcl (DESCDIR), else the
+# cell's own folder.
+test lef_call_forms_read_the_right_mag {
+    set d [variant lef_label_a_on_poly]
+    set f [folis::lef::write $name $d [file join $d out]]
+    set r [folis::lef::check $f $name inv_1]
+    status_is $r fail
+    assert_eq [dict get $r mag] [file join [file normalize $d] $name.mag] "the .mag the LEF was written from"
+    names_only $r A
+    set r [folis::lef::check $f $name inv_1 $ref]
+    assert_eq [dict get $r mag] [file join [file normalize $d] $name.mag] "the .mag the LEF was written from, with DESCDIR"
+    # A copy of that LEF, not written by lef::write.
+    set g [file join $d copy.lef]
+    file copy -force $f $g
+    set r [folis::lef::check $g $name inv_1]
     status_is $r pass
     assert_eq [dict get $r mag] [file join $::T(root) cells inv_1 $name.mag]
-    set r [folis::lef::check $rlef $name inv_1 $rdir]
-    assert_eq [dict get $r mag] [file join $rdir $name.mag]
+    set r [folis::lef::check $g $name inv_1 $d]
+    status_is $r fail
+    assert_eq [dict get $r mag] [file join $d $name.mag]
 }
 
 # --- §5.4: the layer of each port label ---------------------------------

@@ -11,12 +11,18 @@
 # gives its pin (mag_labels), SIZE equal to the .mag's FIXED_BBOX and every
 # drawn shape inside it (drawn_extent).
 
-namespace eval folis::lef {}
+namespace eval folis::lef {
+    # LEF file (normalized path) -> the folder of the .mag it was written
+    # from, for every LEF write has written in this process.
+    variable written {}
+}
 source [file join [file dirname [info script]] lef_mag.tcl]
 
 proc folis::lef::write {name magdir outdir} {
+    variable written
     set f [folis::magic_view lef $name $magdir lef $outdir]
     if {![file exists $f]} { error "LEF of $name: $f was not written" {} {FOLIS CANNOTRUN} }
+    dict set written [file normalize $f] [file normalize $magdir]
     return $f
 }
 
@@ -92,16 +98,23 @@ proc folis::lef::inside_limits {pin w h} {
 }
 
 # Judges a LEF file for cell CELL (its description in DESCDIR/cell.tcl)
-# and the .mag NAME.mag in MAGDIR it was written from. Without MAGDIR the
-# .mag is read from DESCDIR, or without that from the cell's own folder
-# (cells/CELL): a caller that wrote the LEF from another folder (the grader,
-# from the submission) must pass that folder as MAGDIR.
+# and the .mag NAME.mag in MAGDIR it was written from. Without MAGDIR: the
+# folder write wrote FILE from (in this process), else DESCDIR, else the
+# cell's own folder (cells/CELL).
 proc folis::lef::check {file name cell {descdir ""} {magdir ""}} {
+    variable written
     folis::gate LEF {
         set m [parse $file $name]
         set info [folis::cell_info $cell $descdir]
         if {$magdir eq ""} {
-            set magdir [expr {$descdir ne "" ? $descdir : [file join [folis::root] cells $cell]}]
+            set k [file normalize $file]
+            if {[dict exists $written $k]} {
+                set magdir [dict get $written $k]
+            } elseif {$descdir ne ""} {
+                set magdir $descdir
+            } else {
+                set magdir [file join [folis::root] cells $cell]
+            }
         }
         set magfile [file join $magdir $name.mag]
         if {[catch {read_mag $magfile} mag]} {
