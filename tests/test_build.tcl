@@ -82,7 +82,7 @@ test views_before_a_build_cannot_run {
     file delete -force $fresh
     lassign [folis_cmd -env [list FOLIS_RUN $fresh] views] st out
     assert_eq $st 2 "exit status ($out)"
-    assert_match {run `tclsh folis.tcl build` first} $out
+    assert_match {run `tclsh folis.tcl build CELL` first} $out
 }
 
 # The Liberty's area of inv_1 is the LEF's SIZE (written by Magic from the

@@ -1,16 +1,22 @@
 # build.tcl -- `tclsh folis.tcl build CELL`: every view of a cell into the
-# run folder, each gate read from its own report, and `tclsh folis.tcl views`:
-# the small views of the last build copied into the committed folders.
+# run folder, each gate read from its own report; the cell's views are
+# published only when every gate passed (publish.tcl).
 #
 # Run folder (folis::rundir):
 #   cells/CELL/drc  ext  lvs  lef  gds  sim/CORNER   one folder per step
+#   cells/CELL/stage/...      the views this build wrote, before publishing
+#   cells/CELL/build.results  this build's id and one line per gate
+# Published (publish.tcl; the manifest views/manifest.tcl records each file):
 #   views/lib/folis__CORNER.lib  views/verilog/folis.v  views/lef/NAME.lef
-#   reports/                                          FO4 report
-#   labs/lab1/reference.tcl                           the reference's delays
+#   views/measures/NAME.CORNER.tcl                    the measures the Liberty reads
+#   reports/CELL_fo4.md                               FO4 report
+#   labs/LAB/reference.tcl                            the reference's delays
 # Steps of a cell with outputs: DRC, extraction, LVS, LEF, GDS, one ngspice
-# session per corner of §4 (two at once, one thread each: folis::spice::run_jobs), swing, Liberty of
-# each library corner (with every built cell's measures), Liberty read by
-# OpenSTA and Yosys, Verilog, FO4 report. A fill cell stops after GDS.
+# session per corner of §4 (two at once, one thread each), swing, Liberty of
+# each library corner (with every published cell's measures and this
+# cell's), Liberty read by OpenSTA and Yosys, Verilog, FO4 report. A fill
+# cell stops after GDS. Each step prints when it starts and ends
+# (folis::step, on stderr).
 
 namespace eval folis::build {
     # ngspice sessions at once (one thread each).
@@ -21,14 +27,43 @@ proc folis::build::main {args} {
     if {[llength $args] != 1} { folis::usage_error "build takes one cell name" }
     set cell [lindex $args 0]
     set src [folis::cell_sources $cell]
-    set results [cell $src]
+    set id [folis::publish::new_id $cell]
+    set out [folis::mkrundir cells $cell]
+    set stage [file join $out stage]
+    file delete -force $stage [file join $out build.results]
+    file mkdir $stage
+    puts stderr "build $cell: build $id; work folder $out"
+    set results [cell $src $stage]
     set worst [folis::print_results $results]
-    puts "views in [folis::rundir views]"
+    record [file join $out build.results] $id $results
+    if {$worst == 0} {
+        set files [folis::step "build $cell: publish" { folis::publish::publish $id $cell $stage }]
+        puts "published [llength $files] views of build $id into [folis::rundir]:"
+        foreach f $files { puts "  $f" }
+    } else {
+        puts "not published: a gate did not pass; the views of the last build that passed stay in [folis::rundir views]"
+    }
+    puts "reports: DRC [file join $out drc], LVS [file join $out lvs], ngspice logs [file join $out sim], GDS [file join $out gds]"
+    puts "results: [file join $out build.results]"
     return $worst
 }
 
-# Runs every step for one cell; returns a list of gate results.
-proc folis::build::cell {src} {
+# The build's record, read by the unmet list: its id and date, then one line
+# per gate, "STATUS GATE: REASON" (reasons on one line). Written whole, then
+# renamed into place.
+proc folis::build::record {file id results} {
+    set t "build $id [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%SZ -gmt 1]\n"
+    foreach r $results {
+        set why [regsub -all {\s*\n\s*} [string trim [dict get $r reason]] { | }]
+        append t "[dict get $r status] [dict get $r gate]: $why\n"
+    }
+    folis::writefile $file.tmp[pid] $t
+    file rename -force $file.tmp[pid] $file
+}
+
+# Runs every step for one cell, writing its views into STAGE; returns a list
+# of gate results.
+proc folis::build::cell {src stage} {
     variable jobs
     set cell [dict get $src cell]
     set name [dict get $src name]
@@ -36,29 +71,34 @@ proc folis::build::cell {src} {
     set out [folis::mkrundir cells $cell]
     set info [folis::cell_info $cell]
     set res {}
-    lappend res [folis::drc::run $name $dir [file join $out drc]]
-    set nets ""
-    if {[catch {folis::extract::run $name $dir [file join $out ext]} nets opt]} {
+    set tag "build $cell:"
+    lappend res [folis::step "$tag DRC" { folis::drc::run $name $dir [file join $out drc] }]
+    if {[catch {folis::step "$tag extraction" { folis::extract::run $name $dir [file join $out ext] }} nets]} {
         lappend res [folis::result extract cannot-run $nets]
         return $res
     }
     lappend res [folis::extract::compare [dict get $nets c] [dict get $nets rc]]
-    if {$nets eq ""} { return $res }
-    if {[llength [dict get $info outputs]] == 0} {
-        lappend res [folis::lvs::empty_cell $name [dict get $nets lvs] [dict get $src cdl] [file join $out lvs]]
-    } else {
-        lappend res [folis::lvs::run $name [dict get $nets lvs] [dict get $src cdl] [file join $out lvs]]
-    }
-    lappend res [folis::gate LEF {
-        set f [folis::lef::write $name $dir [file join $out lef]]
-        set r [folis::lef::check $f $name $cell]
-        file mkdir [folis::rundir views lef]
-        file copy -force $f [folis::rundir views lef $name.lef]
-        set r
+    lappend res [folis::step "$tag LVS" {
+        if {[llength [dict get $info outputs]] == 0} {
+            folis::lvs::empty_cell $name [dict get $nets lvs] [dict get $src cdl] [file join $out lvs]
+        } else {
+            folis::lvs::run $name [dict get $nets lvs] [dict get $src cdl] [file join $out lvs]
+        }
     }]
-    lappend res [folis::gate GDS {
-        set g [folis::extract::gds $name $dir [file join $out gds]]
-        folis::result GDS pass "[file size $g] bytes, written from the .mag"
+    lappend res [folis::step "$tag LEF" {
+        folis::gate LEF {
+            set f [folis::lef::write $name $dir [file join $out lef]]
+            set r [folis::lef::check $f $name $cell]
+            file mkdir [file join $stage views lef]
+            file copy -force $f [file join $stage views lef $name.lef]
+            set r
+        }
+    }]
+    lappend res [folis::step "$tag GDS" {
+        folis::gate GDS {
+            set g [folis::extract::gds $name $dir [file join $out gds]]
+            folis::result GDS pass "[file size $g] bytes, written from the .mag: $g"
+        }
     }]
     if {[llength [dict get $info outputs]] == 0} { return $res }
 
@@ -75,39 +115,50 @@ proc folis::build::cell {src} {
         lappend joblist [folis::spice::prepare $name [dict get $nets c] $corner [file join $out sim $corner] -full $full -load $load]
     }
     set measures {}
-    set simres [folis::gate sim {
-        set why {}
-        foreach corner [folis::corners swing] r [folis::spice::run_jobs $joblist $jobs] {
-            if {[lindex $r 0] eq "ok"} { lappend measures [lindex $r 1] } else { lappend why "$corner: [lindex $r 1]" }
+    set simres [folis::step "$tag ngspice sessions ([llength $joblist] corners, $jobs at once; logs in [file join $out sim])" {
+        folis::gate sim {
+            set why {}
+            foreach corner [folis::corners swing] r [folis::spice::run_jobs $joblist $jobs] {
+                if {[lindex $r 0] eq "ok"} { lappend measures [lindex $r 1] } else { lappend why "$corner: [lindex $r end]" }
+            }
+            if {[llength $why]} { error [join $why "; "] {} {FOLIS CANNOTRUN} }
+            folis::result sim pass "[llength $measures] ngspice sessions, $jobs at once: [join [lmap m $measures {dict get $m corner}] {, }]"
         }
-        if {[llength $why]} { error [join $why "; "] {} {FOLIS CANNOTRUN} }
-        folis::result sim pass "[llength $measures] ngspice sessions, $jobs at once: [join [lmap m $measures {dict get $m corner}] {, }]"
     }]
     lappend res $simres
     if {[dict get $simres status] ne "pass"} { return $res }
     lappend res [folis::spice::swing_verdict $measures]
+    foreach m $measures {
+        set c [dict get $m corner]
+        if {"liberty" in [folis::spec corners $c use]} {
+            file mkdir [file join $stage views measures]
+            folis::spice::write_measures [file join $stage views measures $name.$c.tcl] $m
+        }
+    }
 
-    # Liberty of each library corner, with every built cell's measures.
+    # Liberty of each library corner: every published cell's measures, this
+    # cell's new ones in place of its published ones.
     set libs {}
     foreach corner [folis::corners liberty] {
-        set lib [folis::rundir views lib folis__$corner.lib]
+        set lib [file join $stage views lib folis__$corner.lib]
         lappend libs $lib
-        lappend res [folis::gate liberty {
-            set ms {}
-            foreach c [folis::cells] {
-                set f [folis::rundir cells $c sim $corner measures.tcl]
-                if {[file exists $f]} { lappend ms [folis::liberty::read_measures $f] }
+        lappend res [folis::step "$tag Liberty $corner (and OpenSTA, Yosys reading it)" {
+            folis::gate liberty {
+                set ms {}
+                foreach f [folis::publish::measures_files $corner $name [file join $stage views measures $name.$corner.tcl]] {
+                    lappend ms [folis::liberty::read_measures $f]
+                }
+                file mkdir [file dirname $lib]
+                folis::liberty::write $lib $corner $ms
+                set r [folis::liberty::check $lib [file join $out check $corner]]
+                dict set r gate liberty
+                dict set r reason "$corner: [dict get $r reason]"
+                set r
             }
-            file mkdir [file dirname $lib]
-            folis::liberty::write $lib $corner $ms
-            set r [folis::liberty::check $lib [folis::rundir views check $corner]]
-            dict set r gate liberty
-            dict set r reason "$corner: [dict get $r reason]"
-            set r
         }]
     }
     lappend res [folis::gate Verilog {
-        set v [folis::rundir views verilog folis.v]
+        set v [file join $stage views verilog folis.v]
         file mkdir [file dirname $v]
         folis::verilog::write $v $libs
         folis::result Verilog pass "[file tail $v] from [join [lmap l $libs {file tail $l}] {, }]"
@@ -116,11 +167,11 @@ proc folis::build::cell {src} {
     lappend res [folis::gate report {
         set by {}
         foreach m $measures { dict set by [dict get $m corner] $m }
-        set rep [folis::rundir reports ${cell}_fo4.md]
+        set rep [file join $stage reports ${cell}_fo4.md]
         file mkdir [file dirname $rep]
         lassign [folis::corners liberty] c1 c2
         folis::spice::fo4_report $rep [dict get $by $c1] [dict get $by $c2] "`tclsh folis.tcl build $cell`"
-        write_reference $cell $name $by
+        write_reference $cell $name $by $stage
         folis::result report pass "[file tail $rep]"
     }]
     return $res
@@ -128,12 +179,13 @@ proc folis::build::cell {src} {
 
 # The lab reference delays of a reference cell: labs/LAB/reference.tcl in
 # the run folder (copied into the tree by `views`).
-proc folis::build::write_reference {cell name by} {
+proc folis::build::write_reference {cell name by stage} {
     dict for {lab cells} [folis::spec labs] {
         if {$cell ni $cells} continue
-        set f [folis::rundir labs $lab reference.tcl]
+        set pub [folis::rundir labs $lab reference.tcl]
+        set f [file join $stage labs $lab reference.tcl]
         set d {}
-        if {[file exists $f]} { set d [folis::grade::reference_file $f] }
+        if {[file exists $pub]} { set d [folis::grade::reference_file $pub] }
         set arcs {}
         dict for {corner m} $by {
             if {"liberty" ni [folis::spec corners $corner use]} continue
@@ -156,29 +208,22 @@ proc folis::build::write_reference {cell name by} {
     }
 }
 
-# `tclsh folis.tcl views`: copies the last build's small views (Liberty,
-# Verilog, LEF), its reports and the lab references into the tree, to be
-# committed. Refuses when a build's file is missing.
+# `tclsh folis.tcl views`: copies the published small views (Liberty,
+# Verilog, LEF), the reports and the lab references into the tree, to be
+# committed. Refuses (could not run) when the published set does not agree
+# with its manifest: a file missing, changed since its build published it,
+# or a Liberty or Verilog made from other measures than those published
+# (views of different builds, or a build interrupted while publishing).
 proc folis::build::views {args} {
     if {[llength $args]} { folis::usage_error "views takes no argument" }
     set root [folis::root]
+    set man [folis::publish::check]
     set pairs {}
-    foreach corner [folis::corners liberty] {
-        lappend pairs [folis::rundir views lib folis__$corner.lib] [file join $root views lib folis__$corner.lib]
-    }
-    lappend pairs [folis::rundir views verilog folis.v] [file join $root views verilog folis.v]
-    foreach c [folis::cells] {
-        set n [folis::cellname $c]
-        lappend pairs [folis::rundir views lef $n.lef] [file join $root views lef $n.lef]
-    }
-    foreach f [glob -nocomplain -directory [folis::rundir reports] *.md] {
-        lappend pairs $f [file join $root reports [file tail $f]]
-    }
-    foreach f [glob -nocomplain -directory [folis::rundir labs] */reference.tcl] {
-        lappend pairs $f [file join $root labs [file tail [file dirname $f]] reference.tcl]
-    }
-    foreach {from to} $pairs {
-        if {![file exists $from]} { error "views: $from is missing: run `tclsh folis.tcl build` first" {} {FOLIS CANNOTRUN} }
+    foreach rel [lsort [dict keys $man]] {
+        if {[string match views/measures/* $rel]} continue
+        switch -glob -- $rel {
+            views/* - reports/* - labs/* { lappend pairs [folis::rundir $rel] [file join $root $rel] }
+        }
     }
     foreach {from to} $pairs {
         file mkdir [file dirname $to]

@@ -16,7 +16,6 @@ namespace eval folis::lef {
     # from, for every LEF write has written in this process.
     variable written {}
 }
-source [file join [file dirname [info script]] lef_mag.tcl]
 
 proc folis::lef::write {name magdir outdir} {
     variable written

@@ -1,6 +1,6 @@
 # lef_mag.tcl -- the .mag as the LEF gate reads it (Folis library
 # specification, §5.4: "The layer of each port label in the .mag is the layer
-# §2 gives that pin"). Sourced by lef.tcl.
+# §2 gives that pin"). A module of the folis package, loaded before lef.tcl.
 #
 # tool-facts: a port label moved from li1 to poly, or VPWR's from met1 to
 # li1, leaves Magic's extraction and `lef write -toplayer` unchanged; only

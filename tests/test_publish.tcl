@@ -1,0 +1,182 @@
+# test_publish.tcl -- a build's views are published only when every gate
+# passed, recorded in a manifest that `views` (and the block) check: a file
+# changed or added since, a Liberty made from other measures, or a build
+# interrupted while running or publishing is refused. An interrupted build
+# ends its ngspice sessions.
+source [file join [file dirname [info script]] lib.tcl]
+
+# A stage folder of made-up views (they are only files to publish here).
+proc make_stage {dir cell {n 1}} {
+    file delete -force $dir
+    foreach {rel text} [list \
+        views/lef/folis__$cell.lef "LEF $cell $n" \
+        views/measures/folis__$cell.tt_025C_0v45.tcl "measures $cell tt $n" \
+        views/lib/folis__tt_025C_0v45.lib "liberty tt $n" \
+        views/verilog/folis.v "verilog $n" \
+        reports/${cell}_fo4.md "report $n"] {
+        folis::writefile [file join $dir $rel] $text
+    }
+    return $dir
+}
+proc with_run {name body} {
+    set run [scratch $name]
+    set old $::env(FOLIS_RUN)
+    set ::env(FOLIS_RUN) [file join $run run]
+    set code [catch {uplevel 1 $body} res opt]
+    set ::env(FOLIS_RUN) $old
+    return -options $opt $res
+}
+proc refused {what} {
+    if {![catch {folis::publish::check} e opt]} { error "$what: the published set was accepted" }
+    assert_eq [lrange [dict get $opt -errorcode] 0 1] {FOLIS CANNOTRUN} "$what: could not run ($e)"
+    return $e
+}
+
+test publish_then_check_accepts_the_set {
+    with_run p1 {
+        set st [make_stage [file join [folis::rundir] .. stage] inv_1]
+        set files [folis::publish::publish id1 inv_1 $st]
+        assert_eq [llength $files] 5 "files published"
+        set man [folis::publish::check]
+        assert_eq [dict get $man views/lef/folis__inv_1.lef build] id1
+        assert_eq [dict keys [dict get $man views/lib/folis__tt_025C_0v45.lib from]] {views/measures/folis__inv_1.tt_025C_0v45.tcl}
+    }
+}
+test check_refuses_without_manifest {
+    with_run p2 { assert_match {run `tclsh folis.tcl build CELL` first} [refused "no manifest"] }
+}
+test check_refuses_a_changed_file {
+    with_run p3 {
+        folis::publish::publish id1 inv_1 [make_stage [file join [folis::rundir] .. stage] inv_1]
+        folis::writefile [folis::rundir views lef folis__inv_1.lef] "LEF of an interrupted build"
+        assert_match {views/lef/folis__inv_1.lef is not the file build id1 published} [refused "changed LEF"]
+    }
+}
+test check_refuses_a_file_not_in_the_manifest {
+    with_run p4 {
+        folis::publish::publish id1 inv_1 [make_stage [file join [folis::rundir] .. stage] inv_1]
+        folis::writefile [folis::rundir views lef folis__inv_2.lef.tmp123] "half published"
+        assert_match {not in the manifest} [refused "stray file"]
+    }
+}
+test check_refuses_a_missing_file {
+    with_run p5 {
+        folis::publish::publish id1 inv_1 [make_stage [file join [folis::rundir] .. stage] inv_1]
+        file delete [folis::rundir reports inv_1_fo4.md]
+        assert_match {reports/inv_1_fo4.md is missing} [refused "missing report"]
+    }
+}
+# Two builds of two cells: the second Liberty is made from both measures.
+# A measures file of the first replaced by hand afterwards (as an
+# interrupted publish would leave it) is refused, and so is a Liberty that
+# does not list a published measures file.
+test check_refuses_a_liberty_of_other_measures {
+    with_run p6 {
+        set base [file join [folis::rundir] ..]
+        folis::publish::publish a inv_1 [make_stage [file join $base s1] inv_1]
+        folis::publish::publish b nand2_1 [make_stage [file join $base s2] nand2_1]
+        set man [folis::publish::check]
+        assert_eq [llength [dict keys [dict get $man views/lib/folis__tt_025C_0v45.lib from]]] 2 "the Liberty lists both measures"
+        folis::writefile [folis::rundir views measures folis__inv_1.tt_025C_0v45.tcl] "measures of a newer, unpublished build"
+        assert_match {views/measures/folis__inv_1.tt_025C_0v45.tcl is not the file build a published} [refused "measures changed"]
+        # New measures of inv_1 published without a new Liberty.
+        set st [file join $base s4]
+        file delete -force $st
+        folis::writefile [file join $st views measures folis__inv_1.tt_025C_0v45.tcl] "measures of build d"
+        folis::publish::publish d inv_1 $st
+        assert_match {was made from views/measures/folis__inv_1.tt_025C_0v45.tcl as it was before} [refused "Liberty of older measures"]
+    }
+    with_run p7 {
+        set base [file join [folis::rundir] ..]
+        folis::publish::publish a inv_1 [make_stage [file join $base s1] inv_1]
+        # A measures file published without its Liberty (in the manifest,
+        # but the Liberty was not made from it).
+        set st [file join $base s3]
+        file delete -force $st
+        folis::writefile [file join $st views measures folis__nor2_1.tt_025C_0v45.tcl] "nor2 measures"
+        folis::publish::publish c nor2_1 $st
+        assert_match {was not made from views/measures/folis__nor2_1} [refused "Liberty without a measures file"]
+    }
+}
+test views_command_refuses_an_inconsistent_set {
+    with_run p8 {
+        folis::publish::publish id1 inv_1 [make_stage [file join [folis::rundir] .. stage] inv_1]
+        folis::writefile [folis::rundir views verilog folis.v] "changed"
+        lassign [folis_cmd views] st out
+        assert_eq $st 2 "exit status ($out)"
+        assert_match {not one consistent set} $out
+    }
+}
+
+# The build interrupted while its ngspice sessions run: SIGTERM (143) and
+# SIGINT (130) to the build's own process only. Its ngspice processes end,
+# nothing is published (the run folder's published set is still the one
+# before), and its record is not written. Polls are counted, not timed.
+proc ngspice_of {deckdir} {
+    set out {}
+    foreach l [split [exec ps -eo pid=,args=] \n] {
+        if {[regexp {^\s*(\d+)\s+(.*)$} $l -> p a] && [string match "*ngspice -b $deckdir*" $a]} { lappend out $p }
+    }
+    return $out
+}
+foreach {sig code} {TERM 143 INT 130} {
+    test build_interrupted_by_SIG${sig}_ends_ngspice_and_publishes_nothing [string map [list @S $sig @C $code] {
+        set run [scratch int_@S]
+        set ch [open "|[list env FOLIS_RUN=$run [info nameofexecutable] [file join $::T(root) folis.tcl] build inv_1] </dev/null 2>@1" r]
+        set tpid [lindex [pid $ch] end]
+        set sim [file join $run cells inv_1 sim]
+        set seen {}
+        for {set i 0} {$i < 600 && [llength $seen] == 0} {incr i} { after 100; set seen [ngspice_of $sim] }
+        assert {[llength $seen] > 0} "an ngspice session of the build started"
+        exec kill -@S $tpid
+        set text [read $ch]
+        set st 0
+        if {[catch {close $ch} e opt]} {
+            set ec [dict get $opt -errorcode]
+            set st [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
+        }
+        assert_eq $st @C "exit status ($text)"
+        set left [ngspice_of $sim]
+        for {set i 0} {$i < 100 && [llength $left]} {incr i} { after 100; set left [ngspice_of $sim] }
+        assert_eq $left {} "ngspice sessions left running"
+        assert_match {interrupted by SIG@S} $text
+        assert {![file exists [file join $run views manifest.tcl]]} "nothing published"
+        assert {![file exists [file join $run cells inv_1 build.results]]} "no record of an unfinished build"
+    }]
+}
+
+# A build whose sessions cannot run (ngspice missing from PATH: a folder of
+# links to every tool but ngspice takes /usr/local/bin's place) publishes
+# nothing, keeps the set published before whole, and records the gate.
+test build_with_a_gate_not_passing_publishes_nothing {
+    set run [scratch nopub]
+    set bin [file join $run bin]
+    file mkdir $bin
+    foreach d [split $::env(PATH) :] {
+        foreach f [glob -nocomplain -directory $d *] {
+            set t [file tail $f]
+            if {$t eq "ngspice" || [file exists [file join $bin $t]] || ![file executable $f] || [file isdirectory $f]} continue
+            file link -symbolic [file join $bin $t] $f
+        }
+    }
+    assert {[auto_execok ngspice] ne ""} "ngspice is on the test's own PATH"
+    # The set published before: one made-up file, recorded.
+    set st [file join $run stage]
+    folis::writefile [file join $st views lef folis__fill_1.lef] "LEF of an earlier build"
+    set old $::env(FOLIS_RUN); set ::env(FOLIS_RUN) [file join $run r]
+    folis::publish::publish earlier fill_1 $st
+    set ::env(FOLIS_RUN) $old
+    lassign [folis_cmd -env [list FOLIS_RUN [file join $run r] PATH $bin] build inv_1] code out
+    assert_eq $code 2 "exit status ($out)"
+    assert_match {not published} $out
+    assert_match {tool 'ngspice' is not on PATH} $out
+    set ::env(FOLIS_RUN) [file join $run r]
+    set c [catch {folis::publish::check} man]
+    set ::env(FOLIS_RUN) $old
+    assert_eq $c 0 "the earlier set is still whole ($man)"
+    assert_eq [dict keys $man] {views/lef/folis__fill_1.lef} "nothing of inv_1 published"
+    set rec [folis::readfile [file join $run r cells inv_1 build.results]]
+    assert_match {^build inv_1-} $rec
+    assert_match {(?n)^cannot-run sim: } $rec
+    assert_match {(?n)^pass DRC: } $rec
+}
