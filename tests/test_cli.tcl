@@ -114,3 +114,60 @@ test grade_submission_overlapping_the_work_folder_refused {
     assert_match {overlap} $out
     assert {[file exists $mag]} "the submission's .mag is still there"
 }
+
+# help, -h and --help print the usage on stdout and exit 0; it names every
+# command and the grader's options.
+test help_prints_usage_and_exits_0 {
+    foreach h {help -h --help} {
+        lassign [folis_cmd $h] st out
+        assert_eq $st 0 "$h: exit status ($out)"
+        foreach w {build sim grade block unmet views -logs -j FOLIS_RUN} {
+            assert {[string first $w $out] >= 0} "$h: the usage names $w"
+        }
+    }
+}
+test make_help_lists_the_targets {
+    set out [exec make --no-print-directory -C $::T(root) help]
+    foreach t {make test build block unmet views lab1-sweep benchmark spec setup clean} {
+        assert_match "(?n)^make( $t)?\\M" $out "make help lists $t"
+    }
+}
+# A FOLIS_RUN that is a link into the sources is the sources: refused, and
+# nothing is written through it. A folder under the tree other than run/
+# or run-NAME/ (which .gitignore hides) is refused too.
+test run_folder_link_into_the_sources_refused {
+    set d [scratch links]
+    set l [file join $d to_block]
+    file link -symbolic $l [file join $::T(root) block]
+    set before [lsort [glob -directory [file join $::T(root) block] *]]
+    lassign [folis_cmd -env [list FOLIS_RUN $l] unmet] st out
+    assert_eq $st 1 "exit status ($out)"
+    assert_match {really .*/block\)? lies in the repository's sources} $out
+    assert_eq [lsort [glob -directory [file join $::T(root) block] *]] $before "block/ unchanged"
+    foreach bad {runfoo run_x notrun} {
+        lassign [folis_cmd -env [list FOLIS_RUN [file join $::T(root) $bad]] unmet] st out
+        assert_eq $st 1 "FOLIS_RUN=$bad: exit status ($out)"
+        assert {![file exists [file join $::T(root) $bad]]} "$bad not made"
+    }
+    # Every folder the check accepts is one that git ignores.
+    foreach ok {run run-x} {
+        set p [file join $::T(root) $ok sub]
+        lassign [folis_cmd -env [list FOLIS_RUN $p] unmet] st out
+        assert_eq $st 0 "FOLIS_RUN=$ok/sub ($out)"
+        set ig [catch {exec git -C $::T(root) check-ignore -q [file join $ok sub x]}]
+        assert_eq $ig 0 "git ignores $ok/"
+    }
+}
+# A module of the package that is missing stops it, naming the module.
+test missing_module_stops_the_package {
+    set d [scratch nomodule]
+    file mkdir [file join $d lib]
+    file copy [file join $::T(root) lib folis] [file join $d lib folis]
+    file copy [file join $::T(root) folis.tcl] $d
+    file mkdir [file join $d spec]
+    file copy [file join $::T(root) spec values.tcl] [file join $d spec]
+    file delete [file join $d lib folis unmet.tcl]
+    set r [catch {exec [info nameofexecutable] [file join $d folis.tcl] unmet 2>@1} out opt]
+    assert {$r == 1} "exit 0 with a module missing ($out)"
+    assert_match {module unmet .* is missing} $out
+}

@@ -7,7 +7,7 @@
 # the substrate, on both of its nets, and keeps the coupling capacitor too
 # (the Magic issue "`extresist` converts coupling capacitance to substrate
 # capacitance and can double-count preserved coupling caps"). On inv_1 that
-# is 0.23 fF more on Y and 0.17 fF more on A (about 10 % of A's input
+# is 0.23 fF more on Y and 0.17 fF more on A (about 11.5 % of A's input
 # capacitance), while its resistors (at most 1.5 kOhm) against the devices'
 # subthreshold on-resistance (tens of MOhm) move no delay.
 

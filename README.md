@@ -77,7 +77,7 @@ Magic 8.3.629's `extresist` adds every coupling capacitor a second time to the
 substrate while keeping it (the Magic issue "`extresist` converts coupling
 capacitance to substrate capacitance and can double-count preserved coupling
 caps"). The build's extract step checks that this is the only difference
-between the two netlists. On inv_1 it adds 0.17 fF to A (about 12 % of its
+between the two netlists. On inv_1 it adds 0.17 fF to A (about 11.5 % of its
 input capacitance) and 0.23 fF to Y; its largest resistor, 1.5 kOhm, is
 negligible against the devices' subthreshold on-resistance.
 
