@@ -22,21 +22,46 @@ sky130A kit under `$PDK_ROOT`) is missing. CI runs `bash .ci/run`: setup,
 ## The command
 
 ```
-tclsh folis.tcl build inv_1                 every view of a cell into the run folder
+tclsh folis.tcl build inv_1                 every view of a cell; published into the run folder when every gate passed
 tclsh folis.tcl sim inv_1 -corner ss -vdd 0.45
                                             the cell's ngspice session; prints its measures
-tclsh folis.tcl grade lab1 DIR              grade the submission in DIR (see labs/lab1)
+tclsh folis.tcl grade lab1 DIR [DIR ...] [-j N] [-logs LOGDIR]
+                                            grade submissions (see labs/lab1)
 tclsh folis.tcl block                       the tiny block through every check
 tclsh folis.tcl unmet                       the unmet list
-tclsh folis.tcl views                       copy the last build's small views into views/
+tclsh folis.tcl views                       copy the published small views into views/, reports/, labs/
+tclsh folis.tcl help                        the usage (also -h, --help); `make help` lists the targets
 ```
 
 With no argument or an unknown command it prints its usage and exits 1; a
 known command given wrong arguments says what is wrong and exits 1; an
 unknown cell, lab or corner is named with what exists. None of these writes a
-file. Generated files go to the run folder, `run/` (or `$FOLIS_RUN`, which
-must lie outside the repository or under a `run*` folder of it), which git
-ignores.
+file. Long steps print a line on stderr when they start and when they end,
+with their time, and each command says where its reports land.
+
+Generated files go to the run folder: `run/`, or `$FOLIS_RUN`. `$FOLIS_RUN`
+is resolved to its real path (links followed) and must lie outside the
+repository, or be `run/` or `run-NAME/` at its top (or a folder below them):
+exactly the folders `.gitignore` hides. Anything else is refused and nothing
+is written. The kit is `$PDK_ROOT/$PDK`, by default `/opt/pdk/sky130A` in both
+`folis.tcl` and the Makefile.
+
+### Publishing and interrupts
+
+`build CELL` writes into `cells/CELL/` of the run folder and stages its views
+there; only when every gate passed does it publish them (each file written
+beside its place, then renamed into it) into `views/`, `reports/` and `labs/`
+of the run folder, recording each in `views/manifest.tcl` with its SHA-256 and
+the build that made it. `views` and `block` read the published set only after
+checking it against the manifest, and refuse a set whose files were changed,
+half-published or made from other builds' measures. Each build also writes
+`cells/CELL/build.results` (its id and one line per gate), which the unmet
+list reads.
+
+Tools run under `timeout`, which puts them in a process group of their own.
+`build`, `sim`, `grade` and `block` trap SIGINT and SIGTERM (Tclx, Debian's
+`tclx8.4`, installed by `.ci/setup.sh`) and end every tool process they
+started before exiting (130 or 143); an interrupted build publishes nothing.
 
 ## Layout of the tree
 
@@ -46,7 +71,7 @@ ignores.
 | `magic/` | one Magic batch script per view: `drc.tcl`, `extract.tcl`, `lef.tcl`, `gds.tcl`; each prints `FOLIS-END <step>` as its last act |
 | `netgen/` | the Netgen LVS script |
 | `spice/` | `deck.sp.tcl`, the template of the characterisation deck (one ngspice session per cell and corner) |
-| `lib/folis/` | the Tcl package behind `folis.tcl`, a module per thing it makes: `drc`, `lvs`, `extract`, `lef`, `spice`, `liberty`, `verilog`, `grade`, `block`, `unmet`, and `build` which runs them in order |
+| `lib/folis/` | the Tcl package behind `folis.tcl`, a module per thing it makes: `drc`, `lvs`, `extract`, `lef` (with `lef_mag`, the .mag's labels), `ngspice` (the one session runner and log reader), `spice`, `liberty`, `verilog`, `grade`, `block`, `unmet`, `publish`, and `build` which runs them in order |
 | `views/` | committed small views: `lef/`, `lib/` (Liberty), `verilog/` |
 | `labs/` | a folder per lab: its handout and the reference figures its grader uses |
 | `block/` | the tiny block: RTL, SDC, and the OpenROAD, Magic and Netgen scripts |
