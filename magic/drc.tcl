@@ -10,7 +10,10 @@
 #   FOLIS_TAP     the kit's tap cell, FOLIS_KITINV the kit's inv_1
 #   FOLIS_ROWS    row names to check (default: all), see below
 # The report lists, for the lone cell and for each row, every error with its
-# rule text and box in um, and the row's count. Its last line is the sentinel.
+# rule text and box in um, and the row's count; for each row, the net of each
+# placed cell's VPWR and VGND (rails.tcl). Its last line is the sentinel.
+# The rows' flat extractions go to the folder REPORT without its extension,
+# plus .rows.
 
 set cell   $env(FOLIS_CELL)
 set magdir $env(FOLIS_MAGDIR)
@@ -19,6 +22,8 @@ set style  $env(FOLIS_STYLE)
 set tap    $env(FOLIS_TAP)
 set kitinv $env(FOLIS_KITINV)
 set kitmag [file join $env(PDK_ROOT) $env(PDK) libs.ref sky130_fd_sc_hd mag]
+set rowsdir [file rootname $report].rows
+source [file join [file dirname [info script]] rails.tcl]
 
 drc off
 snap internal
@@ -75,7 +80,8 @@ if {[drc list style] ne $style} {
     quit -noprompt
 }
 
-# Checks the current top cell; writes its errors to the report.
+# Checks the current top cell; writes its errors to the report and leaves
+# its block open (the caller writes "end NAME").
 proc check_top {name} {
     global out um
     select top cell
@@ -98,7 +104,6 @@ proc check_top {name} {
     puts $out "begin $name"
     foreach l $lines { puts $out $l }
     puts $out "count $name $n total $total"
-    puts $out "end $name"
     flush $out
 }
 
@@ -106,6 +111,7 @@ proc check_top {name} {
 # LU.2 and LU.3 are expected there and vanish in the rows).
 load $cell
 check_top lone
+puts $out "end lone"
 
 # Rows of §5.1. Each item is a cell name; widths come from FIXED_BBOX.
 proc width_of {c} {
@@ -117,9 +123,11 @@ proc width_of {c} {
 
 # orient: N (as drawn), FS (upside down: the row of a flipped site),
 #         FN (mirrored left-right in a normal row).
+# Returns the placed cells as {instance-id cell}, left to right.
 proc build_row {name items orient} {
     global ch cell out
     set widths {}
+    set ids {}
     foreach c $items { dict set widths $c [width_of $c] }
     cellname create $name
     load $name
@@ -132,13 +140,18 @@ proc build_row {name items orient} {
         set o N
         if {$orient eq "FS" || ($orient eq "FN" && $c eq $cell)} { set o $orient }
         switch $o { FS { getcell $c v } FN { getcell $c h } default { getcell $c } }
+        # A name of our own for the new (selected) instance: the flat row's
+        # labels read i<k>.VPWR, i<k>.VGND.
+        set id i[llength $ids]
+        identify $id
+        lappend ids [list $id $c]
         # The placed abutment box, read back from Magic (tool-facts: a small
         # overlap gives no DRC error, so the pitch is checked on its own).
         set ab [instance list abutment]
         puts $out "place $name $c $o [format %.3f [expr {$x*$::um}]] abut [join [lmap v $ab {format %.3f [expr {$v*$::um}]}]]"
         set x [expr {$x + $w}]
     }
-    return $x
+    return $ids
 }
 
 set rows [list \
@@ -152,8 +165,11 @@ foreach {rname items} $rows {
     foreach orient {N FS FN} {
         set n "row_${rname}_$orient"
         if {$want ne "" && $n ni $want} continue
-        build_row $n $items $orient
+        set ids [build_row $n $items $orient]
         check_top $n
+        rail_nets $n $ids
+        puts $out "end $n"
+        flush $out
     }
 }
 puts $out "FOLIS-END drc"

@@ -1,7 +1,8 @@
 # drc.tcl -- the DRC gate (Folis library specification, §5.1).
 # Runs magic/drc.tcl on a cell and reads its report. The verdict is read from
 # the report alone: every row of §5.1 must be present, finished, and hold zero
-# errors; anything missing is could-not-run.
+# errors, and in each row the VPWR and VGND of every placed cell must be one
+# net each (rails.tcl writes the nets); anything missing is could-not-run.
 
 namespace eval folis::drc {}
 
@@ -55,6 +56,9 @@ proc folis::drc::parse_report {report} {
     set nopen 0
     set rowx {}
     set height ""
+    set placed {}
+    set rails {}
+    set nets {}
     foreach l $lines {
         if {[string match "#*" $l]} continue
         if {[regexp {^ERROR (.*)$} $l -> msg]} {
@@ -95,6 +99,19 @@ proc folis::drc::parse_report {report} {
                 return [folis::result DRC cannot-run "row $r: $c placed at {$x0 $y0 $x1 $y1} um, not abutting at x = [dict get $rowx $r] um on a [format %.3f $height] um row" report $report]
             }
             dict set rowx $r $x1
+            dict lappend placed $r [list $c $x0 $x1]
+            continue
+        }
+        if {[regexp {^rail (\S+) (\d+) (\S+) (VPWR|VGND)((?: n\d+)+| none)$} $l -> r i c pin on]} {
+            if {$r ne $open} { return [folis::result DRC cannot-run "report: a rail line of row $r outside its row" report $report] }
+            if {[dict exists $rails $r $i $pin]} { return [folis::result DRC cannot-run "report: row $r names the $pin of cell $i twice" report $report] }
+            dict set rails $r $i $pin [list $c [string trim $on]]
+            continue
+        }
+        if {[regexp {^net (\S+) (n\d+) (?:(-?\d+\.\d+) (-?\d+\.\d+)|- -)$} $l -> r n a b]} {
+            if {$r ne $open} { return [folis::result DRC cannot-run "report: a net line of row $r outside its row" report $report] }
+            if {[dict exists $nets $r $n]} { return [folis::result DRC cannot-run "report: row $r lists net $n twice" report $report] }
+            dict set nets $r $n [list $a $b]
             continue
         }
         if {[regexp {^cell \S+ width \S+ height (\S+)$} $l -> height]} continue
@@ -109,16 +126,112 @@ proc folis::drc::parse_report {report} {
         if {![dict exists $rowx $r]} {
             return [folis::result DRC cannot-run "report: row $r has no placement lines" report $report]
         }
+        set why [rail_lines_missing $r [dict get $placed $r] \
+            [expr {[dict exists $rails $r] ? [dict get $rails $r] : {}}] \
+            [expr {[dict exists $nets $r] ? [dict get $nets $r] : {}}]]
+        if {$why ne ""} { return [folis::result DRC cannot-run "report: $why" report $report] }
+    }
+    # Rail nets (§5.1): one VPWR net and one VGND net per row.
+    set cuts {}
+    foreach r [rows] {
+        foreach pin {VPWR VGND} {
+            lappend cuts {*}[rail_cuts $r $pin [dict get $placed $r] [dict get $rails $r] [dict get $nets $r]]
+        }
     }
     set bad {}
     foreach r [rows] {
         if {[dict get $counts $r] > 0} { lappend bad "$r: [dict get $counts $r]" }
     }
     set rowerrs [lmap e $errors {expr {[lindex $e 0] eq "lone" ? [continue] : $e}}]
+    set why {}
     if {[llength $bad]} {
-        set first [lindex $rowerrs 0]
-        return [folis::result DRC fail "errors in [join $bad {, }]; first: [lindex $first 2] at [lindex $first 1] um" \
-            report $report counts $counts errors $rowerrs]
+        # Each rule broken, in the report's order, with its first place.
+        set rules {}
+        set first {}
+        foreach e $rowerrs {
+            lassign $e r box rule
+            if {[dict exists $rules $rule]} { dict incr rules $rule; continue }
+            dict set rules $rule 1
+            dict set first $rule "$r at $box um"
+        }
+        set rtext [lmap {rule n} $rules {format "%s (%d; first in %s)" $rule $n [dict get $first $rule]}]
+        lappend why "errors in [join $bad {, }]; rules: [join $rtext {; }]"
     }
-    return [folis::result DRC pass "0 errors in [llength [rows]] rows" report $report counts $counts errors {}]
+    if {[llength $cuts]} {
+        set cutrows [lmap r [rows] {expr {[lsearch -exact -index 0 $cuts $r] < 0 ? [continue] : $r}}]
+        lappend why "rails not one net in [join $cutrows {, }]; first: [lindex $cuts 0 0]: [lindex $cuts 0 2]"
+    }
+    if {[llength $why]} {
+        return [folis::result DRC fail [join $why "; "] \
+            report $report counts $counts errors $rowerrs cuts $cuts]
+    }
+    return [folis::result DRC pass "0 errors and one VPWR and one VGND net in each of [llength [rows]] rows" \
+        report $report counts $counts errors {} cuts {}]
+}
+
+# Row R's rail lines against its placed cells PLACED ({cell x0 x1}, left to
+# right): every placed cell's VPWR and VGND named once, with its own cell
+# name, on nets the row lists. Returns what is wrong, or "".
+proc folis::drc::rail_lines_missing {r placed rails nets} {
+    set n [llength $placed]
+    dict for {i d} $rails {
+        if {$i >= $n} { return "row $r: a rail line names cell $i, but the row places $n cells" }
+    }
+    set k 0
+    foreach p $placed {
+        set c [lindex $p 0]
+        foreach pin {VPWR VGND} {
+            if {![dict exists $rails $k $pin]} { return "row $r has no $pin net line for cell $k ($c)" }
+            lassign [dict get $rails $k $pin] rc on
+            if {$rc ne $c} { return "row $r: the $pin net line of cell $k names $rc, but $c is placed there" }
+            if {$on eq "none"} {
+                return "row $r: the $pin label of cell $k ($c) is on no li1 or metal node of the row's extraction"
+            }
+            foreach net $on {
+                if {![dict exists $nets $net]} { return "row $r: net $net of cell $k ($c) $pin has no net line" }
+            }
+        }
+        incr k
+    }
+    return ""
+}
+
+# Where PIN's rail of row R is not one net: a list of {R PIN text}, one for
+# each cell whose label is on several nets and each neighbour pair on
+# different nets, empty when the row's PIN is one net.
+proc folis::drc::rail_cuts {r pin placed rails nets} {
+    set out {}
+    set n [llength $placed]
+    for {set k 0} {$k < $n} {incr k} {
+        lassign [lindex $placed $k] c x0 x1
+        set on [lsort [lindex [dict get $rails $k $pin] 1]]
+        if {[llength $on] > 1} {
+            lappend out [list $r $pin "$pin of $c (cell $k, x = $x0 to $x1 um) is on [llength $on] nets: [net_text $nets $on]"]
+        }
+        if {$k + 1 < $n} {
+            lassign [lindex $placed $k+1] c2
+            set on2 [lsort [lindex [dict get $rails [expr {$k + 1}] $pin] 1]]
+            if {$on ne $on2} {
+                set where "at x = $x1 um"
+                if {[llength $on] == 1 && [llength $on2] == 1} {
+                    lassign [dict get $nets $on] a0 a1
+                    lassign [dict get $nets $on2] b0 b1
+                    if {$a1 ne "" && $b0 ne "" && $a1 < $b0} {
+                        set where "open from x = $a1 to $b0 um"
+                    }
+                }
+                lappend out [list $r $pin "$pin cut between $c (cell $k) and $c2 (cell [expr {$k + 1}], placed at x = $x1 um): $where; nets [net_text $nets $on] and [net_text $nets $on2]"]
+            }
+        }
+    }
+    return $out
+}
+# The nets NS with their x extents, for a reason.
+proc folis::drc::net_text {nets ns} {
+    set out {}
+    foreach n $ns {
+        lassign [dict get $nets $n] a b
+        lappend out [expr {$a eq "" ? "$n (extent not read)" : "$n (x = $a to $b um)"}]
+    }
+    return [join $out {, }]
 }
