@@ -208,6 +208,19 @@ test drc_rail_label_on_two_nets_fails {
     assert_match "rails not one net in $row; first: " [dict get $p reason]
 }
 
+# VPWR and VGND on one net (a short between the rails) fails, in that row.
+test drc_rails_joined_to_each_other_fails {
+    set text [folis::readfile [dict get [ref_result] report]]
+    set row row_tap_kitinv_cell_kitinv_tap_N
+    regexp -line "^rail $row 2 folis__inv_1 VPWR (n\\d+)\$" $text -> pwr
+    set t2 [regsub -all -line "^(rail $row \\d+ \\S+ VGND) n\\d+\$" $text "\\1 $pwr"]
+    set p [parse_text short $t2]
+    status_is $p fail
+    assert_eq [dict get $p cuts] {} "cuts"
+    assert_eq [lmap s [dict get $p shorts] {lindex $s 0}] [list $row] "rows with a short"
+    assert_match "rails joined to each other in $row; first: $row: VPWR and VGND both on $pwr \\(x = " [dict get $p reason]
+}
+
 # A layer the rail reader does not know stops the gate: it is not ignored.
 test drc_rails_unknown_layer_cannot_run {
     set r [drc_variant drc_rails_unknown_layer]

@@ -16,7 +16,9 @@ proc folis::drc::rows {} {
 }
 
 # Runs DRC on the cell NAME whose .mag is in MAGDIR; writes into OUTDIR.
-# Returns a gate result: status, reason, report, errors (row -> count).
+# Returns a gate result: status, reason, report, counts (row -> count),
+# errors ({row box rule} each), cuts ({row pin text} where a rail is not one
+# net), shorts ({row text} where VPWR and VGND share a net).
 proc folis::drc::run {name magdir outdir} {
     folis::gate DRC {
         file mkdir $outdir
@@ -131,11 +133,17 @@ proc folis::drc::parse_report {report} {
             [expr {[dict exists $nets $r] ? [dict get $nets $r] : {}}]]
         if {$why ne ""} { return [folis::result DRC cannot-run "report: $why" report $report] }
     }
-    # Rail nets (§5.1): one VPWR net and one VGND net per row.
+    # Rail nets (§5.1): one VPWR net and one VGND net per row, two nets.
     set cuts {}
+    set shorts {}
     foreach r [rows] {
         foreach pin {VPWR VGND} {
             lappend cuts {*}[rail_cuts $r $pin [dict get $placed $r] [dict get $rails $r] [dict get $nets $r]]
+            set railnets($pin) [lsort -unique [concat {*}[lmap {k d} [dict get $rails $r] {lindex [dict get $d $pin] 1}]]]
+        }
+        set both [lmap n $railnets(VPWR) {expr {$n in $railnets(VGND) ? $n : [continue]}}]
+        if {[llength $both]} {
+            lappend shorts [list $r "VPWR and VGND both on [net_text [dict get $nets $r] $both]"]
         }
     }
     set bad {}
@@ -161,12 +169,15 @@ proc folis::drc::parse_report {report} {
         set cutrows [lmap r [rows] {expr {[lsearch -exact -index 0 $cuts $r] < 0 ? [continue] : $r}}]
         lappend why "rails not one net in [join $cutrows {, }]; first: [lindex $cuts 0 0]: [lindex $cuts 0 2]"
     }
+    if {[llength $shorts]} {
+        lappend why "rails joined to each other in [join [lmap s $shorts {lindex $s 0}] {, }]; first: [lindex $shorts 0 0]: [lindex $shorts 0 1]"
+    }
     if {[llength $why]} {
         return [folis::result DRC fail [join $why "; "] \
-            report $report counts $counts errors $rowerrs cuts $cuts]
+            report $report counts $counts errors $rowerrs cuts $cuts shorts $shorts]
     }
     return [folis::result DRC pass "0 errors and one VPWR and one VGND net in each of [llength [rows]] rows" \
-        report $report counts $counts errors {} cuts {}]
+        report $report counts $counts errors {} cuts {} shorts {}]
 }
 
 # Row R's rail lines against its placed cells PLACED ({cell x0 x1}, left to
