@@ -68,7 +68,7 @@ started before exiting (130 or 143); an interrupted build publishes nothing.
 | folder | what it holds |
 | --- | --- |
 | `cells/<cell>/` | a cell's sources: `folis__<cell>.mag` (layout), `.cdl` (hand-written netlist), `cell.tcl` (function and pins as data), `README.md` (function, pins, kit twin, sizing) |
-| `magic/` | one Magic batch script per view: `drc.tcl`, `extract.tcl`, `lef.tcl`, `gds.tcl`; each prints `FOLIS-END <step>` as its last act |
+| `magic/` | one Magic batch script per view: `drc.tcl` (with `rails.tcl`, sourced by it: each row's VPWR/VGND nets from its li1-and-metal extraction), `extract.tcl`, `lef.tcl`, `gds.tcl`; each prints `FOLIS-END <step>` as its last act |
 | `netgen/` | the Netgen LVS script |
 | `spice/` | `deck.sp.tcl`, the template of the characterisation deck (one ngspice session per cell and corner) |
 | `lib/folis/` | the Tcl package behind `folis.tcl`, a module per thing it makes: `drc`, `lvs`, `extract`, `lef` (with `lef_mag`, the .mag's labels), `ngspice` (the one session runner and log reader), `spice`, `liberty`, `verilog`, `grade`, `block`, `unmet`, `publish`, and `build` which runs them in order |
