@@ -11,10 +11,11 @@
 #   FOLIS_TRACKS    "layer xoff xpitch yoff ypitch ..." (the kit's tracks)
 #   FOLIS_RCX       "corner rules-file ..." : one SPEF per corner
 #   FOLIS_OUT       output folder: TOP.def, TOP.pg.v (with power pins, fill
-#                   and tap removed), TOP.sta.v (no power pins, no fill or
-#                   tap), TOP.full.v, TOP.CORNER.spef, TOP.route.drc
-# Prints "folis: NAME VALUE" lines the caller reads (placed masters, the RC
-# rules of each SPEF), then FOLIS-END openroad.
+#                   and tap removed), TOP.full.v, TOP.CORNER.spef,
+#                   TOP.route.drc (the timing netlist TOP.sta.v is written
+#                   from TOP.def by block/timing_netlist.tcl)
+# Prints "folis: NAME VALUE" lines the caller reads (placed masters, each
+# SPEF written), then FOLIS-END openroad.
 set top  $::env(FOLIS_TOP)
 set out  $::env(FOLIS_OUT)
 set tap  $::env(FOLIS_TAP)
@@ -72,16 +73,17 @@ check_placement -verbose
 write_def [file join $out $top.def]
 write_verilog -include_pwr_gnd [file join $out $top.full.v]
 write_verilog -include_pwr_gnd -remove_cells [list $tap $fill] [file join $out $top.pg.v]
-write_verilog -remove_cells [list $tap $fill] [file join $out $top.sta.v]
 
-# Parasitics: one SPEF per corner, each with its own RC rules.
+# Parasitics: one SPEF per corner, each with its own RC rules. After each
+# write_spef, the line "folis: spef CORNER FILE" names the SPEF; the caller
+# takes its rules from OpenROAD's own "Reading extraction model file" line
+# before it (one extraction per SPEF), never from this script's word.
 define_process_corner -ext_model_index 0 X
-# After each write_spef, the line "folis: spef CORNER RULES" names the rules
-# that SPEF was extracted with (the caller checks them against corner_rc).
 foreach {corner rules} $::env(FOLIS_RCX) {
     extract_parasitics -ext_model_file $rules
-    write_spef [file join $out $top.$corner.spef]
-    puts "folis: spef $corner $rules"
+    set spef [file join $out $top.$corner.spef]
+    write_spef $spef
+    puts "folis: spef $corner $spef"
 }
 
 set block [ord::get_db_block]

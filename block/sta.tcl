@@ -7,6 +7,10 @@
 #   FOLIS_CORNER (name, for the report).
 # Prints OpenSTA's parasitic annotation report between the lines
 #   folis: annotation begin / folis: annotation end
+# then OpenSTA's check_setup report (unconstrained endpoints, ports missing
+# an input or output delay, combinational loops) between
+#   folis: check_setup begin / folis: check_setup end CLEAN
+# (CLEAN: check_setup's own answer, 1 when it found nothing),
 # then the timing reports, then lines the caller reads:
 #   folis: endpoints N unconstrained M
 #   folis: worst_slack max VALUE
@@ -20,11 +24,14 @@ link_design $env(FOLIS_TOP)
 foreach f $env(FOLIS_SDC) { read_sdc -echo $f }
 read_spef $env(FOLIS_SPEF)
 # read_spef only warns on a net it cannot find, and OpenSTA times such a net
-# without parasitics: the caller reads this report (every signal net's
-# driver annotated; the power ports VPWR and VGND may be unannotated).
+# without parasitics: the caller reads this report (every driver annotated;
+# the timing netlist has no power port).
 puts "folis: annotation begin"
 report_parasitic_annotation -report_unannotated
 puts "folis: annotation end"
+puts "folis: check_setup begin"
+set clean [check_setup -verbose -unconstrained_endpoints -no_input_delay -no_output_delay -loops]
+puts "folis: check_setup end $clean"
 puts "folis: corner $env(FOLIS_CORNER)"
 report_checks -path_delay max -group_path_count 100 -fields {slew cap input_pins} -digits 3
 report_checks -path_delay min -digits 3

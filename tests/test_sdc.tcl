@@ -41,8 +41,20 @@ proc read_sdc_values {files} {
             }
             return [list $o $pos]
         }
+        # all_inputs and all_outputs hold every port of that direction, the
+        # inout power ports VPWR and VGND included; the signal ports are
+        # those whose direction is input, or output (OpenSTA's -filter).
         proc all_inputs {} { return ALL_INPUTS }
         proc all_outputs {} { return ALL_OUTPUTS }
+        proc get_ports {args} {
+            if {[llength $args] == 3 && [lindex $args 0] eq "-filter" && [lindex $args 2] eq "*"} {
+                switch -- [lindex $args 1] {
+                    "direction == input"  { return SIGNAL_INPUTS }
+                    "direction == output" { return SIGNAL_OUTPUTS }
+                }
+            }
+            error "get_ports $args: a form this recorder does not know"
+        }
         proc current_design {} { return DESIGN }
         proc create_clock {args} {
             lassign [opts create_clock {-name 1 -period 1 -waveform 1} $args] o pos
@@ -59,23 +71,23 @@ proc read_sdc_values {files} {
             no_min_max set_input_delay $args
             lassign [opts set_input_delay {-clock 1} $args] o pos
             lassign $pos v obj
-            if {$obj ne "ALL_INPUTS"} { error "set_input_delay on $obj, not on every input" }
             dict set ::rec input_delay $v; dict set ::rec input_delay_clock [dict get $o -clock]
+            dict set ::rec on input_delay $obj
         }
         proc set_output_delay {args} {
             no_min_max set_output_delay $args
             lassign [opts set_output_delay {-clock 1} $args] o pos
             lassign $pos v obj
-            if {$obj ne "ALL_OUTPUTS"} { error "set_output_delay on $obj, not on every output" }
             dict set ::rec output_delay $v; dict set ::rec output_delay_clock [dict get $o -clock]
+            dict set ::rec on output_delay $obj
         }
         proc set_input_transition {v obj} {
-            if {$obj ne "ALL_INPUTS"} { error "set_input_transition on $obj" }
             dict set ::rec input_transition $v
+            dict set ::rec on input_transition $obj
         }
         proc set_load {v obj} {
-            if {$obj ne "ALL_OUTPUTS"} { error "set_load on $obj" }
             dict set ::rec output_load $v
+            dict set ::rec on output_load $obj
         }
         proc set_timing_derate {args} {
             lassign [opts set_timing_derate {-late 0 -early 0 -cell_delay 0 -net_delay 0} $args] o pos
@@ -116,6 +128,13 @@ proc sdc_differences {rec spec} {
     }
     if {![dict exists $rec clock] || [dict get $rec clock] ne [dict get $sdc clock]} { lappend why "clock name" }
     if {[dict exists $rec clock_source]} { lappend why "the clock has a source port: [dict get $rec clock_source]" }
+    # §10: every input (output) has its delay; the input transition and the
+    # load apply to the signal ports only.
+    foreach {k want} {input_delay SIGNAL_INPUTS output_delay SIGNAL_OUTPUTS input_transition SIGNAL_INPUTS output_load SIGNAL_OUTPUTS} {
+        if {![dict exists $rec on $k]} continue
+        set got [dict get $rec on $k]
+        if {$got ne $want} { lappend why "$k on $got, want the signal ports ($want)" }
+    }
     foreach k {input_delay_clock output_delay_clock} {
         if {![dict exists $rec $k] || [dict get $rec $k] ne [dict get $sdc clock]} { lappend why "$k is not [dict get $sdc clock]" }
     }
@@ -145,23 +164,166 @@ test sdc_derates_limits_match_spec {
     assert_eq $why {} "differences"
 }
 
-test sdc_corner_rc_pairs_match_spec {
-    set spec [spec_values]
-    set used [folis::block::corner_rc]
+# ---- what the block run used --------------------------------------------
+# `tclsh folis.tcl block` once, in this test file's run folder; the cases
+# below read its OpenROAD log and its powered netlist.
+proc block_run {} {
+    if {![info exists ::S(block)]} {
+        set ::S(block) [folis_cmd block]
+        foreach l [split [lindex $::S(block) 1] \n] {
+            if {[regexp {^(pnr|sta-\S+)\s} $l]} { puts "  | $l" }
+        }
+    }
+    return $::S(block)
+}
+proc block_out {} { return [folis::rundir block tiny] }
+
+# The RC rules OpenROAD read for each SPEF, from its log: for each line
+# "folis: spef CORNER FILE" (block/openroad.tcl, after each write_spef),
+# the extraction model file of OpenROAD's last "[INFO RCX-0435] Reading
+# extraction model file F ..." line before it. Read here, apart from
+# folis::block's own reader.
+proc rc_rules_read {log} {
+    set used {}
+    set last ""
+    foreach l [split [folis::readfile $log] \n] {
+        if {[regexp {^\[INFO RCX-0435\] Reading extraction model file (\S+) } $l -> m]} { set last $m; continue }
+        if {[regexp {^folis: spef (\S+) } $l -> c]} {
+            if {$last eq ""} { error "$log: no extraction model file read before the SPEF of $c" }
+            if {[dict exists $used $c]} { error "$log: two SPEFs of $c" }
+            dict set used $c $last
+            set last ""
+        }
+    }
+    if {[dict size $used] == 0} { error "$log: no 'folis: spef' line" }
+    return $used
+}
+
+# USED (corner -> rules file) against the specification's timing corners
+# and their corner_rc, rc_rules (the shared values file) under the kit's
+# libs.tech/openlane. Returns the differences.
+proc rc_differences {used spec} {
     set want {}
     dict for {c d} [dict get $spec corners] {
-        if {"timing" in [dict get $d use]} { lappend want $c }
+        if {"timing" in [dict get $d use]} { dict set want $c [dict get $spec corner_rc $c] }
     }
-    assert_eq [dict keys $used] $want "timing corners the block uses"
-    dict for {c p} $used {
-        lassign $p rc rules
-        assert_eq $rc [dict get $spec corner_rc $c] "RC of $c"
-        assert_eq [file tail $rules] [dict get $spec rc_rules $rc] "rules file of $c"
-        assert_eq [file tail [file dirname $rules]] openlane "rules folder of $c"
-        assert {[file readable $rules]} "kit rules file $rules"
+    set why {}
+    dict for {c rc} $want {
+        if {![dict exists $used $c]} { lappend why "no SPEF of $c"; continue }
+        set wf [file join [folis::pdk] libs.tech openlane [dict get $spec rc_rules $rc]]
+        set f [dict get $used $c]
+        if {[file normalize $f] ne [file normalize $wf]} {
+            lappend why "$c extracted with [file tail $f], the specification's $rc rules are [file tail $wf]"
+        }
     }
-    # The tt and ss corners must not share one RC file (nom and max differ).
-    assert {[lindex [dict get $used tt_025C_0v45] 1] ne [lindex [dict get $used ss_025C_0v45] 1]} "tt and ss use one RC file"
+    dict for {c f} $used {
+        if {![dict exists $want $c]} { lappend why "a SPEF of $c, not a timing corner" }
+    }
+    return $why
+}
+
+test sdc_corner_rc_used_by_block_run_match_spec {
+    block_run
+    set log [file join [block_out] pnr openroad.log]
+    set used [rc_rules_read $log]
+    assert_eq [rc_differences $used [spec_values]] {} "RC rules OpenROAD read ($log)"
+    assert {[dict get $used tt_025C_0v45] ne [dict get $used ss_025C_0v45]} "tt and ss extracted with one rules file"
+    dict for {c f} $used {
+        set spef [file join [block_out] pnr tiny.$c.spef]
+        assert {[regexp -line {^\*D_NET } [folis::readfile $spef]]} "$spef holds no *D_NET"
+    }
+}
+
+# OpenROAD run on the block run's netlist with a copy of block/ patched so
+# that ss_025C_0v45 (or every corner) is extracted with another corner's
+# rules: the log reader above and the pnr step both see it.
+foreach {tag patch} {
+    ss_nom  block_openroad_rc_ss_nom.patch
+    swapped block_openroad_rc_swapped.patch
+} {
+    test sdc_corner_rc_planted_${tag}_fails [string map [list @T $tag @P $patch] {
+        block_run
+        set d [scratch rc_@T]
+        set src [apply_patch @P [file join $::T(root) block] [file join $d block]]
+        set out [file join $d pnr]
+        file mkdir $out
+        file copy [file join [block_out] pnr tiny.syn.v] $out
+        set lefs [lsort [glob [file join [block_out] views *.lef]]]
+        set r [folis::block::pnr [folis::block::design] [folis::block::liberty tt_025C_0v45] $lefs $out [file join $src openroad.tcl]]
+        set why [rc_differences [rc_rules_read [file join $out openroad.log]] [spec_values]]
+        assert {[lsearch -glob $why "ss_025C_0v45 extracted with *nom*"] >= 0} "ss with nom rules must differ from the specification's: $why"
+        assert_eq [dict get $r status] fail "the pnr step: [dict get $r reason]"
+        assert_match {SPEF of ss_025C_0v45 was extracted with \S+nom} [dict get $r reason] "the pnr step's reason"
+    }]
+}
+
+# ---- the port commands in OpenSTA ----------------------------------------
+# OpenSTA on the block run's powered netlist (TOP.pg.v: the ports VPWR and
+# VGND are there, inout) reads the SDC files and writes back what it holds
+# (write_sdc). Returns {dirs cmds}: port -> direction, and command -> the
+# ports it was written for.
+proc sta_port_constraints {tag sdcs} {
+    set d [scratch ports_$tag]
+    set w [file join $d written.sdc]
+    set s [folis::writefile [file join $d ports.tcl] [string map [list @LIB [folis::block::liberty tt_025C_0v45] \
+        @NET [file join [block_out] pnr tiny.pg.v] @SDC $sdcs @W $w] {
+read_liberty {@LIB}
+read_verilog {@NET}
+link_design tiny
+foreach p [get_ports *] { puts "folis: port [get_full_name $p] [get_property $p direction]" }
+foreach f {@SDC} { read_sdc $f }
+write_sdc -no_timestamp {@W}
+puts "FOLIS-END ports"
+}]]
+    set t [folis::run [file join $d ports.log] [list [folis::tool sta] -no_init -exit $s]]
+    folis::require_sentinel $t ports [file join $d ports.log]
+    set dirs {}
+    foreach {- p dir} [regexp -all -inline -line {^folis: port (\S+) (\S+)$} $t] { dict set dirs $p $dir }
+    set cmds {}
+    foreach l [split [folis::readfile $w] \n] {
+        if {[regexp {^(set_input_delay|set_output_delay|set_input_transition|set_load) .*\[get_ports \{([^\}]+)\}\]\s*$} $l -> c p]} {
+            dict lappend cmds $c $p
+        }
+    }
+    return [list $dirs $cmds]
+}
+
+# The differences from §10: set_input_delay and set_input_transition on
+# exactly the input ports, set_output_delay and set_load on exactly the
+# output ports; never an inout (power) port.
+proc port_differences {dirs cmds} {
+    set ins {}; set outs {}
+    dict for {p dir} $dirs {
+        if {$dir eq "input"} { lappend ins $p } elseif {$dir eq "output"} { lappend outs $p }
+    }
+    set why {}
+    foreach {c want} [list set_input_delay $ins set_input_transition $ins set_output_delay $outs set_load $outs] {
+        set got [expr {[dict exists $cmds $c] ? [dict get $cmds $c] : {}}]
+        if {[lsort $got] ne [lsort $want]} { lappend why "$c on {[lsort $got]}, want {[lsort $want]}" }
+    }
+    return $why
+}
+
+test sdc_port_commands_on_signal_ports_in_opensta {
+    block_run
+    lassign [sta_port_constraints same [block_sdc_files]] dirs cmds
+    assert_eq [lsort [dict keys [dict filter $dirs value bidirect]]] {VGND VPWR} "the powered netlist's inout ports"
+    assert_eq [port_differences $dirs $cmds] {} "ports of each command"
+}
+
+# Planted: set_input_transition and set_load on [all_inputs] and
+# [all_outputs], which hold VPWR and VGND.
+test sdc_planted_transition_load_on_all_ports_fails {
+    block_run
+    set d [scratch all_ports]
+    lassign [block_sdc_files] sdc signoff
+    set src [apply_patch block_tiny_transition_all_ports.patch [file dirname $sdc] [file join $d tiny]]
+    set files [list [file join $src tiny.sdc] $signoff]
+    lassign [sta_port_constraints all $files] dirs cmds
+    set why [port_differences $dirs $cmds]
+    assert {[lsearch -glob $why "set_input_transition on *VPWR*"] >= 0 && [lsearch -glob $why "set_load on *VGND*"] >= 0} "OpenSTA: $why"
+    set why [sdc_differences [read_sdc_values $files] [spec_values]]
+    assert {[lsearch -glob $why "input_transition on ALL_INPUTS*"] >= 0 && [lsearch -glob $why "output_load on ALL_OUTPUTS*"] >= 0} "recorder: $why"
 }
 
 # Planted: the period 1 % off, each way: a patch on a copy of block/tiny.

@@ -10,18 +10,21 @@
 #            folis__inv_1 must be !A); the netlist's cells are counted
 #   pnr      OpenROAD: floorplan, taps, power grid, pins, placement, routing
 #            (0 violations), fill, DEF, netlists, SPEF at each corner's RC
-#            (the RC rules of each SPEF, as the script names them, must be
-#            corner_rc's)
+#            (the RC rules OpenROAD's log says it read for each SPEF must be
+#            corner_rc's); then the timing netlist, signal ports only, from
+#            the DEF (block/timing_netlist.tcl)
 #   merge    Magic: the block GDS from the DEF and the cells' GDS
 #   drc      Magic drc(full) on the merged GDS: 0 errors, each one listed
 #   lvs      Magic extraction of the merged GDS against the OpenROAD netlist
 #            with power pins, over the cells' CDLs (Netgen)
 #   sta-C    OpenSTA at library corner C with the SPEF of C's RC rules:
-#            every signal net's driver annotated from the SPEF, setup met
-#            (worst slack >= 0), no limit violated
+#            every driver annotated from the SPEF, no unconstrained endpoint
+#            (check_setup), setup met (worst slack >= 0), no limit violated
 # main first empties the block's run folder (run/block/tiny/, that folder
-# only), then prints one line per step (step, status, reason) and returns 0
-# when every step passed, 1 when any failed, 2 when any could not run.
+# only), then prints one line per step (step, status, reason), then where
+# the DEF, GDS and reports are, and returns 0 when every step passed, 1
+# when any failed, 2 when any could not run. Each step's start and end,
+# with its time, go to stderr ("[block] STEP ..." / "... done in T s").
 
 namespace eval folis::block {}
 
@@ -292,38 +295,63 @@ proc folis::block::placed_verdict {text cells others} {
     return [folis::result pnr pass "placed [join [lmap {m n} $masters {set x "$n $m"}] {, }]"]
 }
 
-# The RC rules of each SPEF, from the OpenROAD script's "folis: spef CORNER
-# RULES" lines (one after each write_spef), against RC (corner_rc's dict):
-# one line per corner of RC, naming that corner's rules file, and no other.
-proc folis::block::spef_rules_verdict {text rc} {
+# The RC rules each SPEF was extracted with, as OpenROAD's own log says
+# them: the OpenROAD script prints "folis: spef CORNER FILE" after each
+# write_spef, and the rules of that SPEF are the one extraction model file
+# OpenROAD read since the previous such line ("[INFO RCX-0435] Reading
+# extraction model file RULES ..."). Returns a dict corner -> rules; a
+# line not understood, a SPEF line for a corner named twice, or a SPEF
+# with no or several model files read before it is a could-not-run error.
+proc folis::block::spef_rules_used {text} {
     set got {}
+    set read {}
     foreach l [split $text \n] {
-        if {![string match "folis: spef*" $l]} continue
-        if {![regexp {^folis: spef (\S+) (\S+)$} $l -> c rules]} {
-            return [folis::result pnr cannot-run "OpenROAD's log: SPEF line not understood: $l"]
+        if {[string match {\[INFO RCX-0435\]*} $l]} {
+            if {![regexp {^\[INFO RCX-0435\] Reading extraction model file (\S+) \.\.\.$} $l -> m]} {
+                error "OpenROAD's log: extraction model line not understood: $l" {} {FOLIS CANNOTRUN}
+            }
+            lappend read $m
+            continue
         }
-        if {[dict exists $got $c]} { return [folis::result pnr cannot-run "OpenROAD's log: two SPEF lines for $c"] }
-        dict set got $c $rules
+        if {![string match "folis: spef*" $l]} continue
+        if {![regexp {^folis: spef (\S+) (\S+\.spef)$} $l -> c f] || ![string match "*.$c.spef" $f]} {
+            error "OpenROAD's log: SPEF line not understood: $l (want 'folis: spef CORNER FILE.CORNER.spef')" {} {FOLIS CANNOTRUN}
+        }
+        if {[dict exists $got $c]} { error "OpenROAD's log: two SPEF lines for $c" {} {FOLIS CANNOTRUN} }
+        if {[llength $read] != 1} {
+            error "OpenROAD's log: [llength $read] extraction model files read before the SPEF of $c ([join $read {, }]), want 1" \
+                {} {FOLIS CANNOTRUN}
+        }
+        dict set got $c [lindex $read 0]
+        set read {}
     }
+    return $got
+}
+
+# The RC rules of each SPEF (spef_rules_used on the text of OpenROAD's log)
+# against RC (corner_rc's dict): a SPEF for each corner of RC, extracted
+# with that corner's rules file, and no SPEF of another corner.
+proc folis::block::spef_rules_verdict {text rc} {
+    if {[catch {spef_rules_used $text} got]} { return [folis::result pnr cannot-run $got] }
     set why {}
     set done {}
     dict for {c p} $rc {
         if {![dict exists $got $c]} {
-            return [folis::result pnr cannot-run "OpenROAD's log names no RC rules for the SPEF of $c (no 'folis: spef $c RULES' line)"]
+            return [folis::result pnr cannot-run "OpenROAD's log shows no SPEF of $c (no 'folis: spef $c FILE' line)"]
         }
         set want [lindex $p 1]
         set r [dict get $got $c]
         if {[file normalize $r] ne [file normalize $want]} {
-            lappend why "the SPEF of $c was written with $r, corner_rc gives $want"
+            lappend why "the SPEF of $c was extracted with $r (OpenROAD's log), corner_rc gives $want"
         } else {
             lappend done "$c [lindex $p 0]"
         }
     }
     dict for {c r} $got {
-        if {![dict exists $rc $c]} { lappend why "a SPEF line for $c, a corner corner_rc does not hold" }
+        if {![dict exists $rc $c]} { lappend why "a SPEF of $c, a corner corner_rc does not hold" }
     }
     if {[llength $why]} { return [folis::result pnr fail [join $why {; }]] }
-    return [folis::result pnr pass "SPEF RC rules [join $done {, }]"]
+    return [folis::result pnr pass "SPEF RC rules [join $done {, }] (as OpenROAD read them)"]
 }
 
 # SCRIPT: the OpenROAD script (block/openroad.tcl unless given).
@@ -331,7 +359,7 @@ proc folis::block::pnr {d lib lefs out {script ""}} {
     if {$script eq ""} { set script [file join [folis::root] block openroad.tcl] }
     folis::gate pnr {
         set top [dict get $d top]
-        set outs [list $top.def $top.pg.v $top.sta.v $top.full.v $top.route.drc]
+        set outs [list $top.def $top.pg.v $top.full.v $top.route.drc]
         set rcx {}
         dict for {c p} [corner_rc] {
             lassign $p rc rules
@@ -339,22 +367,36 @@ proc folis::block::pnr {d lib lefs out {script ""}} {
             lappend rcx $c $rules
             lappend outs $top.$c.spef
         }
+        set stav [file join $out $top.sta.v]
         foreach f $outs { file delete -force [file join $out $f] }
+        file delete -force $stav
         set hd [file join libs.ref sky130_fd_sc_hd]
         set log [file join $out openroad.log]
+        set openroad [folis::tool openroad]
+        set tlef [folis::pdkfile {*}$hd techlef sky130_fd_sc_hd__nom.tlef]
+        set taplef [folis::pdkfile {*}$hd lef sky130_fd_sc_hd.lef]
+        set tap [folis::spec tap_cell]
+        set fill [folis::cellname [dict get $d fill]]
         set text [folis::run $log \
-            [list [folis::tool openroad] -no_init -no_splash -threads 2 -exit $script] \
+            [list $openroad -no_init -no_splash -threads 2 -exit $script] \
             -env [dict create FOLIS_TOP $top FOLIS_NETLIST [file join $out $top.syn.v] \
-                FOLIS_TLEF [folis::pdkfile {*}$hd techlef sky130_fd_sc_hd__nom.tlef] \
-                FOLIS_TAPLEF [folis::pdkfile {*}$hd lef sky130_fd_sc_hd.lef] \
+                FOLIS_TLEF $tlef FOLIS_TAPLEF $taplef \
                 FOLIS_LEFS $lefs FOLIS_LIB $lib FOLIS_SDC [lindex [dict get $d sdc] 0] \
-                FOLIS_TAP [folis::spec tap_cell] FOLIS_FILL [folis::cellname [dict get $d fill]] \
+                FOLIS_TAP $tap FOLIS_FILL $fill \
                 FOLIS_DIE [dict get $d die] FOLIS_CORE [dict get $d core] \
                 FOLIS_TRACKS [tracks] FOLIS_RCX $rcx FOLIS_OUT $out]]
         folis::require_sentinel $text openroad $log
         foreach f $outs {
             if {![file exists [file join $out $f]]} { error "OpenROAD did not write [file join $out $f]" {} {FOLIS CANNOTRUN} }
         }
+        # The timing netlist, signal ports only, from the DEF.
+        set tlog [file join $out timing_netlist.log]
+        set ttext [folis::run $tlog \
+            [list $openroad -no_init -no_splash -exit [file join [file dirname $script] timing_netlist.tcl]] \
+            -env [dict create FOLIS_TOP $top FOLIS_TLEF $tlef FOLIS_TAPLEF $taplef FOLIS_LEFS $lefs \
+                FOLIS_LIB $lib FOLIS_DEF [file join $out $top.def] FOLIS_TAP $tap FOLIS_FILL $fill FOLIS_OUT $stav]]
+        folis::require_sentinel $ttext timingnet $tlog
+        if {![file exists $stav]} { error "OpenROAD did not write $stav (log $tlog)" {} {FOLIS CANNOTRUN} }
         dict for {c p} [corner_rc] {
             set s [file join $out $top.$c.spef]
             if {![regexp -line {^\*D_NET } [folis::readfile $s]]} {
@@ -380,6 +422,11 @@ proc folis::block::pnr {d lib lefs out {script ""}} {
 proc folis::block::merge {d def gdslist out} {
     folis::gate merge {
         set top [dict get $d top]
+        foreach f [concat $gdslist [list $def]] {
+            if {![file readable $f]} {
+                error "merge input missing: $f (the views and pnr steps write it; rerun the block)" {} {FOLIS CANNOTRUN}
+            }
+        }
         set gds [file join $out $top.gds]
         file delete -force $gds
         magic merge.tcl [file join $out merge.log] [dict create FOLIS_TOP $top FOLIS_DEF $def \
@@ -444,11 +491,18 @@ proc folis::block::drc {top gds out} {
 
 # ---- lvs -----------------------------------------------------------------
 
-# Netgen's verdict for a block: the text after the last "Final result:"
-# starts "Circuits match uniquely." with no property errors; in the JSON the
-# top cell has no bad nets, elements or properties and equal pin sets. The
-# top's port order is the netlist's own (§2's order applies to cells).
-proc folis::block::lvs_verdict {report json} {
+# Netgen's verdict for the block TOP: the text after the last "Final
+# result:" starts "Circuits match uniquely." with no property errors; in
+# the JSON the top cell compared is TOP on both sides (as folis::lvs does
+# for a cell) and has no bad nets, elements or properties and equal pin
+# sets. The top's port order is the netlist's own (§2's order applies to
+# cells). A report or JSON missing or not understood: could not run.
+proc folis::block::lvs_verdict {top report json} {
+    foreach f [list $report $json] {
+        if {![file readable $f]} {
+            return [folis::result lvs cannot-run "Netgen's result $f is missing (rerun the block; lvs.log beside it says why)" report $report]
+        }
+    }
     set text [folis::readfile $report]
     set i [string last "Final result:" $text]
     if {$i < 0} { return [folis::result lvs cannot-run "no 'Final result:' in $report" report $report] }
@@ -464,8 +518,11 @@ proc folis::block::lvs_verdict {report json} {
         return [folis::result lvs cannot-run "$json is not JSON: $j" report $report]
     }
     set topd [lindex $j end]
-    if {[catch {dict get $topd name}] || ![dict exists $topd pins]} {
+    if {[catch {dict get $topd name} names] || ![dict exists $topd pins]} {
         return [folis::result lvs cannot-run "$json: the top cell has no name or pins" report $report]
+    }
+    if {$names ne [list $top $top]} {
+        return [folis::result lvs cannot-run "$json: the top cell compared is {$names}, not $top on both sides" report $report]
     }
     foreach k {badnets badelements properties} {
         if {[dict exists $topd $k] && [llength [dict get $topd $k]] > 0} { lappend why "Netgen JSON: $k not empty" }
@@ -473,14 +530,17 @@ proc folis::block::lvs_verdict {report json} {
     lassign [dict get $topd pins] p1 p2
     if {[lsort $p1] ne [lsort $p2]} { lappend why "pin sets differ: layout {$p1}, reference {$p2}" }
     if {[llength $why]} { return [folis::result lvs fail [join $why {; }] report $report] }
-    return [folis::result lvs pass "circuits match uniquely, no property errors ([llength $p1] pins)" report $report]
+    return [folis::result lvs pass "$top: circuits match uniquely, no property errors ([llength $p1] pins)" report $report]
 }
 
 # Extracts the merged GDS (Magic) and compares it with the reference
-# Verilog netlist over the cells' CDLs (Netgen).
-proc folis::block::lvs {top gds verilog cdls out} {
+# Verilog netlist over the cells' CDLs (Netgen). SCRIPT: the Netgen
+# script (block/lvs.tcl unless given).
+proc folis::block::lvs {top gds verilog cdls out {script ""}} {
     package require json
+    if {$script eq ""} { set script [file join [folis::root] block lvs.tcl] }
     folis::gate lvs {
+        set netgen [folis::tool netgen]
         set lay [file join $out $top.lvs.spice]
         set report [file join $out $top.lvs.rpt]
         set json [file join $out $top.lvs.json]
@@ -492,35 +552,34 @@ proc folis::block::lvs {top gds verilog cdls out} {
             error "extraction: $lay has no .subckt $top line or no device" {} {FOLIS CANNOTRUN}
         }
         set log [file join $out lvs.log]
-        set text [folis::run $log [list [folis::tool netgen] -batch source [file join [folis::root] block lvs.tcl]] \
+        set text [folis::run $log [list $netgen -batch source $script] \
             -env [dict create FOLIS_LAYOUT $lay FOLIS_VERILOG $verilog FOLIS_CDLS $cdls FOLIS_TOP $top \
                 FOLIS_SETUP [folis::pdkfile libs.tech netgen $::env(PDK)_setup.tcl] FOLIS_REPORT $report]]
         folis::require_sentinel $text blocklvs $log
-        lvs_verdict $report $json
+        lvs_verdict $top $report $json
     }
 }
 
 # ---- sta -----------------------------------------------------------------
 
 # Reads an OpenSTA log of block/sta.tcl. The verdict: the SPEF annotates
-# every signal net's driver (else could-not-run), every output has a
-# constrained path, the worst slack (the least of the per-output slacks,
+# every driver (else could-not-run), OpenSTA's check_setup lists nothing
+# (no unconstrained endpoint, no port without its I/O delay, no loop),
+# every output has a constrained path, the worst slack (the least of the per-output slacks,
 # which must agree with OpenSTA's own worst slack) is >= 0, and no limit is
 # violated: each violator count 0 and each limit check's worst slack >= 0.
 proc folis::block::finite {x} {
     expr {[string is double -strict $x] && $x == $x && abs($x) < 1e30}
 }
 
-# Drivers that may be unannotated: the power ports (no SPEF net).
-proc folis::block::unannotated_ok {} { return {VPWR VGND} }
-
 # OpenSTA's `report_parasitic_annotation -report_unannotated` between the
 # lines "folis: annotation begin" and "folis: annotation end" of TEXT:
 #   Found N unannotated drivers.            then N lines " DRIVER"
 #   Found M partially unannotated drivers.  then per driver " DRIVER" and
 #                                           its unannotated loads "  LOAD"
-# Returns "" when every driver but unannotated_ok's is fully annotated,
-# else an error message; a report missing or not understood is an error too.
+# Returns "" when every driver is fully annotated (§10: no unannotated
+# net; no driver is let through, power ports included), else an error
+# message; a report missing or not understood is an error too.
 proc folis::block::annotation_problem {text log} {
     set b [regexp -all -line {^folis: annotation begin$} $text]
     set e [regexp -all -line {^folis: annotation end$} $text]
@@ -549,13 +608,53 @@ proc folis::block::annotation_problem {text log} {
     if {[llength $un] != $nun || [llength $part] != $npart} {
         return "parasitic annotation report: counts $nun and $npart, [llength $un] and [llength $part] drivers listed ($log)"
     }
-    set bad {}
-    foreach p $un { if {$p ni [unannotated_ok]} { lappend bad $p } }
     set why {}
-    if {[llength $bad]} { lappend why "the SPEF annotates no net of [join $bad {, }]" }
+    if {[llength $un]} { lappend why "the SPEF annotates no net of [join $un {, }]" }
     if {[llength $part]} { lappend why "the SPEF annotates the nets of [join $part {, }] in part" }
     if {[llength $why]} { return "[join $why {; }]: OpenSTA timed them without their parasitics ($log)" }
     return ""
+}
+
+# OpenSTA's check_setup report between "folis: check_setup begin" and
+# "folis: check_setup end CLEAN" of TEXT: blocks of
+#   Warning: There is|are N WHAT.   then N lines "  NAME"
+# Returns {problems error}: problems lists "N WHAT (NAMES)" for each block
+# (§10: no unconstrained endpoint); error is "" or why the report could not
+# be read (missing, a line not understood, a count that disagrees with its
+# names, or CLEAN not agreeing with the blocks found).
+proc folis::block::check_setup_report {text log} {
+    set b [regexp -all -line {^folis: check_setup begin$} $text]
+    set e [regexp -all -line {^folis: check_setup end \S+$} $text]
+    if {$b != 1 || $e != 1 || ![regexp {(?:^|\n)folis: check_setup begin\n(.*?)folis: check_setup end (\S+)(?:\n|$)} $text -> body clean]} {
+        return [list {} "no check_setup report (one 'folis: check_setup begin' ... 'end') in $log"]
+    }
+    if {$clean ni {0 1}} { return [list {} "check_setup answered '$clean', not 0 or 1 ($log)"] }
+    set blocks {}
+    set what ""
+    foreach l [split $body \n] {
+        if {[string trim $l] eq ""} continue
+        if {[regexp {^Warning: There (?:is|are) (\d+) (.+)\.$} $l -> n what]} {
+            lappend blocks [list $n $what {}]
+            continue
+        }
+        if {$what ne "" && [regexp {^  (\S+)$} $l -> name]} {
+            lset blocks end 2 [concat [lindex $blocks end 2] [list $name]]
+            continue
+        }
+        return [list {} "check_setup report: line not understood: $l ($log)"]
+    }
+    set problems {}
+    foreach blk $blocks {
+        lassign $blk n what names
+        if {[llength $names] != $n} {
+            return [list {} "check_setup report: $n $what, [llength $names] names listed ($log)"]
+        }
+        lappend problems "$n $what ([join $names {, }])"
+    }
+    if {$clean != ([llength $blocks] == 0)} {
+        return [list {} "check_setup answered $clean with [llength $blocks] warnings listed ($log)"]
+    }
+    return [list $problems ""]
 }
 
 proc folis::block::sta_parse {log step noutputs} {
@@ -567,6 +666,8 @@ proc folis::block::sta_parse {log step noutputs} {
     }
     set why [annotation_problem $t $log]
     if {$why ne ""} { return [folis::result $step cannot-run $why] }
+    lassign [check_setup_report $t $log] setup err
+    if {$err ne ""} { return [folis::result $step cannot-run $err] }
     set slacks {}
     foreach {- p s} [regexp -all -inline -line {^folis: slack (\S+) (\S+)$} $t] {
         if {![finite $s]} {
@@ -595,6 +696,7 @@ proc folis::block::sta_parse {log step noutputs} {
         return [folis::result $step cannot-run "$nend outputs timed, the design has $noutputs ($log)"]
     }
     set why {}
+    if {[llength $setup]} { lappend why "OpenSTA's check_setup: [join $setup {; }]" }
     if {$nunc > 0} { lappend why "$nunc outputs without a constrained path" }
     if {[dict size $slacks] + $nunc != $nend} {
         return [folis::result $step cannot-run "[dict size $slacks] slack lines for $nend outputs ($log)"]
@@ -636,6 +738,26 @@ proc folis::block::sta {d corner lib netlist spef out} {
 }
 
 # ---- main ----------------------------------------------------------------
+
+# Runs BODY (a step of the block; its value a gate result) and prints to
+# stderr a line when it starts and one when it ends, with its time:
+#   [block] STEP ...
+#   [block] STEP done in 3.2 s (STATUS)
+# A step that raises an error prints "stopped after" and passes the error on.
+proc folis::block::step {name body} {
+    set t0 [clock milliseconds]
+    puts stderr "\[block\] $name ..."
+    set code [catch {uplevel 1 $body} res opt]
+    set dt [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    if {$code == 1} {
+        puts stderr "\[block\] $name stopped after $dt s: [lindex [split $res \n] 0]"
+        return -options $opt $res
+    }
+    set st ""
+    if {![catch {dict get $res status} x]} { set st " ($x)" }
+    puts stderr "\[block\] $name done in $dt s$st"
+    return $res
+}
 
 # The Folis cells' LEF and GDS into OUT.
 proc folis::block::views {d out} {
@@ -699,7 +821,8 @@ proc folis::block::main {args} {
     foreach c [folis::corners timing] { lappend steps sta-$c }
     set ok [dict create]
     # A step whose inputs did not pass is could-not-run, naming them.
-    set r [views $d [file join $out views]]
+    set t0 [clock milliseconds]
+    set r [step views { views $d [file join $out views] }]
     lappend results $r
     if {[dict get $r status] eq "pass"} { dict set ok views $r }
     foreach step [lrange $steps 1 end] {
@@ -723,23 +846,37 @@ proc folis::block::main {args} {
             continue
         }
         set v [dict get $ok views]
-        switch -glob -- $step {
-            synth { set r [synth $d [dict get $libs $ttc] [file join $out pnr]] }
-            pnr   { set r [pnr $d [dict get $libs $ttc] [dict get $v lefs] [file join $out pnr]] }
-            merge { set r [merge $d [file join $out pnr $top.def] [dict get $v gds] [file join $out gds]] }
-            drc   { set r [drc $top [file join $out gds $top.gds] [file join $out drc]] }
-            lvs   { set r [lvs $top [file join $out gds $top.gds] [file join $out pnr $top.pg.v] [dict get $v cdls] [file join $out lvs]] }
+        set r [step $step { switch -glob -- $step {
+            synth { synth $d [dict get $libs $ttc] [file join $out pnr] }
+            pnr   { pnr $d [dict get $libs $ttc] [dict get $v lefs] [file join $out pnr] }
+            merge { merge $d [file join $out pnr $top.def] [dict get $v gds] [file join $out gds] }
+            drc   { drc $top [file join $out gds $top.gds] [file join $out drc] }
+            lvs   { lvs $top [file join $out gds $top.gds] [file join $out pnr $top.pg.v] [dict get $v cdls] [file join $out lvs] }
             sta-* {
                 set c [string range $step 4 end]
-                set r [sta $d $c [dict get $libs $c] [file join $out pnr $top.sta.v] \
-                    [file join $out pnr $top.$c.spef] [file join $out sta]]
+                sta $d $c [dict get $libs $c] [file join $out pnr $top.sta.v] \
+                    [file join $out pnr $top.$c.spef] [file join $out sta]
             }
-        }
+        } }]
         lappend results $r
         if {[dict get $r status] eq "pass"} { dict set ok $step $r }
     }
     set worst [folis::print_results $results 18]
     foreach u [unmet] { puts [format "%-18s %-10s %s" unmet listed $u] }
+    puts stderr [format "\[block\] all steps in %.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    # Where the outputs are: the DEF, the merged GDS, the DRC, LVS and STA
+    # reports, and the block's folder (one folder per step, each with its
+    # log); one not written by this run is marked so.
+    foreach {what f} [list \
+        def      [file join $out pnr $top.def] \
+        gds      [file join $out gds $top.gds] \
+        drc      [file join $out drc $top.drc.rpt] \
+        lvs      [file join $out lvs $top.lvs.rpt] \
+        sta      [file join $out sta] \
+        folder   $out] {
+        set there [expr {[file exists $f] ? "" : " (not written)"}]
+        puts [format "%-18s %-10s %s%s" $what at $f $there]
+    }
     return $worst
 }
 
