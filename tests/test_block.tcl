@@ -3,8 +3,10 @@
 # planted faults: a shape moved in the block GDS and in the block DEF (DRC),
 # two inverter outputs swapped in the reference netlist (LVS), a missing
 # Liberty and a stand-in Liberty (could not run), a SPEF net renamed (STA
-# could not run), the RC rules of the two corners swapped (pnr fails), limits
-# just past the design's values (STA fails).
+# could not run), the RC rules of the two corners swapped and ss extracted
+# with nom rules (pnr fails), limits just past the design's values (STA
+# fails). tests/test_block_cases.tcl holds the cases of missing inputs and
+# tools, and of timing that fails at one corner.
 source [file join [file dirname [info script]] lib.tcl]
 
 # ---- a stand-in Liberty, for the cases that need a Liberty to refuse -------
@@ -140,6 +142,17 @@ test block_all_steps_pass {
     }
     assert_eq $st 0 "exit status"
     assert_match {synth\s+pass\s+8 folis__inv_1, no other cell} $out "synth line"
+    # Each step's start and end with its time (stderr), and where the
+    # outputs are.
+    foreach s {views synth pnr merge drc lvs sta-tt_025C_0v45 sta-ss_025C_0v45} {
+        assert_match "(?n)^\\\[block\\\] [string map {- \\-} $s] \\.\\.\\.\$" $out "start line of $s"
+        assert_match "(?n)^\\\[block\\\] [string map {- \\-} $s] done in \[0-9\]+\\.\[0-9\] s \\(pass\\)\$" $out "end line of $s"
+    }
+    foreach {what f} [list def pnr/tiny.def gds gds/tiny.gds drc drc/tiny.drc.rpt lvs lvs/tiny.lvs.rpt] {
+        set path [file join $::B(out) $f]
+        assert {[string first [format "%-18s %-10s %s" $what at $path] $out] >= 0} "the output names where $what is ($path)"
+        assert {[file exists $path]} "$path"
+    }
     assert_match {unmet\s+listed\s+repair_design/repair_timing wait for buf_2} $out "unmet row"
 }
 
@@ -451,42 +464,85 @@ test block_drc_gate_missing_report_cannot_run {
 
 # LVS verdict on the block run's own report, then on garbled copies.
 test block_lvs_gate_real_report_passes {
-    set r [folis::block::lvs_verdict [file join $::B(out) lvs $::B(top).lvs.rpt] [file join $::B(out) lvs $::B(top).lvs.json]]
+    set r [folis::block::lvs_verdict $::B(top) [file join $::B(out) lvs $::B(top).lvs.rpt] [file join $::B(out) lvs $::B(top).lvs.json]]
     assert_eq [dict get $r status] pass "block LVS gate: [dict get $r reason]"
+}
+# The top cell Netgen compared must be the block's on both sides: the
+# block run's JSON with the last element's name changed on one side or
+# both, and the report or JSON missing.
+foreach {tag names} {
+    other_both_cannot_run   {folis__inv_1 folis__inv_1}
+    other_layout_cannot_run {tiny_x tiny}
+    other_reference_cannot_run {tiny tiny_x}
+} {
+    test block_lvs_gate_top_$tag [string map [list @N [list $names] @T $tag] {
+        package require json
+        set d [scratch lvs_top_@T]
+        set j [::json::json2dict [folis::readfile [file join $::B(out) lvs $::B(top).lvs.json]]]
+        assert_eq [dict get [lindex $j end] name] [list $::B(top) $::B(top)] "the block run's top cell"
+        set t [folis::readfile [file join $::B(out) lvs $::B(top).lvs.json]]
+        set n [regsub {("name":\s*\[)\s*"tiny",\s*"tiny"\s*(\])} $t "\\1\"[lindex @N 0]\", \"[lindex @N 1]\"\\2" t2]
+        assert_eq $n 1 "the top cell's name in the JSON"
+        set f [folis::writefile [file join $d r.json] $t2]
+        assert_eq [dict get [lindex [::json::json2dict $t2] end] name] @N "the planted name"
+        set r [folis::block::lvs_verdict $::B(top) [file join $::B(out) lvs $::B(top).lvs.rpt] $f]
+        assert_eq [dict get $r status] cannot-run "block LVS gate with top @N: [dict get $r reason]"
+        assert_match {top cell compared is} [dict get $r reason] "the reason"
+    }]
+}
+test block_lvs_gate_report_missing_cannot_run {
+    set d [scratch lvs_norpt]
+    set r [folis::block::lvs_verdict $::B(top) [file join $d none.rpt] [file join $::B(out) lvs $::B(top).lvs.json]]
+    assert_eq [dict get $r status] cannot-run "block LVS gate: [dict get $r reason]"
+    assert_match {none\.rpt is missing} [dict get $r reason] "the file is named"
+}
+test block_lvs_gate_json_missing_cannot_run {
+    set d [scratch lvs_nojson]
+    set r [folis::block::lvs_verdict $::B(top) [file join $::B(out) lvs $::B(top).lvs.rpt] [file join $d none.json]]
+    assert_eq [dict get $r status] cannot-run "block LVS gate: [dict get $r reason]"
+    assert_match {none\.json is missing} [dict get $r reason] "the file is named"
 }
 test block_lvs_gate_mismatch_fails {
     set d [scratch lvs_mismatch]
     set t [folis::readfile [file join $::B(out) lvs $::B(top).lvs.rpt]]
     set i [string last "Final result:" $t]
     set f [folis::writefile [file join $d r.rpt] "[string range $t 0 [expr {$i - 1}]]Final result: Netlists do not match.\n"]
-    set r [folis::block::lvs_verdict $f [file join $::B(out) lvs $::B(top).lvs.json]]
+    set r [folis::block::lvs_verdict $::B(top) $f [file join $::B(out) lvs $::B(top).lvs.json]]
     assert_eq [dict get $r status] fail "block LVS gate: [dict get $r reason]"
 }
 test block_lvs_gate_garbled_json_cannot_run {
     set d [scratch lvs_json]
     set j [folis::writefile [file join $d r.json] "\[ \x7b\"name\": \[\"tiny\""]
-    set r [folis::block::lvs_verdict [file join $::B(out) lvs $::B(top).lvs.rpt] $j]
+    set r [folis::block::lvs_verdict $::B(top) [file join $::B(out) lvs $::B(top).lvs.rpt] $j]
     assert_eq [dict get $r status] cannot-run "block LVS gate: [dict get $r reason]"
 }
 test block_lvs_gate_truncated_report_cannot_run {
     set d [scratch lvs_trunc]
     set t [folis::readfile [file join $::B(out) lvs $::B(top).lvs.rpt]]
     set f [folis::writefile [file join $d r.rpt] [string range $t 0 [expr {[string first "Final result:" $t] - 1}]]]
-    set r [folis::block::lvs_verdict $f [file join $::B(out) lvs $::B(top).lvs.json]]
+    set r [folis::block::lvs_verdict $::B(top) $f [file join $::B(out) lvs $::B(top).lvs.json]]
     assert_eq [dict get $r status] cannot-run "block LVS gate: [dict get $r reason]"
 }
 
 # STA verdict: worst slack >= 0 (0 passes, -0.001 fails), no violator, every
 # output constrained; the worst is the least slack, in either order.
 # ANN: the lines between "folis: annotation begin" and "end" (OpenSTA's
-# report of the block's own run: only the power ports unannotated); "none"
-# leaves the section out.
-set ::B(ann,power) "Found 2 unannotated drivers.\n VGND\n VPWR\nFound 0 partially unannotated drivers.\n"
+# report of the block's own run: every driver annotated); "none" leaves the
+# section out.
+set ::B(ann,clean) "Found 0 unannotated drivers.\nFound 0 partially unannotated drivers.\n"
+# SETUP: the lines between "folis: check_setup begin" and "end CLEAN"
+# (OpenSTA's check_setup of the block's own run: nothing listed, CLEAN 1);
+# "none" leaves the section out.
+set ::B(setup,clean) {"" 1}
 # LIM: the worst slack of the max_slew, max_capacitance and max_fanout
 # checks ("-" leaves that line out).
-proc sta_log {slacks worst {viol {0 0 0}} {unc 0} {sentinel 1} {ann power} {lim {591.7 0.0145 7}}} {
+proc sta_log {slacks worst {viol {0 0 0}} {unc 0} {sentinel 1} {ann clean} {lim {591.7 0.0145 7}} {setup clean}} {
     set t ""
     if {$ann ne "none"} { append t "folis: annotation begin\n$::B(ann,$ann)folis: annotation end\n" }
+    if {$setup ne "none"} {
+        lassign $::B(setup,$setup) body clean
+        append t "folis: check_setup begin\n${body}folis: check_setup end $clean\n"
+    }
     append t "folis: corner tt_025C_0v45\n"
     foreach {p s} $slacks { append t "folis: slack $p $s\n" }
     set n [expr {[llength $slacks] / 2 + $unc}]
@@ -524,15 +580,18 @@ foreach {tag slacks worst viol unc sentinel nout want} {
         }
     }]
 }
-# The parasitic annotation report: power ports alone may be unannotated.
+# The parasitic annotation report: every driver annotated (§10: no
+# unannotated net), the power ports too (the timing netlist has none).
 foreach {tag ann want} {
     none_unannotated_passes "Found 0 unannotated drivers.\nFound 0 partially unannotated drivers.\n" pass
-    signal_driver_unannotated_cannot_run "Found 3 unannotated drivers.\n VGND\n VPWR\n u4/Y\nFound 0 partially unannotated drivers.\n" cannot-run
-    input_port_unannotated_cannot_run "Found 3 unannotated drivers.\n VGND\n VPWR\n a\[0\]\nFound 0 partially unannotated drivers.\n" cannot-run
-    partial_cannot_run "Found 2 unannotated drivers.\n VGND\n VPWR\nFound 1 partially unannotated drivers.\n u7/Y\n  u6/A\n" cannot-run
-    count_disagrees_cannot_run "Found 3 unannotated drivers.\n VGND\n VPWR\nFound 0 partially unannotated drivers.\n" cannot-run
-    garbled_cannot_run "Found two unannotated drivers.\n VGND\n VPWR\nFound 0 partially unannotated drivers.\n" cannot-run
-    no_partial_line_cannot_run "Found 2 unannotated drivers.\n VGND\n VPWR\n" cannot-run
+    power_ports_unannotated_cannot_run "Found 2 unannotated drivers.\n VGND\n VPWR\nFound 0 partially unannotated drivers.\n" cannot-run
+    one_power_port_unannotated_cannot_run "Found 1 unannotated drivers.\n VPWR\nFound 0 partially unannotated drivers.\n" cannot-run
+    signal_driver_unannotated_cannot_run "Found 1 unannotated drivers.\n u4/Y\nFound 0 partially unannotated drivers.\n" cannot-run
+    input_port_unannotated_cannot_run "Found 1 unannotated drivers.\n a\[0\]\nFound 0 partially unannotated drivers.\n" cannot-run
+    partial_cannot_run "Found 0 unannotated drivers.\nFound 1 partially unannotated drivers.\n u7/Y\n  u6/A\n" cannot-run
+    count_disagrees_cannot_run "Found 1 unannotated drivers.\nFound 0 partially unannotated drivers.\n" cannot-run
+    garbled_cannot_run "Found zero unannotated drivers.\nFound 0 partially unannotated drivers.\n" cannot-run
+    no_partial_line_cannot_run "Found 0 unannotated drivers.\n" cannot-run
     empty_cannot_run "" cannot-run
     missing_cannot_run none cannot-run
 } {
@@ -541,6 +600,35 @@ foreach {tag ann want} {
         set f [folis::writefile [file join [scratch sta_ann_@T] sta.log] [sta_log {y[0] 1 y[1] 5 y[2] 6 y[3] 7} 1 {0 0 0} 0 1 @A]]
         set r [folis::block::sta_parse $f sta-tt_025C_0v45 4]
         assert_eq [dict get $r status] @W "STA gate: [dict get $r reason]"
+        if {"@W" eq "cannot-run" && [string match *power_port* @T]} {
+            assert_match {annotates no net of .*VPWR} [dict get $r reason] "the power port is named"
+        }
+    }]
+}
+
+# OpenSTA's check_setup report: nothing listed passes; an unconstrained
+# endpoint (one of four outputs) or a port without its delay fails; a
+# report missing, garbled, miscounted or whose answer disagrees with its
+# list could not run.
+foreach {tag body clean want} {
+    clean_passes          "" 1 pass
+    unconstrained_1_fails "Warning: There is 1 unconstrained endpoint.\n  y\[3\]\n" 0 fail
+    unconstrained_power_fails "Warning: There are 2 unconstrained endpoints.\n  VGND\n  VPWR\n" 0 fail
+    no_input_delay_fails  "Warning: There is 1 input port missing set_input_delay.\n  a\[1\]\n" 0 fail
+    count_disagrees_cannot_run "Warning: There are 2 unconstrained endpoints.\n  y\[3\]\n" 0 cannot-run
+    garbled_cannot_run    "Warning: unconstrained endpoints y\[3\]\n" 0 cannot-run
+    clean_but_listed_cannot_run "Warning: There is 1 unconstrained endpoint.\n  y\[3\]\n" 1 cannot-run
+    listed_none_but_not_clean_cannot_run "" 0 cannot-run
+    answer_garbled_cannot_run "" yes cannot-run
+    missing_cannot_run    none - cannot-run
+} {
+    set setup none
+    if {$body ne "none"} { set ::B(setup,$tag) [list [subst -nocommands -novariables $body] $clean]; set setup $tag }
+    test block_sta_gate_check_setup_$tag [string map [list @S $setup @W $want @T $tag] {
+        set f [folis::writefile [file join [scratch sta_setup_@T] sta.log] [sta_log {y[0] 1 y[1] 5 y[2] 6 y[3] 7} 1 {0 0 0} 0 1 clean {591.7 0.0145 7} @S]]
+        set r [folis::block::sta_parse $f sta-tt_025C_0v45 4]
+        assert_eq [dict get $r status] @W "STA gate: [dict get $r reason]"
+        if {"@W" eq "fail"} { assert_match {check_setup: 1 |check_setup: 2 } [dict get $r reason] "the reason" }
     }]
 }
 
@@ -555,7 +643,7 @@ foreach {tag lim want} {
     slew_slack_inf_cannot_run   {INF 0.0145 7}         cannot-run
 } {
     test block_sta_gate_limit_$tag [string map [list @L [list $lim] @W $want @T $tag] {
-        set f [folis::writefile [file join [scratch sta_lim_@T] sta.log] [sta_log {y[0] 1 y[1] 5 y[2] 6 y[3] 7} 1 {0 0 0} 0 1 power @L]]
+        set f [folis::writefile [file join [scratch sta_lim_@T] sta.log] [sta_log {y[0] 1 y[1] 5 y[2] 6 y[3] 7} 1 {0 0 0} 0 1 clean @L]]
         set r [folis::block::sta_parse $f sta-tt_025C_0v45 4]
         assert_eq [dict get $r status] @W "STA gate: [dict get $r reason]"
     }]
@@ -573,38 +661,58 @@ test block_sta_gate_real_logs_pass {
 }
 
 # ---- the RC rules of each SPEF -------------------------------------------
-# The pnr step reads the "folis: spef CORNER RULES" lines of OpenROAD's log
+# The pnr step reads OpenROAD's log: for each "folis: spef CORNER FILE"
+# line, the one extraction model file OpenROAD said it read since the
+# previous one ("[INFO RCX-0435] Reading extraction model file F ..."),
 # against folis::block::corner_rc (values.tcl's corner and RC pairs).
+# PAIRS: corner and RC ("-" garbles the SPEF line; "none" reads no model
+# file before it; "nom+max" reads two).
 proc spef_lines {pairs} {
     set t "OpenROAD log\n"
     foreach {c rc} $pairs {
+        foreach r [split $rc +] {
+            if {$r in {- none}} continue
+            set rules [file join [folis::pdk] libs.tech openlane [folis::spec rc_rules $r]]
+            append t "\[INFO RCX-0435\] Reading extraction model file $rules ...\n"
+            append t "\[INFO RCX-0045\] Extract 12 nets, 25 rsegs, 25 caps, 25 ccs\n"
+        }
         if {$rc eq "-"} { append t "folis: spef $c\n"; continue }
-        set rules [file join [folis::pdk] libs.tech openlane [folis::spec rc_rules $rc]]
-        append t "folis: spef $c $rules\n"
+        append t "folis: spef $c /run/block/tiny/pnr/tiny.$c.spef\n"
     }
     return $t
 }
 foreach {tag pairs want} {
     pairs_of_spec_pass   {tt_025C_0v45 nom ss_025C_0v45 max} pass
     tt_ss_swapped_fails  {tt_025C_0v45 max ss_025C_0v45 nom} fail
+    ss_nom_fails         {tt_025C_0v45 nom ss_025C_0v45 nom} fail
     tt_min_fails         {tt_025C_0v45 min ss_025C_0v45 max} fail
     extra_corner_fails   {tt_025C_0v45 nom ss_025C_0v45 max sf_025C_0v45 max} fail
     ss_line_missing_cannot_run {tt_025C_0v45 nom} cannot-run
     no_line_cannot_run   {} cannot-run
     garbled_line_cannot_run {tt_025C_0v45 nom ss_025C_0v45 -} cannot-run
     two_lines_cannot_run {tt_025C_0v45 nom ss_025C_0v45 max tt_025C_0v45 nom} cannot-run
+    no_model_read_cannot_run {tt_025C_0v45 nom ss_025C_0v45 none} cannot-run
+    two_models_read_cannot_run {tt_025C_0v45 nom ss_025C_0v45 nom+max} cannot-run
 } {
     test block_spef_rules_gate_$tag [string map [list @P [list $pairs] @W $want] {
         set r [folis::block::spef_rules_verdict [spef_lines @P] [folis::block::corner_rc]]
         assert_eq [dict get $r status] @W "SPEF rules gate: [dict get $r reason]"
     }]
 }
+test block_spef_rules_gate_model_line_garbled_cannot_run {
+    set t [string map {"Reading extraction model file" "Reading extraction model"} [spef_lines {tt_025C_0v45 nom ss_025C_0v45 max}]]
+    set r [folis::block::spef_rules_verdict $t [folis::block::corner_rc]]
+    assert_eq [dict get $r status] cannot-run "SPEF rules gate: [dict get $r reason]"
+}
 
 # OpenROAD run on the block's own netlist with block/openroad.tcl, then with
-# a copy patched to extract tt with ss's rules and ss with tt's.
+# copies patched to extract tt with ss's rules and ss with tt's, and every
+# corner with tt's nom rules. The patched scripts name each SPEF as the
+# unchanged one does: the rules are read from OpenROAD's own log lines.
 foreach {tag patch want} {
     unchanged_passes "" pass
     planted_rc_swapped_fails block_openroad_rc_swapped.patch fail
+    planted_rc_ss_nom_fails block_openroad_rc_ss_nom.patch fail
 } {
     test block_pnr_$tag [string map [list @P $patch @W $want @T $tag] {
         set d [scratch pnr_@T]
@@ -618,7 +726,15 @@ foreach {tag patch want} {
         set lefs [lsort [glob [file join $::B(out) views *.lef]]]
         set r [folis::block::pnr [folis::block::design] [folis::block::liberty tt_025C_0v45] $lefs $out $script]
         assert_eq [dict get $r status] @W "pnr: [dict get $r reason]"
-        if {"@W" eq "fail"} { assert_match {SPEF of tt_025C_0v45 was written with \S+max} [dict get $r reason] "the reason" }
+        if {"@W" eq "fail"} { assert_match {SPEF of ss_025C_0v45 was extracted with \S+nom} [dict get $r reason] "the reason" }
+        if {"@W" eq "pass"} {
+            # The timing netlist: signal ports only.
+            set v [folis::readfile [file join $out $::B(top).sta.v]]
+            assert {![regexp {\m(VPWR|VGND)\M} $v]} "the timing netlist names VPWR or VGND"
+            assert_match {(?n)^\s*input \[3:0\] a;} $v "input ports"
+            assert_match {(?n)^\s*output \[3:0\] y;} $v "output ports"
+            assert_match {(?n)^\s*inout VPWR;} [folis::readfile [file join $out $::B(top).pg.v]] "the powered netlist keeps VPWR"
+        }
     }]
 }
 
@@ -718,7 +834,7 @@ test block_lvs_gate_property_errors_fails {
     set t [folis::readfile [file join $::B(out) lvs $::B(top).lvs.rpt]]
     assert {[string last "Final result:" $t] >= 0} "the block's LVS report has no final result"
     set f [folis::writefile [file join $d r.rpt] "[string trimright $t]\nProperty errors were found.\n"]
-    set r [folis::block::lvs_verdict $f [file join $::B(out) lvs $::B(top).lvs.json]]
+    set r [folis::block::lvs_verdict $::B(top) $f [file join $::B(out) lvs $::B(top).lvs.json]]
     assert_eq [dict get $r status] fail "block LVS gate: [dict get $r reason]"
 }
 
