@@ -28,6 +28,11 @@
 
 namespace eval folis::block {}
 
+# The readers of the steps' reports (pnr, drc, lvs) and the STA step, in
+# files of their own beside this one.
+source [file join [file dirname [info script]] block_verdicts.tcl]
+source [file join [file dirname [info script]] block_sta.tcl]
+
 # The design: its sources and what its synthesised netlist must hold.
 # map: how Yosys maps the logic (block/synth.tcl): "abc" is abc -liberty;
 # "inv" maps Yosys's inverters to folis__inv_1 (block/inv_map.v). The tiny
@@ -254,107 +259,8 @@ proc folis::block::synth {d lib out} {
 
 # ---- pnr -----------------------------------------------------------------
 
-# The router's verdict from OpenROAD's log and the -output_drc report: the
-# last "Number of violations = N" must read 0 and the report list none.
-proc folis::block::route_verdict {log drcfile} {
-    set t [folis::readfile $log]
-    set ns [regexp -all -inline {Number of violations = (\d+)} $t]
-    if {[llength $ns] == 0} {
-        return [folis::result pnr cannot-run "no 'Number of violations' line in $log"]
-    }
-    set n [lindex $ns end]
-    if {![file exists $drcfile]} {
-        return [folis::result pnr cannot-run "the router's DRC report $drcfile is missing"]
-    }
-    set m [regexp -all {violation type:} [folis::readfile $drcfile]]
-    if {$n > 0 || $m > 0} {
-        return [folis::result pnr fail "detailed_route left $n violations ($m listed in $drcfile)"]
-    }
-    return [folis::result pnr pass "detailed_route: 0 violations"]
-}
-
-# The placed masters, from the OpenROAD script's "folis: master M N" lines:
-# each design cell exactly as many times as the netlist holds it, and at
-# least one of each of OTHERS (tap, fill); no other master.
-proc folis::block::placed_verdict {text cells others} {
-    set masters {}
-    foreach {- m n} [regexp -all -inline -line {^folis: master (\S+) (\d+)$} $text] { dict set masters $m $n }
-    if {[dict size $masters] == 0} { return [folis::result pnr cannot-run "OpenROAD's log lists no placed master"] }
-    set why {}
-    dict for {m n} $cells {
-        set got [expr {[dict exists $masters $m] ? [dict get $masters $m] : 0}]
-        if {$got != $n} { lappend why "placed $got $m, want $n" }
-    }
-    foreach m $others {
-        if {![dict exists $masters $m]} { lappend why "no $m placed" }
-    }
-    dict for {m n} $masters {
-        if {![dict exists $cells $m] && $m ni $others} { lappend why "placed $n $m, a master the block does not use" }
-    }
-    if {[llength $why]} { return [folis::result pnr fail [join $why {; }]] }
-    return [folis::result pnr pass "placed [join [lmap {m n} $masters {set x "$n $m"}] {, }]"]
-}
-
-# The RC rules each SPEF was extracted with, as OpenROAD's own log says
-# them: the OpenROAD script prints "folis: spef CORNER FILE" after each
-# write_spef, and the rules of that SPEF are the one extraction model file
-# OpenROAD read since the previous such line ("[INFO RCX-0435] Reading
-# extraction model file RULES ..."). Returns a dict corner -> rules; a
-# line not understood, a SPEF line for a corner named twice, or a SPEF
-# with no or several model files read before it is a could-not-run error.
-proc folis::block::spef_rules_used {text} {
-    set got {}
-    set read {}
-    foreach l [split $text \n] {
-        if {[string match {\[INFO RCX-0435\]*} $l]} {
-            if {![regexp {^\[INFO RCX-0435\] Reading extraction model file (\S+) \.\.\.$} $l -> m]} {
-                error "OpenROAD's log: extraction model line not understood: $l" {} {FOLIS CANNOTRUN}
-            }
-            lappend read $m
-            continue
-        }
-        if {![string match "folis: spef*" $l]} continue
-        if {![regexp {^folis: spef (\S+) (\S+\.spef)$} $l -> c f] || ![string match "*.$c.spef" $f]} {
-            error "OpenROAD's log: SPEF line not understood: $l (want 'folis: spef CORNER FILE.CORNER.spef')" {} {FOLIS CANNOTRUN}
-        }
-        if {[dict exists $got $c]} { error "OpenROAD's log: two SPEF lines for $c" {} {FOLIS CANNOTRUN} }
-        if {[llength $read] != 1} {
-            error "OpenROAD's log: [llength $read] extraction model files read before the SPEF of $c ([join $read {, }]), want 1" \
-                {} {FOLIS CANNOTRUN}
-        }
-        dict set got $c [lindex $read 0]
-        set read {}
-    }
-    return $got
-}
-
-# The RC rules of each SPEF (spef_rules_used on the text of OpenROAD's log)
-# against RC (corner_rc's dict): a SPEF for each corner of RC, extracted
-# with that corner's rules file, and no SPEF of another corner.
-proc folis::block::spef_rules_verdict {text rc} {
-    if {[catch {spef_rules_used $text} got]} { return [folis::result pnr cannot-run $got] }
-    set why {}
-    set done {}
-    dict for {c p} $rc {
-        if {![dict exists $got $c]} {
-            return [folis::result pnr cannot-run "OpenROAD's log shows no SPEF of $c (no 'folis: spef $c FILE' line)"]
-        }
-        set want [lindex $p 1]
-        set r [dict get $got $c]
-        if {[file normalize $r] ne [file normalize $want]} {
-            lappend why "the SPEF of $c was extracted with $r (OpenROAD's log), corner_rc gives $want"
-        } else {
-            lappend done "$c [lindex $p 0]"
-        }
-    }
-    dict for {c r} $got {
-        if {![dict exists $rc $c]} { lappend why "a SPEF of $c, a corner corner_rc does not hold" }
-    }
-    if {[llength $why]} { return [folis::result pnr fail [join $why {; }]] }
-    return [folis::result pnr pass "SPEF RC rules [join $done {, }] (as OpenROAD read them)"]
-}
-
-# SCRIPT: the OpenROAD script (block/openroad.tcl unless given).
+# SCRIPT: the OpenROAD script (block/openroad.tcl unless given); the
+# timing netlist's script, timing_netlist.tcl, is taken from SCRIPT's folder.
 proc folis::block::pnr {d lib lefs out {script ""}} {
     if {$script eq ""} { set script [file join [folis::root] block openroad.tcl] }
     folis::gate pnr {
@@ -439,46 +345,6 @@ proc folis::block::merge {d def gdslist out} {
     }
 }
 
-# Reads the block DRC report. Returns a gate result with errors (a list of
-# {box rule}).
-proc folis::block::drc_parse {report} {
-    if {[catch {folis::readfile $report} text]} {
-        return [folis::result drc cannot-run $text report $report]
-    }
-    set errors {}
-    set count {}
-    set ended 0
-    set cell 0
-    foreach l [split $text \n] {
-        if {$l eq "" || [string match "#*" $l]} continue
-        if {$ended} { return [folis::result drc cannot-run "report: a line after the closing line: $l" report $report] }
-        if {[regexp {^ERROR (.*)$} $l -> msg]} { return [folis::result drc cannot-run $msg report $report] }
-        if {[regexp {^error \| ([-0-9. ]+) \| (.+)$} $l -> box why]} { lappend errors [list $box $why]; continue }
-        if {[regexp {^count (\d+) total (\d+)$} $l -> n total]} {
-            if {$count ne ""} { return [folis::result drc cannot-run "report: two count lines" report $report] }
-            if {($n == 0) != ($total == 0)} {
-                return [folis::result drc cannot-run "listed $n errors but Magic's total is $total" report $report]
-            }
-            set count $n; continue
-        }
-        if {$l eq [folis::sentinel blockdrc]} { set ended 1; continue }
-        if {[regexp {^cell \S+ width [0-9.]+ height [0-9.]+$} $l]} { set cell 1; continue }
-        if {[regexp {^units } $l]} continue
-        return [folis::result drc cannot-run "report: line not understood: $l" report $report]
-    }
-    if {!$ended} { return [folis::result drc cannot-run "report has no closing line: $report" report $report] }
-    if {!$cell} { return [folis::result drc cannot-run "report names no top cell: $report" report $report] }
-    if {$count eq ""} { return [folis::result drc cannot-run "report has no count line: $report" report $report] }
-    if {$count != [llength $errors]} {
-        return [folis::result drc cannot-run "count $count but [llength $errors] error lines" report $report]
-    }
-    if {$count > 0} {
-        lassign [lindex $errors 0] box why
-        return [folis::result drc fail "$count errors; first: $why at $box um (all in $report)" report $report errors $errors]
-    }
-    return [folis::result drc pass "0 errors (drc(full))" report $report errors {}]
-}
-
 proc folis::block::drc {top gds out} {
     folis::gate drc {
         set report [file join $out $top.drc.rpt]
@@ -490,48 +356,6 @@ proc folis::block::drc {top gds out} {
 }
 
 # ---- lvs -----------------------------------------------------------------
-
-# Netgen's verdict for the block TOP: the text after the last "Final
-# result:" starts "Circuits match uniquely." with no property errors; in
-# the JSON the top cell compared is TOP on both sides (as folis::lvs does
-# for a cell) and has no bad nets, elements or properties and equal pin
-# sets. The top's port order is the netlist's own (§2's order applies to
-# cells). A report or JSON missing or not understood: could not run.
-proc folis::block::lvs_verdict {top report json} {
-    foreach f [list $report $json] {
-        if {![file readable $f]} {
-            return [folis::result lvs cannot-run "Netgen's result $f is missing (rerun the block; lvs.log beside it says why)" report $report]
-        }
-    }
-    set text [folis::readfile $report]
-    set i [string last "Final result:" $text]
-    if {$i < 0} { return [folis::result lvs cannot-run "no 'Final result:' in $report" report $report] }
-    set final [string trim [string range $text [expr {$i + 13}] end]]
-    set why {}
-    if {![string match "Circuits match uniquely.*" $final]} {
-        lappend why "Netgen: [lindex [split $final \n] 0]"
-    }
-    if {[string first "Property errors were found" $final] >= 0} {
-        lappend why "Netgen: property errors"
-    }
-    if {[catch {::json::json2dict [folis::readfile $json]} j]} {
-        return [folis::result lvs cannot-run "$json is not JSON: $j" report $report]
-    }
-    set topd [lindex $j end]
-    if {[catch {dict get $topd name} names] || ![dict exists $topd pins]} {
-        return [folis::result lvs cannot-run "$json: the top cell has no name or pins" report $report]
-    }
-    if {$names ne [list $top $top]} {
-        return [folis::result lvs cannot-run "$json: the top cell compared is {$names}, not $top on both sides" report $report]
-    }
-    foreach k {badnets badelements properties} {
-        if {[dict exists $topd $k] && [llength [dict get $topd $k]] > 0} { lappend why "Netgen JSON: $k not empty" }
-    }
-    lassign [dict get $topd pins] p1 p2
-    if {[lsort $p1] ne [lsort $p2]} { lappend why "pin sets differ: layout {$p1}, reference {$p2}" }
-    if {[llength $why]} { return [folis::result lvs fail [join $why {; }] report $report] }
-    return [folis::result lvs pass "$top: circuits match uniquely, no property errors ([llength $p1] pins)" report $report]
-}
 
 # Extracts the merged GDS (Magic) and compares it with the reference
 # Verilog netlist over the cells' CDLs (Netgen). SCRIPT: the Netgen
@@ -557,183 +381,6 @@ proc folis::block::lvs {top gds verilog cdls out {script ""}} {
                 FOLIS_SETUP [folis::pdkfile libs.tech netgen $::env(PDK)_setup.tcl] FOLIS_REPORT $report]]
         folis::require_sentinel $text blocklvs $log
         lvs_verdict $top $report $json
-    }
-}
-
-# ---- sta -----------------------------------------------------------------
-
-# Reads an OpenSTA log of block/sta.tcl. The verdict: the SPEF annotates
-# every driver (else could-not-run), OpenSTA's check_setup lists nothing
-# (no unconstrained endpoint, no port without its I/O delay, no loop),
-# every output has a constrained path, the worst slack (the least of the per-output slacks,
-# which must agree with OpenSTA's own worst slack) is >= 0, and no limit is
-# violated: each violator count 0 and each limit check's worst slack >= 0.
-proc folis::block::finite {x} {
-    expr {[string is double -strict $x] && $x == $x && abs($x) < 1e30}
-}
-
-# OpenSTA's `report_parasitic_annotation -report_unannotated` between the
-# lines "folis: annotation begin" and "folis: annotation end" of TEXT:
-#   Found N unannotated drivers.            then N lines " DRIVER"
-#   Found M partially unannotated drivers.  then per driver " DRIVER" and
-#                                           its unannotated loads "  LOAD"
-# Returns "" when every driver is fully annotated (§10: no unannotated
-# net; no driver is let through, power ports included), else an error
-# message; a report missing or not understood is an error too.
-proc folis::block::annotation_problem {text log} {
-    set b [regexp -all -line {^folis: annotation begin$} $text]
-    set e [regexp -all -line {^folis: annotation end$} $text]
-    if {$b != 1 || $e != 1 || ![regexp {(?:^|\n)folis: annotation begin\n(.*?)folis: annotation end(?:\n|$)} $text -> body]} {
-        return "no parasitic annotation report (one 'folis: annotation begin' ... 'end') in $log"
-    }
-    set state start
-    set un {}
-    set part {}
-    set nun ""
-    set npart ""
-    foreach l [split $body \n] {
-        if {[string trim $l] eq ""} continue
-        if {[regexp {^Found (\d+) unannotated drivers\.$} $l -> n] && $state eq "start"} {
-            set nun $n; set state un; continue
-        }
-        if {[regexp {^Found (\d+) partially unannotated drivers\.$} $l -> n] && $state eq "un"} {
-            set npart $n; set state part; continue
-        }
-        if {$state eq "un" && [regexp {^ (\S+)$} $l -> p]} { lappend un $p; continue }
-        if {$state eq "part" && [regexp {^ (\S+)$} $l -> p]} { lappend part $p; continue }
-        if {$state eq "part" && [llength $part] && [regexp {^  \S+$} $l]} continue
-        return "parasitic annotation report: line not understood: $l ($log)"
-    }
-    if {$state ne "part"} { return "parasitic annotation report: no 'Found N ... drivers.' lines ($log)" }
-    if {[llength $un] != $nun || [llength $part] != $npart} {
-        return "parasitic annotation report: counts $nun and $npart, [llength $un] and [llength $part] drivers listed ($log)"
-    }
-    set why {}
-    if {[llength $un]} { lappend why "the SPEF annotates no net of [join $un {, }]" }
-    if {[llength $part]} { lappend why "the SPEF annotates the nets of [join $part {, }] in part" }
-    if {[llength $why]} { return "[join $why {; }]: OpenSTA timed them without their parasitics ($log)" }
-    return ""
-}
-
-# OpenSTA's check_setup report between "folis: check_setup begin" and
-# "folis: check_setup end CLEAN" of TEXT: blocks of
-#   Warning: There is|are N WHAT.   then N lines "  NAME"
-# Returns {problems error}: problems lists "N WHAT (NAMES)" for each block
-# (§10: no unconstrained endpoint); error is "" or why the report could not
-# be read (missing, a line not understood, a count that disagrees with its
-# names, or CLEAN not agreeing with the blocks found).
-proc folis::block::check_setup_report {text log} {
-    set b [regexp -all -line {^folis: check_setup begin$} $text]
-    set e [regexp -all -line {^folis: check_setup end \S+$} $text]
-    if {$b != 1 || $e != 1 || ![regexp {(?:^|\n)folis: check_setup begin\n(.*?)folis: check_setup end (\S+)(?:\n|$)} $text -> body clean]} {
-        return [list {} "no check_setup report (one 'folis: check_setup begin' ... 'end') in $log"]
-    }
-    if {$clean ni {0 1}} { return [list {} "check_setup answered '$clean', not 0 or 1 ($log)"] }
-    set blocks {}
-    set what ""
-    foreach l [split $body \n] {
-        if {[string trim $l] eq ""} continue
-        if {[regexp {^Warning: There (?:is|are) (\d+) (.+)\.$} $l -> n what]} {
-            lappend blocks [list $n $what {}]
-            continue
-        }
-        if {$what ne "" && [regexp {^  (\S+)$} $l -> name]} {
-            lset blocks end 2 [concat [lindex $blocks end 2] [list $name]]
-            continue
-        }
-        return [list {} "check_setup report: line not understood: $l ($log)"]
-    }
-    set problems {}
-    foreach blk $blocks {
-        lassign $blk n what names
-        if {[llength $names] != $n} {
-            return [list {} "check_setup report: $n $what, [llength $names] names listed ($log)"]
-        }
-        lappend problems "$n $what ([join $names {, }])"
-    }
-    if {$clean != ([llength $blocks] == 0)} {
-        return [list {} "check_setup answered $clean with [llength $blocks] warnings listed ($log)"]
-    }
-    return [list $problems ""]
-}
-
-proc folis::block::sta_parse {log step noutputs} {
-    if {[catch {folis::readfile $log} t]} {
-        return [folis::result $step cannot-run $t]
-    }
-    if {![regexp -line "^[folis::sentinel sta]\$" $t]} {
-        return [folis::result $step cannot-run "no '[folis::sentinel sta]' line in $log"]
-    }
-    set why [annotation_problem $t $log]
-    if {$why ne ""} { return [folis::result $step cannot-run $why] }
-    lassign [check_setup_report $t $log] setup err
-    if {$err ne ""} { return [folis::result $step cannot-run $err] }
-    set slacks {}
-    foreach {- p s} [regexp -all -inline -line {^folis: slack (\S+) (\S+)$} $t] {
-        if {![finite $s]} {
-            return [folis::result $step cannot-run "slack of $p is not a finite number: $s ($log)"]
-        }
-        dict set slacks $p $s
-    }
-    if {![regexp -line {^folis: endpoints (\d+) unconstrained (\d+)$} $t -> nend nunc]} {
-        return [folis::result $step cannot-run "no endpoints line in $log"]
-    }
-    if {![regexp -line {^folis: worst_slack max (\S+)$} $t -> wsta] || ![finite $wsta]} {
-        return [folis::result $step cannot-run "no finite worst slack in $log"]
-    }
-    if {![regexp -line {^folis: violators max_slew (\d+) max_capacitance (\d+) max_fanout (\d+)$} $t -> vs vc vf]} {
-        return [folis::result $step cannot-run "no violators line in $log"]
-    }
-    set lims {}
-    foreach k {max_slew max_capacitance max_fanout} {
-        set ls [regexp -all -inline -line "^folis: limit $k slack (\\S+) limit (\\S+)\$" $t]
-        if {[llength $ls] != 3 || ![finite [lindex $ls 1]] || ![finite [lindex $ls 2]]} {
-            return [folis::result $step cannot-run "want one 'folis: limit $k slack S limit L' line with finite numbers in $log (no $k limit checked?)"]
-        }
-        dict set lims $k [lrange $ls 1 2]
-    }
-    if {$nend != $noutputs} {
-        return [folis::result $step cannot-run "$nend outputs timed, the design has $noutputs ($log)"]
-    }
-    set why {}
-    if {[llength $setup]} { lappend why "OpenSTA's check_setup: [join $setup {; }]" }
-    if {$nunc > 0} { lappend why "$nunc outputs without a constrained path" }
-    if {[dict size $slacks] + $nunc != $nend} {
-        return [folis::result $step cannot-run "[dict size $slacks] slack lines for $nend outputs ($log)"]
-    }
-    set worst {}
-    set wport {}
-    dict for {p s} $slacks {
-        if {$worst eq "" || $s < $worst} { set worst $s; set wport $p }
-    }
-    if {$worst ne "" && abs($worst - $wsta) > 0.01 + 1e-6 * abs($wsta)} {
-        return [folis::result $step cannot-run "worst slack $wsta from OpenSTA, $worst from the outputs ($log)"]
-    }
-    if {$worst eq ""} { set worst $wsta }
-    if {$worst < 0} { lappend why "setup not met: worst slack $worst ns at $wport" }
-    foreach {k v} [list max_slew $vs max_capacitance $vc max_fanout $vf] {
-        if {$v > 0} {
-            lappend why "$v $k violations"
-        } elseif {[lindex [dict get $lims $k] 0] < 0} {
-            lassign [dict get $lims $k] ls ll
-            lappend why "$k violations: worst slack $ls against limit $ll (OpenSTA's violator count reads 0)"
-        }
-    }
-    if {[llength $why]} { return [folis::result $step fail [join $why {; }] worst_slack $worst] }
-    return [folis::result $step pass "worst slack $worst ns at $wport, no limit violated" worst_slack $worst]
-}
-
-proc folis::block::sta {d corner lib netlist spef out} {
-    set step sta-$corner
-    folis::gate $step {
-        set log [file join $out sta.$corner.log]
-        foreach f [concat [list $lib $netlist $spef] [dict get $d sdc]] {
-            if {![file readable $f]} { error "$step: input missing: $f" {} {FOLIS CANNOTRUN} }
-        }
-        folis::run $log [list [folis::tool sta] -no_init -exit [file join [folis::root] block sta.tcl]] \
-            -env [dict create FOLIS_LIB $lib FOLIS_NETLIST $netlist FOLIS_TOP [dict get $d top] \
-                FOLIS_SPEF $spef FOLIS_SDC [dict get $d sdc] FOLIS_CORNER $corner]
-        dict merge [sta_parse $log $step [dict get $d outputs]] [dict create report $log]
     }
 }
 
