@@ -26,9 +26,9 @@ extract path $outdir
 cd $outdir
 extract no resistance
 # LVS reads devices and connections only. Without these three the top
-# cell's extraction (287 fill cells overlapping their neighbours) took 9.0 s
-# here, with them 1.8 s, and the netlist written was the same apart from
-# its comment lines (tried on the tiny block's merged GDS).
+# cell's extraction (8 inverters, 4 taps, 287 fill cells) took 9.0 s here,
+# with them 1.8 s, and the netlist written was the same apart from its
+# comment lines (tried once on the tiny block's merged GDS).
 extract no capacitance
 extract no coupling
 extract no adjust

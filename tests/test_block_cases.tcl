@@ -89,6 +89,23 @@ foreach {tag patch want} {
     }]
 }
 
+# The pnr step with a copy of block/ that lacks timing_netlist.tcl: OpenROAD
+# runs, but the timing netlist is not written: could not run, and no
+# TOP.sta.v is left for the STA steps.
+test block_pnr_timing_netlist_script_missing_cannot_run {
+    set d [scratch pnr_notiming]
+    file copy [file join $::T(root) block] [file join $d block]
+    file delete [file join $d block timing_netlist.tcl]
+    set out [file join $d pnr]
+    file mkdir $out
+    file copy [file join $::C(out) pnr $::C(top).syn.v] $out
+    set lefs [lsort [glob [file join $::C(out) views *.lef]]]
+    set r [folis::block::pnr [folis::block::design] [folis::block::liberty tt_025C_0v45] $lefs $out [file join $d block openroad.tcl]]
+    assert_eq [dict get $r status] cannot-run "pnr: [dict get $r reason]"
+    assert_match {timingnet did not finish} [dict get $r reason] "the reason"
+    assert {![file exists [file join $out $::C(top).sta.v]]} "a timing netlist was left"
+}
+
 # ---- timing on the tool --------------------------------------------------
 # STA at CORNER on the block run's outputs with the SDC files SDCS.
 proc sta_with {tag corner sdcs {netlist ""}} {

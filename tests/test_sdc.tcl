@@ -1,7 +1,8 @@
 # test_sdc.tcl -- the block's timing constraints against the specification's
 # values (Folis library specification, §10, the timing table): the SDC, the
-# derates and limits, and the corner and RC pairs that folis::block uses, each
-# compared with values.tcl read from the shared specification folder.
+# derates and limits, the ports OpenSTA applies the port commands to, and the
+# RC rules a block run's OpenROAD log says it read for each corner's SPEF,
+# each compared with values.tcl read from the shared specification folder.
 source [file join [file dirname [info script]] lib.tcl]
 
 set ::S(shared) [file normalize [file join $::T(root) .. shared spec values.tcl]]
