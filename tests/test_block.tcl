@@ -3,8 +3,11 @@
 # planted faults: a shape moved in the block GDS and in the block DEF (DRC),
 # two inverter outputs swapped in the reference netlist (LVS), a missing
 # Liberty and a stand-in Liberty (could not run), a SPEF net renamed (STA
-# could not run), the RC rules of the two corners swapped (pnr fails), limits
-# just past the design's values (STA fails).
+# could not run), the RC rules of the two corners swapped and ss extracted
+# with nom rules (pnr fails), limits just past the design's values (STA
+# fails). tests/test_block_cases.tcl holds the cases of missing inputs and
+# tools, and of timing that fails at one corner; tests/test_block_gates.tcl
+# the gates read on synthetic reports.
 source [file join [file dirname [info script]] lib.tcl]
 
 # ---- a stand-in Liberty, for the cases that need a Liberty to refuse -------
@@ -140,6 +143,17 @@ test block_all_steps_pass {
     }
     assert_eq $st 0 "exit status"
     assert_match {synth\s+pass\s+8 folis__inv_1, no other cell} $out "synth line"
+    # Each step's start and end with its time (stderr), and where the
+    # outputs are.
+    foreach s {views synth pnr merge drc lvs sta-tt_025C_0v45 sta-ss_025C_0v45} {
+        assert_match "(?n)^\\\[block\\\] [string map {- \\-} $s] \\.\\.\\.\$" $out "start line of $s"
+        assert_match "(?n)^\\\[block\\\] [string map {- \\-} $s] done in \[0-9\]+\\.\[0-9\] s \\(pass\\)\$" $out "end line of $s"
+    }
+    foreach {what f} [list def pnr/tiny.def gds gds/tiny.gds drc drc/tiny.drc.rpt lvs lvs/tiny.lvs.rpt] {
+        set path [file join $::B(out) $f]
+        assert {[string first [format "%-18s %-10s %s" $what at $path] $out] >= 0} "the output names where $what is ($path)"
+        assert {[file exists $path]} "$path"
+    }
     assert_match {unmet\s+listed\s+repair_design/repair_timing wait for buf_2} $out "unmet row"
 }
 
@@ -348,69 +362,6 @@ foreach {tag func want} {
     }]
 }
 
-# ---- the gates on synthetic reports --------------------------------------
-proc netlist_with {n {extra ""}} {
-    set t "module tiny(a, y);\n  input \[3:0\] a;\n  output \[3:0\] y;\n  wire \[3:0\] n;\n"
-    for {set i 0} {$i < $n} {incr i} { append t "  folis__inv_1 u$i (\n    .A(a\[0\]),\n    .Y(n\[0\])\n  );\n" }
-    append t $extra "endmodule\n"
-    return $t
-}
-foreach {tag n extra want} {
-    8_inverters_pass 8 "" pass
-    7_inverters_fail 7 "" fail
-    9_inverters_fail 9 "" fail
-    other_cell_fails 8 "  folis__buf_2 b0 (.A(a\[1\]), .X(y\[1\]));\n" fail
-    assign_cannot_run 8 "  assign y\[0\] = a\[0\];\n" cannot-run
-    garbled_cannot_run 8 "  folis__inv_1 u9 .A(a);\n" cannot-run
-} {
-    test block_synth_gate_$tag [string map [list @N $n @E [list $extra] @W $want @T $tag] {
-        set f [folis::writefile [file join [scratch synth_@T] n.v] [netlist_with @N @E]]
-        set r [folis::block::check_cells $f {folis__inv_1 8}]
-        assert_eq [dict get $r status] @W "synth gate: [dict get $r reason]"
-    }]
-}
-test block_synth_gate_missing_netlist_cannot_run {
-    set r [folis::block::check_cells [file join [scratch synth_missing] none.v] {folis__inv_1 8}]
-    assert_eq [dict get $r status] cannot-run "synth gate: [dict get $r reason]"
-}
-
-foreach {tag log drc want} {
-    0_pass      "Number of violations = 3.\nNumber of violations = 0.\n" "" pass
-    1_fail      "Number of violations = 0.\nNumber of violations = 1.\n" "" fail
-    drc_listed_fail "Number of violations = 0.\n" "violation type: Short\n" fail
-    no_line_cannot_run "detailed_route crashed\n" "" cannot-run
-} {
-    set ::B(route,$tag) [list [subst -nocommands -novariables $log] [subst -nocommands -novariables $drc]]
-    test block_route_gate_$tag [string map [list @W $want @T $tag] {
-        set d [scratch route_@T]
-        lassign $::B(route,@T) log drc
-        set r [folis::block::route_verdict [folis::writefile [file join $d or.log] $log] [folis::writefile [file join $d r.drc] $drc]]
-        assert_eq [dict get $r status] @W "route gate: [dict get $r reason]"
-    }]
-}
-test block_route_gate_missing_drc_report_cannot_run {
-    set d [scratch route_nodrc]
-    set r [folis::block::route_verdict [folis::writefile [file join $d or.log] "Number of violations = 0.\n"] [file join $d none.drc]]
-    assert_eq [dict get $r status] cannot-run "route gate: [dict get $r reason]"
-}
-
-foreach {tag lines want} {
-    8_pass        {folis__inv_1 8 sky130_fd_sc_hd__tapvpwrvgnd_1 4 folis__fill_1 20} pass
-    7_fail        {folis__inv_1 7 sky130_fd_sc_hd__tapvpwrvgnd_1 4 folis__fill_1 20} fail
-    9_fail        {folis__inv_1 9 sky130_fd_sc_hd__tapvpwrvgnd_1 4 folis__fill_1 20} fail
-    no_tap_fail   {folis__inv_1 8 folis__fill_1 20} fail
-    no_fill_fail  {folis__inv_1 8 sky130_fd_sc_hd__tapvpwrvgnd_1 4} fail
-    other_fail    {folis__inv_1 8 sky130_fd_sc_hd__tapvpwrvgnd_1 4 folis__fill_1 20 sky130_fd_sc_hd__inv_1 1} fail
-    none_cannot_run {} cannot-run
-} {
-    test block_placed_gate_$tag [string map [list @L [list $lines] @W $want] {
-        set t "OpenROAD log\n"
-        foreach {m n} @L { append t "folis: master $m $n\n" }
-        set r [folis::block::placed_verdict $t {folis__inv_1 8} {sky130_fd_sc_hd__tapvpwrvgnd_1 folis__fill_1}]
-        assert_eq [dict get $r status] @W "placement gate: [dict get $r reason]"
-    }]
-}
-
 test block_merge_missing_def_cannot_run {
     set d [scratch merge_nodef]
     set gds [lsort [glob [file join $::B(out) views *.gds]]]
@@ -427,144 +378,69 @@ test block_merge_garbled_def_cannot_run {
     assert_eq [dict get $r status] cannot-run "merge of a DEF cut before its components: [dict get $r reason]"
 }
 
-set ::B(drchead) "# DRC report\nunits um_per_internal 0.005\ncell tiny width 21.690 height 30.000\n"
-foreach {tag body want} {
-    0_errors_pass "count 0 total 0\nFOLIS-END blockdrc\n" pass
-    1_error_fails "error | 1.000 2.000 1.100 2.100 | Metal1 spacing < 0.14um (met1.2)\ncount 1 total 1\nFOLIS-END blockdrc\n" fail
-    no_sentinel_cannot_run "count 0 total 0\n" cannot-run
-    garbled_line_cannot_run "errr | 1 2 3 4 | x\ncount 0 total 0\nFOLIS-END blockdrc\n" cannot-run
-    count_mismatch_cannot_run "error | 1.000 2.000 1.100 2.100 | Metal1 spacing (met1.2)\ncount 2 total 2\nFOLIS-END blockdrc\n" cannot-run
-    no_count_cannot_run "FOLIS-END blockdrc\n" cannot-run
-    total_disagrees_cannot_run "count 0 total 3\nFOLIS-END blockdrc\n" cannot-run
-} {
-    set ::B(drc,$tag) [subst -nocommands -novariables $body]
-    test block_drc_gate_$tag [string map [list @W $want @T $tag] {
-        set f [folis::writefile [file join [scratch drc_@T] r.rpt] "$::B(drchead)$::B(drc,@T)"]
-        set r [folis::block::drc_parse $f]
-        assert_eq [dict get $r status] @W "block DRC gate: [dict get $r reason]"
-    }]
-}
-test block_drc_gate_missing_report_cannot_run {
-    set r [folis::block::drc_parse [file join [scratch drc_missing] none.rpt]]
-    assert_eq [dict get $r status] cannot-run "block DRC gate: [dict get $r reason]"
-}
-
+# ---- the gates on the block run's own reports -------------------------
 # LVS verdict on the block run's own report, then on garbled copies.
 test block_lvs_gate_real_report_passes {
-    set r [folis::block::lvs_verdict [file join $::B(out) lvs $::B(top).lvs.rpt] [file join $::B(out) lvs $::B(top).lvs.json]]
+    set r [folis::block::lvs_verdict $::B(top) [file join $::B(out) lvs $::B(top).lvs.rpt] [file join $::B(out) lvs $::B(top).lvs.json]]
     assert_eq [dict get $r status] pass "block LVS gate: [dict get $r reason]"
+}
+# The top cell Netgen compared must be the block's on both sides: the
+# block run's JSON with the last element's name changed on one side or
+# both, and the report or JSON missing.
+foreach {tag names} {
+    other_both_cannot_run   {folis__inv_1 folis__inv_1}
+    other_layout_cannot_run {tiny_x tiny}
+    other_reference_cannot_run {tiny tiny_x}
+} {
+    test block_lvs_gate_top_$tag [string map [list @N [list $names] @T $tag] {
+        package require json
+        set d [scratch lvs_top_@T]
+        set j [::json::json2dict [folis::readfile [file join $::B(out) lvs $::B(top).lvs.json]]]
+        assert_eq [dict get [lindex $j end] name] [list $::B(top) $::B(top)] "the block run's top cell"
+        set t [folis::readfile [file join $::B(out) lvs $::B(top).lvs.json]]
+        set n [regsub {("name":\s*\[)\s*"tiny",\s*"tiny"\s*(\])} $t "\\1\"[lindex @N 0]\", \"[lindex @N 1]\"\\2" t2]
+        assert_eq $n 1 "the top cell's name in the JSON"
+        set f [folis::writefile [file join $d r.json] $t2]
+        assert_eq [dict get [lindex [::json::json2dict $t2] end] name] @N "the planted name"
+        set r [folis::block::lvs_verdict $::B(top) [file join $::B(out) lvs $::B(top).lvs.rpt] $f]
+        assert_eq [dict get $r status] cannot-run "block LVS gate with top @N: [dict get $r reason]"
+        assert_match {top cell compared is} [dict get $r reason] "the reason"
+    }]
+}
+test block_lvs_gate_report_missing_cannot_run {
+    set d [scratch lvs_norpt]
+    set r [folis::block::lvs_verdict $::B(top) [file join $d none.rpt] [file join $::B(out) lvs $::B(top).lvs.json]]
+    assert_eq [dict get $r status] cannot-run "block LVS gate: [dict get $r reason]"
+    assert_match {none\.rpt is missing} [dict get $r reason] "the file is named"
+}
+test block_lvs_gate_json_missing_cannot_run {
+    set d [scratch lvs_nojson]
+    set r [folis::block::lvs_verdict $::B(top) [file join $::B(out) lvs $::B(top).lvs.rpt] [file join $d none.json]]
+    assert_eq [dict get $r status] cannot-run "block LVS gate: [dict get $r reason]"
+    assert_match {none\.json is missing} [dict get $r reason] "the file is named"
 }
 test block_lvs_gate_mismatch_fails {
     set d [scratch lvs_mismatch]
     set t [folis::readfile [file join $::B(out) lvs $::B(top).lvs.rpt]]
     set i [string last "Final result:" $t]
     set f [folis::writefile [file join $d r.rpt] "[string range $t 0 [expr {$i - 1}]]Final result: Netlists do not match.\n"]
-    set r [folis::block::lvs_verdict $f [file join $::B(out) lvs $::B(top).lvs.json]]
+    set r [folis::block::lvs_verdict $::B(top) $f [file join $::B(out) lvs $::B(top).lvs.json]]
     assert_eq [dict get $r status] fail "block LVS gate: [dict get $r reason]"
 }
 test block_lvs_gate_garbled_json_cannot_run {
     set d [scratch lvs_json]
     set j [folis::writefile [file join $d r.json] "\[ \x7b\"name\": \[\"tiny\""]
-    set r [folis::block::lvs_verdict [file join $::B(out) lvs $::B(top).lvs.rpt] $j]
+    set r [folis::block::lvs_verdict $::B(top) [file join $::B(out) lvs $::B(top).lvs.rpt] $j]
     assert_eq [dict get $r status] cannot-run "block LVS gate: [dict get $r reason]"
 }
 test block_lvs_gate_truncated_report_cannot_run {
     set d [scratch lvs_trunc]
     set t [folis::readfile [file join $::B(out) lvs $::B(top).lvs.rpt]]
     set f [folis::writefile [file join $d r.rpt] [string range $t 0 [expr {[string first "Final result:" $t] - 1}]]]
-    set r [folis::block::lvs_verdict $f [file join $::B(out) lvs $::B(top).lvs.json]]
+    set r [folis::block::lvs_verdict $::B(top) $f [file join $::B(out) lvs $::B(top).lvs.json]]
     assert_eq [dict get $r status] cannot-run "block LVS gate: [dict get $r reason]"
 }
 
-# STA verdict: worst slack >= 0 (0 passes, -0.001 fails), no violator, every
-# output constrained; the worst is the least slack, in either order.
-# ANN: the lines between "folis: annotation begin" and "end" (OpenSTA's
-# report of the block's own run: only the power ports unannotated); "none"
-# leaves the section out.
-set ::B(ann,power) "Found 2 unannotated drivers.\n VGND\n VPWR\nFound 0 partially unannotated drivers.\n"
-# LIM: the worst slack of the max_slew, max_capacitance and max_fanout
-# checks ("-" leaves that line out).
-proc sta_log {slacks worst {viol {0 0 0}} {unc 0} {sentinel 1} {ann power} {lim {591.7 0.0145 7}}} {
-    set t ""
-    if {$ann ne "none"} { append t "folis: annotation begin\n$::B(ann,$ann)folis: annotation end\n" }
-    append t "folis: corner tt_025C_0v45\n"
-    foreach {p s} $slacks { append t "folis: slack $p $s\n" }
-    set n [expr {[llength $slacks] / 2 + $unc}]
-    for {set i 0} {$i < $unc} {incr i} { append t "folis: unconstrained u$i\n" }
-    append t "folis: endpoints $n unconstrained $unc\n"
-    append t "folis: worst_slack max $worst\n"
-    append t "folis: violators max_slew [lindex $viol 0] max_capacitance [lindex $viol 1] max_fanout [lindex $viol 2]\n"
-    foreach k {max_slew max_capacitance max_fanout} v $lim l {5000 0.05 8} {
-        if {$v ne "-"} { append t "folis: limit $k slack $v limit $l\n" }
-    }
-    if {$sentinel} { append t "FOLIS-END sta\n" }
-    return $t
-}
-foreach {tag slacks worst viol unc sentinel nout want} {
-    slack_0_passes           {y[0] 0.000 y[1] 5 y[2] 6 y[3] 7}       0.000  {0 0 0} 0 1 4 pass
-    slack_plus_passes        {y[0] 0.001 y[1] 5 y[2] 6 y[3] 7}       0.001  {0 0 0} 0 1 4 pass
-    slack_minus_fails        {y[0] -0.001 y[1] 5 y[2] 6 y[3] 7}      -0.001 {0 0 0} 0 1 4 fail
-    worst_first_fails        {y[0] -1 y[1] 5 y[2] 6 y[3] 7}          -1     {0 0 0} 0 1 4 fail
-    worst_last_fails         {y[0] 7 y[1] 6 y[2] 5 y[3] -1}          -1     {0 0 0} 0 1 4 fail
-    max_slew_1_fails         {y[0] 1 y[1] 5 y[2] 6 y[3] 7}          1      {1 0 0} 0 1 4 fail
-    max_cap_1_fails          {y[0] 1 y[1] 5 y[2] 6 y[3] 7}          1      {0 1 0} 0 1 4 fail
-    max_fanout_1_fails       {y[0] 1 y[1] 5 y[2] 6 y[3] 7}          1      {0 0 1} 0 1 4 fail
-    unconstrained_fails      {y[0] 1 y[1] 5 y[2] 6}                 1      {0 0 0} 1 1 4 fail
-    no_sentinel_cannot_run   {y[0] 1 y[1] 5 y[2] 6 y[3] 7}          1      {0 0 0} 0 0 4 cannot-run
-    endpoints_short_cannot_run {y[0] 1 y[1] 5 y[2] 6}               1      {0 0 0} 0 1 4 cannot-run
-    worst_disagrees_cannot_run {y[0] 1 y[1] 5 y[2] 6 y[3] 7}        5      {0 0 0} 0 1 4 cannot-run
-    nonnumeric_cannot_run    {y[0] INF y[1] 5 y[2] 6 y[3] 7}        5      {0 0 0} 0 1 4 cannot-run
-} {
-    test block_sta_gate_$tag [string map [list @S [list $slacks] @K $worst @V [list $viol] @U $unc @E $sentinel @N $nout @W $want @T $tag] {
-        set f [folis::writefile [file join [scratch sta_@T] sta.log] [sta_log @S @K @V @U @E]]
-        set r [folis::block::sta_parse $f sta-tt_025C_0v45 @N]
-        assert_eq [dict get $r status] @W "STA gate: [dict get $r reason]"
-        if {"@T" in {worst_first_fails worst_last_fails}} {
-            assert_eq [dict get $r worst_slack] -1 "the worst slack is the least"
-        }
-    }]
-}
-# The parasitic annotation report: power ports alone may be unannotated.
-foreach {tag ann want} {
-    none_unannotated_passes "Found 0 unannotated drivers.\nFound 0 partially unannotated drivers.\n" pass
-    signal_driver_unannotated_cannot_run "Found 3 unannotated drivers.\n VGND\n VPWR\n u4/Y\nFound 0 partially unannotated drivers.\n" cannot-run
-    input_port_unannotated_cannot_run "Found 3 unannotated drivers.\n VGND\n VPWR\n a\[0\]\nFound 0 partially unannotated drivers.\n" cannot-run
-    partial_cannot_run "Found 2 unannotated drivers.\n VGND\n VPWR\nFound 1 partially unannotated drivers.\n u7/Y\n  u6/A\n" cannot-run
-    count_disagrees_cannot_run "Found 3 unannotated drivers.\n VGND\n VPWR\nFound 0 partially unannotated drivers.\n" cannot-run
-    garbled_cannot_run "Found two unannotated drivers.\n VGND\n VPWR\nFound 0 partially unannotated drivers.\n" cannot-run
-    no_partial_line_cannot_run "Found 2 unannotated drivers.\n VGND\n VPWR\n" cannot-run
-    empty_cannot_run "" cannot-run
-    missing_cannot_run none cannot-run
-} {
-    if {$ann ne "none"} { set ::B(ann,$tag) [subst -nocommands -novariables $ann]; set ann $tag }
-    test block_sta_gate_annotation_$tag [string map [list @A $ann @W $want @T $tag] {
-        set f [folis::writefile [file join [scratch sta_ann_@T] sta.log] [sta_log {y[0] 1 y[1] 5 y[2] 6 y[3] 7} 1 {0 0 0} 0 1 @A]]
-        set r [folis::block::sta_parse $f sta-tt_025C_0v45 4]
-        assert_eq [dict get $r status] @W "STA gate: [dict get $r reason]"
-    }]
-}
-
-# The worst slack of each limit check: below 0 fails even when OpenSTA's
-# violator count reads 0; a line missing or not a number could not run.
-foreach {tag lim want} {
-    cap_slack_0_passes          {591.7 0 7}            pass
-    cap_slack_minus_fails       {591.7 -1.1e-06 7}     fail
-    slew_slack_minus_fails      {-0.001 0.0145 7}      fail
-    fanout_slack_minus_fails    {591.7 0.0145 -1}      fail
-    cap_line_missing_cannot_run {591.7 - 7}            cannot-run
-    slew_slack_inf_cannot_run   {INF 0.0145 7}         cannot-run
-} {
-    test block_sta_gate_limit_$tag [string map [list @L [list $lim] @W $want @T $tag] {
-        set f [folis::writefile [file join [scratch sta_lim_@T] sta.log] [sta_log {y[0] 1 y[1] 5 y[2] 6 y[3] 7} 1 {0 0 0} 0 1 power @L]]
-        set r [folis::block::sta_parse $f sta-tt_025C_0v45 4]
-        assert_eq [dict get $r status] @W "STA gate: [dict get $r reason]"
-    }]
-}
-
-test block_sta_gate_missing_log_cannot_run {
-    set r [folis::block::sta_parse [file join [scratch sta_missing] none.log] sta-tt_025C_0v45 4]
-    assert_eq [dict get $r status] cannot-run "STA gate: [dict get $r reason]"
-}
 test block_sta_gate_real_logs_pass {
     foreach c [folis::corners timing] {
         set r [folis::block::sta_parse [file join $::B(out) sta sta.$c.log] sta-$c 4]
@@ -572,39 +448,14 @@ test block_sta_gate_real_logs_pass {
     }
 }
 
-# ---- the RC rules of each SPEF -------------------------------------------
-# The pnr step reads the "folis: spef CORNER RULES" lines of OpenROAD's log
-# against folis::block::corner_rc (values.tcl's corner and RC pairs).
-proc spef_lines {pairs} {
-    set t "OpenROAD log\n"
-    foreach {c rc} $pairs {
-        if {$rc eq "-"} { append t "folis: spef $c\n"; continue }
-        set rules [file join [folis::pdk] libs.tech openlane [folis::spec rc_rules $rc]]
-        append t "folis: spef $c $rules\n"
-    }
-    return $t
-}
-foreach {tag pairs want} {
-    pairs_of_spec_pass   {tt_025C_0v45 nom ss_025C_0v45 max} pass
-    tt_ss_swapped_fails  {tt_025C_0v45 max ss_025C_0v45 nom} fail
-    tt_min_fails         {tt_025C_0v45 min ss_025C_0v45 max} fail
-    extra_corner_fails   {tt_025C_0v45 nom ss_025C_0v45 max sf_025C_0v45 max} fail
-    ss_line_missing_cannot_run {tt_025C_0v45 nom} cannot-run
-    no_line_cannot_run   {} cannot-run
-    garbled_line_cannot_run {tt_025C_0v45 nom ss_025C_0v45 -} cannot-run
-    two_lines_cannot_run {tt_025C_0v45 nom ss_025C_0v45 max tt_025C_0v45 nom} cannot-run
-} {
-    test block_spef_rules_gate_$tag [string map [list @P [list $pairs] @W $want] {
-        set r [folis::block::spef_rules_verdict [spef_lines @P] [folis::block::corner_rc]]
-        assert_eq [dict get $r status] @W "SPEF rules gate: [dict get $r reason]"
-    }]
-}
-
 # OpenROAD run on the block's own netlist with block/openroad.tcl, then with
-# a copy patched to extract tt with ss's rules and ss with tt's.
+# copies patched to extract tt with ss's rules and ss with tt's, and every
+# corner with tt's nom rules. The patched scripts name each SPEF as the
+# unchanged one does: the rules are read from OpenROAD's own log lines.
 foreach {tag patch want} {
     unchanged_passes "" pass
     planted_rc_swapped_fails block_openroad_rc_swapped.patch fail
+    planted_rc_ss_nom_fails block_openroad_rc_ss_nom.patch fail
 } {
     test block_pnr_$tag [string map [list @P $patch @W $want @T $tag] {
         set d [scratch pnr_@T]
@@ -618,7 +469,15 @@ foreach {tag patch want} {
         set lefs [lsort [glob [file join $::B(out) views *.lef]]]
         set r [folis::block::pnr [folis::block::design] [folis::block::liberty tt_025C_0v45] $lefs $out $script]
         assert_eq [dict get $r status] @W "pnr: [dict get $r reason]"
-        if {"@W" eq "fail"} { assert_match {SPEF of tt_025C_0v45 was written with \S+max} [dict get $r reason] "the reason" }
+        if {"@W" eq "fail"} { assert_match {SPEF of ss_025C_0v45 was extracted with \S+nom} [dict get $r reason] "the reason" }
+        if {"@W" eq "pass"} {
+            # The timing netlist: signal ports only.
+            set v [folis::readfile [file join $out $::B(top).sta.v]]
+            assert {![regexp {\m(VPWR|VGND)\M} $v]} "the timing netlist names VPWR or VGND"
+            assert_match {(?n)^\s*input \[3:0\] a;} $v "input ports"
+            assert_match {(?n)^\s*output \[3:0\] y;} $v "output ports"
+            assert_match {(?n)^\s*inout VPWR;} [folis::readfile [file join $out $::B(top).pg.v]] "the powered netlist keeps VPWR"
+        }
     }]
 }
 
@@ -702,23 +561,12 @@ foreach {tag cmd key step dir want} {
     }]
 }
 
-# ---- more report gates ---------------------------------------------------
-test block_drc_gate_no_cell_line_cannot_run {
-    set f [folis::writefile [file join [scratch drc_nocell] r.rpt] "# DRC report\nunits um_per_internal 0.005\ncount 0 total 0\nFOLIS-END blockdrc\n"]
-    set r [folis::block::drc_parse $f]
-    assert_eq [dict get $r status] cannot-run "block DRC gate: [dict get $r reason]"
-}
-test block_drc_gate_error_line_cannot_run {
-    set f [folis::writefile [file join [scratch drc_errline] r.rpt] "$::B(drchead)ERROR top cell tiny is empty\ncount 0 total 0\nFOLIS-END blockdrc\n"]
-    set r [folis::block::drc_parse $f]
-    assert_eq [dict get $r status] cannot-run "block DRC gate: [dict get $r reason]"
-}
 test block_lvs_gate_property_errors_fails {
     set d [scratch lvs_prop]
     set t [folis::readfile [file join $::B(out) lvs $::B(top).lvs.rpt]]
     assert {[string last "Final result:" $t] >= 0} "the block's LVS report has no final result"
     set f [folis::writefile [file join $d r.rpt] "[string trimright $t]\nProperty errors were found.\n"]
-    set r [folis::block::lvs_verdict $f [file join $::B(out) lvs $::B(top).lvs.json]]
+    set r [folis::block::lvs_verdict $::B(top) $f [file join $::B(out) lvs $::B(top).lvs.json]]
     assert_eq [dict get $r status] fail "block LVS gate: [dict get $r reason]"
 }
 

@@ -10,20 +10,28 @@
 #            folis__inv_1 must be !A); the netlist's cells are counted
 #   pnr      OpenROAD: floorplan, taps, power grid, pins, placement, routing
 #            (0 violations), fill, DEF, netlists, SPEF at each corner's RC
-#            (the RC rules of each SPEF, as the script names them, must be
-#            corner_rc's)
+#            (the RC rules OpenROAD's log says it read for each SPEF must be
+#            corner_rc's); then the timing netlist, signal ports only, from
+#            the DEF (block/timing_netlist.tcl)
 #   merge    Magic: the block GDS from the DEF and the cells' GDS
 #   drc      Magic drc(full) on the merged GDS: 0 errors, each one listed
 #   lvs      Magic extraction of the merged GDS against the OpenROAD netlist
 #            with power pins, over the cells' CDLs (Netgen)
 #   sta-C    OpenSTA at library corner C with the SPEF of C's RC rules:
-#            every signal net's driver annotated from the SPEF, setup met
-#            (worst slack >= 0), no limit violated
+#            every driver annotated from the SPEF, no unconstrained endpoint
+#            (check_setup), setup met (worst slack >= 0), no limit violated
 # main first empties the block's run folder (run/block/tiny/, that folder
-# only), then prints one line per step (step, status, reason) and returns 0
-# when every step passed, 1 when any failed, 2 when any could not run.
+# only), then prints one line per step (step, status, reason), then where
+# the DEF, GDS and reports are, and returns 0 when every step passed, 1
+# when any failed, 2 when any could not run. Each step's start and end,
+# with its time, go to stderr ("[block] STEP ..." / "... done in T s").
 
 namespace eval folis::block {}
+
+# The readers of the steps' reports (pnr, drc, lvs) and the STA step, in
+# files of their own beside this one.
+source [file join [file dirname [info script]] block_verdicts.tcl]
+source [file join [file dirname [info script]] block_sta.tcl]
 
 # The design: its sources and what its synthesised netlist must hold.
 # map: how Yosys maps the logic (block/synth.tcl): "abc" is abc -liberty;
@@ -251,87 +259,13 @@ proc folis::block::synth {d lib out} {
 
 # ---- pnr -----------------------------------------------------------------
 
-# The router's verdict from OpenROAD's log and the -output_drc report: the
-# last "Number of violations = N" must read 0 and the report list none.
-proc folis::block::route_verdict {log drcfile} {
-    set t [folis::readfile $log]
-    set ns [regexp -all -inline {Number of violations = (\d+)} $t]
-    if {[llength $ns] == 0} {
-        return [folis::result pnr cannot-run "no 'Number of violations' line in $log"]
-    }
-    set n [lindex $ns end]
-    if {![file exists $drcfile]} {
-        return [folis::result pnr cannot-run "the router's DRC report $drcfile is missing"]
-    }
-    set m [regexp -all {violation type:} [folis::readfile $drcfile]]
-    if {$n > 0 || $m > 0} {
-        return [folis::result pnr fail "detailed_route left $n violations ($m listed in $drcfile)"]
-    }
-    return [folis::result pnr pass "detailed_route: 0 violations"]
-}
-
-# The placed masters, from the OpenROAD script's "folis: master M N" lines:
-# each design cell exactly as many times as the netlist holds it, and at
-# least one of each of OTHERS (tap, fill); no other master.
-proc folis::block::placed_verdict {text cells others} {
-    set masters {}
-    foreach {- m n} [regexp -all -inline -line {^folis: master (\S+) (\d+)$} $text] { dict set masters $m $n }
-    if {[dict size $masters] == 0} { return [folis::result pnr cannot-run "OpenROAD's log lists no placed master"] }
-    set why {}
-    dict for {m n} $cells {
-        set got [expr {[dict exists $masters $m] ? [dict get $masters $m] : 0}]
-        if {$got != $n} { lappend why "placed $got $m, want $n" }
-    }
-    foreach m $others {
-        if {![dict exists $masters $m]} { lappend why "no $m placed" }
-    }
-    dict for {m n} $masters {
-        if {![dict exists $cells $m] && $m ni $others} { lappend why "placed $n $m, a master the block does not use" }
-    }
-    if {[llength $why]} { return [folis::result pnr fail [join $why {; }]] }
-    return [folis::result pnr pass "placed [join [lmap {m n} $masters {set x "$n $m"}] {, }]"]
-}
-
-# The RC rules of each SPEF, from the OpenROAD script's "folis: spef CORNER
-# RULES" lines (one after each write_spef), against RC (corner_rc's dict):
-# one line per corner of RC, naming that corner's rules file, and no other.
-proc folis::block::spef_rules_verdict {text rc} {
-    set got {}
-    foreach l [split $text \n] {
-        if {![string match "folis: spef*" $l]} continue
-        if {![regexp {^folis: spef (\S+) (\S+)$} $l -> c rules]} {
-            return [folis::result pnr cannot-run "OpenROAD's log: SPEF line not understood: $l"]
-        }
-        if {[dict exists $got $c]} { return [folis::result pnr cannot-run "OpenROAD's log: two SPEF lines for $c"] }
-        dict set got $c $rules
-    }
-    set why {}
-    set done {}
-    dict for {c p} $rc {
-        if {![dict exists $got $c]} {
-            return [folis::result pnr cannot-run "OpenROAD's log names no RC rules for the SPEF of $c (no 'folis: spef $c RULES' line)"]
-        }
-        set want [lindex $p 1]
-        set r [dict get $got $c]
-        if {[file normalize $r] ne [file normalize $want]} {
-            lappend why "the SPEF of $c was written with $r, corner_rc gives $want"
-        } else {
-            lappend done "$c [lindex $p 0]"
-        }
-    }
-    dict for {c r} $got {
-        if {![dict exists $rc $c]} { lappend why "a SPEF line for $c, a corner corner_rc does not hold" }
-    }
-    if {[llength $why]} { return [folis::result pnr fail [join $why {; }]] }
-    return [folis::result pnr pass "SPEF RC rules [join $done {, }]"]
-}
-
-# SCRIPT: the OpenROAD script (block/openroad.tcl unless given).
+# SCRIPT: the OpenROAD script (block/openroad.tcl unless given); the
+# timing netlist's script, timing_netlist.tcl, is taken from SCRIPT's folder.
 proc folis::block::pnr {d lib lefs out {script ""}} {
     if {$script eq ""} { set script [file join [folis::root] block openroad.tcl] }
     folis::gate pnr {
         set top [dict get $d top]
-        set outs [list $top.def $top.pg.v $top.sta.v $top.full.v $top.route.drc]
+        set outs [list $top.def $top.pg.v $top.full.v $top.route.drc]
         set rcx {}
         dict for {c p} [corner_rc] {
             lassign $p rc rules
@@ -339,22 +273,36 @@ proc folis::block::pnr {d lib lefs out {script ""}} {
             lappend rcx $c $rules
             lappend outs $top.$c.spef
         }
+        set stav [file join $out $top.sta.v]
         foreach f $outs { file delete -force [file join $out $f] }
+        file delete -force $stav
         set hd [file join libs.ref sky130_fd_sc_hd]
         set log [file join $out openroad.log]
+        set openroad [folis::tool openroad]
+        set tlef [folis::pdkfile {*}$hd techlef sky130_fd_sc_hd__nom.tlef]
+        set taplef [folis::pdkfile {*}$hd lef sky130_fd_sc_hd.lef]
+        set tap [folis::spec tap_cell]
+        set fill [folis::cellname [dict get $d fill]]
         set text [folis::run $log \
-            [list [folis::tool openroad] -no_init -no_splash -threads 2 -exit $script] \
+            [list $openroad -no_init -no_splash -threads 2 -exit $script] \
             -env [dict create FOLIS_TOP $top FOLIS_NETLIST [file join $out $top.syn.v] \
-                FOLIS_TLEF [folis::pdkfile {*}$hd techlef sky130_fd_sc_hd__nom.tlef] \
-                FOLIS_TAPLEF [folis::pdkfile {*}$hd lef sky130_fd_sc_hd.lef] \
+                FOLIS_TLEF $tlef FOLIS_TAPLEF $taplef \
                 FOLIS_LEFS $lefs FOLIS_LIB $lib FOLIS_SDC [lindex [dict get $d sdc] 0] \
-                FOLIS_TAP [folis::spec tap_cell] FOLIS_FILL [folis::cellname [dict get $d fill]] \
+                FOLIS_TAP $tap FOLIS_FILL $fill \
                 FOLIS_DIE [dict get $d die] FOLIS_CORE [dict get $d core] \
                 FOLIS_TRACKS [tracks] FOLIS_RCX $rcx FOLIS_OUT $out]]
         folis::require_sentinel $text openroad $log
         foreach f $outs {
             if {![file exists [file join $out $f]]} { error "OpenROAD did not write [file join $out $f]" {} {FOLIS CANNOTRUN} }
         }
+        # The timing netlist, signal ports only, from the DEF.
+        set tlog [file join $out timing_netlist.log]
+        set ttext [folis::run $tlog \
+            [list $openroad -no_init -no_splash -exit [file join [file dirname $script] timing_netlist.tcl]] \
+            -env [dict create FOLIS_TOP $top FOLIS_TLEF $tlef FOLIS_TAPLEF $taplef FOLIS_LEFS $lefs \
+                FOLIS_LIB $lib FOLIS_DEF [file join $out $top.def] FOLIS_TAP $tap FOLIS_FILL $fill FOLIS_OUT $stav]]
+        folis::require_sentinel $ttext timingnet $tlog
+        if {![file exists $stav]} { error "OpenROAD did not write $stav (log $tlog)" {} {FOLIS CANNOTRUN} }
         dict for {c p} [corner_rc] {
             set s [file join $out $top.$c.spef]
             if {![regexp -line {^\*D_NET } [folis::readfile $s]]} {
@@ -380,6 +328,11 @@ proc folis::block::pnr {d lib lefs out {script ""}} {
 proc folis::block::merge {d def gdslist out} {
     folis::gate merge {
         set top [dict get $d top]
+        foreach f [concat $gdslist [list $def]] {
+            if {![file readable $f]} {
+                error "merge input missing: $f (the views and pnr steps write it; rerun the block)" {} {FOLIS CANNOTRUN}
+            }
+        }
         set gds [file join $out $top.gds]
         file delete -force $gds
         magic merge.tcl [file join $out merge.log] [dict create FOLIS_TOP $top FOLIS_DEF $def \
@@ -390,46 +343,6 @@ proc folis::block::merge {d def gdslist out} {
         }
         folis::result merge pass "wrote $gds ([file size $gds] bytes)" gds $gds
     }
-}
-
-# Reads the block DRC report. Returns a gate result with errors (a list of
-# {box rule}).
-proc folis::block::drc_parse {report} {
-    if {[catch {folis::readfile $report} text]} {
-        return [folis::result drc cannot-run $text report $report]
-    }
-    set errors {}
-    set count {}
-    set ended 0
-    set cell 0
-    foreach l [split $text \n] {
-        if {$l eq "" || [string match "#*" $l]} continue
-        if {$ended} { return [folis::result drc cannot-run "report: a line after the closing line: $l" report $report] }
-        if {[regexp {^ERROR (.*)$} $l -> msg]} { return [folis::result drc cannot-run $msg report $report] }
-        if {[regexp {^error \| ([-0-9. ]+) \| (.+)$} $l -> box why]} { lappend errors [list $box $why]; continue }
-        if {[regexp {^count (\d+) total (\d+)$} $l -> n total]} {
-            if {$count ne ""} { return [folis::result drc cannot-run "report: two count lines" report $report] }
-            if {($n == 0) != ($total == 0)} {
-                return [folis::result drc cannot-run "listed $n errors but Magic's total is $total" report $report]
-            }
-            set count $n; continue
-        }
-        if {$l eq [folis::sentinel blockdrc]} { set ended 1; continue }
-        if {[regexp {^cell \S+ width [0-9.]+ height [0-9.]+$} $l]} { set cell 1; continue }
-        if {[regexp {^units } $l]} continue
-        return [folis::result drc cannot-run "report: line not understood: $l" report $report]
-    }
-    if {!$ended} { return [folis::result drc cannot-run "report has no closing line: $report" report $report] }
-    if {!$cell} { return [folis::result drc cannot-run "report names no top cell: $report" report $report] }
-    if {$count eq ""} { return [folis::result drc cannot-run "report has no count line: $report" report $report] }
-    if {$count != [llength $errors]} {
-        return [folis::result drc cannot-run "count $count but [llength $errors] error lines" report $report]
-    }
-    if {$count > 0} {
-        lassign [lindex $errors 0] box why
-        return [folis::result drc fail "$count errors; first: $why at $box um (all in $report)" report $report errors $errors]
-    }
-    return [folis::result drc pass "0 errors (drc(full))" report $report errors {}]
 }
 
 proc folis::block::drc {top gds out} {
@@ -444,43 +357,14 @@ proc folis::block::drc {top gds out} {
 
 # ---- lvs -----------------------------------------------------------------
 
-# Netgen's verdict for a block: the text after the last "Final result:"
-# starts "Circuits match uniquely." with no property errors; in the JSON the
-# top cell has no bad nets, elements or properties and equal pin sets. The
-# top's port order is the netlist's own (§2's order applies to cells).
-proc folis::block::lvs_verdict {report json} {
-    set text [folis::readfile $report]
-    set i [string last "Final result:" $text]
-    if {$i < 0} { return [folis::result lvs cannot-run "no 'Final result:' in $report" report $report] }
-    set final [string trim [string range $text [expr {$i + 13}] end]]
-    set why {}
-    if {![string match "Circuits match uniquely.*" $final]} {
-        lappend why "Netgen: [lindex [split $final \n] 0]"
-    }
-    if {[string first "Property errors were found" $final] >= 0} {
-        lappend why "Netgen: property errors"
-    }
-    if {[catch {::json::json2dict [folis::readfile $json]} j]} {
-        return [folis::result lvs cannot-run "$json is not JSON: $j" report $report]
-    }
-    set topd [lindex $j end]
-    if {[catch {dict get $topd name}] || ![dict exists $topd pins]} {
-        return [folis::result lvs cannot-run "$json: the top cell has no name or pins" report $report]
-    }
-    foreach k {badnets badelements properties} {
-        if {[dict exists $topd $k] && [llength [dict get $topd $k]] > 0} { lappend why "Netgen JSON: $k not empty" }
-    }
-    lassign [dict get $topd pins] p1 p2
-    if {[lsort $p1] ne [lsort $p2]} { lappend why "pin sets differ: layout {$p1}, reference {$p2}" }
-    if {[llength $why]} { return [folis::result lvs fail [join $why {; }] report $report] }
-    return [folis::result lvs pass "circuits match uniquely, no property errors ([llength $p1] pins)" report $report]
-}
-
 # Extracts the merged GDS (Magic) and compares it with the reference
-# Verilog netlist over the cells' CDLs (Netgen).
-proc folis::block::lvs {top gds verilog cdls out} {
+# Verilog netlist over the cells' CDLs (Netgen). SCRIPT: the Netgen
+# script (block/lvs.tcl unless given).
+proc folis::block::lvs {top gds verilog cdls out {script ""}} {
     package require json
+    if {$script eq ""} { set script [file join [folis::root] block lvs.tcl] }
     folis::gate lvs {
+        set netgen [folis::tool netgen]
         set lay [file join $out $top.lvs.spice]
         set report [file join $out $top.lvs.rpt]
         set json [file join $out $top.lvs.json]
@@ -492,150 +376,35 @@ proc folis::block::lvs {top gds verilog cdls out} {
             error "extraction: $lay has no .subckt $top line or no device" {} {FOLIS CANNOTRUN}
         }
         set log [file join $out lvs.log]
-        set text [folis::run $log [list [folis::tool netgen] -batch source [file join [folis::root] block lvs.tcl]] \
+        set text [folis::run $log [list $netgen -batch source $script] \
             -env [dict create FOLIS_LAYOUT $lay FOLIS_VERILOG $verilog FOLIS_CDLS $cdls FOLIS_TOP $top \
                 FOLIS_SETUP [folis::pdkfile libs.tech netgen $::env(PDK)_setup.tcl] FOLIS_REPORT $report]]
         folis::require_sentinel $text blocklvs $log
-        lvs_verdict $report $json
-    }
-}
-
-# ---- sta -----------------------------------------------------------------
-
-# Reads an OpenSTA log of block/sta.tcl. The verdict: the SPEF annotates
-# every signal net's driver (else could-not-run), every output has a
-# constrained path, the worst slack (the least of the per-output slacks,
-# which must agree with OpenSTA's own worst slack) is >= 0, and no limit is
-# violated: each violator count 0 and each limit check's worst slack >= 0.
-proc folis::block::finite {x} {
-    expr {[string is double -strict $x] && $x == $x && abs($x) < 1e30}
-}
-
-# Drivers that may be unannotated: the power ports (no SPEF net).
-proc folis::block::unannotated_ok {} { return {VPWR VGND} }
-
-# OpenSTA's `report_parasitic_annotation -report_unannotated` between the
-# lines "folis: annotation begin" and "folis: annotation end" of TEXT:
-#   Found N unannotated drivers.            then N lines " DRIVER"
-#   Found M partially unannotated drivers.  then per driver " DRIVER" and
-#                                           its unannotated loads "  LOAD"
-# Returns "" when every driver but unannotated_ok's is fully annotated,
-# else an error message; a report missing or not understood is an error too.
-proc folis::block::annotation_problem {text log} {
-    set b [regexp -all -line {^folis: annotation begin$} $text]
-    set e [regexp -all -line {^folis: annotation end$} $text]
-    if {$b != 1 || $e != 1 || ![regexp {(?:^|\n)folis: annotation begin\n(.*?)folis: annotation end(?:\n|$)} $text -> body]} {
-        return "no parasitic annotation report (one 'folis: annotation begin' ... 'end') in $log"
-    }
-    set state start
-    set un {}
-    set part {}
-    set nun ""
-    set npart ""
-    foreach l [split $body \n] {
-        if {[string trim $l] eq ""} continue
-        if {[regexp {^Found (\d+) unannotated drivers\.$} $l -> n] && $state eq "start"} {
-            set nun $n; set state un; continue
-        }
-        if {[regexp {^Found (\d+) partially unannotated drivers\.$} $l -> n] && $state eq "un"} {
-            set npart $n; set state part; continue
-        }
-        if {$state eq "un" && [regexp {^ (\S+)$} $l -> p]} { lappend un $p; continue }
-        if {$state eq "part" && [regexp {^ (\S+)$} $l -> p]} { lappend part $p; continue }
-        if {$state eq "part" && [llength $part] && [regexp {^  \S+$} $l]} continue
-        return "parasitic annotation report: line not understood: $l ($log)"
-    }
-    if {$state ne "part"} { return "parasitic annotation report: no 'Found N ... drivers.' lines ($log)" }
-    if {[llength $un] != $nun || [llength $part] != $npart} {
-        return "parasitic annotation report: counts $nun and $npart, [llength $un] and [llength $part] drivers listed ($log)"
-    }
-    set bad {}
-    foreach p $un { if {$p ni [unannotated_ok]} { lappend bad $p } }
-    set why {}
-    if {[llength $bad]} { lappend why "the SPEF annotates no net of [join $bad {, }]" }
-    if {[llength $part]} { lappend why "the SPEF annotates the nets of [join $part {, }] in part" }
-    if {[llength $why]} { return "[join $why {; }]: OpenSTA timed them without their parasitics ($log)" }
-    return ""
-}
-
-proc folis::block::sta_parse {log step noutputs} {
-    if {[catch {folis::readfile $log} t]} {
-        return [folis::result $step cannot-run $t]
-    }
-    if {![regexp -line "^[folis::sentinel sta]\$" $t]} {
-        return [folis::result $step cannot-run "no '[folis::sentinel sta]' line in $log"]
-    }
-    set why [annotation_problem $t $log]
-    if {$why ne ""} { return [folis::result $step cannot-run $why] }
-    set slacks {}
-    foreach {- p s} [regexp -all -inline -line {^folis: slack (\S+) (\S+)$} $t] {
-        if {![finite $s]} {
-            return [folis::result $step cannot-run "slack of $p is not a finite number: $s ($log)"]
-        }
-        dict set slacks $p $s
-    }
-    if {![regexp -line {^folis: endpoints (\d+) unconstrained (\d+)$} $t -> nend nunc]} {
-        return [folis::result $step cannot-run "no endpoints line in $log"]
-    }
-    if {![regexp -line {^folis: worst_slack max (\S+)$} $t -> wsta] || ![finite $wsta]} {
-        return [folis::result $step cannot-run "no finite worst slack in $log"]
-    }
-    if {![regexp -line {^folis: violators max_slew (\d+) max_capacitance (\d+) max_fanout (\d+)$} $t -> vs vc vf]} {
-        return [folis::result $step cannot-run "no violators line in $log"]
-    }
-    set lims {}
-    foreach k {max_slew max_capacitance max_fanout} {
-        set ls [regexp -all -inline -line "^folis: limit $k slack (\\S+) limit (\\S+)\$" $t]
-        if {[llength $ls] != 3 || ![finite [lindex $ls 1]] || ![finite [lindex $ls 2]]} {
-            return [folis::result $step cannot-run "want one 'folis: limit $k slack S limit L' line with finite numbers in $log (no $k limit checked?)"]
-        }
-        dict set lims $k [lrange $ls 1 2]
-    }
-    if {$nend != $noutputs} {
-        return [folis::result $step cannot-run "$nend outputs timed, the design has $noutputs ($log)"]
-    }
-    set why {}
-    if {$nunc > 0} { lappend why "$nunc outputs without a constrained path" }
-    if {[dict size $slacks] + $nunc != $nend} {
-        return [folis::result $step cannot-run "[dict size $slacks] slack lines for $nend outputs ($log)"]
-    }
-    set worst {}
-    set wport {}
-    dict for {p s} $slacks {
-        if {$worst eq "" || $s < $worst} { set worst $s; set wport $p }
-    }
-    if {$worst ne "" && abs($worst - $wsta) > 0.01 + 1e-6 * abs($wsta)} {
-        return [folis::result $step cannot-run "worst slack $wsta from OpenSTA, $worst from the outputs ($log)"]
-    }
-    if {$worst eq ""} { set worst $wsta }
-    if {$worst < 0} { lappend why "setup not met: worst slack $worst ns at $wport" }
-    foreach {k v} [list max_slew $vs max_capacitance $vc max_fanout $vf] {
-        if {$v > 0} {
-            lappend why "$v $k violations"
-        } elseif {[lindex [dict get $lims $k] 0] < 0} {
-            lassign [dict get $lims $k] ls ll
-            lappend why "$k violations: worst slack $ls against limit $ll (OpenSTA's violator count reads 0)"
-        }
-    }
-    if {[llength $why]} { return [folis::result $step fail [join $why {; }] worst_slack $worst] }
-    return [folis::result $step pass "worst slack $worst ns at $wport, no limit violated" worst_slack $worst]
-}
-
-proc folis::block::sta {d corner lib netlist spef out} {
-    set step sta-$corner
-    folis::gate $step {
-        set log [file join $out sta.$corner.log]
-        foreach f [concat [list $lib $netlist $spef] [dict get $d sdc]] {
-            if {![file readable $f]} { error "$step: input missing: $f" {} {FOLIS CANNOTRUN} }
-        }
-        folis::run $log [list [folis::tool sta] -no_init -exit [file join [folis::root] block sta.tcl]] \
-            -env [dict create FOLIS_LIB $lib FOLIS_NETLIST $netlist FOLIS_TOP [dict get $d top] \
-                FOLIS_SPEF $spef FOLIS_SDC [dict get $d sdc] FOLIS_CORNER $corner]
-        dict merge [sta_parse $log $step [dict get $d outputs]] [dict create report $log]
+        lvs_verdict $top $report $json
     }
 }
 
 # ---- main ----------------------------------------------------------------
+
+# Runs BODY (a step of the block; its value a gate result) and prints to
+# stderr a line when it starts and one when it ends, with its time:
+#   [block] STEP ...
+#   [block] STEP done in 3.2 s (STATUS)
+# A step that raises an error prints "stopped after" and passes the error on.
+proc folis::block::step {name body} {
+    set t0 [clock milliseconds]
+    puts stderr "\[block\] $name ..."
+    set code [catch {uplevel 1 $body} res opt]
+    set dt [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    if {$code == 1} {
+        puts stderr "\[block\] $name stopped after $dt s: [lindex [split $res \n] 0]"
+        return -options $opt $res
+    }
+    set st ""
+    if {![catch {dict get $res status} x]} { set st " ($x)" }
+    puts stderr "\[block\] $name done in $dt s$st"
+    return $res
+}
 
 # The Folis cells' LEF and GDS into OUT.
 proc folis::block::views {d out} {
@@ -699,7 +468,8 @@ proc folis::block::main {args} {
     foreach c [folis::corners timing] { lappend steps sta-$c }
     set ok [dict create]
     # A step whose inputs did not pass is could-not-run, naming them.
-    set r [views $d [file join $out views]]
+    set t0 [clock milliseconds]
+    set r [step views { views $d [file join $out views] }]
     lappend results $r
     if {[dict get $r status] eq "pass"} { dict set ok views $r }
     foreach step [lrange $steps 1 end] {
@@ -723,22 +493,36 @@ proc folis::block::main {args} {
             continue
         }
         set v [dict get $ok views]
-        switch -glob -- $step {
-            synth { set r [synth $d [dict get $libs $ttc] [file join $out pnr]] }
-            pnr   { set r [pnr $d [dict get $libs $ttc] [dict get $v lefs] [file join $out pnr]] }
-            merge { set r [merge $d [file join $out pnr $top.def] [dict get $v gds] [file join $out gds]] }
-            drc   { set r [drc $top [file join $out gds $top.gds] [file join $out drc]] }
-            lvs   { set r [lvs $top [file join $out gds $top.gds] [file join $out pnr $top.pg.v] [dict get $v cdls] [file join $out lvs]] }
+        set r [step $step { switch -glob -- $step {
+            synth { synth $d [dict get $libs $ttc] [file join $out pnr] }
+            pnr   { pnr $d [dict get $libs $ttc] [dict get $v lefs] [file join $out pnr] }
+            merge { merge $d [file join $out pnr $top.def] [dict get $v gds] [file join $out gds] }
+            drc   { drc $top [file join $out gds $top.gds] [file join $out drc] }
+            lvs   { lvs $top [file join $out gds $top.gds] [file join $out pnr $top.pg.v] [dict get $v cdls] [file join $out lvs] }
             sta-* {
                 set c [string range $step 4 end]
-                set r [sta $d $c [dict get $libs $c] [file join $out pnr $top.sta.v] \
-                    [file join $out pnr $top.$c.spef] [file join $out sta]]
+                sta $d $c [dict get $libs $c] [file join $out pnr $top.sta.v] \
+                    [file join $out pnr $top.$c.spef] [file join $out sta]
             }
-        }
+        } }]
         lappend results $r
         if {[dict get $r status] eq "pass"} { dict set ok $step $r }
     }
     set worst [folis::print_results $results 18]
     foreach u [unmet] { puts [format "%-18s %-10s %s" unmet listed $u] }
+    puts stderr [format "\[block\] all steps in %.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    # Where the outputs are: the DEF, the merged GDS, the DRC, LVS and STA
+    # reports, and the block's folder (one folder per step, each with its
+    # log); one not written by this run is marked so.
+    foreach {what f} [list \
+        def      [file join $out pnr $top.def] \
+        gds      [file join $out gds $top.gds] \
+        drc      [file join $out drc $top.drc.rpt] \
+        lvs      [file join $out lvs $top.lvs.rpt] \
+        sta      [file join $out sta] \
+        folder   $out] {
+        set there [expr {[file exists $f] ? "" : " (not written)"}]
+        puts [format "%-18s %-10s %s%s" $what at $f $there]
+    }
     return $worst
 }
