@@ -290,8 +290,20 @@ test block_liberty_run_views_before_committed {
         set cands [folis::block::liberty_candidates tt_025C_0v45]
         assert_eq [lindex $cands 0] [file join $d views lib folis__tt_025C_0v45.lib] "first place"
         assert_eq [lindex $cands end] [file join $::T(root) views lib folis__tt_025C_0v45.lib] "last place"
-        folis::writefile [file join $d views lib folis__tt_025C_0v45.lib] "library (x) { }\n"
-        assert_eq [folis::block::liberty tt_025C_0v45] [file join $d views lib folis__tt_025C_0v45.lib] "run/views first"
+        # Written there by hand, not published: refused.
+        set f [folis::writefile [file join $d views lib folis__tt_025C_0v45.lib] "library (x) { }\n"]
+        assert {[catch {folis::block::liberty tt_025C_0v45} e]} "an unpublished Liberty was taken"
+        assert_match {not in the manifest|no published views} $e
+        # Published by a build (publish.tcl): taken first.
+        file delete $f
+        folis::writefile [file join $d stage views lib folis__tt_025C_0v45.lib] "library (x) { }\n"
+        folis::publish::publish test tiny [file join $d stage]
+        assert_eq [folis::block::liberty tt_025C_0v45] $f "run/views first"
+        # Changed after it was published (a build interrupted while
+        # publishing, or views of two builds): refused.
+        folis::writefile $f "library (y) { }\n"
+        assert {[catch {folis::block::liberty tt_025C_0v45} e]} "a changed Liberty was taken"
+        assert_match {not one consistent set} $e
     } err]
     set ::env(FOLIS_RUN) $saved
     if {$code} { error $err }

@@ -30,8 +30,6 @@ namespace eval folis::block {}
 
 # The readers of the steps' reports (pnr, drc, lvs) and the STA step, in
 # files of their own beside this one.
-source [file join [file dirname [info script]] block_verdicts.tcl]
-source [file join [file dirname [info script]] block_sta.tcl]
 
 # The design: its sources and what its synthesised netlist must hold.
 # map: how Yosys maps the logic (block/synth.tcl): "abc" is abc -liberty;
@@ -81,6 +79,9 @@ proc folis::block::liberty {corner} {
                 error "$f carries the stand-in header (guessed numbers, not a Folis Liberty): refused" \
                     {} {FOLIS CANNOTRUN}
             }
+            # A Liberty of the run folder is taken only from a published
+            # set that agrees with its manifest (publish.tcl).
+            if {[string match [folis::rundir]/* $f]} { folis::publish::check }
             return $f
         }
     }
@@ -392,18 +393,8 @@ proc folis::block::lvs {top gds verilog cdls out {script ""}} {
 #   [block] STEP done in 3.2 s (STATUS)
 # A step that raises an error prints "stopped after" and passes the error on.
 proc folis::block::step {name body} {
-    set t0 [clock milliseconds]
-    puts stderr "\[block\] $name ..."
-    set code [catch {uplevel 1 $body} res opt]
-    set dt [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    if {$code == 1} {
-        puts stderr "\[block\] $name stopped after $dt s: [lindex [split $res \n] 0]"
-        return -options $opt $res
-    }
-    set st ""
-    if {![catch {dict get $res status} x]} { set st " ($x)" }
-    puts stderr "\[block\] $name done in $dt s$st"
-    return $res
+    catch {uplevel 1 [list folis::step "\[block\] $name" $body]} res opt
+    return -options $opt $res
 }
 
 # The Folis cells' LEF and GDS into OUT.

@@ -1,6 +1,6 @@
 # block_sta.tcl -- the STA step of the block (Folis library specification,
 # §10): OpenSTA at one library corner with that corner's SPEF (block/sta.tcl)
-# and the reading of its log. Sourced by block.tcl.
+# and the reading of its log. A module of the folis package, loaded before block.tcl.
 
 namespace eval folis::block {}
 

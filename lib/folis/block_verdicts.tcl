@@ -1,7 +1,7 @@
 # block_verdicts.tcl -- the readers of the block's step reports (Folis
 # library specification, §10): the router's violations, the placed masters,
 # the RC rules of each SPEF (pnr), Magic's DRC report (drc) and Netgen's
-# report and JSON (lvs). Sourced by block.tcl; each returns a gate result.
+# report and JSON (lvs). A module of the folis package, loaded before block.tcl; each returns a gate result.
 
 namespace eval folis::block {}
 

@@ -37,7 +37,7 @@ proc folis::build::main {args} {
     set worst [folis::print_results $results]
     record [file join $out build.results] $id $results
     if {$worst == 0} {
-        set files [folis::step "build $cell: publish" { folis::publish::publish $id $cell $stage }]
+        set files [folis::step "\[build $cell\] publish" { folis::publish::publish $id $cell $stage }]
         puts "published [llength $files] views of build $id into [folis::rundir]:"
         foreach f $files { puts "  $f" }
     } else {
@@ -71,7 +71,7 @@ proc folis::build::cell {src stage} {
     set out [folis::mkrundir cells $cell]
     set info [folis::cell_info $cell]
     set res {}
-    set tag "build $cell:"
+    set tag "\[build $cell\]"
     lappend res [folis::step "$tag DRC" { folis::drc::run $name $dir [file join $out drc] }]
     if {[catch {folis::step "$tag extraction" { folis::extract::run $name $dir [file join $out ext] }} nets]} {
         lappend res [folis::result extract cannot-run $nets]

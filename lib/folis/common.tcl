@@ -269,15 +269,22 @@ proc folis::interrupted {sig} {
 
 # --- Progress ------------------------------------------------------------------
 # folis::step WHAT BODY: prints to stderr when a long step starts and when it
-# ends, with its time, and returns BODY's result (errors pass through).
+# ends, with its time (and the status of a gate result), and returns BODY's
+# result (errors pass through). WHAT starts with its command's tag, as
+# "[build inv_1] DRC" or "[block] synth".
 proc folis::step {what body} {
     set t0 [clock milliseconds]
-    puts stderr "\[[clock format [expr {$t0 / 1000}] -format %H:%M:%S]\] $what ..."
+    puts stderr "$what ..."
     flush stderr
     set code [catch {uplevel 1 $body} res opt]
     set dt [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    set how [expr {$code == 1 ? "stopped after" : "done in"}]
-    puts stderr "\[[clock format [clock seconds] -format %H:%M:%S]\] $what $how $dt s"
+    if {$code == 1} {
+        puts stderr "$what stopped after $dt s: [lindex [split $res \n] 0]"
+    } else {
+        set st ""
+        if {![catch {dict get $res status} x]} { set st " ($x)" }
+        puts stderr "$what done in $dt s$st"
+    }
     flush stderr
     return -options $opt $res
 }
