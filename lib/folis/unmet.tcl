@@ -2,109 +2,202 @@
 # specification asks for and the project has not yet built or met (Folis
 # library specification, §11: no release while it holds a row).
 #
-# Rows come from three places:
-#  1. the specification's cells and labs, against cells/ and labs/;
-#  2. the table below: each other row of the specification with the file
-#     whose presence shows it built (a row stays until that file exists);
-#  3. the test cases kept as known misses: every `known_miss` in tests/
-#     (read from the sources), with the last run's outcome where
-#     run/tests/results.txt holds one, and every MISS of that file.
-# A row of 1 or 2 is listed while its sources are missing: the list does not
-# run the gates (a failing gate fails its tests, and so CI).
+# The rows: every cell of §1 (its cell row and its LEF, Liberty and Verilog
+# view rows), the Liberty of each library corner, every lab's grader, the
+# fixed rows of unmet_rows.tcl (the §9 sweep, the kit comparison, the Lab 1
+# P/N sweep, faults 1 to 5, the block, its repair steps, phase 2), one phase-2
+# row per library and corner and one for the block at each, and every known
+# miss of the tests.
+#
+# A row clears only when the checks that prove it ran and passed, as the
+# recorded results say (unmet_rows.tcl names them): the last test run's
+# results, and for a cell row also the last build's results. A results file
+# that is missing or holds a line that cannot be read clears nothing. The
+# readers of both files are in unmet_results.tcl.
 
-namespace eval folis::unmet {
-    # {key} {section} {what} {built when this file exists, from the root} {reason while missing}
-    variable table {
-        inw_sweep {§9} {inverse-narrow-width sweep (nfet_01v8, nfet_01v8_lvt, pfet_01v8; |VDS| 0.45 and 0.05 V, tt)}
-            reports/inw_sweep.md {not built: inv_1's Wn = 0.42 um is provisional until the sweep chooses it}
-        kit_comparison {§6} {each figure beside the nearest sky130_fd_sc_hd cell, extracted against extracted}
-            reports/kit_comparison.md {not built: the kit's inv_1 is not yet extracted and measured by the same bench}
-        lab1_pn_sweep {§7} {Lab 1 P/N sweep of inv_1 (1/1 to 6/1) with PDP at FO4, 100 kHz, tt and ss}
-            reports/lab1_pn_sweep.md {not built}
-        fault_1 {§8.1} {fault 1: a contact on xnor2_1's internal transmission-gate node removed, caught by LVS}
-            tests/patches/fault1_xnor2_contact.patch {not built: xnor2_1 does not exist yet}
-        fault_2 {§8.2} {fault 2: A and B swapped on gt1_1, caught by LVS}
-            tests/patches/fault2_gt1_swap.patch {not built: gt1_1 does not exist yet}
-        checker8 {§10} {the block checker8 (a[7:0], b[7:0] -> eq, gt, pa, pb) from Folis cells}
-            block/checker8/checker8.v {not built: needs nand/nor/xor/xnor cells; the tiny block of inv_1 stands in}
-        block_repair {§10} {block repair steps (repair_design, repair_timing)}
-            block/repair.tcl {waiting for buf_2: OpenROAD's repair steps stop without a buffer}
-        phase2_libraries {§4, §10} {phase 2: 0.30 V and 0.60 V libraries at tt and ss, the block timed at each}
-            views/lib/folis__tt_025C_0v30.lib {phase 2, not started}
-        phase2_corners {§4} {phase 2: full FS and SF sweeps (make corners)}
-            reports/corners.md {phase 2, not started}
-        phase2_monte_carlo {§10} {phase 2: 100-run Monte Carlo delay lab for nand3_1 and nor3_1, seed 1}
-            labs/mc/README.md {phase 2, not started}
-    }
-}
+source [file join [file dirname [info script]] unmet_rows.tcl]
+source [file join [file dirname [info script]] unmet_results.tcl]
 
-# The rows, each {key what reason}.
-proc folis::unmet::rows {} {
-    variable table
-    set root [folis::root]
+# Every row of the specification, cleared or not, as dicts: key sec what
+# wait (why it is not built, or "") tests (proving test keys) holds (a list
+# of {file regexp what}: what the file must hold) build (a cell, or "").
+proc folis::unmet::table {{root ""}} {
+    variable fixed
+    variable proofs
+    if {$root eq ""} { set root [folis::root] }
     set out {}
     foreach c [folis::spec_cells] {
-        set name [folis::cellname $c]
-        if {![file exists [file join $root cells $c $name.mag]]} {
-            lappend out [list cell_$c "cell $name (§1)" "not built"]
-            continue
+        set n [folis::cellname $c]
+        set built [file isdirectory [file join $root cells $c]]
+        lappend out [row cell_$c §1 "cell $n" [expr {$built ? "" : "not built"}] {} $c]
+        lappend out [row lef_$c §6 "LEF view of $n" "" \
+            [list [list views/lef/$n.lef "(?n)^MACRO $n\\s*$" "MACRO $n"]]]
+        set h {}
+        foreach corner [folis::corners liberty] {
+            lappend h [list views/lib/folis__$corner.lib "cell\\s*\\(\\s*\"?$n\"?\\s*\\)" "cell $n"]
         }
-        foreach {view f} [list LEF views/lef/$name.lef Verilog views/verilog/folis.v] {
-            if {![file exists [file join $root $f]]} {
-                lappend out [list view_${c}_$view "$view view of $name (§6)" "not built: $f missing"]
-            }
-        }
+        lappend out [row lib_$c §6 "Liberty view of $n at every library corner" "" $h]
+        lappend out [row verilog_$c §6 "Verilog view of $n" "" \
+            [list [list views/verilog/folis.v "(?n)^\\s*module\\s+$n\\M" "module $n"]]]
     }
     foreach corner [folis::corners liberty] {
-        set f views/lib/folis__$corner.lib
-        if {![file exists [file join $root $f]]} {
-            lappend out [list liberty_$corner "Liberty $corner (§6)" "not built: $f missing"]
-        }
+        lappend out [row liberty_$corner §6 "Liberty $corner" "" \
+            [list [list views/lib/folis__$corner.lib "library\\s*\\(\\s*\"?folis__$corner\"?\\s*\\)" "library folis__$corner"]]]
     }
     dict for {lab cells} [folis::spec labs] {
-        if {![file exists [file join $root labs $lab README.md]]} {
-            lappend out [list $lab "$lab grader for [join $cells {, }] (§7)" "not built"]
+        set wait [expr {[file exists [file join $root labs $lab README.md]] ? "" : "not built"}]
+        lappend out [row lab_$lab §7 "$lab grader for [join $cells {, }]" $wait]
+    }
+    foreach {key sec what wait} $fixed {
+        lappend out [row $key $sec $what $wait]
+    }
+    set p2 {}
+    foreach vdd [folis::spec phase2_vdd] {
+        foreach corner [folis::corners liberty] {
+            set d [folis::spec corners $corner]
+            lappend p2 [list [format %s_%03dC_%s [dict get $d process] [dict get $d temp] [string map {. v} [format %.2f $vdd]]] \
+                [dict get $d process] $vdd]
         }
     }
-    foreach {key sec what file reason} $table {
-        if {![file exists [file join $root $file]]} {
-            lappend out [list $key "$what ($sec)" $reason]
-        }
+    foreach item $p2 {
+        lassign $item n process vdd
+        lappend out [row phase2_lib_$n "§4, §10" "phase 2: the $vdd V library at $process ($n), swing at the four corners of its supply" "phase 2, not started"]
     }
-    foreach m [known_misses] { lappend out $m }
+    foreach item $p2 {
+        lassign $item n process vdd
+        lappend out [row phase2_block_$n §10 "phase 2: the block timed at $n" "phase 2, not started"]
+    }
+    # The proving tests, by key; a key that names no row is a mistake in
+    # the table.
+    set keys [lmap r $out {dict get $r key}]
+    dict for {k tests} $proofs {
+        set i [lsearch -exact $keys $k]
+        if {$i < 0} {
+            error "lib/folis/unmet_rows.tcl: the proofs name a row '$k' that the unmet list does not have; correct its key" {} {FOLIS CANNOTRUN}
+        }
+        lset out $i [dict replace [lindex $out $i] tests $tests]
+    }
     return $out
 }
 
-# Known misses: every `known_miss NAME {REASON}` in tests/test_*.tcl, with the
-# last run's outcome when there is one.
-proc folis::unmet::known_misses {} {
-    set root [folis::root]
-    set last {}
-    set rf [folis::rundir tests results.txt]
-    if {[file readable $rf]} {
-        foreach l [split [folis::readfile $rf] \n] {
-            if {[regexp {^(PASS|FAIL|MISS) ([^/]+)/(\S+?):?( .*)?$} $l -> k file name]} {
-                dict set last $file/$name $k
+proc folis::unmet::row {key sec what wait {holds {}} {build ""}} {
+    return [dict create key $key sec $sec what $what wait $wait tests {} holds $holds build $build]
+}
+
+# The verdict of one row: "" when it clears, else why it stays.
+# ctx: the last test run's results (read_results); root, run: the folders.
+proc folis::unmet::verdict {r ctx root run} {
+    set why {}
+    if {[dict get $r wait] ne ""} { lappend why [dict get $r wait] }
+    set holds 1
+    foreach h [dict get $r holds] {
+        lassign $h file re desc
+        set f [file join $root $file]
+        if {![file isfile $f] || ![file readable $f]} {
+            lappend why "$file missing"
+            set holds 0
+        } elseif {![regexp -- $re [folis::readfile $f]]} {
+            lappend why "$file holds no $desc"
+            set holds 0
+        }
+    }
+    set tests [dict get $r tests]
+    set t [tests_verdict $tests $ctx $root]
+    set b "-"
+    if {[dict get $r build] ne ""} { set b [build_verdict [dict get $r build] $root $run] }
+    if {$holds && (([llength $tests] && $t eq "") || $b eq "")} { return "" }
+    if {$t ne ""} { lappend why $t }
+    if {$b ni {- ""}} { lappend why $b }
+    return [join $why "; "]
+}
+
+# "" when every case of KEYS passed in the last test run; else why not.
+proc folis::unmet::tests_verdict {keys ctx root} {
+    if {[llength $keys] == 0} { return "no test proves it yet" }
+    if {[dict get $ctx state] ne "ok"} { return [dict get $ctx reason] }
+    set notrun {}; set failed {}; set missed {}; set nofile {}
+    foreach k $keys {
+        if {![regexp {^(test_[A-Za-z0-9_]+)/(.+)$} $k -> file name]} {
+            error "lib/folis/unmet_rows.tcl: '$k' is not a test key file/name; correct it" {} {FOLIS CANNOTRUN}
+        }
+        if {![file isfile [file join $root tests $file.tcl]]} {
+            lappend nofile "tests/$file.tcl"
+            continue
+        }
+        if {[dict exists $ctx crashed $file]} {
+            lappend failed "$k (tests/$file.tcl ended with an error)"
+            continue
+        }
+        set entries [case_entries $ctx $file $name]
+        if {[llength $entries] == 0} { lappend notrun $k; continue }
+        foreach e $entries {
+            lassign $e st rest
+            switch $st {
+                FAIL { lappend failed [string range "$file/$rest" 0 200] }
+                MISS { lappend missed [string range "$file/$rest" 0 200] }
             }
         }
     }
+    set why {}
+    if {[llength $nofile]} { lappend why "no test file [join [lsort -unique $nofile] {, }] yet" }
+    if {[llength $failed]} { lappend why "failed in the last test run: [join $failed {, }]" }
+    if {[llength $missed]} { lappend why "a known miss in the last test run: [join $missed {, }]" }
+    if {[llength $notrun]} { lappend why "not run in the last test run: [join $notrun {, }]" }
+    return [join $why "; "]
+}
+
+# The rows that stay, each {key what reason}. root: the tree (folis::root);
+# run: the run folder (folis::rundir).
+proc folis::unmet::rows {{root ""} {run ""}} {
+    if {$root eq ""} { set root [folis::root] }
+    # The specification's rows first: without its values nothing is listed.
+    set table [table $root]
+    if {$run eq ""} { set run [folis::rundir] }
+    set ctx [read_results [file join $run tests results.txt]]
     set out {}
+    foreach r $table {
+        set why [verdict $r $ctx $root $run]
+        if {$why eq ""} continue
+        lappend out [list [dict get $r key] "[dict get $r what] ([dict get $r sec])" $why]
+    }
+    lappend out {*}[known_misses $root $ctx]
+    return $out
+}
+
+# Known misses: every `known_miss NAME {REASON}` in tests/test_*.tcl that
+# did not pass in the last test run, and every MISS of that run that the
+# sources' pattern did not find.
+proc folis::unmet::known_misses {root ctx} {
+    set out {}
+    set seen {}
     foreach f [lsort [glob -nocomplain -directory [file join $root tests] test_*.tcl]] {
         set file [file rootname [file tail $f]]
-        set text [folis::readfile $f]
-        foreach {all name reason} [regexp -all -inline -line {^\s*known_miss\s+(\S+)\s+\{([^\}]*)\}} $text] {
+        foreach {all name reason} [regexp -all -inline -line {^\s*known_miss\s+(\S+)\s+\{([^\}]*)\}} [folis::readfile $f]] {
             set key $file/$name
-            set state [expr {[dict exists $last $key] ? [dict get $last $key] : "not run"}]
-            if {$state eq "PASS"} continue
+            lappend seen $key
+            if {[dict get $ctx state] ne "ok"} {
+                set state "not read: [dict get $ctx reason]"
+            } elseif {[dict exists $ctx crashed $file]} {
+                set state "tests/$file.tcl ended with an error"
+            } else {
+                set sts [lsort -unique [lmap e [case_entries $ctx $file $name] {lindex $e 0}]]
+                if {$sts eq "PASS"} continue
+                set state [expr {[llength $sts] ? [join $sts /] : "not run"}]
+            }
             lappend out [list miss_$name "test case $key (kept as a known miss; last run: $state)" $reason]
-            dict unset last $key
         }
     }
-    # A MISS of the last run that the sources' pattern did not find (a
-    # known_miss written another way) is listed too.
-    dict for {key state} $last {
-        if {$state eq "MISS"} {
-            lappend out [list miss_[string map {/ _} $key] "test case $key (a known miss in the last run)" "see run/tests/results.txt"]
+    if {[dict get $ctx state] eq "ok"} {
+        dict for {file entries} [dict get $ctx files] {
+            foreach e $entries {
+                lassign $e st rest
+                if {$st ne "MISS"} continue
+                set i [string first ": " $rest]
+                set name [expr {$i < 0 ? $rest : [string range $rest 0 $i-1]}]
+                if {"$file/$name" in $seen} continue
+                lappend out [list miss_${file}_$name "test case $file/$name (a known miss in the last run)" \
+                    [string range $rest [expr {$i < 0 ? [string length $rest] : $i + 2}] end]]
+            }
         }
     }
     return $out
@@ -114,6 +207,10 @@ proc folis::unmet::main {args} {
     if {[llength $args]} { folis::usage_error "unmet takes no argument" }
     set rows [rows]
     puts "Unmet list (Folis library specification, §11): [llength $rows] rows"
+    set ctx [read_results [folis::rundir tests results.txt]]
+    if {[dict get $ctx state] ne "ok"} {
+        puts "(the last test run's results were not read, so no row that a test proves is cleared: [dict get $ctx reason])"
+    }
     foreach r $rows {
         lassign $r key what reason
         puts "- $what: $reason"

@@ -1,0 +1,151 @@
+# unmet_rows.tcl -- the data of the unmet list (Folis library specification,
+# §11): which recorded results clear which row. Read by unmet.tcl.
+#
+# A row clears only when the checks that prove it ran and passed, read from
+# the last test run's results (FOLIS_RUN/tests/results.txt: one line per
+# case, `PASS|FAIL|MISS file/name...`) and, for a cell row, from the last
+# build's results (FOLIS_RUN/cells/CELL/build.results). That a file exists
+# never clears a row; where a view must hold something (a module, a macro, a
+# Liberty cell), that is checked besides the tests, never in their place.
+#
+# Test keys are `file/name` as tests/run.tcl writes them (file without .tcl);
+# `file/*` means every case of that file, at least one, all PASS.
+
+namespace eval folis::unmet {
+    # The rows that the specification's lists do not generate, in order:
+    # {key} {section} {what} {why it is not built, printed while it stays}
+    variable fixed {
+        inw_sweep {§9} {inverse-narrow-width sweep (nfet_01v8, nfet_01v8_lvt, pfet_01v8; |VDS| 0.45 and 0.05 V, tt)}
+            {inv_1's Wn = 0.42 um is provisional until the sweep chooses it}
+        kit_comparison {§6} {each figure beside the nearest sky130_fd_sc_hd cell, extracted against extracted}
+            {not built: the kit's inv_1 is not yet extracted and measured by the same bench}
+        lab1_pn_sweep {§7} {Lab 1 P/N sweep of inv_1 (1/1 to 6/1) with PDP at FO4, 100 kHz, tt and ss}
+            {}
+        fault_1 {§8.1} {fault 1: a contact on xnor2_1's internal transmission-gate node removed, caught by LVS}
+            {not built: xnor2_1 does not exist yet}
+        fault_2 {§8.2} {fault 2: A and B swapped on gt1_1, caught by LVS}
+            {not built: gt1_1 does not exist yet}
+        fault_3 {§8.3} {fault 3: inv_1's PMOS widened until the swing is lost at fs, caught by swing at that corner alone}
+            {}
+        fault_4 {§8.4} {fault 4: a grader fed a truncated ngspice log lists the checks that read it as could-not-run}
+            {}
+        fault_5 {§8.5} {fault 5: a device's W just past the LVS tolerance, and two .subckt ports swapped, caught by LVS alone}
+            {}
+        checker8 {§10} {the block checker8 (a[7:0], b[7:0] -> eq, gt, pa, pb) from Folis cells}
+            {not built: needs nand/nor/xor/xnor cells; the tiny block of inv_1 stands in}
+        block_repair {§10} {block repair steps (repair_design, repair_timing)}
+            {waiting for buf_2: OpenROAD's repair steps stop without a buffer}
+        phase2_corners {§4} {phase 2: full FS and SF sweeps (make corners)}
+            {phase 2, not started}
+        phase2_monte_carlo {§10} {phase 2: 100-run Monte Carlo delay lab for nand3_1 and nor3_1, seed 1}
+            {phase 2, not started}
+    }
+
+    # The gates a cell's build.results must hold, every line of it passing,
+    # for the build to clear the cell's row: by whether the cell has outputs
+    # (cells/CELL/cell.tcl). A fill cell's build stops after GDS.
+    variable build_gates {
+        outputs {DRC extract LVS LEF GDS sim swing liberty Verilog report}
+        none    {DRC extract LVS LEF GDS}
+    }
+
+    # The test cases that prove a row: {key} {test keys}. A row of the
+    # specification with no entry here has no test that proves it yet and
+    # stays. Generated rows are cell_CELL, lef_CELL, lib_CELL, verilog_CELL,
+    # liberty_CORNER, lab_LAB, phase2_lib_CORNER and phase2_block_CORNER
+    # (unmet.tcl); a key here that names no row is an error.
+    variable proofs {
+        cell_inv_1 {
+            test_build/build_inv_1_every_gate_passes
+            test_gates/drc_reference_clean
+            test_gates/lvs_reference_matches
+            test_gates/lef_reference_passes
+            test_spice/reference_swing_every_corner
+        }
+        cell_fill_1 {
+            test_build/build_fill_1_every_gate_passes
+            test_fill/fill_drc_clean
+            test_fill/fill_lvs_passes_as_empty_cell
+            test_fill/fill_lef_site_unithd_class_spacer
+        }
+        lef_inv_1 {
+            test_build/build_inv_1_every_gate_passes
+            test_build/committed_views_equal_the_build
+            test_gates/lef_reference_passes
+        }
+        lef_fill_1 {
+            test_build/build_fill_1_every_gate_passes
+            test_build/committed_views_equal_the_build
+            test_fill/fill_lef_site_unithd_class_spacer
+        }
+        lib_inv_1 {
+            test_build/build_inv_1_every_gate_passes
+            test_build/committed_views_equal_the_build
+            test_build/liberty_area_equals_the_lef_size
+            {test_bench/real tt_025C_0v45: every Liberty entry type of inv_1 against the bench}
+            {test_bench/real ss_025C_0v45: every Liberty entry type of inv_1 against the bench}
+        }
+        verilog_inv_1 {
+            test_build/build_inv_1_every_gate_passes
+            test_build/committed_views_equal_the_build
+            {test_verilog/module folis__inv_1: ports in ASCII order, power ports only under USE_POWER_PINS}
+            {test_verilog/iverilog: the model without power pins gives Y = !A with the Liberty's delays}
+            {test_verilog/iverilog: the model with USE_POWER_PINS gives Y = !A, and x without VPWR}
+        }
+        liberty_tt_025C_0v45 {
+            test_build/build_inv_1_every_gate_passes
+            test_build/committed_views_equal_the_build
+            {test_liberty/check: the tt Liberty is read by OpenSTA and Yosys without a warning}
+            {test_bench/real tt_025C_0v45: every Liberty entry type of inv_1 against the bench}
+        }
+        liberty_ss_025C_0v45 {
+            test_build/build_inv_1_every_gate_passes
+            test_build/committed_views_equal_the_build
+            {test_liberty/check: the ss Liberty passes}
+            {test_bench/real ss_025C_0v45: every Liberty entry type of inv_1 against the bench}
+        }
+        lab_lab1 {
+            test_grade/screen_accepts_the_reference
+            test_grade/screen_refuses_cdl_control_shell_and_brackets
+            test_grade/screen_refuses_mag_with_code_or_foreign_gds
+            test_grade/screen_refuses_log_with_control_lines
+            test_grade/grader_refuses_cdl_with_control_lines_as_could_not_run
+            test_grade/grader_refuses_a_submitted_log_with_brackets
+            test_grade/delay_judge_one_arc_just_past_fails_just_inside_passes
+            test_grade/delay_judge_faster_submission_passes
+            test_grade/delay_judge_missing_or_garbled_cannot_run
+            test_grade/reference_copy_scores_100
+            test_grade/reference_logs_intact_score_100
+            test_grade/logs_of_another_layout_could_not_run
+            test_grade/cdl_as_a_link_refused_unread
+            test_grade/submission_folder_with_a_space_scores_100
+            test_grade/cdl_comments_screened_for_substitution_only
+        }
+        inw_sweep {
+            test_inw/*
+        }
+        lab1_pn_sweep {
+            test_pn_sweep/*
+        }
+        fault_3 {
+            test_grade/grader_pmos_wide_fails_swing_at_fs_only
+            test_spice/pmos_wide_fails_swing_at_fs_only
+            test_spice/pmos_wide_layout_drc_and_lvs
+        }
+        fault_4 {
+            test_grade/reference_logs_intact_score_100
+            test_grade/truncated_log_truncated_tt_checks_that_read_it_could_not_run
+            test_grade/truncated_log_truncated_fs_checks_that_read_it_could_not_run
+            test_grade/truncated_log_sentinel_lost_checks_that_read_it_could_not_run
+            test_grade/truncated_log_missing_sf_checks_that_read_it_could_not_run
+        }
+        fault_5 {
+            test_grade/grader_lvs_cdl_w_past_lvs_fail
+            test_grade/grader_lvs_cdl_w_inside_lvs_pass
+            test_grade/grader_lvs_cdl_ports_swapped_lvs_fail
+            test_gates/lvs_cdl_w_just_past_tolerance_fails
+            test_gates/lvs_cdl_w_just_inside_tolerance_passes
+            test_gates/lvs_cdl_ports_swapped_fails_lvs_alone
+        }
+    }
+}

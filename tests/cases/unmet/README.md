@@ -1,0 +1,11 @@
+# Inputs of tests/test_unmet.tcl
+
+Written by hand for the unmet list's tests, not taken from a real build:
+
+- `build_inv_1_pass.results`, `build_fill_1_pass.results`: build results in
+  the form `tclsh folis.tcl build` is to record (`build ID DATE`, then one
+  `STATUS GATE: REASON` line per gate), every gate passing; the tests copy
+  them into their own run folder and edit copies (a gate failed, a line
+  garbled, a gate left out).
+- `miss_source.tcl`: a test file with one known miss, copied as
+  `tests/test_planted.tcl` into a copy of the tree (never run from here).
