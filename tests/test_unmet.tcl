@@ -174,6 +174,32 @@ test unmet_finding_fill_1_verilog_needs_its_module_and_its_test {
     assert_stays $root verilog_inv_1 {^views/verilog/folis.v holds no module folis__inv_1$}
 }
 
+# The Liberty view of a cell needs the cell in the Liberty of every library
+# corner: one corner without it keeps the row, whichever corner it is.
+test unmet_liberty_view_needs_the_cell_at_every_corner {
+    set root [fake_root libview]
+    write_results $root [all_pass $root]
+    assert_clears $root lib_inv_1
+    foreach c [folis::corners liberty] {
+        set f [file join $root views lib folis__$c.lib]
+        set keep [folis::readfile $f]
+        folis::writefile $f [string map {{cell ("folis__inv_1")} {cell ("folis__inv_9")}} $keep]
+        assert_stays $root lib_inv_1 "^views/lib/folis__$c.lib holds no cell folis__inv_1\$"
+        folis::writefile $f $keep
+        assert_clears $root lib_inv_1
+    }
+}
+test unmet_fixed_rows_of_the_wrong_form_are_an_error {
+    set saved $folis::unmet::fixed
+    foreach bad [list [lrange $saved 0 end-1] [concat $saved [lrange $saved 0 3]]] {
+        set folis::unmet::fixed $bad
+        set c [catch {folis::unmet::table} res]
+        set folis::unmet::fixed $saved
+        assert_eq $c 1 "the table with fixed rows of [llength $bad] fields: $res"
+        assert_match {unmet_rows.tcl: the fixed rows are not four fields each, or a row key is used twice} $res
+    }
+}
+
 # ---- several proving cases: every one must PASS, in either order ----------
 
 # Runs every case of "several cases" against fault 5's proving cases, in

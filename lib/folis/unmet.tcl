@@ -67,9 +67,12 @@ proc folis::unmet::table {{root ""}} {
         lassign $item n process vdd
         lappend out [row phase2_block_$n §10 "phase 2: the block timed at $n" "phase 2, not started"]
     }
-    # The proving tests, by key; a key that names no row is a mistake in
-    # the table.
+    # The proving tests, by key; a key that names no row, or a row named
+    # twice, is a mistake in the table.
     set keys [lmap r $out {dict get $r key}]
+    if {[llength [lsort -unique $keys]] != [llength $keys] || [llength $fixed] % 4} {
+        error "lib/folis/unmet_rows.tcl: the fixed rows are not four fields each, or a row key is used twice; correct the table" {} {FOLIS CANNOTRUN}
+    }
     dict for {k tests} $proofs {
         set i [lsearch -exact $keys $k]
         if {$i < 0} {

@@ -51,7 +51,7 @@ namespace eval folis::unmet {
 
     # The test cases that prove a row: {key} {test keys}. A row of the
     # specification with no entry here has no test that proves it yet and
-    # stays. Generated rows are cell_CELL, lef_CELL, lib_CELL, verilog_CELL,
+    # stays (a cell row may still clear by its build's results). Generated rows are cell_CELL, lef_CELL, lib_CELL, verilog_CELL,
     # liberty_CORNER, lab_LAB, phase2_lib_CORNER and phase2_block_CORNER
     # (unmet.tcl); a key here that names no row is an error.
     variable proofs {
