@@ -583,13 +583,14 @@ test block_lvs_gate_property_errors_fails {
 }
 
 # ---- the unmet list's block_repair row -----------------------------------
-# The row stays while block/openroad.tcl runs no repair step (it runs them
-# from block/repair.tcl, which does not exist yet), even once buf_2 exists.
+# The row stays until a test that proves the repair steps passes in the
+# recorded results; block/repair.tcl existing does not clear it, nor does a
+# buf_2 layout alone.
 set ::B(repair_row) "block repair steps (repair_design, repair_timing) (§10): waiting for buf_2: OpenROAD's repair steps stop without a buffer"
 foreach {tag plant want} {
     stays_with_buf_2_mag  {cells/buf_2/folis__buf_2.mag} 1
     stays_in_the_tree     {} 1
-    clears_with_repair_script {block/repair.tcl} 0
+    stays_with_repair_script_alone {block/repair.tcl} 1
 } {
     test block_unmet_repair_row_$tag [string map [list @T $tag @P [list $plant] @W $want] {
         set d [scratch unmet_@T]

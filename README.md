@@ -120,8 +120,12 @@ benchmark, not a test.
 
 ## The unmet list
 
-`tclsh folis.tcl unmet` prints every cell, lab, corner, view, fault and block
-row of the specification not yet built (its sources are not in the tree), and
-every test case kept as a known miss (from the tests' sources and the last
-test run's results). It does not run the gates: a built cell whose gate fails
-fails its tests, and so CI. No release is cut while the list holds a row.
+`tclsh folis.tcl unmet` prints every figure not yet met and every cell, lab,
+corner, view, fault and block row of the specification not yet met. A row
+clears only when the test cases that prove it (`lib/folis/unmet_rows.tcl`)
+all passed in the last test run (`$FOLIS_RUN/tests/results.txt`, or
+`run/tests/results.txt`), or, for a cell, when its last build
+(`cells/CELL/build.results` of the run folder) passed every gate; a missing
+or unreadable results file clears nothing. Test cases kept as known misses
+(from the tests' sources and the last run's results) are rows too. CI prints
+the list after the tests. No release is cut while the list holds a row.

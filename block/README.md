@@ -31,4 +31,4 @@ the Liberty's folis__inv_1 must have Y = !A.
 
 Repair steps (repair_design, repair_timing) need a buffer and wait for
 buf_2: openroad.tcl runs them from `repair.tcl` once that file exists (it
-does not yet), and the unmet list's block_repair row stays until it does.
+does not yet), and the unmet list's block_repair row stays until a test that proves the repair steps passes.
