@@ -15,8 +15,6 @@
 # that is missing or holds a line that cannot be read clears nothing. The
 # readers of both files are in unmet_results.tcl.
 
-source [file join [file dirname [info script]] unmet_rows.tcl]
-source [file join [file dirname [info script]] unmet_results.tcl]
 
 # Every row of the specification, cleared or not, as dicts: key sec what
 # wait (why it is not built, or "") tests (proving test keys) holds (a list

@@ -1,7 +1,7 @@
 # unmet_results.tcl -- the unmet list's readers of recorded results: the
 # last test run's (tests/run.tcl writes FOLIS_RUN/tests/results.txt) and a
-# cell's last build's (FOLIS_RUN/cells/CELL/build.results). Sourced by
-# unmet.tcl.
+# cell's last build's (FOLIS_RUN/cells/CELL/build.results). A module of
+# the folis package, loaded before unmet.tcl.
 #
 # results.txt: one line per case, `PASS file/name`, `FAIL file/name: why` or
 # `MISS file/name: why`, and `FAIL file: why` when a test file ended with an
