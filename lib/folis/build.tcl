@@ -115,17 +115,39 @@ proc folis::build::cell {src stage} {
         lappend joblist [folis::spice::prepare $name [dict get $nets c] $corner [file join $out sim $corner] -full $full -load $load]
     }
     set measures {}
+    set partial {}
     set simres [folis::step "$tag ngspice sessions ([llength $joblist] corners, $jobs at once; logs in [file join $out sim])" {
         folis::gate sim {
             set why {}
+            set cannot 0
             foreach corner [folis::corners swing] r [folis::spice::run_jobs $joblist $jobs] {
-                if {[lindex $r 0] eq "ok"} { lappend measures [lindex $r 1] } else { lappend why "$corner: [lindex $r end]" }
+                switch -- [lindex $r 0] {
+                    ok      { lappend measures [lindex $r 1] }
+                    partial { lappend partial [lindex $r 1]; lappend why "$corner: [lindex $r 2]" }
+                    default { set cannot 1; lappend why "$corner: [lindex $r end]" }
+                }
             }
-            if {[llength $why]} { error [join $why "; "] {} {FOLIS CANNOTRUN} }
-            folis::result sim pass "[llength $measures] ngspice sessions, $jobs at once: [join [lmap m $measures {dict get $m corner}] {, }]"
+            if {$cannot || ([llength $why] && [llength $partial] == 0)} { error [join $why "; "] {} {FOLIS CANNOTRUN} }
+            if {[llength $partial]} {
+                # Every DC level was read: a cell whose output does not reach
+                # its levels does not switch (a fail, with its level);
+                # otherwise the failed transients could not run.
+                set sw [folis::spice::swing_verdict [concat $measures $partial]]
+                if {[dict get $sw status] eq "fail"} {
+                    folis::result sim fail "the output does not switch: [dict get $sw reason]; the transients failed: [join $why {; }]"
+                } else {
+                    error "DC levels within the swing limits, but: [join $why {; }]" {} {FOLIS CANNOTRUN}
+                }
+            } else {
+                folis::result sim pass "[llength $measures] ngspice sessions, $jobs at once: [join [lmap m $measures {dict get $m corner}] {, }]"
+            }
         }
     }]
     lappend res $simres
+    if {[llength $partial]} {
+        if {[dict get $simres status] eq "fail"} { lappend res [folis::spice::swing_verdict [concat $measures $partial]] }
+        return $res
+    }
     if {[dict get $simres status] ne "pass"} { return $res }
     lappend res [folis::spice::swing_verdict $measures]
     foreach m $measures {
