@@ -20,10 +20,12 @@ namespace eval folis::ngspice {
 # (folis::children), so an interrupt ends it.
 proc folis::ngspice::run {joblist {jobs 2}} {
     variable pj
-    set ng [folis::tool ngspice]
+    set n [llength $joblist]
+    if {[catch {folis::tool ngspice} ng]} {
+        return [lrepeat $n [list cannot-run "ngspice is missing: $ng; install ngspice (make setup) or put its folder on PATH"]]
+    }
     set timeout [auto_execok timeout]
     array unset pj
-    set n [llength $joblist]
     set next 0
     set running 0
     set results [lrepeat $n {}]

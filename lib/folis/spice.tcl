@@ -10,7 +10,10 @@
 # and prints "FOLIS-END sim" as its last act. This file writes the deck, runs
 # ngspice, reads the log back (a missing sentinel, a missing or non-numeric
 # measure, a failed .meas or an ngspice error line is could-not-run) and
-# returns the measures dict, also written to OUTDIR/measures.tcl.
+# returns the measures dict, also written to OUTDIR/measures.tcl. A session
+# whose transient part failed while its DC levels were read is {partial ..}
+# in run_jobs (outcome): the swing gate can still judge those levels.
+# The swing gate is swing.tcl; `sim` and the FO4 report are report.tcl.
 #
 # Measures dict (read by the Liberty writer):
 #   cell corner process temp vdd netlist
@@ -178,9 +181,28 @@ proc folis::spice::arcs_of {info} {
 #          -steps F (maximum transient step divided by F; default 1).
 proc folis::spice::characterise {name netlist corner outdir args} {
     set job [prepare $name $netlist $corner $outdir {*}$args]
-    lassign [lindex [run_jobs [list $job] 1] 0] st m
-    if {$st ne "ok"} { error $m {} {FOLIS CANNOTRUN} }
-    return $m
+    lassign [lindex [run_jobs [list $job] 1] 0] st m why
+    switch -- $st {
+        ok { return $m }
+        partial {
+            error "$why; the DC levels were read: [dc_levels $m] (the swing gate judges them; a cell whose swing fails there does not switch)" \
+                {} {FOLIS CANNOTRUN}
+        }
+        default { error $m {} {FOLIS CANNOTRUN} }
+    }
+}
+
+# The DC levels of a measures dict as text: A=1 -> Y 0.45 V (100.00 % of VDD); ...
+proc folis::spice::dc_levels {m} {
+    set vdd [dict get $m vdd]
+    set out {}
+    foreach row [dict get $m swing] {
+        set ins [join [lmap {k v} [dict get $row inputs] {string cat $k=$v}] ,]
+        foreach {o v} [dict get $row outputs] {
+            lappend out [format "%s -> %s %.4g V (%.2f %% of VDD)" $ins $o $v [expr {100.0 * $v / $vdd}]]
+        }
+    }
+    return [join $out "; "]
 }
 
 # Writes the deck of a session; returns the job: p deck log mfile keys.
@@ -244,10 +266,66 @@ proc folis::spice::finish {job text} {
     return $m
 }
 
+# What a finished session's log TEXT gives, one of
+#   {ok MEASURES}              every measure read (measures.tcl written);
+#   {partial MEASURES REASON}  the log is whole and of this deck, and every DC
+#                              measure (swing.*, leak.*) was read, but a
+#                              transient measure failed or could not be used,
+#                              or ngspice printed error lines (a floating node's
+#                              "singular matrix", say). MEASURES holds cell
+#                              corner process temp vdd netlist units swing pins
+#                              leakage cell_leakage, no arcs and no fo4;
+#                              REASON says what failed. measures.tcl is not
+#                              written: the Liberty writer never reads it.
+#   {cannot-run REASON}        anything else: no sentinel, another deck's log,
+#                              a garbled line, a DC measure missing or not a
+#                              number, or an error line that makes the deck
+#                              itself another circuit (deck_errors).
+proc folis::spice::outcome {job text} {
+    if {![catch {finish $job $text} m]} { return [list ok $m] }
+    if {[catch {dc_measures [dict get $job p] $text [dict get $job log] [dict get $job keys]} dc]} {
+        return [list cannot-run $m]
+    }
+    return [list partial $dc $m]
+}
+
+# ngspice error lines after which even the DC levels are not of the deck's
+# circuit: a .subckt defined twice (ngspice keeps the first) or a device
+# without a model.
+proc folis::spice::deck_errors {} {
+    return {{redefinition of} {could not find a valid modelname} {unknown subckt} {unable to find definition of model}}
+}
+
+# The DC part of a log (swing and leakage of every vector): the measures of a
+# -full 0 session. Could-not-run when the log is not whole or not of this
+# deck, when a DC key failed, or on a deck error line.
+proc folis::spice::dc_measures {p text log keys} {
+    if {![dict exists $p title]} { error "$log: no deck title to read the log against" {} {FOLIS CANNOTRUN} }
+    set r [folis::ngspice::parse $text $log $keys [dict get $p title]]
+    foreach e [dict get $r errors] {
+        foreach d [deck_errors] {
+            if {[string match -nocase *$d* $e]} {
+                error "$log: ngspice: $e (the simulated circuit is not the deck's)" {} {FOLIS CANNOTRUN}
+            }
+        }
+    }
+    set raw {}
+    set n 0
+    foreach k $keys {
+        if {![regexp {^(swing|leak)\.} $k]} continue
+        incr n
+        if {[dict exists $r failed $k]} { error "$log: DC measure $k [dict get $r failed $k]" {} {FOLIS CANNOTRUN} }
+        dict set raw $k [dict get $r meas $k]
+    }
+    if {$n == 0} { error "$log: the deck prints no DC measure (swing.*, leak.*)" {} {FOLIS CANNOTRUN} }
+    return [assemble [dict replace $p full 0] $raw $log]
+}
+
 # Runs several prepared jobs through the one session runner
 # (folis::ngspice::run), at most JOBS ngspice processes at once (one thread
-# each). Returns one entry per job, in order: {ok MEASURES} or
-# {cannot-run REASON}.
+# each). Returns one entry per job, in order (outcome): {ok MEASURES},
+# {partial MEASURES REASON} or {cannot-run REASON} (also when ngspice is
+# missing, could not start or timed out).
 proc folis::spice::run_jobs {joblist {jobs 2}} {
     set runs {}
     foreach job $joblist {
@@ -258,10 +336,10 @@ proc folis::spice::run_jobs {joblist {jobs 2}} {
         lassign $r st text
         if {$st ne "ok"} {
             lappend results $r
-        } elseif {[catch {finish $job $text} m]} {
-            lappend results [list cannot-run $m]
+        } elseif {[catch {outcome $job $text} o]} {
+            lappend results [list cannot-run "[dict get $job log]: $o"]
         } else {
-            lappend results [list ok $m]
+            lappend results $o
         }
     }
     return $results
@@ -458,217 +536,4 @@ proc folis::spice::write_measures {file m} {
     set t "# Folis measures: [dict get $m cell] at [dict get $m corner] (folis::spice::characterise)\n"
     dict for {k v} $m { append t [list $k $v] \n }
     folis::writefile $file $t
-}
-
-
-# ---------------------------------------------------------------- the swing gate
-
-# §5.3: every vector, every output, every corner of §4. MEASURES_LIST holds
-# one measures dict per corner. Returns a gate result with the worst VOL and
-# the worst (lowest) VOH as fractions of VDD.
-proc folis::spice::swing_verdict {measures_list} {
-    folis::gate swing {
-        set volmax [folis::spec swing vol_max_frac]
-        set vohmin [folis::spec swing voh_min_frac]
-        set byc {}
-        foreach m $measures_list {
-            if {[catch {dict get $m corner} c]} { error "a measures dict has no corner" {} {FOLIS CANNOTRUN} }
-            dict set byc $c $m
-        }
-        set fails {}
-        set worst_vol {}; set worst_voh {}
-        foreach c [folis::corners swing] {
-            if {![dict exists $byc $c]} {
-                return [folis::result swing cannot-run "no measures for corner $c (§5.3 judges every corner of §4: [join [folis::corners swing] {, }])"]
-            }
-            set m [dict get $byc $c]
-            foreach k {vdd swing pins} {
-                if {![dict exists $m $k]} { return [folis::result swing cannot-run "$c: the measures have no $k"] }
-            }
-            set vdd [dict get $m vdd]
-            if {![string is double -strict $vdd] || $vdd <= 0} {
-                return [folis::result swing cannot-run "$c: vdd '$vdd' is not a positive number"]
-            }
-            if {[llength [dict get $m swing]] == 0} { return [folis::result swing cannot-run "$c: no input vector measured"] }
-            foreach row [dict get $m swing] {
-                if {[catch {dict get $row inputs} vec] || [catch {dict get $row outputs} outs]} {
-                    return [folis::result swing cannot-run "$c: a swing row is not {inputs .. outputs ..}: $row"]
-                }
-                set vname [join [lmap {k v} $vec {string cat $k=$v}] ,]
-                dict for {o v} $outs {
-                    if {![string is double -strict $v]} {
-                        return [folis::result swing cannot-run "$c $vname: $o is not a number ('$v')"]
-                    }
-                    if {![dict exists $m pins $o function]} {
-                        return [folis::result swing cannot-run "$c: output $o has no function in the measures"]
-                    }
-                    set want [eval_fn [dict get $m pins $o function] $vec]
-                    set f [expr {$v / $vdd}]
-                    set pct [format %.2f [expr {100 * $f}]]
-                    set where [list corner $c vector $vname output $o frac $f]
-                    if {$want == 0} {
-                        if {$worst_vol eq "" || $f > [dict get $worst_vol frac]} { set worst_vol $where }
-                        if {!($v <= $volmax * $vdd)} {
-                            lappend fails "$c $vname: VOL of $o is $pct % of VDD, above [expr {100 * $volmax}] %"
-                        }
-                    } else {
-                        if {$worst_voh eq "" || $f < [dict get $worst_voh frac]} { set worst_voh $where }
-                        if {!($v >= $vohmin * $vdd)} {
-                            lappend fails "$c $vname: VOH of $o is $pct % of VDD, below [expr {100 * $vohmin}] %"
-                        }
-                    }
-                }
-            }
-        }
-        set w {}
-        foreach {nm x} [list "worst VOL" $worst_vol "worst VOH" $worst_voh] {
-            if {$x ne ""} {
-                lappend w "$nm [format %.2f [expr {100 * [dict get $x frac]}]] % ([dict get $x corner] [dict get $x vector] [dict get $x output])"
-            }
-        }
-        if {[llength $fails]} {
-            folis::result swing fail [join $fails {; }] worst_vol $worst_vol worst_voh $worst_voh
-        } else {
-            folis::result swing pass "every corner, vector and output inside [expr {100*$volmax}] %/[expr {100*$vohmin}] % of VDD: [join $w {, }]" \
-                worst_vol $worst_vol worst_voh $worst_voh
-        }
-    }
-}
-
-# ---------------------------------------------------------------- sim, report
-
-# The session of a cell at a corner: extraction into the run folder, then
-# characterise (-full 1 when the corner's use includes liberty). Returns
-# the measures dict.
-proc folis::spice::run_cell {cell corner} {
-    set src [folis::cell_sources $cell]
-    set name [dict get $src name]
-    set ext [folis::extract::run $name [dict get $src dir] [folis::mkrundir cells $cell ext]]
-    set load [dict get $ext c]
-    set inv [folis::cellname inv_1]
-    if {$name ne $inv} {
-        set isrc [folis::cell_sources inv_1]
-        set load [dict get [folis::extract::run $inv [dict get $isrc dir] [folis::mkrundir cells inv_1 ext]] c]
-    }
-    set full [expr {"liberty" in [folis::spec corners $corner use]}]
-    return [characterise $name [dict get $ext c] $corner [folis::rundir cells $cell sim $corner] \
-        -full $full -load $load]
-}
-
-# tclsh folis.tcl sim CELL -corner C [-vdd V]
-proc folis::spice::main {args} {
-    set use "sim takes CELL -corner C \[-vdd V\]"
-    if {[llength $args] < 1 || [string match -* [lindex $args 0]]} { folis::usage_error $use }
-    set cell [lindex $args 0]
-    set opts [dict create -vdd 0.45]
-    foreach {k v} [lrange $args 1 end] {
-        if {$k ni {-corner -vdd}} { folis::usage_error "sim: unknown option '$k'; $use" }
-        if {$v eq ""} { folis::usage_error "sim: $k needs a value; $use" }
-        dict set opts $k $v
-    }
-    if {![dict exists $opts -corner]} { folis::usage_error "sim: -corner is missing; $use; the corners are [join [folis::corners] {, }]" }
-    if {![string is double -strict [dict get $opts -vdd]]} { folis::usage_error "sim: -vdd '[dict get $opts -vdd]' is not a number" }
-    set corner [folis::corner_name [dict get $opts -corner] [dict get $opts -vdd]]
-    folis::cell_sources $cell
-    set m [run_cell $cell $corner]
-    puts [format_measures $m]
-    puts "measures: [file join [folis::rundir cells $cell sim $corner] measures.tcl]"
-    return 0
-}
-
-# The measures as readable text.
-proc folis::spice::format_measures {m} {
-    set u [dict get $m units]
-    set t {}
-    lappend t "[dict get $m cell] at [dict get $m corner] (process [dict get $m process], [dict get $m temp] C, VDD [dict get $m vdd] V)"
-    lappend t "netlist [dict get $m netlist]"
-    foreach row [dict get $m swing] {
-        set ins [join [lmap {k v} [dict get $row inputs] {string cat $k=$v}] " "]
-        set outs [join [lmap {k v} [dict get $row outputs] {format "%s=%.4g V (%.2f %% of VDD)" $k $v [expr {100.0*$v/[dict get $m vdd]}]}] " "]
-        lappend t "swing   $ins -> $outs"
-    }
-    foreach l [dict get $m leakage] { lappend t [format "leakage %-8s %.4g nW" [dict get $l when] [dict get $l value]] }
-    lappend t [format "cell_leakage %.4g nW" [dict get $m cell_leakage]]
-    dict for {p d} [dict get $m pins] {
-        lappend t "pin $p [dict map {k v} $d {set v}]"
-    }
-    if {[dict exists $m arcs]} {
-        foreach a [dict get $m arcs] {
-            lappend t "arc [dict get $a related] -> [dict get $a pin] [dict get $a sense]"
-            lappend t "  slews (ns)  [dict get $a slews]"
-            lappend t "  loads (pF)  [dict get $a loads]"
-            foreach k {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-                lappend t "  $k ([expr {[string match *power $k] ? {pJ} : {ns}}])"
-                foreach r [dict get $a $k] { lappend t "    $r" }
-            }
-        }
-    }
-    if {[dict exists $m fo4]} {
-        set f [dict get $m fo4]
-        lappend t [format "FO4 (load %.4g pF): delay rise %.4g ns, fall %.4g ns, mean %.4g ns; transition rise %.4g ns, fall %.4g ns" \
-            [dict get $f load] [dict get $f delay_rise] [dict get $f delay_fall] [dict get $f delay] \
-            [dict get $f transition_rise] [dict get $f transition_fall]]
-        lappend t [format "FO4 energy per transition %.4g fJ, per 10 us cycle %.4g fJ; leakage %.4g pW; PDP at 100 kHz (P_avg x tpd) %.4g aJ" \
-            [expr {[dict get $f energy]*1e3}] [expr {[dict get $f ecycle]*1e3}] [expr {[dict get $f leakage]*1e3}] [expr {[dict get $f pdp]*1e6}]]
-    }
-    return [join $t \n]
-}
-
-# Writes the FO4 report (markdown) from the tt and ss measures dicts, in
-# the units and columns of Lab 1's P/N sweep report (ns, fJ, pW, nW, aJ), one
-# section per corner with one table row named after the cell's short name.
-# MADE_BY: the command that ran the two sessions, as the report names it.
-proc folis::spice::fo4_report {file tt ss {made_by {}}} {
-    foreach m [list $tt $ss] {
-        if {![dict exists $m fo4]} { error "fo4_report: the measures of [dict get $m corner] have no FO4 figures (run with -full 1)" {} {FOLIS CANNOTRUN} }
-    }
-    set cell [dict get $tt cell]
-    set short [string range $cell [string length [folis::spec cell_prefix]] end]
-    set f [folis::spec pdp_frequency_hz]
-    set khz [format %g [expr {$f / 1e3}]]
-    if {$made_by eq ""} {
-        set made_by "`tclsh folis.tcl sim $short -corner [dict get $tt process]` and `tclsh folis.tcl sim $short -corner [dict get $ss process]` (the same sessions run inside `tclsh folis.tcl build $short`)"
-    }
-    set t {}
-    lappend t "# $cell: FO4 figures at [dict get $tt corner] and [dict get $ss corner]" ""
-    lappend t "Made by $made_by:"
-    lappend t "one ngspice session per corner on the netlist with parasitic capacitance that Magic extracts from"
-    lappend t "cells/$short/$cell.mag; written by folis::spice::fo4_report."
-    lappend t ""
-    lappend t "- Bench (Folis library specification, §6): an ideal ramp drives an inv_1, which"
-    lappend t "  drives the driver inv_1, whose only load is the cell under test; the cell's"
-    lappend t "  output drives four inv_1 inputs (FO4). Every inv_1 is the extracted folis__inv_1."
-    lappend t "- Delay 50 % to 50 % from the cell's input to its output; transition 10 % to 90 %."
-    lappend t "  tpd = (tpLH + tpHL) / 2."
-    lappend t "- E/transition: energy drawn from the cell's own VPWR source over one output edge"
-    lappend t "  (leakage taken out), mean of the rising and the falling edge; the load's"
-    lappend t "  charging energy is included, the driver's and loads' own energy is not."
-    lappend t "- E/cycle: one rising and one falling edge plus the leakage over one period at"
-    lappend t "  $khz kHz. P_avg = E/cycle x $khz kHz. PDP = P_avg x tpd (nW x ns = aJ)."
-    lappend t "- Leakage: DC power from the cell's VPWR, mean of the input states, FO4 load on the output."
-    foreach m [list $tt $ss] {
-        set fo [dict get $m fo4]
-        set dr [dict get $fo delay_rise]; set df [dict get $fo delay_fall]
-        set tpd [dict get $fo delay]
-        set etr [expr {[dict get $fo energy] * 1e3}]
-        set leak_pw [expr {[dict get $fo leakage] * 1e3}]
-        set ecyc [expr {[dict get $fo ecycle] * 1e3}]
-        set pavg [expr {$ecyc * 1e-15 * $f * 1e9}]
-        set pdp [expr {[dict get $fo pdp] * 1e6}]
-        lappend t "" "## Corner [dict get $m corner] ([dict get $m process], [dict get $m temp] C, VDD [dict get $m vdd] V)" ""
-        lappend t "| cell | tpLH (ns) | tpHL (ns) | tpd (ns) | tr Y (ns) | tf Y (ns) | E/transition (fJ) | E/cycle (fJ) | leakage (pW) | P_avg (nW) | PDP (aJ) | FO4 load (fF) |"
-        lappend t "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"
-        set row [list $short]
-        foreach v [list $dr $df $tpd [dict get $fo transition_rise] [dict get $fo transition_fall] \
-                      $etr $ecyc $leak_pw $pavg $pdp [expr {[dict get $fo load] * 1e3}]] {
-            lappend row [format %.4g $v]
-        }
-        lappend t "| [join $row { | }] |"
-    }
-    lappend t ""
-    lappend t "The comparison with the kit's sky130_fd_sc_hd__inv_1, extracted and measured by the same"
-    lappend t "bench (§6 Reporting), is not in this report yet: it is a row of the unmet list (kit_comparison)."
-    lappend t ""
-    folis::writefile $file [join $t \n]
-    return $file
 }
