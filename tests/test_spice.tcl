@@ -1,5 +1,6 @@
 # test_spice.tcl -- the characteriser (lib/folis/spice.tcl, spice/deck.sp.tcl)
-# and the swing gate (Folis library specification, §4, §5.3, §6, §8.3, §8.4).
+# and the swing gate on real sessions (Folis library specification, §4, §5.3,
+# §6, §8.3, §8.4); the gate on planted dicts is test_swing.tcl.
 # Runs ngspice on inv_1 at every corner of §4 (about two minutes on one core).
 source [file join [file dirname [info script]] lib.tcl]
 
@@ -70,6 +71,40 @@ test characterise_netlist_without_subckt_cannot_run {
 test characterise_unknown_corner_is_usage {
     set code [catch {folis::spice::plan folis__inv_1 [file join $::T(root) cells inv_1 folis__inv_1.cdl] zz} e opt]
     assert_eq [lrange [dict get $opt -errorcode] 0 1] {FOLIS USAGE}
+}
+
+# The measures as text: one unit per quantity (leakage pW, capacitance fF,
+# energy fJ, time ns), on a measures dict made from a fixture.
+proc printable {} {
+    set m [folis::liberty::read_measures [file join $::T(root) tests fixtures measures folis__inv_1.tt_025C_0v45.tcl]]
+    dict set m fo4 {load 0.00356 delay_rise 75.9 delay_fall 60.1 delay 68 transition_rise 137.5 transition_fall 120
+        energy 0.0005 ecycle 0.0011 leakage 0.05 pdp 1e-6 cinv 0.00089}
+    return $m
+}
+test format_measures_one_unit_per_quantity {
+    set m [printable]
+    set t [folis::spice::format_measures $m]
+    foreach u {nW pF pJ} { assert {![regexp "\\m$u\\M" $t]} "no $u in the text: $t" }
+    foreach l [dict get $m leakage] {
+        set want [format %.4g [expr {[dict get $l value] * 1e3}]]
+        assert_match "(?n)^leakage [dict get $l when] +$want pW$" $t "leakage [dict get $l when] in pW"
+    }
+    assert_match "(?n)^cell_leakage [format %.4g [expr {[dict get $m cell_leakage] * 1e3}]] pW" $t "cell_leakage in pW"
+    set c [dict get $m pins A]
+    assert_match "(?n)^pin A input, capacitance [format %.4g [expr {[dict get $c capacitance] * 1e3}]] fF \\(rise [format %.4g [expr {[dict get $c rise_capacitance] * 1e3}]] fF, fall [format %.4g [expr {[dict get $c fall_capacitance] * 1e3}]] fF\\)$" $t "pin capacitance in fF"
+    assert_match {(?n)^FO4 \(load 3\.56 fF\)} $t "FO4 load in fF"
+    assert_match {leakage 50 pW;} $t "FO4 leakage in pW"
+    assert_match {(?n)^  output loads \(fF\) } $t "table loads in fF"
+    assert_match {(?n)^  rise_power \(fJ, internal energy\)} $t "table energy in fJ"
+    set first [lindex [dict get [lindex [dict get $m arcs] 0] rise_power] 0 0]
+    assert_match "(?n)^    [format %.4g [expr {$first * 1e3}]] " $t "rise_power's first entry in fJ"
+}
+test format_measures_other_units_cannot_run {
+    set m [printable]
+    dict set m units {time ns capacitance fF energy pJ power nW voltage V}
+    set code [catch {folis::spice::format_measures $m} e opt]
+    assert_eq [lrange [dict get $opt -errorcode] 0 1] {FOLIS CANNOTRUN}
+    assert_match {are in units} $e
 }
 
 # ---------------------------------------------------------------- real sessions
@@ -314,6 +349,9 @@ test cli_sim_ss_prints_measures {
     assert_match {folis__inv_1 at ss_025C_0v45} $out
     assert_match {FO4 \(load} $out
     assert_match {swing   A=1 -> Y=} $out
+    foreach u {nW pF pJ} { assert {![regexp "\\m$u\\M" $out]} "no $u printed" }
+    assert_match {(?n)^cell_leakage [0-9.e+-]+ pW} $out "leakage in pW"
+    assert_match {(?n)^pin A input, capacitance [0-9.e+-]+ fF} $out "pin capacitance in fF"
 }
 test cli_sim_unknown_corner_usage {
     set fresh [file join [folis::rundir] fresh_zz]
@@ -321,6 +359,35 @@ test cli_sim_unknown_corner_usage {
     lassign [folis_cmd -env [list FOLIS_RUN $fresh] sim inv_1 -corner zz] st out
     assert_eq $st 1 "exit status"
     foreach c $::corners { assert_match $c $out "names $c" }
+    assert {![file exists $fresh]} "no file touched"
+}
+# Phase 2 supplies (values.tcl phase2_vdd) are named as such, not as an
+# unknown corner; a -vdd that is not the corner's is refused; no run folder
+# is made for any of them.
+test cli_sim_phase2_vdd_not_built {
+    foreach v [folis::spec phase2_vdd] {
+        set fresh [file join [folis::rundir] fresh_p2]
+        file delete -force $fresh
+        lassign [folis_cmd -env [list FOLIS_RUN $fresh] sim inv_1 -corner tt -vdd $v] st out
+        assert_eq $st 1 "exit status ($out)"
+        assert_match "VDD $v V is a phase 2 supply .*not built yet" $out "-vdd $v"
+        assert {![string match "*unknown corner*" $out]} "not called an unknown corner: $out"
+        assert {![file exists $fresh]} "no file touched"
+    }
+    lassign [folis_cmd sim inv_1 -corner tt_025C_0v45 -vdd 0.5] st out
+    assert_eq $st 1
+    assert_match {corner tt_025C_0v45 is at VDD 0.45 V, not the -vdd 0.5 V given} $out
+    lassign [folis_cmd sim inv_1 -corner tt -vdd 0.5] st out
+    assert_eq $st 1
+    assert_match {unknown corner 'tt' at vdd 0.5} $out
+}
+test cli_sim_fill_cell_has_no_function {
+    set fresh [file join [folis::rundir] fresh_fill]
+    file delete -force $fresh
+    lassign [folis_cmd -env [list FOLIS_RUN $fresh] sim fill_1 -corner tt] st out
+    assert_eq $st 1 "exit status ($out)"
+    assert_match {sim: fill_1 has no function to simulate} $out
+    assert {![string match "*-function*" $out]} "no option sim does not have: $out"
     assert {![file exists $fresh]} "no file touched"
 }
 test cli_sim_unknown_cell_usage {

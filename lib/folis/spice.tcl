@@ -284,7 +284,8 @@ proc folis::spice::finish {job text} {
 proc folis::spice::outcome {job text} {
     if {![catch {finish $job $text} m]} { return [list ok $m] }
     if {[catch {dc_measures [dict get $job p] $text [dict get $job log] [dict get $job keys]} dc]} {
-        return [list cannot-run $m]
+        # The DC part's own reason: why this log is not even partial.
+        return [list cannot-run $dc]
     }
     return [list partial $dc $m]
 }
