@@ -143,29 +143,29 @@ test parse_failed_keys_and_error_lines_reported {
 # ---------------------------------------------------------------- ngspice missing
 
 # A PATH with every folder of today's PATH, except that a folder holding
-# ngspice is replaced by a scratch folder of links to its other entries.
-proc path_without_ngspice {} {
+# TOOL is replaced by a scratch folder of links to its other entries.
+proc path_without {tool} {
     set out {}
     set k 0
     foreach dir [split $::env(PATH) :] {
-        if {$dir eq "" || ![file exists [file join $dir ngspice]]} { lappend out $dir; continue }
-        set b [scratch nongspice_bin[incr k]]
+        if {$dir eq "" || ![file exists [file join $dir $tool]]} { lappend out $dir; continue }
+        set b [scratch no${tool}_bin[incr k]]
         foreach f [glob -nocomplain -directory $dir *] {
-            if {[file tail $f] ne "ngspice"} { file link -symbolic [file join $b [file tail $f]] $f }
+            if {[file tail $f] ne $tool} { file link -symbolic [file join $b [file tail $f]] $f }
         }
         lappend out $b
     }
     set p [join $out :]
     set saved $::env(PATH)
     set ::env(PATH) $p
-    unset -nocomplain ::auto_execs(ngspice)
-    set found [auto_execok ngspice]
+    unset -nocomplain ::auto_execs($tool)
+    set found [auto_execok $tool]
     set ::env(PATH) $saved
-    unset -nocomplain ::auto_execs(ngspice)
-    if {$found ne ""} { error "ngspice still found on the PATH made without it: $found" }
+    unset -nocomplain ::auto_execs($tool)
+    if {$found ne ""} { error "$tool still found on the PATH made without it: $found" }
     return $p
 }
-set nopath [path_without_ngspice]
+set nopath [path_without ngspice]
 proc with_path {p body} {
     set saved $::env(PATH)
     set ::env(PATH) $p
@@ -182,6 +182,15 @@ test ngspice_missing_runner_cannot_run_each_job {
         assert_eq [lindex $r 0] cannot-run
         assert_match {^ngspice is missing: tool 'ngspice' is not on PATH; install ngspice} [lindex $r 1]
     }
+}
+# Without `timeout` no time limit could be kept: the runner refuses to run.
+test timeout_missing_cannot_run {
+    set d [scratch notimeout]
+    set p [path_without timeout]
+    set res [with_path $p { folis::ngspice::run [list [job $d t0 2]] 1 }]
+    assert_eq [lindex $res 0 0] cannot-run
+    assert_match {^the command 'timeout' is missing} [lindex $res 0 1]
+    assert {![file exists $d/t0.log]} "ngspice did not run"
 }
 set inv [folis::cellname inv_1]
 test ngspice_missing_run_jobs_cannot_run {
@@ -205,6 +214,17 @@ test ngspice_missing_build_sim_step_cannot_run {
 
 # ---------------------------------------------------------------- interrupted sim
 
+# The pids of the processes whose command line matches RE (pgrep -f): ""
+# when none (pgrep's exit status 1); any other failure of pgrep is an error.
+proc procs_of {re} {
+    if {[catch {exec pgrep -f $re} out opt]} {
+        set ec [dict get $opt -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS" && [lindex $ec 2] == 1} { return "" }
+        error "pgrep -f could not run: $out"
+    }
+    return $out
+}
+
 # Starts `tclsh folis.tcl sim inv_1 -corner tt` with its own run folder,
 # waits (by count) for its ngspice process, sends SIG to the tclsh alone,
 # and checks that no process of that deck remains and the exit status.
@@ -223,8 +243,7 @@ proc interrupt_sim {tag sig want} {
     for {set i 0} {$i < 900 && $ng eq ""} {incr i} {
         append out [read $ch]
         if {[eof $ch]} break
-        catch {exec pgrep -f "^\[^ \]*ngspice -b $re"} ng
-        if {![regexp {^\d+} $ng]} { set ng "" }
+        set ng [procs_of "^\[^ \]*ngspice -b $re"]
         after 100
     }
     if {$ng eq ""} {
@@ -236,7 +255,8 @@ proc interrupt_sim {tag sig want} {
     set left ""
     for {set i 0} {$i < 300} {incr i} {
         append out [read $ch]
-        if {[catch {exec pgrep -f $re} left]} { set left ""; break }
+        set left [procs_of $re]
+        if {$left eq ""} break
         after 100
     }
     for {set i 0} {$i < 300 && ![eof $ch]} {incr i} {

@@ -15,8 +15,8 @@ namespace eval folis::ngspice {
 # is a dict with deck (the .sp file), log (where its output is written) and
 # optionally timeout (s, default 600). Returns one entry per job, in order:
 # {ok TEXT} (TEXT: the log's text; the exit status is not a verdict, the
-# caller reads the log) or {cannot-run REASON} (ngspice missing, could not
-# start, or timed out). Every process is a registered child while it runs
+# caller reads the log) or {cannot-run REASON} (ngspice or `timeout`
+# missing, ngspice could not start, or timed out). Every process is a registered child while it runs
 # (folis::children), so an interrupt ends it.
 proc folis::ngspice::run {joblist {jobs 2}} {
     variable pj
@@ -24,7 +24,11 @@ proc folis::ngspice::run {joblist {jobs 2}} {
     if {[catch {folis::tool ngspice} ng]} {
         return [lrepeat $n [list cannot-run "ngspice is missing: $ng; install ngspice (make setup) or put its folder on PATH"]]
     }
+    unset -nocomplain ::auto_execs(timeout)
     set timeout [auto_execok timeout]
+    if {$timeout eq ""} {
+        return [lrepeat $n [list cannot-run "the command 'timeout' is missing (coreutils): no time limit could be kept on ngspice; install coreutils (make setup) or put timeout on PATH"]]
+    }
     array unset pj
     set next 0
     set running 0
@@ -33,8 +37,7 @@ proc folis::ngspice::run {joblist {jobs 2}} {
         while {$running < $jobs && $next < $n} {
             set job [lindex $joblist $next]
             set to [expr {[dict exists $job timeout] ? [dict get $job timeout] : 600}]
-            set cmd [list $ng -b [dict get $job deck]]
-            if {$timeout ne ""} { set cmd [list {*}$timeout -k 10 $to {*}$cmd] }
+            set cmd [list {*}$timeout -k 10 $to $ng -b [dict get $job deck]]
             if {[catch {open "|$cmd </dev/null 2>@1" r} ch]} {
                 lset results $next [list cannot-run "ngspice could not start: $ch"]
                 incr next
