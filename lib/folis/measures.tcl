@@ -1,0 +1,190 @@
+# measures.tcl -- an ngspice log of a characterisation deck read into the
+# measures dict (Folis library specification, §5.3, §6): the whole log
+# (read_log: every measure, the settle and max_transition checks) or its DC
+# part alone (dc_measures: swing and leakage of every vector, for a session
+# whose transients failed). The dict's keys are described in spice.tcl.
+
+namespace eval folis::spice {}
+
+# Reads the measures from an ngspice log. KEYS: every key the deck prints.
+# Returns the dict in the units of the measures dict.
+proc folis::spice::read_log {p text log keys} {
+    # The log must be of this deck: its "Circuit:" line is the deck's title.
+    if {![dict exists $p title]} { error "$log: no deck title to read the log against" {} {FOLIS CANNOTRUN} }
+    set raw [folis::ngspice::require [folis::ngspice::parse $text $log $keys [dict get $p title]] $log]
+    # Each transient's output must have settled, at the end of each half
+    # period, to the DC level of the same input vector (within 1 % of VDD):
+    # otherwise the half period was too short and its energy is not whole.
+    set vdd [dict get $p vdd]
+    dict for {k v} $raw {
+        if {[regexp {^settle\.(\S+)\.(\d+)\.(\S+)$} $k -> id vec o]} {
+            set dc [dict get $raw swing.$vec.$o]
+            if {abs($v - $dc) > 0.01 * $vdd} {
+                error "$log: transient $id: output $o ended its half period at $v V, not at its DC level $dc V: the half period was too short" \
+                    {} {FOLIS CANNOTRUN}
+            }
+        }
+    }
+    return [assemble $p $raw $log]
+}
+
+# Builds the measures dict from the raw SI measures.
+proc folis::spice::assemble {p raw log} {
+    set vdd [dict get $p vdd]
+    set info [dict get $p info]
+    set m [dict create cell [dict get $p name] corner [dict get $p corner] \
+        process [dict get $p process] temp [dict get $p temp] vdd $vdd netlist [dict get $p netlist] \
+        units {time ns capacitance pF energy pJ power nW voltage V}]
+    # DC swing and leakage per vector.
+    set swing {}; set leak {}; set lsum 0.0; set k 0
+    foreach vec [folis::vectors [dict get $info inputs]] {
+        set outs {}
+        foreach o [dict get $info outputs] {
+            dict set outs $o [num [dict get $raw swing.$k.[string tolower $o]]]
+        }
+        lappend swing [dict create inputs $vec outputs $outs]
+        set i [dict get $raw leak.$k]
+        set pw [expr {$i * $vdd * 1e9}]
+        lappend leak [dict create when [when_of $vec] value [num $pw]]
+        set lsum [expr {$lsum + $pw}]
+        incr k
+    }
+    dict set m swing $swing
+    set pins {}
+    foreach i [dict get $info inputs] { dict set pins $i [dict create direction input] }
+    dict for {o e} [dict get $info function] { dict set pins $o [dict create direction output function $e] }
+    dict set m leakage $leak
+    # Liberty's cell_leakage_power: the mean over the input states.
+    dict set m cell_leakage [num [expr {$lsum / $k}]]
+    if {![dict get $p full]} {
+        dict set m pins $pins
+        return $m
+    }
+    variable fanouts
+    variable nslews
+    set cinv [dict get $raw cinv]
+    set loads {}
+    foreach f $fanouts { lappend loads [num [expr {$f * $cinv * 1e12}]] }
+    set arcs {}
+    set a 0
+    foreach arc [dict get $p arcs] {
+        set slews {}
+        for {set i 1} {$i <= $nslews} {incr i} { lappend slews [num [expr {[dict get $raw n$a.slew$i] * 1e9}]] }
+        check_increasing $slews "arc [dict get $arc related]->[dict get $arc pin] slews" $log
+        check_increasing $loads "loads" $log
+        set d [dict create related [dict get $arc related] pin [dict get $arc pin] \
+            sense [dict get $arc sense] type combinational slews $slews loads $loads]
+        foreach t {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+            set rows {}
+            for {set i 1} {$i <= $nslews} {incr i} {
+                set row {}
+                for {set j 1} {$j <= [llength $fanouts]} {incr j} {
+                    set v [dict get $raw n$a.$i.$j.$t]
+                    set scale [expr {[string match *power $t] ? 1e12 : 1e9}]
+                    lappend row [num [expr {$v * $scale}]]
+                }
+                lappend rows $row
+            }
+            dict set d $t $rows
+        }
+        # max_transition (the last slew) must hold every output transition of
+        # the tables: an output of this cell driven at the table's corners
+        # must stay inside the tables it drives.
+        set top [lindex $slews end]
+        foreach t {rise_transition fall_transition} {
+            foreach row [dict get $d $t] {
+                foreach v $row {
+                    if {$v > $top} {
+                        error "$log: $t $v ns exceeds the last slew index $top ns (max_transition)" {} {FOLIS CANNOTRUN}
+                    }
+                }
+            }
+        }
+        lappend arcs $d
+        # Pin capacitance of the related pin: from the ideal source's charge
+        # at the middle slew and the FO4-sized load of the NLDM bench.
+        set r [dict get $arc related]
+        if {![dict exists $pins $r capacitance]} {
+            set cr [expr {[dict get $raw n$a.cin_rise] * 1e12}]
+            set cf [expr {[dict get $raw n$a.cin_fall] * 1e12}]
+            dict set pins $r capacitance [num [expr {($cr + $cf) / 2}]]
+            dict set pins $r rise_capacitance [num $cr]
+            dict set pins $r fall_capacitance [num $cf]
+        }
+        incr a
+    }
+    foreach i [dict get $info inputs] {
+        if {![dict exists $pins $i capacitance]} {
+            error "$log: input $i has no arc, so no capacitance was measured" {} {FOLIS CANNOTRUN}
+        }
+    }
+    dict set m pins $pins
+    dict set m arcs $arcs
+    # FO4 figures (first arc, §6): energies in J from the DUT's VPWR.
+    set dr [expr {[dict get $raw fo4.delay_rise] * 1e9}]
+    set df [expr {[dict get $raw fo4.delay_fall] * 1e9}]
+    set er [dict get $raw fo4.energy_rise]
+    set ef [dict get $raw fo4.energy_fall]
+    set leakw [expr {[dict get $m cell_leakage] * 1e-9}]
+    set period [expr {1.0 / [folis::spec pdp_frequency_hz]}]
+    dict set m fo4 [dict create \
+        load [num [expr {[folis::spec load fanout] * $cinv * 1e12}]] \
+        delay_rise [num $dr] delay_fall [num $df] delay [num [expr {($dr + $df) / 2}]] \
+        transition_rise [num [expr {[dict get $raw fo4.transition_rise] * 1e9}]] \
+        transition_fall [num [expr {[dict get $raw fo4.transition_fall] * 1e9}]] \
+        energy [num [expr {($er + $ef) / 2 * 1e12}]] \
+        leakage [dict get $m cell_leakage] \
+        ecycle [num [expr {($er + $ef + $leakw * $period) * 1e12}]] \
+        pdp [num [expr {($er + $ef + $leakw * $period) / $period * ($dr + $df) / 2 * 1e-9 * 1e12}]] \
+        cinv [num [expr {$cinv * 1e12}]]]
+    return $m
+}
+
+proc folis::spice::num {v} { return [format %.6g $v] }
+
+proc folis::spice::check_increasing {l what log} {
+    for {set i 1} {$i < [llength $l]} {incr i} {
+        if {!([lindex $l $i] > [lindex $l [expr {$i - 1}]])} {
+            error "$log: $what are not increasing: $l" {} {FOLIS CANNOTRUN}
+        }
+    }
+}
+
+# Writes the measures dict as plain Tcl dict text, one key a line.
+proc folis::spice::write_measures {file m} {
+    set t "# Folis measures: [dict get $m cell] at [dict get $m corner] (folis::spice::characterise)\n"
+    dict for {k v} $m { append t [list $k $v] \n }
+    folis::writefile $file $t
+}
+
+# ngspice error lines after which even the DC levels are not of the deck's
+# circuit: a .subckt defined twice (ngspice keeps the first) or a device
+# without a model.
+proc folis::spice::deck_errors {} {
+    return {{redefinition of} {could not find a valid modelname} {unknown subckt} {unable to find definition of model}}
+}
+
+# The DC part of a log (swing and leakage of every vector): the measures of a
+# -full 0 session. Could-not-run when the log is not whole or not of this
+# deck, when a DC key failed, or on a deck error line.
+proc folis::spice::dc_measures {p text log keys} {
+    if {![dict exists $p title]} { error "$log: no deck title to read the log against" {} {FOLIS CANNOTRUN} }
+    set r [folis::ngspice::parse $text $log $keys [dict get $p title]]
+    foreach e [dict get $r errors] {
+        foreach d [deck_errors] {
+            if {[string match -nocase *$d* $e]} {
+                error "$log: ngspice: $e (the simulated circuit is not the deck's)" {} {FOLIS CANNOTRUN}
+            }
+        }
+    }
+    set raw {}
+    set n 0
+    foreach k $keys {
+        if {![regexp {^(swing|leak)\.} $k]} continue
+        incr n
+        if {[dict exists $r failed $k]} { error "$log: DC measure $k [dict get $r failed $k]" {} {FOLIS CANNOTRUN} }
+        dict set raw $k [dict get $r meas $k]
+    }
+    if {$n == 0} { error "$log: the deck prints no DC measure (swing.*, leak.*)" {} {FOLIS CANNOTRUN} }
+    return [assemble [dict replace $p full 0] $raw $log]
+}
