@@ -1,120 +1,11 @@
 # test_spice.tcl -- the characteriser (lib/folis/spice.tcl, spice/deck.sp.tcl)
-# and the swing gate (Folis library specification, §4, §5.3, §6, §8.3, §8.4).
+# and the swing gate on real sessions (Folis library specification, §4, §5.3,
+# §6, §8.3, §8.4); the gate on planted dicts is test_swing.tcl.
 # Runs ngspice on inv_1 at every corner of §4 (about two minutes on one core).
 source [file join [file dirname [info script]] lib.tcl]
 
 set vdd 0.45
 set corners [folis::corners swing]
-
-# A planted measures dict for corner C: Y at A=0 is VOH, at A=1 VOL (volts).
-proc planted {c voh vol} {
-    return [dict create cell folis__inv_1 corner $c vdd 0.45 \
-        swing [list [dict create inputs {A 0} outputs [list Y $voh]] \
-                    [dict create inputs {A 1} outputs [list Y $vol]]] \
-        pins {A {direction input} Y {direction output function {!A}}}]
-}
-# Four corners passing (VOH 99 %, VOL 1 %), one corner replaced.
-proc planted_all {{bad {}} {voh 0.4455} {vol 0.0045}} {
-    set out {}
-    foreach c [folis::corners swing] {
-        if {$c eq $bad} { lappend out [planted $c $voh $vol] } else { lappend out [planted $c 0.4455 0.0045] }
-    }
-    return $out
-}
-
-# ---------------------------------------------------------------- the swing judge
-
-test swing_planted_all_pass {
-    set r [folis::spice::swing_verdict [planted_all]]
-    assert_eq [dict get $r status] pass "four passing corners"
-}
-
-foreach c $corners {
-    test swing_vol_just_past_10pct_fails_at_$c [list apply {{c} {
-        # 0.04505 V = 10.01 % of 0.45 V
-        set r [folis::spice::swing_verdict [planted_all $c 0.4455 0.04505]]
-        assert_eq [dict get $r status] fail "VOL 10.01 % at $c"
-        assert_match "^$c A=1: VOL of Y is 10.01 %" [dict get $r reason] "reason names the corner"
-        foreach o [folis::corners swing] {
-            if {$o ne $c} { assert {[string first $o [dict get $r reason]] < 0} "$o passed, so it is not named" }
-        }
-    }} $c]
-    test swing_voh_just_past_90pct_fails_at_$c [list apply {{c} {
-        # 0.40495 V = 89.99 % of 0.45 V
-        set r [folis::spice::swing_verdict [planted_all $c 0.40495 0.0045]]
-        assert_eq [dict get $r status] fail "VOH 89.99 % at $c"
-        assert_match "^$c A=0: VOH of Y is 89.99 %" [dict get $r reason] "reason names the corner"
-    }} $c]
-}
-
-test swing_vol_just_inside_10pct_passes {
-    set r [folis::spice::swing_verdict [planted_all fs_025C_0v45 0.4455 0.04495]]
-    assert_eq [dict get $r status] pass "VOL 9.99 %"
-}
-test swing_voh_just_inside_90pct_passes {
-    set r [folis::spice::swing_verdict [planted_all sf_025C_0v45 0.40505 0.0045]]
-    assert_eq [dict get $r status] pass "VOH 90.01 %"
-}
-test swing_missing_corner_cannot_run {
-    set l [lrange [planted_all] 0 2]
-    set r [folis::spice::swing_verdict $l]
-    assert_eq [dict get $r status] cannot-run
-    assert_match [lindex $corners 3] [dict get $r reason] "names the missing corner"
-}
-test swing_empty_list_cannot_run {
-    assert_eq [dict get [folis::spice::swing_verdict {}] status] cannot-run
-}
-test swing_garbled_value_cannot_run {
-    set l [planted_all]
-    lset l 1 [planted [lindex $corners 1] 0.4455 0.0x45]
-    set r [folis::spice::swing_verdict $l]
-    assert_eq [dict get $r status] cannot-run
-    assert_match "not a number" [dict get $r reason]
-}
-test swing_no_swing_rows_cannot_run {
-    set l [planted_all]
-    lset l 2 [dict remove [lindex $l 2] swing]
-    assert_eq [dict get [folis::spice::swing_verdict $l] status] cannot-run
-}
-test swing_no_function_cannot_run {
-    set l [planted_all]
-    set x [lindex $l 0]
-    dict set x pins {A {direction input} Y {direction output}}
-    lset l 0 $x
-    assert_eq [dict get [folis::spice::swing_verdict $l] status] cannot-run
-}
-
-# Worst VOL is the greatest, worst VOH the least, whatever the order.
-test swing_worst_values_both_orders {
-    set a [planted tt_025C_0v45 0.4410 0.0135]   ;# VOH 98 %, VOL 3 %
-    set b [planted ss_025C_0v45 0.4320 0.0225]   ;# VOH 96 %, VOL 5 %
-    set rest [lrange [planted_all] 2 3]
-    foreach order [list [list $a $b] [list $b $a]] {
-        set r [folis::spice::swing_verdict [concat $order $rest]]
-        assert_eq [dict get $r status] pass
-        assert_eq [dict get $r worst_vol corner] ss_025C_0v45 "worst VOL corner"
-        assert_near [dict get $r worst_vol frac] 0.05 1e-9 "worst VOL"
-        assert_eq [dict get $r worst_voh corner] ss_025C_0v45 "worst VOH corner"
-        assert_near [dict get $r worst_voh frac] 0.96 1e-9 "worst VOH"
-    }
-}
-# Within one corner, between vectors (a two-input NAND: the expected level
-# comes from the function in the measures), rows in both orders.
-test swing_worst_vol_between_vectors_both_orders {
-    set rows1 {{inputs {A 0 B 0} outputs {Y 0.44}} {inputs {A 1 B 1} outputs {Y 0.009}}}
-    set rows2 {{inputs {A 1 B 1} outputs {Y 0.018}} {inputs {A 0 B 1} outputs {Y 0.43}}}
-    foreach order [list [list $rows1 $rows2] [list $rows2 $rows1]] {
-        set l {}
-        foreach c $corners {
-            lappend l [dict create corner $c vdd 0.45 swing [concat {*}$order] \
-                pins {A {direction input} B {direction input} Y {direction output function {!(A&B)}}}]
-        }
-        set r [folis::spice::swing_verdict $l]
-        assert_eq [dict get $r status] pass
-        assert_near [dict get $r worst_vol frac] [expr {0.018 / 0.45}] 1e-9 "worst VOL is the greater"
-        assert_near [dict get $r worst_voh frac] [expr {0.43 / 0.45}] 1e-9 "worst VOH is the lesser"
-    }
-}
 
 # ---------------------------------------------------------------- small parts
 
@@ -180,6 +71,40 @@ test characterise_netlist_without_subckt_cannot_run {
 test characterise_unknown_corner_is_usage {
     set code [catch {folis::spice::plan folis__inv_1 [file join $::T(root) cells inv_1 folis__inv_1.cdl] zz} e opt]
     assert_eq [lrange [dict get $opt -errorcode] 0 1] {FOLIS USAGE}
+}
+
+# The measures as text: one unit per quantity (leakage pW, capacitance fF,
+# energy fJ, time ns), on a measures dict made from a fixture.
+proc printable {} {
+    set m [folis::liberty::read_measures [file join $::T(root) tests fixtures measures folis__inv_1.tt_025C_0v45.tcl]]
+    dict set m fo4 {load 0.00356 delay_rise 75.9 delay_fall 60.1 delay 68 transition_rise 137.5 transition_fall 120
+        energy 0.0005 ecycle 0.0011 leakage 0.05 pdp 1e-6 cinv 0.00089}
+    return $m
+}
+test format_measures_one_unit_per_quantity {
+    set m [printable]
+    set t [folis::spice::format_measures $m]
+    foreach u {nW pF pJ} { assert {![regexp "\\m$u\\M" $t]} "no $u in the text: $t" }
+    foreach l [dict get $m leakage] {
+        set want [format %.4g [expr {[dict get $l value] * 1e3}]]
+        assert_match "(?n)^leakage [dict get $l when] +$want pW$" $t "leakage [dict get $l when] in pW"
+    }
+    assert_match "(?n)^cell_leakage [format %.4g [expr {[dict get $m cell_leakage] * 1e3}]] pW" $t "cell_leakage in pW"
+    set c [dict get $m pins A]
+    assert_match "(?n)^pin A input, capacitance [format %.4g [expr {[dict get $c capacitance] * 1e3}]] fF \\(rise [format %.4g [expr {[dict get $c rise_capacitance] * 1e3}]] fF, fall [format %.4g [expr {[dict get $c fall_capacitance] * 1e3}]] fF\\)$" $t "pin capacitance in fF"
+    assert_match {(?n)^FO4 \(load 3\.56 fF\)} $t "FO4 load in fF"
+    assert_match {leakage 50 pW;} $t "FO4 leakage in pW"
+    assert_match {(?n)^  output loads \(fF\) } $t "table loads in fF"
+    assert_match {(?n)^  rise_power \(fJ, internal energy\)} $t "table energy in fJ"
+    set first [lindex [dict get [lindex [dict get $m arcs] 0] rise_power] 0 0]
+    assert_match "(?n)^    [format %.4g [expr {$first * 1e3}]] " $t "rise_power's first entry in fJ"
+}
+test format_measures_other_units_cannot_run {
+    set m [printable]
+    dict set m units {time ns capacitance fF energy pJ power nW voltage V}
+    set code [catch {folis::spice::format_measures $m} e opt]
+    assert_eq [lrange [dict get $opt -errorcode] 0 1] {FOLIS CANNOTRUN}
+    assert_match {are in units} $e
 }
 
 # ---------------------------------------------------------------- real sessions
@@ -424,6 +349,9 @@ test cli_sim_ss_prints_measures {
     assert_match {folis__inv_1 at ss_025C_0v45} $out
     assert_match {FO4 \(load} $out
     assert_match {swing   A=1 -> Y=} $out
+    foreach u {nW pF pJ} { assert {![regexp "\\m$u\\M" $out]} "no $u printed" }
+    assert_match {(?n)^cell_leakage [0-9.e+-]+ pW} $out "leakage in pW"
+    assert_match {(?n)^pin A input, capacitance [0-9.e+-]+ fF} $out "pin capacitance in fF"
 }
 test cli_sim_unknown_corner_usage {
     set fresh [file join [folis::rundir] fresh_zz]
@@ -431,6 +359,35 @@ test cli_sim_unknown_corner_usage {
     lassign [folis_cmd -env [list FOLIS_RUN $fresh] sim inv_1 -corner zz] st out
     assert_eq $st 1 "exit status"
     foreach c $::corners { assert_match $c $out "names $c" }
+    assert {![file exists $fresh]} "no file touched"
+}
+# Phase 2 supplies (values.tcl phase2_vdd) are named as such, not as an
+# unknown corner; a -vdd that is not the corner's is refused; no run folder
+# is made for any of them.
+test cli_sim_phase2_vdd_not_built {
+    foreach v [folis::spec phase2_vdd] {
+        set fresh [file join [folis::rundir] fresh_p2]
+        file delete -force $fresh
+        lassign [folis_cmd -env [list FOLIS_RUN $fresh] sim inv_1 -corner tt -vdd $v] st out
+        assert_eq $st 1 "exit status ($out)"
+        assert_match "VDD $v V is a phase 2 supply .*not built yet" $out "-vdd $v"
+        assert {![string match "*unknown corner*" $out]} "not called an unknown corner: $out"
+        assert {![file exists $fresh]} "no file touched"
+    }
+    lassign [folis_cmd sim inv_1 -corner tt_025C_0v45 -vdd 0.5] st out
+    assert_eq $st 1
+    assert_match {corner tt_025C_0v45 is at VDD 0.45 V, not the -vdd 0.5 V given} $out
+    lassign [folis_cmd sim inv_1 -corner tt -vdd 0.5] st out
+    assert_eq $st 1
+    assert_match {unknown corner 'tt' at vdd 0.5} $out
+}
+test cli_sim_fill_cell_has_no_function {
+    set fresh [file join [folis::rundir] fresh_fill]
+    file delete -force $fresh
+    lassign [folis_cmd -env [list FOLIS_RUN $fresh] sim fill_1 -corner tt] st out
+    assert_eq $st 1 "exit status ($out)"
+    assert_match {sim: fill_1 has no function to simulate} $out
+    assert {![string match "*-function*" $out]} "no option sim does not have: $out"
     assert {![file exists $fresh]} "no file touched"
 }
 test cli_sim_unknown_cell_usage {
