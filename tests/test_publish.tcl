@@ -180,3 +180,17 @@ test build_with_a_gate_not_passing_publishes_nothing {
     assert_match {(?n)^cannot-run sim: } $rec
     assert_match {(?n)^pass DRC: } $rec
 }
+
+# Without `timeout` on PATH no tool is run (no time limit could be kept):
+# folis::run is could-not-run naming it, and the environment is as before.
+test run_without_timeout_cannot_run {
+    set d [scratch notimeout]
+    set saved $::env(PATH)
+    set ::env(PATH) $d
+    set c [catch {folis::run [file join $d x.log] [list true] -env {FOLIS_X 1}} e opt]
+    set ::env(PATH) $saved
+    assert {$c == 1} "ran without timeout"
+    assert_eq [lrange [dict get $opt -errorcode] 0 1] {FOLIS CANNOTRUN} "error code ($e)"
+    assert_match {tool 'timeout' is not on PATH} $e
+    assert {![info exists ::env(FOLIS_X)]} "the environment is put back"
+}

@@ -148,7 +148,10 @@ proc folis::build::cell {src stage} {
         if {[dict get $simres status] eq "fail"} { lappend res [folis::spice::swing_verdict [concat $measures $partial]] }
         return $res
     }
-    if {[dict get $simres status] ne "pass"} { return $res }
+    if {[dict get $simres status] ne "pass"} {
+        lappend res [folis::result swing cannot-run "no ngspice measures: [dict get $simres reason]"]
+        return $res
+    }
     lappend res [folis::spice::swing_verdict $measures]
     foreach m $measures {
         set c [dict get $m corner]

@@ -24,16 +24,15 @@ proc folis::tool {name} {
 proc folis::run {log cmdline args} {
     global env
     set opts [dict merge {-env {} -stdin /dev/null -timeout 600} $args]
+    set to [dict get $opts -timeout]
+    # Without `timeout` no time limit could be kept: could not run.
+    set pre [list [tool timeout] -k 10 $to]
+    file mkdir [file dirname $log]
     set saved {}
     dict for {k v} [dict get $opts -env] {
         if {[info exists env($k)]} { dict set saved $k [list 1 $env($k)] } else { dict set saved $k [list 0 {}] }
         set env($k) $v
     }
-    file mkdir [file dirname $log]
-    set to [dict get $opts -timeout]
-    set timeout [auto_execok timeout]
-    set pre {}
-    if {$timeout ne ""} { set pre [list {*}$timeout -k 10 $to] }
     set code [catch {open "|[list {*}$pre {*}$cmdline] < [list [dict get $opts -stdin]] 2>@1" r} ch]
     dict for {k sv} $saved {
         lassign $sv had v
