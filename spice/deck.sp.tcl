@@ -20,8 +20,9 @@
 # The control section runs: one op per vector; a coarse FO4 transient (fixed
 # 20 us half periods, 10 ns step) that sets the FO4 windows and step; the FO4
 # transient; per arc two
-# transients at FO1 and FO16 with the FO4 slew that set the slew index (from
-# the smallest output transition at FO1 to the largest at FO16, geometric);
+# transients at FO1 and FO16 with the FO4 slew and one at FO1 with a fast
+# input that set the slew index (from half the fastest output transition at
+# FO1 to the largest at FO16, geometric);
 # then one transient per (slew, load). Every transient's half period comes
 # from the delays and transitions already measured, its maximum step is
 # about 1/25 to 1/50 of the shortest edge in it (halving it moves no table
@@ -48,6 +49,9 @@ proc ::folis::spice::deck::inst {iname ports cell map} {
     }
     return "X$iname [join $nets] $cell"
 }
+
+# The first slew index over the arc's fastest FO1 output transition (§6).
+proc ::folis::spice::deck::first_fraction {} { return 0.5 }
 
 # Index of vector VEC in the list of every vector of INPUTS.
 proc ::folis::spice::deck::vindex {inputs vec} {
@@ -350,17 +354,43 @@ if {$full} {
             foreach v {est trh tmin tmax2} { keep s_q${a}${q}_$v k_$v }
             lappend c "destroy all"
         }
-        # Slews: from the smallest transition at FO1 to 1.05 x the largest at
-        # FO16 (measured with the FO4 slew; a slower input stretches the
+        # The fastest output transition of this arc at FO1: one more FO1 run
+        # whose input is fast, a quarter of the least FO1 output transition
+        # with the FO4 slew (an output transition grows with the input's, so
+        # the FO4 slew alone gave a first index above the cell's own FO1
+        # transitions). Its largest step is 1/100 of that least transition.
+        lappend c "* arc $a: fastest output transition at FO1 (fast input)"
+        pulse_times q${a}f "\$s_q${a}lo_tmin / 4 / 0.8" "\$s_q${a}lo_tmin / 4 / 0.8" \
+            "1.5 * \$s_fslew + 2 * \$s_fest" "\$s_q${a}lo_tmin / [expr {100 * $steps}]"
+        alter_pwl vn$a q${a}f
+        lappend c "alter cn$a = \$s_cl1"
+        tran q${a}f
+        edge_meas m_q${a}f n${a}in n${a}o [expr {!$neg}]
+        lappend c "meas tran m_q${a}f_v1 FIND v(n${a}o) AT=\$s_q${a}f_t2"
+        lappend c "meas tran m_q${a}f_v2 FIND v(n${a}o) AT=\$s_q${a}f_te"
+        echo_meas settle.q${a}f_1.$k1.$lo m_q${a}f_v1
+        echo_meas settle.q${a}f_2.$k2.$lo m_q${a}f_v2
+        lappend c {*}[minmax_lines m_q${a}f_t1 m_q${a}f_t2 k_tmin k_tmax2]
+        echo_meas n$a.range_f.t1 m_q${a}f_t1
+        echo_meas n$a.range_f.t2 m_q${a}f_t2
+        keep s_q${a}f_tmin k_tmin
+        lappend c "destroy all"
+        # Slews: the first at half the fastest FO1 output transition (Folis
+        # library specification, §6: at or below the fastest 10-90 % output
+        # transition any library cell makes at FO1; the half leaves room for
+        # stronger cells, and the Liberty writer checks the rule over the
+        # whole library); the last at 1.05 x the largest output transition
+        # at FO16 (measured with the FO4 slew; a slower input stretches the
         # output edge a little, and max_transition, the last index, must
-        # hold every output transition of the tables), and at least to the
+        # hold every output transition of the tables), and at least the
         # block's input transition (§10), so that no timing at a block input
         # reads past the table.
+        lappend c "let k_first = [folis::spice::deck::first_fraction] * \$s_q${a}f_tmin"
         lappend c "let k_top = [folis::spice::slew_margin] * \$s_q${a}hi_tmax2"
         lappend c "if k_top < [folis::spice::slew_floor]" "  let k_top = [folis::spice::slew_floor]" "end"
-        lappend c "let k_ratio = k_top / \$s_q${a}lo_tmin"
+        lappend c "let k_ratio = k_top / k_first"
         for {set i 1} {$i <= $ns} {incr i} {
-            lappend c "let k_slew = \$s_q${a}lo_tmin * exp(ln(k_ratio) * [expr {($i - 1.0) / ($ns - 1)}])"
+            lappend c "let k_slew = k_first * exp(ln(k_ratio) * [expr {($i - 1.0) / ($ns - 1)}])"
             keep s_n${a}_slew$i k_slew
             echo_meas n$a.slew$i k_slew
         }

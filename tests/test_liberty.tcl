@@ -1,25 +1,10 @@
 # tests/test_liberty.tcl -- the Liberty writer, reader and check
-# (Folis library specification, §6). The measures are the made-up fixtures
-# under tests/fixtures/measures (see the README there); OpenSTA and Yosys are
+# (Folis library specification, §6). The measures are the made-up cases
+# under tests/cases/measures (see the README there); OpenSTA and Yosys are
 # run on the written files.
 source [file join [file dirname [info script]] lib.tcl]
 
-set FX [file join $::T(root) tests fixtures measures]
-proc fixture {cell corner} {
-    return [folis::liberty::read_measures [file join $::FX folis__$cell.$corner.tcl]]
-}
-proc arc0 {m} { return [lindex [dict get $m arcs] 0] }
-proc set_arc0 {m arc} { dict set m arcs [lreplace [dict get $m arcs] 0 0 $arc]; return $m }
-proc write_one {dir m {corner tt_025C_0v45} args} {
-    return [folis::liberty::write [file join $dir folis__$corner.lib] $corner [list $m] {*}$args]
-}
-proc expect_error {pattern body} {
-    set code [catch {uplevel 1 $body} res]
-    if {$code != 1} { error "no error; wanted one matching /$pattern/" }
-    assert_match $pattern $res "error text"
-    return $res
-}
-proc status_of {r} { return [dict get $r status] }
+source [file join $::T(root) tests liberty_cases.tcl]
 
 # Compares a parsed Liberty cell with a fixture's numbers (relative 1e-6);
 # returns the list of differences (empty when equal).
@@ -103,7 +88,7 @@ test "header: units, §4 corner values, voltage map and thresholds" {
         assert_eq [dict get $a slew_upper_threshold_pct_$e] 90 "slew upper $e"
     }
     assert_eq [dict get $a slew_derate_from_library] 1 slew_derate
-    assert_match {internal energy\s+\* per output transition in pJ} [folis::readfile $ttlib] "header names pJ"
+    assert_match {internal energy per\s+\* output transition in pJ} [folis::readfile $ttlib] "header names pJ"
     set q [folis::liberty::parse $sslib]
     assert_eq [dict get $q operating_conditions ss_025C_0v45 voltage] 0.45 "ss voltage"
 }
@@ -151,11 +136,12 @@ test "area: a layout without FIXED_BBOX is an error naming the file" {
     expect_error {folis__inv_1\.mag has no 'string FIXED_BBOX} { write_one $d $tt tt_025C_0v45 -celldir $d }
 }
 
-test "parse(write(fixture)) gives back every number of the tt, ss and nand2 fixtures" {
+test "parse(write(measures)) gives back every number of the tt, ss and nand2 measures" {
     assert_eq [compare_to_fixture [folis::liberty::parse $ttlib] $tt] {} "tt differences"
     assert_eq [compare_to_fixture [folis::liberty::parse $sslib] $ss] {} "ss differences"
+    # nand2_1 with inv_1: a library holds the inv_1 whose input is its FO1 load.
     set n [fixture nand2_1 tt_025C_0v45]
-    set f [write_one [scratch nand2] $n]
+    set f [folis::liberty::write [file join [scratch nand2] folis__tt_025C_0v45.lib] tt_025C_0v45 [list $n $tt]]
     assert_eq [compare_to_fixture [folis::liberty::parse $f] $n] {} "nand2 differences"
 }
 
@@ -499,7 +485,7 @@ proc check_edit {name map} {
 }
 
 test "check fails: max_transition is the least slew in place of the greatest" {
-    set r [check_edit maxtr {"max_transition : 2560;" "max_transition : 10;"}]
+    set r [check_text maxtr [pin_edit [folis::readfile $::ttlib] folis__inv_1 Y {"max_transition : 2560;" "max_transition : 10;"}]]
     assert_eq [status_of $r] fail "status ([dict get $r reason])"
     assert_match {max_transition is 10, the greatest index of its tables is 2560} [dict get $r reason] reason
 }
@@ -511,9 +497,9 @@ test "check fails: max_capacitance is the least load in place of the greatest" {
 }
 
 test "check fails: max_transition removed" {
-    set r [check_edit nomaxtr {"max_transition : 2560;" ""}]
+    set r [check_text nomaxtr [pin_edit [folis::readfile $::ttlib] folis__inv_1 Y {"max_transition : 2560;" ""}]]
     assert_eq [status_of $r] fail "status ([dict get $r reason])"
-    assert_match {no max_transition} [dict get $r reason] reason
+    assert_match {folis__inv_1 pin Y: no max_transition} [dict get $r reason] reason
 }
 
 test "check fails: timing_sense positive_unate on the inverter" {
@@ -549,7 +535,7 @@ test "check fails: a cell_rise table of 4 x 5 (one index_1 value and its row rem
 }
 
 test "check fails: max_transition just above the greatest slew" {
-    set r [check_edit maxtr_hi {"max_transition : 2560;" "max_transition : 2560.01;"}]
+    set r [check_text maxtr_hi [pin_edit [folis::readfile $::ttlib] folis__inv_1 Y {"max_transition : 2560;" "max_transition : 2560.01;"}]]
     assert_eq [status_of $r] fail "status ([dict get $r reason])"
     assert_match {max_transition is 2560.01} [dict get $r reason] reason
 }

@@ -1,12 +1,12 @@
 # tests/test_verilog.tcl -- the Verilog writer (Folis library specification,
-# §6): Liberty files written from the made-up fixtures under
-# tests/fixtures/measures, the Verilog written from them, and
+# §6): Liberty files written from the made-up measures under
+# tests/cases/measures, the Verilog written from them, and
 # tests/verilog/tb_inv_1.v run with iverilog -gspecify on it. The expected
 # delays are read from the Liberty files with folis::liberty::parse here,
 # not taken from the writer.
 source [file join [file dirname [info script]] lib.tcl]
 
-set FX [file join $::T(root) tests fixtures measures]
+set FX [file join $::T(root) tests cases measures]
 set TB [file join $::T(root) tests verilog tb_inv_1.v]
 proc fixture {cell corner} {
     return [folis::liberty::read_measures [file join $::FX folis__$cell.$corner.tcl]]
