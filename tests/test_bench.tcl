@@ -4,7 +4,7 @@
 #
 # Parts:
 #   1. The bench's Liberty reader and interpolation, on the hand-written
-#      fixture tests/fixtures/bench/fixture_tt.lib.
+#      test input tests/cases/bench/fixture_tt.lib.
 #   2. The comparison logic on the fixture, with stand-in bench figures made
 #      from the fixture's own formulas; its limits on each side; and the
 #      planted Liberty bugs as patches (tests/patches/bench_*.patch).
@@ -13,13 +13,13 @@
 #      from cells/inv_1; the same planted bugs as structural edits of a copy.
 #      A missing Liberty fails as could-not-run.
 #   4. FO4 figures of the reports against the bench's FO4 circuit.
-# Run: FOLIS_RUN=/work/main/run-h4 tclsh tests/run.tcl tests/test_bench.tcl
+# Run: tclsh tests/run.tcl tests/test_bench.tcl
 
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::T(root) tests bench bench.tcl]
 source [file join $::T(root) tests bench plant.tcl]
 
-set ::FIX [file join $::T(root) tests fixtures bench]
+set ::FIX [file join $::T(root) tests cases bench]
 set ::FIXLIB [file join $::FIX fixture_tt.lib]
 set ::CELL folis__inv_1
 set ::CORNERS {tt_025C_0v45 ss_025C_0v45}
@@ -300,6 +300,30 @@ test "compare: Liberty thresholds other than 50 % and 10/90 % fail" {
     assert_fails [bench::checks $m $::CELL tt_025C_0v45 [fixture_figures [bench::lib::read $::FIXLIB]]] {^thresholds$}
 }
 
+# The limits the bench reads from the tables (max_transition of A,
+# default_max_transition: 5000 in the fixture) are equal to 1e-6 of the
+# value: 2e-6 off on either side fails that check alone, 0.5e-6 off passes.
+test "compare: max_transition of A and default_max_transition just past fail, just inside pass, on each side" {
+    set text [folis::readfile $::FIXLIB]
+    foreach {what from check} {
+        A       "      max_transition : 5000;\n    \}\n    pin (Y)" {max_transition A}
+        default "  default_max_transition : 5000;" default_max_transition
+    } {
+        set from [subst -nocommands -novariables $from]
+        assert_eq [regexp -all -- [string map {( \\( ) \\) \} \\\}} $from] $text] 1 "one $what limit in the fixture"
+        foreach {f want} {1.000002 fail 0.999998 fail 1.0000005 pass 0.9999995 pass} {
+            set v [format %.10g [expr {5000 * $f}]]
+            set m [read_edited lim_${what}_$f [string map [list $from [string map [list 5000 $v] $from]] $text]]
+            set res [bench::checks $m $::CELL tt_025C_0v45 [fixture_figures [bench::lib::read $::FIXLIB]]]
+            if {$want eq "pass"} {
+                assert_all_pass $res
+            } else {
+                assert_eq [failed_matching $res .] [list $check] "failed checks with $what at $v"
+            }
+        }
+    }
+}
+
 # The planted bugs on a copy of the fixture: each must fail its check.
 foreach {patch pattern} {
     bench_table_x2          {^cell_rise@}
@@ -308,6 +332,13 @@ foreach {patch pattern} {
     bench_sense_positive    {^timing_sense$}
     bench_maxtrans_min      {^max_transition}
     bench_leak_swap         {^leakage A=}
+    bench_maxtrans_below    {^max_transition$}
+    bench_in_maxtrans_x2    {^max_transition A$}
+    bench_in_maxtrans_min   {^max_transition A$}
+    bench_default_maxtrans_x2  {^default_max_transition$}
+    bench_default_maxtrans_min {^default_max_transition$}
+    bench_no_rise_cap       {^rise_capacitance A$}
+    bench_no_fall_cap       {^fall_capacitance A$}
 } {
     test "planted on the fixture: $patch fails" [list apply {{patch pattern} {
         set d [apply_patch $patch.patch $::FIX [file join [scratch $patch] fixture]]
@@ -377,6 +408,13 @@ foreach corner $::CORNERS {
         power_swap      {^(rise|fall)_power@}
         cap_x2          {^capacitance A}
         maxcap_min      {^max_capacitance}
+        maxtrans_below  {^max_transition$}
+        in_maxtrans_x2  {^max_transition A$}
+        in_maxtrans_min {^max_transition A$}
+        default_maxtrans_x2  {^default_max_transition$}
+        default_maxtrans_min {^default_max_transition$}
+        no_rise_cap     {^rise_capacitance A$}
+        no_fall_cap     {^fall_capacitance A$}
     } {
         test "planted on the real $corner Liberty: $kind fails" [list apply {{corner kind pattern} {
             lassign [real $corner] m pts b

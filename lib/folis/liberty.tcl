@@ -62,8 +62,9 @@ proc folis::liberty::is_num {x} {
 # what spice/deck.sp.tcl does (its energy_meas and the NLDM benches), as
 # comment lines. The separate bench (tests/bench) takes the old state's
 # leakage out up to the input's 50 % point instead of the new state's over
-# the whole half period, and differed from fall_power by 10-30 % on inv_1,
-# so the file says which was done.
+# the whole half period; its fall_power of inv_1 was 1-14 % away from the
+# Liberty's at its points (tests/test_bench.tcl's checks.txt, tt and ss, in
+# the run made with this text), so the file says which method was used.
 proc folis::liberty::internal_power_convention {} {
     return {
         {internal_power tables (rise_power, fall_power): the internal energy per}
@@ -90,8 +91,8 @@ proc folis::liberty::internal_power_convention {} {
         {    input's 50 % point and during the edge; the old state's leakage is}
         {    not used. (The project's separate bench, tests/bench, counts the old}
         {    state's leakage up to the input's 50 % point and the new state's}
-        {    after it; on inv_1 its fall_power differed from this method's by}
-        {    10-30 %: the method decides the number.)}
+        {    after it; at its points on inv_1 its fall_power was up to 14 % away}
+        {    from the Liberty's: the method decides the number.)}
         {  - rise_power = E of the half period in which the output rises, less}
         {    C_load x VDD^2 (the energy drawn to charge the load capacitor);}
         {    fall_power = E of the half period in which the output falls, which}

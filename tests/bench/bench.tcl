@@ -435,13 +435,17 @@ proc bench::checks {m cell corner b} {
     } else {
         lappend res [within "capacitance A" [fig $b capacitance] [dict get $pa capacitance] [dict get $tol capacitance]]
     }
+    # rise_capacitance and fall_capacitance (Folis library specification, §6
+    # asks for both): an absent one fails.
     foreach {k e} {rise_capacitance rise fall_capacitance fall} {
-        if {[dict exists $pa $k]} {
-            set vals {}
-            dict for {kk p} [dict get $b points] { lappend vals [fig $b points $kk cap_$e] }
-            set mean [expr {[::tcl::mathop::+ {*}$vals] / [llength $vals]}]
-            lappend res [within "$k A" $mean [dict get $pa $k] [dict get $tol capacitance]]
+        if {![dict exists $pa $k]} {
+            lappend res [verdict "$k A" 0 "$f: pin A of $cell has no $k"]
+            continue
         }
+        set vals {}
+        dict for {kk p} [dict get $b points] { lappend vals [fig $b points $kk cap_$e] }
+        set mean [expr {[::tcl::mathop::+ {*}$vals] / [llength $vals]}]
+        lappend res [within "$k A" $mean [dict get $pa $k] [dict get $tol capacitance]]
     }
     # max_transition and max_capacitance of Y: the greatest input transition
     # and the greatest load of Y's tables (Folis library specification, §6);
@@ -467,6 +471,44 @@ proc bench::checks {m cell corner b} {
             lappend res [verdict $k [expr {abs($v - $want) <= 1e-6 * abs($want)}] \
                 "Liberty $k $v; the greatest index of Y's tables $want"]
         }
+    }
+    # max_transition of input A: the greatest input transition that every
+    # table related to A holds (the least of their greatest slew indices);
+    # default_max_transition: the least greatest slew index over every
+    # table of every cell in the file. The bench reads both from the
+    # tables with its own reader; a factor of 2, the least index in place
+    # of the greatest, or a value just past either way fails (1e-6).
+    set atops {}
+    foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+        lappend atops [bench::lib::greatest [bench::lib::slew_index [table $m $arc $kind]]]
+    }
+    foreach kind {rise_power fall_power} {
+        lappend atops [bench::lib::greatest [bench::lib::slew_index [table $m $pw $kind]]]
+    }
+    set want [bench::lib::least $atops]
+    if {![dict exists $pa max_transition]} {
+        lappend res [verdict "max_transition A" 0 "$f: pin A of $cell has no max_transition"]
+    } else {
+        set v [dict get $pa max_transition]
+        lappend res [verdict "max_transition A" [expr {abs($v - $want) <= 1e-6 * abs($want)}] \
+            "Liberty max_transition of A $v; the least greatest slew index of the tables related to A $want"]
+    }
+    set all {}
+    dict for {cn cd} [dict get $m cells] {
+        dict for {pn pd} [dict get $cd pins] {
+            foreach g [concat [dict get $pd timing] [dict get $pd internal_power]] {
+                dict for {kind t} [dict get $g tables] { lappend all [bench::lib::greatest [bench::lib::slew_index $t]] }
+            }
+        }
+    }
+    set a [dict get $m attrs]
+    if {![dict exists $a default_max_transition]} {
+        lappend res [verdict default_max_transition 0 "$f: the library has no default_max_transition"]
+    } else {
+        set v [bench::lib::number [dict get $a default_max_transition] $f 0 default_max_transition]
+        set want [bench::lib::least $all]
+        lappend res [verdict default_max_transition [expr {abs($v - $want) <= 1e-6 * abs($want)}] \
+            "Liberty default_max_transition $v; the least greatest slew index over the file's tables $want"]
     }
     if {[dict exists $b points m] && [dict exists $py max_transition]} {
         set p [dict get $b points m]

@@ -8,7 +8,9 @@
 #   bench::plant::edit TEXT CELL KIND  -> the edited text
 #   KIND: table_x2 (cell_rise) rise_power_x2 fall_power_x2 power_swap
 #         swap_cell swap_transition sense_positive maxtrans_min maxcap_min
-#         leak_swap cap_x2
+#         leak_swap cap_x2 maxtrans_below (Y's max_transition 1e-4 below
+#         the greatest slew) in_maxtrans_x2 in_maxtrans_min (pin A's)
+#         default_maxtrans_x2 default_maxtrans_min no_rise_cap no_fall_cap
 
 namespace eval bench::plant {}
 
@@ -55,14 +57,35 @@ proc bench::plant::edit {text cell kind} {
             if {$n != 1} { error "plant: pin A of $cell: $n capacitance attributes changed" }
             set body [string replace $body $gs [expr {$ge-1}] $grp]
         }
-        maxcap_min { set body [least_limit $text $body $cell max_capacitance load_index] }
+        maxcap_min { set body [least_limit $text $body $cell Y max_capacitance load_index] }
+        maxtrans_below {
+            set body [pin_attr $body $cell Y max_transition {v} {expr {$v * (1 - 1e-4)}}]
+        }
+        in_maxtrans_x2 { set body [pin_attr $body $cell A max_transition {v} {expr {2.0 * $v}}] }
+        in_maxtrans_min { set body [least_limit $text $body $cell A max_transition slew_index] }
+        no_rise_cap { set body [pin_attr $body $cell A rise_capacitance {v} {}] }
+        no_fall_cap { set body [pin_attr $body $cell A fall_capacitance {v} {}] }
+        default_maxtrans_x2 - default_maxtrans_min {
+            # The library's default_max_transition, outside the cell.
+            set re {default_max_transition\s*:\s*([-+0-9.eE]+)\s*;}
+            if {![regexp $re $head -> v]} { error "plant: no default_max_transition before cell $cell" }
+            if {$kind eq "default_maxtrans_x2"} {
+                set nv [expr {2.0 * $v}]
+            } else {
+                set m [bench::lib::read_text $text plant]
+                set t [dict get [lindex [dict get $m cells $cell pins Y timing] 0] tables cell_rise]
+                set nv [bench::lib::least [bench::lib::slew_index $t]]
+            }
+            set n [regsub $re $head "default_max_transition : $nv;" head]
+            if {$n != 1} { error "plant: $n default_max_transition changed, not 1" }
+        }
         swap_cell       { set body [swap $body cell_rise cell_fall $cell] }
         swap_transition { set body [swap $body rise_transition fall_transition $cell] }
         sense_positive {
             set n [regsub -all {timing_sense\s*:\s*"?negative_unate"?} $body {timing_sense : positive_unate} body]
             if {$n != 1} { error "plant: $n negative_unate timing_sense in $cell, not 1" }
         }
-        maxtrans_min { set body [least_limit $text $body $cell max_transition slew_index] }
+        maxtrans_min { set body [least_limit $text $body $cell Y max_transition slew_index] }
         leak_swap {
             # The values of the two leakage_power groups exchanged.
             set spans {}
@@ -115,16 +138,35 @@ proc bench::plant::x2 {body table cell} {
     return [string replace $body $gs [expr {$ge-1}] $grp]
 }
 
-# ATTR (max_transition or max_capacitance) written as the least value of the
-# cell_rise table's index (INDEX: slew_index or load_index) instead of the
-# greatest.
-proc bench::plant::least_limit {text body cell attr index} {
+# ATTR (max_transition or max_capacitance) of pin PIN written as the least
+# value of the cell_rise table's index (INDEX: slew_index or load_index)
+# instead of the greatest.
+proc bench::plant::least_limit {text body cell pin attr index} {
     set m [bench::lib::read_text $text plant]
     set t [dict get [lindex [dict get $m cells $cell pins Y timing] 0] tables cell_rise]
     set least [bench::lib::least [bench::lib::$index $t]]
-    set n [regsub -all "$attr\\s*:\\s*\[^;\]+;" $body "$attr : $least;" body]
-    if {$n != 1} { error "plant: $n $attr in $cell, not 1" }
-    return $body
+    return [pin_attr $body $cell $pin $attr {v} [list return $least]]
+}
+
+# The one attribute ATTR of pin PIN's group in BODY, its value V given to
+# the lambda {PARAMS EXPR}: replaced by the lambda's result, or removed (the
+# whole statement) when EXPR is empty.
+proc bench::plant::pin_attr {body cell pin attr params expr} {
+    if {![regexp -indices "pin\\s*\\(\\s*\"?$pin\"?\\s*\\)\\s*\\\{" $body m]} { error "plant: no pin ($pin) in $cell" }
+    set gs [lindex $m 1]
+    set ge [close_brace $body $gs]
+    set grp [string range $body $gs [expr {$ge-1}]]
+    set re "(^|\[^_A-Za-z\])$attr\\s*:\\s*(\[^;\]+);"
+    set hits [regexp -all $re $grp]
+    if {$hits != 1} { error "plant: $hits $attr in pin $pin of $cell, not 1" }
+    regexp $re $grp -> pre v
+    if {$expr eq ""} {
+        regsub "(^|\[^_A-Za-z\])$attr\\s*:\\s*\[^;\]+;\[ \t\]*\n?" $grp {\1} grp
+    } else {
+        set nv [apply [list $params $expr] [string trim $v]]
+        regsub $re $grp "\\1$attr : $nv;" grp
+    }
+    return [string replace $body $gs [expr {$ge-1}] $grp]
 }
 
 # The group names A and B exchanged (A ( -> B (, B ( -> A ().

@@ -5,17 +5,51 @@
  * keys of the characteriser's measures.tcl).
  * Units: time 1 ns, capacitance 1 pF, voltage 1 V, leakage power 1 nW,
  * current 1 uA, pulling resistance 1 kohm.
- * internal_power tables (rise_power, fall_power) hold the internal energy
- * per output transition in pJ (capacitance unit x voltage unit squared =
- * 1 pF x 1 V x 1 V): rise_power is the energy drawn from VPWR while the
- * output rises less C_load x VDD^2 (the energy drawn to charge the load);
- * fall_power is the energy drawn from VPWR while it falls, which can be
- * negative (the input's edge pushes charge back into VPWR).
  * NLDM tables: index_1 = input transition (ns), index_2 = output load (pF).
  * Delay from 50 % of the input to 50 % of the output;
  * transition from 10 % to 90 %.
- * max_transition and max_capacitance of an output: the greatest input
- * transition and the greatest load of its tables.
+ * internal_power tables (rise_power, fall_power): the internal energy per
+ * output transition in pJ (capacitance unit x voltage unit squared =
+ * 1 pF x 1 V x 1 V), measured by the characteriser's deck
+ * (spice/deck.sp.tcl) with one ngspice transient per table point:
+ *   - the cell alone, VPWR and VPB on one ideal source, VGND and VNB at 0;
+ *     the related input driven by an ideal ramp whose 10-90 % time is the
+ *     index_1 value (0-100 % in 1/0.8 of it), the other inputs held at the
+ *     arc's side values, an ideal capacitor of the index_2 value on the
+ *     output;
+ *   - two half periods of equal length, each starting with an input edge
+ *     (the output edge of the arc follows it), each long enough for the
+ *     output to end within 1 % of VDD of its DC level (checked; a point
+ *     that has not settled is could-not-run);
+ *   - E of a half period = VDD x the charge the VPWR source delivers from
+ *     the start of its input ramp to the start of the next ramp (the
+ *     second half period: to 1/1000 of a half period before the end of the
+ *     transient), less VDD x I_leak x the length of that window, where
+ *     I_leak is the DC current the VPWR source delivers with the input
+ *     vector the half period ends in (a DC operating point of the same
+ *     cell, each output loaded by four inv_1 inputs). Leakage is taken out
+ *     at the new state's level over the whole window, also before the
+ *     input's 50 % point and during the edge; the old state's leakage is
+ *     not used. (The project's separate bench, tests/bench, counts the old
+ *     state's leakage up to the input's 50 % point and the new state's
+ *     after it; on inv_1 its fall_power differed from this method's by
+ *     10-30 %: the method decides the number.)
+ *   - rise_power = E of the half period in which the output rises, less
+ *     C_load x VDD^2 (the energy drawn to charge the load capacitor);
+ *     fall_power = E of the half period in which the output falls, which
+ *     can be negative (the input's edge pushes charge back into VPWR).
+ *     The current of the related input's ideal source is in neither.
+ * Limits: max_transition of an output is the greatest input transition
+ * (index_1) of its tables and max_capacitance their greatest load;
+ * max_transition of an input is the least, over the tables related to
+ * it, of each table's greatest input transition (the greatest transition
+ * every one of them holds); default_max_transition is the least greatest
+ * input transition over every table of the library.
+ * Slew index: each table's first input transition is at or below the
+ * fastest 10-90 % output transition that a cell of this library makes at
+ * FO1 (one input of folis__inv_1, its pin A capacitance 0.00148338 pF),
+ * read from the transition tables at that load: 73.9264 ns
+ * (folis__inv_1 arc A -> Y, rise_transition); the writer checked every table.
  */
 library ("folis__tt_025C_0v45") {
     technology (cmos);
@@ -57,6 +91,7 @@ library ("folis__tt_025C_0v45") {
     slew_lower_threshold_pct_fall : 10;
     slew_upper_threshold_pct_fall : 90;
     slew_derate_from_library : 1;
+    default_max_transition : 1000;
     lu_table_template (folis_delay_5x5) {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
@@ -107,9 +142,10 @@ library ("folis__tt_025C_0v45") {
             direction : input;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00148341;
-            rise_capacitance : 0.00148331;
-            fall_capacitance : 0.0014835;
+            capacitance : 0.00148338;
+            rise_capacitance : 0.0014833;
+            fall_capacitance : 0.00148345;
+            max_transition : 1000;
         }
         pin ("Y") {
             direction : output;
@@ -123,39 +159,39 @@ library ("folis__tt_025C_0v45") {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (folis_delay_5x5) {
-                    index_1 ("99.2128, 176.777, 314.981, 561.231, 1000");
+                    index_1 ("36.9574, 84.2899, 192.243, 438.455, 1000");
                     index_2 ("0.00148291, 0.00296582, 0.00593164, 0.0118633, 0.0237266");
-                    values ("85.3311, 106.345, 148.197, 231.729, 398.672", \
-                        "118.726, 139.699, 181.538, 265.084, 432.038", \
-                        "174.099, 199.247, 241.016, 324.551, 491.511", \
-                        "247.062, 291.253, 347.063, 430.642, 597.535", \
+                    values ("58.6428, 79.6374, 121.461, 204.977, 371.91", \
+                        "78.9217, 99.9367, 141.784, 225.314, 392.256", \
+                        "125.392, 146.378, 188.193, 271.738, 438.691", \
+                        "213.879, 248.681, 294.205, 377.717, 544.669", \
                         "332.977, 408.981, 506.171, 619.688, 786.568");
                 }
                 cell_fall (folis_delay_5x5) {
-                    index_1 ("99.2128, 176.777, 314.981, 561.231, 1000");
+                    index_1 ("36.9574, 84.2899, 192.243, 438.455, 1000");
                     index_2 ("0.00148291, 0.00296582, 0.00593164, 0.0118633, 0.0237266");
-                    values ("105.877, 133.801, 189.131, 299.149, 518.638", \
-                        "144.805, 172.72, 228.12, 338.273, 557.879", \
-                        "214.753, 242.573, 297.936, 408.165, 627.906", \
-                        "338.802, 367.646, 422.909, 533.099, 752.842", \
+                    values ("75.0779, 102.862, 157.986, 267.811, 487.169", \
+                        "98.4419, 126.354, 181.648, 291.631, 511.093", \
+                        "152.607, 180.511, 235.914, 346.085, 565.716", \
+                        "277.506, 305.218, 360.512, 470.728, 690.522", \
                         "536.666, 584.605, 646.118, 756.142, 975.943");
                 }
                 rise_transition (folis_delay_5x5) {
-                    index_1 ("99.2128, 176.777, 314.981, 561.231, 1000");
+                    index_1 ("36.9574, 84.2899, 192.243, 438.455, 1000");
                     index_2 ("0.00148291, 0.00296582, 0.00593164, 0.0118633, 0.0237266");
-                    values ("76.6302, 116.233, 198.866, 365.475, 698.675", \
-                        "91.0413, 125.654, 201.978, 365.482, 698.685", \
-                        "132.623, 158.258, 223.061, 372.748, 698.696", \
-                        "228.597, 242.438, 287.204, 412.765, 711.327", \
+                    values ("73.9132, 115.565, 198.866, 365.471, 698.675", \
+                        "75.0958, 115.625, 198.87, 365.475, 698.675", \
+                        "94.8934, 128.466, 203.522, 365.488, 698.687", \
+                        "179.496, 197.405, 252.046, 389.529, 701.687", \
                         "395.16, 419.107, 444.992, 529.813, 781.084");
                 }
                 fall_transition (folis_delay_5x5) {
-                    index_1 ("99.2128, 176.777, 314.981, 561.231, 1000");
+                    index_1 ("36.9574, 84.2899, 192.243, 438.455, 1000");
                     index_2 ("0.00148291, 0.00296582, 0.00593164, 0.0118633, 0.0237266");
-                    values ("94.1494, 147.065, 252.897, 464.556, 887.868", \
-                        "95.5494, 147.085, 252.903, 464.557, 887.876", \
-                        "108.13, 153.774, 253.789, 464.569, 887.885", \
-                        "148.46, 183.457, 269.983, 467.04, 887.902", \
+                    values ("94.1479, 147.066, 252.895, 464.553, 887.868", \
+                        "94.1513, 147.067, 252.891, 464.555, 887.871", \
+                        "96.3974, 147.311, 252.902, 464.56, 887.873", \
+                        "126.219, 166.527, 259.806, 464.639, 887.894", \
                         "249.28, 266.282, 329.095, 498.173, 891.871");
                 }
             }
@@ -163,21 +199,21 @@ library ("folis__tt_025C_0v45") {
                 related_pin : "A";
                 related_pg_pin : "VPWR";
                 rise_power (folis_power_5x5) {
-                    index_1 ("99.2128, 176.777, 314.981, 561.231, 1000");
+                    index_1 ("36.9574, 84.2899, 192.243, 438.455, 1000");
                     index_2 ("0.00148291, 0.00296582, 0.00593164, 0.0118633, 0.0237266");
-                    values ("0.000289217, 0.000290478, 0.00029177, 0.000292376, 0.000292671", \
-                        "0.000287377, 0.000289077, 0.000290668, 0.000291484, 0.000292219", \
-                        "0.000285633, 0.000287368, 0.000289248, 0.000290792, 0.000291565", \
-                        "0.000285275, 0.000286393, 0.000288108, 0.00028969, 0.000290872", \
+                    values ("0.000291679, 0.000292392, 0.00029257, 0.000293078, 0.000293103", \
+                        "0.000289718, 0.000291021, 0.000292004, 0.000292527, 0.000292719", \
+                        "0.000287096, 0.000288857, 0.000290481, 0.000291605, 0.000292051", \
+                        "0.000285232, 0.000286692, 0.000288391, 0.00029019, 0.0002912", \
                         "0.000288245, 0.000288151, 0.000288526, 0.000289563, 0.000290512");
                 }
                 fall_power (folis_power_5x5) {
-                    index_1 ("99.2128, 176.777, 314.981, 561.231, 1000");
+                    index_1 ("36.9574, 84.2899, 192.243, 438.455, 1000");
                     index_2 ("0.00148291, 0.00296582, 0.00593164, 0.0118633, 0.0237266");
-                    values ("-1.65022e-05, -1.33533e-05, -1.04001e-05, -8.13474e-06, -7.19774e-06", \
-                        "-2.07334e-05, -1.74863e-05, -1.38304e-05, -1.06995e-05, -8.76335e-06", \
-                        "-2.44604e-05, -2.1656e-05, -1.80418e-05, -1.42813e-05, -1.14678e-05", \
-                        "-2.72008e-05, -2.51919e-05, -2.22163e-05, -1.86324e-05, -1.53014e-05", \
+                    values ("-1.01559e-05, -8.07652e-06, -6.4956e-06, -5.69853e-06, -5.73365e-06", \
+                        "-1.53294e-05, -1.23063e-05, -9.49338e-06, -7.58166e-06, -6.85853e-06", \
+                        "-2.13003e-05, -1.80985e-05, -1.44121e-05, -1.11538e-05, -9.18869e-06", \
+                        "-2.62035e-05, -2.37868e-05, -2.05196e-05, -1.67267e-05, -1.34936e-05", \
                         "-2.78985e-05, -2.71984e-05, -2.5619e-05, -2.30472e-05, -1.98942e-05");
                 }
             }

@@ -36,8 +36,8 @@ module folis__inv_1 (
     assign Y = ~A;
 `endif
     specify
-        // A -> Y: rise = cell_rise, fall = cell_fall at 314.981 ns, 0.00593164 pF (tt_025C_0v45); 1643.76 ns, 0.00570444 pF (ss_025C_0v45)
-        (A -=> Y) = (241.016:241.016:989.291, 297.936:297.936:1766.640);
+        // A -> Y: rise = cell_rise, fall = cell_fall at 192.243 ns, 0.00593164 pF (tt_025C_0v45); 763.199 ns, 0.00570444 pF (ss_025C_0v45)
+        (A -=> Y) = (188.193:188.193:604.690, 235.914:235.914:1317.220);
     endspecify
 endmodule
 `endcelldefine
