@@ -1,8 +1,12 @@
 # test_pn_sweep.tcl -- Lab 1's P/N sweep (labs/lab1/pn_sweep.tcl; Folis
 # library specification, §7): the least-PDP picker, the swing judgment, the
 # reader of the sweep's ngspice logs, the DUT copy's pfet scaling, the
-# committed report against values.tcl, and one full run of the sweep into a
-# scratch report (about 30 s: four ngspice sessions, two at a time).
+# committed report against values.tcl, one full run of the sweep into a
+# scratch report (about 30 s: four ngspice sessions, two at a time), and
+# every row of the committed report (both corner tables, the least-PDP and
+# input-transition lines, the swing table) against the separate bench of
+# tests/bench (one ngspice session per ratio and corner, one at a time:
+# 36 sessions, several minutes), with planted report errors that must fail.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::T(root) labs lab1 pn_sweep.tcl]
 
@@ -244,6 +248,190 @@ test sweep_real_log_truncated_fails {
     folis::pnsweep::parse_log $t tt $::ratios 1 $log
     set cut [string range $t 0 [expr {[string first "FOLIS-MEAS tt q 3" $t] - 1}]]
     must_fail { folis::pnsweep::parse_log $cut tt $::ratios 1 $log } {FOLIS CANNOTRUN}
+}
+
+# --- every row of the committed report against the separate bench ---------------------------
+# tests/bench/pn.tcl: the bench's own copy of the extracted inv_1 per ratio
+# (from the method the report states), its own FO4 deck at tt and ss (its
+# input circuit as the report states it: an ideal ramp of the stated length
+# into one inv_1 that drives the DUT) and its own DC deck at every corner of
+# §4; nothing of pn_sweep.tcl is used.
+source [file join $::T(root) tests bench bench.tcl]
+source [file join $::T(root) tests bench pn.tcl]
+
+# The bench's results, run once and kept (an error is kept and raised again
+# by every test that needs them): {fo4 {CORNER {K FO4}} swing {K {CORNER SWING}} wn WN}.
+proc pn_bench {} {
+    if {![info exists ::PNB]} {
+        set c [catch {
+            set out [folis::mkrundir pn_bench]
+            set res [dict create fo4 {} swing {} wn {}]
+            set ramp [bench::pn::driver_ramp $::report]
+            foreach k $::ratios {
+                set d [bench::pn::dut $::rctext $::rc $k]
+                dict set res wn [dict get $d wn]
+                set f [folis::writefile [file join $out [dict get $d name].spice] "[dict get $d text]\n"]
+                set dut [list [dict get $d name] $f]
+                foreach corner [folis::corners liberty] {
+                    set raw [bench::simulate $::rc $corner [bench::spec_model] {} $out -fo4 1 -name fo4_[dict get $d name] -dut $dut -driver [list ramp $ramp]]
+                    dict set res fo4 $corner $k [bench::fo4 $raw]
+                }
+                foreach corner [folis::corners swing] {
+                    dict set res swing $k $corner [bench::swing $::rc $corner $out $dut]
+                }
+            }
+            set res
+        } r opt]
+        set ::PNB [list $c $r [expr {$c ? [dict get $opt -errorcode] : {}}]]
+    }
+    lassign $::PNB c r ec
+    if {$c} { error "the bench of the P/N sweep could not run: $r" {} $ec }
+    return $r
+}
+proc pn_assert_pass {res} {
+    set f [bench::failures $res]
+    if {$f ne ""} { error "failed checks:\n$f" }
+    if {[llength $res] == 0} { error "no check ran" }
+}
+proc pn_assert_fails {res pattern} {
+    foreach r $res {
+        if {[dict get $r status] eq "fail" && [regexp -- $pattern [dict get $r check]]} { return }
+    }
+    error "no check matching /$pattern/ failed:\n[bench::report $res]"
+}
+# The bench's FO4 figures in the report's units, per corner and ratio.
+proc pn_bench_figures {corner} {
+    set out {}
+    dict for {k f} [dict get [pn_bench] fo4 $corner] { dict set out $k [bench::fo4_figures $f [folis::spec pdp_frequency_hz]] }
+    return $out
+}
+# Every check of REPORT against the bench.
+proc pn_checks {report} {
+    set b [pn_bench]
+    set res {}
+    foreach corner [folis::corners liberty] {
+        foreach k $::ratios {
+            lappend res {*}[bench::pn::fo4_row $report $corner $k [dict get $b fo4 $corner $k] [dict get $b wn]]
+        }
+        lappend res {*}[bench::pn::least_line $report $corner [pn_bench_figures $corner]]
+        lappend res {*}[bench::pn::input_range_line $report $corner [dict get $b fo4 $corner]]
+    }
+    foreach k $::ratios {
+        lappend res {*}[bench::pn::swing_row $report $k [dict get $b swing $k]]
+    }
+    return $res
+}
+
+test bench_dut_copy_has_the_pfet_the_report_states {
+    # Wn = 0.42 um and Ld = 0.26 um (the report's words): ratio 3 gives
+    # w = 1.26, ad = as = 0.3276, pd = ps = 3.04.
+    set d [bench::pn::dut $::rctext $::rc 3]
+    assert_near [dict get $d wn] 0.42 1e-9 "Wn"
+    regexp -line {^X.*sky130_fd_pr__pfet_01v8 .*$} [dict get $d text] p
+    foreach {k want} {w 1.26 ad 0.3276 as 0.3276 pd 3.04 ps 3.04} {
+        assert {[regexp "\\s$k=(\\S+)" $p -> v]} "pfet $k present"
+        assert_near $v $want 1e-6 "pfet $k"
+    }
+    assert_match {(?n)^\.subckt folis__inv_1_bpn3 A VGND VNB VPB VPWR Y} [dict get $d text] "renamed, ports kept"
+}
+test bench_every_row_of_the_committed_report {
+    set res [pn_checks $::report]
+    folis::writefile [folis::rundir pn_bench checks.txt] [bench::report $res]
+    pn_assert_pass $res
+    # Every ratio at tt and ss (10 figures each), and every swing row (4
+    # corners x 2 levels + its verdict).
+    assert {[llength $res] >= 2 * [llength $::ratios] * 10 + [llength $::ratios] * 9} "only [llength $res] checks"
+}
+test bench_least_key_unequal_both_orders {
+    assert_eq [bench::pn::least_key {1 {p 30} 2 {p 20} 3 {p 25}} p] 2 "least in the middle"
+    assert_eq [bench::pn::least_key {3 {p 25} 2 {p 20} 1 {p 30}} p] 2 "reversed"
+    assert_eq [bench::pn::least_key {1 {p 10} 2 {p 20}} p] 1 "least first"
+    assert_eq [bench::pn::least_key {2 {p 20} 1 {p 10}} p] 1 "least last"
+}
+# A report text with one planted error (EDIT, see the cases below); an
+# error when the edit changed nothing.
+proc pn_plant {text edit} {
+    set lines [split $text \n]
+    set sec {}
+    set hdr {}
+    set out {}
+    set done 0
+    lassign $edit kind a b c d
+    foreach l $lines {
+        if {[regexp {^## Corner (\S+)} $l -> cn]} { set sec $cn; set hdr {} }
+        if {[regexp {^## Swing} $l]} { set sec swing; set hdr {} }
+        if {[string match "|*" $l]} {
+            set cells [lmap x [split [string trim [string trim $l] |] |] {string trim $x}]
+            if {[lindex $cells 0] eq "P/N"} { set hdr $cells; lappend out $l; continue }
+            set hit 0
+            switch -- $kind {
+                row       { set hit [expr {$sec eq $a && [lindex $cells 0] eq $b}] }
+                swap      { set hit [expr {$sec eq $a && [lindex $cells 0] eq $b}] }
+                swing - swingswap - loses { set hit [expr {$sec eq "swing" && [lindex $cells 0] eq $a}] }
+            }
+            if {$hit} {
+                switch -- $kind {
+                    row {
+                        set i [lsearch -exact $hdr $c]
+                        lset cells $i [expr {[lindex $cells $i] * ($d eq "x2" ? 2.0 : 0.5)}]
+                    }
+                    swap {
+                        set i [lsearch -exact $hdr $c]; set j [lsearch -exact $hdr $d]
+                        set x [lindex $cells $i]; lset cells $i [lindex $cells $j]; lset cells $j $x
+                    }
+                    swing {
+                        set i [lsearch -exact $hdr $b]
+                        lset cells $i [expr {[lindex $cells $i] * 2.0}]
+                    }
+                    swingswap {
+                        set i [lsearch -exact $hdr "$b VOL"]; set j [lsearch -exact $hdr "$b VOH"]
+                        set x [lindex $cells $i]; lset cells $i [lindex $cells $j]; lset cells $j $x
+                    }
+                    loses { lset cells end tt_025C_0v45 }
+                }
+                set l "| [join $cells { | }] |"
+                incr done
+            }
+        }
+        if {$kind eq "least" && [regexp "^Least PDP at $a: " $l]} {
+            # The ratio of the greatest PDP named in place of the least.
+            set r [folis::pnsweep::parse_report $::report]
+            set best {}
+            dict for {k row} [dict get $r tables $a] {
+                if {$best eq "" || [dict get $row {PDP (aJ)}] > $bp} { set best $k; set bp [dict get $row {PDP (aJ)}] }
+            }
+            set l "Least PDP at $a: P/N $best/1 ($bp aJ)."
+            incr done
+        }
+        if {$kind eq "range" && $sec eq $a && [regexp {^(Input A's transitions .*: )(\S+) to (\S+) ns\.$} $l -> pre lo hi]} {
+            set l "$pre$hi to $lo ns."
+            incr done
+        }
+        lappend out $l
+    }
+    if {$done != 1} { error "pn_plant {$edit}: $done lines changed, not 1" }
+    return [join $out \n]
+}
+
+# Planted report errors (copies of the committed report): each must fail.
+foreach {name pattern edit} {
+    tphl_x2_5      {ss_025C_0v45 5/1 tpHL}  {row ss_025C_0v45 5/1 {tpHL (ns)} x2}
+    edges_swapped  {tt_025C_0v45 1/1 tp(LH|HL)} {swap tt_025C_0v45 1/1 {tpLH (ns)} {tpHL (ns)}}
+    tr_tf_swapped  {ss_025C_0v45 6/1 (tr|tf) Y} {swap ss_025C_0v45 6/1 {tr Y (ns)} {tf Y (ns)}}
+    pdp_x2_4       {tt_025C_0v45 4/1 PDP}   {row tt_025C_0v45 4/1 {PDP (aJ)} x2}
+    energy_half_3  {ss_025C_0v45 3/1 E/cycle} {row ss_025C_0v45 3/1 {E/cycle (fJ)} half}
+    leak_x2_6      {tt_025C_0v45 6/1 leakage} {row tt_025C_0v45 6/1 {leakage (pW)} x2}
+    least_greatest {tt_025C_0v45 least PDP} {least tt_025C_0v45}
+    range_swapped  {ss_025C_0v45 (least|greatest) input transition} {range ss_025C_0v45}
+    vol_x2_1       {1/1 fs_025C_0v45 VOL}   {swing 1/1 {fs_025C_0v45 VOL} x2}
+    voh_for_vol_2  {2/1 tt_025C_0v45 VOL}   {swingswap 2/1 tt_025C_0v45}
+    loses_swing    {4/1 loses swing at}     {loses 4/1}
+} {
+    test "bench_planted_report_$name" [list apply {{name pattern edit} {
+        set f [file join [scratch planted_$name] lab1_pn_sweep.md]
+        folis::writefile $f [pn_plant [folis::readfile $::report] $edit]
+        pn_assert_fails [pn_checks $f] $pattern
+    }} $name $pattern $edit]
 }
 
 # --- figures refuse impossible signs --------------------------------------------------------

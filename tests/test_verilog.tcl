@@ -167,6 +167,47 @@ test "a four-cell library gives four modules that iverilog compiles" {
     }
 }
 
+# fill_1 (no signal pin): a module of its power and body pins only, as the
+# kit's sky130_fd_sc_hd__fill_1: the four ports in ASCII order under
+# USE_POWER_PINS, else none and supply nets; no logic. iverilog compiles a
+# testbench that places it both ways.
+test "fill_1: a module of its power and body pins only, compiled by iverilog with and without power pins" {
+    set d [scratch fill]
+    set v [folis::verilog::write [file join $d folis.v] [list $lib(tt)] -spacers fill_1]
+    set t [folis::readfile $v]
+    assert_match {module folis__fill_1 \(\n`ifdef USE_POWER_PINS\n    VGND, VNB, VPB, VPWR\n`endif\n\);} $t "port list"
+    assert_match {`ifdef USE_POWER_PINS\n    input VGND;\n    input VNB;\n    input VPB;\n    input VPWR;\n`else\n    supply0 VGND;\n    supply0 VNB;\n    supply1 VPB;\n    supply1 VPWR;\n`endif\nendmodule} $t "ports and supplies"
+    regexp {module folis__fill_1 .*?endmodule} $t body
+    assert {![regexp {assign|specify|output} $body]} "no logic, no output, no timing in fill_1: $body"
+    assert_match {Verilog models of 2 cells} $t "header count"
+    set tb [folis::writefile [file join $d tb_fill.v] [join {
+        "module tb_fill;"
+        "`ifdef USE_POWER_PINS"
+        "  reg VGND = 0, VNB = 0, VPB = 1, VPWR = 1;"
+        "  folis__fill_1 f (.VGND(VGND), .VNB(VNB), .VPB(VPB), .VPWR(VPWR));"
+        "`else"
+        "  folis__fill_1 f ();"
+        "`endif"
+        "  initial begin $display(\"FOLIS-TB fill ok\"); $finish; end"
+        "endmodule" ""} \n]]
+    foreach o {{} -DUSE_POWER_PINS} {
+        set exe [file join $d tb[string map {- _} $o].vvp]
+        if {[catch {exec [folis::tool iverilog] {*}$o -o $exe $tb $v 2>@1} out]} { error "iverilog $o: $out" }
+        if {[catch {exec [folis::tool vvp] -n $exe 2>@1} out] || ![regexp {FOLIS-TB fill ok} $out]} { error "vvp $o: $out" }
+    }
+}
+
+test "fill_1 by default: the project's cells without signal pins (cells/*/cell.tcl)" {
+    assert_eq [folis::verilog::spacers] fill_1 "cells without signal pins"
+    assert_match {module folis__fill_1 \(} [folis::readfile $vtt] "default writer output"
+    set d [scratch nofill]
+    set v [folis::verilog::write [file join $d folis.v] [list $lib(tt)] -spacers {}]
+    assert {![regexp {folis__fill_1} [folis::readfile $v]]} "-spacers {} writes no fill_1"
+    expect_error {cell folis__inv_1 is in the Liberty} {
+        folis::verilog::write [file join $d x.v] [list $lib(tt)] -spacers inv_1
+    }
+}
+
 test "bad input: a missing Liberty file is could-not-run naming it" {
     set d [scratch missing]
     set code [catch {folis::verilog::write [file join $d x.v] [list [file join $d none.lib]]} res opt]

@@ -1,6 +1,6 @@
 # verilog.tcl -- the Verilog view (Folis library specification, §6).
 #
-#   folis::verilog::write FILE LIBERTY_FILES ?-typ CORNER?
+#   folis::verilog::write FILE LIBERTY_FILES ?-typ CORNER? ?-spacers CELLS?
 #
 # One module per cell of the Liberty files, ports in the ASCII order of §2:
 # the signal ports always, the power and body ports (VGND VNB VPB VPWR) only
@@ -12,6 +12,12 @@
 # tt and ss), each delay is min:typ:max: the least and the greatest value
 # over the files, and the value of the typ file (the -typ corner; without it
 # tt_025C_0v45 when given, else the first file).
+# Cells without signal pins (fill_1) have no Liberty entry; each gets a
+# module of its power and body pins only, as the kit's fill cells have:
+# the four ports under `ifdef USE_POWER_PINS, else none and the four as
+# supply nets, and no logic. -spacers names them (short names, e.g.
+# fill_1); by default every cell of the project (cells/CELL/cell.tcl) whose
+# description has no inputs and no outputs.
 
 namespace eval folis::verilog {
     variable power_ports {VGND VNB VPB VPWR}
@@ -37,12 +43,46 @@ proc folis::verilog::corner_of {lib} {
     return $n
 }
 
+# The project's cells without signal pins (short names).
+proc folis::verilog::spacers {} {
+    set out {}
+    foreach c [folis::cells] {
+        set d [folis::cell_info $c]
+        if {[llength [dict get $d inputs]] == 0 && [llength [dict get $d outputs]] == 0} { lappend out $c }
+    }
+    return $out
+}
+
+# The module of a cell without signal pins (NAME: its full name).
+proc folis::verilog::spacer_module {name} {
+    variable power_ports
+    set L {}
+    lappend L ""
+    lappend L "`celldefine"
+    lappend L "module $name ("
+    lappend L "`ifdef USE_POWER_PINS"
+    lappend L "    [join $power_ports {, }]"
+    lappend L "`endif"
+    lappend L ");"
+    lappend L "    // No signal pin and no logic: its power and body pins only, as the kit's fill cells."
+    lappend L "`ifdef USE_POWER_PINS"
+    foreach p $power_ports { lappend L "    input $p;" }
+    lappend L "`else"
+    foreach p $power_ports { lappend L "    [expr {$p in {VPWR VPB} ? "supply1" : "supply0"}] $p;" }
+    lappend L "`endif"
+    lappend L "endmodule"
+    lappend L "`endcelldefine"
+    return $L
+}
+
 proc folis::verilog::write {file liberty_files args} {
     variable power_ports
-    set opts [dict merge {-typ {}} $args]
+    set opts [dict merge {-typ {} -spacers default} $args]
     foreach k [dict keys $opts] {
-        if {$k ne "-typ"} { folis::usage_error "folis::verilog::write: unknown option $k (-typ)" }
+        if {$k ni {-typ -spacers}} { folis::usage_error "folis::verilog::write: unknown option $k (-typ, -spacers)" }
     }
+    set spacers [dict get $opts -spacers]
+    if {$spacers eq "default"} { set spacers [spacers] }
     if {[llength $liberty_files] == 0} { folis::usage_error "folis::verilog::write: no Liberty file given" }
     set libs {}
     set corners {}
@@ -83,7 +123,11 @@ proc folis::verilog::write {file liberty_files args} {
     }
 
     set L {}
-    lappend L "// Folis library: Verilog models of [llength $cells] cells (Folis library specification, §6)."
+    set snames [lmap c $spacers {folis::cellname $c}]
+    foreach n $snames {
+        if {$n in $cells} { error "$f0: cell $n is in the Liberty, so it is not a cell without signal pins" }
+    }
+    lappend L "// Folis library: Verilog models of [expr {[llength $cells] + [llength $snames]}] cells (Folis library specification, §6)."
     lappend L "// Written by folis::verilog::write from the Liberty files:"
     foreach {f lib} $libs { lappend L "//   [file tail $f] (corner [corner_of $lib])" }
     lappend L "// Ports in ASCII order (Folis library specification, §2); VGND, VNB, VPB, VPWR"
@@ -195,6 +239,7 @@ proc folis::verilog::write {file liberty_files args} {
         lappend L "endmodule"
         lappend L "`endcelldefine"
     }
+    foreach n $snames { lappend L {*}[spacer_module $n] }
     folis::writefile $file "[join $L \n]\n"
     return $file
 }

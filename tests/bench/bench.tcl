@@ -7,7 +7,7 @@
 # the netlist and folis::run / folis::require_sentinel to run ngspice.
 #
 #   bench::points M CELL         the measuring points of a Liberty model
-#   bench::simulate NETLIST CORNER M POINTS OUTDIR ?-stepdiv N? ?-fo4 0|1? ?-name N?
+#   bench::simulate NETLIST CORNER M POINTS OUTDIR ?-stepdiv N? ?-fo4 0|1? ?-name N? ?-dut {NAME FILE}? ?-driver {ramp S}?
 #                                runs one ngspice session (largest time step:
 #                                1/N of the estimated transition, 4/N of the
 #                                input ramp; -fo4 1 adds the FO4 circuit's
@@ -116,6 +116,27 @@ proc bench::spec_model {} {
         units {time_ns 1.0 voltage_V 1.0 leakage_nW 1.0 cap_pF 1.0}]
 }
 
+# The template values of the FO4 circuit's input: DRIVER {} (an ideal ramp
+# on f0, two inv_1 to the cell under test, the ramp's 0-100 % time the
+# deck's $tf0) or {ramp T} (an ideal ramp of T s, 0-100 %, on f1: one inv_1
+# to the cell under test, as Lab 1's P/N sweep states its bench).
+proc bench::driver_vars {driver vdd} {
+    if {$driver eq ""} { return [list VFNODE f0 XF0IN f0 XF0OUT f1 FA0 0 FA1 [g $vdd] FRAMP {$tf0}] }
+    lassign $driver kind t
+    if {$kind ne "ramp" || ![string is double -strict $t] || $t <= 0} {
+        error "bench: -driver '$driver' is not {ramp SECONDS}" {} {FOLIS CANNOTRUN}
+    }
+    return [list VFNODE f1 XF0IN 0 XF0OUT f0x FA0 [g $vdd] FA1 0 FRAMP [g $t]]
+}
+
+# The template values of the device under test: DUT is {} (folis__inv_1
+# itself) or {NAME FILE}, a subcircuit NAME in the netlist FILE.
+proc bench::dut_vars {dut} {
+    if {$dut eq ""} { return [list DUT folis__inv_1 DUTINCLUDE "* (the device under test is folis__inv_1 itself)"] }
+    lassign $dut name file
+    return [list DUT $name DUTINCLUDE ".include \"[file normalize $file]\""]
+}
+
 proc bench::fill {text vars} {
     set map {}
     dict for {k v} $vars { lappend map @$k@ $v }
@@ -128,7 +149,7 @@ proc bench::g {x} { return [format %.6g $x] }
 # thresholds and units from the Liberty model M. Returns the raw measures (SI
 # units) as a dict; a missing measure is a could-not-run error.
 proc bench::simulate {netlist corner m points outdir args} {
-    set opt [dict merge {-stepdiv 200 -fo4 0 -name bench} $args]
+    set opt [dict merge {-stepdiv 200 -fo4 0 -name bench -dut {} -driver {}} $args]
     set stepdiv [dict get $opt -stepdiv]
     variable dir
     set cd [folis::spec corners $corner]
@@ -148,6 +169,7 @@ proc bench::simulate {netlist corner m points outdir args} {
     set tail $mid
     set base [dict create CORNER $corner MODELS $models PROCESS [dict get $cd process] \
         TEMP [dict get $cd temp] STEPDIV $stepdiv NETLIST [file normalize $netlist] CELL folis__inv_1 \
+        {*}[dut_vars [dict get $opt -dut]] {*}[driver_vars [dict get $opt -driver] $vdd] \
         VDD [g $vdd] VHALF [g [expr {$vdd/2}]] \
         VSTOP_HI [g [expr {$vdd*0.9995}]] VSTOP_LO [g [expr {$vdd*0.0005}]] \
         VIN_F [g [expr {$vdd*[dict get $th input_fall]}]] VIN_R [g [expr {$vdd*[dict get $th input_rise]}]] \
@@ -617,18 +639,20 @@ proc bench::fo4_figures {fo4 f} {
 }
 
 # ---------------------------------------------------------------------------
-# DC swing (swing.sp.in): the output of inv_1 with the FO4 load for A = 0 and
-# A = VDD at CORNER. Returns {a0 V a1 V vdd V}.
-proc bench::swing {netlist corner outdir} {
+# DC swing (swing.sp.in): the output of inv_1 (or of DUT, {NAME FILE}: see
+# dut_vars) with the FO4 load for A = 0 and A = VDD at CORNER. Returns
+# {a0 V a1 V vdd V}.
+proc bench::swing {netlist corner outdir {dut {}}} {
     variable dir
     set cd [folis::spec corners $corner]
     set tpl [file join $dir swing.sp.in]
     set deck [fill [folis::readfile $tpl] [dict create MODELS [folis::pdkfile libs.tech combined sky130.lib.spice] \
         PROCESS [dict get $cd process] TEMP [dict get $cd temp] NETLIST [file normalize $netlist] \
-        CELL folis__inv_1 VDD [g [dict get $cd vdd]]]]
+        CELL folis__inv_1 VDD [g [dict get $cd vdd]] {*}[dut_vars $dut]]]
     file mkdir $outdir
-    set deckf [folis::writefile [file join $outdir swing_$corner.sp] $deck]
-    set log [file join $outdir swing_$corner.log]
+    set tag [expr {$dut eq "" ? "" : "_[lindex $dut 0]"}]
+    set deckf [folis::writefile [file join $outdir swing_$corner$tag.sp] $deck]
+    set log [file join $outdir swing_$corner$tag.log]
     set out [folis::run $log [list [folis::tool ngspice] -b $deckf] -timeout 300]
     folis::require_sentinel $out bench $log
     set raw [parse $out $log]

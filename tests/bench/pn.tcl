@@ -163,3 +163,13 @@ proc bench::pn::input_range_line {file corner byfo4} {
         [bench::within "$corner least input transition" [bench::lib::least $vals] [bench::md_num [list x $lo] x $file] 0.10] \
         [bench::within "$corner greatest input transition" [bench::lib::greatest $vals] [bench::md_num [list x $hi] x $file] 0.10]]
 }
+
+# The driver's input ramp the report states ("Bench: ideal pulse (ramps
+# T ns"), in s: the bench's FO4 circuit is built as the report says.
+proc bench::pn::driver_ramp {file} {
+    set text [folis::readfile $file]
+    if {![regexp {ideal pulse \(ramps ([0-9.eE+-]+) ns} $text -> t] || ![string is double -strict $t]} {
+        error "$file: no 'ideal pulse (ramps T ns' in the text: the bench cannot build the stated circuit" {} {FOLIS CANNOTRUN}
+    }
+    return [expr {$t * 1e-9}]
+}

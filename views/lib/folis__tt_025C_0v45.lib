@@ -32,8 +32,8 @@
  *     input's 50 % point and during the edge; the old state's leakage is
  *     not used. (The project's separate bench, tests/bench, counts the old
  *     state's leakage up to the input's 50 % point and the new state's
- *     after it; on inv_1 its fall_power differed from this method's by
- *     10-30 %: the method decides the number.)
+ *     after it; at its points on inv_1 its fall_power was up to 14 % away
+ *     from the Liberty's: the method decides the number.)
  *   - rise_power = E of the half period in which the output rises, less
  *     C_load x VDD^2 (the energy drawn to charge the load capacitor);
  *     fall_power = E of the half period in which the output falls, which

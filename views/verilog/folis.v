@@ -1,4 +1,4 @@
-// Folis library: Verilog models of 1 cells (Folis library specification, §6).
+// Folis library: Verilog models of 2 cells (Folis library specification, §6).
 // Written by folis::verilog::write from the Liberty files:
 //   folis__tt_025C_0v45.lib (corner tt_025C_0v45)
 //   folis__ss_025C_0v45.lib (corner ss_025C_0v45)
@@ -39,5 +39,26 @@ module folis__inv_1 (
         // A -> Y: rise = cell_rise, fall = cell_fall at 192.243 ns, 0.00593164 pF (tt_025C_0v45); 763.199 ns, 0.00570444 pF (ss_025C_0v45)
         (A -=> Y) = (188.193:188.193:604.690, 235.914:235.914:1317.220);
     endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module folis__fill_1 (
+`ifdef USE_POWER_PINS
+    VGND, VNB, VPB, VPWR
+`endif
+);
+    // No signal pin and no logic: its power and body pins only, as the kit's fill cells.
+`ifdef USE_POWER_PINS
+    input VGND;
+    input VNB;
+    input VPB;
+    input VPWR;
+`else
+    supply0 VGND;
+    supply0 VNB;
+    supply1 VPB;
+    supply1 VPWR;
+`endif
 endmodule
 `endcelldefine
