@@ -25,9 +25,10 @@
 # FO1 to the largest at FO16, geometric);
 # then one transient per (slew, load). Every transient's half period comes
 # from the delays and transitions already measured, its maximum step is
-# about 1/25 to 1/50 of the shortest edge in it (halving it moves no table
-# entry by 1 %: test_spice's tt_step_halved_agrees), and the output is
-# checked (in Tcl) to have settled at the end of each half period.
+# about 1/25 to 1/50 of the shortest edge in it (test_spice's
+# tt_step_halved_agrees halves it and compares cell_rise, cell_fall, the
+# transitions and rise_power within 1 %; it leaves fall_power out), and the
+# output is checked (in Tcl) to have settled at the end of each half period.
 #
 # Energies: the charge drawn from the cell's VPWR source over a half period,
 # less the DC leakage of the vector it ends in times the half period, times

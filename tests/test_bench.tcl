@@ -454,7 +454,7 @@ test "bench: its time step (1/200 of the estimated transition) agrees with 1/800
     set fine [bench::figures $raw $m $two]
     foreach p $two {
         set k [dict get $p k]
-        foreach kind {cell_rise cell_fall rise_transition fall_transition rise_power} {
+        foreach kind {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
             assert_near [dict get $b points $k $kind] [dict get $fine points $k $kind] 0.01 "$kind@$k"
         }
     }
@@ -485,7 +485,7 @@ test "swing: every vector at every corner against the bench, and the gate's wors
         foreach row [dict get $m swing] {
             set a [dict get $row inputs A]
             set v [dict get $row outputs Y]
-            lappend res [bench::within "$c A=$a Y" [dict get $b a$a] $v 0.02 1e-6]
+            lappend res [bench::within "$c A=$a Y" [dict get $b a$a] $v 0.02 1e-6 characteriser]
         }
         lappend bvol [list [expr {[dict get $b a1] / $vdd}] $c]
         lappend bvoh [list [expr {[dict get $b a0] / $vdd}] $c]
@@ -493,8 +493,8 @@ test "swing: every vector at every corner against the bench, and the gate's wors
     set verdict [folis::spice::swing_verdict $ms]
     lassign [lindex [lsort -real -decreasing -index 0 $bvol] 0] wvol wvolc
     lassign [lindex [lsort -real -increasing -index 0 $bvoh] 0] wvoh wvohc
-    lappend res [bench::within "worst VOL (fraction of VDD)" $wvol [dict get $verdict worst_vol frac] 0.02 1e-6]
-    lappend res [bench::within "worst VOH (fraction of VDD)" $wvoh [dict get $verdict worst_voh frac] 0.02 1e-6]
+    lappend res [bench::within "worst VOL (fraction of VDD)" $wvol [dict get $verdict worst_vol frac] 0.02 1e-6 "swing gate"]
+    lappend res [bench::within "worst VOH (fraction of VDD)" $wvoh [dict get $verdict worst_voh frac] 0.02 1e-6 "swing gate"]
     assert_eq [dict get $verdict worst_vol corner] $wvolc "corner of the worst VOL"
     assert_eq [dict get $verdict worst_voh corner] $wvohc "corner of the worst VOH"
     set ::swing_cmp [list $ms $res]
@@ -546,7 +546,7 @@ proc fo4_against {file key corner {extra {}}} {
     set res {}
     foreach {col k tol} [concat {tpLH tpLH 0.10 tpHL tpHL 0.10 tpd tpd 0.10 {tr Y} tr 0.10 {tf Y} tf 0.10
                          E/cycle ecycle_fJ 0.15 leakage leakage_pW 0.15 P_avg pavg_nW 0.15 PDP pdp_aJ 0.15} $extra] {
-        lappend res [bench::within "$col" [dict get $bf $k] [bench::md_num $row $col $file] $tol]
+        lappend res [bench::within "$col" [dict get $bf $k] [bench::md_num $row $col $file] $tol 0 report]
     }
     return $res
 }
@@ -594,7 +594,7 @@ foreach corner $::CORNERS {
         # The FO4 load: four times the input capacitance the bench measures.
         lassign [real $corner] m pts b
         lappend res [bench::within "FO4 load" [expr {4 * [dict get $b capacitance] * 1e3}] \
-            [bench::md_num [bench::md_row $f $corner inv_1] "FO4 load" $f] 0.15]
+            [bench::md_num [bench::md_row $f $corner inv_1] "FO4 load" $f] 0.15 0 report]
         assert_all_pass $res
     }} $corner]
 }

@@ -11,8 +11,9 @@ namespace eval folis::liberty {}
 # either tool's log with "warning" or "error" in it (the file's and OUTDIR's
 # paths masked) fails the gate, as does a cell count of OpenSTA other than
 # the file's, a file this module cannot read, or a missing §6 item; a
-# missing tool, a missing file or a log without its closing line is
-# could-not-run. Returns folis::result liberty pass|fail|cannot-run with
+# missing tool, a missing file, a log without its closing line, or a
+# library whose slew index cannot be judged at FO1 (no folis__inv_1, an FO1
+# load outside the tables: liberty_slew.tcl) is could-not-run. Returns folis::result liberty pass|fail|cannot-run with
 # sta_log, yosys_log and mapped (1 when abc mapping ran). Logs go to
 # OUTDIR (default: the run folder's liberty-check/NAME).
 proc folis::liberty::check {file {outdir ""}} {

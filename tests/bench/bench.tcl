@@ -346,9 +346,10 @@ proc bench::fo4 {raw} {
 
 # One comparison: LIB against BENCH within TOL (relative to the bench's
 # value) plus FLOOR (absolute, in the same units; 0 unless stated). Both must
-# be numbers; the result is a dict {check status detail}.
-proc bench::within {name bench lib tol {floor 0}} {
-    foreach {w v} [list bench $bench Liberty $lib] {
+# be numbers; the result is a dict {check status detail}. SOURCE names where
+# LIB comes from in the detail (Liberty, or report for a report's figure).
+proc bench::within {name bench lib tol {floor 0} {source Liberty}} {
+    foreach {w v} [list bench $bench $source $lib] {
         if {![string is double -strict $v]} {
             error "$name: the $w value '$v' is not a number" {} {FOLIS CANNOTRUN}
         }
@@ -358,10 +359,10 @@ proc bench::within {name bench lib tol {floor 0}} {
     set st [expr {abs($lib - $bench) <= $lim ? "pass" : "fail"}]
     if {$floor == 0} {
         set d [expr {($lib - $bench) / abs($bench)}]
-        set detail [format "Liberty %.5g, bench %.5g, %+.1f %% (limit %.0f %%)" $lib $bench [expr {100*$d}] [expr {100*$tol}]]
+        set detail [format "%s %.5g, bench %.5g, %+.1f %% (limit %.0f %%)" $source $lib $bench [expr {100*$d}] [expr {100*$tol}]]
     } else {
-        set detail [format "Liberty %.5g, bench %.5g, difference %.3g (limit %.0f %% of the bench + %.3g = %.3g)" \
-            $lib $bench [expr {$lib - $bench}] [expr {100*$tol}] $floor $lim]
+        set detail [format "%s %.5g, bench %.5g, difference %.3g (limit %.0f %% of the bench + %.3g = %.3g)" \
+            $source $lib $bench [expr {$lib - $bench}] [expr {100*$tol}] $floor $lim]
     }
     return [dict create check $name status $st detail $detail]
 }

@@ -71,10 +71,10 @@ proc bench::pn::fo4_row {file corner k fo4 wn} {
     set row [bench::md_row $file $corner $k/1]
     set bf [bench::fo4_figures $fo4 [folis::spec pdp_frequency_hz]]
     set res {}
-    lappend res [bench::within "$corner $k/1 Wp" [expr {$k * $wn}] [bench::md_num $row {Wp} $file] 0.005]
+    lappend res [bench::within "$corner $k/1 Wp" [expr {$k * $wn}] [bench::md_num $row {Wp} $file] 0.005 0 report]
     foreach {col key tol} {tpLH tpLH 0.10 tpHL tpHL 0.10 tpd tpd 0.10 {tr Y} tr 0.10 {tf Y} tf 0.10
                            E/cycle ecycle_fJ 0.15 leakage leakage_pW 0.15 P_avg pavg_nW 0.15 PDP pdp_aJ 0.15} {
-        lappend res [bench::within "$corner $k/1 $col" [dict get $bf $key] [bench::md_num $row $col $file] $tol]
+        lappend res [bench::within "$corner $k/1 $col" [dict get $bf $key] [bench::md_num $row $col $file] $tol 0 report]
     }
     return $res
 }
@@ -97,8 +97,8 @@ proc bench::pn::swing_row {file k swings} {
         set vol [expr {100.0 * [dict get $b a1] / $vdd}]
         set voh [expr {100.0 * [dict get $b a0] / $vdd}]
         set floor [expr {100.0 * 1e-6 / $vdd}]
-        lappend res [bench::within "$k/1 $c VOL" $vol [bench::md_num $row "$c VOL" $file] 0.02 $floor]
-        lappend res [bench::within "$k/1 $c VOH" $voh [bench::md_num $row "$c VOH" $file] 0.02 $floor]
+        lappend res [bench::within "$k/1 $c VOL" $vol [bench::md_num $row "$c VOL" $file] 0.02 $floor report]
+        lappend res [bench::within "$k/1 $c VOH" $voh [bench::md_num $row "$c VOH" $file] 0.02 $floor report]
         if {$vol > 100.0 * [dict get $sw vol_max_frac] || $voh < 100.0 * [dict get $sw voh_min_frac]} { lappend lost $c }
     }
     set want [expr {[llength $lost] ? [join $lost {, }] : "none"}]
@@ -129,7 +129,7 @@ proc bench::pn::least_line {file corner byk} {
     regexp $re $text -> k v
     set best [least_key $byk pdp_aJ]
     set res [list [bench::verdict "$corner least PDP ratio" [expr {$k eq $best}] "report $k/1, bench $best/1"]]
-    lappend res [bench::within "$corner least PDP" [dict get $byk $best pdp_aJ] [bench::md_num [list x $v] x $file] 0.15]
+    lappend res [bench::within "$corner least PDP" [dict get $byk $best pdp_aJ] [bench::md_num [list x $v] x $file] 0.15 0 report]
     return $res
 }
 
@@ -160,8 +160,8 @@ proc bench::pn::input_range_line {file corner byfo4} {
     set vals {}
     dict for {k f} $byfo4 { lappend vals [expr {[dict get $f input_rise] * 1e9}] [expr {[dict get $f input_fall] * 1e9}] }
     return [list \
-        [bench::within "$corner least input transition" [bench::lib::least $vals] [bench::md_num [list x $lo] x $file] 0.10] \
-        [bench::within "$corner greatest input transition" [bench::lib::greatest $vals] [bench::md_num [list x $hi] x $file] 0.10]]
+        [bench::within "$corner least input transition" [bench::lib::least $vals] [bench::md_num [list x $lo] x $file] 0.10 0 report] \
+        [bench::within "$corner greatest input transition" [bench::lib::greatest $vals] [bench::md_num [list x $hi] x $file] 0.10 0 report]]
 }
 
 # The driver's input ramp the report states ("Bench: ideal pulse (ramps
