@@ -7,7 +7,7 @@
 # the netlist and folis::run / folis::require_sentinel to run ngspice.
 #
 #   bench::points M CELL         the measuring points of a Liberty model
-#   bench::simulate NETLIST CORNER M POINTS OUTDIR ?-stepdiv N? ?-fo4 0|1? ?-name N?
+#   bench::simulate NETLIST CORNER M POINTS OUTDIR ?-stepdiv N? ?-fo4 0|1? ?-name N? ?-dut {NAME FILE}? ?-driver {ramp S}?
 #                                runs one ngspice session (largest time step:
 #                                1/N of the estimated transition, 4/N of the
 #                                input ramp; -fo4 1 adds the FO4 circuit's
@@ -116,6 +116,27 @@ proc bench::spec_model {} {
         units {time_ns 1.0 voltage_V 1.0 leakage_nW 1.0 cap_pF 1.0}]
 }
 
+# The template values of the FO4 circuit's input: DRIVER {} (an ideal ramp
+# on f0, two inv_1 to the cell under test, the ramp's 0-100 % time the
+# deck's $tf0) or {ramp T} (an ideal ramp of T s, 0-100 %, on f1: one inv_1
+# to the cell under test, as Lab 1's P/N sweep states its bench).
+proc bench::driver_vars {driver vdd} {
+    if {$driver eq ""} { return [list VFNODE f0 XF0IN f0 XF0OUT f1 FA0 0 FA1 [g $vdd] FRAMP {$tf0}] }
+    lassign $driver kind t
+    if {$kind ne "ramp" || ![string is double -strict $t] || $t <= 0} {
+        error "bench: -driver '$driver' is not {ramp SECONDS}" {} {FOLIS CANNOTRUN}
+    }
+    return [list VFNODE f1 XF0IN 0 XF0OUT f0x FA0 [g $vdd] FA1 0 FRAMP [g $t]]
+}
+
+# The template values of the device under test: DUT is {} (folis__inv_1
+# itself) or {NAME FILE}, a subcircuit NAME in the netlist FILE.
+proc bench::dut_vars {dut} {
+    if {$dut eq ""} { return [list DUT folis__inv_1 DUTINCLUDE "* (the device under test is folis__inv_1 itself)"] }
+    lassign $dut name file
+    return [list DUT $name DUTINCLUDE ".include \"[file normalize $file]\""]
+}
+
 proc bench::fill {text vars} {
     set map {}
     dict for {k v} $vars { lappend map @$k@ $v }
@@ -128,7 +149,7 @@ proc bench::g {x} { return [format %.6g $x] }
 # thresholds and units from the Liberty model M. Returns the raw measures (SI
 # units) as a dict; a missing measure is a could-not-run error.
 proc bench::simulate {netlist corner m points outdir args} {
-    set opt [dict merge {-stepdiv 200 -fo4 0 -name bench} $args]
+    set opt [dict merge {-stepdiv 200 -fo4 0 -name bench -dut {} -driver {}} $args]
     set stepdiv [dict get $opt -stepdiv]
     variable dir
     set cd [folis::spec corners $corner]
@@ -148,6 +169,7 @@ proc bench::simulate {netlist corner m points outdir args} {
     set tail $mid
     set base [dict create CORNER $corner MODELS $models PROCESS [dict get $cd process] \
         TEMP [dict get $cd temp] STEPDIV $stepdiv NETLIST [file normalize $netlist] CELL folis__inv_1 \
+        {*}[dut_vars [dict get $opt -dut]] {*}[driver_vars [dict get $opt -driver] $vdd] \
         VDD [g $vdd] VHALF [g [expr {$vdd/2}]] \
         VSTOP_HI [g [expr {$vdd*0.9995}]] VSTOP_LO [g [expr {$vdd*0.0005}]] \
         VIN_F [g [expr {$vdd*[dict get $th input_fall]}]] VIN_R [g [expr {$vdd*[dict get $th input_rise]}]] \
@@ -324,9 +346,10 @@ proc bench::fo4 {raw} {
 
 # One comparison: LIB against BENCH within TOL (relative to the bench's
 # value) plus FLOOR (absolute, in the same units; 0 unless stated). Both must
-# be numbers; the result is a dict {check status detail}.
-proc bench::within {name bench lib tol {floor 0}} {
-    foreach {w v} [list bench $bench Liberty $lib] {
+# be numbers; the result is a dict {check status detail}. SOURCE names where
+# LIB comes from in the detail (Liberty, or report for a report's figure).
+proc bench::within {name bench lib tol {floor 0} {source Liberty}} {
+    foreach {w v} [list bench $bench $source $lib] {
         if {![string is double -strict $v]} {
             error "$name: the $w value '$v' is not a number" {} {FOLIS CANNOTRUN}
         }
@@ -336,10 +359,10 @@ proc bench::within {name bench lib tol {floor 0}} {
     set st [expr {abs($lib - $bench) <= $lim ? "pass" : "fail"}]
     if {$floor == 0} {
         set d [expr {($lib - $bench) / abs($bench)}]
-        set detail [format "Liberty %.5g, bench %.5g, %+.1f %% (limit %.0f %%)" $lib $bench [expr {100*$d}] [expr {100*$tol}]]
+        set detail [format "%s %.5g, bench %.5g, %+.1f %% (limit %.0f %%)" $source $lib $bench [expr {100*$d}] [expr {100*$tol}]]
     } else {
-        set detail [format "Liberty %.5g, bench %.5g, difference %.3g (limit %.0f %% of the bench + %.3g = %.3g)" \
-            $lib $bench [expr {$lib - $bench}] [expr {100*$tol}] $floor $lim]
+        set detail [format "%s %.5g, bench %.5g, difference %.3g (limit %.0f %% of the bench + %.3g = %.3g)" \
+            $source $lib $bench [expr {$lib - $bench}] [expr {100*$tol}] $floor $lim]
     }
     return [dict create check $name status $st detail $detail]
 }
@@ -435,13 +458,17 @@ proc bench::checks {m cell corner b} {
     } else {
         lappend res [within "capacitance A" [fig $b capacitance] [dict get $pa capacitance] [dict get $tol capacitance]]
     }
+    # rise_capacitance and fall_capacitance (Folis library specification, §6
+    # asks for both): an absent one fails.
     foreach {k e} {rise_capacitance rise fall_capacitance fall} {
-        if {[dict exists $pa $k]} {
-            set vals {}
-            dict for {kk p} [dict get $b points] { lappend vals [fig $b points $kk cap_$e] }
-            set mean [expr {[::tcl::mathop::+ {*}$vals] / [llength $vals]}]
-            lappend res [within "$k A" $mean [dict get $pa $k] [dict get $tol capacitance]]
+        if {![dict exists $pa $k]} {
+            lappend res [verdict "$k A" 0 "$f: pin A of $cell has no $k"]
+            continue
         }
+        set vals {}
+        dict for {kk p} [dict get $b points] { lappend vals [fig $b points $kk cap_$e] }
+        set mean [expr {[::tcl::mathop::+ {*}$vals] / [llength $vals]}]
+        lappend res [within "$k A" $mean [dict get $pa $k] [dict get $tol capacitance]]
     }
     # max_transition and max_capacitance of Y: the greatest input transition
     # and the greatest load of Y's tables (Folis library specification, §6);
@@ -467,6 +494,44 @@ proc bench::checks {m cell corner b} {
             lappend res [verdict $k [expr {abs($v - $want) <= 1e-6 * abs($want)}] \
                 "Liberty $k $v; the greatest index of Y's tables $want"]
         }
+    }
+    # max_transition of input A: the greatest input transition that every
+    # table related to A holds (the least of their greatest slew indices);
+    # default_max_transition: the least greatest slew index over every
+    # table of every cell in the file. The bench reads both from the
+    # tables with its own reader; a factor of 2, the least index in place
+    # of the greatest, or a value just past either way fails (1e-6).
+    set atops {}
+    foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+        lappend atops [bench::lib::greatest [bench::lib::slew_index [table $m $arc $kind]]]
+    }
+    foreach kind {rise_power fall_power} {
+        lappend atops [bench::lib::greatest [bench::lib::slew_index [table $m $pw $kind]]]
+    }
+    set want [bench::lib::least $atops]
+    if {![dict exists $pa max_transition]} {
+        lappend res [verdict "max_transition A" 0 "$f: pin A of $cell has no max_transition"]
+    } else {
+        set v [dict get $pa max_transition]
+        lappend res [verdict "max_transition A" [expr {abs($v - $want) <= 1e-6 * abs($want)}] \
+            "Liberty max_transition of A $v; the least greatest slew index of the tables related to A $want"]
+    }
+    set all {}
+    dict for {cn cd} [dict get $m cells] {
+        dict for {pn pd} [dict get $cd pins] {
+            foreach g [concat [dict get $pd timing] [dict get $pd internal_power]] {
+                dict for {kind t} [dict get $g tables] { lappend all [bench::lib::greatest [bench::lib::slew_index $t]] }
+            }
+        }
+    }
+    set a [dict get $m attrs]
+    if {![dict exists $a default_max_transition]} {
+        lappend res [verdict default_max_transition 0 "$f: the library has no default_max_transition"]
+    } else {
+        set v [bench::lib::number [dict get $a default_max_transition] $f 0 default_max_transition]
+        set want [bench::lib::least $all]
+        lappend res [verdict default_max_transition [expr {abs($v - $want) <= 1e-6 * abs($want)}] \
+            "Liberty default_max_transition $v; the least greatest slew index over the file's tables $want"]
     }
     if {[dict exists $b points m] && [dict exists $py max_transition]} {
         set p [dict get $b points m]
@@ -575,18 +640,20 @@ proc bench::fo4_figures {fo4 f} {
 }
 
 # ---------------------------------------------------------------------------
-# DC swing (swing.sp.in): the output of inv_1 with the FO4 load for A = 0 and
-# A = VDD at CORNER. Returns {a0 V a1 V vdd V}.
-proc bench::swing {netlist corner outdir} {
+# DC swing (swing.sp.in): the output of inv_1 (or of DUT, {NAME FILE}: see
+# dut_vars) with the FO4 load for A = 0 and A = VDD at CORNER. Returns
+# {a0 V a1 V vdd V}.
+proc bench::swing {netlist corner outdir {dut {}}} {
     variable dir
     set cd [folis::spec corners $corner]
     set tpl [file join $dir swing.sp.in]
     set deck [fill [folis::readfile $tpl] [dict create MODELS [folis::pdkfile libs.tech combined sky130.lib.spice] \
         PROCESS [dict get $cd process] TEMP [dict get $cd temp] NETLIST [file normalize $netlist] \
-        CELL folis__inv_1 VDD [g [dict get $cd vdd]]]]
+        CELL folis__inv_1 VDD [g [dict get $cd vdd]] {*}[dut_vars $dut]]]
     file mkdir $outdir
-    set deckf [folis::writefile [file join $outdir swing_$corner.sp] $deck]
-    set log [file join $outdir swing_$corner.log]
+    set tag [expr {$dut eq "" ? "" : "_[lindex $dut 0]"}]
+    set deckf [folis::writefile [file join $outdir swing_$corner$tag.sp] $deck]
+    set log [file join $outdir swing_$corner$tag.log]
     set out [folis::run $log [list [folis::tool ngspice] -b $deckf] -timeout 300]
     folis::require_sentinel $out bench $log
     set raw [parse $out $log]
