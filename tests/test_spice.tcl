@@ -187,19 +187,20 @@ if {$tt ne ""} {
         assert {$cin > 0.0005 && $cin < 0.005} "inv_1 input capacitance $cin pF is in 0.5-5 fF"
     }
     test tt_slews_span_cell_transitions {
-        # The first slew is the least FO1 transition, the last 1.05 x the
-        # greatest FO16 transition (both measured with the FO4 slew at the
-        # input) or the block's input transition (§10) if that is more, and
-        # every output transition of the tables is at most the last.
+        # The first slew is half the fastest FO1 transition (the FO1 run with
+        # a fast input, range_f), the last 1.05 x the greatest FO16
+        # transition (measured with the FO4 slew at the input) or the
+        # block's input transition (§10) if that is more, and every output
+        # transition of the tables is at most the last.
         set log [file join $::simdir tt folis__inv_1.tt_025C_0v45.log]
         set t [folis::readfile $log]
-        foreach k {range_lo.t1 range_lo.t2 range_hi.t1 range_hi.t2} {
+        foreach k {range_lo.t1 range_lo.t2 range_hi.t1 range_hi.t2 range_f.t1 range_f.t2} {
             assert {[regexp -line "^FOLIS-MEAS n0\\.$k (\\S+)\$" $t -> v]} "$k in the log"
             dict set rng $k [expr {$v * 1e9}]
         }
         assert {[dict get $rng range_lo.t1] != [dict get $rng range_lo.t2]} "unequal rise and fall transitions"
         set slews [dict get $::arc slews]
-        assert_near [lindex $slews 0] [expr {min([dict get $rng range_lo.t1], [dict get $rng range_lo.t2])}] 1e-4 "first slew = least FO1 transition"
+        assert_near [lindex $slews 0] [expr {0.5 * min([dict get $rng range_f.t1], [dict get $rng range_f.t2])}] 1e-4 "first slew = half the fastest FO1 transition (fast-input FO1 run)"
         set want [expr {max(1.05 * max([dict get $rng range_hi.t1], [dict get $rng range_hi.t2]), [dict get [folis::spec sdc] input_transition])}]
         assert_near [lindex $slews end] $want 1e-4 "last slew = 1.05 x greatest FO16 transition, at least the block's input transition"
         foreach t {rise_transition fall_transition} {
