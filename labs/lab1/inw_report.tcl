@@ -186,8 +186,8 @@ proc folis::inw::base_width_text {res widths} {
         lappend L "sky130_fd_sc_hd cells, drawn in the same 2.72 um height as the §2 template, is wider than"
         lappend L "$finger_max um: a wider nfet in this template is drawn as several fingers, and each finger takes the"
         lappend L "threshold of its own width. Up to $finger_max um a wider finger gains only the few mV above."
-        lappend L "Wn: $w0 um stays (the recommendation; the cost of a wider finger, estimated, and the decision:"
-        lappend L "cells/inv_1/README.md)."
+        lappend L "Wn: $w0 um stays (the recommendation; the cost of a wider finger, estimated:"
+        lappend L "reports/inw_cost.md; the decision: cells/inv_1/README.md)."
     } else {
         lappend L "The least threshold lies at [join $lws { um and }] um (|VDS| = [join $vds { and }] V), inside the widths"
         lappend L "one finger of the template can take at some |VDS|."

@@ -76,5 +76,5 @@ The least threshold lies past 0.65 um at every |VDS|. No nfet finger of the kit'
 sky130_fd_sc_hd cells, drawn in the same 2.72 um height as the §2 template, is wider than
 0.65 um: a wider nfet in this template is drawn as several fingers, and each finger takes the
 threshold of its own width. Up to 0.65 um a wider finger gains only the few mV above.
-Wn: 0.42 um stays (the recommendation; the cost of a wider finger, estimated, and the decision:
-cells/inv_1/README.md).
+Wn: 0.42 um stays (the recommendation; the cost of a wider finger, estimated:
+reports/inw_cost.md; the decision: cells/inv_1/README.md).

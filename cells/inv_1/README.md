@@ -53,25 +53,26 @@ nfet_01v8_lvt (V):
 Its threshold falls as the width grows over the whole range (at 0.45 V at
 every one of the 658 steps; at 0.05 V it rises only past 6.62 um, by less
 than 0.1 mV): in these models the low-threshold nfet has no narrow-width
-minimum (the subthreshold logic
-family paper found one at 220 nm nfet width in its 0.18 um process). The
-pfet_01v8 has one: least at 0.64 um (|VDS| 0.45 V, 15.4 mV below 0.42 um's)
-and 0.50 um (0.05 V, 4.0 mV below); nfet_01v8 has a local one at 0.49 um
-(0.45 V) and 0.48 um (0.05 V) inside its narrowest bin, and its least at
-6.85 um and 6.64 um. No nfet finger of the kit's sky130_fd_sc_hd cells (same 2.72 um height) is wider than 0.65 um,
-so the sweep's least is out of reach of one finger; up to 0.65 um a wider
-finger lowers the threshold by 6.7 mV (0.45 V) or 4.6 mV (0.05 V) at most.
+minimum (the subthreshold logic family paper found one at 220 nm nfet width
+in its 0.18 um process). The pfet_01v8 has one: least at 0.64 um (|VDS|
+0.45 V, 15.4 mV below 0.42 um's) and 0.50 um (0.05 V, 4.0 mV below);
+nfet_01v8 has a local one at 0.49 um (0.45 V) and 0.48 um (0.05 V) inside its
+narrowest bin, and its least at 6.85 um and 6.64 um. No nfet finger of the
+kit's sky130_fd_sc_hd cells (same 2.72 um height) is wider than 0.65 um, so
+the sweep's least is out of reach of one finger; up to 0.65 um a wider finger
+lowers the threshold by 6.7 mV (0.45 V) or 4.6 mV (0.05 V) at most.
 
-The cost of a wider Wn was estimated with a quick deck that is not part of
-the project (run once, not committed): schematic inverters of nfet_01v8_lvt Wn
-and pfet_01v8 Wp = 2 x Wn (1.30 um as two fingers of 0.65 um), junctions
-ad/as = W x 0.26 um and pd/ps = 2 x (W + 0.26 um) (inv_1's extracted pfet
-Ld), no wiring capacitance; an ideal 100 ns ramp -> a same-size inverter ->
-the inverter under test -> four same-size inverters, 100 kHz, energy from the
-tested inverter's own supply over one period, maximum step 1/4000 of the half
-period, `gmin` 1e-18; DC levels with an ideal input and the same four loads.
-Its figures are lower than the extracted cell's (Lab 1's P/N sweep: PDP
-23.5 aJ at tt for 2/1); only the comparison between widths is read from it.
+The cost of a wider Wn is estimated by `tclsh labs/lab1/inw_cost.tcl`
+(reports/inw_cost.md, run by `make inw-sweep` after the sweep): schematic
+inverters of nfet_01v8_lvt Wn and pfet_01v8 Wp = 2 x Wn (1.30 um as two
+fingers of 0.65 um), junctions ad/as = W x 0.26 um and pd/ps =
+2 x (W + 0.26 um) (inv_1's extracted pfet Ld), no wiring capacitance; an
+ideal 100 ns ramp -> a same-size inverter -> the inverter under test -> four
+same-size inverters, 100 kHz, energy from the tested inverter's own supply
+over one period, maximum step 1/4000 of the half period, `gmin` 1e-18; DC
+levels with an ideal input and the same four loads. Its figures are lower
+than the extracted cell's (Lab 1's P/N sweep: PDP 23.5 aJ at tt for 2/1);
+only the comparison between widths is read from it.
 
 | Wn / Wp (um) | tt tpd (ns) | tt E/cycle (fJ) | tt PDP (aJ) | ss tpd (ns) | ss PDP (aJ) | fs VOL | sf VOH |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -82,7 +83,8 @@ Its figures are lower than the extracted cell's (Lab 1's P/N sweep: PDP
 Area: the kit's sky130_fd_sc_hd__inv_1 holds an nfet of 0.65 um and a pfet of
 1.00 um in 3 sites, and its inv_2 two fingers of each in 3 sites, so both
 wider choices would likely still fit 3 sites (neither was drawn or checked
-by DRC). Swing held at every width tried.
+by DRC). VOL and VOH stayed inside §5.3's limits at every corner for every
+width tried.
 
 0.42 um stays because the sweep gives no narrow width with a lower threshold
 than a wider one for nfet_01v8_lvt (its least lies at 6.5 to 7 um, past any
