@@ -383,9 +383,10 @@ if {$full} {
         # whole library); the last at 1.05 x the largest output transition
         # at FO16 (measured with the FO4 slew; a slower input stretches the
         # output edge a little, and max_transition, the last index, must
-        # hold every output transition of the tables), and at least the
-        # block's input transition (§10), so that no timing at a block input
-        # reads past the table.
+        # hold every output transition of the tables), and at least 1.05 x
+        # the block's input transition (§10), so that no timing at a block
+        # input, its slew stretched a little by the wire, reads past the
+        # table (each input pin's max_transition is the last index).
         lappend c "let k_first = [folis::spice::deck::first_fraction] * \$s_q${a}f_tmin"
         lappend c "let k_top = [folis::spice::slew_margin] * \$s_q${a}hi_tmax2"
         lappend c "if k_top < [folis::spice::slew_floor]" "  let k_top = [folis::spice::slew_floor]" "end"

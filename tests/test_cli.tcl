@@ -128,7 +128,7 @@ test help_prints_usage_and_exits_0 {
 }
 test make_help_lists_the_targets {
     set out [exec make --no-print-directory -C $::T(root) help]
-    foreach t {make test build block unmet views lab1-sweep benchmark spec setup clean} {
+    foreach t {make test build block unmet views lab1-sweep inw-sweep benchmark spec setup clean} {
         assert_match "(?n)^make( $t)?\\M" $out "make help lists $t"
     }
 }

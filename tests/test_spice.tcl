@@ -201,8 +201,8 @@ if {$tt ne ""} {
         assert {[dict get $rng range_lo.t1] != [dict get $rng range_lo.t2]} "unequal rise and fall transitions"
         set slews [dict get $::arc slews]
         assert_near [lindex $slews 0] [expr {0.5 * min([dict get $rng range_f.t1], [dict get $rng range_f.t2])}] 1e-4 "first slew = half the fastest FO1 transition (fast-input FO1 run)"
-        set want [expr {max(1.05 * max([dict get $rng range_hi.t1], [dict get $rng range_hi.t2]), [dict get [folis::spec sdc] input_transition])}]
-        assert_near [lindex $slews end] $want 1e-4 "last slew = 1.05 x greatest FO16 transition, at least the block's input transition"
+        set want [expr {1.05 * max([dict get $rng range_hi.t1], [dict get $rng range_hi.t2], [dict get [folis::spec sdc] input_transition])}]
+        assert_near [lindex $slews end] $want 1e-4 "last slew = 1.05 x the greater of the greatest FO16 transition and the block's input transition"
         foreach t {rise_transition fall_transition} {
             foreach row [dict get $::arc $t] { foreach v $row { assert {$v <= [lindex $slews end]} "$t $v inside max_transition" } }
         }
@@ -406,12 +406,12 @@ test cli_sim_missing_corner_usage {
 
 set ss {}
 catch { set ss [folis::liberty::read_measures [folis::rundir cells inv_1 sim ss_025C_0v45 measures.tcl]] }
-# The last slew index is the greater of 1.05 x the greatest FO16 transition
+# The last slew index is 1.05 x the greater of the greatest FO16 transition
 # and the block's input transition: at tt the input transition is the
 # greater, at ss the FO16 transition (both orders of the two inputs).
 test last_slew_is_the_greater_at_tt_and_at_ss {
     assert {$::tt ne "" && $::ss ne ""} "tt and ss measures exist"
-    set floor [dict get [folis::spec sdc] input_transition]
+    set floor [expr {1.05 * [dict get [folis::spec sdc] input_transition]}]
     set seen {}
     foreach m [list $::tt $::ss] logf [list [file join $::simdir tt folis__inv_1.tt_025C_0v45.log] \
             [folis::rundir cells inv_1 sim ss_025C_0v45 folis__inv_1.ss_025C_0v45.log]] {

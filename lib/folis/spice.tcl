@@ -59,8 +59,12 @@ namespace eval folis::spice {
 # The last slew index over the greatest FO16 output transition seen with the
 # FO4 slew.
 proc folis::spice::slew_margin {} { return 1.05 }
-# The least last slew index (s): the block's input transition (§10, in ns).
-proc folis::spice::slew_floor {} { return [expr {[dict get [folis::spec sdc] input_transition] * 1e-9}] }
+# The least last slew index (s): the block's input transition (§10, in ns)
+# with the same margin: the slew a block input reaches at a pin is its input
+# transition stretched a little by the wire (the tiny block's tt run read a
+# max_transition violation on every input pin with the index at exactly
+# 1 us), and each input pin's max_transition is the last slew index.
+proc folis::spice::slew_floor {} { return [expr {[slew_margin] * [dict get [folis::spec sdc] input_transition] * 1e-9}] }
 
 # ---------------------------------------------------------------- the cell
 

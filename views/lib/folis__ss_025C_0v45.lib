@@ -210,7 +210,7 @@ library ("folis__ss_025C_0v45") {
                 fall_power (folis_power_5x5) {
                     index_1 ("92.8185, 266.156, 763.199, 2188.46, 6275.39");
                     index_2 ("0.00142611, 0.00285222, 0.00570444, 0.0114089, 0.0228178");
-                    values ("-1.83308e-07, 1.4993e-06, 2.84059e-06, 3.57614e-06, 3.59538e-06", \
+                    values ("-1.83309e-07, 1.4993e-06, 2.84059e-06, 3.57614e-06, 3.59538e-06", \
                         "-6.23515e-06, -3.63018e-06, -9.35791e-07, 1.03231e-06, 2.02704e-06", \
                         "-1.26439e-05, -1.00848e-05, -6.83527e-06, -3.61822e-06, -1.19236e-06", \
                         "-1.76329e-05, -1.58383e-05, -1.3354e-05, -1.02464e-05, -7.06617e-06", \

@@ -47,8 +47,8 @@
  * input transition over every table of the library.
  * Slew index: each table's first input transition is at or below the
  * fastest 10-90 % output transition that a cell of this library makes at
- * FO1 (one input of folis__inv_1, its pin A capacitance 0.00148338 pF),
- * read from the transition tables at that load: 73.9264 ns
+ * FO1 (one input of folis__inv_1, its pin A capacitance 0.00148368 pF),
+ * read from the transition tables at that load: 73.9348 ns
  * (folis__inv_1 arc A -> Y, rise_transition); the writer checked every table.
  */
 library ("folis__tt_025C_0v45") {
@@ -91,7 +91,7 @@ library ("folis__tt_025C_0v45") {
     slew_lower_threshold_pct_fall : 10;
     slew_upper_threshold_pct_fall : 90;
     slew_derate_from_library : 1;
-    default_max_transition : 1000;
+    default_max_transition : 1050;
     lu_table_template (folis_delay_5x5) {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
@@ -142,79 +142,79 @@ library ("folis__tt_025C_0v45") {
             direction : input;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            capacitance : 0.00148338;
-            rise_capacitance : 0.0014833;
-            fall_capacitance : 0.00148345;
-            max_transition : 1000;
+            capacitance : 0.00148368;
+            rise_capacitance : 0.00148332;
+            fall_capacitance : 0.00148405;
+            max_transition : 1050;
         }
         pin ("Y") {
             direction : output;
             function : "!A";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            max_transition : 1000;
+            max_transition : 1050;
             max_capacitance : 0.0237266;
             timing () {
                 related_pin : "A";
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_rise (folis_delay_5x5) {
-                    index_1 ("36.9574, 84.2899, 192.243, 438.455, 1000");
+                    index_1 ("36.9574, 85.3243, 196.99, 454.797, 1050");
                     index_2 ("0.00148291, 0.00296582, 0.00593164, 0.0118633, 0.0237266");
                     values ("58.6428, 79.6374, 121.461, 204.977, 371.91", \
-                        "78.9217, 99.9367, 141.784, 225.314, 392.256", \
-                        "125.392, 146.378, 188.193, 271.738, 438.691", \
-                        "213.879, 248.681, 294.205, 377.717, 544.669", \
-                        "332.977, 408.981, 506.171, 619.688, 786.568");
+                        "79.3648, 100.379, 142.227, 225.761, 392.704", \
+                        "127.433, 148.421, 190.228, 273.781, 440.736", \
+                        "218.621, 254.68, 301.245, 384.751, 551.706", \
+                        "340.444, 419.915, 521.674, 640.677, 808.154");
                 }
                 cell_fall (folis_delay_5x5) {
-                    index_1 ("36.9574, 84.2899, 192.243, 438.455, 1000");
+                    index_1 ("36.9574, 85.3243, 196.99, 454.797, 1050");
                     index_2 ("0.00148291, 0.00296582, 0.00593164, 0.0118633, 0.0237266");
                     values ("75.0779, 102.862, 157.986, 267.811, 487.169", \
-                        "98.4419, 126.354, 181.648, 291.631, 511.093", \
-                        "152.607, 180.511, 235.914, 346.085, 565.716", \
-                        "277.506, 305.218, 360.512, 470.728, 690.522", \
-                        "536.666, 584.605, 646.118, 756.142, 975.943");
+                        "98.9556, 126.868, 182.166, 292.154, 511.616", \
+                        "155.002, 182.905, 238.309, 348.483, 568.121", \
+                        "285.818, 313.517, 368.812, 479.017, 698.818", \
+                        "557.65, 607.922, 671.586, 781.547, 1001.36");
                 }
                 rise_transition (folis_delay_5x5) {
-                    index_1 ("36.9574, 84.2899, 192.243, 438.455, 1000");
+                    index_1 ("36.9574, 85.3243, 196.99, 454.797, 1050");
                     index_2 ("0.00148291, 0.00296582, 0.00593164, 0.0118633, 0.0237266");
                     values ("73.9132, 115.565, 198.866, 365.471, 698.675", \
-                        "75.0958, 115.625, 198.87, 365.475, 698.675", \
-                        "94.8934, 128.466, 203.522, 365.488, 698.687", \
-                        "179.496, 197.405, 252.046, 389.529, 701.687", \
-                        "395.16, 419.107, 444.992, 529.813, 781.084");
+                        "75.1949, 115.656, 198.868, 365.476, 698.677", \
+                        "96.1131, 129.383, 204.048, 365.551, 698.678", \
+                        "186.116, 203.115, 256.414, 392.25, 702.598", \
+                        "413.332, 438.776, 465.239, 545.579, 791.728");
                 }
                 fall_transition (folis_delay_5x5) {
-                    index_1 ("36.9574, 84.2899, 192.243, 438.455, 1000");
+                    index_1 ("36.9574, 85.3243, 196.99, 454.797, 1050");
                     index_2 ("0.00148291, 0.00296582, 0.00593164, 0.0118633, 0.0237266");
                     values ("94.1479, 147.066, 252.895, 464.553, 887.868", \
-                        "94.1513, 147.067, 252.891, 464.555, 887.871", \
-                        "96.3974, 147.311, 252.902, 464.56, 887.873", \
-                        "126.219, 166.527, 259.806, 464.639, 887.894", \
-                        "249.28, 266.282, 329.095, 498.173, 891.871");
+                        "94.1525, 147.063, 252.896, 464.551, 887.87", \
+                        "96.6952, 147.388, 252.901, 464.557, 887.877", \
+                        "128.97, 168.573, 260.962, 464.744, 887.896", \
+                        "261.731, 277.318, 337.459, 503.381, 893.642");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 related_pg_pin : "VPWR";
                 rise_power (folis_power_5x5) {
-                    index_1 ("36.9574, 84.2899, 192.243, 438.455, 1000");
+                    index_1 ("36.9574, 85.3243, 196.99, 454.797, 1050");
                     index_2 ("0.00148291, 0.00296582, 0.00593164, 0.0118633, 0.0237266");
                     values ("0.000291679, 0.000292392, 0.00029257, 0.000293078, 0.000293103", \
-                        "0.000289718, 0.000291021, 0.000292004, 0.000292527, 0.000292719", \
-                        "0.000287096, 0.000288857, 0.000290481, 0.000291605, 0.000292051", \
-                        "0.000285232, 0.000286692, 0.000288391, 0.00029019, 0.0002912", \
-                        "0.000288245, 0.000288151, 0.000288526, 0.000289563, 0.000290512");
+                        "0.000289525, 0.000290999, 0.000291877, 0.000292242, 0.000292714", \
+                        "0.000287017, 0.000288806, 0.000290488, 0.000291543, 0.00029205", \
+                        "0.000285177, 0.000286578, 0.000288333, 0.000290137, 0.000290923", \
+                        "0.000288717, 0.000288463, 0.000288753, 0.000289623, 0.000290509");
                 }
                 fall_power (folis_power_5x5) {
-                    index_1 ("36.9574, 84.2899, 192.243, 438.455, 1000");
+                    index_1 ("36.9574, 85.3243, 196.99, 454.797, 1050");
                     index_2 ("0.00148291, 0.00296582, 0.00593164, 0.0118633, 0.0237266");
                     values ("-1.01559e-05, -8.07652e-06, -6.4956e-06, -5.69853e-06, -5.73365e-06", \
-                        "-1.53294e-05, -1.23063e-05, -9.49338e-06, -7.58166e-06, -6.85853e-06", \
-                        "-2.13003e-05, -1.80985e-05, -1.44121e-05, -1.11538e-05, -9.18869e-06", \
-                        "-2.62035e-05, -2.37868e-05, -2.05196e-05, -1.67267e-05, -1.34936e-05", \
-                        "-2.78985e-05, -2.71984e-05, -2.5619e-05, -2.30472e-05, -1.98942e-05");
+                        "-1.52594e-05, -1.21934e-05, -9.32427e-06, -7.35085e-06, -6.57398e-06", \
+                        "-2.14644e-05, -1.828e-05, -1.45841e-05, -1.12926e-05, -9.28289e-06", \
+                        "-2.63718e-05, -2.402e-05, -2.07806e-05, -1.70092e-05, -1.37398e-05", \
+                        "-2.78009e-05, -2.72455e-05, -2.58179e-05, -2.33957e-05, -2.03306e-05");
                 }
             }
         }

@@ -36,8 +36,8 @@ module folis__inv_1 (
     assign Y = ~A;
 `endif
     specify
-        // A -> Y: rise = cell_rise, fall = cell_fall at 192.243 ns, 0.00593164 pF (tt_025C_0v45); 763.199 ns, 0.00570444 pF (ss_025C_0v45)
-        (A -=> Y) = (188.193:188.193:604.690, 235.914:235.914:1317.220);
+        // A -> Y: rise = cell_rise, fall = cell_fall at 196.99 ns, 0.00593164 pF (tt_025C_0v45); 763.199 ns, 0.00570444 pF (ss_025C_0v45)
+        (A -=> Y) = (190.228:190.228:604.690, 238.309:238.309:1317.220);
     endspecify
 endmodule
 `endcelldefine

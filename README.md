@@ -93,8 +93,8 @@ a pass and never a zero count.
 at a time, one thread each) on the netlist that Magic extracts from the
 cell's `.mag` with every parasitic capacitance (`NAME.spice`). DC swing and
 leakage of every input vector at tt, ss, sf and fs; at tt and ss also the
-5 x 5 NLDM tables (input slews from the cell's own FO1 transition to 1.05 x
-its FO16 transition; loads FO1 to FO16 of inv_1's input capacitance),
+5 x 5 NLDM tables (input slews from half the fastest FO1 transition to 1.05 x
+the greater of its FO16 transition and the block's input transition; loads FO1 to FO16 of inv_1's input capacitance),
 internal energy, pin capacitance and the FO4 figures.
 
 The R+C netlist (`NAME.rc.spice`) is written as well, but not simulated:
