@@ -36,8 +36,8 @@ proc total_of {out} {
 
 # --- Screening: nothing from a submission is executed -------------------
 test screen_accepts_the_reference {
-    assert_eq [folis::grade::screen_mag [file join $ref $name.mag]] "" "mag"
-    assert_eq [folis::grade::screen_cdl [file join $ref $name.cdl]] "" "cdl"
+    assert_eq [folis::screen::mag [file join $ref $name.mag]] "" "mag"
+    assert_eq [folis::screen::cdl [file join $ref $name.cdl]] "" "cdl"
 }
 test screen_refuses_cdl_control_shell_and_brackets {
     set d [scratch cdl]
@@ -55,7 +55,7 @@ test screen_refuses_cdl_control_shell_and_brackets {
     } {
         set f [file join $d $tag.cdl]
         folis::writefile $f [string map [list ".ends" "$extra\n.ends"] $good]
-        set why [folis::grade::screen_cdl $f]
+        set why [folis::screen::cdl $f]
         if {$why eq ""} { error "CDL with $tag was accepted" }
     }
 }
@@ -71,11 +71,11 @@ test screen_refuses_mag_with_code_or_foreign_gds {
     } {
         set f [file join $d $tag.mag]
         folis::writefile $f [string map [list $from $to] $good]
-        if {[folis::grade::screen_mag $f] eq ""} { error "mag with $tag was accepted" }
+        if {[folis::screen::mag $f] eq ""} { error "mag with $tag was accepted" }
     }
     set f [file join $d notmag.mag]
     folis::writefile $f "hello\n"
-    assert {[folis::grade::screen_mag $f] ne ""} "a non-layout was accepted"
+    assert {[folis::screen::mag $f] ne ""} "a non-layout was accepted"
 }
 test screen_refuses_log_with_control_lines {
     set d [scratch log]
@@ -86,7 +86,7 @@ test screen_refuses_log_with_control_lines {
     } {
         set f [file join $d $tag.log]
         folis::writefile $f $text
-        if {[folis::grade::screen_log $f] eq ""} { error "log with $tag was accepted" }
+        if {[folis::screen::log $f] eq ""} { error "log with $tag was accepted" }
     }
 }
 test grader_refuses_cdl_with_control_lines_as_could_not_run {
@@ -127,39 +127,45 @@ proc scaled {corner arc f} {
 test delay_judge_one_arc_just_past_fails_just_inside_passes {
     foreach corner {tt_025C_0v45 ss_025C_0v45} {
         foreach arc {{A->Y rise} {A->Y fall}} {
-            set r [folis::grade::delay_verdict [scaled $corner $arc 1.11] [ref_delays] 1.10]
+            set r [folis::judge::delay_verdict [scaled $corner $arc 1.11] [ref_delays] 1.10]
             if {[dict get $r status] ne "fail"} { error "1.11 x on $arc at $corner: [dict get $r status]" }
             assert_match [string map {> \\>} $arc] [dict get $r reason] "the failing arc is named"
-            set r [folis::grade::delay_verdict [scaled $corner $arc 1.09] [ref_delays] 1.10]
+            set r [folis::judge::delay_verdict [scaled $corner $arc 1.09] [ref_delays] 1.10]
             if {[dict get $r status] ne "pass"} { error "1.09 x on $arc at $corner: [dict get $r reason]" }
         }
     }
 }
 test delay_judge_faster_submission_passes {
-    set r [folis::grade::delay_verdict [scaled ss_025C_0v45 {A->Y fall} 0.5] [ref_delays] 1.10]
+    set r [folis::judge::delay_verdict [scaled ss_025C_0v45 {A->Y fall} 0.5] [ref_delays] 1.10]
     assert_eq [dict get $r status] pass
 }
 test delay_judge_missing_or_garbled_cannot_run {
     set sub [ref_delays]
     dict unset sub ss_025C_0v45
-    assert_eq [dict get [folis::grade::delay_verdict $sub [ref_delays] 1.10] status] cannot-run
+    assert_eq [dict get [folis::judge::delay_verdict $sub [ref_delays] 1.10] status] cannot-run
     set sub [ref_delays]
     dict unset sub tt_025C_0v45 {A->Y rise}
-    assert_eq [dict get [folis::grade::delay_verdict $sub [ref_delays] 1.10] status] cannot-run
+    assert_eq [dict get [folis::judge::delay_verdict $sub [ref_delays] 1.10] status] cannot-run
     set sub [ref_delays]
     dict set sub tt_025C_0v45 {A->Y rise} nan
-    assert_eq [dict get [folis::grade::delay_verdict $sub [ref_delays] 1.10] status] cannot-run
-    assert_eq [dict get [folis::grade::delay_verdict {} {} 1.10] status] cannot-run
+    assert_eq [dict get [folis::judge::delay_verdict $sub [ref_delays] 1.10] status] cannot-run
+    assert_eq [dict get [folis::judge::delay_verdict {} {} 1.10] status] cannot-run
 }
 
 # --- Whole grades (each runs Magic, Netgen and four ngspice sessions) -----
-# The grader's own session logs of the reference, kept for the -logs cases.
+# The grader's own session logs of the reference, kept for the -logs cases
+# (copied flat, LOGDIR/NAME.CORNER.log, from the work folder the grade names).
 set reflogs [file join [folis::rundir] scratch reflogs]
-proc keep_logs {} {
+proc work_of {out} {
+    if {![regexp -line {^work folder: (.+)$} $out -> w]} { error "no work folder line in: $out" }
+    return $w
+}
+proc keep_logs {out} {
     file delete -force $::reflogs
     file mkdir $::reflogs
+    set ::refwork [work_of $out]
     foreach c [folis::corners swing] {
-        set f [folis::rundir grade lab1 sub inv_1 sim $c $::name.$c.log]
+        set f [file join $::refwork inv_1 sim $c $::name.$c.log]
         if {![file exists $f]} { error "the grader left no log $f" }
         file copy $f [file join $::reflogs $::name.$c.log]
     }
@@ -177,7 +183,7 @@ test reference_copy_scores_100 {
     assert_eq [total_of $out] 100 "total"
     assert_lines $out {DRC pass LVS pass swing pass delay pass LEF pass}
     assert_match {could not run: none} $out
-    keep_logs
+    keep_logs $out
 }
 
 # §8.4: the sessions' logs handed to the grader with -logs instead of running
@@ -188,6 +194,21 @@ test reference_logs_intact_score_100 {
     lassign [grade [submission logsok] -logs $::reflogs] st out
     assert_eq $st 0 "exit status ($out)"
     assert_eq [total_of $out] 100 "total"
+}
+# -logs also takes the log tree the grader writes: a work folder, whose logs
+# are WORK/CELL/sim/CORNER/NAME.CORNER.log. A folder holding both layouts for
+# a corner is could-not-run (which log would be read is not decided).
+test reference_logs_as_the_grader_writes_them_score_100 {
+    lassign [grade [submission logstree] -logs $::refwork] st out
+    assert_eq $st 0 "exit status ($out)"
+    assert_eq [total_of $out] 100 "total"
+    set both [file join [scratch logsboth_logs] w]
+    file copy $::refwork $both
+    file copy [file join $::reflogs $::name.tt_025C_0v45.log] $both
+    lassign [grade [submission logsboth] -logs $both] st out
+    assert_eq $st 2 "exit status with two logs of tt ($out)"
+    assert_lines $out {swing cannot-run delay cannot-run}
+    assert_match {two logs of tt_025C_0v45} $out
 }
 foreach {tag how} {
     truncated_tt   {tt_025C_0v45 half}
@@ -290,7 +311,7 @@ test cdl_comments_screened_for_substitution_only {
     set d [scratch cdlcomment]
     set good [folis::readfile [file join $ref $name.cdl]]
     set f [folis::writefile [file join $d ok.cdl] "* P & N, system of two devices\n$good"]
-    assert_eq [folis::grade::screen_cdl $f] "" "comment with & and a word"
+    assert_eq [folis::screen::cdl $f] "" "comment with & and a word"
     set f [folis::writefile [file join $d bad.cdl] "* \[exec id\]\n$good"]
-    assert {[folis::grade::screen_cdl $f] ne ""} "comment with brackets refused"
+    assert {[folis::screen::cdl $f] ne ""} "comment with brackets refused"
 }

@@ -120,40 +120,10 @@ proc folis::build::cell {src} {
         file mkdir [file dirname $rep]
         lassign [folis::corners liberty] c1 c2
         folis::spice::fo4_report $rep [dict get $by $c1] [dict get $by $c2] "`tclsh folis.tcl build $cell`"
-        write_reference $cell $name $by
+        folis::lab::write_reference $cell $name $by
         folis::result report pass "[file tail $rep]"
     }]
     return $res
-}
-
-# The lab reference delays of a reference cell: labs/LAB/reference.tcl in
-# the run folder (copied into the tree by `views`).
-proc folis::build::write_reference {cell name by} {
-    dict for {lab cells} [folis::spec labs] {
-        if {$cell ni $cells} continue
-        set f [folis::rundir labs $lab reference.tcl]
-        set d {}
-        if {[file exists $f]} { set d [folis::grade::reference_file $f] }
-        set arcs {}
-        dict for {corner m} $by {
-            if {"liberty" ni [folis::spec corners $corner use]} continue
-            dict set d $name $corner [folis::grade::arc_delays $m]
-        }
-        file mkdir [file dirname $f]
-        set t "# The reference's FO4 delays (ns) of $lab, per cell, corner, arc and edge,\n"
-        append t "# read by its grader. Written by `tclsh folis.tcl build $cell`; copied here by\n"
-        append t "# `tclsh folis.tcl views`.\n"
-        dict for {n cd} $d {
-            append t "$n \{\n"
-            dict for {corner arcs} $cd {
-                append t "    $corner \{"
-                dict for {arc v} $arcs { append t " [list $arc] $v" }
-                append t " \}\n"
-            }
-            append t "\}\n"
-        }
-        folis::writefile $f $t
-    }
 }
 
 # `tclsh folis.tcl views`: copies the last build's small views (Liberty,

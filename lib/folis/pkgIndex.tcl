@@ -1,7 +1,7 @@
 # The folis package: one module per thing it makes. A module of the list
 # that is missing or does not load stops the package with its name.
 package ifneeded folis 0.1 [list apply {{dir} {
-    foreach m {common ngspice drc extract lvs lef spice liberty verilog grade block unmet build} {
+    foreach m {common ngspice drc extract lvs lef spice liberty verilog screen lab judge gradebook batch grade block unmet build} {
         set f [file join $dir $m.tcl]
         if {![file readable $f]} {
             error "the folis package is incomplete: module $m ($f) is missing; restore it from git" {} {FOLIS CANNOTRUN}
