@@ -84,8 +84,9 @@ test logs_with_several_folders_rule {
 # (tests/patches/inv_1_pmos_wide.patch). b is graded alone first; then both
 # are started together as two child processes: a scores 100 and b the lines
 # it got alone, each in a work folder of its own.
-proc start_grade {dir} {
-    return [open "|[list [info nameofexecutable] [file join $::T(root) folis.tcl] grade lab1 $dir] 2>@1" r]
+proc start_grade {dir args} {
+    set tool [expr {[info exists ::folis_tcl] ? $::folis_tcl : [file join $::T(root) folis.tcl]}]
+    return [open "|[list [info nameofexecutable] $tool grade lab1 $dir {*}$args] 2>@1" r]
 }
 proc finish_grade {ch} {
     set out [read $ch]
@@ -118,6 +119,43 @@ test two_at_once_same_last_name_each_scores_as_alone {
         assert_match {^hand_in-[0-9a-f]{8}-[0-9]+-[0-9]+$} [file tail $w] "work folder name"
     }
     set ::alogs $wa
+}
+# Both at once from the reference's logs: two copies of the reference in
+# a/hand_in and b/hand_in score 100 each, in two work folders. With the
+# deliberate bug tests/patches/grade_shared_work_folder.patch (work folder
+# named after the last name only), run on a copy of the package, the two
+# grades name one work folder and the check fails.
+proc both_from_logs {s} {
+    set a [submission_at [file join $s a hand_in]]
+    set b [submission_at [file join $s b hand_in]]
+    set cha [start_grade $a -logs $::alogs]
+    set chb [start_grade $b -logs $::alogs]
+    lassign [finish_grade $cha] sta outa
+    lassign [finish_grade $chb] stb outb
+    foreach st [list $sta $stb] out [list $outa $outb] {
+        assert_eq $st 0 "exit ($out)"
+        assert_eq [total_of $out] 100 "total"
+    }
+    assert {[work_of $outa] ne [work_of $outb]} "one work folder for both: [work_of $outa]"
+}
+test two_at_once_from_logs_two_work_folders {
+    both_from_logs [scratch bothlogs]
+}
+test shared_work_folder_bug_is_caught {
+    set s [scratch sharedbug]
+    set base [file join $s base]
+    file mkdir $base
+    foreach f {folis.tcl lib spec cells labs magic netgen spice} { file copy [file join $::T(root) $f] $base }
+    set copy [apply_patch grade_shared_work_folder.patch $base [file join $s pkg]]
+    set ::folis_tcl [file join $copy folis.tcl]
+    # The copy's run folder: outside the copy, as folis::rundir requires.
+    set saved $::env(FOLIS_RUN)
+    set ::env(FOLIS_RUN) [file join $s run]
+    set code [catch {both_from_logs [file join $s subs]} err]
+    set ::env(FOLIS_RUN) $saved
+    unset ::folis_tcl
+    assert {$code == 1} "the shared work folder went unnoticed"
+    assert_match {one work folder for both|exit|total} $err "what caught it"
 }
 
 # --- Several folders, -j 2 ---------------------------------------------------

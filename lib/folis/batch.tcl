@@ -5,8 +5,9 @@
 # [-logs LOGDIR/TAIL]`, at most N at once; the child writes its record to
 # the file that $FOLIS_GRADE_RESULT names (RUN/grade/LAB/batch-TIME-PID/K.result,
 # one per child). While a child runs, its progress lines (stderr) are relayed
-# to stderr prefixed by "[K/NUMBER TAIL]"; when it ends, its lines (stdout) are
-# printed under "== K/NUMBER DIR ==". A child that ends without a readable
+# to stderr prefixed by "[K/NUMBER TAIL]"; its lines (stdout) are printed
+# under "== K/NUMBER DIR ==" once it and the grades before it have ended
+# (in the order the folders were given). A child that ends without a readable
 # record is could-not-run on every check, with its exit status and last
 # lines. Then the gradebook of every grade is written and its paths printed.
 # Returns the worst exit status: 2 when any check of any grade could not run.
@@ -28,13 +29,18 @@ proc folis::batch::run {labd dirs logsof jobs} {
     set running 0
     set records [lrepeat $n {}]
     set worst 0
+    set printed 0
+    array set done {}
     while {$next < $n || $running > 0} {
         while {$running < $jobs && $next < $n} {
             start $labd $next $n [lindex $dirs $next] [lindex $logsof $next] [file join $bdir $next.result]
             incr next
             incr running
         }
-        vwait folis::batch::st(event)
+        # (A child that could not start is ended already: no wait for it.)
+        set ended 0
+        foreach k [array names st {[0-9]*}] { if {[dict get $st($k) open] == 0} { set ended 1 } }
+        if {!$ended} { vwait folis::batch::st(event) }
         foreach k [array names st {[0-9]*}] {
             set s $st($k)
             if {[dict get $s open] > 0} continue
@@ -42,13 +48,20 @@ proc folis::batch::run {labd dirs logsof jobs} {
             incr running -1
             lassign [record $labd $k [lindex $dirs $k] $s] rec why
             lset records $k $rec
-            puts "== [expr {$k + 1}]/$n [lindex $dirs $k] =="
-            puts -nonewline [dict get $s out]
-            if {[dict get $s out] ne "" && ![string match *\n [dict get $s out]]} { puts "" }
+            set done($k) [list [dict get $s out] $why]
+        }
+        # Each grade's lines, in the order the folders were given.
+        while {[info exists done($printed)]} {
+            lassign $done($printed) text why
+            puts "== [expr {$printed + 1}]/$n [lindex $dirs $printed] =="
+            puts -nonewline $text
+            if {$text ne "" && ![string match *\n $text]} { puts "" }
             if {$why ne ""} {
                 puts "(this grade ended without a readable result: $why; every check counts as could not run)"
             }
             flush stdout
+            unset done($printed)
+            incr printed
         }
     }
     puts "== summary: $lab, $n submission folders =="
