@@ -29,7 +29,7 @@ t() {
     local pre=()
     while [ "$1" != "--" ]; do pre+=("$1"); shift; done; shift
     local s=$(date +%s.%N)
-    "${pre[@]}" "$@" >"$FOLIS_RUN/$label.out" 2>&1; local rc=$?
+    "${pre[@]}" "$@" >"$FOLIS_RUN/${label//[^A-Za-z0-9]/_}.out" 2>&1; local rc=$?
     last=$(awk -v a="$(date +%s.%N)" -v b="$s" 'BEGIN{printf "%.1f", a-b}')
     printf '%-52s %7.1f s  (exit %d)\n' "$label" "$last" $rc
 }

@@ -141,19 +141,31 @@ proc both_from_logs {s} {
 test two_at_once_from_logs_two_work_folders {
     both_from_logs [scratch bothlogs]
 }
-test shared_work_folder_bug_is_caught {
-    set s [scratch sharedbug]
+# A copy of the package's files in S/base (the folders a grade reads).
+proc package_copy {s} {
     set base [file join $s base]
     file mkdir $base
     foreach f {folis.tcl lib spec cells labs magic netgen spice} { file copy [file join $::T(root) $f] $base }
-    set copy [apply_patch grade_shared_work_folder.patch $base [file join $s pkg]]
+    return $base
+}
+# Runs SCRIPT with start_grade and folis_copy on the package copy COPY and
+# its own run folder S/run (outside the copy, as folis::rundir requires).
+proc with_copy {copy s script} {
     set ::folis_tcl [file join $copy folis.tcl]
-    # The copy's run folder: outside the copy, as folis::rundir requires.
     set saved $::env(FOLIS_RUN)
     set ::env(FOLIS_RUN) [file join $s run]
-    set code [catch {both_from_logs [file join $s subs]} err]
+    set code [catch {uplevel 1 $script} res opt]
     set ::env(FOLIS_RUN) $saved
     unset ::folis_tcl
+    return -options $opt $res
+}
+proc folis_copy {args} {
+    return [finish_grade [open "|[list [info nameofexecutable] $::folis_tcl {*}$args] 2>@1" r]]
+}
+test shared_work_folder_bug_is_caught {
+    set s [scratch sharedbug]
+    set copy [apply_patch grade_shared_work_folder.patch [package_copy $s] [file join $s pkg]]
+    set code [catch {with_copy $copy $s { both_from_logs [file join $s subs] }} err]
     assert {$code == 1} "the shared work folder went unnoticed"
     assert_match {one work folder for both|exit|total} $err "what caught it"
 }
@@ -232,4 +244,29 @@ test batch_exit_status_is_the_worst_either_order {
     lassign [folis_cmd grade lab1 $good $wpast -logs [file join $s logs]] st out
     assert_eq $st 0 "every check ran, one failed ($out)"
     assert_eq [total_of [section_of $out 2 2 $wpast]] 75 "wpast's total"
+}
+
+# The grader's own inputs removed or garbled, on a copy of the package: no
+# reference figures make delay could-not-run (exit 2); a garbled lab file
+# stops the grade as could-not-run, naming the file.
+test reference_figures_removed_delay_could_not_run {
+    set s [scratch noref]
+    set copy [package_copy $s]
+    file delete [file join $copy labs lab1 reference.tcl]
+    set sub [submission_at [file join $s sub]]
+    lassign [with_copy $copy $s { folis_copy grade lab1 $sub -logs $::alogs }] st out
+    assert_eq $st 2 "exit ($out)"
+    assert_eq [lindex [line_of $out delay] 1] cannot-run "delay"
+    assert_match {delay: the reference figures \S+reference.tcl are missing} $out
+    assert_eq [total_of $out] 80 "total"
+}
+test lab_file_garbled_could_not_run {
+    set s [scratch badlab]
+    set copy [package_copy $s]
+    folis::writefile [file join $copy labs lab1 lab.tcl] "cells \{inv_1\nchecks {DRC}\n"
+    set sub [submission_at [file join $s sub]]
+    lassign [with_copy $copy $s { folis_copy grade lab1 $sub }] st out
+    assert_eq $st 2 "exit ($out)"
+    assert_match {could not run: \S+lab.tcl is not a list of keys and values} $out
+    assert {![regexp -line {^total } $out]} "a total was printed"
 }

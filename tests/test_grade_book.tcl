@@ -205,3 +205,31 @@ test child_without_a_readable_record_could_not_run {
     assert_eq $why "" "a readable record"
     assert_eq [dict get $rec work] /w
 }
+
+# --- Reference figures written for the build -----------------------------
+# folis::lab::write_reference (called by the build) writes the FO4 delays of
+# the library corners into RUN/labs/lab1/reference.tcl, which the grader's
+# reader gives back; a cell of two arcs could not run; a cell of no lab
+# writes nothing.
+proc fo4m {corner rise fall {arcs {{related A pin Y}}}} {
+    return [dict create cell folis__inv_1 corner $corner arcs $arcs fo4 [dict create delay_rise $rise delay_fall $fall]]
+}
+test write_reference_round_trip {
+    set f [folis::rundir labs lab1 reference.tcl]
+    file delete -force $f
+    set by [dict create tt_025C_0v45 [fo4m tt_025C_0v45 150.5 170.25] ss_025C_0v45 [fo4m ss_025C_0v45 600 990.5] \
+        sf_025C_0v45 {cell folis__inv_1 corner sf_025C_0v45}]
+    folis::lab::write_reference inv_1 folis__inv_1 $by
+    set r [folis::lab::reference_file $f]
+    assert_eq [dict get $r folis__inv_1 tt_025C_0v45 {A->Y rise}] 150.5 "tt rise"
+    assert_eq [dict get $r folis__inv_1 tt_025C_0v45 {A->Y fall}] 170.25 "tt fall"
+    assert_eq [dict get $r folis__inv_1 ss_025C_0v45 {A->Y fall}] 990.5 "ss fall"
+    assert_eq [dict keys [dict get $r folis__inv_1]] {tt_025C_0v45 ss_025C_0v45} "library corners only"
+    dict set by ss_025C_0v45 [fo4m ss_025C_0v45 600 990.5 {{related A pin Y} {related B pin Y}}]
+    cannot_run_error {folis::lab::write_reference inv_1 folis__inv_1 $by}
+    dict unset by ss_025C_0v45
+    cannot_run_error {folis::lab::write_reference inv_1 folis__inv_1 $by}
+    set before [folis::readfile $f]
+    folis::lab::write_reference fill_1 folis__fill_1 {}
+    assert_eq [folis::readfile $f] $before "a cell of no built lab changed the figures"
+}

@@ -122,3 +122,17 @@ test reference_without_a_corner_could_not_run {
     assert_eq [status_of $v delay] cannot-run delay
     assert_match {no delays at ss_025C_0v45} [dict get $v delay reason]
 }
+# No reference figures: delay could not run, unless an output does not switch.
+test no_reference_figures {
+    set v [folis::judge::sessions [entries {}] {} 1.10]
+    assert_eq [status_of $v delay] cannot-run "delay without figures"
+    assert_eq [status_of $v swing] pass "swing without figures"
+    set v [folis::judge::sessions [entries [list tt_025C_0v45 [partial tt_025C_0v45 0.449 0.45]]] {} 1.10]
+    assert_eq [status_of $v delay] fail "delay without figures, tt stuck"
+}
+test garbled_reference_figures_could_not_run {
+    foreach r {{tt_025C_0v45} {tt_025C_0v45 {{A->Y rise}} ss_025C_0v45 {}} "\{"} {
+        set v [folis::judge::sessions [entries {}] $r 1.10]
+        assert_eq [status_of $v delay] cannot-run "figures {$r}"
+    }
+}

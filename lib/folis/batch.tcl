@@ -93,12 +93,12 @@ proc folis::batch::start {labd k n dir logs result} {
     set tag "\[[expr {$k + 1}]/$n [file tail [file normalize $dir]]\]"
     if {$code} {
         close $er
-        set st($k) [dict create open 0 out "" code "the child could not start: $ch" result $result pids {}]
+        set st($k) [dict create open 0 out "" err {} code "the child could not start: $ch" result $result pids {}]
         set st(event) 1
         return
     }
     folis::children add {*}[pid $ch]
-    set st($k) [dict create open 2 out "" code "" result $result pids [pid $ch] status 0]
+    set st($k) [dict create open 2 out "" err {} code "" result $result pids [pid $ch] status 0]
     fconfigure $ch -blocking 0 -translation auto
     fconfigure $er -blocking 0 -translation auto
     fileevent $ch readable [list folis::batch::out $k $ch]
@@ -124,6 +124,7 @@ proc folis::batch::err {k ch tag} {
     variable st
     while {[gets $ch line] >= 0} {
         puts stderr "$tag $line"
+        dict set st($k) err [lrange [list {*}[dict get $st($k) err] $line] end-4 end]
     }
     flush stderr
     if {![eof $ch]} return
@@ -159,7 +160,9 @@ proc folis::batch::record {labd k dir s} {
             return [list $text ""]
         }
     }
-    set last [join [lrange [split [string trim [dict get $s out]] \n] end-3 end] " | "]
+    set last [lrange [split [string trim [dict get $s out]] \n] end-3 end]
+    if {[dict exists $s err]} { lappend last {*}[dict get $s err] }
+    set last [join $last " | "]
     set rec [dict create lab [dict get $labd lab] dir [file normalize $dir] work "" report "" results {}]
     foreach cell [dict get $labd cells] {
         foreach c [dict get $labd checks] {

@@ -157,16 +157,19 @@ proc folis::grade::grade_one {labd dir logs} {
     foreach cell [dict get $labd cells] {
         set name [folis::cellname $cell]
         set refd ""
-        if {$referr eq "" && $ref ne ""} {
+        set why $referr
+        if {$why eq "" && "delay" in [dict get $labd checks]} {
             if {[dict exists $ref $name]} {
                 set refd [dict get $ref $name]
             } else {
-                set referr "[folis::lab::reference_path $lab] has no figures of $name: build it and run `tclsh folis.tcl views`"
+                set why "[folis::lab::reference_path $lab] has no figures of $name: build it and run `tclsh folis.tcl views`"
             }
         }
         set r [grade_cell $labd $cell $name $dir [file join $work $cell] $logs $refd]
-        if {"delay" in [dict get $labd checks] && $referr ne "" && [dict get $r delay status] ne "fail"} {
-            dict set r delay [folis::result delay cannot-run "the reference figures: $referr"]
+        # Without reference figures delay could not run, unless it failed on
+        # its own (an output that does not switch).
+        if {$why ne "" && [dict get $r delay status] ne "fail"} {
+            dict set r delay [folis::result delay cannot-run $why]
         }
         dict set rec results $cell $r
     }

@@ -30,8 +30,8 @@ proc folis::judge::unknown_why {e} {
 }
 
 # ENTRIES: dict corner -> entry. REF: the reference's delays of the cell
-# (corner -> arc -> ns), or "" when the lab has no delay check. Returns a
-# dict swing RESULT delay RESULT (delay only with REF).
+# (corner -> arc -> ns; "" when there are none: delay could not run unless
+# it fails). Returns a dict swing RESULT delay RESULT.
 proc folis::judge::sessions {entries ref ratio} {
     set out {}
     # Swing: every corner's DC levels.
@@ -50,24 +50,25 @@ proc folis::judge::sessions {entries ref ratio} {
     } else {
         dict set out swing [folis::spice::swing_verdict $levels]
     }
-    if {$ref ne ""} { dict set out delay [delay $entries $ref $ratio] }
+    dict set out delay [delay $entries $ref $ratio]
     return $out
 }
 
 # The delay check of one cell from its session entries (see sessions).
 proc folis::judge::delay {entries ref ratio} {
+    if {[catch {dict size $ref}] || [catch {dict for {c a} $ref { dict size $a }}]} {
+        return [folis::result delay cannot-run "the reference figures of the cell are not corner -> arc -> delay: [string range $ref 0 80]"]
+    }
     set sub {}
     set fails {}
     set cannot {}
     foreach c [folis::corners liberty] {
-        if {![dict exists $ref $c]} {
-            lappend cannot "the reference figures have no delays at $c"
-            continue
-        }
         set e [expr {[dict exists $entries $c] ? [dict get $entries $c] : {cannot-run {no session was run}}}]
         switch -- [kind $e] {
             ok {
-                if {[catch {folis::lab::arc_delays [lindex $e 1]} d]} {
+                if {![dict exists $ref $c]} {
+                    lappend cannot "the reference figures have no delays at $c"
+                } elseif {[catch {folis::lab::arc_delays [lindex $e 1]} d]} {
                     lappend cannot "$c: $d"
                 } else {
                     dict set sub $c $d
