@@ -312,10 +312,12 @@ proc folis::grade::sessions {name net cw logs} {
         set why [folis::screen::log $log]
         if {$why ne ""} { dict set out $corner [list cannot-run $why]; continue }
         dict set job log $log
-        if {[catch {folis::spice::finish $job [folis::readfile $log]} m]} {
-            dict set out $corner [list cannot-run $m]
+        # The same reading as a session run here: ok, partial (DC levels
+        # read, transients failed) or could not run.
+        if {[catch {folis::spice::outcome $job [folis::readfile $log]} e]} {
+            dict set out $corner [list cannot-run $e]
         } else {
-            dict set out $corner [list ok $m]
+            dict set out $corner $e
         }
     }
     return $out
