@@ -5,7 +5,8 @@
 #   tclsh folis.tcl build CELL             every view of CELL into the run folder
 #   tclsh folis.tcl sim CELL -corner C [-vdd V]
 #                                          the cell's ngspice session at a corner
-#   tclsh folis.tcl grade LAB DIR          grade the submission in DIR
+#   tclsh folis.tcl grade LAB DIR [DIR ...] [-j N] [-logs LOGDIR]
+#                                          grade submissions; gradebook in the run folder
 #   tclsh folis.tcl block                  the tiny block, through every check
 #   tclsh folis.tcl unmet                  the unmet list
 #   tclsh folis.tcl views                  the last build's small views into views/
@@ -20,8 +21,10 @@ proc usage_text {} {
   build CELL                    make every view of CELL; publish its views when every gate passed
   sim CELL -corner C [-vdd V]   run the cell's ngspice session at corner C and print its measures
   grade LAB DIR [DIR ...] [-j N] [-logs LOGDIR]
-                                grade each submission folder DIR (N at once, default 1);
+                                grade each submission folder DIR (N at once, default 1) and write
+                                a gradebook (CSV, JSON) under the run folder's grade/LAB/;
                                 -logs reads the ngspice logs in LOGDIR instead of running ngspice
+                                (with several DIRs: LOGDIR/NAME, NAME each DIR's last name)
   block                         the tiny block: synthesis, place and route, DRC, LVS, STA
   unmet                         print the unmet list
   views                         copy the last build's published views into views/ (to commit)

@@ -43,7 +43,7 @@ proc folis::unmet::table {{root ""}} {
             [list [list views/lib/folis__$corner.lib "library\\s*\\(\\s*\"?folis__$corner\"?\\s*\\)" "library folis__$corner"]]]
     }
     dict for {lab cells} [folis::spec labs] {
-        set wait [expr {[file exists [file join $root labs $lab README.md]] ? "" : "not built"}]
+        set wait [expr {$lab in [folis::lab::built] ? "" : "not built"}]
         lappend out [row lab_$lab §7 "$lab grader for [join $cells {, }]" $wait]
     }
     foreach {key sec what wait} $fixed {

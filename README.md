@@ -26,7 +26,8 @@ tclsh folis.tcl build inv_1                 every view of a cell; published into
 tclsh folis.tcl sim inv_1 -corner ss -vdd 0.45
                                             the cell's ngspice session; prints its measures
 tclsh folis.tcl grade lab1 DIR [DIR ...] [-j N] [-logs LOGDIR]
-                                            grade submissions (see labs/lab1)
+                                            grade submissions, N at once; gradebook (CSV, JSON)
+                                            in the run folder's grade/lab1/ (see labs/lab1)
 tclsh folis.tcl block                       the tiny block through every check
 tclsh folis.tcl unmet                       the unmet list
 tclsh folis.tcl views                       copy the published small views into views/, reports/, labs/
@@ -71,7 +72,7 @@ started before exiting (130 or 143); an interrupted build publishes nothing.
 | `magic/` | one Magic batch script per view: `drc.tcl` (with `rails.tcl`, sourced by it: each row's VPWR/VGND nets from its li1-and-metal extraction), `extract.tcl`, `lef.tcl`, `gds.tcl`; each prints `FOLIS-END <step>` as its last act |
 | `netgen/` | the Netgen LVS script |
 | `spice/` | `deck.sp.tcl`, the template of the characterisation deck (one ngspice session per cell and corner) |
-| `lib/folis/` | the Tcl package behind `folis.tcl`, a module per thing it makes: `drc`, `lvs`, `extract`, `lef` (with `lef_mag`, the .mag's labels), `ngspice` (the one session runner and log reader), `spice`, `liberty`, `verilog`, `grade`, `block`, `unmet`, `publish`, and `build` which runs them in order |
+| `lib/folis/` | the Tcl package behind `folis.tcl`, a module per thing it makes (`pkgIndex.tcl` lists them in load order): `common` (paths, the specification, the run folder), `tools` (running the tools, interrupts, progress lines), `ngspice` (the one session runner and log reader), `drc`, `extract`, `lvs`, `lef` (with `lef_mag`, the .mag's labels), `spice` (with `measures`, `swing`, `report`), `liberty` (with `liberty_measures`, `liberty_slew`, `liberty_func`, `liberty_read`, `liberty_contents`, `liberty_check`), `verilog`, `grade` (with `screen`, `lab`, `judge`, `gradebook`, `batch`), `block` (with `block_verdicts`, `block_sta`), `unmet` (with `unmet_rows`, `unmet_results`), `publish`, and `build` which runs them in order |
 | `views/` | committed small views: `lef/`, `lib/` (Liberty), `verilog/` |
 | `labs/` | a folder per lab: its handout and the reference figures its grader uses |
 | `block/` | the tiny block: RTL, SDC, and the OpenROAD, Magic and Netgen scripts |

@@ -23,7 +23,7 @@ read by the one grader (`lib/folis/lab.tcl` describes its keys).
 
 | check | weight | passes when |
 | --- | --- | --- |
-| DRC | 25 | Magic `drc(full)`: zero errors in every abutment row of §5.1, flipped rows too |
+| DRC | 25 | Magic `drc(full)`: zero errors in every abutment row of §5.1, flipped rows too, and in each row one VPWR net and one VGND net (a rail cut short fails) |
 | LVS | 25 | Netgen with the kit's setup: unique match, W and L within 1 %, `.subckt` ports in §2 order on both netlists |
 | swing | 20 | extracted netlist with parasitic capacitance, FO4 load, DC: VOL <= 10 % and VOH >= 90 % of VDD at tt, ss, sf and fs |
 | delay | 20 | FO4 delay of each arc and edge at tt and ss at most 1.10 x the reference's (`reference.tcl`) |
@@ -82,3 +82,8 @@ VDD for A=1"), and could not run otherwise.
 from the reference build.
 
 The P/N sweep of §7: `make lab1-sweep` writes `reports/lab1_pn_sweep.md`.
+
+The inverse-narrow-width sweep of §9: `make inw-sweep` writes
+`reports/inw_sweep.md`, every point in `reports/inw_sweep.csv`, and the cost
+of a wider nfet `reports/inw_cost.md`; the choice of Wn is in
+`cells/inv_1/README.md`.
