@@ -5,6 +5,8 @@
 #                             failure prints MISS and is a row of the unmet
 #                             list (it does not fail CI); a pass prints PASS
 # Each case prints one line: PASS name | FAIL name: why | MISS name: why.
+# Helpers: assert, assert_eq, assert_near, assert_match, must_fail,
+# same_text, scratch, folis_cmd, apply_patch.
 
 set ::T(root) [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $::T(root) lib]
@@ -99,4 +101,33 @@ proc apply_patch {patch src dest} {
     file copy $src $dest
     exec patch -s -p1 -d $dest -i $pf
     return $dest
+}
+
+# Runs BODY, which must fail; returns the message. CODE: the error code's
+# first two words it must carry ("" for any).
+proc must_fail {body {code {}}} {
+    set c [catch {uplevel 1 $body} res opt]
+    if {$c != 1} { error "did not fail (returned {[string range $res 0 200]})" }
+    if {$code ne "" && [lrange [dict get $opt -errorcode] 0 1] ne $code} {
+        error "failed with error code {[dict get $opt -errorcode]}, want {$code}: $res"
+    }
+    return $res
+}
+
+# "" when texts A and B are the same but for numbers that differ by at most
+# 1e-5 of their size (Magic writes a netlist's parasitics in a different
+# order from run to run, which can move the sixth digit of a sum); else the
+# first difference.
+proc same_text {a b} {
+    set re {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
+    set ta [regexp -all -inline "$re|\[^-+0-9.\]+|." $a]
+    set tb [regexp -all -inline "$re|\[^-+0-9.\]+|." $b]
+    if {[llength $ta] != [llength $tb]} { return "[llength $ta] against [llength $tb] tokens" }
+    foreach x $ta y $tb {
+        if {$x eq $y} continue
+        if {[string is double -strict $x] && [string is double -strict $y] &&
+            abs($x - $y) <= 1e-5 * max(abs($x), abs($y))} continue
+        return "'$x' against '$y'"
+    }
+    return ""
 }

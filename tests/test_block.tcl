@@ -290,7 +290,7 @@ test block_liberty_run_views_before_committed {
         set cands [folis::block::liberty_candidates tt_025C_0v45]
         assert_eq [lindex $cands 0] [file join $d views lib folis__tt_025C_0v45.lib] "first place"
         assert_eq [lindex $cands end] [file join $::T(root) views lib folis__tt_025C_0v45.lib] "last place"
-        # Written there by hand, not published: refused.
+        # Written there directly, not published: refused.
         set f [folis::writefile [file join $d views lib folis__tt_025C_0v45.lib] "library (x) { }\n"]
         assert {[catch {folis::block::liberty tt_025C_0v45} e]} "an unpublished Liberty was taken"
         assert_match {not in the manifest|no published views} $e

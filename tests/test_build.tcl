@@ -21,23 +21,6 @@ test build_inv_1_every_gate_passes {
     assert_eq [llength [regexp -all -line -inline {^liberty +pass } $out]] 2 "one Liberty per library corner"
 }
 
-# "" when texts A and B are the same but for numbers that differ by at most
-# 1e-5 of their size (Magic writes a netlist's parasitics in a different
-# order from run to run, which can move the sixth digit of a sum); else the
-# first difference.
-proc same_text {a b} {
-    set re {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
-    set ta [regexp -all -inline "$re|\[^-+0-9.\]+|." $a]
-    set tb [regexp -all -inline "$re|\[^-+0-9.\]+|." $b]
-    if {[llength $ta] != [llength $tb]} { return "[llength $ta] against [llength $tb] tokens" }
-    foreach x $ta y $tb {
-        if {$x eq $y} continue
-        if {[string is double -strict $x] && [string is double -strict $y] &&
-            abs($x - $y) <= 1e-5 * max(abs($x), abs($y))} continue
-        return "'$x' against '$y'"
-    }
-    return ""
-}
 
 # The committed views are the build's output (numbers to 1e-5, see
 # same_text): a change to a cell or to a writer that is not followed by

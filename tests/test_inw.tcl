@@ -13,30 +13,7 @@ set report [file join $::T(root) reports inw_sweep.md]
 set csv [file join $::T(root) reports inw_sweep.csv]
 set lvt sky130_fd_pr__nfet_01v8_lvt
 
-proc must_fail {body {code {}}} {
-    set c [catch {uplevel 1 $body} res opt]
-    if {$c != 1} { error "did not fail (returned {[string range $res 0 200]})" }
-    if {$code ne "" && [lrange [dict get $opt -errorcode] 0 1] ne $code} {
-        error "failed with error code {[dict get $opt -errorcode]}, want {$code}: $res"
-    }
-    return $res
-}
 
-# Numbers equal to 1e-5 of their size, all other text equal (as
-# test_build's same_text); returns "" or the first difference.
-proc same_text {a b} {
-    set re {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
-    set ta [regexp -all -inline "$re|\[^-+0-9.\]+|." $a]
-    set tb [regexp -all -inline "$re|\[^-+0-9.\]+|." $b]
-    if {[llength $ta] != [llength $tb]} { return "[llength $ta] against [llength $tb] tokens" }
-    foreach x $ta y $tb {
-        if {$x eq $y} continue
-        if {[string is double -strict $x] && [string is double -strict $y] &&
-            abs($x - $y) <= 1e-5 * max(abs($x), abs($y))} continue
-        return "'$x' against '$y'"
-    }
-    return ""
-}
 
 # --- least and greatest ---------------------------------------------------------
 test least_unequal_first_last_middle {

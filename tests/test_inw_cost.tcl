@@ -9,29 +9,6 @@ source [file join $::T(root) labs lab1 inw_cost.tcl]
 
 set report [file join $::T(root) reports inw_cost.md]
 
-proc must_fail {body {code {}}} {
-    set c [catch {uplevel 1 $body} res opt]
-    if {$c != 1} { error "did not fail (returned {[string range $res 0 200]})" }
-    if {$code ne "" && [lrange [dict get $opt -errorcode] 0 1] ne $code} {
-        error "failed with error code {[dict get $opt -errorcode]}, want {$code}: $res"
-    }
-    return $res
-}
-# Numbers equal to 1e-5 of their size, all other text equal (as
-# test_build's same_text); returns "" or the first difference.
-proc same_text {a b} {
-    set re {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
-    set ta [regexp -all -inline "$re|\[^-+0-9.\]+|." $a]
-    set tb [regexp -all -inline "$re|\[^-+0-9.\]+|." $b]
-    if {[llength $ta] != [llength $tb]} { return "[llength $ta] against [llength $tb] tokens" }
-    foreach x $ta y $tb {
-        if {$x eq $y} continue
-        if {[string is double -strict $x] && [string is double -strict $y] &&
-            abs($x - $y) <= 1e-5 * max(abs($x), abs($y))} continue
-        return "'$x' against '$y'"
-    }
-    return ""
-}
 
 test pfet_one_finger_up_to_1um_then_two {
     assert_eq [folis::inwcost::pfet 0.42] {0.84 1} "0.84 um"

@@ -13,16 +13,6 @@ source [file join $::T(root) labs lab1 pn_sweep.tcl]
 set ratios [folis::spec lab1_pn_ratios]
 set report [file join $::T(root) reports lab1_pn_sweep.md]
 
-# Runs BODY, which must fail; returns the message. code: the error code's
-# first two words it must carry ("" for any).
-proc must_fail {body {code {}}} {
-    set c [catch {uplevel 1 $body} res opt]
-    if {$c != 1} { error "did not fail (returned {[string range $res 0 200]})" }
-    if {$code ne "" && [lrange [dict get $opt -errorcode] 0 1] ne $code} {
-        error "failed with error code {[dict get $opt -errorcode]}, want {$code}: $res"
-    }
-    return $res
-}
 
 proc pdps {args} {
     set d {}

@@ -67,7 +67,7 @@ test check_refuses_a_missing_file {
     }
 }
 # Two builds of two cells: the second Liberty is made from both measures.
-# A measures file of the first replaced by hand afterwards (as an
+# A measures file of the first replaced afterwards (as an
 # interrupted publish would leave it) is refused, and so is a Liberty that
 # does not list a published measures file.
 test check_refuses_a_liberty_of_other_measures {

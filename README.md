@@ -77,7 +77,7 @@ started before exiting (130 or 143); an interrupted build publishes nothing.
 | `labs/` | a folder per lab: its handout and the reference figures its grader uses |
 | `block/` | the tiny block: RTL, SDC, and the OpenROAD, Magic and Netgen scripts |
 | `reports/` | short committed reports, each naming the command and corner that made it |
-| `tests/` | `run.tcl` (the runner), `lib.tcl` (the harness), `test_*.tcl`, `patches/` (planted faults applied to copies) |
+| `tests/` | `run.tcl` (the runner), `lib.tcl` (the harness), `test_*.tcl`, `patches/` (planted faults applied to copies), `cases/` (test inputs the project writes itself), `bench/` (the separate ngspice bench), `fixtures/` (files taken from elsewhere; none today) |
 | `spec/values.tcl` | the specification's values, copied unchanged |
 
 ## How a gate decides

@@ -1,6 +1,6 @@
 # Inputs of tests/test_unmet.tcl
 
-Written by hand for the unmet list's tests, not taken from a real build:
+Written for the unmet list's tests, not taken from a real build:
 
 - `build_inv_1_pass.results`, `build_fill_1_pass.results`: build results in
   the form `tclsh folis.tcl build` is to record (`build ID DATE`, then one
