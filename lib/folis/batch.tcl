@@ -109,12 +109,7 @@ proc folis::batch::out {k ch} {
     variable st
     dict append st($k) out [read $ch]
     if {![eof $ch]} return
-    fconfigure $ch -blocking 1
-    set status 0
-    if {[catch {close $ch} err opt]} {
-        set ec [dict get $opt -errorcode]
-        set status [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
-    }
+    set status [folis::close_status $ch]
     folis::children done {*}[dict get $st($k) pids]
     dict set st($k) status $status
     closed $k

@@ -74,12 +74,7 @@ proc folis::ngspice::collect {ch} {
     lassign $pj($ch) idx text ended pids to
     append text [read $ch]
     if {[eof $ch]} {
-        fconfigure $ch -blocking 1
-        set st 0
-        if {[catch {close $ch} err opt]} {
-            set ec [dict get $opt -errorcode]
-            set st [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
-        }
+        set st [folis::close_status $ch]
         set pj($ch) [list $idx $text $st $pids $to]
         set pj(done) 1
         return

@@ -70,13 +70,16 @@ proc folis::wait_pipe {ch} {
 proc folis::pipe_read {ch} {
     append ::folis::pipe_text($ch) [read $ch]
     if {![eof $ch]} return
+    set ::folis::pipe_done($ch) [close_status $ch]
+}
+
+# Closes a command pipe at its end; returns the exit status of its last
+# process (1 when it ended on a signal or the status cannot be read).
+proc folis::close_status {ch} {
     fconfigure $ch -blocking 1
-    set st 0
-    if {[catch {close $ch} err opt]} {
-        set ec [dict get $opt -errorcode]
-        set st [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
-    }
-    set ::folis::pipe_done($ch) $st
+    if {![catch {close $ch} err opt]} { return 0 }
+    set ec [dict get $opt -errorcode]
+    return [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
 }
 
 # --- Children and interrupts -------------------------------------------------
