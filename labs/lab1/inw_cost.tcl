@@ -209,24 +209,6 @@ proc folis::inwcost::read_log {text log corner keys title} {
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     lappend auto_path [file join [folis::inwcost::root] lib]
     package require folis
-    foreach {v d} {PDK_ROOT /opt/pdk PDK sky130A} {
-        if {![info exists ::env($v)] || $::env($v) eq ""} { set ::env($v) $d }
-    }
-    set why [folis::trap_interrupts]
-    if {$why ne ""} {
-        puts stderr "inw_cost: could not run: $why; without it an interrupt would leave ngspice running"
-        exit 2
-    }
-    if {[catch {folis::inwcost::main {*}$::argv} res opt]} {
-        set ec [lrange [dict get $opt -errorcode] 0 1]
-        if {$ec eq {FOLIS USAGE}} { puts stderr "inw_cost: $res"; exit 1 }
-        if {$ec eq {FOLIS CANNOTRUN}} {
-            puts stderr "inw_cost: could not run: $res"
-            puts stderr "inw_cost: no report written; fix the cause above (the logs are under \$FOLIS_RUN/inw_cost, default run/inw_cost) and run it again"
-            exit 2
-        }
-        puts stderr "inw_cost: $res"
-        exit 1
-    }
-    exit 0
+    folis::script_main inw_cost {folis::inwcost::main {*}$::argv} \
+        "no report written; fix the cause above (the logs are under \$FOLIS_RUN/inw_cost, default run/inw_cost) and run it again"
 }

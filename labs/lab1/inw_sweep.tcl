@@ -234,26 +234,6 @@ proc folis::inw::main {args} {
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     lappend auto_path [file join [folis::inw::root] lib]
     package require folis
-    # The kit's default, the same as the Makefile's and folis.tcl's.
-    foreach {v d} {PDK_ROOT /opt/pdk PDK sky130A} {
-        if {![info exists ::env($v)] || $::env($v) eq ""} { set ::env($v) $d }
-    }
-    # An interrupt ends the ngspice sessions this command started.
-    set why [folis::trap_interrupts]
-    if {$why ne ""} {
-        puts stderr "inw_sweep: could not run: $why; without it an interrupt would leave ngspice running"
-        exit 2
-    }
-    if {[catch {folis::inw::main {*}$::argv} res opt]} {
-        set ec [lrange [dict get $opt -errorcode] 0 1]
-        if {$ec eq {FOLIS USAGE}} { puts stderr "inw_sweep: $res"; exit 1 }
-        if {$ec eq {FOLIS CANNOTRUN}} {
-            puts stderr "inw_sweep: could not run: $res"
-            puts stderr "inw_sweep: no report written; fix the cause above (the logs are under \$FOLIS_RUN/inw_sweep, default run/inw_sweep) and run it again"
-            exit 2
-        }
-        puts stderr "inw_sweep: $res"
-        exit 1
-    }
-    exit 0
+    folis::script_main inw_sweep {folis::inw::main {*}$::argv} \
+        "no report written; fix the cause above (the logs are under \$FOLIS_RUN/inw_sweep, default run/inw_sweep) and run it again"
 }

@@ -579,10 +579,5 @@ proc folis::pnsweep::main {args} {
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     lappend auto_path [file join [folis::pnsweep::root] lib]
     package require folis
-    if {[catch {folis::pnsweep::main {*}$::argv} res opt]} {
-        if {[lrange [dict get $opt -errorcode] 0 1] eq {FOLIS USAGE}} { puts stderr "pn_sweep: $res"; exit 1 }
-        puts stderr "pn_sweep: [expr {[lrange [dict get $opt -errorcode] 0 1] eq {FOLIS CANNOTRUN} ? {could not run: } : {}}]$res"
-        exit [expr {[lrange [dict get $opt -errorcode] 0 1] eq {FOLIS CANNOTRUN} ? 2 : 1}]
-    }
-    exit 0
+    folis::script_main pn_sweep {folis::pnsweep::main {*}$::argv}
 }

@@ -200,3 +200,30 @@ proc folis::magic_view {script name magdir ext outdir} {
         FOLIS_CELL $name FOLIS_MAGDIR [file normalize $magdir] FOLIS_OUTDIR [file normalize $outdir]]
     return $f
 }
+
+# The top of a lab command script (labs/LAB/*.tcl run by tclsh): the kit's
+# default (as folis.tcl's and the Makefile's), the interrupt trap, then
+# BODY; a usage error exits 1, could-not-run 2 (with HINT, what to do next),
+# any other error 1. NAME prefixes its messages. Exits.
+proc folis::script_main {name body {hint ""}} {
+    foreach {v d} {PDK_ROOT /opt/pdk PDK sky130A} {
+        if {![info exists ::env($v)] || $::env($v) eq ""} { set ::env($v) $d }
+    }
+    set why [trap_interrupts]
+    if {$why ne ""} {
+        puts stderr "$name: could not run: $why; without it an interrupt would leave ngspice running"
+        exit 2
+    }
+    if {[catch {uplevel #0 $body} res opt]} {
+        set ec [lrange [dict get $opt -errorcode] 0 1]
+        if {$ec eq {FOLIS USAGE}} { puts stderr "$name: $res"; exit 1 }
+        if {$ec eq {FOLIS CANNOTRUN}} {
+            puts stderr "$name: could not run: $res"
+            if {$hint ne ""} { puts stderr "$name: $hint" }
+            exit 2
+        }
+        puts stderr "$name: $res"
+        exit 1
+    }
+    exit 0
+}
