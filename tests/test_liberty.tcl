@@ -470,6 +470,7 @@ test "check cannot run: an sta that prints no closing line" {
     set fake [folis::writefile [file join $d bin sta] "#!/bin/sh\necho OpenSTA\nexit 0\n"]
     file attributes $fake -permissions 0755
     file link -symbolic [file join $d bin yosys] [auto_execok yosys]
+    file link -symbolic [file join $d bin timeout] [auto_execok timeout]
     set r [check_in_child $ttlib [file join $d bin] $d]
     assert_eq [status_of $r] cannot-run "status ([dict get $r reason])"
     assert_match {liberty-sta did not finish} [dict get $r reason] reason

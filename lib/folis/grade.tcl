@@ -214,10 +214,10 @@ proc folis::grade::grade_cell {labd cell name dir cw logs refd} {
     }
     # DRC and LEF read the layout only.
     if {"DRC" in $checks} {
-        dict set r DRC [folis::step "DRC of $name" { folis::gate DRC { folis::drc::run $name $src [file join $cw drc] } }]
+        dict set r DRC [folis::step "\[grade\] DRC of $name" { folis::gate DRC { folis::drc::run $name $src [file join $cw drc] } }]
     }
     if {"LEF" in $checks} {
-        dict set r LEF [folis::step "LEF of $name" {
+        dict set r LEF [folis::step "\[grade\] LEF of $name" {
             folis::gate LEF {
                 set f [folis::lef::write $name $src [file join $cw lef]]
                 folis::lef::check $f $name $cell
@@ -229,7 +229,7 @@ proc folis::grade::grade_cell {labd cell name dir cw logs refd} {
     if {"LVS" ni $checks && [llength $sims] == 0} { return $r }
     set nets ""
     set exterr ""
-    folis::step "extraction of $name" {
+    folis::step "\[grade\] extraction of $name" {
         if {[catch {folis::extract::run $name $src [file join $cw ext]} nets]} {
             set exterr $nets
             set nets ""
@@ -241,7 +241,7 @@ proc folis::grade::grade_cell {labd cell name dir cw logs refd} {
         } elseif {$nets eq ""} {
             dict set r LVS [folis::result LVS cannot-run "extraction: $exterr"]
         } else {
-            dict set r LVS [folis::step "LVS of $name" {
+            dict set r LVS [folis::step "\[grade\] LVS of $name" {
                 folis::gate LVS { folis::lvs::run $name [dict get $nets lvs] [file join $src $name.cdl] [file join $cw lvs] }
             }]
         }
@@ -254,7 +254,7 @@ proc folis::grade::grade_cell {labd cell name dir cw logs refd} {
         set why "ngspice: extraction: $exterr"
     }
     if {$why eq ""} {
-        set entries [folis::step "swing and delay of $name: [llength [folis::corners swing]] ngspice sessions[expr {$logs ne "" ? " read from $logs" : ""}]" {
+        set entries [folis::step "\[grade\] swing and delay of $name: [llength [folis::corners swing]] ngspice sessions[expr {$logs ne "" ? " read from $logs" : ""}]" {
             sessions $name [dict get $nets c] $cw $logs
         }]
         if {[lindex $entries 0] eq "error"} {
