@@ -57,7 +57,7 @@ proc tests_of {root key} {
 }
 
 # The rows that an all-PASS run clears in today's tree (with test_inw.tcl).
-set ::U(proved) {cell_inv_1 cell_fill_1 lef_inv_1 lef_fill_1 lib_inv_1 verilog_inv_1
+set ::U(proved) {cell_inv_1 cell_fill_1 lef_inv_1 lef_fill_1 lib_inv_1 verilog_inv_1 verilog_fill_1
     liberty_tt_025C_0v45 liberty_ss_025C_0v45 lab_lab1 inw_sweep lab1_pn_sweep fault_3 fault_4 fault_5}
 
 # ---- the table -------------------------------------------------------------
@@ -124,7 +124,11 @@ test unmet_phase2_rows_4_libraries_4_blocks_sweeps_and_mc {
     assert_eq [lsort [lsearch -all -inline $k phase2_*]] [lsort [concat [lsearch -all -inline $k phase2_lib_*] \
         [lsearch -all -inline $k phase2_block_*] phase2_corners phase2_monte_carlo]] "phase 2: 4 + 4 + sweeps + Monte Carlo"
     foreach c [folis::spec_cells] {
-        foreach p {cell lef lib verilog} { assert {"${p}_$c" in $k} "row ${p}_$c" }
+        foreach p {cell lef verilog} { assert {"${p}_$c" in $k} "row ${p}_$c" }
+        # A Liberty row for every cell but those whose cell.tcl gives no
+        # output (fill_1: the kit's fill cells have no Liberty entry).
+        set phys [expr {$c eq "fill_1"}]
+        assert_eq [expr {"lib_$c" in $k}] [expr {!$phys}] "row lib_$c"
     }
     foreach x {liberty_tt_025C_0v45 liberty_ss_025C_0v45 lab_lab1 lab_lab5 fault_1 fault_2 fault_3 fault_4 fault_5
                inw_sweep kit_comparison lab1_pn_sweep checker8 block_repair} {
@@ -163,12 +167,24 @@ test unmet_finding_empty_par4_1_sources_keep_its_row {
 test unmet_finding_fill_1_verilog_needs_its_module_and_its_test {
     set root [fake_root verilog]
     write_results $root [all_pass $root]
-    assert_stays $root verilog_fill_1 {views/verilog/folis.v holds no module folis__fill_1; no test proves it yet}
-    assert_clears $root verilog_inv_1
-    # A comment naming the module is not a module.
     set v [file join $root views verilog folis.v]
-    folis::writefile $v "// module folis__fill_1 ();\n[folis::readfile $v]"
+    set with [folis::readfile $v]
+    assert_clears $root verilog_fill_1
+    assert_clears $root verilog_inv_1
+    # The finding: a folis.v with no fill_1 module kept the row clear. Its
+    # module taken out: the row stays although its tests passed.
+    set without [regsub -all {module folis__fill_1\M} $with {module folis__fill_x}]
+    assert {$without ne $with} "the committed folis.v holds a fill_1 module"
+    folis::writefile $v $without
+    assert_stays $root verilog_fill_1 {views/verilog/folis.v holds no module folis__fill_1}
+    # A comment naming the module is not a module.
+    folis::writefile $v "// module folis__fill_1 ();\n$without"
     assert_stays $root verilog_fill_1 {holds no module folis__fill_1}
+    # The module there but its test not passed: the row stays.
+    folis::writefile $v $with
+    write_results $root [lsearch -all -inline -not -glob [all_pass $root] "PASS test_verilog/fill_1:*"]
+    assert_stays $root verilog_fill_1 {not run in the last test run}
+    write_results $root [all_pass $root]
     # inv_1's module removed: its row stays although its tests passed.
     folis::writefile $v [regsub -all {module folis__inv_1} [folis::readfile $v] {module folis__inv_x}]
     assert_stays $root verilog_inv_1 {^views/verilog/folis.v holds no module folis__inv_1$}

@@ -19,6 +19,13 @@
 # Every row of the specification, cleared or not, as dicts: key sec what
 # wait (why it is not built, or "") tests (proving test keys) holds (a list
 # of {file regexp what}: what the file must hold) build (a cell, or "").
+proc folis::unmet::physical_only {root c} {
+    set dir [file join $root cells $c]
+    if {![file exists [file join $dir cell.tcl]]} { return 0 }
+    if {[catch {folis::cell_info $c $dir} info]} { return 0 }
+    return [expr {[llength [dict get $info outputs]] == 0}]
+}
+
 proc folis::unmet::table {{root ""}} {
     variable fixed
     variable proofs
@@ -34,7 +41,11 @@ proc folis::unmet::table {{root ""}} {
         foreach corner [folis::corners liberty] {
             lappend h [list views/lib/folis__$corner.lib "cell\\s*\\(\\s*\"?$n\"?\\s*\\)" "cell $n"]
         }
-        lappend out [row lib_$c §6 "Liberty view of $n at every library corner" "" $h]
+        # A cell without outputs (fill_1, described so by its cell.tcl) has
+        # no Liberty entry, as the kit's fill cells have none.
+        if {![physical_only $root $c]} {
+            lappend out [row lib_$c §6 "Liberty view of $n at every library corner" "" $h]
+        }
         lappend out [row verilog_$c §6 "Verilog view of $n" "" \
             [list [list views/verilog/folis.v "(?n)^\\s*module\\s+$n\\M" "module $n"]]]
     }

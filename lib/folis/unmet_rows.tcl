@@ -92,6 +92,11 @@ namespace eval folis::unmet {
             {test_verilog/iverilog: the model without power pins gives Y = !A with the Liberty's delays}
             {test_verilog/iverilog: the model with USE_POWER_PINS gives Y = !A, and x without VPWR}
         }
+        verilog_fill_1 {
+            test_build/build_fill_1_every_gate_passes
+            test_build/committed_views_equal_the_build
+            {test_verilog/fill_1: a module of its power and body pins only, compiled by iverilog with and without power pins}
+        }
         liberty_tt_025C_0v45 {
             test_build/build_inv_1_every_gate_passes
             test_build/committed_views_equal_the_build
