@@ -16,7 +16,7 @@ namespace eval folis::unmet {
     # {key} {section} {what} {why it is not built, printed while it stays}
     variable fixed {
         inw_sweep {§9} {inverse-narrow-width sweep (nfet_01v8, nfet_01v8_lvt, pfet_01v8; |VDS| 0.45 and 0.05 V, tt)}
-            {inv_1's Wn = 0.42 um is provisional until the sweep chooses it}
+            {}
         kit_comparison {§6} {each figure beside the nearest sky130_fd_sc_hd cell, extracted against extracted}
             {not built: the kit's inv_1 is not yet extracted and measured by the same bench}
         lab1_pn_sweep {§7} {Lab 1 P/N sweep of inv_1 (1/1 to 6/1) with PDP at FO4, 100 kHz, tt and ss}
@@ -39,6 +39,12 @@ namespace eval folis::unmet {
             {phase 2, not started}
         phase2_monte_carlo {§10} {phase 2: 100-run Monte Carlo delay lab for nand3_1 and nor3_1, seed 1}
             {phase 2, not started}
+        notes_rails {tool-facts} {"Tool facts on this machine", Found since the spine: a cut rail shows only in the row's nets of an extraction of li1 and the metals (magic/rails.tcl); a full extraction of a tapped row joins the cut VGND through the taps' substrate and VPWR through the nwell}
+            {a find for "Tool facts on this machine", a document this repository cannot change}
+        notes_netgen_tolerance {tool-facts} {"Tool facts on this machine", Netgen: the setup's 1 % on W and L is |a - b| over the mean of the two, so a CDL value 1.0 % below the layout's (1.005 %) fails while 1.0 % above (0.995 %) passes}
+            {a find for "Tool facts on this machine", a document this repository cannot change}
+        notes_opensta_inout {tool-facts} {"Tool facts on this machine", The block flow: OpenSTA counts inout top ports (VPWR, VGND) as endpoints and unannotated drivers whatever the SDC says; the timing netlist drops them (block/timing_netlist.tcl)}
+            {a find for "Tool facts on this machine", a document this repository cannot change}
     }
 
     # The gates a cell's build.results must hold, every line of it passing,
