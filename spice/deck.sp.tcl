@@ -8,7 +8,7 @@
 #     driving four inputs of the extracted folis__inv_1 (§6 load); for each
 #     input vector, `alter` then `op` gives VOL/VOH and, from the cell's own
 #     VPWR source, the leakage of that input state.
-#  F  FO4 (-full 1, first arc): ideal ramp -> inv_1 -> driver inv_1 (its
+#  F  FO4 (-full 1 or fo4, first arc): ideal ramp -> inv_1 -> driver inv_1 (its
 #     only load is the cell: §6, "the input driven by the library's own
 #     inv_1") -> the cell -> four inv_1 inputs. The first inv_1's input
 #     current from the ramp (a 0 V source in series) gives the inv_1 input
@@ -16,10 +16,11 @@
 #     loads (FO1..FO16 = 1..16 x Cinv).
 #  N  NLDM (-full 1, one bench per arc): an ideal ramp into the related pin,
 #     the other inputs at the values that make the output follow it, a lumped
-#     capacitor on the output, the cell's own VPWR source.
+#     capacitor on the output, the cell's own VPWR source. With -full fo4
+#     the bench is in the netlist too, idle (see "full" and "fo4" below).
 # The control section runs: one op per vector; a coarse FO4 transient (fixed
 # 20 us half periods, 10 ns step) that sets the FO4 windows and step; the FO4
-# transient; per arc two
+# transient (-full fo4 ends here); per arc two
 # transients at FO1 and FO16 with the FO4 slew and one at FO1 with a fast
 # input that set the slew index (from half the fastest output transition at
 # FO1 to the largest at FO16, geometric);
@@ -212,8 +213,15 @@ proc ::folis::spice::deck::energy_meas {pre tpre supply out k1 k2} {
     }
 }
 
+# full: the NLDM benches run (-full 1); fo4: the FO4 bench runs (-full 1 or
+# -full fo4). With -full fo4 the deck is the -full 1 deck up to the end of
+# its FO4 run: the same netlist (the NLDM bench stays in it, its source held
+# at 0 V) and the same control lines, so the DC levels and FO4 figures are
+# the same numbers; the slew-range and NLDM runs are left out.
 set full [dict get $p full]
-if {$full} {
+set fo4 [dict get $p fo4]
+if {$full && !$fo4} { error "deck: the NLDM benches need the FO4 bench (its Cinv and slew)" }
+if {$fo4} {
     set arcs [dict get $p arcs]
     # ---- F: FO4 bench on the first arc.
     set arc0 [lindex $arcs 0]
@@ -313,6 +321,8 @@ if {$full} {
     lappend c "let k_ftrh = m_f_t1 * m_f_t2 / (m_f_t1 + m_f_t2)"
     foreach v {fslew fest ftrh} { keep s_$v k_$v }
     lappend c "destroy all"
+}
+if {$full} {
 
     variable ::folis::spice::fanouts
     variable ::folis::spice::nslews

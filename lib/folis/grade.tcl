@@ -270,10 +270,15 @@ proc folis::grade::grade_cell {labd cell name dir cw logs refd} {
     return $r
 }
 
-# The sessions of NAME (C netlist NET), one per corner of §4 (full at the
-# library corners), loaded by the reference load cell (§6), two at once; or,
-# with LOGS, read from the logs there. Returns corner -> entry (judge.tcl),
-# or {error REASON} when no session could be prepared.
+# The sessions of NAME (C netlist NET), one per corner of §4, loaded by the
+# reference load cell (§6), two at once; or, with LOGS, read from the logs
+# there. At the library corners a session is -full fo4 (folis::spice::
+# characterise): the DC benches and the FO4 bench, which give every figure
+# the checks read (swing: DC levels; delay: folis::lab::arc_delays, the FO4
+# delays), with the numbers a -full 1 session gives (the build's, which
+# wrote the reference figures); the NLDM tables are not run. Elsewhere DC
+# only. Returns corner -> entry (judge.tcl), or {error REASON} when no
+# session could be prepared.
 proc folis::grade::sessions {name net cw logs} {
     variable sessions
     if {[catch {reference_load [file join [file dirname $cw] reference]} load]} {
@@ -281,7 +286,7 @@ proc folis::grade::sessions {name net cw logs} {
     }
     set joblist {}
     foreach corner [folis::corners swing] {
-        set full [expr {"liberty" in [folis::spec corners $corner use]}]
+        set full [expr {"liberty" in [folis::spec corners $corner use] ? "fo4" : 0}]
         if {[catch {folis::spice::prepare $name $net $corner [file join $cw sim $corner] -full $full -load $load} job]} {
             return [list error "ngspice: $corner: $job"]
         }

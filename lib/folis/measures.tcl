@@ -56,13 +56,22 @@ proc folis::spice::assemble {p raw log} {
     dict set m leakage $leak
     # Liberty's cell_leakage_power: the mean over the input states.
     dict set m cell_leakage [num [expr {$lsum / $k}]]
-    if {![dict get $p full]} {
+    if {![dict get $p fo4]} {
         dict set m pins $pins
+        return $m
+    }
+    set cinv [dict get $raw cinv]
+    if {![dict get $p full]} {
+        # -full fo4: the arcs without tables, the pins without capacitance.
+        dict set m pins $pins
+        dict set m arcs [lmap arc [dict get $p arcs] {
+            dict create related [dict get $arc related] pin [dict get $arc pin] sense [dict get $arc sense]
+        }]
+        dict set m fo4 [fo4_figures $m $raw $cinv]
         return $m
     }
     variable fanouts
     variable nslews
-    set cinv [dict get $raw cinv]
     set loads {}
     foreach f $fanouts { lappend loads [num [expr {$f * $cinv * 1e12}]] }
     set arcs {}
@@ -120,14 +129,21 @@ proc folis::spice::assemble {p raw log} {
     }
     dict set m pins $pins
     dict set m arcs $arcs
-    # FO4 figures (first arc, §6): energies in J from the DUT's VPWR.
+    dict set m fo4 [fo4_figures $m $raw $cinv]
+    return $m
+}
+
+# The FO4 figures (first arc, §6) of the raw SI measures RAW, with the DC
+# part of the measures dict M (cell_leakage) and CINV (F): the dict fo4.
+# Energies in J from the DUT's VPWR.
+proc folis::spice::fo4_figures {m raw cinv} {
     set dr [expr {[dict get $raw fo4.delay_rise] * 1e9}]
     set df [expr {[dict get $raw fo4.delay_fall] * 1e9}]
     set er [dict get $raw fo4.energy_rise]
     set ef [dict get $raw fo4.energy_fall]
     set leakw [expr {[dict get $m cell_leakage] * 1e-9}]
     set period [expr {1.0 / [folis::spec pdp_frequency_hz]}]
-    dict set m fo4 [dict create \
+    return [dict create \
         load [num [expr {[folis::spec load fanout] * $cinv * 1e12}]] \
         delay_rise [num $dr] delay_fall [num $df] delay [num [expr {($dr + $df) / 2}]] \
         transition_rise [num [expr {[dict get $raw fo4.transition_rise] * 1e9}]] \
@@ -137,7 +153,6 @@ proc folis::spice::assemble {p raw log} {
         ecycle [num [expr {($er + $ef + $leakw * $period) * 1e12}]] \
         pdp [num [expr {($er + $ef + $leakw * $period) / $period * ($dr + $df) / 2 * 1e-9 * 1e12}]] \
         cinv [num [expr {$cinv * 1e12}]]]
-    return $m
 }
 
 proc folis::spice::num {v} { return [format %.6g $v] }
@@ -165,7 +180,7 @@ proc folis::spice::deck_errors {} {
 }
 
 # The DC part of a log (swing and leakage of every vector): the measures of a
-# -full 0 session. Could-not-run when the log is not whole or not of this
+# -full 0 session (also of a -full 1 or fo4 deck). Could-not-run when the log is not whole or not of this
 # deck, when a DC key failed, or on a deck error line.
 proc folis::spice::dc_measures {p text log keys} {
     if {![dict exists $p title]} { error "$log: no deck title to read the log against" {} {FOLIS CANNOTRUN} }
@@ -186,5 +201,5 @@ proc folis::spice::dc_measures {p text log keys} {
         dict set raw $k [dict get $r meas $k]
     }
     if {$n == 0} { error "$log: the deck prints no DC measure (swing.*, leak.*)" {} {FOLIS CANNOTRUN} }
-    return [assemble [dict replace $p full 0] $raw $log]
+    return [assemble [dict replace $p full 0 fo4 0] $raw $log]
 }

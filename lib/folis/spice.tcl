@@ -30,8 +30,10 @@
 #   fo4 {load pF delay_rise ns delay_fall ns delay ns transition_rise ns
 #        transition_fall ns energy pJ (per transition) ecycle pJ (one
 #        100 kHz period) leakage nW pdp pJ (P_avg at 100 kHz x mean delay)}
-# Only cell..units, swing, pins (without capacitances) and leakage without
-# -full 1.
+# Only cell..units, swing, pins (without capacitances) and leakage with
+# -full 0. With -full fo4: those, cell_leakage, arcs with related pin sense
+# only (no tables), and fo4 (the same keys, and the same numbers, as -full 1
+# gives for the same cell and corner).
 
 package require sha256
 
@@ -179,7 +181,15 @@ proc folis::spice::arcs_of {info} {
 # ---------------------------------------------------------------- the session
 
 # Characterises NAME from NETLIST (the extracted C netlist) at CORNER into OUTDIR.
-# Options: -full 0|1 (NLDM tables, power, pin capacitance, FO4 figures),
+# Options: -full 0|1|fo4: 0, the DC benches only (swing, leakage);
+#                1, also the FO4 bench, the NLDM tables, power and pin
+#                capacitance (the build, for the Liberty writer);
+#                fo4, the DC benches and the FO4 bench only (the grader at
+#                the library corners reads the DC levels and the FO4
+#                delays): the deck is the -full 1 deck cut after its FO4
+#                run, its netlist the same (the NLDM bench stays in it,
+#                idle), so the DC levels and FO4 figures are the -full 1
+#                session's own numbers; no NLDM and no slew-range runs.
 #          -load NETLIST (the extracted folis__inv_1, the §6 load; default:
 #                NETLIST itself when NAME is folis__inv_1),
 #          -function {OUT EXPR ...}, -timeout seconds,
@@ -344,12 +354,20 @@ proc folis::spice::plan {name netlist corner args} {
     set load [file normalize $load]
     set info [cell_info $name $netlist [dict get $opts -function]]
     set linfo [cell_info $inv $load]
-    set full [expr {[dict get $opts -full] ? 1 : 0}]
-    set arcs [expr {$full ? [arcs_of $info] : {}}]
-    if {$full && [llength $arcs] == 0} { error "$name has no arc to characterise" {} {FOLIS CANNOTRUN} }
+    # full: the NLDM benches run; fo4: the FO4 bench runs (spice/deck.sp.tcl).
+    set fv [dict get $opts -full]
+    if {$fv eq "fo4"} {
+        set full 0; set fo4 1
+    } elseif {[string is boolean -strict $fv]} {
+        set full [expr {$fv ? 1 : 0}]; set fo4 $full
+    } else {
+        folis::usage_error "characterise: -full '$fv' is not 0, 1 or fo4"
+    }
+    set arcs [expr {$fo4 ? [arcs_of $info] : {}}]
+    if {$fo4 && [llength $arcs] == 0} { error "$name has no arc to characterise" {} {FOLIS CANNOTRUN} }
     set models [folis::pdkfile libs.tech combined sky130.lib.spice]
     return [dict create name $name netlist $netlist load $load inv $inv info $info linfo $linfo \
-        arcs $arcs full $full models $models process [dict get $cd process] \
+        arcs $arcs full $full fo4 $fo4 models $models process [dict get $cd process] \
         temp [dict get $cd temp] vdd [dict get $cd vdd] corner $corner steps [dict get $opts -steps] \
         timeout [dict get $opts -timeout]]
 }
