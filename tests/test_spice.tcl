@@ -76,7 +76,7 @@ test characterise_unknown_corner_is_usage {
 # The measures as text: one unit per quantity (leakage pW, capacitance fF,
 # energy fJ, time ns), on a measures dict made from a fixture.
 proc printable {} {
-    set m [folis::liberty::read_measures [file join $::T(root) tests fixtures measures folis__inv_1.tt_025C_0v45.tcl]]
+    set m [folis::liberty::read_measures [file join $::T(root) tests cases measures folis__inv_1.tt_025C_0v45.tcl]]
     dict set m fo4 {load 0.00356 delay_rise 75.9 delay_fall 60.1 delay 68 transition_rise 137.5 transition_fall 120
         energy 0.0005 ecycle 0.0011 leakage 0.05 pdp 1e-6 cinv 0.00089}
     return $m
