@@ -180,8 +180,9 @@ proc folis::spice::deck_errors {} {
 }
 
 # The DC part of a log (swing and leakage of every vector): the measures of a
-# -full 0 session (also of a -full 1 or fo4 deck). Could-not-run when the log is not whole or not of this
-# deck, when a DC key failed, or on a deck error line.
+# -full 0 session (also of a -full 1 or fo4 deck). Could-not-run when the
+# log is not whole or not of this deck, when a DC key failed, or on a deck
+# error line.
 proc folis::spice::dc_measures {p text log keys} {
     if {![dict exists $p title]} { error "$log: no deck title to read the log against" {} {FOLIS CANNOTRUN} }
     set r [folis::ngspice::parse $text $log $keys [dict get $p title]]
