@@ -116,8 +116,16 @@ shared with the characteriser) checks each figure and each Liberty entry type
 ## Speed
 
 `make benchmark` prints the wall time of `build inv_1` (every view, both
-library corners), `grade lab1` of the reference, and the tiny block. It is a
-benchmark, not a test.
+library corners), `grade lab1` of the reference and the tiny block, each
+pinned to two cores, then one grade and 8 folders graded with `-j 4` on all
+cores. It is a benchmark, not a test. One run (`make benchmark`, 2026-12-17,
+8-core machine, load 1.9 at its start): build inv_1 39.4 s, grade of the
+reference 18.2 s, block 6.9 s; one grade 19.2 s, 8 folders with `-j 4`
+57.6 s (3.00 x one grade: the 2.5 x target is a row of the unmet list).
+
+The grader runs its sessions at tt and ss in FO4-only form (`-full fo4`: the
+full deck cut after its FO4 run, no NLDM tables), which the delay judge
+needs; the build runs them in full.
 
 ## The unmet list
 
