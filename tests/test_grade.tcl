@@ -315,3 +315,22 @@ test cdl_comments_screened_for_substitution_only {
     set f [folis::writefile [file join $d bad.cdl] "* \[exec id\]\n$good"]
     assert {[folis::screen::cdl $f] ne ""} "comment with brackets refused"
 }
+
+# A removed contact (tests/patches/spice_inv_1_*_contact.patch): the cell
+# simulates but does not switch. Swing fails with its measured level, delay
+# fails as "does not switch" (never could-not-run: every check ran, exit 0),
+# LVS fails on the open node, and each line stays one line.
+foreach {tag patch} {
+    nfet_source spice_inv_1_nfet_source_contact
+    poly        spice_inv_1_poly_contact
+} {
+    test "grader_removed_${tag}_contact_does_not_switch" [list apply {{tag patch} {
+        lassign [grade [submission nosw_$tag $patch]] st out
+        assert_eq $st 0 "exit status: every check ran ($out)"
+        assert_lines $out {DRC pass LVS fail swing fail delay fail LEF pass}
+        assert_match {(?n)^swing +0/20 +fail +.*V[OH]L of Y is [0-9.]+ % of VDD} $out "swing names the level"
+        assert_match {(?n)^delay +0/20 +fail +.*does not switch} $out "delay says the cell does not switch"
+        assert {![regexp {could not run: (?!none)} $out]} "nothing could not run ($out)"
+        assert_eq [total_of $out] 35 "total: DRC and LEF only"
+    }} $tag $patch]
+}
