@@ -14,14 +14,15 @@ proc fake_root {tag} {
     file mkdir [file join $d tests]
     foreach x {cells views block labs} { file copy [file join $::T(root) $x] [file join $d $x] }
     foreach f [glob -directory [file join $::T(root) tests] test_*.tcl] { file copy $f [file join $d tests] }
-    # The §9 sweep's test file is being written elsewhere; a stand-in makes
-    # its rows provable here.
-    if {![file exists [file join $d tests test_inw.tcl]]} {
-        folis::writefile [file join $d tests test_inw.tcl] "# stand-in written by test_unmet.tcl\n"
-    }
     return $d
 }
 proc run_of {root} { return [file join [file dirname $root] run] }
+# A build record of CELL in ROOT's run folder; @SOURCES@ in TEXT becomes the
+# SHA-256 of ROOT's sources of CELL (a record of the sources as they are).
+proc write_build {root cell text} {
+    set text [string map [list @SOURCES@ [folis::sources_hash $cell $root]] $text]
+    folis::writefile [file join [run_of $root] cells $cell build.results] $text
+}
 
 # Every proving test key of the table as a PASS line (a case "one" for a
 # file/* key).
@@ -56,7 +57,7 @@ proc tests_of {root key} {
     error "no row $key"
 }
 
-# The rows that an all-PASS run clears in today's tree (with test_inw.tcl).
+# The rows that an all-PASS run clears in today's tree.
 set ::U(proved) {cell_inv_1 cell_fill_1 lef_inv_1 lef_fill_1 lib_inv_1 verilog_inv_1 verilog_fill_1
     liberty_tt_025C_0v45 liberty_ss_025C_0v45 lab_lab1 inw_sweep lab1_pn_sweep fault_3 fault_4 fault_5}
 
@@ -158,9 +159,7 @@ test unmet_finding_empty_par4_1_sources_keep_its_row {
     write_results $root [all_pass $root]
     # Even with a build record whose every line passes: the cell's
     # description is empty, so the gates its build needs are not known.
-    set br [file join [run_of $root] cells par4_1 build.results]
-    file mkdir [file dirname $br]
-    file copy [file join $::U(cases) build_inv_1_pass.results] $br
+    write_build $root par4_1 [folis::readfile [file join $::U(cases) build_inv_1_pass.results]]
     assert_stays $root cell_par4_1 {no test proves it yet; the build's gates are not known: .*cell.tcl has no 'cell'}
     foreach v {lef lib verilog} { assert_stays $root ${v}_par4_1 {no test proves it yet} }
 }
@@ -224,7 +223,7 @@ test unmet_fixed_rows_of_the_wrong_form_are_an_error {
 proc several_cases_problems {root staying} {
     set keys [tests_of $root fault_5]
     if {[llength $keys] < 3} { return [list "fault 5 has [llength $keys] proving cases, not several"] }
-    set others [lsearch -all -inline -not -regexp [all_pass $root] {^PASS test_(grade|gates)/}]
+    set others [lsearch -all -inline -not -regexp [all_pass $root] {^PASS test_(grade|gates|lvs)/}]
     set bad {}
     set try {apply {{root staying lines want pattern tag} {
         write_results $root $lines
@@ -378,9 +377,6 @@ test unmet_cli_without_results_lists_every_row_not_run {
 
 # ---- a cell's build record ---------------------------------------------------
 
-proc write_build {root cell text} {
-    folis::writefile [file join [run_of $root] cells $cell build.results] $text
-}
 test unmet_build_record_clears_the_cell_row_only_when_every_gate_passes {
     set root [fake_root build]
     write_results $root {}
@@ -408,13 +404,50 @@ test unmet_build_record_clears_the_cell_row_only_when_every_gate_passes {
     write_build $root inv_1 [folis::readfile [file join $::U(cases) build_fill_1_pass.results]]
     assert_stays $root cell_inv_1 {no line for sim, swing, liberty, Verilog, report}
     write_build $root inv_1 [join [lrange $lines 1 end] \n]
-    assert_stays $root cell_inv_1 {line 1 is not 'build ID DATE'}
+    assert_stays $root cell_inv_1 {line 1 is not 'build ID DATE sources SHA256'}
     write_build $root inv_1 ""
-    assert_stays $root cell_inv_1 {line 1 is not 'build ID DATE'}
+    assert_stays $root cell_inv_1 {line 1 is not 'build ID DATE sources SHA256'}
     write_build $root inv_1 [lindex $lines 0]
     assert_stays $root cell_inv_1 {no line for DRC}
     file delete [file join [run_of $root] cells inv_1 build.results]
     assert_stays $root cell_inv_1 {no build results}
+}
+# A build record is read only against the sources it was made from, and a
+# passing build does not clear a cell whose proving test failed (first or
+# last of them) or was a known miss.
+test unmet_build_record_of_other_sources_or_beside_a_failed_test_keeps_the_row {
+    set root [fake_root buildsrc]
+    write_results $root {}
+    write_build $root inv_1 [folis::readfile [file join $::U(cases) build_inv_1_pass.results]]
+    assert_clears $root cell_inv_1
+    set cdl [file join $root cells inv_1 folis__inv_1.cdl]
+    set keep [folis::readfile $cdl]
+    folis::writefile $cdl "$keep* one more comment line\n"
+    assert_stays $root cell_inv_1 {made from other sources than cells/inv_1 holds now}
+    folis::writefile $cdl $keep
+    assert_clears $root cell_inv_1
+    set proofs [dict get $folis::unmet::proofs cell_inv_1]
+    foreach k [list [lindex $proofs 0] [lindex $proofs end]] {
+        foreach st {FAIL MISS} {
+            set lines {}
+            foreach p $proofs {
+                lappend lines [expr {$p eq $k ? "$st $p: planted" : "PASS $p"}]
+            }
+            write_results $root $lines
+            assert_stays $root cell_inv_1 {its build passed, but a proving test did not}
+        }
+    }
+}
+# A row with a reason to wait (not built, not met) never clears, even when
+# tests that name it pass (both with and without the reason).
+test unmet_a_row_with_a_wait_reason_never_clears {
+    set root [fake_root wait]
+    set ctx [dict create state ok reason "" files {test_cli {{PASS help_prints_usage_and_exits_0}}} crashed {}]
+    set r [folis::unmet::row kit_comparison §6 "kit comparison" "not built: planted"]
+    dict set r tests {test_cli/help_prints_usage_and_exits_0}
+    assert_match {not built: planted} [folis::unmet::verdict $r $ctx $root [run_of $root]]
+    dict set r wait ""
+    assert_eq [folis::unmet::verdict $r $ctx $root [run_of $root]] "" "clears without the reason"
 }
 
 # ---- known misses ------------------------------------------------------------

@@ -48,11 +48,13 @@ proc folis::build::main {args} {
     return $worst
 }
 
-# The build's record, read by the unmet list: its id and date, then one line
-# per gate, "STATUS GATE: REASON" (reasons on one line). Written whole, then
-# renamed into place.
+# The build's record, read by the unmet list: its id, date and the SHA-256
+# of the cell's sources (folis::sources_hash), then one line per gate,
+# "STATUS GATE: REASON" (reasons on one line). Written whole, then renamed
+# into place.
 proc folis::build::record {file id results} {
-    set t "build $id [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%SZ -gmt 1]\n"
+    set cell [file tail [file dirname $file]]
+    set t "build $id [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%SZ -gmt 1] sources [folis::sources_hash $cell]\n"
     foreach r $results {
         set why [regsub -all {\s*\n\s*} [string trim [dict get $r reason]] { | }]
         append t "[dict get $r status] [dict get $r gate]: $why\n"

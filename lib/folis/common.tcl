@@ -252,3 +252,17 @@ proc folis::print_results {results {width 8}} {
     }
     return $worst
 }
+
+# A SHA-256 of a cell's sources (every file of cells/CELL under ROOT, by
+# name and content): a build's record names it, so that the record is read
+# only against the sources it was made from.
+proc folis::sources_hash {cell {root ""}} {
+    package require sha256
+    if {$root eq ""} { set root [root] }
+    set dir [file join $root cells $cell]
+    set t ""
+    foreach f [lsort [glob -nocomplain -types f -directory $dir *]] {
+        append t [file tail $f] \0 [readfile $f] \0
+    }
+    return [sha2::sha256 -hex $t]
+}

@@ -11,9 +11,12 @@
 #
 # A row clears only when the checks that prove it ran and passed, as the
 # recorded results say (unmet_rows.tcl names them): the last test run's
-# results, and for a cell row also the last build's results. A results file
-# that is missing or holds a line that cannot be read clears nothing. The
-# readers of both files are in unmet_results.tcl.
+# results, or for a cell row its last build's, passed in full on the cell's
+# sources as they are now, when none of the cell's proving tests failed in
+# the last run. A row with a reason to wait (not built, not met) never
+# clears. A results file that is missing or holds a line that cannot be
+# read clears nothing it alone would prove. The readers of both files are
+# in unmet_results.tcl.
 
 
 # Every row of the specification, cleared or not, as dicts: key sec what
@@ -54,7 +57,8 @@ proc folis::unmet::table {{root ""}} {
             [list [list views/lib/folis__$corner.lib "library\\s*\\(\\s*\"?folis__$corner\"?\\s*\\)" "library folis__$corner"]]]
     }
     dict for {lab cells} [folis::spec labs] {
-        set wait [expr {$lab in [folis::lab::built] ? "" : "not built"}]
+        # Built when its data (labs/LAB/lab.tcl, read by the one grader) is in ROOT.
+        set wait [expr {[file exists [file join $root labs $lab lab.tcl]] ? "" : "not built"}]
         lappend out [row lab_$lab §7 "$lab grader for [join $cells {, }]" $wait]
     }
     foreach {key sec what wait} $fixed {
@@ -117,10 +121,32 @@ proc folis::unmet::verdict {r ctx root run} {
     set t [tests_verdict $tests $ctx $root]
     set b "-"
     if {[dict get $r build] ne ""} { set b [build_verdict [dict get $r build] $root $run] }
-    if {$holds && (([llength $tests] && $t eq "") || $b eq "")} { return "" }
+    # A row with a reason to wait never clears. Its proving tests all passed
+    # clear it; for a cell, so does its last build, passed in full on the
+    # sources as they are, unless one of its proving tests failed or was a
+    # known miss in the last run.
+    set failed [tests_failed $tests $ctx]
+    if {[dict get $r wait] eq "" && $holds &&
+        (([llength $tests] && $t eq "") || ($b eq "" && [llength $failed] == 0))} { return "" }
+    if {$b eq "" && [llength $failed]} { lappend why "its build passed, but a proving test did not" }
     if {$t ne ""} { lappend why $t }
     if {$b ni {- ""}} { lappend why $b }
     return [join $why "; "]
+}
+
+# The proving tests of KEYS recorded as FAIL or MISS in the last run (a
+# file/* key: any case of that file).
+proc folis::unmet::tests_failed {keys ctx} {
+    if {[dict get $ctx state] ne "ok"} { return {} }
+    set out {}
+    foreach k $keys {
+        if {![regexp {^(test_[A-Za-z0-9_]+)/(.+)$} $k -> file name]} continue
+        if {[dict exists $ctx crashed $file]} { lappend out $k; continue }
+        foreach e [case_entries $ctx $file $name] {
+            if {[lindex $e 0] in {FAIL MISS}} { lappend out $k; break }
+        }
+    }
+    return $out
 }
 
 # "" when every case of KEYS passed in the last test run; else why not.
@@ -221,7 +247,7 @@ proc folis::unmet::main {args} {
     puts "Unmet list (Folis library specification, §11): [llength $rows] rows"
     set ctx [read_results [folis::rundir tests results.txt]]
     if {[dict get $ctx state] ne "ok"} {
-        puts "(the last test run's results were not read, so no row that a test proves is cleared: [dict get $ctx reason])"
+        puts "(the last test run's results were not read, so only a cell's own build record can clear a row: [dict get $ctx reason])"
     }
     foreach r $rows {
         lassign $r key what reason

@@ -8,8 +8,10 @@
 # error. Any other line (a blank one between them included) makes the whole
 # file unread: every row it would prove stays.
 #
-# build.results: first line `build ID DATE`, then one line per gate
-# `STATUS GATE: REASON`, STATUS one of pass, fail, cannot-run.
+# build.results: first line `build ID DATE sources SHA256` (the SHA-256 of
+# the cell's sources, folis::sources_hash), then one line per gate
+# `STATUS GATE: REASON`, STATUS one of pass, fail, cannot-run. A record of
+# other sources than the cell's today is not read.
 
 namespace eval folis::unmet {}
 
@@ -69,8 +71,11 @@ proc folis::unmet::build_verdict {cell root run} {
     if {![file exists $f]} { return "no build results $f (run `tclsh folis.tcl build $cell`)" }
     if {[catch {folis::readfile $f} text]} { return "build results not read: $text" }
     set lines [split [string trimright $text \n] \n]
-    if {![regexp {^build (\S+) (\S.*)$} [lindex $lines 0] -> id date]} {
-        return "build results $f: line 1 is not 'build ID DATE' ('[string range [lindex $lines 0] 0 80]')"
+    if {![regexp {^build (\S+) (\S+) sources ([0-9a-f]{64})$} [lindex $lines 0] -> id date sha]} {
+        return "build results $f: line 1 is not 'build ID DATE sources SHA256' ('[string range [lindex $lines 0] 0 80]'): rebuild the cell"
+    }
+    if {$sha ne [folis::sources_hash $cell $root]} {
+        return "build $id of $date ($f) was made from other sources than cells/$cell holds now: rebuild the cell"
     }
     set seen {}
     set bad {}

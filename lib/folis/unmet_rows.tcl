@@ -29,7 +29,7 @@ namespace eval folis::unmet {
             {}
         fault_4 {§8.4} {fault 4: a grader fed a truncated ngspice log lists the checks that read it as could-not-run}
             {}
-        fault_5 {§8.5} {fault 5: a device's W just past the LVS tolerance, and two .subckt ports swapped, caught by LVS alone}
+        fault_5 {§8.5} {fault 5: a device's W or L just past the LVS tolerance, and two .subckt ports swapped, caught by LVS alone}
             {}
         checker8 {§10} {the block checker8 (a[7:0], b[7:0] -> eq, gt, pa, pb) from Folis cells}
             {not built: needs nand/nor/xor/xnor cells; the tiny block of inv_1 stands in}
@@ -59,7 +59,8 @@ namespace eval folis::unmet {
 
     # The test cases that prove a row: {key} {test keys}. A row of the
     # specification with no entry here has no test that proves it yet and
-    # stays (a cell row may still clear by its build's results). Generated rows are cell_CELL, lef_CELL, lib_CELL, verilog_CELL,
+    # stays (a cell row may still clear by its build's results). Generated rows
+    # are cell_CELL, lef_CELL, lib_CELL, verilog_CELL,
     # liberty_CORNER, lab_LAB, phase2_lib_CORNER and phase2_block_CORNER
     # (unmet.tcl); a key here that names no row is an error.
     variable proofs {
@@ -133,6 +134,10 @@ namespace eval folis::unmet {
             test_grade/cdl_as_a_link_refused_unread
             test_grade/submission_folder_with_a_space_scores_100
             test_grade/cdl_comments_screened_for_substitution_only
+            test_grade/*
+            test_grade_batch/*
+            test_grade_judge/*
+            test_grade_book/*
         }
         inw_sweep {
             test_inw/*
@@ -159,6 +164,7 @@ namespace eval folis::unmet {
             test_gates/lvs_cdl_w_just_past_tolerance_fails
             test_gates/lvs_cdl_w_just_inside_tolerance_passes
             test_gates/lvs_cdl_ports_swapped_fails_lvs_alone
+            test_lvs/*
         }
     }
 }
