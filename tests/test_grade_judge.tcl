@@ -58,14 +58,20 @@ test partial_switching_leaves_delay_could_not_run {
     assert_match {tt_025C_0v45: FO4 .meas failed \(singular matrix\)} [dict get $v delay reason]
     assert_eq [status_of $v swing] pass swing
 }
-# Just past each limit the output does not switch (delay fails); just inside
-# it does (delay could not run).
+# An output that never crosses the delay's 50 % point does not switch
+# (delay fails); one that crosses it switches, so a failed FO4 measure is
+# could-not-run, even where the level misses the swing limits (20 % of VDD:
+# swing fails, delay could not run).
 test partial_levels_just_past_and_just_inside_the_limits {
     foreach {y0 y1 want} {
-        0.449   0.04505 fail
-        0.449   0.04495 cannot-run
-        0.40495 0.001   fail
-        0.40505 0.001   cannot-run
+        0.449   0.22505 fail
+        0.449   0.225   fail
+        0.449   0.22495 cannot-run
+        0.449   0.09    cannot-run
+        0.22495 0.001   fail
+        0.225   0.001   fail
+        0.22505 0.001   cannot-run
+        0.36    0.001   cannot-run
     } {
         set v [judge [list ss_025C_0v45 [partial ss_025C_0v45 $y0 $y1]]]
         assert_eq [status_of $v delay] $want "Y=$y0 for A=0, $y1 for A=1"

@@ -131,14 +131,19 @@ proc folis::build::cell {src stage} {
             }
             if {$cannot || ([llength $why] && [llength $partial] == 0)} { error [join $why "; "] {} {FOLIS CANNOTRUN} }
             if {[llength $partial]} {
-                # Every DC level was read: a cell whose output does not reach
-                # its levels does not switch (a fail, with its level);
-                # otherwise the failed transients could not run.
-                set sw [folis::spice::swing_verdict [concat $measures $partial]]
-                if {[dict get $sw status] eq "fail"} {
-                    folis::result sim fail "the output does not switch: [dict get $sw reason]; the transients failed: [join $why {; }]"
+                # Every DC level was read: an output that never crosses the
+                # delay's 50 % point does not switch (a fail, with its level,
+                # as the grader judges it); otherwise the failed transients
+                # could not run.
+                set stuck {}
+                foreach m $partial {
+                    set ns [folis::judge::not_switching $m]
+                    if {$ns ne ""} { lappend stuck "[dict get $m corner]: $ns" }
+                }
+                if {[llength $stuck]} {
+                    folis::result sim fail "the output does not switch: [join $stuck {; }]; the transients failed: [join $why {; }]"
                 } else {
-                    error "DC levels within the swing limits, but: [join $why {; }]" {} {FOLIS CANNOTRUN}
+                    error "the output crosses 50 % of VDD, but: [join $why {; }]" {} {FOLIS CANNOTRUN}
                 }
             } else {
                 folis::result sim pass "[llength $measures] ngspice sessions, $jobs at once: [join [lmap m $measures {dict get $m corner}] {, }]"
@@ -147,7 +152,7 @@ proc folis::build::cell {src stage} {
     }]
     lappend res $simres
     if {[llength $partial]} {
-        if {[dict get $simres status] eq "fail"} { lappend res [folis::spice::swing_verdict [concat $measures $partial]] }
+        lappend res [folis::spice::swing_verdict [concat $measures $partial]]
         return $res
     }
     if {[dict get $simres status] ne "pass"} {

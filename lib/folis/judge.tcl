@@ -105,12 +105,15 @@ proc folis::judge::delay {entries ref ratio} {
     return [folis::result delay pass $pass]
 }
 
-# The DC levels of one corner's measures M that fail the swing limits (§5.3),
-# as "VOL of Y 100 % of VDD for A=1" joined by "; ", or "" when the output
-# switches. Errors when the levels cannot be read.
+# The DC levels of one corner's measures M at which the output never
+# crosses the delay's measuring point (§6: 50 % of VDD), as "VOL of Y 100 %
+# of VDD for A=1" joined by "; ", or "" when the output does cross it (then
+# a failed FO4 measure is could-not-run, not a delay verdict; the swing
+# limits of §5.3 are the swing check's). Errors when the levels cannot be
+# read.
 proc folis::judge::not_switching {m} {
-    set volmax [folis::spec swing vol_max_frac]
-    set vohmin [folis::spec swing voh_min_frac]
+    set volmax [dict get [folis::spec delay_points] to]
+    set vohmin $volmax
     foreach k {vdd swing pins} {
         if {![dict exists $m $k]} { error "the measures have no $k" }
     }
@@ -126,9 +129,9 @@ proc folis::judge::not_switching {m} {
             if {![dict exists $m pins $o function]} { error "output $o has no function in the measures" }
             set pct [format %.4g [expr {100.0 * $v / $vdd}]]
             if {[folis::spice::eval_fn [dict get $m pins $o function] $vec] == 0} {
-                if {!($v <= $volmax * $vdd)} { lappend out "VOL of $o $pct % of VDD for $vname" }
+                if {!($v < $volmax * $vdd)} { lappend out "VOL of $o $pct % of VDD for $vname" }
             } else {
-                if {!($v >= $vohmin * $vdd)} { lappend out "VOH of $o $pct % of VDD for $vname" }
+                if {!($v > $vohmin * $vdd)} { lappend out "VOH of $o $pct % of VDD for $vname" }
             }
         }
     }
