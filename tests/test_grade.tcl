@@ -76,6 +76,13 @@ test screen_refuses_mag_with_code_or_foreign_gds {
     set f [file join $d notmag.mag]
     folis::writefile $f "hello\n"
     assert {[folis::screen::mag $f] ne ""} "a non-layout was accepted"
+    # The first line is read before anything else: a section header or a
+    # blank line there is not a Magic layout either.
+    foreach {tag first} {header "<< comment >>" blank ""} {
+        set f [file join $d first_$tag.mag]
+        folis::writefile $f "$first\n$good"
+        assert_match {line 1: not a Magic layout} [folis::screen::mag $f] "first line $tag"
+    }
 }
 test screen_refuses_log_with_control_lines {
     set d [scratch log]

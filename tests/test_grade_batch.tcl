@@ -163,11 +163,16 @@ proc folis_copy {args} {
     return [finish_grade [open "|[list [info nameofexecutable] $::folis_tcl {*}$args] 2>@1" r]]
 }
 test shared_work_folder_bug_is_caught {
+    # The unpatched copy of the package, run the same way, passes: the copy
+    # is whole, so what fails below is the planted bug.
+    set s0 [scratch sharedbug_control]
+    set plain [package_copy $s0]
+    with_copy $plain $s0 { both_from_logs [file join $s0 subs] }
     set s [scratch sharedbug]
     set copy [apply_patch grade_shared_work_folder.patch [package_copy $s] [file join $s pkg]]
     set code [catch {with_copy $copy $s { both_from_logs [file join $s subs] }} err]
     assert {$code == 1} "the shared work folder went unnoticed"
-    assert_match {one work folder for both|exit|total} $err "what caught it"
+    assert_match {one work folder for both} $err "what caught it"
 }
 
 # --- Several folders, -j 2 ---------------------------------------------------

@@ -116,8 +116,15 @@ proc folis::lab::arc_delays {m} {
     set out {}
     # The FO4 bench measures the first arc only: a cell of more arcs needs
     # each arc's own FO4 delay, which the characteriser does not give yet.
-    if {![dict exists $m arcs] || ![dict exists $m fo4]} {
-        error "[dict get $m cell] at [dict get $m corner]: the measures have no arcs or FO4 figures" {} {FOLIS CANNOTRUN}
+    foreach k {cell corner arcs fo4} {
+        if {![dict exists $m $k]} {
+            error "the session's measures have no '$k' (not a measures dict of folis::spice; grade again without -logs)" {} {FOLIS CANNOTRUN}
+        }
+    }
+    foreach k {delay_rise delay_fall} {
+        if {![dict exists $m fo4 $k]} {
+            error "[dict get $m cell] at [dict get $m corner]: the FO4 figures have no $k" {} {FOLIS CANNOTRUN}
+        }
     }
     if {[llength [dict get $m arcs]] != 1} {
         error "[dict get $m cell] has [llength [dict get $m arcs]] arcs; the delay check reads one FO4 delay per edge and handles one-arc cells only" {} {FOLIS CANNOTRUN}

@@ -30,14 +30,15 @@ proc folis::screen::mag {file} {
     foreach l [split [folis::readfile $file] \n] {
         incr n
         set where "[file tail $file] line $n"
+        # The first line is "magic", before anything else is read.
+        if {$n == 1} {
+            if {$l ne "magic"} { return "$where: not a Magic layout (its first line must be 'magic', not '[string range $l 0 40]')" }
+            continue
+        }
         if {$l eq ""} continue
         # Section headers are the only lines that hold '<' and '>'.
         if {[regexp {^<< [a-z0-9_]+ >>$} $l]} continue
         if {[unsafe_chars $l]} { return "$where holds a character that is refused (one of \[ \] \$ ` \\ ; | & < > \{ \}): $l" }
-        if {$n == 1} {
-            if {$l ne "magic"} { return "$where: not a Magic layout (first line '$l')" }
-            continue
-        }
         if {[regexp {^tech (\S+)$} $l -> t]} {
             if {$t ne "sky130A"} { return "$where: tech $t, not sky130A" }
             continue

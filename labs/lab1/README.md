@@ -65,7 +65,10 @@ flat, `LOGDIR/folis__inv_1.CORNER.log`, or as the grader writes them,
 folder can be given as it is); a corner with a log in both places could not
 run. Those logs are screened and parsed, never run, and each must be the log
 of this submission's own deck: its title carries a SHA-256 of the extracted
-netlist and the deck, so another layout's log is could-not-run. Swing reads
+netlist and the deck, so another layout's log is could-not-run. The title
+ties a log to a deck, not to a run: a log edited after ngspice wrote it, with
+its title kept, is read as it is, so `-logs` takes only logs the grader (or
+staff) wrote. Swing reads
 the four corners' logs, delay those of tt and ss; a log that is cut short or
 missing makes the checks that read it could-not-run. With several folders,
 LOGDIR holds one subfolder per submission, named as the submission folder's
