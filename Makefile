@@ -15,6 +15,7 @@ all: build block
 
 help:
 	@echo 'make            the main job: build inv_1 and fill_1 (every view), then the tiny block'
+	@echo 'make help       this list'
 	@echo 'make test       the tests (tests/run.tcl); ends with "N passed, N failed"'
 	@echo 'make build      build every cell of CELLS ($(CELLS)) into the run folder (run/)'
 	@echo 'make block      the tiny block through every check'

@@ -13,6 +13,7 @@ echo 'package require Tclx' | tclsh >/dev/null 2>&1 || apt_need+=(tclx8.4)
 command -v patch >/dev/null 2>&1 || apt_need+=(patch)
 command -v make >/dev/null 2>&1 || apt_need+=(make)
 command -v timeout >/dev/null 2>&1 || apt_need+=(coreutils)
+command -v pgrep >/dev/null 2>&1 && command -v ps >/dev/null 2>&1 || apt_need+=(procps)
 command -v magic >/dev/null 2>&1 || apt_need+=(magic)
 command -v netgen >/dev/null 2>&1 || apt_need+=(netgen-lvs)
 command -v ngspice >/dev/null 2>&1 || apt_need+=(ngspice)
@@ -24,7 +25,7 @@ if [ ${#apt_need[@]} -gt 0 ]; then
         echo "setup: apt-get install ${apt_need[*]} failed"; exit 1; }
 fi
 missing=()
-for t in tclsh patch make timeout magic netgen ngspice yosys iverilog openroad sta; do
+for t in tclsh patch make timeout ps pgrep magic netgen ngspice yosys iverilog openroad sta; do
     command -v "$t" >/dev/null 2>&1 || missing+=("$t")
 done
 : "${PDK_ROOT:=/opt/pdk}"; : "${PDK:=sky130A}"

@@ -128,8 +128,9 @@ test help_prints_usage_and_exits_0 {
 }
 test make_help_lists_the_targets {
     set out [exec make --no-print-directory -C $::T(root) help]
-    foreach t {make test build block unmet views lab1-sweep inw-sweep benchmark spec setup clean} {
-        assert_match "(?n)^make( $t)?\\M" $out "make help lists $t"
+    assert_match {(?n)^make {2,}\S} $out "make help lists the bare make"
+    foreach t {help test build block unmet views lab1-sweep inw-sweep benchmark spec setup clean} {
+        assert_match "(?n)^make [string map {- \\-} $t] " $out "make help lists $t"
     }
 }
 # A FOLIS_RUN that is a link into the sources is the sources: refused, and

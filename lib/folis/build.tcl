@@ -28,6 +28,7 @@ proc folis::build::main {args} {
     set cell [lindex $args 0]
     set src [folis::cell_sources $cell]
     set id [folis::publish::new_id $cell]
+    folis::publish::begin
     set out [folis::mkrundir cells $cell]
     set stage [file join $out stage]
     file delete -force $stage [file join $out build.results]
@@ -35,14 +36,22 @@ proc folis::build::main {args} {
     puts stderr "build $cell: build $id; work folder $out"
     set results [cell $src $stage]
     set worst [folis::print_results $results]
-    record [file join $out build.results] $id $results
+    set files {}
     if {$worst == 0} {
-        set files [folis::step "\[build $cell\] publish" { folis::publish::publish $id $cell $stage }]
-        puts "published [llength $files] views of build $id into [folis::rundir]:"
+        set pr [folis::step "\[build $cell\] publish" {
+            folis::gate publish {
+                set files [folis::publish::publish $id $cell $stage]
+                folis::result publish pass "[llength $files] views of build $id into [folis::rundir]"
+            }
+        }]
+        lappend results $pr
+        set worst [folis::print_results [list $pr]]
         foreach f $files { puts "  $f" }
     } else {
         puts "not published: a gate did not pass; the views of the last build that passed stay in [folis::rundir views]"
     }
+    # The record is written last: a build stopped before here leaves none.
+    record [file join $out build.results] $id $results
     puts "reports: DRC [file join $out drc], LVS [file join $out lvs], ngspice logs [file join $out sim], GDS [file join $out gds]"
     puts "results: [file join $out build.results]"
     return $worst
@@ -105,11 +114,20 @@ proc folis::build::cell {src stage} {
     if {[llength [dict get $info outputs]] == 0} { return $res }
 
     # One ngspice session per corner of §4, two at once.
+    # The §6 load: the library's inv_1, extracted into this build's own
+    # folder (never another build's).
     set inv [folis::cellname inv_1]
     set load [dict get $nets c]
     if {$name ne $inv} {
-        set isrc [folis::cell_sources inv_1]
-        set load [dict get [folis::extract::run $inv [dict get $isrc dir] [folis::mkrundir cells inv_1 ext]] c]
+        set lr [folis::gate load {
+            set isrc [folis::cell_sources inv_1]
+            set load [dict get [folis::extract::run $inv [dict get $isrc dir] [file join $out load_inv_1]] c]
+            folis::result load pass "the load $inv extracted into [file join $out load_inv_1]"
+        }]
+        if {[dict get $lr status] ne "pass"} {
+            lappend res $lr
+            return $res
+        }
     }
     set joblist {}
     foreach corner [folis::corners swing] {
@@ -129,7 +147,7 @@ proc folis::build::cell {src stage} {
                     default { set cannot 1; lappend why "$corner: [lindex $r end]" }
                 }
             }
-            if {$cannot || ([llength $why] && [llength $partial] == 0)} { error [join $why "; "] {} {FOLIS CANNOTRUN} }
+            if {$cannot} { error [join $why "; "] {} {FOLIS CANNOTRUN} }
             if {[llength $partial]} {
                 # Every DC level was read: an output that never crosses the
                 # delay's 50 % point does not switch (a fail, with its level,

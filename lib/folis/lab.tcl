@@ -151,7 +151,7 @@ proc folis::lab::write_reference {cell name by {stage ""}} {
         set pub [folis::rundir labs $lab reference.tcl]
         set f [expr {$stage eq "" ? $pub : [file join $stage labs $lab reference.tcl]}]
         set ref {}
-        if {[file exists $pub]} { set ref [reference_file $pub] }
+        if {[file exists $pub]} { set ref [reference_file [folis::publish::read_published $pub]] }
         foreach corner [folis::corners liberty] {
             if {![dict exists $by $corner]} { error "write_reference: no measures of $name at $corner" {} {FOLIS CANNOTRUN} }
             dict set ref $name $corner [arc_delays [dict get $by $corner]]

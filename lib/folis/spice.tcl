@@ -274,13 +274,6 @@ proc folis::spice::canon {file} {
     return [join [lsort $out] \n]
 }
 
-# Reads a finished session's log text; writes and returns the measures.
-proc folis::spice::finish {job text} {
-    set m [read_log [dict get $job p] $text [dict get $job log] [dict get $job keys]]
-    write_measures [dict get $job mfile] $m
-    return $m
-}
-
 # What a finished session's log TEXT gives, one of
 #   {ok MEASURES}              every measure read (measures.tcl written);
 #   {partial MEASURES REASON}  the log is whole and of this deck, and every DC

@@ -11,7 +11,7 @@ proc folis::tool {name} {
     unset -nocomplain ::auto_execs($name)
     set p [auto_execok $name]
     if {$p eq ""} {
-        error "tool '$name' is not on PATH" {} {FOLIS CANNOTRUN}
+        error "tool '$name' is not on PATH: install it or put its folder on PATH (`make setup` installs what Debian carries)" {} {FOLIS CANNOTRUN}
     }
     return [lindex $p 0]
 }

@@ -53,8 +53,8 @@ namespace eval folis::unmet {
     # for the build to clear the cell's row: by whether the cell has outputs
     # (cells/CELL/cell.tcl). A fill cell's build stops after GDS.
     variable build_gates {
-        outputs {DRC extract LVS LEF GDS sim swing liberty Verilog report}
-        none    {DRC extract LVS LEF GDS}
+        outputs {DRC extract LVS LEF GDS sim swing liberty Verilog report publish}
+        none    {DRC extract LVS LEF GDS publish}
     }
 
     # The test cases that prove a row: {key} {test keys}. A row of the
