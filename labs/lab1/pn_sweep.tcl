@@ -292,34 +292,6 @@ proc folis::pnsweep::swing_ok {vol voh} {
     return [expr {$vol <= 100.0 * [dict get $s vol_max_frac] && $voh >= 100.0 * [dict get $s voh_min_frac]}]
 }
 
-# Runs the decks, at most two ngspice processes at once. jobs: list of
-# {process deckfile logfile}. Returns dict process -> log text.
-proc folis::pnsweep::run_sessions {jobs} {
-    set ng [folis::tool ngspice]
-    set to [auto_execok timeout]
-    set pre {}
-    if {$to ne ""} { set pre [list {*}$to -k 10 600] }
-    set out {}
-    while {[llength $jobs]} {
-        set batch [lrange $jobs 0 1]
-        set jobs [lrange $jobs 2 end]
-        set chans {}
-        foreach j $batch {
-            lassign $j p deck log
-            file delete -force $log
-            lappend chans $p $log [open "|[list {*}$pre $ng -b $deck < /dev/null 2>@1]" r]
-        }
-        foreach {p log ch} $chans {
-            set text [read $ch]
-            # ngspice's exit status is not a verdict: the log is read.
-            catch {close $ch}
-            folis::writefile $log $text
-            dict set out $p [folis::readfile $log]
-        }
-    }
-    return $out
-}
-
 # The least and the greatest of a list of numbers, as {min max}.
 proc folis::pnsweep::range_of {values} {
     if {[llength $values] == 0} { error "range of no value" {} {FOLIS CANNOTRUN} }
@@ -555,7 +527,15 @@ proc folis::pnsweep::main {args} {
         lappend jobs [list $p $deck [file join $out $c.ngspice.log]]
     }
     puts "pn_sweep: ngspice on [llength $jobs] corners (two at a time), decks and logs in $out"
-    set logs [run_sessions $jobs]
+    # The one session runner (folis::ngspice::run): two at a time, one
+    # thread each, under `timeout`, ended on an interrupt.
+    set logs {}
+    set runs [lmap j $jobs {dict create deck [lindex $j 1] log [lindex $j 2]}]
+    foreach j $jobs r [folis::ngspice::run $runs 2] {
+        lassign $r st text
+        if {$st ne "ok"} { error "[lindex $j 2]: $text" {} {FOLIS CANNOTRUN} }
+        dict set logs [lindex $j 0] $text
+    }
     set res {}
     foreach c $corners {
         lassign [dict get $kinds $c] p tran cd

@@ -1,6 +1,8 @@
 # ngspice.tcl -- the one ngspice session runner and the one log reader. The
-# characteriser (spice.tcl), the lab sweeps and the inverse-narrow-width
-# sweep run their decks through `run` and read their logs with `parse`.
+# characteriser (spice.tcl) and the inverse-narrow-width sweep run their
+# decks through `run` and read their logs with `parse`; Lab 1's P/N sweep
+# runs through `run` and still reads its own four-field measure lines
+# (labs/lab1/pn_sweep.tcl).
 #
 # A deck prints each measure on a line of its own,
 #     FOLIS-MEAS <key> <value in SI units>
