@@ -155,3 +155,100 @@ test extract_net_missing_from_one_netlist_fails_and_rest_judged {
     assert_match {net VPB is in one netlist only \(not in R\+C\)} [dict get $r reason]
     assert_match {net Y: to VNB} [dict get $r reason]
 }
+
+# --- what each netlist must hold -------------------------------------------
+# Two empty files, or two .subckt lines with nothing inside: no capacitor to
+# compare, could-not-run naming the C netlist (both passed before).
+test extract_empty_netlists_cannot_run {
+    set d [scratch empty]
+    foreach {tag text} [list empty "" bare ".subckt folis__inv_1 A VGND VNB VPB VPWR Y\n.ends\n"] {
+        set c  [folis::writefile [file join $d $tag.c.spice] $text]
+        set rc [folis::writefile [file join $d $tag.rc.spice] $text]
+        set r [folis::extract::compare $c $rc]
+        status_is $r cannot-run
+        assert_match [expr {$tag eq "empty" ? "$tag\\.c\\.spice holds 0 \\.subckt lines" : "$tag\\.c\\.spice holds no capacitor"}] [dict get $r reason] "$tag: the file named"
+    }
+    # The C netlist with every C line removed, the R+C netlist the
+    # reference's: could-not-run naming the C netlist; and the other way.
+    set noc [folis::writefile [file join $d noc.spice] [regsub -all -line {^C.*\n} [folis::readfile $::cfile] {}]]
+    set r [folis::extract::compare $noc $::rcfile]
+    status_is $r cannot-run
+    assert_match {noc\.spice holds no capacitor} [dict get $r reason]
+    set noc [folis::writefile [file join $d rcnoc.spice] [regsub -all -line {^C.*\n} [folis::readfile $::rcfile] {}]]
+    set r [folis::extract::compare $::cfile $noc]
+    status_is $r cannot-run
+    assert_match {rcnoc\.spice holds no capacitor} [dict get $r reason]
+}
+# The R+C netlist of inv_1 (a cell with devices) with every R line deleted
+# is could-not-run naming it (it passed as "largest R 0 Ohm"); with one R
+# line left it passes and counts it.
+test extract_rc_without_resistors_cannot_run {
+    set d [scratch nor]
+    set t [folis::readfile $::rcfile]
+    set lines [split $t \n]
+    set ris [lsearch -all -regexp $lines {^R}]
+    assert {[llength $ris] >= 2} "R lines in the R+C netlist"
+    set nor [folis::writefile [file join $d nor.spice] [regsub -all -line {^R.*\n} $t {}]]
+    set r [folis::extract::compare $::cfile $nor]
+    status_is $r cannot-run
+    assert_match {nor\.spice holds 2 devices and no resistor} [dict get $r reason]
+    set keep [lindex $ris 0]
+    set out {}
+    set out {}
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        if {$i in $ris && $i != $keep} continue
+        lappend out [lindex $lines $i]
+    }
+    set r [folis::extract::compare $::cfile [folis::writefile [file join $d one.spice] [join $out \n]]]
+    status_is $r pass
+    assert_match {2 devices, 1 resistors, largest} [dict get $r reason]
+}
+# A cell without devices (fill_1's form): C lines, no X and no R line in
+# either netlist, passes; the pass says there is no resistor.
+test extract_no_devices_no_resistors_passes {
+    set d [scratch fill]
+    set head ".subckt folis__fill_1 VGND VNB VPB VPWR\n"
+    set c  [folis::writefile [file join $d c.spice]  "${head}C0 VPB VPWR 0.02603f\nC1 VGND VPWR 0.01271f\nC2 VGND VNB 0.11075f\nC3 VPWR VNB 0.09309f\nC4 VPB VNB 0.16178f\n.ends\n"]
+    set rc [folis::writefile [file join $d rc.spice] "${head}C0 VGND VPWR 0.01271f\nC1 VPWR VPB 0.02603f\nC3 VGND VNB 0.12346f\nC4 VPWR VNB 0.13183f\nC5 VPB VNB 0.18781f\n.ends\n"]
+    set r [folis::extract::compare $c $rc]
+    status_is $r pass
+    assert_match {0 devices, no resistor} [dict get $r reason]
+}
+# --- every port judged ------------------------------------------------------
+# fill_1's form with a port A on both .subckt lines and no capacitor on A in
+# either netlist: fails, naming port A alone (the other nets pass). Before,
+# a net absent from both netlists was never looked at.
+test extract_port_without_caps_in_either_fails {
+    set d [scratch noport]
+    set head ".subckt folis__fill_1 VGND VNB VPB VPWR A\n"
+    set c  [folis::writefile [file join $d c.spice]  "${head}C0 VPB VPWR 0.02603f\nC1 VGND VPWR 0.01271f\nC2 VGND VNB 0.11075f\nC3 VPWR VNB 0.09309f\nC4 VPB VNB 0.16178f\n.ends\n"]
+    set rc [folis::writefile [file join $d rc.spice] "${head}C0 VGND VPWR 0.01271f\nC1 VPWR VPB 0.02603f\nC3 VGND VNB 0.12346f\nC4 VPWR VNB 0.13183f\nC5 VPB VNB 0.18781f\n.ends\n"]
+    set r [folis::extract::compare $c $rc]
+    status_is $r fail
+    assert_match {port A has no capacitor in either netlist} [dict get $r reason]
+    foreach p {VGND VPWR VPB} { assert {![string match "* $p*" [dict get $r reason]]} "$p not named: [dict get $r reason]" }
+}
+# The .subckt ports of the two netlists differ (Y dropped from the R+C
+# netlist's line, or two ports swapped): fails, naming both lists.
+test extract_subckt_ports_differ_fails {
+    set d [scratch ports]
+    set t [folis::readfile $::rcfile]
+    assert {[regexp -line {^\.subckt folis__inv_1 A VGND VNB VPB VPWR Y$} $t]} "the R+C netlist's .subckt line"
+    foreach {tag line} {drop "A VGND VNB VPB VPWR" swap "Y VGND VNB VPB VPWR A"} {
+        set f [folis::writefile [file join $d $tag.spice] [regsub -line {^(\.subckt folis__inv_1) .*$} $t "\\1 $line"]]
+        set r [folis::extract::compare $::cfile $f]
+        status_is $r fail
+        assert_match {the \.subckt ports differ} [dict get $r reason] $tag
+    }
+    # The same ports over a '+' line read as the same list: passes.
+    set f [folis::writefile [file join $d plus.spice] [regsub -line {^(\.subckt folis__inv_1) .*$} $t "\\1 A VGND VNB\n+ VPB VPWR Y"]]
+    status_is [folis::extract::compare $::cfile $f] pass
+}
+# Two .subckt lines in one netlist: could-not-run, naming it.
+test extract_two_subckts_cannot_run {
+    set d [scratch twosub]
+    set f [folis::writefile [file join $d two.spice] "[folis::readfile $::rcfile]\n.subckt other a b\nC0 a b 1f\n.ends\n"]
+    set r [folis::extract::compare $::cfile $f]
+    status_is $r cannot-run
+    assert_match {two\.spice holds 2 \.subckt lines} [dict get $r reason]
+}

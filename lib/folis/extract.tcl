@@ -63,14 +63,21 @@ proc folis::extract::number {text} {
 
 # The capacitance of each net of a C or R+C netlist, split into the part to
 # SUBSTRATE and the part to other nets (couplings), in fF: dict NET {sub fF
-# coup fF}. A node NET.tN or NET.nN belongs to NET. Also returns the largest
-# resistor (Ohm) under the key {} {rmax R}. Every R and C line must read as
-# NAME NODE NODE VALUE with an optional "$ comment" (VALUE with or without a
-# scale suffix, see number), and may not be continued on a "+" line; any
-# other R or C line is could-not-run, naming the file and the line.
+# coup fF}. A node NET.tN or NET.nN belongs to NET. Under the key {} it also
+# returns what the compare judges beside the nets: rmax (the largest
+# resistor, Ohm), nc, nr and nx (how many C, R and X lines) and ports (the
+# ports of the one .subckt line, which may go on over "+" lines). Every R and
+# C line must read as NAME NODE NODE VALUE with an optional "$ comment"
+# (VALUE with or without a scale suffix, see number), and may not be
+# continued on a "+" line; any other R or C line, and a file with no
+# .subckt line or more than one, is could-not-run, naming the file (and the
+# line).
 proc folis::extract::cap_split {file substrate} {
     set d {}
     set rmax 0.0
+    set count [dict create C 0 R 0 X 0]
+    set ports {}
+    set nsub 0
     set n 0
     set last ""
     foreach l [split [folis::readfile $file] \n] {
@@ -81,8 +88,20 @@ proc folis::extract::cap_split {file substrate} {
             error "$file line $n: the $last line above is continued on a '+' line, which the extraction compare does not read: $t" \
                 {} {FOLIS CANNOTRUN}
         }
+        if {$kind eq "+" && $last eq "S"} {
+            lappend ports {*}[regexp -inline -all {\S+} [string range $t 1 end]]
+            continue
+        }
         if {$kind ne "+"} { set last $kind }
+        if {[regexp -nocase {^\.subckt\s+\S+(.*)$} $t -> rest]} {
+            incr nsub
+            set last S
+            lappend ports {*}[regexp -inline -all {\S+} $rest]
+            continue
+        }
+        if {$kind eq "X"} { dict incr count X }
         if {$kind ni {R C}} continue
+        dict incr count $kind
         # A trailing "$ comment" (ext2spice marks floating nodes so).
         regsub {\s+\$.*$} $t {} t
         set f [regexp -inline -all {\S+} $t]
@@ -104,7 +123,12 @@ proc folis::extract::cap_split {file substrate} {
             dict set d $n1 $k [expr {[dict get $d $n1 $k] + $v}]
         }
     }
-    dict set d {} rmax $rmax
+    if {$nsub != 1} {
+        error "$file holds $nsub .subckt lines, not one: the extraction compare reads the netlist of one flat cell" \
+            {} {FOLIS CANNOTRUN}
+    }
+    dict set d {} [dict create rmax $rmax nc [dict get $count C] nr [dict get $count R] \
+        nx [dict get $count X] ports $ports]
     return $d
 }
 
@@ -115,8 +139,12 @@ proc folis::extract::cap_tolerance {total} { return [expr {0.01 * $total + 0.000
 # before trusting either). They must hold the same couplings on each net and,
 # to the substrate (VNB), R+C = C + that net's couplings: the one known
 # difference (see the head of this file), within cap_tolerance (on inv_1
-# the largest other difference is VGND's 0.0016 fF, 0.4 %). Returns a
-# gate result; any other difference fails.
+# the largest other difference is VGND's 0.0016 fF, 0.4 %). Both must hold
+# the same .subckt ports and devices, and every port but the substrate must
+# have a capacitor in them. A netlist without a C line, or an R+C netlist
+# without an R line for a cell with devices, is could-not-run (a fill cell
+# has no device and no resistor). Returns a gate result; any other
+# difference fails.
 proc folis::extract::compare {cfile rcfile {substrate VNB}} {
     folis::gate extract {
         foreach v {c r} f [list $cfile $rcfile] {
@@ -125,8 +153,37 @@ proc folis::extract::compare {cfile rcfile {substrate VNB}} {
                     {} {FOLIS CANNOTRUN}
             }
         }
+        # What each netlist must hold before its nets are compared: a C
+        # line in each (a netlist without one has nothing to compare), and
+        # for a cell with devices an R line in the R+C netlist (without one
+        # the R+C netlist is not what extresist writes).
+        set ndev [expr {max([dict get $c {} nx], [dict get $r {} nx])}]
+        foreach {w x f} [list C $c $cfile R+C $r $rcfile] {
+            if {[dict get $x {} nc] == 0} {
+                error "$f holds no capacitor (no C line): the $w netlist has nothing to compare. Extract the cell again (tclsh folis.tcl build CELL) and read Magic's log beside it" \
+                    {} {FOLIS CANNOTRUN}
+            }
+        }
+        if {$ndev > 0 && [dict get $r {} nr] == 0} {
+            error "$rcfile holds $ndev devices and no resistor (no R line): it is not an R+C netlist. Extract the cell again (tclsh folis.tcl build CELL) and read Magic's log beside it" \
+                {} {FOLIS CANNOTRUN}
+        }
         set bad {}
         set parts {}
+        if {[dict get $c {} ports] ne [dict get $r {} ports]} {
+            lappend bad "the .subckt ports differ: {[dict get $c {} ports]} (C) against {[dict get $r {} ports]} (R+C)"
+        }
+        if {[dict get $c {} nx] != [dict get $r {} nx]} {
+            lappend bad "[dict get $c {} nx] devices in the C netlist against [dict get $r {} nx] in the R+C netlist"
+        }
+        # Every port but the substrate is a net of both netlists: a pin with
+        # no capacitor in either would otherwise never be judged.
+        foreach p [lsort -unique [concat [dict get $c {} ports] [dict get $r {} ports]]] {
+            if {$p eq $substrate} continue
+            if {![dict exists $c $p] && ![dict exists $r $p]} {
+                lappend bad "port $p has no capacitor in either netlist"
+            }
+        }
         set nets [lsort -unique [concat [dict keys $c] [dict keys $r]]]
         foreach n $nets {
             if {$n eq ""} continue
@@ -150,8 +207,10 @@ proc folis::extract::compare {cfile rcfile {substrate VNB}} {
         if {[llength $bad]} {
             folis::result extract fail "the C and R+C netlists differ beyond extresist's duplicated couplings: [join $bad {; }]"
         } else {
-            folis::result extract pass [format "C netlist, fF to %s + couplings per net: %s; R+C the same plus the couplings again to %s (extresist), largest R %.0f Ohm" \
-                $substrate [join $parts {, }] $substrate [dict get $r {} rmax]]
+            set rs [expr {[dict get $r {} nr] == 0 ? "no resistor (no devices)" :
+                [format "%d resistors, largest %.0f Ohm" [dict get $r {} nr] [dict get $r {} rmax]]}]
+            folis::result extract pass [format "C netlist, fF to %s + couplings per net: %s; R+C the same plus the couplings again to %s (extresist); %d devices, %s" \
+                $substrate [join $parts {, }] $substrate $ndev $rs]
         }
     }
 }
