@@ -62,8 +62,9 @@ test lef_reference_passes_with_its_labels {
 }
 # Without a .mag folder: the folder lef::write wrote the LEF from (the
 # grader's and the build's call form, folis::lef::check FILE NAME CELL);
-# for a LEF it did not write, the .mag beside cell.tcl (DESCDIR), else the
-# cell's own folder.
+# for a LEF it did not write, the .mag beside cell.tcl (DESCDIR); with
+# neither, could-not-run: the LEF written from the label-on-poly copy is
+# never judged against the repository's cells/inv_1 (where it passed).
 test lef_call_forms_read_the_right_mag {
     set d [variant lef_label_a_on_poly]
     set f [folis::lef::write $name $d [file join $d out]]
@@ -77,8 +78,8 @@ test lef_call_forms_read_the_right_mag {
     set g [file join $d copy.lef]
     file copy -force $f $g
     set r [folis::lef::check $g $name inv_1]
-    status_is $r pass
-    assert_eq [dict get $r mag] [file join $::T(root) cells inv_1 $name.mag]
+    status_is $r cannot-run
+    assert_match {copy\.lef was not written by the LEF step .* Give the \.mag folder} [dict get $r reason]
     set r [folis::lef::check $g $name inv_1 $d]
     status_is $r fail
     assert_eq [dict get $r mag] [file join $d $name.mag]
@@ -128,14 +129,44 @@ test lef_label_layer_names_and_wells {
     status_is $r fail
     assert_match {port label B is not a pin} [dict get $r reason]
 }
-# A pin without a port label, or a label line that cannot be read: the
-# layer cannot be judged, could-not-run.
-test lef_label_missing_or_unreadable_cannot_run {
+# A pin of the cell without a port label (its label and port line gone, or
+# its label left without a port line) fails, naming the pin; the LEF's other
+# faults are still named beside it (Y's port label on met1).
+test lef_label_missing_fails {
     set A "flabel locali s 72 221 106 255 0 FreeSans 340 0 0 0 A"
     foreach {tag from to} [list \
         no_label      "$A\nport 1 nsew signal input\n" "" \
-        port_alone    "$A\n" "" \
         not_a_port    "port 1 nsew signal input\n" "" \
+    ] {
+        set r [judge $tag $rtext [edit $rmag $from $to]]
+        if {[dict get $r status] ne "fail"} { error "$tag: [dict get $r status], want fail: [dict get $r reason]" }
+        names_only $r A
+        assert_match {pin A has no port label in folis__inv_1\.mag} [dict get $r reason] $tag
+    }
+    set m [edit $rmag "$A\nport 1 nsew signal input\n" ""]
+    set m [edit $m "flabel locali s 164 221 198 255 0 FreeSans 340 0 0 0 Y" "flabel metal1 s 164 221 198 255 0 FreeSans 340 0 0 0 Y"]
+    set r [judge no_label_and_y $rtext $m]
+    status_is $r fail
+    assert_match {pin A has no port label} [dict get $r reason]
+    assert_match {pin Y: its port label in folis__inv_1\.mag line \d+ is on metal1} [dict get $r reason]
+}
+# The cell drawn without A's port label, through Magic: its LEF has no PIN
+# A; the gate fails (it was could-not-run), naming the missing pin and label.
+test lef_no_port_label_through_magic_fails {
+    set d [variant lef_no_port_label_a]
+    set f [folis::lef::write $name $d [file join $d out]]
+    assert {![string match "*PIN A\n*" [folis::readfile $f]]} "Magic's LEF has no PIN A"
+    set r [folis::lef::check $f $name inv_1 "" $d]
+    status_is $r fail
+    assert_match {pin A missing} [dict get $r reason]
+    assert_match {pin A has no port label in folis__inv_1\.mag} [dict get $r reason]
+}
+# A label line that cannot be read (a port line after no label among them):
+# the layer cannot be judged, could-not-run.
+test lef_label_unreadable_cannot_run {
+    set A "flabel locali s 72 221 106 255 0 FreeSans 340 0 0 0 A"
+    foreach {tag from to} [list \
+        port_alone    "$A\n" "" \
         bad_coord     $A "flabel locali s 72 221 10x6 255 0 FreeSans 340 0 0 0 A" \
         unknown_layer $A "flabel nokit s 72 221 106 255 0 FreeSans 340 0 0 0 A" \
         short_flabel  $A "flabel locali s 72 221 106 255 0 A" \
@@ -157,8 +188,8 @@ test lef_label_missing_or_unreadable_cannot_run {
     # The reasons name the file and line, or what is missing.
     set r [judge bad_coord2 $rtext [edit $rmag $A "flabel locali s 72 221 10x6 255 0 FreeSans 340 0 0 0 A"]]
     assert_match {folis__inv_1\.mag line 55: } [dict get $r reason]
-    set r [judge no_label2 $rtext [edit $rmag "$A\nport 1 nsew signal input\n" ""]]
-    assert_match {pin A has no port label} [dict get $r reason]
+    set r [judge port_alone2 $rtext [edit $rmag "$A\n" ""]]
+    assert_match {folis__inv_1\.mag line 55: a port line that does not follow a label line} [dict get $r reason]
     # No .mag at all.
     set d [scratch nomag]
     status_is [folis::lef::check $rlef $name inv_1 $ref $d] cannot-run

@@ -98,8 +98,9 @@ proc folis::lef::inside_limits {pin w h} {
 
 # Judges a LEF file for cell CELL (its description in DESCDIR/cell.tcl)
 # and the .mag NAME.mag in MAGDIR it was written from. Without MAGDIR: the
-# folder write wrote FILE from (in this process), else DESCDIR, else the
-# cell's own folder (cells/CELL).
+# folder write wrote FILE from (in this process), else DESCDIR; with neither
+# the gate does not know which layout the LEF came from and could not run
+# (it never judges a LEF against the repository's own cells/CELL).
 proc folis::lef::check {file name cell {descdir ""} {magdir ""}} {
     variable written
     folis::gate LEF {
@@ -112,7 +113,8 @@ proc folis::lef::check {file name cell {descdir ""} {magdir ""}} {
             } elseif {$descdir ne ""} {
                 set magdir $descdir
             } else {
-                set magdir [file join [folis::root] cells $cell]
+                error "$file was not written by the LEF step in this run and no .mag folder was given: the gate cannot tell which layout to judge it with. Give the .mag folder (folis::lef::check FILE NAME CELL DESCDIR ?MAGDIR?)" \
+                    {} {FOLIS CANNOTRUN}
             }
         }
         set magfile [file join $magdir $name.mag]
@@ -176,12 +178,7 @@ proc folis::lef::check {file name cell {descdir ""} {magdir ""}} {
             }
             set shapes [dict get $pd layers]
             if {[llength $shapes] == 0} { lappend why "pin $p has no shape"; continue }
-            set wantlayer [switch -- $p {
-                VPWR - VGND { dict get $t rail_layer }
-                VPB { string cat nwell }
-                VNB { string cat pwell }
-                default { dict get $t signal_pin_layer }
-            }]
+            set wantlayer [pin_layer $p]
             lassign [inside_limits $p $w $h] lx0 ly0 lx1 ly1
             foreach s $shapes {
                 lassign $s layer r
@@ -207,17 +204,21 @@ proc folis::lef::check {file name cell {descdir ""} {magdir ""}} {
     }
 }
 
-# The layer §2 gives pin P, as Magic names it: signal pins li1 (locali),
-# VPWR and VGND met1 (metal1), VPB nwell, VNB pwell (as the kit's cells
-# label them).
-proc folis::lef::label_layer {p} {
+# The layer §2 gives pin P (as the LEF names it): signal pins li1, VPWR and
+# VGND met1, VPB nwell, VNB pwell (as the kit's cells label them).
+proc folis::lef::pin_layer {p} {
     set t [folis::spec template]
-    set l [switch -- $p {
-        VPWR - VGND { dict get $t rail_layer }
-        VPB { string cat nwell }
-        VNB { string cat pwell }
-        default { dict get $t signal_pin_layer }
-    }]
+    switch -- $p {
+        VPWR - VGND { return [dict get $t rail_layer] }
+        VPB { return nwell }
+        VNB { return pwell }
+        default { return [dict get $t signal_pin_layer] }
+    }
+}
+
+# §2's layer for pin P and Magic's own name for it: {li1 locali}.
+proc folis::lef::label_layer {p} {
+    set l [pin_layer $p]
     set mt [magic_type $l]
     if {$mt eq ""} { error "the kit's Magic tech file has no layer '$l' (§2's layer for $p)" {} {FOLIS CANNOTRUN} }
     return [list $l $mt]
@@ -225,7 +226,8 @@ proc folis::lef::label_layer {p} {
 
 # §5.4: every port label of the .mag (read by read_mag) on the layer §2 gives
 # its pin. WANT: the cell's pins (dict pin -> direction and use). Returns what
-# is wrong; a pin of the cell without a port label is could-not-run.
+# is wrong, a pin of the cell without a port label among it (Magic's LEF has
+# no PIN for it then); a .mag that cannot be read is could-not-run (read_mag).
 proc folis::lef::mag_labels {mag magfile want} {
     set why {}
     set seen {}
@@ -243,8 +245,7 @@ proc folis::lef::mag_labels {mag magfile want} {
     }
     foreach p [dict keys $want] {
         if {![dict exists $seen $p]} {
-            error "$magfile: pin $p has no port label (a label followed by a 'port' line), so its layer cannot be judged: label the pin on §2's layer and make the label a port (Magic: port make)" \
-                {} {FOLIS CANNOTRUN}
+            lappend why "pin $p has no port label in [file tail $magfile] (a label followed by a 'port' line): label the pin on §2's layer and make the label a port (Magic: port make)"
         }
     }
     return $why
