@@ -2,15 +2,15 @@
 # §8.5) at its W and L limits, on each side, one device changed while the
 # other matches; a width changed in the layout; a garbled CDL; Netgen
 # missing. Each planted case is a patch in tests/patches applied to a copy
-# of cells/inv_1. The cases W +1.1 % / +1.0 % on the CDL and the ports
-# swapped are in test_gates.tcl.
+# of cells/inv_1. The cases W +1.12 % (0.4247 um, fails) / +0.98 % (0.4241
+# um, passes) on the CDL and the ports swapped are in test_gates.tcl.
 #
 # Netgen measures a W or L difference as |a - b| over the mean of a and b,
 # the sky130A setup's cutoff is 1 % (the cases below and the patches'
 # headers give both numbers). A CDL value 1.0 % BELOW the layout's is 1.005 %
 # by that measure and fails; 1.0 % above is 0.995 % and passes. The
 # just-inside cases below the layout's value are therefore 0.99 % below it
-# (0.993 % by Netgen's measure).
+# (W 0.993 %, L 0.992 % by Netgen's measure).
 source [file join [file dirname [info script]] lib.tcl]
 
 set ref [file join $::T(root) cells inv_1]
@@ -31,7 +31,7 @@ proc status_is {r want} {
 
 # --- W and L of one device in the CDL, each side of the limit --------------
 # {patch status device-named-in-the-reason value}
-foreach {patch want dev value} {
+set cases {
     lvs_cdl_w_minus_1_1    fail sky130_fd_pr__nfet_01v8_lvt 0.41538
     lvs_cdl_w_minus_1_0    fail sky130_fd_pr__nfet_01v8_lvt 0.4158
     lvs_cdl_w_minus_inside pass {} {}
@@ -40,7 +40,8 @@ foreach {patch want dev value} {
     lvs_cdl_l_minus_1_1    fail sky130_fd_pr__pfet_01v8 0.14835
     lvs_cdl_l_minus_1_0    fail sky130_fd_pr__pfet_01v8 0.1485
     lvs_cdl_l_minus_inside pass {} {}
-} {
+}
+foreach {patch want dev value} $cases {
     test "$patch\_$want" [list apply {{patch want dev value} {
         set r [lvs_of [variant $patch]]
         status_is $r $want
@@ -57,17 +58,58 @@ foreach {patch want dev value} {
     }} $patch $want $dev $value]
 }
 
-# The just-inside cases are inside on Netgen's own measure, and the -1.0 %
-# cases past it: the numbers the headers above give, computed.
-test lvs_netgen_measure_of_the_cases {
-    proc delta {a b} { return [expr {abs($a - $b) / (($a + $b) / 2.0)}] }
-    foreach {a b inside} {
-        0.42 0.41538 0  0.42 0.4158 0  0.42 0.41585 1
-        0.15 0.15165 0  0.15 0.1515 1  0.15 0.14835 0  0.15 0.1485 0  0.15 0.14852 1
-        0.42 0.4247 0   0.42 0.4241 1  0.42 0.425 0
-    } {
-        assert_eq [expr {[delta $a $b] <= 0.01}] $inside "$a against $b: delta [delta $a $b]"
+# Every lvs_cdl_* patch that changes a W or L: its old and new value read
+# from its - and + lines, Netgen's measure (|a - b| over the mean of a and
+# b) computed from them, and set against what the patch's header says: the
+# percent above or below the layout's value, Netgen's measure where it gives
+# one, and the verdict ("must pass", "must fail", "LVS fails"); and, for
+# the patches run above, against the verdict this file expects.
+proc patch_change {file} {
+    set old {}; set new {}
+    foreach l [split [folis::readfile $file] \n] {
+        if {[regexp {^-X\S+ .* w=(\S+) l=(\S+)$} $l -> w lv]} { set old [list $w $lv] }
+        if {[regexp {^\+X\S+ .* w=(\S+) l=(\S+)$} $l -> w lv]} { set new [list $w $lv] }
     }
+    if {[llength $old] != 2 || [llength $new] != 2} { error "$file: no changed X line with w= and l=" }
+    set out {}
+    foreach k {w l} a $old b $new { if {$a != $b} { lappend out $k $a $b } }
+    if {[llength $out] != 3} { error "$file: not one of w and l changed ($old against $new)" }
+    return $out
+}
+test lvs_netgen_measure_of_the_cases {
+    set expect {}
+    foreach {patch want dev value} $::cases { dict set expect $patch $want }
+    dict set expect lvs_cdl_w_past fail
+    dict set expect lvs_cdl_w_inside pass
+    set seen 0
+    foreach f [lsort [glob [file join $::T(root) tests patches lvs_cdl_*.patch]]] {
+        set p [file rootname [file tail $f]]
+        if {$p in {lvs_cdl_garbled lvs_cdl_ports_swapped}} continue
+        incr seen
+        lassign [patch_change $f] k a b
+        set measure [expr {100.0 * abs($a - $b) / (($a + $b) / 2.0)}]
+        set rel [expr {100.0 * ($b - $a) / $a}]
+        set head [folis::readfile $f]
+        set head [string range $head 0 [string first "\ndiff " $head]]
+        regsub -all {\n# ?} $head { } head
+        assert {[regexp "is $b um, (\[0-9.\]+) % (above|below)" $head -> hp dir]} "$p: the header gives the new value $b and its percent"
+        assert_eq $dir [expr {$rel > 0 ? "above" : "below"}] "$p: the direction"
+        set dig [expr {[string length $hp] - [string first . $hp] - 1}]
+        assert {abs(abs($rel) - $hp) <= 0.5 * 10.0 ** -$dig + 1e-9} "$p: the header's $hp % against [format %.4f $rel] % computed from $a and $b"
+        if {[regexp {Netgen's measure: ([0-9.]+) %} $head -> hm]} {
+            assert {abs($measure - $hm) <= 0.0005 + 1e-9} "$p: the header's measure $hm % against [format %.4f $measure] %"
+        }
+        if {[regexp {must pass} $head]} {
+            set said pass
+        } elseif {[regexp {must fail|LVS fails} $head]} {
+            set said fail
+        } else {
+            error "$p: the header says neither 'must pass' nor 'must fail'"
+        }
+        assert_eq $said [expr {$measure <= 1.0 ? "pass" : "fail"}] "$p: the header's verdict against Netgen's measure [format %.4f $measure] %"
+        if {[dict exists $expect $p]} { assert_eq [dict get $expect $p] $said "$p: the verdict this file or test_gates expects" }
+    }
+    assert {$seen == 10} "the ten W/L patches read, not $seen"
 }
 
 # --- the layout changed, the CDL not ---------------------------------------
@@ -144,16 +186,20 @@ test lvs_without_netgen_on_path_cannot_run {
 }
 
 # --- the fill cell's verdict (folis::lvs::empty_cell) ------------------------
-# An empty cell's netlists read by the same reader: a device line in either
-# makes it fail (tests/test_fill.tcl plants one in the CDL); here the counts
-# of both readers agree on the fill's netlists and on inv_1's.
+# An empty cell's netlists are read by read_netlist, as every netlist LVS
+# judges (a device line in either makes it fail: tests/test_fill.tcl plants
+# one in the CDL); its counts and ports on the fill's CDL and on inv_1's.
 test lvs_empty_cell_element_counts {
     set fsrc [file join $::T(root) cells fill_1]
     set fcdl [file join $fsrc folis__fill_1.cdl]
-    assert_eq [folis::lvs::count_elements $fcdl folis__fill_1] 0 "fill CDL"
     assert_eq [dict get [folis::lvs::read_netlist $fcdl folis__fill_1] elements] 0 "fill CDL, read_netlist"
+    assert_eq [folis::lvs::subckt_ports $fcdl folis__fill_1] {VGND VNB VPB VPWR} "fill CDL ports"
+    # The port reader is read_netlist's: a .subckt line naming the cell in
+    # other letters is not the cell's (it was, to a -nocase reader of its own).
+    set d [scratch upper]
+    set u [folis::writefile [file join $d upper.cdl] [string map {".subckt folis__fill_1" ".subckt FOLIS__FILL_1"} [folis::readfile $fcdl]]]
+    assert_match {upper\.cdl line 4: expected '\.subckt folis__fill_1'} [must_fail { folis::lvs::subckt_ports $u folis__fill_1 } {FOLIS CANNOTRUN}]
     set icdl [file join $::ref $::name.cdl]
-    assert_eq [folis::lvs::count_elements $icdl $::name] 2 "inv_1 CDL"
     assert_eq [dict get [folis::lvs::read_netlist $icdl $::name] elements] 2 "inv_1 CDL, read_netlist"
     assert_eq [dict get [folis::lvs::read_netlist $icdl $::name] ports] {A VGND VNB VPB VPWR Y} "inv_1 ports"
 }

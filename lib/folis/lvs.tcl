@@ -15,22 +15,11 @@
 package require json
 namespace eval folis::lvs {}
 
-# The port names on the .subckt line of cell NAME in a netlist file.
+# The port names on the .subckt line of cell NAME in a netlist file, as
+# read_netlist reads them (the whole netlist is read; a line it does not
+# read is could-not-run).
 proc folis::lvs::subckt_ports {file name} {
-    set text [folis::readfile $file]
-    # Join continuation lines.
-    regsub -all {\n\+} $text { } text
-    foreach l [split $text \n] {
-        if {[regexp -nocase "^\\.subckt\\s+[string map {. \\.} $name]\\s+(.*)\$" $l -> ports]} {
-            set out {}
-            foreach p $ports {
-                if {[string first = $p] >= 0} break
-                lappend out $p
-            }
-            return $out
-        }
-    }
-    error "no .subckt $name line in $file" {} {FOLIS CANNOTRUN}
+    return [dict get [read_netlist $file $name] ports]
 }
 
 # §2: all ports in ASCII order of their names.
@@ -217,7 +206,7 @@ proc folis::lvs::verdict_of {name report json layout reference} {
     }
     # §2 port order on both .subckt lines.
     foreach {what f} [list layout $layout reference $reference] {
-        set ports [subckt_ports $f $name]
+        set ports [dict get [read_netlist $f $name] ports]
         if {![port_order_ok $ports]} {
             lappend why "$what .subckt ports {$ports} are not in §2's order {[lsort -ascii $ports]}"
         }
@@ -256,12 +245,13 @@ proc folis::lvs::empty_cell {name layout reference outdir} {
         }
         set ports {}
         foreach {what f} [list layout $layout reference $reference] {
-            set p [subckt_ports $f $name]
+            set nl [read_netlist $f $name]
+            set p [dict get $nl ports]
             dict set ports $what $p
             if {![port_order_ok $p]} {
                 lappend why "$what .subckt ports {$p} are not in §2's order {[lsort -ascii $p]}"
             }
-            set n [count_elements $f $name]
+            set n [dict get $nl elements]
             if {$n > 0} { lappend why "$what netlist holds $n elements" }
         }
         if {[dict get $ports layout] ne [dict get $ports reference]} {
@@ -272,22 +262,4 @@ proc folis::lvs::empty_cell {name layout reference outdir} {
         }
         folis::result LVS pass "no devices in either netlist, ports equal and in §2's order (Netgen: empty cells, not compared)" report $report
     }
-}
-
-# Element lines (anything but comments, directives and blank lines) inside
-# the .subckt NAME of a SPICE file; an unterminated .subckt is an error.
-proc folis::lvs::count_elements {file name} {
-    set in 0
-    set n 0
-    foreach l [split [folis::readfile $file] \n] {
-        set l [string trim $l]
-        if {!$in} {
-            if {[regexp -nocase "^\\.subckt\\s+[string map {. \\.} $name](\\s|\$)" $l]} { set in 1 }
-            continue
-        }
-        if {[regexp -nocase {^\.ends} $l]} { return $n }
-        if {$l eq "" || [string index $l 0] in {* + .}} continue
-        incr n
-    }
-    error "$file: no .subckt $name ... .ends" {} {FOLIS CANNOTRUN}
 }
