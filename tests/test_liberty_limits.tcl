@@ -206,7 +206,7 @@ test "check cannot run: a library whose inv_1 is renamed has no FO1 load" {
 
 # ------------------------------------------------------------- internal power
 
-test "header: the internal-power convention in full, and the deck does what it says" {
+test "header: the internal-power convention in full, and the deck's text (spice/deck.sp.tcl) holds the lines that compute it" {
     foreach phrase {
         {VPWR and VPB on one ideal source}
         {within 1 % of VDD of its DC level}
@@ -218,9 +218,11 @@ test "header: the internal-power convention in full, and the deck does what it s
     } {
         assert_match $phrase $::tttext "header phrase /$phrase/"
     }
-    # The deck (spice/deck.sp.tcl): energy less the leakage of the vector the
-    # half period ends in times its length; rise less C_load x VDD^2; the
-    # window from one ramp's start to the next.
+    # The deck's text (spice/deck.sp.tcl) only: the lines that take the
+    # energy less the leakage of the vector the half period ends in times its
+    # length, rise less C_load x VDD^2, the window from one ramp's start to
+    # the next. This reads the template's text; it runs no simulation and
+    # measures no energy.
     set deck [folis::readfile [file join $::T(root) spice deck.sp.tcl]]
     foreach line {
         {let ${pre}_e$h = -$vdd * (${pre}_q$h + \$s_lk_$k * \$s_${tpre}_$w)}

@@ -99,24 +99,29 @@ proc folis::liberty::sort_grid {arc names what} {
     return $arc
 }
 
-# The cell's area in um2 from its .mag: FIXED_BBOX in Magic's units
-# (0.01 um per unit, divided by the magscale).
+# The cell's area in um2 from its .mag: FIXED_BBOX in Magic's units. The
+# .mag must say `magscale 1 2` (one unit 5 nm, as Magic writes sky130A
+# layouts and as the LEF gate reads them, lef_mag.tcl): without that line
+# the units are not known, and a .mag in other units is not read here. Any
+# of these is could-not-run, naming the file.
 proc folis::liberty::mag_area {mag} {
     if {![file readable $mag]} {
         error "cannot find the area: layout $mag is missing" {} {FOLIS CANNOTRUN}
     }
     set text [folis::readfile $mag]
-    set num 1; set den 1
-    if {[regexp -line {^magscale\s+(\d+)\s+(\d+)\s*$} $text -> num den]} {}
-    if {![regexp -line {^string\s+FIXED_BBOX\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s*$} $text -> x1 y1 x2 y2]} {
-        error "cannot find the area: $mag has no 'string FIXED_BBOX x1 y1 x2 y2' property line"
+    set scales [regexp -all -inline -line {^magscale\s.*$} $text]
+    if {[llength $scales] != 1 || ![regexp {^magscale\s+1\s+2\s*$} [lindex $scales 0]]} {
+        error "cannot find the area: $mag has [expr {[llength $scales] ? "'[join $scales {', '}]'" : "no magscale line"}], not one 'magscale 1 2' line (5 nm units, as Magic writes $::env(PDK) layouts): save the cell from Magic again" \
+            {} {FOLIS CANNOTRUN}
     }
-    if {$den == 0 || $num == 0} { error "cannot find the area: $mag has a magscale of $num $den" }
-    set u [expr {0.01 * $num / double($den)}]
+    if {![regexp -line {^string\s+FIXED_BBOX\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s*$} $text -> x1 y1 x2 y2]} {
+        error "cannot find the area: $mag has no 'string FIXED_BBOX x1 y1 x2 y2' property line" {} {FOLIS CANNOTRUN}
+    }
+    set u 0.005
     set w [expr {($x2 - $x1) * $u}]
     set h [expr {($y2 - $y1) * $u}]
     if {$w <= 0 || $h <= 0} {
-        error "cannot find the area: FIXED_BBOX of $mag is $x1 $y1 $x2 $y2 (width or height not positive)"
+        error "cannot find the area: FIXED_BBOX of $mag is $x1 $y1 $x2 $y2 (width or height not positive)" {} {FOLIS CANNOTRUN}
     }
     return [expr {$w * $h}]
 }
