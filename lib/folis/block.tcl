@@ -52,12 +52,24 @@ proc folis::block::design {} {
         core {4.6 5.44 25.3 24.48}]
 }
 
-# Rows the lead lists as unmet: steps of the flow that wait for a cell. The
-# repair steps are run by block/openroad.tcl from block/repair.tcl, which
-# does not exist yet (unmet.tcl's block_repair row reads the same file).
+# The rows of the unmet list (Folis library specification, §11) that the
+# block prints: its block_repair row (the repair steps, waiting for buf_2),
+# with the verdict the unmet list gives it (folis::unmet::verdict: a row
+# clears only on recorded passes of the tests that prove it, never on a file
+# existing, block/repair.tcl included). Returns {} when the row clears, else
+# one line "block_repair: WHAT (SECTION): WHY".
 proc folis::block::unmet {} {
-    if {[file exists [file join [folis::root] block repair.tcl]]} { return {} }
-    return [list "repair_design/repair_timing wait for buf_2"]
+    set root [folis::root]
+    set run [folis::rundir]
+    set ctx [folis::unmet::read_results [file join $run tests results.txt]]
+    foreach r [folis::unmet::table $root] {
+        if {[dict get $r key] ne "block_repair"} continue
+        set why [folis::unmet::verdict $r $ctx $root $run]
+        if {$why eq ""} { return {} }
+        return [list "block_repair: [dict get $r what] ([dict get $r sec]): $why"]
+    }
+    error "the unmet list has no block_repair row (lib/folis/unmet_rows.tcl): the block cannot say whether its repair steps are unmet; restore the row" \
+        {} {FOLIS CANNOTRUN}
 }
 
 # The Liberty corners of §4 (use "timing") and, for each, the file that
@@ -302,7 +314,8 @@ proc folis::block::main {args} {
         if {[dict get $r status] eq "pass"} { dict set ok $step $r }
     }
     set worst [folis::print_results $results 18]
-    foreach u [unmet] { puts [format "%-18s %-10s %s" unmet listed $u] }
+    if {[catch {unmet} us]} { set us [list "the unmet list could not be read: $us"] }
+    foreach u $us { puts [format "%-18s %-10s %s" unmet listed $u] }
     puts stderr [format "\[block\] all steps in %.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]
     # Where the outputs are: the DEF, the merged GDS, the DRC, LVS and STA
     # reports, and the block's folder (one folder per step, each with its
