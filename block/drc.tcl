@@ -8,6 +8,8 @@
 #   error | x0 y0 x1 y1 | rule text
 #   count N total T
 # and its last line is the sentinel FOLIS-END blockdrc, as is the log's.
+# A style Magic does not take is one line "ERROR DRC style in force is ..."
+# before the sentinel.
 set top    $env(FOLIS_TOP)
 set gdsf   $env(FOLIS_GDSFILE)
 set report $env(FOLIS_REPORT)
@@ -43,6 +45,19 @@ if {$x1 <= $x0 || $y1 <= $y0} {
     quit -noprompt
 }
 drc style $env(FOLIS_STYLE)
+# An unknown style name only prints a message and keeps the old style
+# (magic/drc.tcl reads it back too): the style in force is read back, and
+# any other is an ERROR line the verdict reads (could-not-run), closed with
+# the sentinel so that the verdict, not a missing line, says why.
+set instyle [drc list style]
+if {$instyle ne $env(FOLIS_STYLE)} {
+    puts $out "ERROR DRC style in force is '$instyle', not '$env(FOLIS_STYLE)': Magic did not take the style, and the DRC of $gdsf was not run"
+    puts $out "FOLIS-END blockdrc"
+    close $out
+    puts "FOLIS-END blockdrc"
+    quit -noprompt
+}
+puts $out "# style in force: $instyle"
 select top cell
 drc check
 drc catchup
