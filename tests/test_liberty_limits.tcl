@@ -190,6 +190,20 @@ test "slew index: an FO1 load 5 % below the least load is read by extrapolation,
     assert_eq [lrange [dict get $opt -errorcode] 0 1] {FOLIS CANNOTRUN} errorcode
     assert_match {FO1 load 0.000445 pF lies more than 10 % below its least load 0.0005 pF} $res message
 }
+test "slew index errors name the Liberty file when given one, and say a library being written has none" {
+    set f [file join lib folis__tt_025C_0v45.lib]
+    set t {cell c1 arc {A -> Y} kind rise_transition slews {5 50} loads {1 2} values {{20 30} {40 50}}}
+    foreach {tag body want} [list \
+        noinv  {folis::liberty::fo1_load {c1 {pins {}}} tt $f} {^Liberty lib/folis__tt_025C_0v45\.lib at tt: the library has no folis__inv_1} \
+        nocap  {folis::liberty::fo1_load {folis__inv_1 {pins {A {}}}} tt $f} {^Liberty lib/folis__tt_025C_0v45\.lib at tt: pin A of folis__inv_1 has no capacitance} \
+        below  {folis::liberty::slew_floor_check [list $t] 0.5 tt $f} {^c1 arc A -> Y rise_transition in Liberty lib/folis__tt_025C_0v45\.lib at tt: the FO1 load 0\.5 pF lies more than 10 % below} \
+        above  {folis::liberty::slew_floor_check [list $t] 3 tt $f} {^c1 arc A -> Y rise_transition in Liberty lib/folis__tt_025C_0v45\.lib at tt: the FO1 load 3 pF lies above} \
+        notabl {folis::liberty::slew_floor_check [list [dict replace $t kind cell_rise]] 1.5 tt $f} {^Liberty lib/folis__tt_025C_0v45\.lib at tt: no rise_transition or fall_transition table} \
+        writer {folis::liberty::fo1_load {c1 {pins {}}} tt} {^the Liberty being written for tt: the library has no folis__inv_1} \
+    ] {
+        assert_match $want [must_fail $body {FOLIS CANNOTRUN}] $tag
+    }
+}
 test "check fails: the first slew index raised above the fastest FO1 transition" {
     set t [string map {{index_1 ("10, } {index_1 ("39, }} $::tttext]
     assert {$t ne $::tttext} "the edit changed nothing"

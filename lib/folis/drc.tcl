@@ -39,7 +39,16 @@ proc folis::drc::run {name magdir outdir} {
 proc folis::drc::parse {report} {
     folis::gate DRC { parse_report $report }
 }
+# A reason that is not a pass ends with the report's path unless it names
+# it already: every "report: ..." reason says which report.
 proc folis::drc::parse_report {report} {
+    set r [read_report $report]
+    if {[dict get $r status] ne "pass" && [string first $report [dict get $r reason]] < 0} {
+        dict set r reason "[dict get $r reason] (DRC report $report)"
+    }
+    return $r
+}
+proc folis::drc::read_report {report} {
     set text [folis::readfile $report]
     set lines [lmap l [split $text \n] {expr {[string trim $l] eq "" ? [continue] : $l}}]
     # The script's own ERROR lines first (it stops there, before its end).

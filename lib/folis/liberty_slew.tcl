@@ -22,6 +22,14 @@
 
 namespace eval folis::liberty {}
 
+# Which Liberty an error is about: "Liberty FILE at CORNER", or, for a
+# library not yet in a file (the writer), "the Liberty being written for
+# CORNER".
+proc folis::liberty::slew_where {corner file} {
+    if {$file eq ""} { return "the Liberty being written for $corner" }
+    return "Liberty $file at $corner"
+}
+
 # The value of row ROW (one value per load of LOADS) at load X; WHAT names
 # the table in errors.
 proc folis::liberty::at_load {loads row x what} {
@@ -45,13 +53,14 @@ proc folis::liberty::at_load {loads row x what} {
 }
 
 # The FO1 load of a library: CELLS is a dict cell -> {pins {PIN {capacitance C ..}} ..}.
-proc folis::liberty::fo1_load {cells corner} {
+# FILE: the Liberty file read, named in errors ("" while writing).
+proc folis::liberty::fo1_load {cells corner {file ""}} {
     set inv [folis::cellname inv_1]
     if {![dict exists $cells $inv]} {
-        error "Liberty at $corner: the library has no $inv, so its FO1 load (one input of the library's inv_1, Folis library specification, §6) is not known; build inv_1 first" {} {FOLIS CANNOTRUN}
+        error "[slew_where $corner $file]: the library has no $inv, so its FO1 load (one input of the library's inv_1, Folis library specification, §6) is not known; build inv_1 first" {} {FOLIS CANNOTRUN}
     }
     if {![dict exists $cells $inv pins A capacitance] || ![is_num [dict get $cells $inv pins A capacitance]]} {
-        error "Liberty at $corner: pin A of $inv has no capacitance, so the FO1 load is not known" {} {FOLIS CANNOTRUN}
+        error "[slew_where $corner $file]: pin A of $inv has no capacitance, so the FO1 load is not known" {} {FOLIS CANNOTRUN}
     }
     return [dict get $cells $inv pins A capacitance]
 }
@@ -62,12 +71,13 @@ proc folis::liberty::fo1_load {cells corner} {
 # Returns {fastest {value V cell C arc A kind K} problems {..}}: fastest is
 # the least FO1 output transition over every transition table; a problem
 # names each table whose first slew index lies above it. Errors
-# (could-not-run) when no transition table can be read at FO1.
-proc folis::liberty::slew_floor_check {tables fo1 corner} {
+# (could-not-run) when no transition table can be read at FO1. FILE: the
+# Liberty file read, named in errors ("" while writing).
+proc folis::liberty::slew_floor_check {tables fo1 corner {file ""}} {
     set best {}
     foreach t $tables {
         if {[dict get $t kind] ni {rise_transition fall_transition}} continue
-        set what "[dict get $t cell] arc [dict get $t arc] [dict get $t kind] at $corner"
+        set what "[dict get $t cell] arc [dict get $t arc] [dict get $t kind] in [slew_where $corner $file]"
         foreach row [dict get $t values] {
             set v [at_load [dict get $t loads] $row $fo1 $what]
             if {$best eq "" || $v < [dict get $best value]} {
@@ -76,7 +86,7 @@ proc folis::liberty::slew_floor_check {tables fo1 corner} {
         }
     }
     if {$best eq ""} {
-        error "Liberty at $corner: no rise_transition or fall_transition table, so the fastest FO1 output transition is not known" {} {FOLIS CANNOTRUN}
+        error "[slew_where $corner $file]: no rise_transition or fall_transition table, so the fastest FO1 output transition is not known" {} {FOLIS CANNOTRUN}
     }
     set probs {}
     set seen {}
