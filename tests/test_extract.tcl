@@ -2,8 +2,11 @@
 # (folis::extract::compare, Folis library specification, §5.5): every R and
 # C line read, with or without a unit suffix; an unreadable line is
 # could-not-run naming the file and line; a coupling lowered just past and
-# just inside the limit; one net failing while the others pass. The raised
-# coupling and the substrate cases are in test_gates.tcl.
+# just inside the limit; one net failing while the others pass; what each
+# netlist must hold (a C line in each, an R line in the R+C netlist of a
+# cell with devices, one .subckt line; could-not-run naming the file), the
+# same .subckt ports in both, and a port with no capacitor in either
+# failing. The raised coupling and the substrate cases are in test_gates.tcl.
 source [file join [file dirname [info script]] lib.tcl]
 
 set ref [file join $::T(root) cells inv_1]
@@ -201,7 +204,7 @@ test extract_rc_without_resistors_cannot_run {
     }
     set r [folis::extract::compare $::cfile [folis::writefile [file join $d one.spice] [join $out \n]]]
     status_is $r pass
-    assert_match {2 devices, 1 resistors, largest} [dict get $r reason]
+    assert_match {devices 2, R lines 1, the largest} [dict get $r reason]
 }
 # A cell without devices (fill_1's form): C lines, no X and no R line in
 # either netlist, passes; the pass says there is no resistor.
@@ -212,7 +215,7 @@ test extract_no_devices_no_resistors_passes {
     set rc [folis::writefile [file join $d rc.spice] "${head}C0 VGND VPWR 0.01271f\nC1 VPWR VPB 0.02603f\nC3 VGND VNB 0.12346f\nC4 VPWR VNB 0.13183f\nC5 VPB VNB 0.18781f\n.ends\n"]
     set r [folis::extract::compare $c $rc]
     status_is $r pass
-    assert_match {0 devices, no resistor} [dict get $r reason]
+    assert_match {devices 0, no R line} [dict get $r reason]
 }
 # --- every port judged ------------------------------------------------------
 # fill_1's form with a port A on both .subckt lines and no capacitor on A in

@@ -207,10 +207,10 @@ proc folis::extract::compare {cfile rcfile {substrate VNB}} {
         if {[llength $bad]} {
             folis::result extract fail "the C and R+C netlists differ beyond extresist's duplicated couplings: [join $bad {; }]"
         } else {
-            set rs [expr {[dict get $r {} nr] == 0 ? "no resistor" :
-                [format "%d resistors, largest %.0f Ohm" [dict get $r {} nr] [dict get $r {} rmax]]}]
-            folis::result extract pass [format "C netlist, fF to %s + couplings per net: %s; R+C the same plus the couplings again to %s (extresist); %d devices, %s" \
-                $substrate [join $parts {, }] $substrate $ndev $rs]
+            set rtext [expr {[dict get $r {} nr] == 0 ? "no R line" :
+                [format "R lines %d, the largest %.0f Ohm" [dict get $r {} nr] [dict get $r {} rmax]]}]
+            folis::result extract pass [format "C netlist, fF to %s + couplings per net: %s; R+C the same plus the couplings again to %s (extresist); devices %d, %s" \
+                $substrate [join $parts {, }] $substrate $ndev $rtext]
         }
     }
 }
