@@ -154,7 +154,7 @@ test block_all_steps_pass {
         assert {[string first [format "%-18s %-10s %s" $what at $path] $out] >= 0} "the output names where $what is ($path)"
         assert {[file exists $path]} "$path"
     }
-    assert_match {unmet\s+listed\s+repair_design/repair_timing wait for buf_2} $out "unmet row"
+    assert_match {unmet\s+listed\s+block_repair: block repair steps \(repair_design, repair_timing\) \(§10\): waiting for buf_2} $out "unmet row"
 }
 
 test block_run_folder_cleared_at_start {

@@ -145,7 +145,7 @@ proc folis::liberty::write {file corner measures_list args} {
             dict set cells $n pins $p max_transition $mt
         }
     }
-    set sf [slew_floor_check $tabs [fo1_load $cells $corner] $corner]
+    set sf [slew_floor_check $tabs [fo1_load $cells $corner $file] $corner $file]
     if {[llength [dict get $sf problems]]} {
         error "folis::liberty::write: [lindex [dict get $sf problems] 0]; the characteriser's deck (spice/deck.sp.tcl) must start that slew index lower" \
             {} {FOLIS CANNOTRUN}

@@ -240,7 +240,7 @@ proc folis::liberty::contents {file} {
         set corner [expr {[dict exists $a default_operating_conditions] ? [dict get $a default_operating_conditions] : [dict get $lib library]}]
         set caps {}
         dict for {cn c} [dict get $lib cells] { dict set caps $cn [dict create pins [dict get $c pins]] }
-        lappend probs {*}[dict get [slew_floor_check $tabs [fo1_load $caps $corner] $corner] problems]
+        lappend probs {*}[dict get [slew_floor_check $tabs [fo1_load $caps $corner $file] $corner $file] problems]
     }
     return $probs
 }
