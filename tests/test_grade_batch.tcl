@@ -172,7 +172,9 @@ test shared_work_folder_bug_is_caught {
     set copy [apply_patch grade_shared_work_folder.patch [package_copy $s] [file join $s pkg]]
     set code [catch {with_copy $copy $s { both_from_logs [file join $s subs] }} err]
     assert {$code == 1} "the shared work folder went unnoticed"
-    assert_match {one work folder for both} $err "what caught it"
+    # Caught as one work folder named for both, or as one grade losing its
+    # files to the other in that shared folder (grade/lab1/hand_in).
+    assert_match {one work folder for both|/grade/lab1/hand_in/} $err "what caught it"
 }
 
 # --- Several folders, -j 2 ---------------------------------------------------
