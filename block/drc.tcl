@@ -5,6 +5,7 @@
 # The report lists every error with its rule text and its box in um:
 #   units um_per_internal U
 #   cell TOP width W height H
+#   style STYLE                 the DRC style in force, read back from Magic
 #   error | x0 y0 x1 y1 | rule text
 #   count N total T
 # and its last line is the sentinel FOLIS-END blockdrc, as is the log's.
@@ -57,7 +58,7 @@ if {$instyle ne $env(FOLIS_STYLE)} {
     puts "FOLIS-END blockdrc"
     quit -noprompt
 }
-puts $out "# style in force: $instyle"
+puts $out "style $instyle"
 select top cell
 drc check
 drc catchup

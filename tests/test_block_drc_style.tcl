@@ -28,5 +28,5 @@ test block_drc_spec_style_runs {
     set style [folis::spec drc_style]
     lassign [block_drc specstyle $style] report r
     assert {[dict get $r status] ne "cannot-run"} "the DRC ran in $style: [dict get $r reason]"
-    assert_match "(?n)^# style in force: [string map {( \\( ) \\)} $style]\$" [folis::readfile $report] "the style in force written"
+    assert_match "(?n)^style [string map {( \\( ) \\)} $style]\$" [folis::readfile $report] "the style in force written"
 }

@@ -71,7 +71,7 @@ foreach {tag lines want} {
     }]
 }
 
-set ::B(drchead) "# DRC report\nunits um_per_internal 0.005\ncell tiny width 21.690 height 30.000\n"
+set ::B(drchead) "# DRC report\nunits um_per_internal 0.005\nstyle drc(full)\ncell tiny width 21.690 height 30.000\n"
 foreach {tag body want} {
     0_errors_pass "count 0 total 0\nFOLIS-END blockdrc\n" pass
     1_error_fails "error | 1.000 2.000 1.100 2.100 | Metal1 spacing < 0.14um (met1.2)\ncount 1 total 1\nFOLIS-END blockdrc\n" fail
@@ -80,6 +80,7 @@ foreach {tag body want} {
     count_mismatch_cannot_run "error | 1.000 2.000 1.100 2.100 | Metal1 spacing (met1.2)\ncount 2 total 2\nFOLIS-END blockdrc\n" cannot-run
     no_count_cannot_run "FOLIS-END blockdrc\n" cannot-run
     total_disagrees_cannot_run "count 0 total 3\nFOLIS-END blockdrc\n" cannot-run
+    other_style_cannot_run "style drc(fast)\ncount 0 total 0\nFOLIS-END blockdrc\n" cannot-run
 } {
     set ::B(drc,$tag) [subst -nocommands -novariables $body]
     test block_drc_gate_$tag [string map [list @W $want @T $tag] {
@@ -269,7 +270,7 @@ test block_spef_rules_gate_model_line_garbled_cannot_run {
 }
 
 test block_drc_gate_no_cell_line_cannot_run {
-    set f [folis::writefile [file join [scratch drc_nocell] r.rpt] "# DRC report\nunits um_per_internal 0.005\ncount 0 total 0\nFOLIS-END blockdrc\n"]
+    set f [folis::writefile [file join [scratch drc_nocell] r.rpt] "# DRC report\nunits um_per_internal 0.005\nstyle drc(full)\ncount 0 total 0\nFOLIS-END blockdrc\n"]
     set r [folis::block::drc_parse $f]
     assert_eq [dict get $r status] cannot-run "block DRC gate: [dict get $r reason]"
 }

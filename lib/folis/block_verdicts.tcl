@@ -130,8 +130,14 @@ proc folis::block::drc_parse {report} {
         if {$l eq [folis::sentinel blockdrc]} { set ended 1; continue }
         if {[regexp {^cell \S+ width [0-9.]+ height [0-9.]+$} $l]} { set cell 1; continue }
         if {[regexp {^units } $l]} continue
+        if {[regexp {^style (\S+)$} $l -> style]} continue
         return [folis::result drc cannot-run "report: line not understood: $l" report $report]
     }
+    # The style in force, read back by block/drc.tcl, must be the
+    # specification's.
+    set want [folis::spec drc_style]
+    if {![info exists style]} { return [folis::result drc cannot-run "report names no DRC style in force: $report" report $report] }
+    if {$style ne $want} { return [folis::result drc cannot-run "the DRC ran in style '$style', not $want: $report" report $report] }
     if {!$ended} { return [folis::result drc cannot-run "report has no closing line: $report" report $report] }
     if {!$cell} { return [folis::result drc cannot-run "report names no top cell: $report" report $report] }
     if {$count eq ""} { return [folis::result drc cannot-run "report has no count line: $report" report $report] }
@@ -142,7 +148,7 @@ proc folis::block::drc_parse {report} {
         lassign [lindex $errors 0] box why
         return [folis::result drc fail "$count errors; first: $why at $box um (all in $report)" report $report errors $errors]
     }
-    return [folis::result drc pass "0 errors (drc(full))" report $report errors {}]
+    return [folis::result drc pass "0 errors ($style)" report $report errors {}]
 }
 
 # Netgen's verdict for the block TOP: the text after the last "Final
