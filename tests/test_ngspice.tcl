@@ -180,7 +180,7 @@ test ngspice_missing_runner_cannot_run_each_job {
     assert_eq [llength $res] 2
     foreach r $res {
         assert_eq [lindex $r 0] cannot-run
-        assert_match {^ngspice is missing: tool 'ngspice' is not on PATH; install ngspice} [lindex $r 1]
+        assert_match {^ngspice is missing: tool 'ngspice' is not on PATH: install it or put its folder on PATH} [lindex $r 1]
     }
 }
 # Without `timeout` no time limit could be kept: the runner refuses to run.

@@ -24,7 +24,7 @@ proc folis::ngspice::run {joblist {jobs 2}} {
     variable pj
     set n [llength $joblist]
     if {[catch {folis::tool ngspice} ng]} {
-        return [lrepeat $n [list cannot-run "ngspice is missing: $ng; install ngspice (make setup) or put its folder on PATH"]]
+        return [lrepeat $n [list cannot-run "ngspice is missing: $ng"]]
     }
     unset -nocomplain ::auto_execs(timeout)
     set timeout [auto_execok timeout]
