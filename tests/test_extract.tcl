@@ -133,12 +133,17 @@ test extract_one_net_fails_others_pass {
     foreach n {A Y VGND VPWR} { assert {![string match "*net $n:*" [dict get $r reason]]} "net $n passes: [dict get $r reason]" }
 }
 
-# --- the largest resistor, values with suffixes, both orders --------------
-test extract_largest_resistor_with_suffix_both_orders {
+# --- the largest resistor, both orders, plain and with suffixes ----------
+test extract_largest_resistor_both_orders {
     set d [scratch rmax]
-    foreach {tag lines} {up {"R0 a b 900" "R1 b c 1.5k"} down {"R0 a b 1.5k" "R1 b c 900"}} {
+    foreach {tag lines want} {
+        up        {"R0 a b 5.5" "R1 b c 7.25"}  7.25
+        down      {"R0 a b 7.25" "R1 b c 5.5"}  7.25
+        sfx_up    {"R0 a b 900" "R1 b c 1.5k"}  1500.0
+        sfx_down  {"R0 a b 1.5k" "R1 b c 900"}  1500.0
+    } {
         set f [folis::writefile [file join $d $tag.spice] ".subckt x a c\n[join $lines \n]\nC0 a VNB 0.1f\n.ends\n"]
-        assert_eq [dict get [folis::extract::cap_split $f VNB] {} rmax] 1500.0 "$tag"
+        assert_eq [dict get [folis::extract::cap_split $f VNB] {} rmax] $want "$tag"
     }
 }
 

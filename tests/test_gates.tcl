@@ -368,16 +368,6 @@ foreach which {c rc} {
 test extract_compare_missing_netlist_cannot_run {
     status_is [folis::extract::compare [file join $xdir nokit.spice] [dict get $xnets rc]] cannot-run
 }
-# The largest resistor the extract step reports: unequal values in both
-# orders give the greater.
-test extract_largest_resistor_both_orders {
-    set d [scratch xr]
-    foreach {tag lines} {up {"R0 a b 5.5" "R1 b c 7.25"} down {"R0 a b 7.25" "R1 b c 5.5"}} {
-        set f [folis::writefile [file join $d $tag.spice] ".subckt x a c\n[join $lines \n]\nC0 a VNB 0.1f\n.ends\n"]
-        assert_eq [dict get [folis::extract::cap_split $f VNB] {} rmax] 7.25 "$tag"
-    }
-}
-
 # The closing line of a tool's log: on a line of its own, followed only by
 # blank lines or a tool's own exit lines; anything else after it, or no
 # closing line, is could-not-run.

@@ -13,6 +13,14 @@ namespace eval folis::inw {
 
 proc folis::inw::short {d} { return [string map {sky130_fd_pr__ {}} $d] }
 
+# The threshold of device D at |VDS| V and width W in format FMT, "not
+# legal" for a width ngspice refused; could not run for any other gap.
+proc folis::inw::vth_text {res d v w fmt} {
+    if {[dict exists $res $d vth $v $w]} { return [format $fmt [dict get $res $d vth $v $w]] }
+    if {[dict exists $res $d refused] && $w in [dict get $res $d refused]} { return "not legal" }
+    error "no threshold of $d at W = $w um, |VDS| = $v V" {} {FOLIS CANNOTRUN}
+}
+
 # One row per width: w_um, then one column per device and |VDS|
 # (<short name>/<vds>, V). A width ngspice refused for a device: "not legal".
 proc folis::inw::csv_text {res devices widths} {
@@ -24,13 +32,7 @@ proc folis::inw::csv_text {res devices widths} {
         set row [list $w]
         foreach d $devices {
             foreach v $vds {
-                if {[dict exists $res $d vth $v $w]} {
-                    lappend row [format %.6f [dict get $res $d vth $v $w]]
-                } elseif {[dict exists $res $d refused] && $w in [dict get $res $d refused]} {
-                    lappend row "not legal"
-                } else {
-                    error "no threshold of $d at W = $w um, |VDS| = $v V" {} {FOLIS CANNOTRUN}
-                }
+                lappend row [vth_text $res $d $v $w %.6f]
             }
         }
         lappend L [join $row ,]
@@ -131,11 +133,7 @@ proc folis::inw::report {res meta devices widths} {
             set row [list $w]
             foreach d $devices {
                 foreach v $vds {
-                    if {[dict exists $res $d vth $v $w]} {
-                        lappend row [format %.4f [dict get $res $d vth $v $w]]
-                    } else {
-                        lappend row "not legal"
-                    }
+                    lappend row [vth_text $res $d $v $w %.4f]
                 }
             }
             lappend L "| [join $row { | }] |"

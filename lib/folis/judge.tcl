@@ -29,6 +29,12 @@ proc folis::judge::unknown_why {e} {
     return "the session runner returned '$t', which the grader does not read"
 }
 
+# The session entry of corner C (could not run when no session was run).
+proc folis::judge::entry_of {entries c} {
+    if {[dict exists $entries $c]} { return [dict get $entries $c] }
+    return {cannot-run {no session was run}}
+}
+
 # ENTRIES: dict corner -> entry. REF: the reference's delays of the cell
 # (corner -> arc -> ns; "" when there are none: delay could not run unless
 # it fails). Returns a dict swing RESULT delay RESULT.
@@ -38,7 +44,7 @@ proc folis::judge::sessions {entries ref ratio} {
     set levels {}
     set cannot {}
     foreach c [folis::corners swing] {
-        set e [expr {[dict exists $entries $c] ? [dict get $entries $c] : {cannot-run {no session was run}}}]
+        set e [entry_of $entries $c]
         switch -- [kind $e] {
             ok - partial { lappend levels [lindex $e 1] }
             cannot-run   { lappend cannot "ngspice: $c: [lindex $e 1]" }
@@ -63,7 +69,7 @@ proc folis::judge::delay {entries ref ratio} {
     set fails {}
     set cannot {}
     foreach c [folis::corners liberty] {
-        set e [expr {[dict exists $entries $c] ? [dict get $entries $c] : {cannot-run {no session was run}}}]
+        set e [entry_of $entries $c]
         switch -- [kind $e] {
             ok {
                 if {![dict exists $ref $c]} {
