@@ -8,8 +8,11 @@ set -u
 export DEBIAN_FRONTEND=noninteractive
 apt_need=()
 command -v tclsh >/dev/null 2>&1 || apt_need+=(tcl)
-echo 'package require json; package require struct::list' | tclsh >/dev/null 2>&1 || apt_need+=(tcllib)
-echo 'package require Tclx' | tclsh >/dev/null 2>&1 || apt_need+=(tclx8.4)
+# (tclsh reading a script from its input exits 0 after an error: each check
+# exits 1 itself when the package is missing.)
+tcl_has() { echo "if {[catch {package require $1}]} {exit 1}" | tclsh >/dev/null 2>&1; }
+{ tcl_has json && tcl_has struct::list; } || apt_need+=(tcllib)
+tcl_has Tclx || apt_need+=(tclx8.4)
 command -v patch >/dev/null 2>&1 || apt_need+=(patch)
 command -v make >/dev/null 2>&1 || apt_need+=(make)
 command -v timeout >/dev/null 2>&1 || apt_need+=(coreutils)
@@ -25,6 +28,7 @@ if [ ${#apt_need[@]} -gt 0 ]; then
         echo "setup: apt-get install ${apt_need[*]} failed"; exit 1; }
 fi
 missing=()
+tcl_has Tclx || missing+=("Tcl's Tclx package")
 for t in tclsh patch make timeout ps pgrep magic netgen ngspice yosys iverilog openroad sta; do
     command -v "$t" >/dev/null 2>&1 || missing+=("$t")
 done
