@@ -192,6 +192,9 @@ proc folis::spice::arcs_of {info} {
 #                session's own numbers; no NLDM and no slew-range runs.
 #          -load NETLIST (the extracted folis__inv_1, the §6 load; default:
 #                NETLIST itself when NAME is folis__inv_1),
+#          -inv NAME (the inverter cell of the load netlist, default
+#                folis__inv_1: the library's own inv_1 drives the cell and is
+#                its load; the kit comparison gives sky130_fd_sc_hd__inv_1),
 #          -function {OUT EXPR ...}, -timeout seconds,
 #          -steps F (maximum transient step divided by F; default 1).
 proc folis::spice::characterise {name netlist corner outdir args} {
@@ -328,16 +331,17 @@ proc folis::spice::run_jobs {joblist {jobs 2}} {
 # The plan of a session (the dict the deck template reads); options as
 # for characterise. Checks the inputs; writes nothing.
 proc folis::spice::plan {name netlist corner args} {
-    set opts [dict merge {-full 0 -load {} -function {} -timeout 600 -steps 1} $args]
+    set opts [dict merge {-full 0 -load {} -function {} -timeout 600 -steps 1 -inv {}} $args]
     foreach k [dict keys $opts] {
-        if {$k ni {-full -load -function -timeout -steps}} { folis::usage_error "characterise: unknown option $k" }
+        if {$k ni {-full -load -function -timeout -steps -inv}} { folis::usage_error "characterise: unknown option $k" }
     }
     set corner [folis::corner_name $corner]
     set cd [folis::spec corners $corner]
     set netlist [file normalize $netlist]
     if {![file readable $netlist]} { error "netlist missing: $netlist" {} {FOLIS CANNOTRUN} }
     set load [dict get $opts -load]
-    set inv [folis::cellname inv_1]
+    set inv [dict get $opts -inv]
+    if {$inv eq ""} { set inv [folis::cellname inv_1] }
     if {$load eq ""} {
         if {$name ne $inv} {
             error "characterise $name: give -load, the extracted $inv netlist (the §6 load)" {} {FOLIS USAGE}
@@ -346,7 +350,7 @@ proc folis::spice::plan {name netlist corner args} {
     }
     set load [file normalize $load]
     set info [cell_info $name $netlist [dict get $opts -function]]
-    set linfo [cell_info $inv $load]
+    set linfo [cell_info $inv $load {Y {!A}}]
     # full: the NLDM benches run; fo4: the FO4 bench runs (spice/deck.sp.tcl).
     set fv [dict get $opts -full]
     if {$fv eq "fo4"} {
