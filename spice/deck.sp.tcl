@@ -8,25 +8,28 @@
 #     driving four inputs of the extracted folis__inv_1 (§6 load); for each
 #     input vector, `alter` then `op` gives VOL/VOH and, from the cell's own
 #     VPWR source, the leakage of that input state.
-#  F  FO4 (-full 1 or fo4, first arc): ideal ramp -> inv_1 -> driver inv_1 (its
-#     only load is the cell: §6, "the input driven by the library's own
-#     inv_1") -> the cell -> four inv_1 inputs. The first inv_1's input
-#     current from the ramp (a 0 V source in series) gives the inv_1 input
-#     capacitance Cinv, the unit of the NLDM
-#     loads (FO1..FO16 = 1..16 x Cinv).
-#  N  NLDM (-full 1, one bench per arc): an ideal ramp into the related pin,
-#     the other inputs at the values that make the output follow it, a lumped
-#     capacitor on the output, the cell's own VPWR source. With -full fo4
-#     the bench is in the netlist too, idle (see "full" and "fo4" below).
-# The control section runs: one op per vector; a coarse FO4 transient (fixed
-# 20 us half periods, 10 ns step) that sets the FO4 windows and step; the FO4
-# transient (-full fo4 ends here); per arc two
-# transients at FO1 and FO16 with the FO4 slew and one at FO1 with a fast
-# input that set the slew index (from half the fastest output transition at
-# FO1 to the largest at FO16, geometric);
-# then one transient per (slew, load). Every transient's half period comes
-# from the delays and transitions already measured, its maximum step is
-# about 1/25 to 1/50 of the shortest edge in it (test_spice's
+#  F  FO4 (-full 1 or fo4): the cell with every input driven by its own
+#     chain, ideal ramp -> inv_1 -> driver inv_1 (the driver's only load is
+#     the cell: §6, "the input driven by the library's own inv_1"), each
+#     output driving four inv_1 inputs. For each bench (an arc and a side
+#     vector, folis::spice::benches_of) the related input's ramp pulses and
+#     the side inputs' sources hold their values. The first bench's ramp
+#     current (a 0 V source in series) gives the inv_1 input capacitance
+#     Cinv, the unit of the NLDM loads (FO1..FO16 = 1..16 x Cinv).
+#  N  NLDM (-full 1): the cell with an ideal source on every input and a
+#     lumped capacitor on every output, its own VPWR source; for each bench
+#     the related input's source ramps and the side inputs' hold their
+#     values (spice/nldm.sp.tcl). With -full fo4 the bench is in the
+#     netlist too, idle (see "full" and "fo4" below).
+# The control section runs: one op per vector; per bench a coarse FO4
+# transient (fixed 20 us half periods, 10 ns step) that sets its FO4 windows
+# and step, and its FO4 transient (-full fo4 ends here); then per bench the
+# NLDM runs of spice/nldm.sp.tcl: two transients at FO1 and FO16 with the
+# bench's FO4 slew and one at FO1 with a fast input that set the slew index
+# (from half the fastest output transition at FO1 to the largest at FO16,
+# geometric), then one transient per (slew, load). Every transient's half
+# period comes from the delays and transitions already measured, its
+# maximum step is about 1/25 to 1/50 of the shortest edge in it (test_spice's
 # tt_step_halved_agrees halves it and compares cell_rise, cell_fall, the
 # transitions and rise_power within 1 %; it leaves fall_power out), and the
 # output is checked (in Tcl) to have settled at the end of each half period.
@@ -58,7 +61,7 @@ proc ::folis::spice::deck::first_fraction {} { return 0.5 }
 # Index of vector VEC in the list of every vector of INPUTS.
 proc ::folis::spice::deck::vindex {inputs vec} {
     set k 0
-    foreach v [folis::vectors $inputs] {
+    foreach v [folis::bool::vectors $inputs] {
         if {$v eq $vec} { return $k }
         incr k
     }
@@ -126,7 +129,7 @@ lappend n [inst S $ports $name $map]
 foreach o $outputs { fo_load S_[string tolower $o] s_[string tolower $o] $fan }
 lappend c "set num_threads=1"
 set k 0
-foreach vec [folis::vectors $inputs] {
+foreach vec [folis::bool::vectors $inputs] {
     dict for {pin v} $vec { lappend c "alter vsi_[string tolower $pin] = [expr {$v ? $vdd : 0}]" }
     lappend c "op"
     foreach o $outputs {
@@ -213,255 +216,167 @@ proc ::folis::spice::deck::energy_meas {pre tpre supply out k1 k2} {
     }
 }
 
+# Sets PWL source SRC to the constant V (volts) for a whole run.
+proc ::folis::spice::deck::alter_const {src v} {
+    upvar c c
+    lappend c "alter @$src\[pwl\] = \[ 0 $v 1e-9 $v 2e-9 $v 3e-9 $v 4e-9 $v 5e-9 $v \]"
+}
+
+# The indices (in the S bench's vectors) of the input vectors that bench
+# BENCH's cell holds at the end of half period 1 (its related pin at 1) and
+# of half period 2 (at 0).
+proc ::folis::spice::deck::bench_vectors {bench inputs} {
+    set out {}
+    foreach r {1 0} {
+        set v [dict merge [dict get $bench side] [list [dict get $bench related] $r]]
+        lappend out [vindex $inputs [dict create {*}[concat {*}[lmap i $inputs {list $i [dict get $v $i]}]]]]
+    }
+    return $out
+}
+
+# Sets the input sources SRC_<pin> of one bench copy for bench BENCH: the
+# related pin's to the pulse of timing prefix TPRE, each side pin's to its
+# value.
+proc ::folis::spice::deck::set_inputs {src bench tpre} {
+    upvar c c vdd vdd inputs inputs
+    foreach i $inputs {
+        set s ${src}_[string tolower $i]
+        if {$i eq [dict get $bench related]} {
+            alter_pwl $s $tpre
+        } else {
+            alter_const $s [expr {[dict get $bench side $i] ? $vdd : 0}]
+        }
+    }
+}
+
 # full: the NLDM benches run (-full 1); fo4: the FO4 bench runs (-full 1 or
 # -full fo4). With -full fo4 the deck is the -full 1 deck up to the end of
-# its FO4 run: the same netlist (the NLDM bench stays in it, its source held
-# at 0 V) and the same control lines, so the DC levels and FO4 figures are
-# the same numbers; the slew-range and NLDM runs are left out.
+# its FO4 runs: the same netlist (the NLDM bench stays in it, its sources
+# held at 0 V) and the same control lines, so the DC levels and FO4 figures
+# are the same numbers; the slew-range and NLDM runs are left out.
+# A bench is one arc with one side-input vector (folis::spice::benches_of):
+# one for each arc, or one per candidate vector of an arc that several let
+# through (the log reader keeps the worst).
 set full [dict get $p full]
 set fo4 [dict get $p fo4]
 if {$full && !$fo4} { error "deck: the NLDM benches need the FO4 bench (its Cinv and slew)" }
 if {$fo4} {
-    set arcs [dict get $p arcs]
-    # ---- F: FO4 bench on the first arc.
-    set arc0 [lindex $arcs 0]
-    set rel0 [dict get $arc0 related]
-    set out0 [dict get $arc0 pin]
-    set neg0 [expr {[dict get $arc0 sense] eq "negative_unate"}]
-    lappend n "* F: FO$fan bench, arc $rel0 -> $out0"
-    lappend n "Vfin fin 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0)"
-    lappend n "Vad fin fina 0"
-    lappend n [inst F0 $lports $inv [dict create A fina VGND 0 VNB 0 VPB vl VPWR vl Y f0]]
-    lappend n [inst FD $lports $inv [dict create A f0 VGND 0 VNB 0 VPB vl VPWR vl Y f1]]
-    set map [dict create VGND 0 VNB 0 VPB vfs VPWR vfs $rel0 f1]
-    dict for {pin v} [dict get $arc0 side] { dict set map $pin [expr {$v ? "hi" : "0"}] }
-    foreach o $outputs { dict set map $o fu_[string tolower $o] }
+    set benches [dict get $p benches]
+    # ---- F: the FO4 bench. Every input of the cell is driven by its own
+    # chain, ideal ramp -> inv_1 -> driver inv_1; for each bench the related
+    # pin's ramp pulses and each side pin's source holds its value (two
+    # inversions: the source's value is the pin's).
+    lappend n "* F: FO$fan bench: each input driven through inv_1 -> driver inv_1 from its own source"
+    set map [dict create VGND 0 VNB 0 VPB vfs VPWR vfs]
+    set save {vfs#branch}
+    foreach i $inputs {
+        set li [string tolower $i]
+        lappend n "Vfin_$li fin_$li 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0)"
+        lappend n "Vad_$li fin_$li fina_$li 0"
+        lappend n [inst F0_$li $lports $inv [dict create A fina_$li VGND 0 VNB 0 VPB vl VPWR vl Y f0_$li]]
+        lappend n [inst FD_$li $lports $inv [dict create A f0_$li VGND 0 VNB 0 VPB vl VPWR vl Y f1_$li]]
+        dict set map $i f1_$li
+        lappend save f1_$li fin_$li vad_$li#branch
+    }
+    foreach o $outputs { dict set map $o fu_[string tolower $o]; lappend save fu_[string tolower $o] }
     lappend n "Vfs vfs 0 $vdd"
     lappend n [inst FU $ports $name $map]
     foreach o $outputs { fo_load FU_[string tolower $o] fu_[string tolower $o] $fan }
-    set fout fu_[string tolower $out0]
-    # The FO4 bench's input f1 rises in the first half period (two inversions).
-    set save [list f1 f0 fin $fout vfs#branch vad#branch]
 
-    # ---- N: NLDM benches, one per arc.
-    set a 0
-    foreach arc $arcs {
-        set map [dict create VGND 0 VNB 0 VPB vns$a VPWR vns$a [dict get $arc related] n${a}in]
-        dict for {pin v} [dict get $arc side] { dict set map $pin [expr {$v ? "hi" : "0"}] }
-        foreach o $outputs {
-            dict set map $o [expr {$o eq [dict get $arc pin] ? "n${a}o" : "n${a}x_[string tolower $o]"}]
-        }
-        lappend n "* N$a: NLDM bench, arc [dict get $arc related] -> [dict get $arc pin]"
-        lappend n "Vn$a n${a}in 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0)"
-        lappend n "Vns$a vns$a 0 $vdd"
-        lappend n [inst N$a $ports $name $map]
-        lappend n "Cn$a n${a}o 0 1f"
-        foreach o $outputs {
-            if {$o ne [dict get $arc pin]} { lappend n "Cn${a}x_[string tolower $o] n${a}x_[string tolower $o] 0 1f" }
-        }
-        lappend save n${a}in n${a}o vns$a#branch vn$a#branch
-        incr a
+    # ---- N: the NLDM bench: each input an ideal source, a lumped capacitor
+    # on each output (the measured output's is altered to each load).
+    lappend n "* N: NLDM bench: each input an ideal source, a capacitor on each output"
+    set map [dict create VGND 0 VNB 0 VPB vns VPWR vns]
+    lappend save vns#branch
+    foreach i $inputs {
+        set li [string tolower $i]
+        lappend n "Vn_$li nin_$li 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0)"
+        dict set map $i nin_$li
+        lappend save nin_$li vn_$li#branch
     }
+    foreach o $outputs {
+        set lo [string tolower $o]
+        dict set map $o no_$lo
+        lappend n "Cn_$lo no_$lo 0 1f"
+        lappend save no_$lo
+    }
+    lappend n "Vns vns 0 $vdd"
+    lappend n [inst N $ports $name $map]
 
     lappend c "destroy all"
     lappend c "save [join $save]"
-    # Coarse FO4 run: 50 us half periods, 25 ns step.
-    lappend c "* coarse FO4 run (20 us half periods, 10 ns step): sets the FO4 windows"
-    pulse_times c 100e-9 100e-9 20e-6 10e-9
-    alter_pwl vfin c
-    tran c
-    edge_meas m_c f1 $fout [expr {!$neg0}]
-    lappend c "let k_est = m_c_d1 + m_c_d2 + m_c_t1 + m_c_t2"
-    lappend c "let k_trh = m_c_t1 * m_c_t2 / (m_c_t1 + m_c_t2)"
-    lappend c "let k_ramp = (m_c_t1 + m_c_t2) / 2 / 0.8"
-    foreach v {est trh ramp} { keep s_c_$v k_$v }
-    lappend c "destroy all"
-    # FO4 run.
-    lappend c "* FO4 run"
-    pulse_times f {$s_c_ramp} {$s_c_ramp} {3 * $s_c_est + $s_c_ramp} "\$s_c_trh / [expr {25 * $steps}]"
-    alter_pwl vfin f
-    tran f
-    edge_meas m_f f1 $fout [expr {!$neg0}]
-    # The FO4 cell's input is 1 at the end of half period 1.
-    set vec1 [dict merge [dict get $arc0 side] [list $rel0 1]]
-    set vec2 [dict merge [dict get $arc0 side] [list $rel0 0]]
-    # (vectors in the inputs' order)
-    set vec1 [dict create {*}[concat {*}[lmap i $inputs {list $i [dict get $vec1 $i]}]]]
-    set vec2 [dict create {*}[concat {*}[lmap i $inputs {list $i [dict get $vec2 $i]}]]]
-    energy_meas m_f f vfs $fout [vindex $inputs $vec1] [vindex $inputs $vec2]
-    # Cinv: the charge the ideal ramp gives the first inv_1's input (the
-    # ideal source, as for pin capacitance: a driver's integrated current
-    # moved 6 % with the step); the input rises in half period 1. No
-    # settled current is taken out: a gate draws none, and the current left
-    # at a half period's end is the output's slow subthreshold tail coupled
-    # back, which times the half period moved the result 4 % with the step.
-    foreach h {1 2} from {t1 t2} to {t2 te} {
-        lappend c "meas tran m_f_a$h INTEG i(vad) FROM=\$s_f_$from TO=\$s_f_$to"
+    set b 0
+    foreach bench $benches {
+        set rel [string tolower [dict get $bench related]]
+        set lo [string tolower [dict get $bench pin]]
+        set fout fu_$lo
+        set neg [expr {[dict get $bench sense] eq "negative_unate"}]
+        lassign [bench_vectors $bench $inputs] k1 k2
+        # Coarse FO4 run: 20 us half periods, 10 ns step: sets the windows.
+        lappend c "* bench $b ([dict get $bench related] -> [dict get $bench pin], side {[dict get $bench side]}): coarse FO4 run"
+        pulse_times c$b 100e-9 100e-9 20e-6 10e-9
+        set_inputs vfin $bench c$b
+        tran c$b
+        edge_meas m_c$b f1_$rel $fout [expr {!$neg}]
+        lappend c "let k_est = m_c${b}_d1 + m_c${b}_d2 + m_c${b}_t1 + m_c${b}_t2"
+        lappend c "let k_trh = m_c${b}_t1 * m_c${b}_t2 / (m_c${b}_t1 + m_c${b}_t2)"
+        lappend c "let k_ramp = (m_c${b}_t1 + m_c${b}_t2) / 2 / 0.8"
+        foreach v {est trh ramp} { keep s_c${b}_$v k_$v }
+        lappend c "destroy all"
+        # FO4 run.
+        lappend c "* bench $b: FO4 run"
+        pulse_times f$b "\$s_c${b}_ramp" "\$s_c${b}_ramp" "3 * \$s_c${b}_est + \$s_c${b}_ramp" "\$s_c${b}_trh / [expr {25 * $steps}]"
+        set_inputs vfin $bench f$b
+        tran f$b
+        edge_meas m_f$b f1_$rel $fout [expr {!$neg}]
+        energy_meas m_f$b f$b vfs $fout $k1 $k2
+        if {$b == 0} {
+            # Cinv: the charge the ideal ramp gives the first inv_1's input (the
+            # ideal source, as for pin capacitance: a driver's integrated current
+            # moved 6 % with the step); the input rises in half period 1. No
+            # settled current is taken out: a gate draws none, and the current
+            # left at a half period's end is the output's slow subthreshold tail
+            # coupled back, which times the half period moved the result 4 % with
+            # the step.
+            foreach h {1 2} from {t1 t2} to {t2 te} {
+                lappend c "meas tran m_f_a$h INTEG i(vad_$rel) FROM=\$s_f${b}_$from TO=\$s_f${b}_$to"
+            }
+            lappend c "let m_cinv_rise = m_f_a1 / $vdd"
+            lappend c "let m_cinv_fall = -m_f_a2 / $vdd"
+            lappend c "let m_cinv = (m_cinv_rise + m_cinv_fall) / 2"
+            foreach v {cinv cinv_rise cinv_fall} { echo_meas $v m_$v }
+            keep s_cinv m_cinv
+        }
+        # Output edges: half period 1 has the output rising when the arc is positive.
+        set r1 [expr {$neg ? "fall" : "rise"}]
+        set r2 [expr {$neg ? "rise" : "fall"}]
+        foreach {k h} [list delay_$r1 d1 delay_$r2 d2 transition_$r1 t1 transition_$r2 t2 energy_$r1 e1 energy_$r2 e2] {
+            echo_meas fo4.$b.$k m_f${b}_$h
+        }
+        echo_meas settle.fo4_${b}_1.$k1.$lo m_f${b}_v1
+        echo_meas settle.fo4_${b}_2.$k2.$lo m_f${b}_v2
+        lappend c "let k_fslew = (m_f${b}_t1 + m_f${b}_t2) / 2"
+        lappend c "let k_fest = m_f${b}_d1 + m_f${b}_d2 + m_f${b}_t1 + m_f${b}_t2"
+        lappend c "let k_ftrh = m_f${b}_t1 * m_f${b}_t2 / (m_f${b}_t1 + m_f${b}_t2)"
+        foreach v {fslew fest ftrh} { keep s_f${b}_$v k_$v }
+        lappend c "destroy all"
+        incr b
     }
-    lappend c "let m_cinv_rise = m_f_a1 / $vdd"
-    lappend c "let m_cinv_fall = -m_f_a2 / $vdd"
-    lappend c "let m_cinv = (m_cinv_rise + m_cinv_fall) / 2"
-    foreach v {cinv cinv_rise cinv_fall} { echo_meas $v m_$v }
-    keep s_cinv m_cinv
-    # Output edges: half period 1 has the output rising when the arc is positive.
-    set r1 [expr {$neg0 ? "fall" : "rise"}]
-    set r2 [expr {$neg0 ? "rise" : "fall"}]
-    echo_meas fo4.delay_$r1 m_f_d1
-    echo_meas fo4.delay_$r2 m_f_d2
-    echo_meas fo4.transition_$r1 m_f_t1
-    echo_meas fo4.transition_$r2 m_f_t2
-    echo_meas fo4.energy_$r1 m_f_e1
-    echo_meas fo4.energy_$r2 m_f_e2
-    # Settle checks.
-    set lo0 [string tolower $out0]
-    echo_meas settle.fo4_1.[vindex $inputs $vec1].$lo0 m_f_v1
-    echo_meas settle.fo4_2.[vindex $inputs $vec2].$lo0 m_f_v2
-    lappend c "let k_fslew = (m_f_t1 + m_f_t2) / 2"
-    lappend c "let k_fest = m_f_d1 + m_f_d2 + m_f_t1 + m_f_t2"
-    lappend c "let k_ftrh = m_f_t1 * m_f_t2 / (m_f_t1 + m_f_t2)"
-    foreach v {fslew fest ftrh} { keep s_$v k_$v }
-    lappend c "destroy all"
+    # The FO4 bench rests (its sources at 0 V) while the NLDM bench runs.
+    foreach i $inputs { alter_const vfin_[string tolower $i] 0 }
 }
 if {$full} {
-
     variable ::folis::spice::fanouts
-    variable ::folis::spice::nslews
-    set nf [llength $::folis::spice::fanouts]
-    set ns $::folis::spice::nslews
-    set fmax [lindex $::folis::spice::fanouts end]
-    set fmin [lindex $::folis::spice::fanouts 0]
     set j 1
     foreach f $::folis::spice::fanouts {
         lappend c "let k_cl = $f * \$s_cinv"
         keep s_cl$j k_cl
         incr j
     }
-    set a 0
-    foreach arc $arcs {
-        set neg [expr {[dict get $arc sense] eq "negative_unate"}]
-        set lo [string tolower [dict get $arc pin]]
-        set vec1 [dict merge [dict get $arc side] [list [dict get $arc related] 1]]
-        set vec2 [dict merge [dict get $arc side] [list [dict get $arc related] 0]]
-        set vec1 [dict create {*}[concat {*}[lmap i $inputs {list $i [dict get $vec1 $i]}]]]
-        set vec2 [dict create {*}[concat {*}[lmap i $inputs {list $i [dict get $vec2 $i]}]]]
-        set k1 [vindex $inputs $vec1]
-        set k2 [vindex $inputs $vec2]
-        # Slew range: FO1 and FO16 with the FO4 slew.
-        foreach q [list lo hi] cl [list {$s_cl1} "\$s_cl$nf"] hf [list 2 [expr {2.0 * $fmax / $fan}]] div [list [expr {60 * $steps}] [expr {20 * $steps}]] {
-            lappend c "* arc $a: slew range, load $q"
-            pulse_times q$a$q {$s_fslew / 0.8} {$s_fslew / 0.8} "1.5 * \$s_fslew + $hf * \$s_fest" "\$s_ftrh / $div"
-            alter_pwl vn$a q$a$q
-            lappend c "alter cn$a = $cl"
-            tran q$a$q
-            edge_meas m_q${a}$q n${a}in n${a}o [expr {!$neg}]
-            energy_meas m_q${a}$q q$a$q vns$a n${a}o $k1 $k2
-            echo_meas settle.q${a}${q}_1.$k1.$lo m_q${a}${q}_v1
-            echo_meas settle.q${a}${q}_2.$k2.$lo m_q${a}${q}_v2
-            lappend c "let k_est = m_q${a}${q}_d1 + m_q${a}${q}_d2 + m_q${a}${q}_t1 + m_q${a}${q}_t2"
-            lappend c "let k_trh = m_q${a}${q}_t1 * m_q${a}${q}_t2 / (m_q${a}${q}_t1 + m_q${a}${q}_t2)"
-            lappend c {*}[minmax_lines m_q${a}${q}_t1 m_q${a}${q}_t2 k_tmin k_tmax2]
-            echo_meas n$a.range_$q.t1 m_q${a}${q}_t1
-            echo_meas n$a.range_$q.t2 m_q${a}${q}_t2
-            foreach v {est trh tmin tmax2} { keep s_q${a}${q}_$v k_$v }
-            lappend c "destroy all"
-        }
-        # The fastest output transition of this arc at FO1: one more FO1 run
-        # whose input is fast, a quarter of the least FO1 output transition
-        # with the FO4 slew (an output transition grows with the input's, so
-        # the FO4 slew alone gave a first index above the cell's own FO1
-        # transitions). Its largest step is 1/100 of that least transition.
-        lappend c "* arc $a: fastest output transition at FO1 (fast input)"
-        pulse_times q${a}f "\$s_q${a}lo_tmin / 4 / 0.8" "\$s_q${a}lo_tmin / 4 / 0.8" \
-            "1.5 * \$s_fslew + 2 * \$s_fest" "\$s_q${a}lo_tmin / [expr {100 * $steps}]"
-        alter_pwl vn$a q${a}f
-        lappend c "alter cn$a = \$s_cl1"
-        tran q${a}f
-        edge_meas m_q${a}f n${a}in n${a}o [expr {!$neg}]
-        lappend c "meas tran m_q${a}f_v1 FIND v(n${a}o) AT=\$s_q${a}f_t2"
-        lappend c "meas tran m_q${a}f_v2 FIND v(n${a}o) AT=\$s_q${a}f_te"
-        echo_meas settle.q${a}f_1.$k1.$lo m_q${a}f_v1
-        echo_meas settle.q${a}f_2.$k2.$lo m_q${a}f_v2
-        lappend c {*}[minmax_lines m_q${a}f_t1 m_q${a}f_t2 k_tmin k_tmax2]
-        echo_meas n$a.range_f.t1 m_q${a}f_t1
-        echo_meas n$a.range_f.t2 m_q${a}f_t2
-        keep s_q${a}f_tmin k_tmin
-        lappend c "destroy all"
-        # Slews: the first at half the fastest FO1 output transition (Folis
-        # library specification, §6: at or below the fastest 10-90 % output
-        # transition any library cell makes at FO1; the half leaves room for
-        # stronger cells, and the Liberty writer checks the rule over the
-        # whole library); the last at 1.05 x the largest output transition
-        # at FO16 (measured with the FO4 slew; a slower input stretches the
-        # output edge a little, and max_transition, the last index, must
-        # hold every output transition of the tables), and at least 1.05 x
-        # the block's input transition (§10), so that no timing at a block
-        # input, its slew stretched a little by the wire, reads past the
-        # table (each input pin's max_transition is the last index).
-        lappend c "let k_first = [folis::spice::deck::first_fraction] * \$s_q${a}f_tmin"
-        lappend c "let k_top = [folis::spice::slew_margin] * \$s_q${a}hi_tmax2"
-        lappend c "if k_top < [folis::spice::slew_floor]" "  let k_top = [folis::spice::slew_floor]" "end"
-        lappend c "let k_ratio = k_top / k_first"
-        for {set i 1} {$i <= $ns} {incr i} {
-            lappend c "let k_slew = k_first * exp(ln(k_ratio) * [expr {($i - 1.0) / ($ns - 1)}])"
-            keep s_n${a}_slew$i k_slew
-            echo_meas n$a.slew$i k_slew
-        }
-        # Per load: the delay+transition estimate and the shortest edge,
-        # linear in the load between FO1 and FO16.
-        set j 1
-        foreach f $::folis::spice::fanouts {
-            set w [expr {double($f - $fmin) / ($fmax - $fmin)}]
-            lappend c "let k_e = \$s_q${a}lo_est + $w * (\$s_q${a}hi_est - \$s_q${a}lo_est)"
-            lappend c "let k_tr = \$s_q${a}lo_trh + $w * (\$s_q${a}hi_trh - \$s_q${a}lo_trh)"
-            keep s_n${a}_e$j k_e
-            keep s_n${a}_tr$j k_tr
-            incr j
-        }
-        lappend c "destroy all"
-        set mi [expr {($ns + 1) / 2}]
-        set mj [lsearch $::folis::spice::fanouts $fan]
-        if {$mj < 0} { set mj [expr {($nf + 1) / 2}] } else { incr mj }
-        for {set i 1} {$i <= $ns} {incr i} {
-            for {set j 1} {$j <= $nf} {incr j} {
-                set pre n${a}_${i}_$j
-                lappend c "* arc $a slew $i load $j"
-                pulse_times $pre "\$s_n${a}_slew$i / 0.8" "\$s_n${a}_slew$i / 0.8" \
-                    "1.5 * \$s_n${a}_slew$i + 2 * \$s_n${a}_e$j" \
-                    "1 / ([expr {25 * $steps}] * (1 / \$s_n${a}_slew$i + 1 / \$s_n${a}_tr$j))"
-                alter_pwl vn$a $pre
-                lappend c "alter cn$a = \$s_cl$j"
-                tran $pre
-                edge_meas m_$pre n${a}in n${a}o [expr {!$neg}]
-                energy_meas m_$pre $pre vns$a n${a}o $k1 $k2
-                # Internal energy: less C_load x VDD^2 on the rising output edge.
-                set hr [expr {$neg ? 2 : 1}]
-                set hf [expr {$neg ? 1 : 2}]
-                lappend c "let m_${pre}_pr = m_${pre}_e$hr - \$s_cl$j * $vdd * $vdd"
-                lappend c "let m_${pre}_pf = m_${pre}_e$hf"
-                echo_meas n$a.$i.$j.cell_rise m_${pre}_d$hr
-                echo_meas n$a.$i.$j.cell_fall m_${pre}_d$hf
-                echo_meas n$a.$i.$j.rise_transition m_${pre}_t$hr
-                echo_meas n$a.$i.$j.fall_transition m_${pre}_t$hf
-                echo_meas n$a.$i.$j.rise_power m_${pre}_pr
-                echo_meas n$a.$i.$j.fall_power m_${pre}_pf
-                echo_meas settle.${pre}_1.$k1.$lo m_${pre}_v1
-                echo_meas settle.${pre}_2.$k2.$lo m_${pre}_v2
-                if {$i == $mi && $j == $mj} {
-                    # Pin capacitance: the source's charge into the pin; the
-                    # pin rises in half period 1 (no settled current taken
-                    # out, as for Cinv above).
-                    foreach h {1 2} from {t1 t2} to {t2 te} {
-                        lappend c "meas tran m_${pre}_a$h INTEG i(vn$a) FROM=\$s_${pre}_$from TO=\$s_${pre}_$to"
-                    }
-                    lappend c "let m_${pre}_cr = -m_${pre}_a1 / $vdd"
-                    lappend c "let m_${pre}_cf = m_${pre}_a2 / $vdd"
-                    echo_meas n$a.cin_rise m_${pre}_cr
-                    echo_meas n$a.cin_fall m_${pre}_cf
-                }
-                lappend c "destroy all"
-            }
-        }
-        incr a
+    set b 0
+    foreach bench $benches {
+        source [file join [file dirname [info script]] nldm.sp.tcl]
+        incr b
     }
 }
 lappend c "echo \"FOLIS-END sim\""

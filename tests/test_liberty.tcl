@@ -341,12 +341,12 @@ test "functions: operators and precedence of Liberty functions" {
         {1} {{} 1}
     }
     foreach {f vs} $cases {
-        set ast [folis::liberty::function_ast $f]
-        foreach {v want} $vs { assert_eq [folis::liberty::function_eval $ast $v] $want "$f at $v" }
+        set ast [folis::bool::parse $f]
+        foreach {v want} $vs { assert_eq [folis::bool::eval $ast $v] $want "$f at $v" }
     }
-    assert_eq [folis::liberty::function_verilog [folis::liberty::function_ast {!(A&B)}]] {~(A & B)} verilog
+    assert_eq [folis::bool::verilog [folis::bool::parse {!(A&B)}]] {~(A & B)} verilog
     foreach bad {{!(A} {A&} {A#B} {}} {
-        assert {[catch {folis::liberty::function_ast $bad}]} "'$bad' accepted"
+        assert {[catch {folis::bool::parse $bad}]} "'$bad' accepted"
     }
 }
 

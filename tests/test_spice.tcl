@@ -10,12 +10,12 @@ set corners [folis::corners swing]
 # ---------------------------------------------------------------- small parts
 
 test eval_fn_functions {
-    assert_eq [folis::spice::eval_fn {!A} {A 0}] 1
-    assert_eq [folis::spice::eval_fn {!A} {A 1}] 0
-    assert_eq [folis::spice::eval_fn {!(A&B&C)} {A 1 B 1 C 1}] 0
-    assert_eq [folis::spice::eval_fn {!(A&B&C)} {A 1 B 0 C 1}] 1
-    assert_eq [folis::spice::eval_fn {!(A|B)} {A 0 B 0}] 1
-    assert_eq [folis::spice::eval_fn {(A^B)} {A 1 B 0}] 1
+    assert_eq [folis::bool::value {!A} {A 0}] 1
+    assert_eq [folis::bool::value {!A} {A 1}] 0
+    assert_eq [folis::bool::value {!(A&B&C)} {A 1 B 1 C 1}] 0
+    assert_eq [folis::bool::value {!(A&B&C)} {A 1 B 0 C 1}] 1
+    assert_eq [folis::bool::value {!(A|B)} {A 0 B 0}] 1
+    assert_eq [folis::bool::value {(A^B)} {A 1 B 0}] 1
 }
 test arcs_of_inv_and_nand {
     set a [folis::spice::arcs_of {inputs A outputs Y function {Y !A}}]

@@ -155,7 +155,7 @@ proc nand_rows {{bad {}}} {
     set out {}
     foreach c [folis::corners swing] {
         set rows {}
-        foreach vec [folis::vectors {A B}] {
+        foreach vec [folis::bool::vectors {A B}] {
             set y [expr {([dict get $vec A] && [dict get $vec B]) ? 0.0045 : 0.4455}]
             if {$bad ne "" && [dict get $bad corner] eq $c && [dict get $bad vector] eq $vec} { set y [dict get $bad level] }
             lappend rows [dict create inputs $vec outputs [list Y $y]]

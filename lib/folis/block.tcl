@@ -124,7 +124,7 @@ proc folis::block::liberty_logic_cells {file} {
 
 # The "inv" map (block/inv_map.v) puts folis__inv_1 (.A, .Y) where Yosys
 # has an inverter. The Liberty's folis__inv_1 must have input pin A and
-# output pin Y whose function (folis::liberty::function_ast) reads A alone
+# output pin Y whose function (folis::bool::parse) reads A alone
 # and is 1 at A=0, 0 at A=1. Anything else is a could-not-run error naming
 # the file.
 proc folis::block::inv_map_check {lib} {
@@ -139,11 +139,11 @@ proc folis::block::inv_map_check {lib} {
     }
     if {![dict exists $pins Y function]} { error "$lib: $cell pin Y has no function" {} {FOLIS CANNOTRUN} }
     set f [dict get $pins Y function]
-    if {[catch {folis::liberty::function_ast $f} ast]} {
+    if {[catch {folis::bool::parse $f} ast]} {
         error "$lib: $cell pin Y function \"$f\" not understood: $ast" {} {FOLIS CANNOTRUN}
     }
-    if {[folis::liberty::function_vars $ast] ne "A" || [folis::liberty::function_eval $ast {A 0}] != 1
-            || [folis::liberty::function_eval $ast {A 1}] != 0} {
+    if {[folis::bool::vars $ast] ne "A" || [folis::bool::eval $ast {A 0}] != 1
+            || [folis::bool::eval $ast {A 1}] != 0} {
         error "$lib: $cell pin Y function is \"$f\", not !A: the inv map would put it where Yosys has an inverter" \
             {} {FOLIS CANNOTRUN}
     }

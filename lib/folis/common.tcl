@@ -224,20 +224,6 @@ proc folis::cell_info {cell {dir ""}} {
     return $d
 }
 
-# Every input vector of INPUTS (a list of pin names): dicts pin -> 0/1 in
-# binary order, the first input as the most significant bit.
-proc folis::vectors {inputs} {
-    set n [llength $inputs]
-    set out {}
-    for {set k 0} {$k < (1 << $n)} {incr k} {
-        set v {}
-        set i 0
-        foreach p $inputs { dict set v $p [expr {($k >> ($n - 1 - $i)) & 1}]; incr i }
-        lappend out $v
-    }
-    return $out
-}
-
 # Prints one line per gate result (gate, status, reason; the gate column
 # WIDTH wide) and returns the exit status: 0 when all passed, 1 when one
 # failed, 2 when one could not run.

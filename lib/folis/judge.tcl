@@ -134,7 +134,7 @@ proc folis::judge::not_switching {m} {
             if {![string is double -strict $v]} { error "$vname: $o is not a number ('$v')" }
             if {![dict exists $m pins $o function]} { error "output $o has no function in the measures" }
             set pct [format %.4g [expr {100.0 * $v / $vdd}]]
-            if {[folis::spice::eval_fn [dict get $m pins $o function] $vec] == 0} {
+            if {[folis::bool::value [dict get $m pins $o function] $vec] == 0} {
                 if {!($v < $volmax * $vdd)} { lappend out "VOL of $o $pct % of VDD for $vname" }
             } else {
                 if {!($v > $vohmin * $vdd)} { lappend out "VOH of $o $pct % of VDD for $vname" }

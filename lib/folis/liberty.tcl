@@ -6,8 +6,7 @@
 #                         measures dict) and cell_data, one cell checked
 #   liberty_slew.tcl      the slew index against the library's fastest FO1
 #                         output transition (writer and gate)
-#   liberty_func.tcl      function_ast TEXT, function_eval AST VALUES,
-#                         function_sense, function_verilog AST
+#   (functions: the one boolean-function module, boolfn.tcl, folis::bool)
 #   liberty_read.tcl      folis::liberty::parse FILE, a small Liberty reader
 #                         (cells, pins, tables, leakage) for tests, the gate
 #                         and the Verilog writer

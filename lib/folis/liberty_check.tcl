@@ -59,7 +59,7 @@ puts "@END@"
         # steps (scorr warns "The network is combinational"). 3: read the
         # library again with its functions as logic and prove with sat that
         # each cell equals its function as this module reads it (parse,
-        # function_verilog).
+        # folis::bool::verilog).
         set perr ""
         if {[catch {parse $file} lib]} { set perr $lib; set lib {} }
         set v [file join $outdir folis_cells.v]
@@ -88,9 +88,9 @@ puts "@END@"
                 set tt {}
                 foreach o $outs {
                     if {![dict exists $cd pins $o function]} continue
-                    set ast [function_ast [dict get $cd pins $o function]]
-                    append rt "  assign $o = [function_verilog $ast];\n"
-                    lappend tt [lmap vv [folis::vectors $ins] {function_eval $ast $vv}]
+                    set ast [folis::bool::parse [dict get $cd pins $o function]]
+                    append rt "  assign $o = [folis::bool::verilog $ast];\n"
+                    lappend tt [lmap vv [folis::bool::vectors $ins] {folis::bool::eval $ast $vv}]
                 }
                 append rt "endmodule\n"
                 lappend classes [list [llength $ins] $tt]

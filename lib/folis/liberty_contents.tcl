@@ -149,8 +149,8 @@ proc folis::liberty::contents {file} {
         # Leakage: the whens name every input state once.
         set states {}
         foreach e [dict get $c leakage] {
-            if {[catch {function_ast [dict get $e when]} ast]} { lappend probs "$cn: leakage when '[dict get $e when]': $ast"; continue }
-            if {[catch {vectors_where $ast $ins} hits]} { lappend probs "$cn: leakage when '[dict get $e when]' names a pin that is not an input"; continue }
+            if {[catch {folis::bool::parse [dict get $e when]} ast]} { lappend probs "$cn: leakage when '[dict get $e when]': $ast"; continue }
+            if {[catch {folis::bool::vectors_where $ast $ins} hits]} { lappend probs "$cn: leakage when '[dict get $e when]' names a pin that is not an input"; continue }
             if {[llength $hits] != 1 || [lindex $hits 0] in $states} {
                 lappend probs "$cn: leakage when '[dict get $e when]' does not name one new input state"
             } else { lappend states [lindex $hits 0] }
@@ -161,10 +161,10 @@ proc folis::liberty::contents {file} {
         foreach o $outs {
             set pd [dict get $c pins $o]
             if {![dict exists $pd function]} { lappend probs "$cn pin $o: no function"; continue }
-            if {[catch {function_ast [dict get $pd function]} ast]} { lappend probs "$cn pin $o: function: $ast"; continue }
+            if {[catch {folis::bool::parse [dict get $pd function]} ast]} { lappend probs "$cn pin $o: function: $ast"; continue }
             set deps {}
             foreach i $ins {
-                if {[catch {function_sense $ast $i $ins} sense]} { lappend probs "$cn pin $o: function names a pin that is not an input"; break }
+                if {[catch {folis::bool::sense $ast $i $ins} sense]} { lappend probs "$cn pin $o: function names a pin that is not an input"; break }
                 if {$sense ne "none"} { dict set deps $i $sense }
             }
             set i1max {}; set i2max {}

@@ -192,8 +192,8 @@ proc folis::liberty::cell_data {m corner areas celldir} {
     set asts {}
     foreach o $outputs {
         set f [dict get $pd $o function]
-        if {[catch {function_ast $f} ast]} { error "measures of $cell: function of $o '$f': $ast" }
-        foreach v [function_vars $ast] {
+        if {[catch {folis::bool::parse $f} ast]} { error "measures of $cell: function of $o '$f': $ast" }
+        foreach v [folis::bool::vars $ast] {
             if {$v ni $inputs} { error "measures of $cell: function of $o '$f' names '$v', which is not an input ([join $inputs {, }])" }
         }
         dict set asts $o $ast
@@ -206,7 +206,7 @@ proc folis::liberty::cell_data {m corner areas celldir} {
             dict for {o v} [dict get $sv outputs] {
                 if {![dict exists $asts $o]} { error "measures of $cell: swing names output $o, which is not an output" }
                 foreach i $inputs { if {![dict exists $vin $i]} { error "measures of $cell: swing vector {$vin} lacks input $i" } }
-                set want [function_eval [dict get $asts $o] $vin]
+                set want [folis::bool::eval [dict get $asts $o] $vin]
                 set lvl [scaled $v $fv "measures of $cell: swing $o"]
                 set high [expr {$lvl > $vdd / 2.0}]
                 if {$high != $want} {
@@ -232,7 +232,7 @@ proc folis::liberty::cell_data {m corner areas celldir} {
         lappend seen "$rel $out"
         set sense [dict get $a sense]
         if {$sense ni $senses} { error "$what: sense '$sense' is not one of [join $senses {, }]" }
-        set want [function_sense [dict get $asts $out] $rel $inputs]
+        set want [folis::bool::sense [dict get $asts $out] $rel $inputs]
         if {$want eq "none"} { error "$what: the function [dict get $pd $out function] does not depend on $rel" }
         if {$sense ne $want} {
             error "$what: sense is $sense, but the function [dict get $pd $out function] makes it $want"
@@ -274,7 +274,7 @@ proc folis::liberty::cell_data {m corner areas celldir} {
     # Every input that the function of an output depends on has its arc.
     foreach o $outputs {
         foreach i $inputs {
-            if {[function_sense [dict get $asts $o] $i $inputs] ne "none" && "$i $o" ni $seen} {
+            if {[folis::bool::sense [dict get $asts $o] $i $inputs] ne "none" && "$i $o" ni $seen} {
                 error "measures of $cell: no arc $i -> $o, though the function of $o depends on $i"
             }
         }
@@ -294,9 +294,9 @@ proc folis::liberty::cell_data {m corner areas celldir} {
         if {![dict exists $e when] || ![dict exists $e value]} { error "measures of $cell: leakage entry {$e} needs when and value" }
         set w [string trim [dict get $e when]]
         set v [scaled [dict get $e value] $fp "measures of $cell: leakage when $w"]
-        if {[catch {function_ast $w} ast]} { error "measures of $cell: leakage when '$w': $ast" }
-        foreach x [function_vars $ast] { if {$x ni $inputs} { error "measures of $cell: leakage when '$w' names '$x', not an input" } }
-        set hits [vectors_where $ast $inputs]
+        if {[catch {folis::bool::parse $w} ast]} { error "measures of $cell: leakage when '$w': $ast" }
+        foreach x [folis::bool::vars $ast] { if {$x ni $inputs} { error "measures of $cell: leakage when '$w' names '$x', not an input" } }
+        set hits [folis::bool::vectors_where $ast $inputs]
         if {[llength $hits] != 1} {
             error "measures of $cell: leakage when '$w' holds for [llength $hits] input states; each must name exactly one"
         }

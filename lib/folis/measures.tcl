@@ -37,7 +37,7 @@ proc folis::spice::assemble {p raw log} {
         units {time ns capacitance pF energy pJ power nW voltage V}]
     # DC swing and leakage per vector.
     set swing {}; set leak {}; set lsum 0.0; set k 0
-    foreach vec [folis::vectors [dict get $info inputs]] {
+    foreach vec [folis::bool::vectors [dict get $info inputs]] {
         set outs {}
         foreach o [dict get $info outputs] {
             dict set outs $o [num [dict get $raw swing.$k.[string tolower $o]]]
@@ -45,7 +45,7 @@ proc folis::spice::assemble {p raw log} {
         lappend swing [dict create inputs $vec outputs $outs]
         set i [dict get $raw leak.$k]
         set pw [expr {$i * $vdd * 1e9}]
-        lappend leak [dict create when [when_of $vec] value [num $pw]]
+        lappend leak [dict create when [folis::bool::when_of $vec] value [num $pw]]
         set lsum [expr {$lsum + $pw}]
         incr k
     }
@@ -61,98 +61,156 @@ proc folis::spice::assemble {p raw log} {
         return $m
     }
     set cinv [dict get $raw cinv]
-    if {![dict get $p full]} {
-        # -full fo4: the arcs without tables, the pins without capacitance.
-        dict set m pins $pins
-        dict set m arcs [lmap arc [dict get $p arcs] {
-            dict create related [dict get $arc related] pin [dict get $arc pin] sense [dict get $arc sense]
-        }]
-        dict set m fo4 [fo4_figures $m $raw $cinv]
-        return $m
-    }
-    variable fanouts
-    variable nslews
-    set loads {}
-    foreach f $fanouts { lappend loads [num [expr {$f * $cinv * 1e12}]] }
+    set benches [dict get $p benches]
+    # Each bench's FO4 figures; each arc keeps the worst of its benches.
+    set bfo4 {}
+    for {set b 0} {$b < [llength $benches]} {incr b} { lappend bfo4 [bench_fo4 $m $raw $b] }
     set arcs {}
+    set afo4 {}
     set a 0
     foreach arc [dict get $p arcs] {
-        set slews {}
-        for {set i 1} {$i <= $nslews} {incr i} { lappend slews [num [expr {[dict get $raw n$a.slew$i] * 1e9}]] }
-        check_increasing $slews "arc [dict get $arc related]->[dict get $arc pin] slews" $log
-        check_increasing $loads "loads" $log
-        set d [dict create related [dict get $arc related] pin [dict get $arc pin] \
-            sense [dict get $arc sense] type combinational slews $slews loads $loads]
-        foreach t {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-            set rows {}
-            for {set i 1} {$i <= $nslews} {incr i} {
-                set row {}
-                for {set j 1} {$j <= [llength $fanouts]} {incr j} {
-                    set v [dict get $raw n$a.$i.$j.$t]
-                    set scale [expr {[string match *power $t] ? 1e12 : 1e9}]
-                    lappend row [num [expr {$v * $scale}]]
-                }
-                lappend rows $row
-            }
-            dict set d $t $rows
+        set mine {}
+        set b 0
+        foreach bench $benches {
+            if {[dict get $bench arc] == $a} { lappend mine $b }
+            incr b
         }
-        # max_transition (the last slew) must hold every output transition of
-        # the tables: an output of this cell driven at the table's corners
-        # must stay inside the tables it drives.
-        set top [lindex $slews end]
-        foreach t {rise_transition fall_transition} {
-            foreach row [dict get $d $t] {
-                foreach v $row {
-                    if {$v > $top} {
-                        error "$log: $t $v ns exceeds the last slew index $top ns (max_transition)" {} {FOLIS CANNOTRUN}
-                    }
-                }
+        set b [lindex $mine [worst_index [lmap k $mine {dict get [lindex $bfo4 $k] delay}]]]
+        set side [dict get [lindex $benches $b] side]
+        set when [dict get $arc when]
+        if {[llength $mine] > 1} { set when [folis::bool::when_of $side] }
+        set d [dict create related [dict get $arc related] pin [dict get $arc pin] \
+            sense [dict get $arc sense] type combinational when $when side $side]
+        lappend afo4 [dict merge [dict create related [dict get $arc related] pin [dict get $arc pin] \
+            when $when sense [dict get $arc sense] label [arc_label $d]] [lindex $bfo4 $b]]
+        if {[dict get $p full]} {
+            set d [dict merge $d [bench_tables $raw $b $log]]
+            # Pin capacitance of the related pin (its first arc's bench).
+            set r [dict get $arc related]
+            if {![dict exists $pins $r capacitance]} {
+                set cr [expr {[dict get $raw n$b.cin_rise] * 1e12}]
+                set cf [expr {[dict get $raw n$b.cin_fall] * 1e12}]
+                dict set pins $r capacitance [num [expr {($cr + $cf) / 2}]]
+                dict set pins $r rise_capacitance [num $cr]
+                dict set pins $r fall_capacitance [num $cf]
             }
         }
         lappend arcs $d
-        # Pin capacitance of the related pin: from the ideal source's charge
-        # at the middle slew and the FO4-sized load of the NLDM bench.
-        set r [dict get $arc related]
-        if {![dict exists $pins $r capacitance]} {
-            set cr [expr {[dict get $raw n$a.cin_rise] * 1e12}]
-            set cf [expr {[dict get $raw n$a.cin_fall] * 1e12}]
-            dict set pins $r capacitance [num [expr {($cr + $cf) / 2}]]
-            dict set pins $r rise_capacitance [num $cr]
-            dict set pins $r fall_capacitance [num $cf]
-        }
         incr a
     }
-    foreach i [dict get $info inputs] {
-        if {![dict exists $pins $i capacitance]} {
-            error "$log: input $i has no arc, so no capacitance was measured" {} {FOLIS CANNOTRUN}
+    if {[dict get $p full]} {
+        foreach i [dict get $info inputs] {
+            if {![dict exists $pins $i capacitance]} {
+                error "$log: input $i has no arc, so no capacitance was measured" {} {FOLIS CANNOTRUN}
+            }
         }
     }
     dict set m pins $pins
     dict set m arcs $arcs
-    dict set m fo4 [fo4_figures $m $raw $cinv]
+    dict set m fo4 [fo4_summary $afo4 $cinv [dict get $m cell_leakage]]
     return $m
 }
 
-# The FO4 figures (first arc, §6) of the raw SI measures RAW, with the DC
-# part of the measures dict M (cell_leakage) and CINV (F): the dict fo4.
-# Energies in J from the DUT's VPWR.
-proc folis::spice::fo4_figures {m raw cinv} {
-    set dr [expr {[dict get $raw fo4.delay_rise] * 1e9}]
-    set df [expr {[dict get $raw fo4.delay_fall] * 1e9}]
-    set er [dict get $raw fo4.energy_rise]
-    set ef [dict get $raw fo4.energy_fall]
+# The index of the greatest of VALUES (the first of equal greatest).
+proc folis::spice::worst_index {values} {
+    set k 0
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        if {[lindex $values $i] > [lindex $values $k]} { set k $i }
+    }
+    return $k
+}
+
+# The NLDM tables of bench B from the raw SI measures: slews loads and the
+# six tables, in the measures dict's units; checks that the indices
+# increase and that max_transition (the last slew) holds every output
+# transition of the tables.
+proc folis::spice::bench_tables {raw b log} {
+    variable fanouts
+    variable nslews
+    set cinv [dict get $raw cinv]
+    set loads {}
+    foreach f $fanouts { lappend loads [num [expr {$f * $cinv * 1e12}]] }
+    set slews {}
+    for {set i 1} {$i <= $nslews} {incr i} { lappend slews [num [expr {[dict get $raw n$b.slew$i] * 1e9}]] }
+    check_increasing $slews "bench $b slews" $log
+    check_increasing $loads "loads" $log
+    set d [dict create slews $slews loads $loads]
+    foreach t {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+        set scale [expr {[string match *power $t] ? 1e12 : 1e9}]
+        set rows {}
+        for {set i 1} {$i <= $nslews} {incr i} {
+            set row {}
+            for {set j 1} {$j <= [llength $fanouts]} {incr j} {
+                lappend row [num [expr {[dict get $raw n$b.$i.$j.$t] * $scale}]]
+            }
+            lappend rows $row
+        }
+        dict set d $t $rows
+    }
+    set top [lindex $slews end]
+    foreach t {rise_transition fall_transition} {
+        foreach row [dict get $d $t] {
+            foreach v $row {
+                if {$v > $top} {
+                    error "$log: $t $v ns exceeds the last slew index $top ns (max_transition)" {} {FOLIS CANNOTRUN}
+                }
+            }
+        }
+    }
+    return $d
+}
+
+# The FO4 figures of bench B (§6) from the raw SI measures RAW, with the DC
+# part of the measures dict M (cell_leakage): delay_rise delay_fall delay
+# transition_rise transition_fall (ns), energy (pJ per transition, the mean
+# of the two edges), ecycle (pJ: both edges and the leakage over one period
+# at the PDP frequency), pdp (pJ: P_avg x delay). Energies from the cell's
+# own VPWR source, leakage taken out.
+proc folis::spice::bench_fo4 {m raw b} {
+    set dr [expr {[dict get $raw fo4.$b.delay_rise] * 1e9}]
+    set df [expr {[dict get $raw fo4.$b.delay_fall] * 1e9}]
+    set er [dict get $raw fo4.$b.energy_rise]
+    set ef [dict get $raw fo4.$b.energy_fall]
     set leakw [expr {[dict get $m cell_leakage] * 1e-9}]
     set period [expr {1.0 / [folis::spec pdp_frequency_hz]}]
+    set ecyc [expr {$er + $ef + $leakw * $period}]
     return [dict create \
-        load [num [expr {[folis::spec load fanout] * $cinv * 1e12}]] \
         delay_rise [num $dr] delay_fall [num $df] delay [num [expr {($dr + $df) / 2}]] \
-        transition_rise [num [expr {[dict get $raw fo4.transition_rise] * 1e9}]] \
-        transition_fall [num [expr {[dict get $raw fo4.transition_fall] * 1e9}]] \
+        transition_rise [num [expr {[dict get $raw fo4.$b.transition_rise] * 1e9}]] \
+        transition_fall [num [expr {[dict get $raw fo4.$b.transition_fall] * 1e9}]] \
         energy [num [expr {($er + $ef) / 2 * 1e12}]] \
-        leakage [dict get $m cell_leakage] \
-        ecycle [num [expr {($er + $ef + $leakw * $period) * 1e12}]] \
-        pdp [num [expr {($er + $ef + $leakw * $period) / $period * ($dr + $df) / 2 * 1e-9 * 1e12}]] \
-        cinv [num [expr {$cinv * 1e12}]]]
+        ecycle [num [expr {$ecyc * 1e12}]] \
+        pdp [num [expr {$ecyc / $period * ($dr + $df) / 2 * 1e-9 * 1e12}]]]
+}
+
+# The FO4 dict of a cell from its arcs' figures ARCS (each: related pin
+# when sense label and bench_fo4's keys): the arcs; each figure's mean over
+# the arcs; the worst single edge delay (label, edge, delay); PDP from the
+# mean energy per cycle and the mean delay. CINV in F, LEAK (nW).
+proc folis::spice::fo4_summary {arcs cinv leak} {
+    set n [llength $arcs]
+    if {$n == 0} { error "no arc has FO4 figures" {} {FOLIS CANNOTRUN} }
+    set f [dict create load [num [expr {[folis::spec load fanout] * $cinv * 1e12}]] \
+        cinv [num [expr {$cinv * 1e12}]] leakage $leak arcs $arcs]
+    foreach k {delay_rise delay_fall delay transition_rise transition_fall energy ecycle} {
+        set sum 0.0
+        foreach a $arcs { set sum [expr {$sum + [dict get $a $k]}] }
+        dict set f $k [num [expr {$sum / $n}]]
+    }
+    set period [expr {1.0 / [folis::spec pdp_frequency_hz]}]
+    dict set f pdp [num [expr {[dict get $f ecycle] / $period * [dict get $f delay] * 1e-9}]]
+    set edges {}
+    set vals {}
+    foreach a $arcs {
+        foreach e {rise fall} {
+            lappend edges [list [dict get $a label] $e]
+            lappend vals [dict get $a delay_$e]
+        }
+    }
+    set k [worst_index $vals]
+    lassign [lindex $edges $k] label edge
+    dict set f worst [dict create label $label edge $edge delay [lindex $vals $k]]
+    return $f
 }
 
 proc folis::spice::num {v} { return [format %.6g $v] }

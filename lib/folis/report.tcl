@@ -97,7 +97,8 @@ proc folis::spice::format_measures {m} {
     }
     if {[dict exists $m arcs]} {
         foreach a [dict get $m arcs] {
-            lappend t "arc [dict get $a related] -> [dict get $a pin] [dict get $a sense]"
+            lappend t "arc [arc_label $a] [dict get $a sense]"
+            if {![dict exists $a slews]} continue
             lappend t "  input slews (ns)      [join [lmap v [dict get $a slews] {format %.4g $v}]]"
             lappend t "  output loads (fF)     [join [lmap v [dict get $a loads] {format %.4g [expr {$v * 1e3}]}]]"
             foreach k {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
@@ -111,9 +112,15 @@ proc folis::spice::format_measures {m} {
     }
     if {[dict exists $m fo4]} {
         set f [dict get $m fo4]
-        lappend t [format "FO4 (load %.4g fF): delay rise %.4g ns, fall %.4g ns, mean %.4g ns; transition rise %.4g ns, fall %.4g ns" \
-            [expr {[dict get $f load] * 1e3}] [dict get $f delay_rise] [dict get $f delay_fall] [dict get $f delay] \
-            [dict get $f transition_rise] [dict get $f transition_fall]]
+        foreach a [dict get $f arcs] {
+            lappend t [format "FO4 arc %s: delay rise %.4g ns, fall %.4g ns, mean %.4g ns; transition rise %.4g ns, fall %.4g ns; energy per transition %.4g fJ" \
+                [dict get $a label] [dict get $a delay_rise] [dict get $a delay_fall] [dict get $a delay] \
+                [dict get $a transition_rise] [dict get $a transition_fall] [expr {[dict get $a energy] * 1e3}]]
+        }
+        set w [dict get $f worst]
+        lappend t [format "FO4 (load %.4g fF), mean of %d arc(s): delay rise %.4g ns, fall %.4g ns, mean %.4g ns; transition rise %.4g ns, fall %.4g ns; worst: %s %s %.4g ns" \
+            [expr {[dict get $f load] * 1e3}] [llength [dict get $f arcs]] [dict get $f delay_rise] [dict get $f delay_fall] [dict get $f delay] \
+            [dict get $f transition_rise] [dict get $f transition_fall] [dict get $w label] [dict get $w edge] [dict get $w delay]]
         lappend t [format "FO4 energy per transition %.4g fJ, per 10 us cycle %.4g fJ; leakage %.4g pW; PDP at 100 kHz (P_avg x tpd) %.4g aJ" \
             [expr {[dict get $f energy]*1e3}] [expr {[dict get $f ecycle]*1e3}] [expr {[dict get $f leakage]*1e3}] [expr {[dict get $f pdp]*1e6}]]
     }
@@ -152,28 +159,32 @@ proc folis::spice::fo4_report {file tt ss {made_by {}}} {
     lappend t "- E/cycle: one rising and one falling edge plus the leakage over one period at"
     lappend t "  $khz kHz. P_avg = E/cycle x $khz kHz. PDP = P_avg x tpd (nW x ns = aJ)."
     lappend t "- Leakage: DC power from the cell's VPWR, mean of the input states, FO4 load on the output."
+    lappend t "- One FO4 bench per arc (every input of the cell driven through its own inv_1 pair, the"
+    lappend t "  side inputs held at the values that let the arc's input through), all in one session."
     foreach m [list $tt $ss] {
         set fo [dict get $m fo4]
-        set dr [dict get $fo delay_rise]; set df [dict get $fo delay_fall]
-        set tpd [dict get $fo delay]
-        set etr [expr {[dict get $fo energy] * 1e3}]
-        set leak_pw [expr {[dict get $fo leakage] * 1e3}]
-        set ecyc [expr {[dict get $fo ecycle] * 1e3}]
-        set pavg [expr {$ecyc * 1e-15 * $f * 1e9}]
-        set pdp [expr {[dict get $fo pdp] * 1e6}]
         lappend t "" "## Corner [dict get $m corner] ([dict get $m process], [dict get $m temp] C, VDD [dict get $m vdd] V)" ""
-        lappend t "| cell | tpLH (ns) | tpHL (ns) | tpd (ns) | tr Y (ns) | tf Y (ns) | E/transition (fJ) | E/cycle (fJ) | leakage (pW) | P_avg (nW) | PDP (aJ) | FO4 load (fF) |"
-        lappend t "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"
-        set row [list $short]
-        foreach v [list $dr $df $tpd [dict get $fo transition_rise] [dict get $fo transition_fall] \
-                      $etr $ecyc $leak_pw $pavg $pdp [expr {[dict get $fo load] * 1e3}]] {
-            lappend row [format %.4g $v]
+        lappend t "FO4 load [format %.4g [expr {[dict get $fo load] * 1e3}]] fF. One row per arc, then the mean over the arcs (PDP of the mean: P_avg of the mean E/cycle x the mean tpd)."
+        lappend t ""
+        lappend t "| arc | tpLH (ns) | tpHL (ns) | tpd (ns) | tr Y (ns) | tf Y (ns) | E/transition (fJ) | E/cycle (fJ) | leakage (pW) | P_avg (nW) | PDP (aJ) |"
+        lappend t "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"
+        foreach a [concat [dict get $fo arcs] [list [dict merge $fo {label mean}]]] {
+            set ecyc [expr {[dict get $a ecycle] * 1e3}]
+            set row [list [dict get $a label]]
+            foreach v [list [dict get $a delay_rise] [dict get $a delay_fall] [dict get $a delay] \
+                          [dict get $a transition_rise] [dict get $a transition_fall] \
+                          [expr {[dict get $a energy] * 1e3}] $ecyc [expr {[dict get $fo leakage] * 1e3}] \
+                          [expr {$ecyc * 1e-15 * $f * 1e9}] [expr {[dict get $a pdp] * 1e6}]] {
+                lappend row [format %.4g $v]
+            }
+            lappend t "| [join $row { | }] |"
         }
-        lappend t "| [join $row { | }] |"
+        set w [dict get $fo worst]
+        lappend t "" [format "Worst arc: %s, %s edge, %.4g ns." [dict get $w label] [dict get $w edge] [dict get $w delay]]
     }
     lappend t ""
-    lappend t "The comparison with the kit's sky130_fd_sc_hd__inv_1, extracted and measured by the same"
-    lappend t "bench (§6 Reporting), is not in this report yet: it is a row of the unmet list (kit_comparison)."
+    lappend t "The comparison with the cell's kit twin, both extracted and measured by the same bench"
+    lappend t "(§6 Reporting), is the kit comparison report, made by `tclsh folis.tcl kit`."
     lappend t ""
     folis::writefile $file [join $t \n]
     return $file

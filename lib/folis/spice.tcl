@@ -22,18 +22,27 @@
 #   swing {{inputs {A 0} outputs {Y V}} ...}              DC, volts, §6 load
 #   pins {A {direction input capacitance C rise_capacitance C fall_capacitance C}
 #         Y {direction output function {!A}}}
-#   arcs {{related A pin Y sense negative_unate type combinational
+#   arcs {{related A pin Y sense negative_unate type combinational when {} side {}
 #          slews {ns ...} loads {pF ...} cell_rise {{row per slew} ...} cell_fall ...
-#          rise_transition ... fall_transition ... rise_power ... fall_power ...}}
-#   leakage {{when A value nW} {when !A value nW}}
+#          rise_transition ... fall_transition ... rise_power ... fall_power ...} ...}
+#        one per input to each output (arcs_of): when is "" for an arc that
+#        one side-input vector lets through (side: that vector), else the
+#        Liberty `when` of the side vector kept (the worst by FO4 delay of
+#        several, or the state of a state-dependent arc)
+#   leakage {{when A value nW} {when !A value nW}}     every input state
 #   cell_leakage nW
-#   fo4 {load pF delay_rise ns delay_fall ns delay ns transition_rise ns
-#        transition_fall ns energy pJ (per transition) ecycle pJ (one
-#        100 kHz period) leakage nW pdp pJ (P_avg at 100 kHz x mean delay)}
+#   fo4 {load pF cinv pF leakage nW
+#        arcs {{related pin when sense label delay_rise delay_fall delay
+#               transition_rise transition_fall energy ecycle pdp} ...}
+#        delay_rise delay_fall delay transition_rise transition_fall energy
+#        ecycle: the mean over the arcs; pdp: mean ecycle / period x mean
+#        delay; worst {label edge delay}: the greatest edge delay}
+#        (ns; energy pJ per transition, the mean of the two edges; ecycle pJ
+#        for one 100 kHz period with leakage; pdp pJ)
 # Only cell..units, swing, pins (without capacitances) and leakage with
-# -full 0. With -full fo4: those, cell_leakage, arcs with related pin sense
-# only (no tables), and fo4 (the same keys, and the same numbers, as -full 1
-# gives for the same cell and corner).
+# -full 0. With -full fo4: those, cell_leakage, arcs without tables, and
+# fo4 (the same keys, and the same numbers, as -full 1 gives for the same
+# cell and corner).
 
 package require sha256
 
@@ -121,59 +130,55 @@ proc folis::spice::cell_info {name netlist {fn {}}} {
     return [dict create ports $ports inputs $inputs outputs $outputs function $fn]
 }
 
-# Evaluates a Liberty function (! & | ^ and parentheses, also * + and ')
-# for ASSIGN (a dict pin -> 0/1). Returns 0 or 1.
-proc folis::spice::eval_fn {expr assign} {
-    set e [string map {' "" * & + |} $expr]
-    set vars [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $e]
-    foreach v [lsort -unique $vars] {
-        if {![dict exists $assign $v]} { error "function $expr: no value for $v" }
-    }
-    # Substitute each name with its value, longest names first.
-    set map {}
-    foreach v [lsort -command {apply {{a b} {expr {[string length $b] - [string length $a]}}}} [lsort -unique $vars]] {
-        lappend map $v [dict get $assign $v]
-    }
-    set e [string map $map $e]
-    set e [string map {& && | ||} $e]
-    if {![regexp {^[01!&|^() \t]*$} $e]} { error "function $expr: cannot read it" }
-    return [expr "($e) ? 1 : 0"]
+# An arc's label in reports, lab references and the grader's lines:
+# "A->Y", or "A->Y when B&!C" for an arc written with its `when`.
+proc folis::spice::arc_label {arc} {
+    set l "[dict get $arc related]->[dict get $arc pin]"
+    if {[dict exists $arc when] && [dict get $arc when] ne ""} { append l " when [dict get $arc when]" }
+    return $l
 }
 
-
-# Liberty 'when' text of a vector: A&!B.
-proc folis::spice::when_of {vec} {
-    set t {}
-    dict for {p v} $vec { lappend t [expr {$v ? $p : "!$p"}] }
-    return [join $t &]
-}
-
-# The arcs of a cell: for each output and each input, the sense from the
-# truth table and the first side-input vector that makes the output follow
-# the input. Non-unate arcs are not characterised yet (error).
+# The arcs of a cell (Folis library specification, §6): one per input to
+# each output, from the function (folis::bool::arcs). Each arc:
+#   related PIN pin OUT sense positive_unate|negative_unate
+#   candidates {SIDE ...}  the side-input vectors that let the input through
+#                          (dicts pin -> 0|1 over the other inputs)
+#   when TEXT              "" for an arc with one candidate and a sense of
+#                          its own (NAND3: written without `when`, as the
+#                          kit does); else the `when` of the candidate the
+#                          session keeps (set by the log reader for a
+#                          unate arc of several candidates; here for an arc
+#                          whose sense depends on a side input: one arc per
+#                          state, each with its `when`)
+#   state 0|1              1: a state-dependent arc (one candidate)
 proc folis::spice::arcs_of {info} {
     set out {}
     foreach o [dict get $info outputs] {
         set e [dict get $info function $o]
-        foreach p [dict get $info inputs] {
-            set others [lsearch -all -inline -not -exact [dict get $info inputs] $p]
-            set pos 0; set neg 0; set side {}
-            foreach sv [folis::vectors $others] {
-                set f0 [eval_fn $e [dict merge $sv [list $p 0]]]
-                set f1 [eval_fn $e [dict merge $sv [list $p 1]]]
-                if {$f1 > $f0} { incr pos }
-                if {$f1 < $f0} { incr neg }
-                if {$f1 != $f0 && $side eq "" } { set side [expr {$sv eq "" ? {-} : $sv}] }
-            }
-            if {$pos == 0 && $neg == 0} continue
-            if {$pos && $neg} {
-                error "$o of [dict get $info function]: the arc from $p is non-unate, which the characteriser does not handle yet" \
-                    {} {FOLIS CANNOTRUN}
-            }
-            if {$side eq "-"} { set side {} }
-            lappend out [dict create related $p pin $o \
-                sense [expr {$pos ? "positive_unate" : "negative_unate"}] side $side]
+        if {[catch {folis::bool::arcs $e [dict get $info inputs]} arcs]} {
+            error "function of $o, '$e': $arcs" {} {FOLIS CANNOTRUN}
         }
+        foreach a $arcs {
+            set c [dict get $a candidates]
+            set when [expr {[dict get $a state] ? [folis::bool::when_of [lindex $c 0]] : ""}]
+            lappend out [dict create related [dict get $a related] pin $o sense [dict get $a sense] \
+                candidates $c when $when state [dict get $a state]]
+        }
+    }
+    return $out
+}
+
+# The benches of a session: one per arc and candidate side vector, in the
+# arcs' order: dicts arc INDEX related PIN pin OUT sense S side SIDE.
+proc folis::spice::benches_of {arcs} {
+    set out {}
+    set a 0
+    foreach arc $arcs {
+        foreach side [dict get $arc candidates] {
+            lappend out [dict create arc $a related [dict get $arc related] pin [dict get $arc pin] \
+                sense [dict get $arc sense] side $side]
+        }
+        incr a
     }
     return $out
 }
@@ -364,7 +369,7 @@ proc folis::spice::plan {name netlist corner args} {
     if {$fo4 && [llength $arcs] == 0} { error "$name has no arc to characterise" {} {FOLIS CANNOTRUN} }
     set models [folis::pdkfile libs.tech combined sky130.lib.spice]
     return [dict create name $name netlist $netlist load $load inv $inv info $info linfo $linfo \
-        arcs $arcs full $full fo4 $fo4 models $models process [dict get $cd process] \
+        arcs $arcs benches [benches_of $arcs] full $full fo4 $fo4 models $models process [dict get $cd process] \
         temp [dict get $cd temp] vdd [dict get $cd vdd] corner $corner steps [dict get $opts -steps] \
         timeout [dict get $opts -timeout]]
 }

@@ -60,7 +60,7 @@ proc folis::spice::vec_name {inputs vec} {
 
 # Checks the swing rows of corner C against the pins S (swing_pins); returns
 # a dict vector-name -> {vec VEC outs {O level ..}} in the order of
-# folis::vectors. Refuses (cannot-run) a missing or duplicated vector, a
+# folis::bool::vectors. Refuses (cannot-run) a missing or duplicated vector, a
 # missing or extra output and a level that is not a finite number.
 proc folis::spice::swing_rows {c rows s} {
     set inputs [dict get $s inputs]
@@ -96,7 +96,7 @@ proc folis::spice::swing_rows {c rows s} {
     }
     set out {}
     set missing {}
-    foreach vec [folis::vectors $inputs] {
+    foreach vec [folis::bool::vectors $inputs] {
         set name [vec_name $inputs $vec]
         if {[dict exists $got $name]} { dict set out $name [dict get $got $name] } else { lappend missing $name }
     }
@@ -146,7 +146,7 @@ proc folis::spice::swing_verdict {measures_list} {
             }
             dict for {vname row} [swing_rows $c [dict get $m swing] $s] {
                 dict for {o v} [dict get $row outs] {
-                    if {[catch {eval_fn [dict get $s function $o] [dict get $row vec]} want]} {
+                    if {[catch {folis::bool::value [dict get $s function $o] [dict get $row vec]} want]} {
                         swing_refuse "$c: the function of $o cannot be read: $want"
                     }
                     set f [expr {$v / $vdd}]

@@ -178,11 +178,11 @@ proc folis::verilog::write {file liberty_files args} {
         foreach o $outs {
             if {![dict exists $cd pins $o function]} { error "$f0: cell $c output $o has no function" }
             set fn [dict get $cd pins $o function]
-            if {[catch {folis::liberty::function_ast $fn} ast]} { error "$f0: cell $c output $o function '$fn': $ast" }
-            foreach v [folis::liberty::function_vars $ast] {
+            if {[catch {folis::bool::parse $fn} ast]} { error "$f0: cell $c output $o function '$fn': $ast" }
+            foreach v [folis::bool::vars $ast] {
                 if {$v ni $ins} { error "$f0: cell $c output $o function '$fn' names $v, not an input" }
             }
-            set ve [folis::liberty::function_verilog $ast]
+            set ve [folis::bool::verilog $ast]
             lappend L "    // $o = $fn (Liberty function)"
             lappend L "`ifdef USE_POWER_PINS"
             lappend L "    assign $o = folis_pwrgood ? $ve : 1'bx;"

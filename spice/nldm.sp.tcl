@@ -1,0 +1,143 @@
+# nldm.sp.tcl -- the NLDM runs of one bench (Folis library specification,
+# §6), sourced by spice/deck.sp.tcl once per bench, in its scope: it reads
+# bench (the bench's dict: related pin sense side), b (its index), inputs,
+# vdd, fan, steps and the s_cl<j> loads, and adds control lines to c and
+# measure keys to keys. The NLDM bench's cell (N) has an ideal source
+# vn_<pin> on every input and a capacitor cn_<out> on every output.
+#
+# Runs: two transients at FO1 and FO16 with the bench's FO4 slew and one at
+# FO1 with a fast input set the slew index (from half the fastest output
+# transition at FO1 to the largest at FO16, geometric); then one transient
+# per (slew, load). Every transient's half period comes from the delays and
+# transitions already measured, its maximum step is about 1/25 to 1/50 of the
+# shortest edge in it (test_spice's tt_step_halved_agrees halves it and
+# compares cell_rise, cell_fall, the transitions and rise_power within 1 %;
+# it leaves fall_power out), and the output is checked (in Tcl) to have
+# settled at the end of each half period.
+
+set nf [llength $::folis::spice::fanouts]
+set ns $::folis::spice::nslews
+set fmax [lindex $::folis::spice::fanouts end]
+set fmin [lindex $::folis::spice::fanouts 0]
+set rel [string tolower [dict get $bench related]]
+set neg [expr {[dict get $bench sense] eq "negative_unate"}]
+set lo [string tolower [dict get $bench pin]]
+set out no_$lo
+lassign [::folis::spice::deck::bench_vectors $bench $inputs] k1 k2
+# Slew range: FO1 and FO16 with the FO4 slew.
+foreach q [list lo hi] cl [list {$s_cl1} "\$s_cl$nf"] hf [list 2 [expr {2.0 * $fmax / $fan}]] div [list [expr {60 * $steps}] [expr {20 * $steps}]] {
+    lappend c "* bench $b: slew range, load $q"
+    ::folis::spice::deck::pulse_times q$b$q "\$s_f${b}_fslew / 0.8" "\$s_f${b}_fslew / 0.8" "1.5 * \$s_f${b}_fslew + $hf * \$s_f${b}_fest" "\$s_f${b}_ftrh / $div"
+    ::folis::spice::deck::set_inputs vn $bench q$b$q
+    lappend c "alter cn_$lo = $cl"
+    ::folis::spice::deck::tran q$b$q
+    ::folis::spice::deck::edge_meas m_q${b}$q nin_$rel $out [expr {!$neg}]
+    ::folis::spice::deck::energy_meas m_q${b}$q q$b$q vns $out $k1 $k2
+    ::folis::spice::deck::echo_meas settle.q${b}${q}_1.$k1.$lo m_q${b}${q}_v1
+    ::folis::spice::deck::echo_meas settle.q${b}${q}_2.$k2.$lo m_q${b}${q}_v2
+    lappend c "let k_est = m_q${b}${q}_d1 + m_q${b}${q}_d2 + m_q${b}${q}_t1 + m_q${b}${q}_t2"
+    lappend c "let k_trh = m_q${b}${q}_t1 * m_q${b}${q}_t2 / (m_q${b}${q}_t1 + m_q${b}${q}_t2)"
+    lappend c {*}[::folis::spice::deck::minmax_lines m_q${b}${q}_t1 m_q${b}${q}_t2 k_tmin k_tmax2]
+    ::folis::spice::deck::echo_meas n$b.range_$q.t1 m_q${b}${q}_t1
+    ::folis::spice::deck::echo_meas n$b.range_$q.t2 m_q${b}${q}_t2
+    foreach v {est trh tmin tmax2} { ::folis::spice::deck::keep s_q${b}${q}_$v k_$v }
+    lappend c "destroy all"
+}
+# The fastest output transition at FO1: one more FO1 run whose input is
+# fast, a quarter of the least FO1 output transition with the FO4 slew (an
+# output transition grows with the input's, so the FO4 slew alone gave a
+# first index above the cell's own FO1 transitions). Its largest step is
+# 1/100 of that least transition.
+lappend c "* bench $b: fastest output transition at FO1 (fast input)"
+::folis::spice::deck::pulse_times q${b}f "\$s_q${b}lo_tmin / 4 / 0.8" "\$s_q${b}lo_tmin / 4 / 0.8" \
+    "1.5 * \$s_f${b}_fslew + 2 * \$s_f${b}_fest" "\$s_q${b}lo_tmin / [expr {100 * $steps}]"
+::folis::spice::deck::set_inputs vn $bench q${b}f
+lappend c "alter cn_$lo = \$s_cl1"
+::folis::spice::deck::tran q${b}f
+::folis::spice::deck::edge_meas m_q${b}f nin_$rel $out [expr {!$neg}]
+lappend c "meas tran m_q${b}f_v1 FIND v($out) AT=\$s_q${b}f_t2"
+lappend c "meas tran m_q${b}f_v2 FIND v($out) AT=\$s_q${b}f_te"
+::folis::spice::deck::echo_meas settle.q${b}f_1.$k1.$lo m_q${b}f_v1
+::folis::spice::deck::echo_meas settle.q${b}f_2.$k2.$lo m_q${b}f_v2
+lappend c {*}[::folis::spice::deck::minmax_lines m_q${b}f_t1 m_q${b}f_t2 k_tmin k_tmax2]
+::folis::spice::deck::echo_meas n$b.range_f.t1 m_q${b}f_t1
+::folis::spice::deck::echo_meas n$b.range_f.t2 m_q${b}f_t2
+::folis::spice::deck::keep s_q${b}f_tmin k_tmin
+lappend c "destroy all"
+# Slews: the first at half the fastest FO1 output transition (Folis library
+# specification, §6: at or below the fastest 10-90 % output transition any
+# library cell makes at FO1; the half leaves room for stronger cells, and
+# the Liberty writer checks the rule over the whole library); the last at
+# 1.05 x the largest output transition at FO16 (measured with the FO4 slew;
+# a slower input stretches the output edge a little, and max_transition,
+# the last index, must hold every output transition of the tables), and at
+# least 1.05 x the block's input transition (§10), so that no timing at a
+# block input, its slew stretched a little by the wire, reads past the table
+# (each input pin's max_transition is the last index).
+lappend c "let k_first = [::folis::spice::deck::first_fraction] * \$s_q${b}f_tmin"
+lappend c "let k_top = [folis::spice::slew_margin] * \$s_q${b}hi_tmax2"
+lappend c "if k_top < [folis::spice::slew_floor]" "  let k_top = [folis::spice::slew_floor]" "end"
+lappend c "let k_ratio = k_top / k_first"
+for {set i 1} {$i <= $ns} {incr i} {
+    lappend c "let k_slew = k_first * exp(ln(k_ratio) * [expr {($i - 1.0) / ($ns - 1)}])"
+    ::folis::spice::deck::keep s_n${b}_slew$i k_slew
+    ::folis::spice::deck::echo_meas n$b.slew$i k_slew
+}
+# Per load: the delay+transition estimate and the shortest edge, linear in
+# the load between FO1 and FO16.
+set j 1
+foreach f $::folis::spice::fanouts {
+    set w [expr {double($f - $fmin) / ($fmax - $fmin)}]
+    lappend c "let k_e = \$s_q${b}lo_est + $w * (\$s_q${b}hi_est - \$s_q${b}lo_est)"
+    lappend c "let k_tr = \$s_q${b}lo_trh + $w * (\$s_q${b}hi_trh - \$s_q${b}lo_trh)"
+    ::folis::spice::deck::keep s_n${b}_e$j k_e
+    ::folis::spice::deck::keep s_n${b}_tr$j k_tr
+    incr j
+}
+lappend c "destroy all"
+# Pin capacitance at the middle slew and the FO4-sized load.
+set mi [expr {($ns + 1) / 2}]
+set mj [lsearch $::folis::spice::fanouts $fan]
+if {$mj < 0} { set mj [expr {($nf + 1) / 2}] } else { incr mj }
+for {set i 1} {$i <= $ns} {incr i} {
+    for {set j 1} {$j <= $nf} {incr j} {
+        set pre n${b}_${i}_$j
+        lappend c "* bench $b slew $i load $j"
+        ::folis::spice::deck::pulse_times $pre "\$s_n${b}_slew$i / 0.8" "\$s_n${b}_slew$i / 0.8" \
+            "1.5 * \$s_n${b}_slew$i + 2 * \$s_n${b}_e$j" \
+            "1 / ([expr {25 * $steps}] * (1 / \$s_n${b}_slew$i + 1 / \$s_n${b}_tr$j))"
+        ::folis::spice::deck::set_inputs vn $bench $pre
+        lappend c "alter cn_$lo = \$s_cl$j"
+        ::folis::spice::deck::tran $pre
+        ::folis::spice::deck::edge_meas m_$pre nin_$rel $out [expr {!$neg}]
+        ::folis::spice::deck::energy_meas m_$pre $pre vns $out $k1 $k2
+        # Internal energy: less C_load x VDD^2 on the rising output edge.
+        set hr [expr {$neg ? 2 : 1}]
+        set hf [expr {$neg ? 1 : 2}]
+        lappend c "let m_${pre}_pr = m_${pre}_e$hr - \$s_cl$j * $vdd * $vdd"
+        lappend c "let m_${pre}_pf = m_${pre}_e$hf"
+        ::folis::spice::deck::echo_meas n$b.$i.$j.cell_rise m_${pre}_d$hr
+        ::folis::spice::deck::echo_meas n$b.$i.$j.cell_fall m_${pre}_d$hf
+        ::folis::spice::deck::echo_meas n$b.$i.$j.rise_transition m_${pre}_t$hr
+        ::folis::spice::deck::echo_meas n$b.$i.$j.fall_transition m_${pre}_t$hf
+        ::folis::spice::deck::echo_meas n$b.$i.$j.rise_power m_${pre}_pr
+        ::folis::spice::deck::echo_meas n$b.$i.$j.fall_power m_${pre}_pf
+        ::folis::spice::deck::echo_meas settle.${pre}_1.$k1.$lo m_${pre}_v1
+        ::folis::spice::deck::echo_meas settle.${pre}_2.$k2.$lo m_${pre}_v2
+        if {$i == $mi && $j == $mj} {
+            # Pin capacitance: the source's charge into the pin; the pin
+            # rises in half period 1 (no settled current taken out, as for
+            # Cinv).
+            foreach h {1 2} from {t1 t2} to {t2 te} {
+                lappend c "meas tran m_${pre}_a$h INTEG i(vn_$rel) FROM=\$s_${pre}_$from TO=\$s_${pre}_$to"
+            }
+            lappend c "let m_${pre}_cr = -m_${pre}_a1 / $vdd"
+            lappend c "let m_${pre}_cf = m_${pre}_a2 / $vdd"
+            ::folis::spice::deck::echo_meas n$b.cin_rise m_${pre}_cr
+            ::folis::spice::deck::echo_meas n$b.cin_fall m_${pre}_cf
+        }
+        lappend c "destroy all"
+    }
+}
+# The NLDM bench rests (its sources at 0 V) while the next bench runs.
+foreach i $inputs { ::folis::spice::deck::alter_const vn_[string tolower $i] 0 }
