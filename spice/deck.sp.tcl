@@ -29,7 +29,8 @@
 # (from half the fastest output transition at FO1 to the largest at FO16,
 # geometric), then one transient per (slew, load). Every transient's half
 # period comes from the delays and transitions already measured, its
-# maximum step is about 1/25 to 1/50 of the shortest edge in it (test_spice's
+# maximum step is about 1/10 of the shortest edge in it (1/8 to 1/40 in the
+# slew-range runs, 1/25 in the FO4 runs; test_spice's
 # tt_step_halved_agrees halves it and compares cell_rise, cell_fall, the
 # transitions and rise_power within 1 %; it leaves fall_power out), and the
 # output is checked (in Tcl) to have settled at the end of each half period.

@@ -9,11 +9,13 @@
 # FO1 with a fast input set the slew index (from half the fastest output
 # transition at FO1 to the largest at FO16, geometric); then one transient
 # per (slew, load). Every transient's half period comes from the delays and
-# transitions already measured, its maximum step is about 1/25 to 1/50 of the
-# shortest edge in it (test_spice's tt_step_halved_agrees halves it and
-# compares cell_rise, cell_fall, the transitions and rise_power within 1 %;
-# it leaves fall_power out), and the output is checked (in Tcl) to have
-# settled at the end of each half period.
+# transitions already measured, its maximum step is about 1/10 of the shortest
+# edge in it (1/8 to 1/40 in the slew-range runs). On the nand3_1 schematic at
+# tt these tables were within 0.2 % (timing) and 0.9 % (rise_power) of a run
+# with a step five times finer; test_spice's tt_step_halved_agrees halves the
+# step and compares cell_rise, cell_fall, the transitions and rise_power
+# within 1 % (it leaves fall_power out). The output is checked (in Tcl) to
+# have settled at the end of each half period.
 
 set nf [llength $::folis::spice::fanouts]
 set ns $::folis::spice::nslews
@@ -25,7 +27,7 @@ set lo [string tolower [dict get $bench pin]]
 set out no_$lo
 lassign [::folis::spice::deck::bench_vectors $bench $inputs] k1 k2
 # Slew range: FO1 and FO16 with the FO4 slew.
-foreach q [list lo hi] cl [list {$s_cl1} "\$s_cl$nf"] hf [list 2 [expr {2.0 * $fmax / $fan}]] div [list [expr {60 * $steps}] [expr {20 * $steps}]] {
+foreach q [list lo hi] cl [list {$s_cl1} "\$s_cl$nf"] hf [list 2 [expr {2.0 * $fmax / $fan}]] div [list [expr {24 * $steps}] [expr {8 * $steps}]] {
     lappend c "* bench $b: slew range, load $q"
     ::folis::spice::deck::pulse_times q$b$q "\$s_f${b}_fslew / 0.8" "\$s_f${b}_fslew / 0.8" "1.5 * \$s_f${b}_fslew + $hf * \$s_f${b}_fest" "\$s_f${b}_ftrh / $div"
     ::folis::spice::deck::set_inputs vn $bench q$b$q
@@ -47,10 +49,10 @@ foreach q [list lo hi] cl [list {$s_cl1} "\$s_cl$nf"] hf [list 2 [expr {2.0 * $f
 # fast, a quarter of the least FO1 output transition with the FO4 slew (an
 # output transition grows with the input's, so the FO4 slew alone gave a
 # first index above the cell's own FO1 transitions). Its largest step is
-# 1/100 of that least transition.
+# 1/40 of that least transition.
 lappend c "* bench $b: fastest output transition at FO1 (fast input)"
 ::folis::spice::deck::pulse_times q${b}f "\$s_q${b}lo_tmin / 4 / 0.8" "\$s_q${b}lo_tmin / 4 / 0.8" \
-    "1.5 * \$s_f${b}_fslew + 2 * \$s_f${b}_fest" "\$s_q${b}lo_tmin / [expr {100 * $steps}]"
+    "1.5 * \$s_f${b}_fslew + 2 * \$s_f${b}_fest" "\$s_q${b}lo_tmin / [expr {40 * $steps}]"
 ::folis::spice::deck::set_inputs vn $bench q${b}f
 lappend c "alter cn_$lo = \$s_cl1"
 ::folis::spice::deck::tran q${b}f
@@ -105,7 +107,7 @@ for {set i 1} {$i <= $ns} {incr i} {
         lappend c "* bench $b slew $i load $j"
         ::folis::spice::deck::pulse_times $pre "\$s_n${b}_slew$i / 0.8" "\$s_n${b}_slew$i / 0.8" \
             "1.5 * \$s_n${b}_slew$i + 2 * \$s_n${b}_e$j" \
-            "1 / ([expr {25 * $steps}] * (1 / \$s_n${b}_slew$i + 1 / \$s_n${b}_tr$j))"
+            "1 / ([expr {10 * $steps}] * (1 / \$s_n${b}_slew$i + 1 / \$s_n${b}_tr$j))"
         ::folis::spice::deck::set_inputs vn $bench $pre
         lappend c "alter cn_$lo = \$s_cl$j"
         ::folis::spice::deck::tran $pre
