@@ -22,12 +22,13 @@ test arcs_of_inv_and_nand {
     assert_eq [llength $a] 1
     assert_eq [dict get [lindex $a 0] sense] negative_unate
     set a [folis::spice::arcs_of {inputs {A B} outputs Y function {Y !(A&B)}}]
-    assert_eq [dict get [lindex $a 0] side] {B 1} "NAND side input at 1"
+    assert_eq [dict get [lindex $a 0] candidates] {{B 1}} "NAND side input at 1"
 }
-test arcs_of_nonunate_cannot_run {
-    set code [catch {folis::spice::arcs_of {inputs {A B} outputs X function {X (A^B)}}} e opt]
+test arcs_of_a_function_naming_no_input_cannot_run {
+    set code [catch {folis::spice::arcs_of {inputs {A B} outputs X function {X (A^C)}}} e opt]
     assert {$code == 1}
     assert_eq [lrange [dict get $opt -errorcode] 0 1] {FOLIS CANNOTRUN}
+    assert_match {names C} $e
 }
 test check_increasing_both_orders {
     folis::spice::check_increasing {1.0 2.0} slews LOG
@@ -78,7 +79,10 @@ test characterise_unknown_corner_is_usage {
 proc printable {} {
     set m [folis::liberty::read_measures [file join $::T(root) tests cases measures folis__inv_1.tt_025C_0v45.tcl]]
     dict set m fo4 {load 0.00356 delay_rise 75.9 delay_fall 60.1 delay 68 transition_rise 137.5 transition_fall 120
-        energy 0.0005 ecycle 0.0011 leakage 0.05 pdp 1e-6 cinv 0.00089}
+        energy 0.0005 ecycle 0.0011 leakage 0.05 pdp 1e-6 cinv 0.00089
+        arcs {{related A pin Y when {} sense negative_unate label A->Y delay_rise 75.9 delay_fall 60.1 delay 68
+               transition_rise 137.5 transition_fall 120 energy 0.0005 ecycle 0.0011 pdp 1e-6}}
+        worst {label A->Y edge rise delay 75.9}}
     return $m
 }
 test format_measures_one_unit_per_quantity {
@@ -308,9 +312,10 @@ if {$tt ne ""} {
     }
     test log_failed_meas_cannot_run {
         # What ngspice prints when a .meas fails: the echo has no value.
-        regsub -line {^(FOLIS-MEAS fo4.delay_rise) \S+$} $realog "\\1 \nError: &m_f_d2: no such variable." bad
+        regsub -line {^(FOLIS-MEAS fo4.0.delay_rise) \S+$} $realog "\\1 \nError: &m_f0_d2: no such variable." bad
+        assert {$bad ne $realog} "the log has the line fo4.0.delay_rise"
         set e [cannot_run_on $bad "failed .meas"]
-        assert_match "fo4.delay_rise has no value" $e
+        assert_match "fo4.0.delay_rise has no value" $e
     }
     test log_error_line_cannot_run {
         set e [cannot_run_on "Error: could not find a valid modelname\n$realog" "ngspice error"]

@@ -12,7 +12,7 @@ source [file join [file dirname [info script]] lib.tcl]
 set inv [folis::cellname inv_1]
 set nl [file join $::T(root) cells inv_1 $inv.cdl]
 set dckeys {cell corner process temp vdd netlist units swing pins leakage cell_leakage}
-set fo4keys {load delay_rise delay_fall delay transition_rise transition_fall energy leakage ecycle pdp cinv}
+set fo4keys {load cinv leakage arcs delay_rise delay_fall delay transition_rise transition_fall energy ecycle pdp worst}
 
 # ---------------------------------------------------------------- the plan
 
@@ -66,7 +66,7 @@ test fo4_deck_is_the_full_deck_cut_after_the_fo4_run {
         assert {$k in $kf} "$k is a key of the full deck"
         assert {[regexp {^(swing|leak|cinv|fo4\.|settle\.fo4_)} $k]} "$k is a DC or FO4 key"
     }
-    foreach k {fo4.delay_rise fo4.delay_fall fo4.transition_rise fo4.transition_fall fo4.energy_rise fo4.energy_fall cinv} {
+    foreach k {fo4.0.delay_rise fo4.0.delay_fall fo4.0.transition_rise fo4.0.transition_fall fo4.0.energy_rise fo4.0.energy_fall cinv} {
         assert {$k in $k4} "$k printed"
     }
     # The decks differ, so their titles (and a log's Circuit line) do too.
@@ -100,12 +100,14 @@ test tt_sessions_ok {
 
 test fo4_only_keys_hold_no_table {
     assert_eq [dict keys $::fo4] {cell corner process temp vdd netlist units swing leakage cell_leakage pins arcs fo4} "keys"
-    assert_eq [dict get $::fo4 arcs] {{related A pin Y sense negative_unate}} "arcs: related pin sense only"
+    assert_eq [dict get $::fo4 arcs] {{related A pin Y sense negative_unate type combinational when {} side {}}} "arcs: no table"
     assert_eq [dict get $::fo4 pins] {A {direction input} Y {direction output function !A}} "pins without capacitance"
     assert_eq [dict keys [dict get $::fo4 fo4]] $::fo4keys "fo4 keys"
-    dict for {k v} [dict get $::fo4 fo4] {
+    dict for {k v} [dict remove [dict get $::fo4 fo4] arcs worst] {
         assert {[string is double -strict $v]} "fo4 $k '$v' is one number"
     }
+    assert_eq [lmap a [dict get $::fo4 fo4 arcs] {dict get $a label}] {A->Y} "the FO4 arcs"
+    assert_eq [dict get $::fo4 fo4 worst label] A->Y "the worst arc"
     # The measures file holds the same dict.
     set m [folis::liberty::read_measures [dict get $::job4 mfile]]
     assert_eq [dict keys $m] [dict keys $::fo4] "measures.tcl keys"
@@ -117,13 +119,16 @@ test fo4_only_keys_hold_no_table {
 test fo4_only_figures_equal_the_full_sessions {
     assert_eq [dict keys [dict get $::full fo4]] [dict keys [dict get $::fo4 fo4]] "fo4 keys"
     foreach k $::fo4keys {
+        if {$k in {arcs worst}} continue
         assert_near [dict get $::fo4 fo4 $k] [dict get $::full fo4 $k] 1e-6 "fo4 $k"
     }
     foreach k {swing leakage cell_leakage units vdd temp process corner cell} {
         assert_eq [dict get $::fo4 $k] [dict get $::full $k] $k
     }
     set a [lindex [dict get $::full arcs] 0]
-    assert_eq [dict get $::fo4 arcs] [list [dict filter $a key related pin sense]] "the arcs of the full session, without tables"
+    assert_eq [dict get $::fo4 arcs] [list [dict filter $a key related pin sense type when side]] "the arcs of the full session, without tables"
+    assert_eq [dict get $::fo4 fo4 arcs] [dict get $::full fo4 arcs] "the FO4 figures of each arc"
+    assert_eq [dict get $::fo4 fo4 worst] [dict get $::full fo4 worst] "the worst arc"
     dict for {pin d} [dict get $::full pins] {
         assert_eq [dict get $::fo4 pins $pin] [dict remove $d capacitance rise_capacitance fall_capacitance] "pin $pin"
     }
@@ -161,36 +166,36 @@ test fo4_log_truncated_cannot_run {
     cannot_read [string range $::log4 0 $i-1] "cut before its sentinel" {FOLIS-END sim}
     assert_eq [lindex [outcome4 [string range $::log4 0 $i-1]] 0] cannot-run "outcome, cut before its sentinel"
     # Cut before the FO4 delays, the sentinel put back: the DC part alone.
-    set j [string first "FOLIS-MEAS fo4.delay_fall" $::log4]
+    set j [string first "FOLIS-MEAS fo4.0.delay_fall" $::log4]
     assert {$j > 0}
     set cut "[string range $::log4 0 $j-1]\nFOLIS-END sim\n"
-    cannot_read $cut "cut before fo4.delay_fall" {fo4.delay_fall missing}
-    assert_partial4 [outcome4 $cut] "cut before fo4.delay_fall"
+    cannot_read $cut "cut before fo4.0.delay_fall" {fo4.0.delay_fall missing}
+    assert_partial4 [outcome4 $cut] "cut before fo4.0.delay_fall"
 }
 test fo4_log_garbled_cannot_run {
-    regsub -line {^(FOLIS-MEAS fo4\.delay_rise) \S+$} $::log4 {\1 1.2.3e-07} bad
+    regsub -line {^(FOLIS-MEAS fo4\.0\.delay_rise) \S+$} $::log4 {\1 1.2.3e-07} bad
     assert {$bad ne $::log4}
-    cannot_read $bad "garbled value" {fo4.delay_rise is not a number}
+    cannot_read $bad "garbled value" {fo4.0.delay_rise is not a number}
     assert_partial4 [outcome4 $bad] "garbled value"
-    regsub -line {^(FOLIS-MEAS fo4\.delay_rise) \S+$} $::log4 "\\1 \nError: &m_f_d2: no such variable." none
-    cannot_read $none "failed .meas" {fo4.delay_rise has no value}
-    regsub -line {^FOLIS-MEAS (fo4\.delay_rise) (\S+)$} $::log4 {FOLIS-MEAS \1 \2 junk} line
+    regsub -line {^(FOLIS-MEAS fo4\.0\.delay_rise) \S+$} $::log4 "\\1 \nError: &m_f0_d2: no such variable." none
+    cannot_read $none "failed .meas" {fo4.0.delay_rise has no value}
+    regsub -line {^FOLIS-MEAS (fo4\.0\.delay_rise) (\S+)$} $::log4 {FOLIS-MEAS \1 \2 junk} line
     assert {$line ne $::log4}
     cannot_read $line "garbled line" {cannot read the measure line}
     assert_eq [lindex [outcome4 $line] 0] cannot-run "outcome of a garbled line"
-    regsub -line {^(FOLIS-MEAS settle\.fo4_1\.1\.y) \S+$} $::log4 {\1 0.2} unsettled
+    regsub -line {^(FOLIS-MEAS settle\.fo4_0_1\.1\.y) \S+$} $::log4 {\1 0.2} unsettled
     assert {$unsettled ne $::log4}
     cannot_read $unsettled "output not settled" {half period was too short}
 }
 # In the grader: a partial tt session of a switching cell leaves delay
 # could-not-run; with the intact session it passes against its own delays.
 test fo4_log_garbled_makes_delay_could_not_run {
-    regsub -line {^(FOLIS-MEAS fo4\.delay_rise) \S+$} $::log4 {\1 1.2.3e-07} bad
+    regsub -line {^(FOLIS-MEAS fo4\.0\.delay_rise) \S+$} $::log4 {\1 1.2.3e-07} bad
     set ref [dict create tt_025C_0v45 [folis::lab::arc_delays $::fo4] ss_025C_0v45 [folis::lab::arc_delays $::fo4]]
     set ok [list ok $::fo4]
     set r [folis::judge::delay [dict create tt_025C_0v45 [outcome4 $bad] ss_025C_0v45 $ok] $ref 1.10]
     assert_eq [dict get $r status] cannot-run "delay: [dict get $r reason]"
-    assert_match {fo4.delay_rise is not a number} [dict get $r reason]
+    assert_match {fo4.0.delay_rise is not a number} [dict get $r reason]
     set r [folis::judge::delay [dict create tt_025C_0v45 $ok ss_025C_0v45 $ok] $ref 1.10]
     assert_eq [dict get $r status] pass "delay of the intact session: [dict get $r reason]"
 }
@@ -232,8 +237,8 @@ test grade_reference_fo4_only_scores_100_with_the_reference_delays {
     foreach c [folis::corners swing] {
         set deck [folis::readfile [file join $w inv_1 sim $c $::inv.$c.sp]]
         if {"liberty" in [folis::spec corners $c use]} {
-            assert_match {(?n)^\* FO4 run$} $deck "$c: the FO4 run"
-            assert {![regexp -line {^\* arc 0} $deck]} "$c: no slew-range or NLDM run"
+            assert_match {(?n)^\* bench 0: FO4 run$} $deck "$c: the FO4 run"
+            assert {![regexp -line {^\* bench 0: slew range} $deck]} "$c: no slew-range or NLDM run"
             set m [folis::liberty::read_measures [file join $w inv_1 sim $c measures.tcl]]
             assert {![dict exists [lindex [dict get $m arcs] 0] cell_rise]} "$c: no table"
             set d [folis::lab::arc_delays $m]
@@ -242,7 +247,7 @@ test grade_reference_fo4_only_scores_100_with_the_reference_delays {
                 assert_near [dict get $d $k] $v 1e-6 "$c $k against labs/lab1/reference.tcl"
             }
         } else {
-            assert {![regexp -line {^\* FO4 run$} $deck]} "$c: DC only"
+            assert {![regexp -line {^\* bench 0: FO4 run$} $deck]} "$c: DC only"
         }
     }
 }

@@ -164,17 +164,17 @@ proc folis::spice::fo4_report {file tt ss {made_by {}}} {
     foreach m [list $tt $ss] {
         set fo [dict get $m fo4]
         lappend t "" "## Corner [dict get $m corner] ([dict get $m process], [dict get $m temp] C, VDD [dict get $m vdd] V)" ""
-        lappend t "FO4 load [format %.4g [expr {[dict get $fo load] * 1e3}]] fF. One row per arc, then the mean over the arcs (PDP of the mean: P_avg of the mean E/cycle x the mean tpd)."
+        lappend t "One row per arc, then the mean over the arcs (its PDP: P_avg of the mean E/cycle x the mean tpd)."
         lappend t ""
-        lappend t "| arc | tpLH (ns) | tpHL (ns) | tpd (ns) | tr Y (ns) | tf Y (ns) | E/transition (fJ) | E/cycle (fJ) | leakage (pW) | P_avg (nW) | PDP (aJ) |"
-        lappend t "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"
+        lappend t "| arc | tpLH (ns) | tpHL (ns) | tpd (ns) | tr Y (ns) | tf Y (ns) | E/transition (fJ) | E/cycle (fJ) | leakage (pW) | P_avg (nW) | PDP (aJ) | FO4 load (fF) |"
+        lappend t "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"
         foreach a [concat [dict get $fo arcs] [list [dict merge $fo {label mean}]]] {
             set ecyc [expr {[dict get $a ecycle] * 1e3}]
             set row [list [dict get $a label]]
             foreach v [list [dict get $a delay_rise] [dict get $a delay_fall] [dict get $a delay] \
                           [dict get $a transition_rise] [dict get $a transition_fall] \
                           [expr {[dict get $a energy] * 1e3}] $ecyc [expr {[dict get $fo leakage] * 1e3}] \
-                          [expr {$ecyc * 1e-15 * $f * 1e9}] [expr {[dict get $a pdp] * 1e6}]] {
+                          [expr {$ecyc * 1e-15 * $f * 1e9}] [expr {[dict get $a pdp] * 1e6}] [expr {[dict get $fo load] * 1e3}]] {
                 lappend row [format %.4g $v]
             }
             lappend t "| [join $row { | }] |"
