@@ -21,9 +21,12 @@
 #     the related input's source ramps and the side inputs' hold their
 #     values (spice/nldm.sp.tcl). With -full fo4 the bench is in the
 #     netlist too, idle (see "full" and "fo4" below).
-# The control section runs: one op per vector; per bench a coarse FO4
-# transient (fixed 20 us half periods, 10 ns step) that sets its FO4 windows
-# and step, and its FO4 transient (-full fo4 ends here); then per bench the
+# The control section runs: one op per vector; per bench a scale run (2 ms
+# half periods, 1 us largest step) that gives the order of the delays, a
+# coarse FO4 transient (half periods of 10 x its delays and transitions, at
+# least 20 us, largest step 1/2000 of that: 20 us and 10 ns for Folis's
+# cells) that sets its FO4 windows and step, and its FO4 transient (-full
+# fo4 ends here); then per bench the
 # NLDM runs of spice/nldm.sp.tcl: two transients at FO1 and FO16 with the
 # bench's FO4 slew and one at FO1 with a fast input that set the slew index
 # (from half the fastest output transition at FO1 to the largest at FO16,
@@ -313,9 +316,25 @@ if {$fo4} {
         set fout fu_$lo
         set neg [expr {[dict get $bench sense] eq "negative_unate"}]
         lassign [bench_vectors $bench $inputs] k1 k2
-        # Coarse FO4 run: 20 us half periods, 10 ns step: sets the windows.
-        lappend c "* bench $b ([dict get $bench related] -> [dict get $bench pin], side {[dict get $bench side]}): coarse FO4 run"
-        pulse_times c$b 100e-9 100e-9 20e-6 10e-9
+        # Scale run: 2 ms half periods, 1 us largest step (ngspice's own
+        # step control resolves the edges roughly): the order of the FO4
+        # delays, so that a cell many times slower than Folis's (the kit's
+        # at ss) fits the coarse run's window.
+        lappend c "* bench $b ([dict get $bench related] -> [dict get $bench pin], side {[dict get $bench side]}): scale run"
+        pulse_times v$b 100e-9 100e-9 2e-3 1e-6
+        set_inputs vfin $bench v$b
+        tran v$b
+        edge_meas m_v$b f1_$rel $fout [expr {!$neg}]
+        # Coarse half period: 10 x (both delays and transitions), at least 20 us.
+        lappend c "let k_hp = 10 * (m_v${b}_d1 + m_v${b}_d2 + m_v${b}_t1 + m_v${b}_t2)"
+        lappend c "if k_hp < 20e-6" "  let k_hp = 20e-6" "end"
+        lappend c "let k_hs = k_hp / 2000"
+        foreach v {hp hs} { keep s_v${b}_$v k_$v }
+        lappend c "destroy all"
+        # Coarse FO4 run: that half period (20 us for Folis's cells), 1/2000
+        # of it as the largest step (10 ns): sets the FO4 run's window.
+        lappend c "* bench $b: coarse FO4 run"
+        pulse_times c$b 100e-9 100e-9 "\$s_v${b}_hp" "\$s_v${b}_hs"
         set_inputs vfin $bench c$b
         tran c$b
         edge_meas m_c$b f1_$rel $fout [expr {!$neg}]
