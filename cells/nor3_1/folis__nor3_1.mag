@@ -50,9 +50,7 @@ rect 65 322 99 356
 rect 149 322 183 356
 rect 317 322 351 356
 rect 485 322 519 356
-rect 569 322 603 356
 rect 653 322 687 356
-rect 737 322 771 356
 rect 821 322 855 356
 rect 65 406 99 440
 rect 233 406 267 440
@@ -104,18 +102,18 @@ rect 234 56 284 174
 rect 486 56 536 174
 rect 738 56 788 174
 rect 234 140 871 174
-rect 653 140 687 372
 rect 821 140 871 456
 rect 100 208 260 272
 rect 360 208 520 272
-rect 721 208 787 272
+rect 600 208 787 272
 rect 65 306 115 527
 rect 149 306 183 322
-rect 569 306 619 492
-rect 737 306 787 492
 rect 149 322 535 372
+rect 637 322 871 356
 rect 217 406 283 527
 rect 385 406 451 492
+rect 553 406 619 492
+rect 721 406 787 492
 rect 401 458 787 492
 rect 0 527 920 561
 << viali >>

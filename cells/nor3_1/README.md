@@ -36,36 +36,42 @@ um):
 
 Every source/drain region is contacted. The three n1 regions are joined by
 an li1 strip over the pfet row (y 1.61-1.86 um), the three n2 regions by an
-li1 strip above them (y 2.29-2.46 um), the two VPWR regions go up to the
-rail and the two Y regions down to the Y strip above the nfets. The internal
-nodes carry plain (non-port) labels `n1` and `n2`.
+li1 strip above them (y 2.29-2.46 um); the two VPWR regions go up to the
+rail; the Y region between C's first two fingers is joined to the end Y
+region by an li1 strip over the pfet row (y 1.61-1.78 um), and the end Y
+region goes down to the Y strip above the nfets (y 0.70-0.87 um). The
+internal nodes carry plain (non-port) labels `n1` and `n2` (without them
+Magic's extresist left the two unnamed internal nets out of the R+C
+netlist and the build's extraction compare failed).
 
 Why joined, not three separate stacks: with the nodes joined, the fingers of
 one device are in parallel between the same two nets, so Netgen's parallel
 merge reads each pfet as one device of 2.52 um and the CDL is the three
 devices of the schematic; and the three gates of one input are neighbours,
 so one poly comb and one poly contact per input reach them (combs at
-y 1.00-1.15 um, contacts at y 1.04-1.21 um). The nfet under each comb is
+y 0.995-1.145 um, contacts at y 1.04-1.21 um). The nfet under each comb is
 the continuation of its middle gate.
 
 Separate stacks (A B C | C B A | A B C, internal nodes left uncontacted)
 need only four contacted regions: 3.94 um of pfet row with the 0.135 um
-diffusion margins, which fits 9 sites (4.14 um). That was the first choice
-and was not drawn: its nine gates alternate inputs (A B C C B A A B C), so
-each input's gates are spread over the row and the Y net must cross from the
-pfet row to the nfets; the poly, the li1 pins and Y could not be laid out
-without crossings in the 0.83 um between the rows (with the poly contacts
-at least 0.235 um from the pdiff and the gates at the 0.36 um pitch that the
-uncontacted row has). The joined layout needs ten contacted regions,
-4.30 um of row, so 10 sites; the ninth site was not reached.
+diffusion margins, which fits 9 sites (4.14 um). That layout was worked on
+and not drawn: its nine gates alternate inputs, so each input's three gates
+are spread over the row, and in the 0.83 um between the rows (poly
+contacts at least 0.235 um from the pdiff and 0.19 um from the ndiff, li1
+0.17 um from the Y strip) a poly contact pad (0.27 um wide) fits beside a
+gate only where the neighbouring gate ends 0.21 um higher, at the 0.36 um
+pitch of the uncontacted row. No arrangement of the three input nets and Y
+in poly and li1 without crossings was found. The joined layout needs ten
+contacted regions, 4.30 um of row, so 10 sites.
 
 ## Pins
 
-A and B are li1 pads of 0.80 um x 0.32 um under their combs, C a pad of
-0.33 um x 0.32 um between the two Y columns (0.17 um from each), Y the
-li1 strip at y 0.70-0.87 um and the column at x 4.105-4.355 um. Each holds
-an mcon (0.17 um) with room for its met1 landing away from the rails. No
-router's pin-access step was run on this cell.
+A and B are li1 pads of 0.80 um x 0.32 um under their combs (x 0.50-1.30
+and 1.80-2.60 um, y 1.04-1.36 um), C a pad of 0.94 um x 0.32 um (x 3.00-3.935
+um), Y the li1 strip at y 0.70-0.87 um with the column at x 4.105-4.355 um.
+Each input pad has li1 of other nets at most on three sides and at least
+0.17 um away, and holds an mcon (0.17 um) with its met1 landing clear of the
+rails. No router's pin-access step was run on this cell.
 
 ## Swing (§5.3)
 
