@@ -69,9 +69,10 @@ contacted regions, 4.30 um of row, so 10 sites.
 A and B are li1 pads of 0.80 um x 0.32 um under their combs (x 0.50-1.30
 and 1.80-2.60 um, y 1.04-1.36 um), C a pad of 0.94 um x 0.32 um (x 3.00-3.935
 um), Y the li1 strip at y 0.70-0.87 um with the column at x 4.105-4.355 um.
-Each input pad has li1 of other nets at most on three sides and at least
-0.17 um away, and holds an mcon (0.17 um) with its met1 landing clear of the
-rails. No router's pin-access step was run on this cell.
+Each input pad has li1 of other nets on at most three sides, at least
+0.17 um away, and by its coordinates has room for an mcon (0.17 um) whose
+met1 landing stays more than 0.14 um from the rails. No router's pin-access
+step was run on this cell.
 
 ## Swing (§5.3)
 
