@@ -220,7 +220,7 @@ test "check cannot run: a library whose inv_1 is renamed has no FO1 load" {
 
 # ------------------------------------------------------------- internal power
 
-test "header: the internal-power convention in full, and the deck's text (spice/deck.sp.tcl) holds the lines that compute it" {
+test "header: the internal-power convention in full, and the deck's text (spice/deck.sp.tcl, spice/nldm.sp.tcl) holds the lines that compute it" {
     foreach phrase {
         {VPWR and VPB on one ideal source}
         {within 1 % of VDD of its DC level}
@@ -232,19 +232,22 @@ test "header: the internal-power convention in full, and the deck's text (spice/
     } {
         assert_match $phrase $::tttext "header phrase /$phrase/"
     }
-    # The deck's text (spice/deck.sp.tcl) only: the lines that take the
-    # energy less the leakage of the vector the half period ends in times its
-    # length, rise less C_load x VDD^2, the window from one ramp's start to
-    # the next. This reads the template's text; it runs no simulation and
-    # measures no energy.
+    # The deck's text only (spice/deck.sp.tcl and the NLDM runs it sources,
+    # spice/nldm.sp.tcl): the lines that take the energy less the leakage of
+    # the vector the half period ends in times its length, rise less C_load x
+    # VDD^2, the window from one ramp's start to the next, the NLDM bench's
+    # cell on its own supply source. This reads the templates' text; it runs
+    # no simulation and measures no energy.
     set deck [folis::readfile [file join $::T(root) spice deck.sp.tcl]]
-    foreach line {
-        {let ${pre}_e$h = -$vdd * (${pre}_q$h + \$s_lk_$k * \$s_${tpre}_$w)}
-        {foreach h {1 2} from {t1 t2} to {t2 te} w {h h2} k [list $k1 $k2] }
-        {lappend c "let m_${pre}_pr = m_${pre}_e$hr - \$s_cl$j * $vdd * $vdd"}
-        {lappend c "let m_${pre}_pf = m_${pre}_e$hf"}
-        {set map [dict create VGND 0 VNB 0 VPB vns$a VPWR vns$a [dict get $arc related] n${a}in]}
-    } {
-        assert {[string first $line $deck] >= 0} "the deck no longer has: $line"
+    set nldm [folis::readfile [file join $::T(root) spice nldm.sp.tcl]]
+    foreach {line text} [list \
+        {let ${pre}_e$h = -$vdd * (${pre}_q$h + \$s_lk_$k * \$s_${tpre}_$w)} $deck \
+        {foreach h {1 2} from {t1 t2} to {t2 te} w {h h2} k [list $k1 $k2] } $deck \
+        {set map [dict create VGND 0 VNB 0 VPB vns VPWR vns]} $deck \
+        {::folis::spice::deck::energy_meas m_$pre $pre vns $out $k1 $k2} $nldm \
+        {lappend c "let m_${pre}_pr = m_${pre}_e$hr - \$s_cl$j * $vdd * $vdd"} $nldm \
+        {lappend c "let m_${pre}_pf = m_${pre}_e$hf"} $nldm \
+    ] {
+        assert {[string first $line $text] >= 0} "the deck no longer has: $line"
     }
 }
