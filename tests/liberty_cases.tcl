@@ -1,6 +1,7 @@
 # tests/liberty_cases.tcl -- helpers shared by tests/test_liberty.tcl and
 # tests/test_liberty_limits.tcl: the made-up measures of tests/cases/measures
-# (see the README there), writing them, and edits of a written Liberty.
+# (see the README there), writing them, comparing a written Liberty with
+# them, and edits of a written Liberty.
 
 set FX [file join $::T(root) tests cases measures]
 proc fixture {cell corner} {
@@ -43,4 +44,53 @@ proc check_text {name text {corner tt_025C_0v45}} {
     set d [scratch check_$name]
     set f [folis::writefile [file join $d folis__$corner.lib] $text]
     return [folis::liberty::check $f [file join $d chk]]
+}
+
+# Compares a parsed Liberty cell with a fixture's numbers (relative 1e-6);
+# returns the list of differences (empty when equal). Each arc of the
+# fixture is matched to the timing and internal_power groups of its related
+# pin and `when` ("" when the arc has none).
+proc compare_to_fixture {lib m} {
+    set diffs {}
+    set c [dict get $lib cells [dict get $m cell]]
+    proc near {a b} { expr {abs($a - $b) <= 1e-6 * max(abs($a), abs($b)) + 1e-15} }
+    dict for {p pd} [dict get $m pins] {
+        if {[dict get $pd direction] eq "input"} {
+            foreach k {capacitance rise_capacitance fall_capacitance} {
+                if {![near [dict get $c pins $p $k] [dict get $pd $k]]} { lappend diffs "$p $k" }
+            }
+        } elseif {[dict get $c pins $p function] ne [dict get $pd function]} { lappend diffs "$p function" }
+    }
+    foreach a [dict get $m arcs] {
+        set w [expr {[dict exists $a when] ? [dict get $a when] : ""}]
+        set tg {}
+        foreach t [dict get $c pins [dict get $a pin] timing] {
+            if {[dict get $t related_pin] eq [dict get $a related] && [dict get $t when] eq $w} { set tg $t }
+        }
+        set ip {}
+        foreach t [dict get $c pins [dict get $a pin] internal_power] {
+            if {[dict get $t related_pin] eq [dict get $a related] && [dict get $t when] eq $w} { set ip $t }
+        }
+        if {$tg eq "" || $ip eq ""} { lappend diffs "arc [dict get $a related] when '$w' missing"; continue }
+        if {[dict get $tg timing_sense] ne [dict get $a sense]} { lappend diffs "timing_sense" }
+        if {[dict get $tg timing_type] ne [dict get $a type]} { lappend diffs "timing_type" }
+        foreach t {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+            set tb [expr {[dict exists $tg $t] ? [dict get $tg $t] : [dict get $ip $t]}]
+            foreach {k want} [list index_1 [dict get $a slews] index_2 [dict get $a loads]] {
+                foreach x [dict get $tb $k] y $want { if {![near $x $y]} { lappend diffs "$t $k"; break } }
+            }
+            foreach row [dict get $tb values] wrow [dict get $a $t] {
+                foreach x $row y $wrow { if {![near $x $y]} { lappend diffs "$t values"; break } }
+            }
+        }
+    }
+    set lk {}
+    foreach e [dict get $c leakage] { dict set lk [dict get $e when] [dict get $e value] }
+    foreach e [dict get $m leakage] {
+        if {![dict exists $lk [dict get $e when]] || ![near [dict get $lk [dict get $e when]] [dict get $e value]]} {
+            lappend diffs "leakage [dict get $e when]"
+        }
+    }
+    if {![near [dict get $c cell_leakage_power] [dict get $m cell_leakage]]} { lappend diffs cell_leakage_power }
+    return [lsort -unique $diffs]
 }

@@ -6,52 +6,6 @@ source [file join [file dirname [info script]] lib.tcl]
 
 source [file join $::T(root) tests liberty_cases.tcl]
 
-# Compares a parsed Liberty cell with a fixture's numbers (relative 1e-6);
-# returns the list of differences (empty when equal).
-proc compare_to_fixture {lib m} {
-    set diffs {}
-    set c [dict get $lib cells [dict get $m cell]]
-    proc near {a b} { expr {abs($a - $b) <= 1e-6 * max(abs($a), abs($b)) + 1e-15} }
-    dict for {p pd} [dict get $m pins] {
-        if {[dict get $pd direction] eq "input"} {
-            foreach k {capacitance rise_capacitance fall_capacitance} {
-                if {![near [dict get $c pins $p $k] [dict get $pd $k]]} { lappend diffs "$p $k" }
-            }
-        } elseif {[dict get $c pins $p function] ne [dict get $pd function]} { lappend diffs "$p function" }
-    }
-    foreach a [dict get $m arcs] {
-        set tg {}
-        foreach t [dict get $c pins [dict get $a pin] timing] {
-            if {[dict get $t related_pin] eq [dict get $a related]} { set tg $t }
-        }
-        set ip {}
-        foreach t [dict get $c pins [dict get $a pin] internal_power] {
-            if {[dict get $t related_pin] eq [dict get $a related]} { set ip $t }
-        }
-        if {$tg eq "" || $ip eq ""} { lappend diffs "arc [dict get $a related] missing"; continue }
-        if {[dict get $tg timing_sense] ne [dict get $a sense]} { lappend diffs "timing_sense" }
-        if {[dict get $tg timing_type] ne [dict get $a type]} { lappend diffs "timing_type" }
-        foreach t {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-            set tb [expr {[dict exists $tg $t] ? [dict get $tg $t] : [dict get $ip $t]}]
-            foreach {k want} [list index_1 [dict get $a slews] index_2 [dict get $a loads]] {
-                foreach x [dict get $tb $k] y $want { if {![near $x $y]} { lappend diffs "$t $k"; break } }
-            }
-            foreach row [dict get $tb values] wrow [dict get $a $t] {
-                foreach x $row y $wrow { if {![near $x $y]} { lappend diffs "$t values"; break } }
-            }
-        }
-    }
-    set lk {}
-    foreach e [dict get $c leakage] { dict set lk [dict get $e when] [dict get $e value] }
-    foreach e [dict get $m leakage] {
-        if {![dict exists $lk [dict get $e when]] || ![near [dict get $lk [dict get $e when]] [dict get $e value]]} {
-            lappend diffs "leakage [dict get $e when]"
-        }
-    }
-    if {![near [dict get $c cell_leakage_power] [dict get $m cell_leakage]]} { lappend diffs cell_leakage_power }
-    return [lsort -unique $diffs]
-}
-
 set tt [fixture inv_1 tt_025C_0v45]
 set ss [fixture inv_1 ss_025C_0v45]
 set base [scratch written]
@@ -506,7 +460,7 @@ test "check fails: max_transition removed" {
 test "check fails: timing_sense positive_unate on the inverter" {
     set r [check_edit sense {negative_unate positive_unate}]
     assert_eq [status_of $r] fail "status ([dict get $r reason])"
-    assert_match {timing_sense is not negative_unate} [dict get $r reason] reason
+    assert_match {A -> Y: sense is positive_unate, but the function !A makes it negative_unate} [dict get $r reason] reason
 }
 
 test "check fails: the leakage_power group of one input state removed" {

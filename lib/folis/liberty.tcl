@@ -55,6 +55,11 @@ proc folis::liberty::is_num {x} {
     return 1
 }
 
+# An arc's name in messages: "A -> Y", or "A -> Y when B&!C".
+proc folis::liberty::arc_name {rel out when} {
+    return "$rel -> $out[expr {$when eq "" ? "" : " when $when"}]"
+}
+
 # ---------------------------------------------------------------- writer
 
 # The header's statement of how the internal_power tables were measured:
@@ -105,20 +110,41 @@ proc folis::liberty::numlist {l} { return [join [lmap x $l {num $x}] ", "] }
 
 # Writes the Liberty of CORNER for the cells whose measures are in
 # MEASURES_LIST (dicts, or names of measures files). Returns FILE.
+# The steps: the options and corner (write_opts), each cell's measures
+# checked (write_cells), the slew index and the limits (write_limits), then
+# the text: header comment (header_lines), library attributes
+# (library_lines), templates (template_lines), one group per cell
+# (cell_lines).
 proc folis::liberty::write {file corner measures_list args} {
-    variable tables
-    variable power_tables
-    variable pg_pins
-    set opts [dict merge [dict create -area {} -celldir [file join [folis::root] cells]] $args]
+    lassign [write_opts $corner $args] corner opts
+    if {[llength $measures_list] == 0} { error "folis::liberty::write: no measures for $corner" }
+    set cells [write_cells $measures_list $corner $opts]
+    lassign [write_limits $cells $corner $file] cells sf dmt
+    set L [header_lines $cells $corner $sf]
+    lappend L {*}[library_lines $corner $dmt]
+    lappend L {*}[template_lines $cells]
+    foreach n [lsort [dict keys $cells]] { lappend L {*}[cell_lines [dict get $cells $n]] }
+    lappend L "\}"
+    folis::writefile $file "[join $L \n]\n"
+    return $file
+}
+
+# The options (-area, -celldir) and the corner (a Liberty corner of §4).
+# Returns {CORNER OPTS}.
+proc folis::liberty::write_opts {corner given} {
+    set opts [dict merge [dict create -area {} -celldir [file join [folis::root] cells]] $given]
     foreach k [dict keys $opts] {
         if {$k ni {-area -celldir}} { folis::usage_error "folis::liberty::write: unknown option $k (-area, -celldir)" }
     }
     set corner [folis::corner_name $corner]
-    set cd [folis::spec corners $corner]
-    if {"liberty" ni [dict get $cd use]} {
+    if {"liberty" ni [dict get [folis::spec corners $corner] use]} {
         folis::usage_error "corner $corner is not a Liberty corner: those are [join [folis::corners liberty] {, }] (Folis library specification, §4)"
     }
-    if {[llength $measures_list] == 0} { error "folis::liberty::write: no measures for $corner" }
+    return [list $corner $opts]
+}
+
+# Each cell's measures read and checked (cell_data). Returns cell -> data.
+proc folis::liberty::write_cells {measures_list corner opts} {
     set cells {}
     foreach m $measures_list {
         if {[llength $m] == 1} { set m [read_measures $m] }
@@ -128,15 +154,23 @@ proc folis::liberty::write {file corner measures_list args} {
         if {[dict exists $cells $n]} { error "folis::liberty::write: measures of $n given twice" }
         dict set cells $n $c
     }
-    # The slew index against the library's fastest FO1 output transition
-    # (liberty_slew.tcl), and the limits read from the slew indices.
+    return $cells
+}
+
+# The slew index against the library's fastest FO1 output transition
+# (liberty_slew.tcl), each input's max_transition and the library's
+# default_max_transition read from the slew indices. Returns
+# {CELLS SLEWFLOOR DEFAULT_MAX_TRANSITION}.
+proc folis::liberty::write_limits {cells corner file} {
+    variable tables
+    variable power_tables
     set tabs {}
     set tops {}
     dict for {n c} $cells {
         foreach a [dict get $c arcs] {
             foreach t [list {*}$tables {*}$power_tables] {
-                lappend tabs [dict create cell $n arc "[dict get $a related] -> [dict get $a pin]" kind $t \
-                    slews [dict get $a slews] loads [dict get $a loads] values [dict get $a $t]]
+                lappend tabs [dict create cell $n arc [arc_name [dict get $a related] [dict get $a pin] [dict get $a when]] \
+                    kind $t slews [dict get $a slews] loads [dict get $a loads] values [dict get $a $t]]
             }
             lappend tops [tcl::mathfunc::max {*}[dict get $a slews]]
         }
@@ -149,30 +183,25 @@ proc folis::liberty::write {file corner measures_list args} {
         error "folis::liberty::write: [lindex [dict get $sf problems] 0]; the characteriser's deck (spice/deck.sp.tcl) must start that slew index lower" \
             {} {FOLIS CANNOTRUN}
     }
-    set dmt [default_max_transition $tops]
+    return [list $cells $sf [default_max_transition $tops]]
+}
 
-    set lib "[folis::spec library]__$corner"
-    set vdd [dict get $cd vdd]
-    set temp [dict get $cd temp]
+# The delay and transition thresholds of §6 in %: {pin out lo hi}.
+proc folis::liberty::thresholds {} {
     set dp [folis::spec delay_points]
     set tp [folis::spec transition_points]
-    set pin_pct [expr {100.0 * [dict get $dp from]}]
-    set out_pct [expr {100.0 * [dict get $dp to]}]
-    set lo [expr {100.0 * [dict get $tp low]}]
-    set hi [expr {100.0 * [dict get $tp high]}]
+    return [list [expr {100.0 * [dict get $dp from]}] [expr {100.0 * [dict get $dp to]}] \
+        [expr {100.0 * [dict get $tp low]}] [expr {100.0 * [dict get $tp high]}]]
+}
 
-    # Templates: one per table size.
-    set sizes {}
-    dict for {n c} $cells {
-        foreach a [dict get $c arcs] {
-            set k "[llength [dict get $a slews]]x[llength [dict get $a loads]]"
-            dict set sizes $k [list [llength [dict get $a slews]] [llength [dict get $a loads]]]
-        }
-    }
-
+# The header comment: corner, units, thresholds, the internal-power
+# convention, the limits and the slew index (SF: slew_floor_check's result).
+proc folis::liberty::header_lines {cells corner sf} {
+    set cd [folis::spec corners $corner]
+    lassign [thresholds] pin_pct out_pct lo hi
     set L {}
     lappend L "/*"
-    lappend L " * Folis library, corner $corner: process [dict get $cd process], $temp C, VDD [num $vdd] V"
+    lappend L " * Folis library, corner $corner: process [dict get $cd process], [dict get $cd temp] C, VDD [num [dict get $cd vdd]] V"
     lappend L " * (Folis library specification, §4 and §6)."
     lappend L " * Written by folis::liberty::write from one measures dict per cell (the"
     lappend L " * keys of the characteriser's measures.tcl)."
@@ -181,6 +210,11 @@ proc folis::liberty::write {file corner measures_list args} {
     lappend L " * NLDM tables: index_1 = input transition (ns), index_2 = output load (pF)."
     lappend L " * Delay from [num $pin_pct] % of the input to [num $out_pct] % of the output;"
     lappend L " * transition from [num $lo] % to [num $hi] %."
+    lappend L " * Arcs (§6): a timing group and an internal_power group per arc. An arc"
+    lappend L " * with a `when` was measured with the side inputs in that state (the worst"
+    lappend L " * of the states that let the input through, or, where the input's sense"
+    lappend L " * depends on a side input, one arc per state with its own sense); an arc"
+    lappend L " * without one had a single such state."
     foreach l [internal_power_convention] { lappend L " * $l" }
     lappend L " * Limits: max_transition of an output is the greatest input transition"
     lappend L " * (index_1) of its tables and max_capacitance their greatest load;"
@@ -195,37 +229,33 @@ proc folis::liberty::write {file corner measures_list args} {
     lappend L " * read from the transition tables at that load: [num [dict get $fb value]] ns"
     lappend L " * ([dict get $fb cell] arc [dict get $fb arc], [dict get $fb kind]); the writer checked every table."
     lappend L " */"
-    lappend L "library ([q $lib]) {"
-    lappend L "    technology (cmos);"
-    lappend L "    delay_model : table_lookup;"
-    lappend L "    bus_naming_style : [q {%s[%d]}];"
-    lappend L "    time_unit : [q 1ns];"
-    lappend L "    voltage_unit : [q 1V];"
-    lappend L "    current_unit : [q 1uA];"
-    lappend L "    pulling_resistance_unit : [q 1kohm];"
-    lappend L "    leakage_power_unit : [q 1nW];"
-    lappend L "    capacitive_load_unit (1, pf);"
-    lappend L "    revision : 1;"
-    lappend L "    nom_process : 1;"
-    lappend L "    nom_temperature : [num $temp];"
-    lappend L "    nom_voltage : [num $vdd];"
-    lappend L "    operating_conditions ([q $corner]) {"
+    return $L
+}
+
+# The library group's opening and attributes (DMT: default_max_transition).
+proc folis::liberty::library_lines {corner dmt} {
+    set cd [folis::spec corners $corner]
+    set vdd [dict get $cd vdd]
+    set temp [dict get $cd temp]
+    lassign [thresholds] pin_pct out_pct lo hi
+    set L [list "library ([q "[folis::spec library]__$corner"]) \{"]
+    foreach {k v} [list technology (cmos) delay_model table_lookup bus_naming_style [q {%s[%d]}] \
+            time_unit [q 1ns] voltage_unit [q 1V] current_unit [q 1uA] pulling_resistance_unit [q 1kohm] \
+            leakage_power_unit [q 1nW] capacitive_load_unit "(1, pf)" revision 1 nom_process 1 \
+            nom_temperature [num $temp] nom_voltage [num $vdd]] {
+        lappend L [expr {[string index $v 0] eq "(" ? "    $k $v;" : "    $k : $v;"}]
+    }
+    lappend L "    operating_conditions ([q $corner]) \{"
     lappend L "        process : 1;"
     lappend L "        temperature : [num $temp];"
     lappend L "        voltage : [num $vdd];"
     lappend L "        tree_type : balanced_tree;"
-    lappend L "    }"
+    lappend L "    \}"
     lappend L "    default_operating_conditions : [q $corner];"
-    lappend L "    voltage_map (VPWR, [num $vdd]);"
-    lappend L "    voltage_map (VGND, 0);"
-    lappend L "    voltage_map (VPB, [num $vdd]);"
-    lappend L "    voltage_map (VNB, 0);"
-    lappend L "    default_cell_leakage_power : 0;"
-    lappend L "    default_leakage_power_density : 0;"
+    foreach {p v} [list VPWR [num $vdd] VGND 0 VPB [num $vdd] VNB 0] { lappend L "    voltage_map ($p, $v);" }
+    foreach k {default_cell_leakage_power default_leakage_power_density} { lappend L "    $k : 0;" }
     lappend L "    default_fanout_load : 1;"
-    lappend L "    default_inout_pin_cap : 0;"
-    lappend L "    default_input_pin_cap : 0;"
-    lappend L "    default_output_pin_cap : 0;"
+    foreach k {default_inout_pin_cap default_input_pin_cap default_output_pin_cap} { lappend L "    $k : 0;" }
     foreach e {rise fall} {
         lappend L "    input_threshold_pct_$e : [num $pin_pct];"
         lappend L "    output_threshold_pct_$e : [num $out_pct];"
@@ -234,92 +264,98 @@ proc folis::liberty::write {file corner measures_list args} {
     }
     lappend L "    slew_derate_from_library : 1;"
     lappend L "    default_max_transition : [num $dmt];"
+    return $L
+}
+
+# Templates: one delay and one power template per table size.
+proc folis::liberty::template_lines {cells} {
+    set sizes {}
+    dict for {n c} $cells {
+        foreach a [dict get $c arcs] {
+            dict set sizes [size_of $a] [list [llength [dict get $a slews]] [llength [dict get $a loads]]]
+        }
+    }
+    set L {}
     foreach k [lsort -dictionary [dict keys $sizes]] {
         lassign [dict get $sizes $k] nr nc
-        set i1 [numlist [lmap i [lseq1 $nr] {expr {$i}}]]
-        set i2 [numlist [lmap i [lseq1 $nc] {expr {$i}}]]
-        lappend L "    lu_table_template (folis_delay_$k) {"
-        lappend L "        variable_1 : input_net_transition;"
-        lappend L "        variable_2 : total_output_net_capacitance;"
-        lappend L "        index_1 ([q $i1]);"
-        lappend L "        index_2 ([q $i2]);"
-        lappend L "    }"
-        lappend L "    power_lut_template (folis_power_$k) {"
-        lappend L "        variable_1 : input_transition_time;"
-        lappend L "        variable_2 : total_output_net_capacitance;"
-        lappend L "        index_1 ([q $i1]);"
-        lappend L "        index_2 ([q $i2]);"
-        lappend L "    }"
+        set i1 [q [numlist [lseq1 $nr]]]
+        set i2 [q [numlist [lseq1 $nc]]]
+        foreach {g name v1} [list lu_table_template folis_delay_$k input_net_transition \
+                power_lut_template folis_power_$k input_transition_time] {
+            lappend L "    $g ($name) \{"
+            lappend L "        variable_1 : $v1;"
+            lappend L "        variable_2 : total_output_net_capacitance;"
+            lappend L "        index_1 ($i1);"
+            lappend L "        index_2 ($i2);"
+            lappend L "    \}"
+        }
     }
-    foreach n [lsort [dict keys $cells]] {
-        set c [dict get $cells $n]
-        lappend L ""
-        lappend L "    cell ([q $n]) {"
-        lappend L "        area : [num [dict get $c area]];"
-        lappend L "        cell_leakage_power : [num [dict get $c cell_leakage]];"
-        foreach e [dict get $c leakage] {
-            lassign $e w v
-            lappend L "        leakage_power () {"
-            lappend L "            related_pg_pin : [q VPWR];"
-            lappend L "            when : [q $w];"
-            lappend L "            value : [num $v];"
-            lappend L "        }"
-        }
-        dict for {pg d} $pg_pins {
-            lappend L "        pg_pin ([q $pg]) {"
-            lappend L "            voltage_name : [q $pg];"
-            dict for {k v} $d {
-                lappend L "            $k : [expr {$k eq "pg_type" || $k eq "physical_connection" ? $v : [q $v]}];"
-            }
-            lappend L "        }"
-        }
-        foreach p [dict get $c inputs] {
-            set d [dict get $c pins $p]
-            lappend L "        pin ([q $p]) {"
-            lappend L "            direction : input;"
-            lappend L "            related_power_pin : [q VPWR];"
-            lappend L "            related_ground_pin : [q VGND];"
-            foreach k {capacitance rise_capacitance fall_capacitance} {
-                lappend L "            $k : [num [dict get $d $k]];"
-            }
-            if {[dict exists $d max_transition]} {
-                lappend L "            max_transition : [num [dict get $d max_transition]];"
-            }
-            lappend L "        }"
-        }
-        foreach p [dict get $c outputs] {
-            set d [dict get $c pins $p]
-            lappend L "        pin ([q $p]) {"
-            lappend L "            direction : output;"
-            lappend L "            function : [q [dict get $d function]];"
-            lappend L "            related_power_pin : [q VPWR];"
-            lappend L "            related_ground_pin : [q VGND];"
-            if {[dict exists $d max_transition]} {
-                lappend L "            max_transition : [num [dict get $d max_transition]];"
-                lappend L "            max_capacitance : [num [dict get $d max_capacitance]];"
-            }
-            foreach a [dict get $c arcs] {
-                if {[dict get $a pin] ne $p} continue
-                set k "[llength [dict get $a slews]]x[llength [dict get $a loads]]"
-                lappend L "            timing () {"
-                lappend L "                related_pin : [q [dict get $a related]];"
-                lappend L "                timing_sense : [dict get $a sense];"
-                lappend L "                timing_type : [dict get $a type];"
-                foreach t $tables { lappend L {*}[table_lines $t folis_delay_$k $a] }
-                lappend L "            }"
-                lappend L "            internal_power () {"
-                lappend L "                related_pin : [q [dict get $a related]];"
-                lappend L "                related_pg_pin : [q VPWR];"
-                foreach t $power_tables { lappend L {*}[table_lines $t folis_power_$k $a] }
-                lappend L "            }"
-            }
-            lappend L "        }"
-        }
-        lappend L "    }"
+    return $L
+}
+
+proc folis::liberty::size_of {a} { return "[llength [dict get $a slews]]x[llength [dict get $a loads]]" }
+
+# One cell's group: area, leakage of every input state, the pg pins, the
+# input pins, the output pins with their arcs.
+proc folis::liberty::cell_lines {c} {
+    variable pg_pins
+    set L [list "" "    cell ([q [dict get $c name]]) \{"]
+    lappend L "        area : [num [dict get $c area]];"
+    lappend L "        cell_leakage_power : [num [dict get $c cell_leakage]];"
+    foreach e [dict get $c leakage] {
+        lassign $e w v
+        lappend L "        leakage_power () \{" "            related_pg_pin : [q VPWR];" \
+            "            when : [q $w];" "            value : [num $v];" "        \}"
     }
-    lappend L "}"
-    folis::writefile $file "[join $L \n]\n"
-    return $file
+    dict for {pg d} $pg_pins {
+        lappend L "        pg_pin ([q $pg]) \{" "            voltage_name : [q $pg];"
+        dict for {k v} $d {
+            lappend L "            $k : [expr {$k eq "pg_type" || $k eq "physical_connection" ? $v : [q $v]}];"
+        }
+        lappend L "        \}"
+    }
+    foreach p [dict get $c inputs] {
+        set d [dict get $c pins $p]
+        lappend L "        pin ([q $p]) \{" "            direction : input;" \
+            "            related_power_pin : [q VPWR];" "            related_ground_pin : [q VGND];"
+        foreach k {capacitance rise_capacitance fall_capacitance max_transition} {
+            if {[dict exists $d $k]} { lappend L "            $k : [num [dict get $d $k]];" }
+        }
+        lappend L "        \}"
+    }
+    foreach p [dict get $c outputs] {
+        set d [dict get $c pins $p]
+        lappend L "        pin ([q $p]) \{" "            direction : output;" \
+            "            function : [q [dict get $d function]];" \
+            "            related_power_pin : [q VPWR];" "            related_ground_pin : [q VGND];"
+        foreach k {max_transition max_capacitance} {
+            if {[dict exists $d $k]} { lappend L "            $k : [num [dict get $d $k]];" }
+        }
+        foreach a [dict get $c arcs] {
+            if {[dict get $a pin] eq $p} { lappend L {*}[arc_lines $a] }
+        }
+        lappend L "        \}"
+    }
+    lappend L "    \}"
+    return $L
+}
+
+# One arc: its timing group (with its `when` when it has one) and its
+# internal_power group (likewise).
+proc folis::liberty::arc_lines {a} {
+    variable tables
+    variable power_tables
+    set k [size_of $a]
+    set w [expr {[dict get $a when] eq "" ? {} : [list "                when : [q [dict get $a when]];"]}]
+    set L [list "            timing () \{" "                related_pin : [q [dict get $a related]];" {*}$w \
+        "                timing_sense : [dict get $a sense];" "                timing_type : [dict get $a type];"]
+    foreach t $tables { lappend L {*}[table_lines $t folis_delay_$k $a] }
+    lappend L "            \}"
+    lappend L "            internal_power () \{" "                related_pin : [q [dict get $a related]];" {*}$w \
+        "                related_pg_pin : [q VPWR];"
+    foreach t $power_tables { lappend L {*}[table_lines $t folis_power_$k $a] }
+    lappend L "            \}"
+    return $L
 }
 
 proc folis::liberty::lseq1 {n} { set l {}; for {set i 1} {$i <= $n} {incr i} { lappend l $i }; return $l }

@@ -128,11 +128,32 @@ proc folis::liberty::mag_area {mag} {
 
 # Checks one cell's measures against CORNER and returns a normalised dict:
 # name area pins {PIN {direction .. capacitance ..}} inputs outputs
-# arcs {{related pin sense type slews loads TABLE ...}} leakage cell_leakage.
+# arcs {{related pin when sense type slews loads TABLE ...}} leakage cell_leakage.
+# The steps: the header keys and unit factors (cd_head), the pins (cd_pins),
+# the functions (cd_functions), the swing vectors (cd_swing), each arc
+# (cd_arc), every input's arcs against the function (cd_arcs_cover), the
+# outputs' limits (cd_limits), the leakage states (cd_leakage), the area
+# (cd_area). X, the dict the steps share: cell f (unit factors by kind) vdd
+# inputs outputs pd (pins) asts (output -> parsed function).
 proc folis::liberty::cell_data {m corner areas celldir} {
-    variable tables
-    variable power_tables
-    variable senses
+    set x [cd_head $m $corner]
+    set x [cd_pins $m $x]
+    set x [cd_functions $x]
+    cd_swing $m $x
+    set arcs [lmap a [dict get $m arcs] {cd_arc $x $a}]
+    cd_arcs_cover $x $arcs
+    set pd [cd_limits $x $arcs]
+    set leak [cd_leakage $m $x]
+    set cell [dict get $x cell]
+    set cl [scaled [dict get $m cell_leakage] [dict get $x f power] "measures of $cell: cell_leakage"]
+    return [dict create name $cell area [cd_area $m $x $areas $celldir] pins $pd \
+        inputs [dict get $x inputs] outputs [dict get $x outputs] \
+        arcs $arcs leakage $leak cell_leakage $cl]
+}
+
+# The header: every key there, the cell's name, the corner's process,
+# temperature and VDD, the unit factors. Returns X {cell f vdd}.
+proc folis::liberty::cd_head {m corner} {
     foreach k {cell corner process temp vdd units pins arcs leakage cell_leakage} {
         if {![dict exists $m $k]} {
             set who [expr {[dict exists $m cell] ? [dict get $m cell] : "a cell"}]
@@ -152,14 +173,15 @@ proc folis::liberty::cell_data {m corner areas celldir} {
             error "measures of $cell: $k is $got; corner $corner has $k $want (Folis library specification, §4)"
         }
     }
-    set ft [factor $m time $cell]
-    set fc [factor $m capacitance $cell]
-    set fe [factor $m energy $cell]
-    set fp [factor $m power $cell]
-    set fv [factor $m voltage $cell]
-    set vdd [dict get $cd vdd]
+    set f {}
+    foreach kind {time capacitance energy power voltage} { dict set f $kind [factor $m $kind $cell] }
+    return [dict create cell $cell f $f vdd [dict get $cd vdd]]
+}
 
-    # Pins.
+# The pins: each input with its three capacitances, each output with its
+# function. Adds inputs, outputs and pd to X.
+proc folis::liberty::cd_pins {m x} {
+    set cell [dict get $x cell]
     set pins [dict get $m pins]
     if {[catch {dict size $pins}]} { error "measures of $cell: pins is not a dict" }
     set inputs {}; set outputs {}; set pd {}
@@ -174,7 +196,7 @@ proc folis::liberty::cell_data {m corner areas celldir} {
                 set q [dict create direction input]
                 foreach k {capacitance rise_capacitance fall_capacitance} {
                     if {![dict exists $p $k]} { error "measures of $cell: input $pin has no $k" }
-                    dict set q $k [scaled [dict get $p $k] $fc "measures of $cell: pin $pin $k"]
+                    dict set q $k [scaled [dict get $p $k] [dict get $x f capacitance] "measures of $cell: pin $pin $k"]
                 }
                 dict set pd $pin $q
             }
@@ -187,115 +209,164 @@ proc folis::liberty::cell_data {m corner areas celldir} {
         }
     }
     if {[llength $outputs] == 0} { error "measures of $cell: no output pin" }
+    return [dict merge $x [dict create inputs $inputs outputs $outputs pd $pd]]
+}
 
-    # Functions: parsed, and every name an input of the cell.
+# The functions: parsed, and every name an input of the cell. Adds asts to X.
+proc folis::liberty::cd_functions {x} {
+    set cell [dict get $x cell]
+    set inputs [dict get $x inputs]
     set asts {}
-    foreach o $outputs {
-        set f [dict get $pd $o function]
+    foreach o [dict get $x outputs] {
+        set f [dict get $x pd $o function]
         if {[catch {folis::bool::parse $f} ast]} { error "measures of $cell: function of $o '$f': $ast" }
         foreach v [folis::bool::vars $ast] {
             if {$v ni $inputs} { error "measures of $cell: function of $o '$f' names '$v', which is not an input ([join $inputs {, }])" }
         }
         dict set asts $o $ast
     }
+    dict set x asts $asts
+    return $x
+}
 
-    # Swing vectors, when given, must agree with the function.
-    if {[dict exists $m swing]} {
-        foreach sv [dict get $m swing] {
-            set vin [dict get $sv inputs]
-            dict for {o v} [dict get $sv outputs] {
-                if {![dict exists $asts $o]} { error "measures of $cell: swing names output $o, which is not an output" }
-                foreach i $inputs { if {![dict exists $vin $i]} { error "measures of $cell: swing vector {$vin} lacks input $i" } }
-                set want [folis::bool::eval [dict get $asts $o] $vin]
-                set lvl [scaled $v $fv "measures of $cell: swing $o"]
-                set high [expr {$lvl > $vdd / 2.0}]
-                if {$high != $want} {
-                    error "measures of $cell: swing vector {$vin} gives $o = [num $lvl] V, but its function [dict get $pd $o function] says $want"
-                }
+# Swing vectors, when given, must agree with the function.
+proc folis::liberty::cd_swing {m x} {
+    if {![dict exists $m swing]} return
+    set cell [dict get $x cell]
+    foreach sv [dict get $m swing] {
+        set vin [dict get $sv inputs]
+        dict for {o v} [dict get $sv outputs] {
+            if {![dict exists $x asts $o]} { error "measures of $cell: swing names output $o, which is not an output" }
+            foreach i [dict get $x inputs] { if {![dict exists $vin $i]} { error "measures of $cell: swing vector {$vin} lacks input $i" } }
+            set want [folis::bool::eval [dict get $x asts $o] $vin]
+            set lvl [scaled $v [dict get $x f voltage] "measures of $cell: swing $o"]
+            if {($lvl > [dict get $x vdd] / 2.0) != $want} {
+                error "measures of $cell: swing vector {$vin} gives $o = [num $lvl] V, but its function [dict get $x pd $o function] says $want"
             }
         }
     }
+}
 
-    # Arcs.
-    set arcs {}
+# One arc, checked and scaled: its pins, its `when` ("" when the key is
+# absent), its side vector when given (the function follows the related
+# input under it, with the arc's sense; under the arc's `when`), its type,
+# its indices and six tables (sorted so that both indices increase).
+# The arc's sense against the function is cd_arcs_cover's (arc_rule).
+proc folis::liberty::cd_arc {x a} {
+    variable tables
+    variable power_tables
+    variable senses
+    set cell [dict get $x cell]
+    foreach k [list related pin sense type slews loads {*}$tables {*}$power_tables] {
+        if {![dict exists $a $k]} { error "measures of $cell: an arc lacks '$k' (arc keys: [dict keys $a])" }
+    }
+    set rel [dict get $a related]; set out [dict get $a pin]
+    set when [expr {[dict exists $a when] ? [string trim [dict get $a when]] : ""}]
+    set what "measures of $cell: arc [arc_name $rel $out $when]"
+    if {$rel ni [dict get $x inputs]} { error "$what: $rel is not an input" }
+    if {$out ni [dict get $x outputs]} { error "$what: $out is not an output" }
+    set sense [dict get $a sense]
+    if {$sense ni $senses} { error "$what: sense '$sense' is not one of [join $senses {, }]" }
+    if {[dict exists $a side] && [dict size [dict get $a side]]} {
+        cd_side $x $rel $out $when $sense [dict get $a side] $what
+    }
+    set type [dict get $a type]
+    if {$type ne "combinational"} { error "$what: timing type '$type' (only combinational arcs are written)" }
+    set slews [index_list [dict get $a slews] [dict get $x f time] "$what: slews"]
+    set loads [index_list [dict get $a loads] [dict get $x f capacitance] "$what: loads"]
+    lassign [folis::spec liberty_min_table] minr minc
+    if {[llength $slews] < $minr || [llength $loads] < $minc} {
+        error "$what: table is [llength $slews] x [llength $loads]; the Folis library specification, §6 asks for at least $minr x $minc"
+    }
+    foreach v $slews { if {$v <= 0} { error "$what: slew [num $v] is not positive" } }
+    foreach v $loads { if {$v < 0} { error "$what: load [num $v] is negative" } }
+    set b [dict create related $rel pin $out when $when sense $sense type $type slews $slews loads $loads]
+    foreach t [list {*}$tables {*}$power_tables] {
+        set fk [expr {$t in $tables ? [dict get $x f time] : [dict get $x f energy]}]
+        dict set b $t [table [dict get $a $t] [llength $slews] [llength $loads] $fk "$what: $t"]
+    }
+    foreach t {rise_transition fall_transition} {
+        foreach row [dict get $b $t] { foreach v $row {
+            if {$v <= 0} { error "$what: $t holds [num $v], not a positive transition" }
+        } }
+    }
+    return [sort_grid $b [list {*}$tables {*}$power_tables] $what]
+}
+
+# An arc's side vector (the other inputs' values the characteriser held):
+# every other input named once with 0 or 1, the `when` true under it, and
+# the output following the related input under it with the arc's sense.
+proc folis::liberty::cd_side {x rel out when sense side what} {
+    set others [lsearch -all -inline -not -exact [dict get $x inputs] $rel]
+    if {[catch {dict size $side}] || [lsort [dict keys $side]] ne [lsort $others]} {
+        error "$what: side {$side} does not give the other inputs ([join $others {, }]) one value each"
+    }
+    dict for {p v} $side { if {$v ni {0 1}} { error "$what: side {$side} gives $p the value '$v', not 0 or 1" } }
+    if {$when ne "" && ![catch {folis::bool::parse $when} wast] && ![catch {folis::bool::eval $wast $side} held] && !$held} {
+        error "$what: its side {$side} is not a state of its when '$when'"
+    }
+    set ast [dict get $x asts $out]
+    set f0 [folis::bool::eval $ast [dict merge $side [list $rel 0]]]
+    set f1 [folis::bool::eval $ast [dict merge $side [list $rel 1]]]
+    set got [expr {$f1 > $f0 ? "positive_unate" : ($f1 < $f0 ? "negative_unate" : "none")}]
+    if {$got eq "none"} { error "$what: with its side {$side} the output does not follow $rel" }
+    if {$got ne $sense && $sense ne "non_unate"} { error "$what: sense is $sense, but with its side {$side} the function makes it $got" }
+}
+
+# Every input that an output's function depends on has its arcs, each
+# with the sense the function has under its `when` (arc_rule); several
+# arcs of one input and output only with `when`s naming different states;
+# every output's arcs on one grid.
+proc folis::liberty::cd_arcs_cover {x arcs} {
+    set cell [dict get $x cell]
+    set inputs [dict get $x inputs]
     set grid {}
-    set seen {}
-    foreach a [dict get $m arcs] {
-        foreach k [list related pin sense type slews loads {*}$tables {*}$power_tables] {
-            if {![dict exists $a $k]} { error "measures of $cell: an arc lacks '$k' (arc keys: [dict keys $a])" }
-        }
-        set rel [dict get $a related]; set out [dict get $a pin]
-        set what "measures of $cell: arc $rel -> $out"
-        if {$rel ni $inputs} { error "$what: $rel is not an input" }
-        if {$out ni $outputs} { error "$what: $out is not an output" }
-        if {"$rel $out" in $seen} { error "$what appears twice" }
-        lappend seen "$rel $out"
-        set sense [dict get $a sense]
-        if {$sense ni $senses} { error "$what: sense '$sense' is not one of [join $senses {, }]" }
-        set want [folis::bool::sense [dict get $asts $out] $rel $inputs]
-        if {$want eq "none"} { error "$what: the function [dict get $pd $out function] does not depend on $rel" }
-        if {$sense ne $want} {
-            error "$what: sense is $sense, but the function [dict get $pd $out function] makes it $want"
-        }
-        set type [dict get $a type]
-        if {$type ne "combinational"} { error "$what: timing type '$type' (only combinational arcs are written)" }
-        set slews [index_list [dict get $a slews] $ft "$what: slews"]
-        set loads [index_list [dict get $a loads] $fc "$what: loads"]
-        lassign [folis::spec liberty_min_table] minr minc
-        if {[llength $slews] < $minr || [llength $loads] < $minc} {
-            error "$what: table is [llength $slews] x [llength $loads]; the Folis library specification, §6 asks for at least $minr x $minc"
-        }
-        foreach x $slews { if {$x <= 0} { error "$what: slew [num $x] is not positive" } }
-        foreach x $loads { if {$x < 0} { error "$what: load [num $x] is negative" } }
-        set b [dict create related $rel pin $out sense $sense type $type slews $slews loads $loads]
-        foreach t $tables {
-            dict set b $t [table [dict get $a $t] [llength $slews] [llength $loads] $ft "$what: $t"]
-        }
-        foreach t $power_tables {
-            dict set b $t [table [dict get $a $t] [llength $slews] [llength $loads] $fe "$what: $t"]
-        }
-        foreach t {rise_transition fall_transition} {
-            foreach row [dict get $b $t] { foreach x $row {
-                if {$x <= 0} { error "$what: $t holds [num $x], not a positive transition" }
-            } }
-        }
-        set b [sort_grid $b [list {*}$tables {*}$power_tables] $what]
-        # One grid per output: its limits are that grid's greatest indices.
+    foreach a $arcs {
+        set out [dict get $a pin]
+        set name [arc_name [dict get $a related] $out [dict get $a when]]
         if {[dict exists $grid $out]} {
-            lassign [dict get $grid $out] s0 l0 r0
-            if {$s0 ne [dict get $b slews] || $l0 ne [dict get $b loads]} {
-                error "$what: its slews/loads differ from arc $r0 -> $out; every arc to one output must share one grid"
+            lassign [dict get $grid $out] s0 l0 n0
+            if {$s0 ne [dict get $a slews] || $l0 ne [dict get $a loads]} {
+                error "measures of $cell: arc $name: its slews/loads differ from arc $n0; every arc to one output must share one grid"
             }
         } else {
-            dict set grid $out [list [dict get $b slews] [dict get $b loads] $rel]
+            dict set grid $out [list [dict get $a slews] [dict get $a loads] $name]
         }
-        lappend arcs $b
     }
-    # Every input that the function of an output depends on has its arc.
-    foreach o $outputs {
+    foreach o [dict get $x outputs] {
         foreach i $inputs {
-            if {[folis::bool::sense [dict get $asts $o] $i $inputs] ne "none" && "$i $o" ni $seen} {
-                error "measures of $cell: no arc $i -> $o, though the function of $o depends on $i"
-            }
+            set mine [lsearch -all -inline -exact -index 1 [lmap a $arcs {list $a [dict get $a related]_[dict get $a pin]}] ${i}_$o]
+            set ws [lmap e $mine {dict create when [dict get [lindex $e 0] when] sense [dict get [lindex $e 0] sense]}]
+            set probs [arc_rule [dict get $x pd $o function] $inputs $i $ws]
+            if {[llength $probs]} { error "measures of $cell: arc $i -> $o: [lindex $probs 0]" }
         }
     }
-    foreach o $outputs {
-        if {[dict exists $grid $o]} {
-            lassign [dict get $grid $o] s l
-            dict set pd $o max_transition [tcl::mathfunc::max {*}$s]
-            dict set pd $o max_capacitance [tcl::mathfunc::max {*}$l]
-        }
-    }
+}
 
-    # Leakage: one value per input state; the whens together name every state once.
+# Each output's max_transition and max_capacitance: the greatest indices of
+# its grid. Returns the pins dict.
+proc folis::liberty::cd_limits {x arcs} {
+    set pd [dict get $x pd]
+    foreach a $arcs {
+        dict set pd [dict get $a pin] max_transition [tcl::mathfunc::max {*}[dict get $a slews]]
+        dict set pd [dict get $a pin] max_capacitance [tcl::mathfunc::max {*}[dict get $a loads]]
+    }
+    return $pd
+}
+
+# Leakage: one value per input state; the whens together name every state
+# once. Returns {{WHEN nW} ...}.
+proc folis::liberty::cd_leakage {m x} {
+    set cell [dict get $x cell]
+    set inputs [dict get $x inputs]
     set leak {}
     set states {}
     foreach e [dict get $m leakage] {
         if {![dict exists $e when] || ![dict exists $e value]} { error "measures of $cell: leakage entry {$e} needs when and value" }
         set w [string trim [dict get $e when]]
-        set v [scaled [dict get $e value] $fp "measures of $cell: leakage when $w"]
+        set v [scaled [dict get $e value] [dict get $x f power] "measures of $cell: leakage when $w"]
         if {[catch {folis::bool::parse $w} ast]} { error "measures of $cell: leakage when '$w': $ast" }
-        foreach x [folis::bool::vars $ast] { if {$x ni $inputs} { error "measures of $cell: leakage when '$w' names '$x', not an input" } }
+        foreach n [folis::bool::vars $ast] { if {$n ni $inputs} { error "measures of $cell: leakage when '$w' names '$n', not an input" } }
         set hits [folis::bool::vectors_where $ast $inputs]
         if {[llength $hits] != 1} {
             error "measures of $cell: leakage when '$w' holds for [llength $hits] input states; each must name exactly one"
@@ -308,9 +379,12 @@ proc folis::liberty::cell_data {m corner areas celldir} {
     if {[llength $inputs] > 0 && [llength $states] != $nstates} {
         error "measures of $cell: leakage has [llength $states] input states of $nstates"
     }
-    set cl [scaled [dict get $m cell_leakage] $fp "measures of $cell: cell_leakage"]
+    return $leak
+}
 
-    # Area: given, in the dict, or from the layout's FIXED_BBOX.
+# Area: given, in the dict, or from the layout's FIXED_BBOX.
+proc folis::liberty::cd_area {m x areas celldir} {
+    set cell [dict get $x cell]
     if {[dict exists $areas $cell]} {
         set area [scaled [dict get $areas $cell] 1.0 "area of $cell"]
     } elseif {[dict exists $m area]} {
@@ -321,7 +395,5 @@ proc folis::liberty::cell_data {m corner areas celldir} {
         set area [mag_area [file join $celldir $short $cell.mag]]
     }
     if {$area <= 0} { error "area of $cell is [num $area]" }
-    return [dict create name $cell area $area pins $pd inputs $inputs outputs $outputs \
-        arcs $arcs leakage $leak cell_leakage $cl]
+    return $area
 }
-

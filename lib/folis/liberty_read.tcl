@@ -152,9 +152,11 @@ proc folis::liberty::tree {file} {
 #   cells {CELL {area A cell_leakage_power P leakage {{when W value V} ...}
 #          pg_pins {PIN {attr value}} pins {PIN {direction .. capacitance ..
 #          function .. max_transition .. max_capacitance ..
-#          timing {{related_pin R timing_sense S timing_type T
+#          timing {{related_pin R when W timing_sense S timing_type T
 #                   cell_rise {index_1 .. index_2 .. values ..} ...} ...}
-#          internal_power {{related_pin R rise_power {..} fall_power {..}} ...}}}}}
+#          internal_power {{related_pin R when W rise_power {..} fall_power {..}} ...}}}}}
+#   (when: the group's `when` text, "" in a group without one; one timing
+#   group per arc, so one related pin may have several, one per `when`)
 proc folis::liberty::parse {file} {
     lassign [tree $file] - - largs - lbody
     set lib [dict create library [lindex $largs 0] attributes {} voltage_map {} \
@@ -229,7 +231,8 @@ proc folis::liberty::P_cell {body templates file} {
                     if {$bk eq "simple"} { dict set p $bn $bv; continue }
                     if {$bk ne "group"} continue
                     if {$bn in {timing internal_power}} {
-                        set g {}
+                        # `when` is "" in a group without one.
+                        set g {when {}}
                         foreach x $bb {
                             if {[lindex $x 0] eq "simple"} {
                                 dict set g [lindex $x 1] [lindex $x 3]
