@@ -1,5 +1,6 @@
-# tests/liberty_cases.tcl -- helpers shared by tests/test_liberty.tcl and
-# tests/test_liberty_limits.tcl: the made-up measures of tests/cases/measures
+# tests/liberty_cases.tcl -- helpers shared by tests/test_liberty.tcl,
+# tests/test_liberty_limits.tcl and tests/test_liberty_arcs.tcl: the made-up
+# measures of tests/cases/measures
 # (see the README there), writing them, comparing a written Liberty with
 # them, and edits of a written Liberty.
 
