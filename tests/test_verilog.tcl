@@ -233,3 +233,223 @@ test "bad input: Liberty files with different cells are refused" {
         folis::verilog::write [file join $d x.v] [list $lib(tt) $f]
     }
 }
+
+# ------------------------------------------------------------- cells of several arcs
+# The made-up measures of nand3_1, nor3_1 (three arcs, no `when`) and
+# xor2_1 (two arcs per input, each with its `when`), written by
+# tests/cases/measures/made_up_multi_arc.tcl: Liberty files of them with
+# inv_1, the Verilog written from those, and tests/verilog/tb_cell.v run on
+# it with a sequence of steps written here. The expected levels come from
+# each cell's function written below as a Tcl expression (from the cell's
+# name, Folis library specification, §1), and the expected delays from the
+# measures (the middle entry of each arc's cell_rise and cell_fall), not
+# from the Liberty parser or the writer.
+set TBC [file join $::T(root) tests verilog tb_cell.v]
+set cellfn {
+    nand3_1 {{A B C} {!($A && $B && $C)}}
+    nor3_1  {{A B C} {!($A || $B || $C)}}
+    xor2_1  {{A B} {$A ^ $B}}
+}
+set three [scratch three]
+foreach k {tt ss} {
+    set lib3($k) [folis::liberty::write [file join $three folis__${k}_025C_0v45.lib] ${k}_025C_0v45 \
+        [lmap c {inv_1 nand3_1 nor3_1} {fixture $c ${k}_025C_0v45}]]
+}
+set v3 [folis::verilog::write [file join $three folis.v] [list $lib3(tt)] -spacers {}]
+set xdir [scratch xor]
+set libx [folis::liberty::write [file join $xdir folis__tt_025C_0v45.lib] tt_025C_0v45 \
+    [lmap c {inv_1 xor2_1} {fixture $c tt_025C_0v45}]]
+set vx [folis::verilog::write [file join $xdir folis.v] [list $libx] -spacers {}]
+
+# The value of CELL's output for VEC (dict pin -> 0|1).
+proc fn_value {cell vec} {
+    lassign [dict get $::cellfn $cell] inputs e
+    dict for {p v} $vec { set $p $v }
+    return [expr $e]
+}
+# Whether `when` text W (a conjunction of pins, each with or without '!',
+# as the made-up measures write them) holds for VEC; "" holds always.
+proc when_holds {w vec} {
+    if {$w eq ""} { return 1 }
+    foreach t [split $w &] {
+        set neg [string match !* $t]
+        set v [dict get $vec [string trimleft $t !]]
+        if {$v == $neg} { return 0 }
+    }
+    return 1
+}
+# The middle entry of table T of arc A of the measures.
+proc mid_of {a t} {
+    set i [expr {([llength [dict get $a slews]] - 1) / 2}]
+    set j [expr {([llength [dict get $a loads]] - 1) / 2}]
+    return [lindex [dict get $a $t] $i $j]
+}
+# The delay (ns) the model must give when input REL changes with the other
+# inputs at VEC and the output goes to Y: the middle cell_rise (Y = 1) or
+# cell_fall (Y = 0) of the arc of measures M whose `when` holds for VEC.
+proc want_delay {m rel vec y} {
+    set hits [lmap a [dict get $m arcs] {
+        expr {[dict get $a related] eq $rel && [when_holds [dict get $a when] $vec] ? $a : [continue]}
+    }]
+    assert_eq [llength $hits] 1 "arcs of $rel for {$vec}"
+    return [mid_of [lindex $hits 0] [expr {$y ? "cell_rise" : "cell_fall"}]]
+}
+# The steps for tb_cell.v: every input vector once in Gray-code order (one
+# input changing at a time; a delay checked where the output changes), then
+# for each arc of M its side vector with the related input at 0, 1 and 0
+# again (the delay of both edges checked). Returns {{VEC Y D} ...}, VEC a
+# dict, D < 0 for a level-only check.
+proc steps_for {cell m} {
+    set inputs [lindex [dict get $::cellfn $cell] 0]
+    set n [llength $inputs]
+    set out {}
+    set prev {}
+    for {set k 0} {$k < (1 << $n)} {incr k} {
+        set g [expr {$k ^ ($k >> 1)}]
+        set vec {}
+        set i 0
+        foreach p $inputs { dict set vec $p [expr {($g >> ($n - 1 - $i)) & 1}]; incr i }
+        set y [fn_value $cell $vec]
+        set d -1
+        if {$prev ne "" && $y != [fn_value $cell $prev]} {
+            set rel [lindex [lmap p $inputs {expr {[dict get $vec $p] != [dict get $prev $p] ? $p : [continue]}}] 0]
+            set d [want_delay $m $rel $vec $y]
+        }
+        lappend out [list $vec $y $d]
+        set prev $vec
+    }
+    foreach a [dict get $m arcs] {
+        set rel [dict get $a related]
+        set first 1
+        foreach r {0 1 0} {
+            set vec [dict merge [dict get $a side] [list $rel $r]]
+            set vec [dict create {*}[concat {*}[lmap p $inputs {list $p [dict get $vec $p]}]]]
+            set y [fn_value $cell $vec]
+            lappend out [list $vec $y [expr {$first ? -1 : [want_delay $m $rel $vec $y]}]]
+            set first 0
+        }
+    }
+    return $out
+}
+# Writes STEPS as DIR/steps.vh.
+proc write_steps {dir steps} {
+    set L {}
+    foreach s $steps {
+        lassign $s vec y d
+        set bits [join [dict values $vec] ""]
+        if {[string length $bits] == 2} { set bits 0$bits }
+        lappend L "        step(3'b$bits, 1'b$y, [format %.3f $d]);"
+    }
+    file mkdir $dir
+    folis::writefile [file join $dir steps.vh] "[join $L \n]\n"
+}
+# Runs tb_cell.v on VFILE for CELL with STEPS in DIR; OPTS: more iverilog
+# options. Returns the simulator's output.
+proc run_cell_tb {dir vfile cell steps {opts {}}} {
+    write_steps $dir $steps
+    set dmax [tcl::mathfunc::max 1 {*}[lmap s $steps {lindex $s 2}]]
+    set settle [expr {int(10 * $dmax) + 100}]
+    set three [expr {[llength [lindex [dict get $::cellfn $cell] 0]] == 3 ? "-DTHREE" : ""}]
+    set exe [file join $dir tb.vvp]
+    file delete -force $exe
+    if {[catch {exec [folis::tool iverilog] -gspecify {*}$opts {*}$three -DCELL=folis__$cell -DSETTLE=$settle \
+            -I $dir -o $exe $::TBC $vfile 2>@1} out]} {
+        error "iverilog failed on $vfile: $out"
+    }
+    if {[catch {exec [folis::tool vvp] -n $exe 2>@1} out]} { error "vvp failed: $out" }
+    if {![regexp -line {^FOLIS-END tb_cell$} $out]} { error "the testbench did not finish: $out" }
+    return $out
+}
+
+# The specify paths of module CELL in Verilog text T: dict "REL COND" ->
+# {POLARITY RISE FALL} (COND "" for a path without if).
+proc paths_of {t cell} {
+    if {![regexp "module folis__$cell \\(.*?endmodule" $t body]} { error "no module folis__$cell" }
+    set out {}
+    foreach {- cond rel pol r f} [regexp -all -inline -line {^\s+(?:if \((.*)\) )?\((\w+) ([-+]?=>) Y\) = \(([0-9.:]+), ([0-9.:]+)\);$} $body] {
+        if {[dict exists $out "$rel $cond"]} { error "two paths $rel if ($cond)" }
+        dict set out "$rel $cond" [list $pol $r $f]
+    }
+    return $out
+}
+# Checks the specify paths of CELL in Verilog text T against measures M:
+# one path per arc, its condition the arc's `when` in Verilog (the made-up
+# whens are single pins, with '!' -> '~'), its polarity the arc's sense,
+# (rise, fall) the middle cell_rise and cell_fall. Errors on the first
+# difference.
+proc check_paths {t cell m} {
+    set paths [paths_of $t $cell]
+    assert_eq [dict size $paths] [llength [dict get $m arcs]] "$cell: paths, one per arc"
+    foreach a [dict get $m arcs] {
+        set key "[dict get $a related] [string map {! ~} [dict get $a when]]"
+        if {![dict exists $paths $key]} { error "$cell: no path '$key' among [dict keys $paths]" }
+        lassign [dict get $paths $key] pol r f
+        assert_eq $pol [expr {[dict get $a sense] eq "negative_unate" ? "-=>" : "+=>"}] "$cell path '$key' polarity"
+        assert_eq $r [format %.3f [mid_of $a cell_rise]] "$cell path '$key' rise"
+        assert_eq $f [format %.3f [mid_of $a cell_fall]] "$cell path '$key' fall"
+    }
+}
+
+foreach c {nand3_1 nor3_1} {
+    test "$c: a specify path per arc, (rise, fall) = the middle cell_rise and cell_fall of each arc" [list apply {{c} {
+        check_paths [folis::readfile $::v3] $c [fixture $c tt_025C_0v45]
+    }} $c]
+    test "$c: iverilog, every vector (8) and both edges of every arc, without and with USE_POWER_PINS" [list apply {{c} {
+        set steps [steps_for $c [fixture $c tt_025C_0v45]]
+        assert_eq [llength [lsort -unique [lmap s [lrange $steps 0 7] {lindex $s 0}]]] 8 "8 vectors"
+        set out [run_cell_tb [scratch tb_$c] $::v3 $c $steps]
+        tb_passes $out
+        set nd [llength [lmap s $steps {expr {[lindex $s 2] >= 0 ? 1 : [continue]}}]]
+        assert {$nd >= 7} "delays to check: $nd (those of the vector walk, 2 per arc)"
+        assert_eq [regexp -all -line {^FOLIS-TB ok in=\d+: Y=[01] after } $out] $nd "delays checked"
+        tb_passes [run_cell_tb [scratch tb_${c}_pp] $::v3 $c $steps -DUSE_POWER_PINS]
+    }} $c]
+}
+
+test "nand3_1: rise and fall swapped on the B path fails the path check and the testbench" {
+    set m [fixture nand3_1 tt_025C_0v45]
+    set a [lindex [dict get $m arcs] 1]
+    set r [format %.3f [mid_of $a cell_rise]]
+    set f [format %.3f [mid_of $a cell_fall]]
+    set t [folis::readfile $v3]
+    set bad [string map [list "(B -=> Y) = ($r, $f);" "(B -=> Y) = ($f, $r);"] $t]
+    assert {$bad ne $t} "the B path found"
+    expect_error {nand3_1 path 'B ' rise: got} { check_paths $bad nand3_1 $m }
+    set d [scratch swapped]
+    set vf [folis::writefile [file join $d folis.v] $bad]
+    set out [run_cell_tb $d $vf nand3_1 [steps_for nand3_1 $m]]
+    tb_fails $out
+    assert_match "FOLIS-TB FAIL in=\\d+: Y=\[01\] after $f ns, want $r ns" $out "the B rise edge fails"
+}
+
+test "nor3_1: the model with its function changed to NAND3 fails the testbench" {
+    set t [string map {{(A | B) | C} {(A & B) & C}} [folis::readfile $v3]]
+    set d [scratch nor3_as_nand]
+    set vf [folis::writefile [file join $d folis.v] $t]
+    assert_match {assign Y = ~\(\(A & B\) & C\);} $t "edit made"
+    tb_fails [run_cell_tb $d $vf nor3_1 [steps_for nor3_1 [fixture nor3_1 tt_025C_0v45]]]
+}
+
+test "nand3_1: min:typ:max from tt and ss: -Tmax gives ss's delays, -Tmin tt's" {
+    set d [scratch three_mtm]
+    set v [folis::verilog::write [file join $d folis.v] [list $lib3(tt) $lib3(ss)] -spacers {}]
+    tb_passes [run_cell_tb [file join $d max] $v nand3_1 [steps_for nand3_1 [fixture nand3_1 ss_025C_0v45]] -Tmax]
+    tb_passes [run_cell_tb [file join $d min] $v nand3_1 [steps_for nand3_1 [fixture nand3_1 tt_025C_0v45]] -Tmin]
+    tb_fails [run_cell_tb [file join $d wrong] $v nand3_1 [steps_for nand3_1 [fixture nand3_1 tt_025C_0v45]] -Tmax]
+}
+
+test "xor2_1: state-dependent paths, if (COND) per timing group with its when, checked by path and by iverilog" {
+    set m [fixture xor2_1 tt_025C_0v45]
+    set t [folis::readfile $vx]
+    assert_match {if \(~B\) \(A \+=> Y\) = \(} $t "path A when !B"
+    assert_match {if \(A\) \(B -=> Y\) = \(} $t "path B when A"
+    check_paths $t xor2_1 $m
+    set steps [steps_for xor2_1 $m]
+    tb_passes [run_cell_tb [scratch tb_xor] $vx xor2_1 $steps]
+    tb_passes [run_cell_tb [scratch tb_xor_pp] $vx xor2_1 $steps -DUSE_POWER_PINS]
+    # The two A paths' conditions swapped: each state now gets the other's delays.
+    set bad [string map {"if (~B) (A +=> Y)" "if (@) (A +=> Y)" "if (B) (A -=> Y)" "if (~B) (A -=> Y)"} $t]
+    set bad [string map {"if (@) (A +=> Y)" "if (B) (A +=> Y)"} $bad]
+    set d [scratch tb_xor_swapped]
+    tb_fails [run_cell_tb $d [folis::writefile [file join $d folis.v] $bad] xor2_1 $steps]
+}
