@@ -11,14 +11,17 @@
 #                         (cells, pins, tables, leakage) for tests, the gate
 #                         and the Verilog writer
 #   liberty_contents.tcl  folis::liberty::contents FILE, the §6 items missing
-#                         or wrong in FILE
+#                         or wrong in FILE, and arc_rule, the §6 rule for the
+#                         arcs of one input (one per input, or one per state
+#                         with its `when`), which cell_data applies too
 #   liberty_check.tcl     folis::liberty::check FILE ?OUTDIR?, the Liberty gate:
 #                         OpenSTA and Yosys read it, and its §6 contents
 #
 # The writer takes each cell's numbers from its measures dict (one dict per
 # cell and corner, as the characteriser writes it) and refuses a dict that is
 # incomplete or inconsistent (a table of the wrong size, an index with a
-# repeated value, a timing_sense that the function contradicts, a swing
+# repeated value, a timing_sense that the function contradicts under the
+# arc's `when`, an input without its arcs, a swing
 # vector that contradicts the function, a missing input state in the leakage
 # list) with an error naming the cell and what is wrong.
 
