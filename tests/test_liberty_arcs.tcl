@@ -200,3 +200,18 @@ test "contents: a timing_sense that contradicts the function on nor3_1's C fails
     assert_eq [status_of $r] fail "status ([dict get $r reason])"
     assert_match {folis__nor3_1 arc C -> Y: sense is positive_unate, but the function !\(A\|B\|C\) makes it negative_unate} [dict get $r reason] reason
 }
+
+# The characteriser sets each arc's slew index from that arc's own
+# transitions, so the arcs of one output may have different grids.
+test "writer: arcs of one output on different slew indices; the output's limits are the greatest over its arcs" {
+    set m [with_arc $fx(nand3_1,tt) B {} {slews {12 40 160 640 2560}}]
+    set m [with_arc $m C {} {slews {10 40 160 640 2000}}]
+    set f [write_lib grids tt [list $m]]
+    set cd [dict get [folis::liberty::parse $f] cells folis__nand3_1]
+    assert_eq [lmap g [dict get $cd pins Y timing] {lindex [dict get $g cell_rise index_1] 0}] {10.0 12.0 10.0} "first slews"
+    assert_near [dict get $cd pins Y max_transition] 2560 1e-9 "output max_transition: the greatest over the arcs"
+    assert_near [dict get $cd pins C max_transition] 2000 1e-9 "input C max_transition: its own arc's"
+    assert_eq [compare_to_fixture [folis::liberty::parse $f] $m] {} "differences"
+    set r [folis::liberty::check $f [file join [file dirname $f] chk]]
+    assert_eq [status_of $r] pass "status ([dict get $r reason])"
+}

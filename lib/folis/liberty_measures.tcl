@@ -315,41 +315,32 @@ proc folis::liberty::cd_side {x rel out when sense side what} {
 
 # Every input that an output's function depends on has its arcs, each
 # with the sense the function has under its `when` (arc_rule); several
-# arcs of one input and output only with `when`s naming different states;
-# every output's arcs on one grid.
+# arcs of one input and output only with `when`s naming different states.
+# The arcs of one output may have different grids: the characteriser sets
+# each arc's slew index from that arc's own FO1 and FO16 transitions.
 proc folis::liberty::cd_arcs_cover {x arcs} {
     set cell [dict get $x cell]
     set inputs [dict get $x inputs]
-    set grid {}
-    foreach a $arcs {
-        set out [dict get $a pin]
-        set name [arc_name [dict get $a related] $out [dict get $a when]]
-        if {[dict exists $grid $out]} {
-            lassign [dict get $grid $out] s0 l0 n0
-            if {$s0 ne [dict get $a slews] || $l0 ne [dict get $a loads]} {
-                error "measures of $cell: arc $name: its slews/loads differ from arc $n0; every arc to one output must share one grid"
-            }
-        } else {
-            dict set grid $out [list [dict get $a slews] [dict get $a loads] $name]
-        }
-    }
     foreach o [dict get $x outputs] {
         foreach i $inputs {
-            set mine [lsearch -all -inline -exact -index 1 [lmap a $arcs {list $a [dict get $a related]_[dict get $a pin]}] ${i}_$o]
-            set ws [lmap e $mine {dict create when [dict get [lindex $e 0] when] sense [dict get [lindex $e 0] sense]}]
+            set ws [lmap a $arcs {
+                expr {[dict get $a related] eq $i && [dict get $a pin] eq $o ? [dict filter $a key when sense] : [continue]}
+            }]
             set probs [arc_rule [dict get $x pd $o function] $inputs $i $ws]
             if {[llength $probs]} { error "measures of $cell: arc $i -> $o: [lindex $probs 0]" }
         }
     }
 }
 
-# Each output's max_transition and max_capacitance: the greatest indices of
-# its grid. Returns the pins dict.
+# Each output's max_transition and max_capacitance: the greatest slew and
+# load over the tables of its arcs. Returns the pins dict.
 proc folis::liberty::cd_limits {x arcs} {
     set pd [dict get $x pd]
-    foreach a $arcs {
-        dict set pd [dict get $a pin] max_transition [tcl::mathfunc::max {*}[dict get $a slews]]
-        dict set pd [dict get $a pin] max_capacitance [tcl::mathfunc::max {*}[dict get $a loads]]
+    foreach o [dict get $x outputs] {
+        set mine [lmap a $arcs {expr {[dict get $a pin] eq $o ? $a : [continue]}}]
+        if {[llength $mine] == 0} continue
+        dict set pd $o max_transition [tcl::mathfunc::max {*}[concat {*}[lmap a $mine {dict get $a slews}]]]
+        dict set pd $o max_capacitance [tcl::mathfunc::max {*}[concat {*}[lmap a $mine {dict get $a loads}]]]
     }
     return $pd
 }
