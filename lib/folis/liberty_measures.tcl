@@ -310,7 +310,7 @@ proc folis::liberty::cd_side {x rel out when sense side what} {
     set f1 [folis::bool::eval $ast [dict merge $side [list $rel 1]]]
     set got [expr {$f1 > $f0 ? "positive_unate" : ($f1 < $f0 ? "negative_unate" : "none")}]
     if {$got eq "none"} { error "$what: with its side {$side} the output does not follow $rel" }
-    if {$got ne $sense && $sense ne "non_unate"} { error "$what: sense is $sense, but with its side {$side} the function makes it $got" }
+    if {$got ne $sense} { error "$what: sense is $sense, but with its side {$side} the function makes it $got" }
 }
 
 # Every input that an output's function depends on has its arcs, each
