@@ -453,3 +453,18 @@ test "xor2_1: state-dependent paths, if (COND) per timing group with its when, c
     set d [scratch tb_xor_swapped]
     tb_fails [run_cell_tb $d [folis::writefile [file join $d folis.v] $bad] xor2_1 $steps]
 }
+
+test "nand3_1 with the arc A written with when B&C: if ((B & C)) (A -=> Y), and the testbench passes" {
+    set d [scratch nand3_when]
+    set m [fixture nand3_1 tt_025C_0v45]
+    dict set m arcs [lmap a [dict get $m arcs] {
+        if {[dict get $a related] eq "A"} { dict set a when B&C }
+        set a
+    }]
+    set f [folis::liberty::write [file join $d folis__tt_025C_0v45.lib] tt_025C_0v45 [list [fixture inv_1 tt_025C_0v45] $m]]
+    set v [folis::verilog::write [file join $d folis.v] [list $f] -spacers {}]
+    set t [folis::readfile $v]
+    assert_match {\n        if \(\(B & C\)\) \(A -=> Y\) = \(} $t "state-dependent path of A"
+    assert_match {\n        \(B -=> Y\) = \(} $t "plain path of B"
+    tb_passes [run_cell_tb [file join $d tb] $v nand3_1 [steps_for nand3_1 $m]]
+}
