@@ -5,8 +5,9 @@
 # measure keys to keys. The NLDM bench's cell (N) has an ideal source
 # vn_<pin> on every input and a capacitor cn_<out> on every output.
 #
-# Runs: two transients at FO1 and FO16 with the bench's FO4 slew and one at
-# FO1 with a fast input set the slew index (from half the fastest output
+# Runs: two transients at FO1 and FO16 with the bench's FO4 slew, one more
+# at FO16 with a slow input, and one at FO1 with a fast input set the slew
+# index (from half the fastest output
 # transition at FO1 to the largest at FO16, geometric); then one transient
 # per (slew, load). Every transient's half period comes from the delays and
 # transitions already measured, its maximum step is about 1/10 of the shortest
@@ -45,6 +46,30 @@ foreach q [list lo hi] cl [list {$s_cl1} "\$s_cl$nf"] hf [list 2 [expr {2.0 * $f
     foreach v {est trh tmin tmax2} { ::folis::spice::deck::keep s_q${b}${q}_$v k_$v }
     lappend c "destroy all"
 }
+# The largest output transition at FO16 again, with the input as slow as
+# the index's last point will be (the block's floor, or 1.05 x the FO16
+# transition just measured): an output edge grows with its input's, and the
+# last index (max_transition) must hold every output transition of the
+# tables (the nor3_1 schematic's rise at FO16 was 1187 ns with the FO4 slew
+# and 1272 ns with a 1246 ns input).
+lappend c "let k_s2 = [folis::spice::slew_margin] * \$s_q${b}hi_tmax2"
+lappend c "if k_s2 < [folis::spice::slew_floor]" "  let k_s2 = [folis::spice::slew_floor]" "end"
+::folis::spice::deck::keep s_q${b}s2 k_s2
+lappend c "* bench $b: slew range, load hi, slow input"
+::folis::spice::deck::pulse_times q${b}h2 "\$s_q${b}s2 / 0.8" "\$s_q${b}s2 / 0.8" "1.5 * \$s_q${b}s2 / 0.8 + [expr {2.0 * $fmax / $fan}] * \$s_f${b}_fest" "\$s_f${b}_ftrh / [expr {8 * $steps}]"
+::folis::spice::deck::set_inputs vn $bench q${b}h2
+lappend c "alter cn_$lo = \$s_cl$nf"
+::folis::spice::deck::tran q${b}h2
+::folis::spice::deck::edge_meas m_q${b}h2 nin_$rel $out [expr {!$neg}]
+lappend c "meas tran m_q${b}h2_v1 FIND v($out) AT=\$s_q${b}h2_t2"
+lappend c "meas tran m_q${b}h2_v2 FIND v($out) AT=\$s_q${b}h2_te"
+::folis::spice::deck::echo_meas settle.q${b}h2_1.$k1.$lo m_q${b}h2_v1
+::folis::spice::deck::echo_meas settle.q${b}h2_2.$k2.$lo m_q${b}h2_v2
+lappend c {*}[::folis::spice::deck::minmax_lines m_q${b}h2_t1 m_q${b}h2_t2 k_tmin k_tmax2]
+::folis::spice::deck::echo_meas n$b.range_h2.t1 m_q${b}h2_t1
+::folis::spice::deck::echo_meas n$b.range_h2.t2 m_q${b}h2_t2
+::folis::spice::deck::keep s_q${b}h2_tmax2 k_tmax2
+lappend c "destroy all"
 # The fastest output transition at FO1: one more FO1 run whose input is
 # fast, a quarter of the least FO1 output transition with the FO4 slew (an
 # output transition grows with the input's, so the FO4 slew alone gave a
@@ -70,14 +95,16 @@ lappend c "destroy all"
 # specification, §6: at or below the fastest 10-90 % output transition any
 # library cell makes at FO1; the half leaves room for stronger cells, and
 # the Liberty writer checks the rule over the whole library); the last at
-# 1.05 x the largest output transition at FO16 (measured with the FO4 slew;
-# a slower input stretches the output edge a little, and max_transition,
-# the last index, must hold every output transition of the tables), and at
+# 1.05 x the largest output transition at FO16 (measured with the FO4 slew
+# and again with the slow input above; max_transition, the last index, must
+# hold every output transition of the tables, which the log reader checks),
+# and at
 # least 1.05 x the block's input transition (§10), so that no timing at a
 # block input, its slew stretched a little by the wire, reads past the table
 # (each input pin's max_transition is the last index).
 lappend c "let k_first = [::folis::spice::deck::first_fraction] * \$s_q${b}f_tmin"
 lappend c "let k_top = [folis::spice::slew_margin] * \$s_q${b}hi_tmax2"
+lappend c "if k_top < [folis::spice::slew_margin] * \$s_q${b}h2_tmax2" "  let k_top = [folis::spice::slew_margin] * \$s_q${b}h2_tmax2" "end"
 lappend c "if k_top < [folis::spice::slew_floor]" "  let k_top = [folis::spice::slew_floor]" "end"
 lappend c "let k_ratio = k_top / k_first"
 for {set i 1} {$i <= $ns} {incr i} {
