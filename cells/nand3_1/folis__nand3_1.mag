@@ -35,53 +35,53 @@ rect 35 59 69 93
 rect 310 127 344 161
 rect 575 59 609 93
 << pdiffc >>
-rect 35 347 69 381
-rect 125 415 159 449
-rect 218 347 252 381
-rect 309 415 343 449
+rect 35 357 69 391
+rect 125 425 159 459
+rect 218 357 252 391
+rect 309 425 343 459
 << poly >>
 rect 80 21 110 47
 rect 80 173 110 329
 rect 80 497 110 523
-rect 77 195 131 261
+rect 77 205 131 271
 rect 173 21 203 47
 rect 173 173 203 329
 rect 173 497 203 523
-rect 173 195 227 261
+rect 173 205 227 271
 rect 269 21 299 47
 rect 269 173 299 329
 rect 269 497 299 523
 rect 269 188 385 218
 rect 355 21 385 47
 rect 355 173 385 314
-rect 366 284 396 397
-rect 388 331 442 397
+rect 366 284 396 407
+rect 388 341 442 407
 rect 450 21 480 47
-rect 450 173 480 261
-rect 438 195 492 261
+rect 450 173 480 271
+rect 438 205 492 271
 rect 534 21 564 47
-rect 534 173 564 329
-rect 534 263 588 329
+rect 534 173 564 339
+rect 534 273 588 339
 << polycont >>
-rect 87 211 121 245
-rect 183 211 217 245
-rect 448 211 482 245
-rect 544 279 578 313
-rect 398 347 432 381
+rect 87 221 121 255
+rect 183 221 217 255
+rect 448 221 482 255
+rect 544 289 578 323
+rect 398 357 432 391
 << locali >>
 rect 0 -17 644 17
 rect 0 527 644 561
 rect 19 17 85 93
 rect 559 17 625 93
 rect 19 127 360 161
-rect 19 161 53 347
-rect 19 347 268 381
-rect 87 195 121 279
-rect 87 279 594 313
-rect 167 211 560 245
-rect 382 347 560 381
-rect 109 415 175 527
-rect 293 415 359 527
+rect 19 161 53 357
+rect 19 357 268 391
+rect 87 205 121 289
+rect 87 289 594 323
+rect 167 221 560 255
+rect 382 357 560 391
+rect 109 425 175 527
+rect 293 425 359 527
 << viali >>
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -101,11 +101,11 @@ rect 581 527 615 561
 rect 0 -48 644 48
 rect 0 496 644 592
 << labels >>
-flabel locali s 498 347 532 381 0 FreeSans 340 0 0 0 A
+flabel locali s 498 357 532 391 0 FreeSans 340 0 0 0 A
 port 1 nsew signal input
-flabel locali s 498 211 532 245 0 FreeSans 340 0 0 0 B
+flabel locali s 498 221 532 255 0 FreeSans 340 0 0 0 B
 port 2 nsew signal input
-flabel locali s 498 279 532 313 0 FreeSans 340 0 0 0 C
+flabel locali s 498 289 532 323 0 FreeSans 340 0 0 0 C
 port 3 nsew signal input
 flabel metal1 s 29 -17 63 17 0 FreeSans 200 0 0 0 VGND
 port 4 nsew ground bidirectional abutment
