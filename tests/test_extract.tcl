@@ -6,7 +6,9 @@
 # netlist must hold (a C line in each, an R line in the R+C netlist of a
 # cell with devices, one .subckt line; could-not-run naming the file), the
 # same .subckt ports in both, and a port with no capacitor in either
-# failing. The raised coupling and the substrate cases are in test_gates.tcl.
+# failing; a floating stack node (nand3_1's) and each term of its rule just
+# past its limit. The raised coupling and the substrate cases are in
+# test_gates.tcl.
 source [file join [file dirname [info script]] lib.tcl]
 
 set ref [file join $::T(root) cells inv_1]
@@ -259,4 +261,75 @@ test extract_two_subckts_cannot_run {
     set r [folis::extract::compare $::cfile $f]
     status_is $r cannot-run
     assert_match {two\.spice holds 2 \.subckt lines} [dict get $r reason]
+}
+
+# --- a floating stack node (nand3_1's uncontacted diffusion between two gates)
+# A C netlist and an R+C netlist written by hand in the form Magic writes
+# for nand3_1: the stack node n1 has couplings only in C; in R+C extresist
+# gives it its diffusion's area capacitance twice (on n1 and split over
+# n1.t0 and n1.t1, each "$ **FLOATING"). Each of the rule's terms just past
+# its limit fails, on one net, while the rest pass.
+proc floating_pair {dir {own 0.00876} {t0 0.00681} {t1 0.00195} {csub 0}} {
+    set c [list ".subckt cell A VGND VNB Y" \
+        "X0 Y A n1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15" \
+        "X1 n1 A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15" \
+        "C0 n1 Y 0.00772f" "C1 n1 VGND 0.00839f" "C2 A VNB 0.1f" "C3 Y VNB 0.05f" "C4 VGND VNB 0.2f" "C5 A Y 0.02f"]
+    if {$csub > 0} { lappend c "C6 n1 VNB ${csub}f" }
+    lappend c ".ends"
+    set r [list ".subckt cell A VGND VNB Y" \
+        "X0 Y.t0 A.t0 n1.t1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15" \
+        "X1 n1.t0 A.t1 VGND.t0 VNB sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15" \
+        "R0 n1 n1.t0 40.0" "R1 n1 n1.t1 20.0" "R2 A A.t0 100" "R3 A A.t1 100" "R4 Y Y.t0 10" "R5 VGND VGND.t0 10" \
+        "C0 n1 Y 0.00772f" "C1 n1 VGND 0.00839f" "C5 A Y 0.02f" \
+        "C2 A VNB 0.12f" "C3 Y VNB 0.07772f" "C4 VGND VNB 0.20839f" \
+        "C7 n1 VNB ${own}f \$ **FLOATING" "C8 n1.t0 VNB ${t0}f \$ **FLOATING" "C9 n1.t1 VNB ${t1}f \$ **FLOATING" ".ends"]
+    return [list [folis::writefile [file join $dir c.spice] [join $c \n]\n] [folis::writefile [file join $dir rc.spice] [join $r \n]\n]]
+}
+test extract_floating_stack_node_passes_when_each_term_holds {
+    lassign [floating_pair [scratch float_ok]] c r
+    set res [folis::extract::compare $c $r]
+    status_is $res pass
+    assert_match {n1 0\+0.0161} [dict get $res reason]
+}
+test extract_floating_stack_node_each_term_just_past_fails {
+    # own against parts (0.00876 fF; limit 1 % + 0.0005 fF = 0.0005876):
+    # parts raised by 0.0006 fails, by 0.0005 passes.
+    foreach {tag args want pattern} {
+        parts_past   {0.00876 0.00741 0.00195 0} fail {on the node against}
+        parts_inside {0.00876 0.00731 0.00195 0} pass {}
+        csub_past    {0.00876 0.00681 0.00195 0.0006} fail {in the C netlist, not nil}
+        csub_inside  {0.00876 0.00681 0.00195 0.0004} pass {}
+    } {
+        lassign [floating_pair [scratch float_$tag] {*}$args] c r
+        set res [folis::extract::compare $c $r]
+        # R+C's total to VNB is own + parts by construction here, so only
+        # the named term moves (with parts raised, own + parts moves too and
+        # still equals the R+C total).
+        status_is $res $want
+        if {$want eq "fail"} {
+            assert_match $pattern [dict get $res reason]
+            foreach n {A Y VGND} { assert {![string match "*net $n:*" [dict get $res reason]]} "$tag: net $n passes: [dict get $res reason]" }
+        }
+    }
+}
+test extract_floating_total_past_own_plus_parts_fails {
+    # One more substrate capacitor on n1 without the FLOATING mark: R+C's
+    # total is no longer own + parts.
+    lassign [floating_pair [scratch float_total]] c r
+    set t [string map [list ".ends" "C10 n1 VNB 0.001f\n.ends"] [folis::readfile $r]]
+    folis::writefile $r $t
+    set res [folis::extract::compare $c $r]
+    status_is $res fail
+    assert_match {not its floating} [dict get $res reason]
+}
+test extract_net_without_floating_own_cap_keeps_the_ordinary_rule {
+    # The same pair with n1's own capacitor unmarked is an ordinary net: its
+    # R+C substrate total must be C's plus its couplings, and is not.
+    lassign [floating_pair [scratch float_unmarked]] c r
+    set t [regsub -line {^(C7 n1 VNB \S+) \$ \*\*FLOATING$} [folis::readfile $r] {\1}]
+    folis::writefile $r $t
+    set res [folis::extract::compare $c $r]
+    status_is $res fail
+    assert_match {net n1: to VNB} [dict get $res reason]
+    assert {![string match "*floating node*" [dict get $res reason]]} [dict get $res reason]
 }

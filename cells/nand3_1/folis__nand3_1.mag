@@ -117,6 +117,10 @@ flabel metal1 s 29 527 63 561 0 FreeSans 200 0 0 0 VPWR
 port 7 nsew power bidirectional abutment
 flabel locali s 19 221 53 255 0 FreeSans 340 0 0 0 Y
 port 8 nsew signal output
+flabel ndiff s 124 93 158 127 0 FreeSans 100 0 0 0 n2l
+flabel ndiff s 219 93 253 127 0 FreeSans 100 0 0 0 n1l
+flabel ndiff s 401 93 435 127 0 FreeSans 100 0 0 0 n1r
+flabel ndiff s 490 93 524 127 0 FreeSans 100 0 0 0 n2r
 << properties >>
 string FIXED_BBOX 0 0 644 544
 string LEFclass CORE

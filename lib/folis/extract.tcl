@@ -102,7 +102,9 @@ proc folis::extract::cap_split {file substrate} {
         if {$kind eq "X"} { dict incr count X }
         if {$kind ni {R C}} continue
         dict incr count $kind
-        # A trailing "$ comment" (ext2spice marks floating nodes so).
+        # A trailing "$ comment": ext2spice marks a floating node's
+        # capacitor "$ **FLOATING" (kept: see compare).
+        set floating [regexp {\$\s*\*\*FLOATING\s*$} $t]
         regsub {\s+\$.*$} $t {} t
         set f [regexp -inline -all {\S+} $t]
         set v ""
@@ -114,6 +116,17 @@ proc folis::extract::cap_split {file substrate} {
         lassign $f - a b
         if {$kind eq "R"} { set rmax [expr {max($rmax, $v)}]; continue }
         set v [expr {$v * 1e15}]
+        if {$floating} {
+            # A floating node's capacitor to the substrate: on the node
+            # itself (own) or on one of its terminal nodes NET.tN (parts).
+            foreach {x o} [list $a $b $b $a] {
+                if {$o ne $substrate || $x eq $substrate} continue
+                set part [regsub {\.[tn]\d+$} $x {} base]
+                set k [expr {$part ? "fparts" : "fown"}]
+                if {![dict exists $d {} floating $base $k]} { dict set d {} floating $base $k 0.0 }
+                dict set d {} floating $base $k [expr {[dict get $d {} floating $base $k] + $v}]
+            }
+        }
         regsub {\.[tn]\d+$} $a {} a
         regsub {\.[tn]\d+$} $b {} b
         foreach {n1 o} [list $a $b $b $a] {
@@ -127,9 +140,44 @@ proc folis::extract::cap_split {file substrate} {
         error "$file holds $nsub .subckt lines, not one: the extraction compare reads the netlist of one flat cell" \
             {} {FOLIS CANNOTRUN}
     }
+    set fl [expr {[dict exists $d {} floating] ? [dict get $d {} floating] : {}}]
     dict set d {} [dict create rmax $rmax nc [dict get $count C] nr [dict get $count R] \
-        nx [dict get $count X] ports $ports]
+        nx [dict get $count X] ports $ports floating $fl]
     return $d
+}
+
+# A net with a capacitor to the substrate on the node itself that ext2spice
+# marks "$ **FLOATING" in the R+C netlist (a diffusion node between two gates
+# of a stack, with no contact; ext2spice marks the capacitors of every
+# resistor network's inner nodes NET.tN and NET.nN so too, which are the
+# nets' ordinary parts, and of some contacted nodes, which pass the ordinary
+# rule), when the ordinary rule fails: extresist gives it, to the
+# substrate, the area capacitance of its diffusion twice, once on the node
+# (FL own) and once split over its terminal nodes NET.tN (FL parts), and
+# does not add its couplings again; the C netlist holds that diffusion in
+# the devices' ad/pd and has no capacitor from the node to the substrate
+# (found on nand3_1's four stack nodes, each labelled: an unlabelled one,
+# named NET# in the C netlist and NET in R+C, also loses its couplings in
+# R+C and fails). Such a net passes when its couplings agree (checked
+# by the caller), C's substrate capacitance is nil, own equals parts, and
+# R+C's substrate capacitance is exactly own + parts, each within
+# cap_tolerance. Returns the differences found (the caller reports them
+# beside the ordinary rule's).
+proc folis::extract::floating_net {n fl cs rs substrate} {
+    set own [expr {[dict exists $fl fown] ? [dict get $fl fown] : 0.0}]
+    set parts [expr {[dict exists $fl fparts] ? [dict get $fl fparts] : 0.0}]
+    set tol [cap_tolerance $own]
+    set bad {}
+    if {$cs > [cap_tolerance 0]} {
+        lappend bad [format "net %s (floating in R+C): %.4g fF to %s in the C netlist, not nil" $n $cs $substrate]
+    }
+    if {!($own > 0) || abs($own - $parts) > $tol} {
+        lappend bad [format "net %s (floating in R+C): %.4g fF to %s on the node against %.4g fF on its terminals, not equal" $n $own $substrate $parts]
+    }
+    if {abs($rs - ($own + $parts)) > $tol} {
+        lappend bad [format "net %s (floating in R+C): %.4g fF to %s in R+C, not its floating %.4g + %.4g fF" $n $rs $substrate $own $parts]
+    }
+    return $bad
 }
 
 # The allowed difference (fF) on a net of TOTAL fF: 1 % + 0.0005 fF.
@@ -200,7 +248,13 @@ proc folis::extract::compare {cfile rcfile {substrate VNB}} {
                 lappend bad [format "net %s: couplings %.4g fF (C) against %.4g fF (R+C)" $n $cc $rcp]
             }
             if {abs($rs - ($cs + $cc)) > $tol} {
-                lappend bad [format "net %s: to %s %.4g fF in R+C, not C's %.4g + couplings %.4g fF" $n $substrate $rs $cs $cc]
+                set why [format "net %s: to %s %.4g fF in R+C, not C's %.4g + couplings %.4g fF" $n $substrate $rs $cs $cc]
+                if {![dict exists $r {} floating $n fown]} {
+                    lappend bad $why
+                } else {
+                    set fb [floating_net $n [dict get $r {} floating $n] $cs $rs $substrate]
+                    if {[llength $fb]} { lappend bad "$why, nor a floating node's ([join $fb {; }])" }
+                }
             }
             lappend parts [format "%s %.3g+%.3g" $n $cs $cc]
         }
