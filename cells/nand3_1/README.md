@@ -110,20 +110,26 @@ also printed by `tclsh folis.tcl sim nand3_1 -corner fs`:
 
 The sizing of §3 kept the swing at every corner; nothing was resized.
 
-## Gates of the last build and what is not met
+## Stack node labels and the extraction compare
 
-`tclsh folis.tcl build nand3_1`: DRC pass (every §5.1 row, rails one net
-each), LVS pass (unique match, no property error, ports in §2 order), LEF
-pass, GDS pass, sim pass, swing pass. Not met:
+The four uncontacted stack nodes carry plain (non-port) labels on the ndiff
+between their gates: `n2l` (left stack, between C and B), `n1l` (between B
+and A), `n1r` and `n2r` (the right stack, mirrored). Without them Magic
+names them `a_110_47#` and so on in the C netlist and `a_110_47` in the R+C
+netlist, where extresist also drops their couplings (B, VGND and Y lose
+0.0085, 0.036 and 0.017 fF), and the extraction compare failed; the kit's
+own `sky130_fd_sc_hd__nand3_1`, extracted in place by the same
+`magic/extract.tcl`, failed the compare the same way on its stack nodes.
+With the labels, extresist gives each node its diffusion's area capacitance
+twice (on the node and split over its two terminals, marked floating) and
+the C netlist none (the devices' ad/pd hold it): the compare reads that as
+a floating stack node (lib/folis/extract.tcl, `floating_net`) and checks
+each of its terms.
 
-- extract **fails**: the C and R+C netlists differ only on the four internal
-  stack nodes. The R+C netlist keeps no coupling to them (so B, VGND and Y
-  lose exactly their couplings to those nodes: 0.0085, 0.036 and 0.017 fF),
-  and names them `a_110_47` where the C netlist has `a_110_47#`. The kit's own
-  `sky130_fd_sc_hd__nand3_1`, read in place and extracted by the same
-  `magic/extract.tcl`, fails the same compare the same way (its internal
-  nodes `a_109_47`, `a_193_47`): the compare, written for inv_1, has no rule
-  for nodes inside a stack. Not changed here (lib/folis/ is outside this
-  cell's folder).
-- Liberty tt/ss and Verilog: could not run (the characteriser asks every arc
-  to one output to share one grid; it is being changed for multi-arc cells).
+## Gates of the last build
+
+`tclsh folis.tcl build nand3_1` (run on 2026-12-17): DRC pass (every §5.1
+row, rails one net each), extract pass, LVS pass (unique match, no property
+error, ports in §2 order), LEF pass, GDS pass, sim pass, swing pass, Liberty
+tt and ss pass, Verilog pass, FO4 report written. The FO4 figures of each
+arc are in the FO4 report of nand3_1 (`reports/nand3_1_fo4.md`).

@@ -90,10 +90,14 @@ DC, 0.45 V, 25 C), worst case of the eight vectors, as % of VDD:
 0.22-4.54 % over the seven vectors with Y low). The logical-effort sizing
 holds the swing at every corner: no change of the design was needed.
 
+## Gates of the last build
+
+`tclsh folis.tcl build nor3_1` (run on 2026-12-17): DRC, extract, LVS, LEF,
+GDS, sim, swing, Liberty tt and ss, Verilog pass; the FO4 figures of each
+arc are in the FO4 report of nor3_1 (`reports/nor3_1_fo4.md`).
+
 ## Not met
 
-- 9 sites (see above): the cell is 10 sites.
-- The build's Liberty step stops with "arc B -> Y: its slews/loads differ
-  from arc A -> Y; every arc to one output must share one grid" (the
-  characteriser of multi-arc cells is being changed on another branch), so
-  the Liberty, Verilog and publish steps did not run for this cell.
+- The fewest sites: a 9-site layout of three separate stacks fits by the
+  rules' widths but was not drawn (no routing of it in poly and li1 was
+  found, see above); the cell is 10 sites, 2.50 x its kit twin's area.
