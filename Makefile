@@ -1,4 +1,5 @@
-# Folis: common targets. The main job is `make` (build inv_1 and fill_1,
+# Folis: common targets. The main job is `make` (build inv_1, fill_1,
+# nand3_1 and nor3_1,
 # then the tiny block); the tests are `make test`. `make help` lists them.
 # The kit's default is the same as folis.tcl's: /opt/pdk/sky130A.
 PDK_ROOT ?= /opt/pdk
@@ -7,14 +8,14 @@ TCLSH ?= tclsh
 export PDK_ROOT PDK
 export TMPDIR := /tmp
 
-CELLS := inv_1 fill_1
+CELLS := inv_1 fill_1 nand3_1 nor3_1
 
 .PHONY: all help setup build block test unmet views spec benchmark lab1-sweep inw-sweep clean
 
 all: build block
 
 help:
-	@echo 'make            the main job: build inv_1 and fill_1 (every view), then the tiny block'
+	@echo 'make            the main job: build inv_1, fill_1, nand3_1 and nor3_1 (every view), then the tiny block'
 	@echo 'make help       this list'
 	@echo 'make test       the tests (tests/run.tcl); ends with "N passed, N failed"'
 	@echo 'make build      build every cell of CELLS ($(CELLS)) into the run folder (run/)'

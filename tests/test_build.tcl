@@ -1,6 +1,7 @@
-# test_build.tcl -- `tclsh folis.tcl build` end to end (fill_1, then inv_1:
-# every gate, every view), and the committed small views (views/, the FO4
-# report, Lab 1's reference delays) equal to what this build writes.
+# test_build.tcl -- `tclsh folis.tcl build` end to end (fill_1, inv_1,
+# nand3_1 and nor3_1: every gate, every view), and the committed small views
+# (views/, the FO4 reports, the labs' reference delays) equal to what these
+# builds write. Four builds, one after the other: about four minutes.
 source [file join [file dirname [info script]] lib.tcl]
 
 set gates {DRC extract LVS LEF GDS sim swing liberty Verilog report}
@@ -20,6 +21,22 @@ test build_inv_1_every_gate_passes {
     }
     assert_eq [llength [regexp -all -line -inline {^liberty +pass } $out]] 2 "one Liberty per library corner"
 }
+foreach cell {nand3_1 nor3_1} {
+    test build_${cell}_every_gate_passes [list apply {{cell} {
+        lassign [folis_cmd build $cell] st out
+        assert_eq $st 0 "exit status ($out)"
+        foreach g $::gates {
+            assert {[regexp -line "^$g +pass " $out]} "$g passes: $out"
+        }
+        assert_eq [llength [regexp -all -line -inline {^liberty +pass } $out]] 2 "one Liberty per library corner"
+        # Every arc of the cell is in the Liberty: one timing group per input.
+        foreach c [folis::corners liberty] {
+            set lib [folis::liberty::parse [folis::rundir views lib folis__$c.lib]]
+            set pins [dict get $lib cells [folis::cellname $cell] pins]
+            assert_eq [lsort [lmap t [dict get $pins Y timing] {dict get $t related_pin}]] {A B C} "$c: the arcs of Y"
+        }
+    }} $cell]
+}
 
 
 # The committed views are the build's output (numbers to 1e-5, see
@@ -30,9 +47,9 @@ test committed_views_equal_the_build {
     set pairs {}
     foreach c [folis::corners liberty] { lappend pairs views/lib/folis__$c.lib [folis::rundir views lib folis__$c.lib] }
     lappend pairs views/verilog/folis.v [folis::rundir views verilog folis.v]
-    foreach n {folis__inv_1 folis__fill_1} { lappend pairs views/lef/$n.lef [folis::rundir views lef $n.lef] }
-    lappend pairs reports/inv_1_fo4.md [folis::rundir reports inv_1_fo4.md]
-    lappend pairs labs/lab1/reference.tcl [folis::rundir labs lab1 reference.tcl]
+    foreach n {folis__inv_1 folis__fill_1 folis__nand3_1 folis__nor3_1} { lappend pairs views/lef/$n.lef [folis::rundir views lef $n.lef] }
+    foreach c {inv_1 nand3_1 nor3_1} { lappend pairs reports/${c}_fo4.md [folis::rundir reports ${c}_fo4.md] }
+    foreach lab {lab1 lab2} { lappend pairs labs/$lab/reference.tcl [folis::rundir labs $lab reference.tcl] }
     set diff {}
     foreach {tree built} $pairs {
         if {![file exists [file join $root $tree]]} { lappend diff "$tree is not committed"; continue }
@@ -72,11 +89,13 @@ test views_before_a_build_cannot_run {
 # cell's FIXED_BBOX), at both library corners: the writer's own area reading
 # is not what is compared.
 test liberty_area_equals_the_lef_size {
-    set lef [folis::readfile [folis::rundir views lef folis__inv_1.lef]]
-    assert {[regexp {SIZE ([0-9.]+) BY ([0-9.]+) ;} $lef -> w h]} "SIZE in the LEF"
-    foreach c [folis::corners liberty] {
-        set t [folis::readfile [folis::rundir views lib folis__$c.lib]]
-        assert {[regexp {cell \("folis__inv_1"\) \{\s*area : ([0-9.eE+-]+);} $t -> a]} "area of inv_1 in the $c Liberty"
-        assert_near $a [expr {$w * $h}] 1e-6 "$c area against the LEF's $w x $h"
+    foreach cell {inv_1 nand3_1 nor3_1} {
+        set lef [folis::readfile [folis::rundir views lef folis__$cell.lef]]
+        assert {[regexp {SIZE ([0-9.]+) BY ([0-9.]+) ;} $lef -> w h]} "SIZE in the LEF of $cell"
+        foreach c [folis::corners liberty] {
+            set t [folis::readfile [folis::rundir views lib folis__$c.lib]]
+            assert {[regexp "cell \\(\"folis__$cell\"\\) \\{\\s*area : (\[0-9.eE+-\]+);" $t -> a]} "area of $cell in the $c Liberty"
+            assert_near $a [expr {$w * $h}] 1e-6 "$cell $c area against the LEF's $w x $h"
+        }
     }
 }

@@ -33,7 +33,7 @@ test unknown_cell_names_cells_exit_1 {
     }
 }
 test spec_cell_not_built_exit_1 {
-    lassign [fresh_cmd build nand3_1] st out files
+    lassign [fresh_cmd build xor3_1] st out files
     assert_eq $st 1 "exit"
     assert_match {not built yet} $out
     assert_eq $files {} "files written"
@@ -67,8 +67,8 @@ test unmet_prints_rows {
     lassign [folis_cmd unmet] st out
     assert_eq $st 0 "exit"
     assert_match {Unmet list} $out
-    assert_match {cell folis__nand3_1} $out
-    assert_match {lab2} $out
+    assert_match {cell folis__xor3_1} $out
+    assert_match {lab5} $out
     assert_match {checker8} $out
     lassign [folis_cmd unmet extra] st out
     assert_eq $st 1 "exit with an argument"

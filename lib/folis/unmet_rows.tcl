@@ -21,6 +21,8 @@ namespace eval folis::unmet {
             {not built: the kit's inv_1 is not yet extracted and measured by the same bench}
         lab1_pn_sweep {§7} {Lab 1 P/N sweep of inv_1 (1/1 to 6/1) with PDP at FO4, 100 kHz, tt and ss}
             {}
+        lab2_le_sweep {§7} {Lab 2 report: logical-effort stacks against minimum stacks of nand3_1 and nor3_1 at P/N 2/1 and 5/1, PDP at FO4, 100 kHz, tt and ss}
+            {}
         fault_1 {§8.1} {fault 1: a contact on xnor2_1's internal transmission-gate node removed, caught by LVS}
             {not built: xnor2_1 does not exist yet}
         fault_2 {§8.2} {fault 2: A and B swapped on gt1_1, caught by LVS}
@@ -44,6 +46,8 @@ namespace eval folis::unmet {
         notes_rails {tool-facts} {"Tool facts on this machine", Found since the spine: a cut rail shows only in the row's nets of an extraction of li1 and the metals (magic/rails.tcl); a full extraction of a tapped row joins the cut VGND through the taps' substrate and VPWR through the nwell}
             {a find for "Tool facts on this machine", a document this repository cannot change}
         notes_netgen_tolerance {tool-facts} {"Tool facts on this machine", Netgen: the setup's 1 % on W and L is |a - b| over the mean of the two, so a CDL value 1.0 % below the layout's (1.005 %) fails while 1.0 % above (0.995 %) passes}
+            {a find for "Tool facts on this machine", a document this repository cannot change}
+        notes_extresist_floating {tool-facts} {"Tool facts on this machine", Magic: extresist on an uncontacted stack node (nand3_1's, labelled) writes its diffusion's area capacitance to the substrate twice, on the node and split over its terminals, marked FLOATING, where the C netlist holds it in the devices' ad/pd; on an unlabelled one (named NET# in the C netlist) it also drops the node's couplings}
             {a find for "Tool facts on this machine", a document this repository cannot change}
         notes_opensta_inout {tool-facts} {"Tool facts on this machine", The block flow: OpenSTA counts inout top ports (VPWR, VGND) as endpoints and unannotated drivers whatever the SDC says; the timing netlist drops them (block/timing_netlist.tcl)}
             {a find for "Tool facts on this machine", a document this repository cannot change}
@@ -118,6 +122,45 @@ namespace eval folis::unmet {
             {test_liberty/check: the ss Liberty passes}
             {test_bench/real ss_025C_0v45: every Liberty entry type of inv_1 against the bench}
         }
+        cell_nand3_1 {
+            test_build/build_nand3_1_every_gate_passes
+            test_extract/extract_floating_stack_node_passes_when_each_term_holds
+        }
+        cell_nor3_1 {
+            test_build/build_nor3_1_every_gate_passes
+        }
+        lef_nand3_1 {
+            test_build/build_nand3_1_every_gate_passes
+            test_build/committed_views_equal_the_build
+        }
+        lef_nor3_1 {
+            test_build/build_nor3_1_every_gate_passes
+            test_build/committed_views_equal_the_build
+        }
+        lib_nand3_1 {
+            test_build/build_nand3_1_every_gate_passes
+            test_build/committed_views_equal_the_build
+            test_build/liberty_area_equals_the_lef_size
+            {test_liberty_arcs/nand3_1: three timing and three internal_power groups (A, B, C, no when), pin capacitances of A, B, C, 8 leakage states, read back equal to the measures}
+        }
+        lib_nor3_1 {
+            test_build/build_nor3_1_every_gate_passes
+            test_build/committed_views_equal_the_build
+            test_build/liberty_area_equals_the_lef_size
+            {test_liberty_arcs/nor3_1: three timing and three internal_power groups (A, B, C, no when), pin capacitances of A, B, C, 8 leakage states, read back equal to the measures}
+        }
+        verilog_nand3_1 {
+            test_build/build_nand3_1_every_gate_passes
+            test_build/committed_views_equal_the_build
+            {test_verilog/nand3_1: a specify path per arc, (rise, fall) = the middle cell_rise and cell_fall of each arc}
+            {test_verilog/nand3_1: iverilog, every vector (8) and both edges of every arc, without and with USE_POWER_PINS}
+        }
+        verilog_nor3_1 {
+            test_build/build_nor3_1_every_gate_passes
+            test_build/committed_views_equal_the_build
+            {test_verilog/nor3_1: a specify path per arc, (rise, fall) = the middle cell_rise and cell_fall of each arc}
+            {test_verilog/nor3_1: iverilog, every vector (8) and both edges of every arc, without and with USE_POWER_PINS}
+        }
         lab_lab1 {
             test_grade/screen_accepts_the_reference
             test_grade/screen_refuses_cdl_control_shell_and_brackets
@@ -144,6 +187,9 @@ namespace eval folis::unmet {
         }
         lab1_pn_sweep {
             test_pn_sweep/*
+        }
+        lab2_le_sweep {
+            test_lab2_sweep/*
         }
         fault_3 {
             test_grade/grader_pmos_wide_fails_swing_at_fs_only
