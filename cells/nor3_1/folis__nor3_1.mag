@@ -3,119 +3,113 @@ tech sky130A
 magscale 1 2
 timestamp 1765958400
 << nwell >>
-rect -38 261 958 582
+rect -38 261 866 582
 << pwell >>
-rect 40 21 880 203
+rect 1 21 827 203
 << nmoslvt >>
-rect 193 47 223 131
-rect 445 47 475 131
-rect 697 47 727 131
+rect 99 47 129 131
+rect 613 47 643 131
+rect 699 47 729 131
 << scpmos >>
-rect 109 297 139 465
-rect 193 297 223 465
-rect 277 297 307 465
-rect 361 297 391 465
-rect 445 297 475 465
-rect 529 297 559 465
-rect 613 297 643 465
-rect 697 297 727 465
-rect 781 297 811 465
+rect 99 329 129 497
+rect 171 329 201 497
+rect 243 329 273 497
+rect 327 329 357 497
+rect 399 329 429 497
+rect 471 329 501 497
+rect 555 329 585 497
+rect 627 329 657 497
+rect 699 329 729 497
 << ndiff >>
-rect 140 47 193 131
-rect 223 47 276 131
-rect 392 47 445 131
-rect 475 47 528 131
-rect 644 47 697 131
-rect 727 47 780 131
+rect 42 47 99 131
+rect 129 47 186 131
+rect 556 47 613 131
+rect 643 47 699 131
+rect 729 47 786 131
 << pdiff >>
-rect 57 297 109 465
-rect 139 297 193 465
-rect 223 297 277 465
-rect 307 297 361 465
-rect 391 297 445 465
-rect 475 297 529 465
-rect 559 297 613 465
-rect 643 297 697 465
-rect 727 297 781 465
-rect 811 297 863 465
+rect 47 329 99 497
+rect 129 329 171 497
+rect 201 329 243 497
+rect 273 329 327 497
+rect 357 329 399 497
+rect 429 329 471 497
+rect 501 329 555 497
+rect 585 329 627 497
+rect 657 329 699 497
+rect 729 329 781 497
 << ndiffc >>
-rect 148 72 182 106
-rect 234 72 268 106
-rect 400 72 434 106
-rect 486 72 520 106
-rect 652 72 686 106
-rect 738 72 772 106
+rect 54 67 88 101
+rect 140 55 174 89
+rect 568 55 602 89
+rect 654 67 688 101
+rect 740 55 774 89
 << pdiffc >>
-rect 65 322 99 356
-rect 149 322 183 356
-rect 317 322 351 356
-rect 485 322 519 356
-rect 653 322 687 356
-rect 821 322 855 356
-rect 65 406 99 440
-rect 233 406 267 440
-rect 401 406 435 440
-rect 569 406 603 440
-rect 737 406 771 440
-rect 821 406 855 440
+rect 55 451 89 485
+rect 283 367 317 401
+rect 283 435 317 469
+rect 511 451 545 485
+rect 739 367 773 401
+rect 739 435 773 469
 << poly >>
-rect 193 21 223 47
-rect 445 21 475 47
-rect 697 21 727 47
-rect 193 131 223 199
-rect 445 131 475 199
-rect 697 131 727 199
-rect 139 192 193 258
-rect 391 192 445 258
-rect 727 192 781 258
-rect 109 199 139 297
-rect 109 199 307 229
-rect 193 199 223 297
-rect 277 199 307 297
-rect 361 199 391 297
-rect 361 199 559 229
-rect 445 199 475 297
-rect 529 199 559 297
-rect 613 199 643 297
-rect 613 199 811 229
-rect 697 199 727 297
-rect 781 199 811 297
-rect 109 465 139 491
-rect 193 465 223 491
-rect 277 465 307 491
-rect 361 465 391 491
-rect 445 465 475 491
-rect 529 465 559 491
-rect 613 465 643 491
-rect 697 465 727 491
-rect 781 465 811 491
+rect 99 21 129 47
+rect 613 21 643 47
+rect 699 21 729 47
+rect 99 497 129 523
+rect 171 497 201 523
+rect 243 497 273 523
+rect 327 497 357 523
+rect 399 497 429 523
+rect 471 497 501 523
+rect 555 497 585 523
+rect 627 497 657 523
+rect 699 497 729 523
+rect 99 131 129 329
+rect 75 164 129 230
+rect 699 131 729 329
+rect 699 232 753 298
+rect 613 131 643 176
+rect 171 146 657 176
+rect 171 146 201 329
+rect 399 146 429 329
+rect 627 146 657 329
+rect 450 96 504 176
+rect 243 284 357 314
+rect 243 284 273 329
+rect 327 284 357 329
+rect 267 238 333 314
+rect 471 284 585 314
+rect 471 284 501 329
+rect 555 284 585 329
+rect 495 218 561 314
 << polycont >>
-rect 149 208 183 242
-rect 401 208 435 242
-rect 737 208 771 242
+rect 85 180 119 214
+rect 283 248 317 282
+rect 511 228 545 262
+rect 709 248 743 282
+rect 460 112 494 146
 << locali >>
-rect 0 -17 920 17
-rect 132 0 198 106
-rect 384 0 450 106
-rect 636 0 702 106
-rect 234 56 284 174
-rect 486 56 536 174
-rect 738 56 788 174
-rect 234 140 871 174
-rect 821 140 871 456
-rect 100 208 260 272
-rect 360 208 520 272
-rect 600 208 787 272
-rect 65 306 115 527
-rect 149 306 183 322
-rect 149 322 535 372
-rect 637 322 871 356
-rect 217 406 283 527
-rect 385 406 451 492
-rect 553 406 619 492
-rect 721 406 787 492
-rect 401 458 787 492
-rect 0 527 920 561
+rect 0 -17 828 17
+rect 0 527 828 561
+rect 55 435 89 527
+rect 511 435 545 527
+rect 17 367 811 401
+rect 283 401 317 485
+rect 739 401 773 485
+rect 17 51 88 117
+rect 17 117 51 367
+rect 124 17 190 89
+rect 552 17 618 89
+rect 724 17 790 89
+rect 654 51 688 123
+rect 654 123 811 157
+rect 777 157 811 367
+rect 267 248 333 296
+rect 267 296 743 330
+rect 709 232 743 296
+rect 85 164 119 230
+rect 85 180 561 214
+rect 495 214 561 262
+rect 224 51 518 146
 << viali >>
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -126,7 +120,6 @@ rect 489 -17 523 17
 rect 581 -17 615 17
 rect 673 -17 707 17
 rect 765 -17 799 17
-rect 857 -17 891 17
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
@@ -136,31 +129,34 @@ rect 489 527 523 561
 rect 581 527 615 561
 rect 673 527 707 561
 rect 765 527 799 561
-rect 857 527 891 561
 << metal1 >>
-rect 0 -48 920 48
-rect 0 496 920 592
+rect 0 -48 828 48
+rect 0 496 828 592
 << labels >>
-flabel locali s 140 221 174 255 0 FreeSans 340 0 0 0 A
+flabel locali s 300 180 334 214 0 FreeSans 340 0 0 0 A
 port 1 nsew signal input
-flabel locali s 400 221 434 255 0 FreeSans 340 0 0 0 B
+flabel locali s 400 80 434 114 0 FreeSans 340 0 0 0 B
 port 2 nsew signal input
-flabel locali s 745 221 779 255 0 FreeSans 340 0 0 0 C
+flabel locali s 400 296 434 330 0 FreeSans 340 0 0 0 C
 port 3 nsew signal input
 flabel metal1 s 29 -17 63 17 0 FreeSans 200 0 0 0 VGND
 port 4 nsew ground bidirectional abutment
-flabel pwell s 49 21 83 55 0 FreeSans 200 0 0 0 VNB
+flabel pwell s 300 21 334 45 0 FreeSans 200 0 0 0 VNB
 port 5 nsew ground bidirectional
 flabel nwell s 29 527 63 561 0 FreeSans 200 0 0 0 VPB
 port 6 nsew power bidirectional
 flabel metal1 s 29 527 63 561 0 FreeSans 200 0 0 0 VPWR
 port 7 nsew power bidirectional abutment
-flabel locali s 829 221 863 255 0 FreeSans 340 0 0 0 Y
+flabel locali s 777 200 811 234 0 FreeSans 340 0 0 0 Y
 port 8 nsew signal output
-flabel locali s 317 330 351 364 0 FreeSans 340 0 0 0 n1
-flabel locali s 420 460 454 490 0 FreeSans 340 0 0 0 n2
+flabel pdiff s 150 413 150 413 0 FreeSans 100 0 0 0 s1a
+flabel pdiff s 222 413 222 413 0 FreeSans 100 0 0 0 s1b
+flabel pdiff s 378 413 378 413 0 FreeSans 100 0 0 0 s2b
+flabel pdiff s 450 413 450 413 0 FreeSans 100 0 0 0 s2a
+flabel pdiff s 606 413 606 413 0 FreeSans 100 0 0 0 s3a
+flabel pdiff s 678 413 678 413 0 FreeSans 100 0 0 0 s3b
 << properties >>
-string FIXED_BBOX 0 0 920 544
+string FIXED_BBOX 0 0 828 544
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y R90
