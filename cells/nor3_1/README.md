@@ -5,79 +5,126 @@
   specification, §2): `A B C VGND VNB VPB VPWR Y`. A, B, C (inputs) and Y
   (output) are li1 pins; VPWR and VGND are the met1 rails; VPB is the nwell,
   VNB the pwell.
-- Size: 10 unithd sites, 4.60 um x 2.72 um (area 12.512 um²), the template
+- Size: 9 unithd sites, 4.14 um x 2.72 um (area 11.2608 um²), the template
   of §2 (rails 0.48 um wide, nwell from y = 1.305 to 2.910 um and 0.19 um
   past each side). Kit twin `sky130_fd_sc_hd__nor3_1`: 4 sites, 1.84 um x
-  2.72 um (5.00 um²). Ratio 2.50.
+  2.72 um (5.0048 um²). Ratio 2.25 (the 10-site layout before it: 2.50).
 - Devices (§3, from inv_1's Wn = 0.42 um, Wp = 0.84 um, P/N = 2/1,
   L = 0.15 um):
-  - three `sky130_fd_pr__pfet_01v8` in series VPWR - A - n1 - B - n2 - C - Y,
-    each W = 3 x 0.84 = 2.52 um, drawn as three 0.84 um fingers;
+  - three `sky130_fd_pr__pfet_01v8` in series VPWR - A - B - C - Y, each
+    W = 3 x 0.84 = 2.52 um, drawn as three fingers of 0.84 um that form
+    three separate series stacks (below);
   - three `sky130_fd_pr__nfet_01v8_lvt` in parallel from Y to VGND, each
     W = 0.42 um, one finger each.
 - Kit twin: `sky130_fd_sc_hd__nor3_1` (nfet_01v8 0.65 um, pfet_01v8_hvt
   1.00 um in the series stack).
-- Sources: `folis__nor3_1.mag` (layout written as hand-placed rectangles),
-  `folis__nor3_1.cdl` (hand-written netlist), `cell.tcl` (this description as
-  data).
+- Sources: `folis__nor3_1.mag` (layout written as hand-placed rectangles;
+  coordinates below in um, from the origin at the lower left),
+  `folis__nor3_1.cdl` (hand-written netlist), `cell.tcl` (this description
+  as data).
 
-## Layout: fingers and the joined internal nodes
+## Pfet row: three separate stacks
 
 A pfet finger can be at most 1.00 um high here (pdiff from y = 1.485 um,
-0.18 um inside the nwell, up to 2.485 um), so each 2.52 um pfet is three
-0.84 um fingers (0.84 um is a width the models accept, in the 0.55-1 um bin).
+0.18 um inside the nwell, up to 2.485 um, where the poly end cap still keeps
+0.21 um to the flipped row above), so each 2.52 um pfet is three fingers of
+0.84 um (a width the models accept, in the 0.55-1 um bin). The pdiff is
+drawn from y = 1.645 to 2.485 um, at the top of that room, which leaves
+0.99 um between the nfets and the pfets for the wiring.
 
-The three fingers of one device sit side by side and share their contacted
-source/drain regions; along the pfet row, left to right (x of the gates in
-um):
+The nine fingers form one pdiff strip (x = 0.235 to 3.905 um), left to
+right:
 
-    VPWR | A 0.545 | n1 | A 0.965 | VPWR | A 1.385 | n1 | B 1.805 | n2 | B 2.225 |
-    n1 | B 2.645 | n2 | C 3.065 | Y | C 3.485 | n2 | C 3.905 | Y
+    VPWR | A B C | Y | C B A | VPWR | A B C | Y
 
-Every source/drain region is contacted. The three n1 regions are joined by
-an li1 strip over the pfet row (y 1.61-1.86 um), the three n2 regions by an
-li1 strip above them (y 2.29-2.46 um); the two VPWR regions go up to the
-rail; the Y region between C's first two fingers is joined to the end Y
-region by an li1 strip over the pfet row (y 1.61-1.78 um), and the end Y
-region goes down to the Y strip above the nfets (y 0.70-0.87 um). The
-internal nodes carry plain (non-port) labels `n1` and `n2` (without them
-Magic's extresist left the two unnamed internal nets out of the R+C
-netlist and the build's extraction compare failed).
+three stacks VPWR-A-B-C-Y, the middle one mirrored, sharing the inner Y and
+VPWR contacts (gates g1 to g9 from the left, at x = 0.495, 0.855, 1.215 | 1.635, 1.995, 2.355 |
+2.775, 3.135, 3.495 um, left edges). The six diffusions between the gates of
+a stack carry no contact and are not joined, so the CDL lists the nine
+pfets as drawn (three stacks of 0.84 um, internal nodes `s1a s1b`, `s2b
+s2a`, `s3a s3b`); the kit's Netgen setup merges parallel devices but not
+series ones, and LVS gives a unique match. In the resistor model of §3
+three parallel stacks of 0.84 um have the conductance of one stack of
+2.52 um. Each stack node carries a plain (non-port) point label on its
+pdiff, at the middle of the gap (y = 2.065 um), for Magic's extresist (see
+"Stack node labels").
 
-Why joined, not three separate stacks: with the nodes joined, the fingers of
-one device are in parallel between the same two nets, so Netgen's parallel
-merge reads each pfet as one device of 2.52 um and the CDL is the three
-devices of the schematic; and the three gates of one input are neighbours,
-so one poly comb and one poly contact per input reach them (combs at
-y 0.995-1.145 um, contacts at y 1.04-1.21 um). The nfet under each comb is
-the continuation of its middle gate.
+Why 9 sites is the fewest: computed from the rule values in the sky130A
+tech file. Every series device needs three fingers (2 x 1.00 um < 2.52 um),
+so nine gates of 0.15 um share one row. VPWR and Y must be contacted, and
+a stretch of the row between two contacts with none inside is one series
+stack, of three gates (VPWR-A-B-C-Y): nine gates need three stretches, so
+at least two inner contacts besides the two at the ends. Nine gates,
+six uncontacted gaps at the poly spacing (0.21 um), two inner contacts of
+0.27 um (licon 0.17 um and 0.05 um to each gate), two end contacts of
+0.26 um (0.04 + 0.17 + 0.05 um) make 3.67 um, plus 0.135 um from each end
+to the cell edge (diffusion spacing 0.27 um to a neighbour) = 3.94 um: more
+than 8 sites (3.68 um), within 9 (4.14 um). The drawn strip keeps 0.235 um
+at each end; the 0.20 um left over makes room for Y's li1 at both edges.
 
-Separate stacks (A B C | C B A | A B C, internal nodes left uncontacted)
-need only four contacted regions: 3.94 um of pfet row with the 0.135 um
-diffusion margins, which fits 9 sites (4.14 um). That layout was worked on
-and not drawn: its nine gates alternate inputs, so each input's three gates
-are spread over the row, and in the 0.83 um between the rows (poly
-contacts at least 0.235 um from the pdiff and 0.19 um from the ndiff, li1
-0.17 um from the Y strip) a poly contact pad (0.27 um wide) fits beside a
-gate only where the neighbouring gate ends 0.21 um higher, at the 0.36 um
-pitch of the uncontacted row. No arrangement of the three input nets and Y
-in poly and li1 without crossings was found. The joined layout needs ten
-contacted regions, 4.30 um of row, so 10 sites.
+## Wiring between the rows
 
-## Pins
+No met1 besides the rails. The LEF step (magic/lef.tcl) runs `lef write
+-toplayer`, which writes a pin on the highest layer of its net, so met1 on
+a signal net could move that pin off li1 (§5.4); that was not tried. All
+signal wiring is in poly and li1, which cross freely:
 
-A and B are li1 pads of 0.80 um x 0.32 um under their combs (x 0.50-1.30
-and 1.80-2.60 um, y 1.04-1.36 um), C a pad of 0.94 um x 0.32 um (x 3.00-3.935
-um), Y the li1 strip at y 0.70-0.87 um with the column at x 4.105-4.355 um.
-Each input pad has li1 of other nets on at most three sides, at least
-0.17 um away, and by its coordinates has room for an mcon (0.17 um) whose
-met1 landing stays more than 0.14 um from the rails. No router's pin-access
-step was run on this cell.
+- A: g1 (x 0.495 um) runs straight down into nfet A; its poly contact sits
+  left of it (licon x 0.425-0.595, y 0.90-1.07 um). g6 and g7 are joined by
+  a poly U-bar under the VPWR contact between them (y 1.42-1.57 um), with a
+  contact hanging from it (x 2.555-2.725, y 1.14-1.31 um). The li1 strip
+  y 0.90-1.07 um from x 0.425 to 2.805 um joins the two: pin A.
+- C: g3 and g4 are joined by a U-bar under the Y contact between them, with
+  a contact under it (x 1.415-1.585, y 1.24-1.41 um); g9 runs straight down
+  into nfet C, its contact right of it (x 3.545-3.715 um, same height). The
+  li1 strip y 1.48-1.65 um from x 1.335 to 3.715 um joins the two: pin C.
+  Its top edge overlaps the pdiff by 0.005 um (C couples 0.0013 fF to each
+  of four stack nodes in the extraction).
+- B: g2, g5 and g8 run down to a poly bar at y 0.73-0.88 um (x 0.855 to
+  3.285 um), which runs into nfet B's gate (x 3.065 um). Its contact hangs
+  below the bar (x 2.30-2.47, y 0.56-0.73 um) inside an li1 pad x 1.12-2.59,
+  y 0.255-0.73 um: pin B.
+- Y: an li1 strip over the foot of the pfet row (y 1.835-2.005 um, x 0.085
+  to 4.055 um) takes both Y contacts (two licons each), passing under the
+  VPWR contacts (y 2.255-2.425 um); a column at the left edge (x 0.085-0.255)
+  runs down to nfet A's drain, one at the right edge (x 3.885-4.055) to the
+  drain that nfets B and C share (x 3.27-3.44 um), over the VGND contact at
+  the right end. Pin Y is the li1 of the whole net.
+- Nfets (ndiff y 0.235-0.655 um): `Y | A | VGND` at the left (x 0.21-0.93)
+  and `VGND | B | Y | C | VGND` at the right (x 2.78-3.93); the VGND
+  contacts go straight down to the rail.
+
+Poly contacts keep 0.235 um from the pdiff (licon.9 with the psdm margin)
+and 0.19 um from the ndiff (licon.14); the C contact under the Y contact
+is at that 0.235 um exactly.
+
+## Stack node labels and the extraction compare
+
+The labels of the six stack nodes were first drawn as boxes at the left end
+of each gap. extresist then split each node's diffusion capacitance over
+its two terminals unevenly (0.84 aF and 8.0 aF), ext2spice wrote the
+0.84 aF part as 0, and the build's extraction compare failed on s2a, s2b,
+s3a and s3b (the floating-node terms own and parts differed by 10 %; s1a
+and s1b passed by the ordinary rule). With point labels at the middle of
+each gap each terminal gets half (4.4-4.6 aF) and the compare passes
+(lib/folis/extract.tcl, `floating_net`).
+
+## Pins and router access
+
+A check of router access, written for this cell and run from the run
+folder only (not part of the build): OpenROAD 26Q2 with the kit's tech LEF
+(`sky130_fd_sc_hd__nom.tlef`) and tracks (`tracks.info`), the LEF from the
+build, four instances placed N and FN in one row, FS and S in the next,
+their 16 signal pins wired to each other and to six I/O pins, then
+`pin_access`, `global_route`, `detailed_route`: every signal pin had access
+points (72 valid via access points, no pin without one) and detailed
+routing ended with 0 violations.
 
 ## Swing (§5.3)
 
 `tclsh folis.tcl build nor3_1` (extracted netlist with parasitics, FO4 load,
-DC, 0.45 V, 25 C), worst case of the eight vectors, as % of VDD:
+DC, 0.45 V, 25 C), read from `cells/nor3_1/sim/CORNER/measures.tcl` of the
+run folder, as % of VDD:
 
 | corner | VOH (A=B=C=0) | worst VOL (vector) |
 | --- | --- | --- |
@@ -86,18 +133,28 @@ DC, 0.45 V, 25 C), worst case of the eight vectors, as % of VDD:
 | sf | 99.967 % | 0.0001 % (A=0 B=0 C=1) |
 | fs | 100.00 % | 4.54 % (A=0 B=0 C=1) |
 
-`tclsh folis.tcl sim nor3_1 -corner fs` printed the same fs levels (VOL
-0.22-4.54 % over the seven vectors with Y low). The logical-effort sizing
-holds the swing at every corner: no change of the design was needed.
+At fs, VOL over the seven vectors with Y low is 0.22-4.54 %. The sizing of
+§3 holds the swing at every corner; nothing was resized.
+
+FO4 figures of each arc: the build's FO4 report (`nor3_1_fo4.md`). Mean
+over the three arcs, this layout against the 10-site one (its sources as of commit
+bcb687e, built with the same command in a copy of the tree and a run folder
+of its own):
+
+| corner | tpd (ns) | E/transition (fJ) | PDP (aJ) |
+| --- | --- | --- | --- |
+| tt | 258.8 (10 sites: 252.3, +2.6 %) | 1.123 (1.142) | 59.17 (58.63) |
+| ss | 1250 (1234, +1.3 %) | 1.105 (1.127) | 277.0 (278.9) |
 
 ## Gates of the last build
 
-`tclsh folis.tcl build nor3_1` (run on 2026-12-17): DRC, extract, LVS, LEF,
-GDS, sim, swing, Liberty tt and ss, Verilog pass; the FO4 figures of each
-arc are in the FO4 report of nor3_1 (`reports/nor3_1_fo4.md`).
+`tclsh folis.tcl build nor3_1` (run on 2026-12-17, after inv_1 in the same
+run folder): DRC pass (0 errors, one VPWR and one VGND net in each of the 9
+rows), extract pass, LVS pass (unique match, no property error, ports in §2
+order), LEF pass (SIZE 4.140 x 2.720), GDS pass, sim pass, swing pass,
+Liberty tt and ss pass, Verilog pass, FO4 report written.
 
 ## Not met
 
-- The fewest sites: a 9-site layout of three separate stacks fits by the
-  rules' widths but was not drawn (no routing of it in poly and li1 was
-  found, see above); the cell is 10 sites, 2.50 x its kit twin's area.
+- None of the gates. The cell is 2.25 x its kit twin's area; 8 sites do not
+  hold the nine pfet fingers (see "Why 9 sites is the fewest").
