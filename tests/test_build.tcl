@@ -85,7 +85,7 @@ test views_before_a_build_cannot_run {
     assert_match {run `tclsh folis.tcl build CELL` first} $out
 }
 
-# The Liberty's area of inv_1 is the LEF's SIZE (written by Magic from the
+# The Liberty's area of each cell is the LEF's SIZE (written by Magic from the
 # cell's FIXED_BBOX), at both library corners: the writer's own area reading
 # is not what is compared.
 test liberty_area_equals_the_lef_size {
@@ -94,7 +94,8 @@ test liberty_area_equals_the_lef_size {
         assert {[regexp {SIZE ([0-9.]+) BY ([0-9.]+) ;} $lef -> w h]} "SIZE in the LEF of $cell"
         foreach c [folis::corners liberty] {
             set t [folis::readfile [folis::rundir views lib folis__$c.lib]]
-            assert {[regexp "cell \\(\"folis__$cell\"\\) \\{\\s*area : (\[0-9.eE+-\]+);" $t -> a]} "area of $cell in the $c Liberty"
+            set re [string map [list @C@ folis__$cell] {cell \("@C@"\) \{\s*area : ([0-9.eE+-]+);}]
+            assert {[regexp $re $t -> a]} "area of $cell in the $c Liberty"
             assert_near $a [expr {$w * $h}] 1e-6 "$cell $c area against the LEF's $w x $h"
         }
     }
