@@ -25,22 +25,21 @@
 # half periods, 1 us largest step) that gives the order of the delays, a
 # coarse FO4 transient (half periods of 10 x its delays and transitions, at
 # least 20 us, largest step 1/2000 of that: 20 us and 10 ns for Folis's
-# cells) that sets its FO4 windows and step, and its FO4 transient (-full
-# fo4 ends here); then per bench the
-# NLDM runs of spice/nldm.sp.tcl: two transients at FO1 and FO16 with the
-# bench's FO4 slew and one at FO1 with a fast input that set the slew index
-# (from half the fastest output transition at FO1 to the largest at FO16,
-# geometric), then one transient per (slew, load). Every transient's half
-# period comes from the delays and transitions already measured, its
-# maximum step is about 1/10 of the shortest edge in it (1/8 to 1/40 in the
-# slew-range runs, 1/25 in the FO4 runs; test_spice's
-# tt_step_halved_agrees halves it and compares cell_rise, cell_fall, the
-# transitions and rise_power within 1 %; it leaves fall_power out), and the
-# output is checked (in Tcl) to have settled at the end of each half period.
+# cells) that sets its FO4 windows and step, and its two FO4 transients,
+# one per input edge, each from the DC state (spice/edges.sp.tcl; -full fo4
+# ends here); then per bench the NLDM runs of spice/nldm.sp.tcl, every
+# measured point again two transients from the DC state. Each window (the
+# input edge and the output's settling after it) comes from the delays and
+# transitions already measured, its maximum step is about 1/10 of the
+# shortest edge in it (1/8 to 1/40 in the slew-range runs, 1/25 in the FO4
+# runs; test_spice's tt_step_halved_agrees halves it and compares
+# cell_rise, cell_fall, the transitions and rise_power within 1 %; it
+# leaves fall_power out), and the output is checked (in Tcl) to have
+# settled at the end of each window.
 #
-# Energies: the charge drawn from the cell's VPWR source over a half period,
-# less the DC leakage of the vector it ends in times the half period, times
-# VDD. Internal energy (Liberty rise_power/fall_power) is that energy less
+# Energies: the charge drawn from the cell's VPWR source over a window, less
+# the DC leakage of the vector it ends in times the window, times VDD.
+# Internal energy (Liberty rise_power/fall_power) is that energy less
 # C_load x VDD^2 when the output rises (the energy drawn to charge the load),
 # and the energy itself when it falls.
 # Pin capacitance: the charge the ideal source gives the related pin over an
@@ -48,6 +47,7 @@
 # load (1 x Cinv ... 16 x Cinv: index 3 is 4 x Cinv).
 
 namespace eval ::folis::spice::deck {}
+source [file join [file dirname [info script]] edges.sp.tcl]
 
 # An instance line: X<iname> with the nets of MAP in the .subckt's port order.
 proc ::folis::spice::deck::inst {iname ports cell map} {
@@ -204,22 +204,6 @@ proc ::folis::spice::deck::tran {pre} {
     lappend c "tran \$s_${pre}_tmax \$s_${pre}_ts 0 \$s_${pre}_tmax"
 }
 
-# Energy drawn from SUPPLY (a V source) in both half periods, leakage taken
-# out: vectors ${pre}_e1, ${pre}_e2 (J). The leakage of half period h is the
-# DC current of the input vector it ends in (K1, K2: indices of the S bench's
-# op, same cell, same supplies) times its length: the current left at the
-# half period's end still holds the output's slow subthreshold tail, and
-# taking that out instead moved the FO4 energy 2 % with the time step.
-# And the output at each half period's end (settle check): ${pre}_v1, ${pre}_v2.
-proc ::folis::spice::deck::energy_meas {pre tpre supply out k1 k2} {
-    upvar c c vdd vdd
-    foreach h {1 2} from {t1 t2} to {t2 te} w {h h2} k [list $k1 $k2] {
-        lappend c "meas tran ${pre}_q$h INTEG i($supply) FROM=\$s_${tpre}_$from TO=\$s_${tpre}_$to"
-        lappend c "meas tran ${pre}_v$h FIND v($out) AT=\$s_${tpre}_$to"
-        lappend c "let ${pre}_e$h = -$vdd * (${pre}_q$h + \$s_lk_$k * \$s_${tpre}_$w)"
-    }
-}
-
 # Sets PWL source SRC to the constant V (volts) for a whole run.
 proc ::folis::spice::deck::alter_const {src v} {
     upvar c c
@@ -239,14 +223,15 @@ proc ::folis::spice::deck::bench_vectors {bench inputs} {
 }
 
 # Sets the input sources SRC_<pin> of one bench copy for bench BENCH: the
-# related pin's to the pulse of timing prefix TPRE, each side pin's to its
-# value.
-proc ::folis::spice::deck::set_inputs {src bench tpre} {
+# related pin's to the pulse of timing prefix TPRE (two edges), or with
+# RISE 1 or 0 to one rising or falling edge (edges.sp.tcl), each side pin's
+# to its value.
+proc ::folis::spice::deck::set_inputs {src bench tpre {rise {}}} {
     upvar c c vdd vdd inputs inputs
     foreach i $inputs {
         set s ${src}_[string tolower $i]
         if {$i eq [dict get $bench related]} {
-            alter_pwl $s $tpre
+            if {$rise eq ""} { alter_pwl $s $tpre } else { alter_edge $s $tpre $rise }
         } else {
             alter_const $s [expr {[dict get $bench side $i] ? $vdd : 0}]
         }
@@ -343,26 +328,21 @@ if {$fo4} {
         lappend c "let k_ramp = (m_c${b}_t1 + m_c${b}_t2) / 2 / 0.8"
         foreach v {est trh ramp} { keep s_c${b}_$v k_$v }
         lappend c "destroy all"
-        # FO4 run.
+        # FO4 runs: the input rising (run a) and falling (run b), each from
+        # the DC state (edges.sp.tcl).
         lappend c "* bench $b: FO4 run"
-        pulse_times f$b "\$s_c${b}_ramp" "\$s_c${b}_ramp" "3 * \$s_c${b}_est + \$s_c${b}_ramp" "\$s_c${b}_trh / [expr {25 * $steps}]"
-        set_inputs vfin $bench f$b
-        tran f$b
-        edge_meas m_f$b f1_$rel $fout [expr {!$neg}]
-        energy_meas m_f$b f$b vfs $fout $k1 $k2
+        # Cinv (bench 0): the charge the ideal ramp gives the first inv_1's
+        # input (the ideal source, as for pin capacitance: a driver's
+        # integrated current moved 6 % with the step). No settled current is
+        # taken out: a gate draws none, and the current left at a window's
+        # end is the output's slow subthreshold tail coupled back, which
+        # times the window moved the result 4 % with the step.
+        edges f$b "\$s_c${b}_ramp" "\$s_c${b}_ramp" "3 * \$s_c${b}_est + \$s_c${b}_ramp" "\$s_c${b}_trh / [expr {25 * $steps}]" \
+            [list ::folis::spice::deck::set_inputs vfin $bench] f1_$rel $fout [expr {!$neg}] vfs $k1 $k2 \
+            [expr {$b == 0 ? "vad_$rel" : ""}]
         if {$b == 0} {
-            # Cinv: the charge the ideal ramp gives the first inv_1's input (the
-            # ideal source, as for pin capacitance: a driver's integrated current
-            # moved 6 % with the step); the input rises in half period 1. No
-            # settled current is taken out: a gate draws none, and the current
-            # left at a half period's end is the output's slow subthreshold tail
-            # coupled back, which times the half period moved the result 4 % with
-            # the step.
-            foreach h {1 2} from {t1 t2} to {t2 te} {
-                lappend c "meas tran m_f_a$h INTEG i(vad_$rel) FROM=\$s_f${b}_$from TO=\$s_f${b}_$to"
-            }
-            lappend c "let m_cinv_rise = m_f_a1 / $vdd"
-            lappend c "let m_cinv_fall = -m_f_a2 / $vdd"
+            lappend c "let m_cinv_rise = m_f0_a1 / $vdd"
+            lappend c "let m_cinv_fall = -m_f0_a2 / $vdd"
             lappend c "let m_cinv = (m_cinv_rise + m_cinv_fall) / 2"
             foreach v {cinv cinv_rise cinv_fall} { echo_meas $v m_$v }
             keep s_cinv m_cinv

@@ -5,18 +5,19 @@
 # measure keys to keys. The NLDM bench's cell (N) has an ideal source
 # vn_<pin> on every input and a capacitor cn_<out> on every output.
 #
-# Runs: two transients at FO1 and FO16 with the bench's FO4 slew, one more
-# at FO16 with a slow input, and one at FO1 with a fast input set the slew
-# index (from half the fastest output
-# transition at FO1 to the largest at FO16, geometric); then one transient
-# per (slew, load). Every transient's half period comes from the delays and
-# transitions already measured, its maximum step is about 1/10 of the shortest
+# Each measured point is two transients, one per input edge, each starting
+# from the DC state (spice/edges.sp.tcl). Points: FO1 and FO16 with the
+# bench's FO4 slew, FO16 again with a slow input, and FO1 with a fast input
+# set the slew index (from half the fastest output transition at FO1 to the
+# largest at FO16, geometric); then one point per (slew, load). Every
+# window (the input edge and the output's settling after it) comes from the
+# delays and transitions already measured, its maximum step is about 1/10 of the shortest
 # edge in it (1/8 to 1/40 in the slew-range runs). On the nand3_1 schematic at
 # tt these tables were within 0.2 % (timing) and 0.9 % (rise_power) of a run
 # with a step five times finer; test_spice's tt_step_halved_agrees halves the
 # step and compares cell_rise, cell_fall, the transitions and rise_power
 # within 1 % (it leaves fall_power out). The output is checked (in Tcl) to
-# have settled at the end of each half period.
+# have settled at the end of each window.
 
 set nf [llength $::folis::spice::fanouts]
 set ns $::folis::spice::nslews
@@ -30,12 +31,9 @@ lassign [::folis::spice::deck::bench_vectors $bench $inputs] k1 k2
 # Slew range: FO1 and FO16 with the FO4 slew.
 foreach q [list lo hi] cl [list {$s_cl1} "\$s_cl$nf"] hf [list 2 [expr {2.0 * $fmax / $fan}]] div [list [expr {24 * $steps}] [expr {8 * $steps}]] {
     lappend c "* bench $b: slew range, load $q"
-    ::folis::spice::deck::pulse_times q$b$q "\$s_f${b}_fslew / 0.8" "\$s_f${b}_fslew / 0.8" "1.5 * \$s_f${b}_fslew + $hf * \$s_f${b}_fest" "\$s_f${b}_ftrh / $div"
-    ::folis::spice::deck::set_inputs vn $bench q$b$q
     lappend c "alter cn_$lo = $cl"
-    ::folis::spice::deck::tran q$b$q
-    ::folis::spice::deck::edge_meas m_q${b}$q nin_$rel $out [expr {!$neg}]
-    ::folis::spice::deck::energy_meas m_q${b}$q q$b$q vns $out $k1 $k2
+    ::folis::spice::deck::edges q$b$q "\$s_f${b}_fslew / 0.8" "\$s_f${b}_fslew / 0.8" "1.5 * \$s_f${b}_fslew + $hf * \$s_f${b}_fest" "\$s_f${b}_ftrh / $div" \
+        [list ::folis::spice::deck::set_inputs vn $bench] nin_$rel $out [expr {!$neg}] vns $k1 $k2
     ::folis::spice::deck::echo_meas settle.q${b}${q}_1.$k1.$lo m_q${b}${q}_v1
     ::folis::spice::deck::echo_meas settle.q${b}${q}_2.$k2.$lo m_q${b}${q}_v2
     lappend c "let k_est = m_q${b}${q}_d1 + m_q${b}${q}_d2 + m_q${b}${q}_t1 + m_q${b}${q}_t2"
@@ -56,13 +54,9 @@ lappend c "let k_s2 = [folis::spice::slew_margin] * \$s_q${b}hi_tmax2"
 lappend c "if k_s2 < [folis::spice::slew_floor]" "  let k_s2 = [folis::spice::slew_floor]" "end"
 ::folis::spice::deck::keep s_q${b}s2 k_s2
 lappend c "* bench $b: slew range, load hi, slow input"
-::folis::spice::deck::pulse_times q${b}h2 "\$s_q${b}s2 / 0.8" "\$s_q${b}s2 / 0.8" "1.5 * \$s_q${b}s2 / 0.8 + [expr {2.0 * $fmax / $fan}] * \$s_f${b}_fest" "\$s_f${b}_ftrh / [expr {8 * $steps}]"
-::folis::spice::deck::set_inputs vn $bench q${b}h2
 lappend c "alter cn_$lo = \$s_cl$nf"
-::folis::spice::deck::tran q${b}h2
-::folis::spice::deck::edge_meas m_q${b}h2 nin_$rel $out [expr {!$neg}]
-lappend c "meas tran m_q${b}h2_v1 FIND v($out) AT=\$s_q${b}h2_t2"
-lappend c "meas tran m_q${b}h2_v2 FIND v($out) AT=\$s_q${b}h2_te"
+::folis::spice::deck::edges q${b}h2 "\$s_q${b}s2 / 0.8" "\$s_q${b}s2 / 0.8" "1.5 * \$s_q${b}s2 / 0.8 + [expr {2.0 * $fmax / $fan}] * \$s_f${b}_fest" "\$s_f${b}_ftrh / [expr {8 * $steps}]" \
+    [list ::folis::spice::deck::set_inputs vn $bench] nin_$rel $out [expr {!$neg}] vns $k1 $k2
 ::folis::spice::deck::echo_meas settle.q${b}h2_1.$k1.$lo m_q${b}h2_v1
 ::folis::spice::deck::echo_meas settle.q${b}h2_2.$k2.$lo m_q${b}h2_v2
 lappend c {*}[::folis::spice::deck::minmax_lines m_q${b}h2_t1 m_q${b}h2_t2 k_tmin k_tmax2]
@@ -76,14 +70,10 @@ lappend c "destroy all"
 # first index above the cell's own FO1 transitions). Its largest step is
 # 1/40 of that least transition.
 lappend c "* bench $b: fastest output transition at FO1 (fast input)"
-::folis::spice::deck::pulse_times q${b}f "\$s_q${b}lo_tmin / 4 / 0.8" "\$s_q${b}lo_tmin / 4 / 0.8" \
-    "1.5 * \$s_f${b}_fslew + 2 * \$s_f${b}_fest" "\$s_q${b}lo_tmin / [expr {40 * $steps}]"
-::folis::spice::deck::set_inputs vn $bench q${b}f
 lappend c "alter cn_$lo = \$s_cl1"
-::folis::spice::deck::tran q${b}f
-::folis::spice::deck::edge_meas m_q${b}f nin_$rel $out [expr {!$neg}]
-lappend c "meas tran m_q${b}f_v1 FIND v($out) AT=\$s_q${b}f_t2"
-lappend c "meas tran m_q${b}f_v2 FIND v($out) AT=\$s_q${b}f_te"
+::folis::spice::deck::edges q${b}f "\$s_q${b}lo_tmin / 4 / 0.8" "\$s_q${b}lo_tmin / 4 / 0.8" \
+    "1.5 * \$s_f${b}_fslew + 2 * \$s_f${b}_fest" "\$s_q${b}lo_tmin / [expr {40 * $steps}]" \
+    [list ::folis::spice::deck::set_inputs vn $bench] nin_$rel $out [expr {!$neg}] vns $k1 $k2
 ::folis::spice::deck::echo_meas settle.q${b}f_1.$k1.$lo m_q${b}f_v1
 ::folis::spice::deck::echo_meas settle.q${b}f_2.$k2.$lo m_q${b}f_v2
 lappend c {*}[::folis::spice::deck::minmax_lines m_q${b}f_t1 m_q${b}f_t2 k_tmin k_tmax2]
@@ -132,14 +122,13 @@ for {set i 1} {$i <= $ns} {incr i} {
     for {set j 1} {$j <= $nf} {incr j} {
         set pre n${b}_${i}_$j
         lappend c "* bench $b slew $i load $j"
-        ::folis::spice::deck::pulse_times $pre "\$s_n${b}_slew$i / 0.8" "\$s_n${b}_slew$i / 0.8" \
-            "1.5 * \$s_n${b}_slew$i + 2 * \$s_n${b}_e$j" \
-            "1 / ([expr {10 * $steps}] * (1 / \$s_n${b}_slew$i + 1 / \$s_n${b}_tr$j))"
-        ::folis::spice::deck::set_inputs vn $bench $pre
         lappend c "alter cn_$lo = \$s_cl$j"
-        ::folis::spice::deck::tran $pre
-        ::folis::spice::deck::edge_meas m_$pre nin_$rel $out [expr {!$neg}]
-        ::folis::spice::deck::energy_meas m_$pre $pre vns $out $k1 $k2
+        set mid [expr {$i == $mi && $j == $mj}]
+        ::folis::spice::deck::edges $pre "\$s_n${b}_slew$i / 0.8" "\$s_n${b}_slew$i / 0.8" \
+            "1.5 * \$s_n${b}_slew$i + 2 * \$s_n${b}_e$j" \
+            "1 / ([expr {10 * $steps}] * (1 / \$s_n${b}_slew$i + 1 / \$s_n${b}_tr$j))" \
+            [list ::folis::spice::deck::set_inputs vn $bench] nin_$rel $out [expr {!$neg}] vns $k1 $k2 \
+            [expr {$mid ? "vn_$rel" : ""}]
         # Internal energy: less C_load x VDD^2 on the rising output edge.
         set hr [expr {$neg ? 2 : 1}]
         set hf [expr {$neg ? 1 : 2}]
@@ -153,13 +142,10 @@ for {set i 1} {$i <= $ns} {incr i} {
         ::folis::spice::deck::echo_meas n$b.$i.$j.fall_power m_${pre}_pf
         ::folis::spice::deck::echo_meas settle.${pre}_1.$k1.$lo m_${pre}_v1
         ::folis::spice::deck::echo_meas settle.${pre}_2.$k2.$lo m_${pre}_v2
-        if {$i == $mi && $j == $mj} {
-            # Pin capacitance: the source's charge into the pin; the pin
-            # rises in half period 1 (no settled current taken out, as for
-            # Cinv).
-            foreach h {1 2} from {t1 t2} to {t2 te} {
-                lappend c "meas tran m_${pre}_a$h INTEG i(vn_$rel) FROM=\$s_${pre}_$from TO=\$s_${pre}_$to"
-            }
+        if {$mid} {
+            # Pin capacitance: the source's charge into the pin over each
+            # edge's window, rising (run a) and falling (run b); no settled
+            # current taken out, as for Cinv.
             lappend c "let m_${pre}_cr = -m_${pre}_a1 / $vdd"
             lappend c "let m_${pre}_cf = m_${pre}_a2 / $vdd"
             ::folis::spice::deck::echo_meas n$b.cin_rise m_${pre}_cr

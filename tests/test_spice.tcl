@@ -423,7 +423,10 @@ test last_slew_is_the_greater_at_tt_and_at_ss {
         set c [dict get $m corner]
         set log [folis::readfile $logf]
         set hi 0
-        foreach k {range_hi.t1 range_hi.t2} {
+        # The FO16 runs with the FO4 slew (range_hi) and with the slow input
+        # (range_h2): the last slew is 1.05 x the greatest of their output
+        # transitions, or the floor.
+        foreach k {range_hi.t1 range_hi.t2 range_h2.t1 range_h2.t2} {
             assert {[regexp -line "^FOLIS-MEAS n0\\.$k (\\S+)\$" $log -> v]} "$k in the $c log"
             set hi [expr {max($hi, 1.05 * $v * 1e9)}]
         }

@@ -56,7 +56,7 @@ test fo4_deck_is_the_full_deck_cut_after_the_fo4_run {
     assert {$end > 0} "the FO4-only deck's sentinel"
     assert_eq [lrange $c4 $end end] [list {echo "FOLIS-END sim"} .endc .end {}] "nothing after the sentinel"
     assert_eq [lrange $c4 0 $end-1] [lrange $cf 0 $end-1] "the FO4-only control lines begin the full deck's"
-    assert_eq [llength [lsearch -all -regexp $c4 {^tran }]] 3 "three transients: the scale run, the coarse FO4 run and the FO4 run"
+    assert_eq [llength [lsearch -all -regexp $c4 {^tran }]] 4 "four transients: the scale run, the coarse FO4 run and the two FO4 runs (one per input edge)"
     assert {[llength [lsearch -all -regexp $cf {^tran }]] > 2} "the full deck runs more"
     set kf [dict get $jf keys]
     set k4 [dict get $j4 keys]
