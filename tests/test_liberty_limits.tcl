@@ -220,31 +220,37 @@ test "check cannot run: a library whose inv_1 is renamed has no FO1 load" {
 
 # ------------------------------------------------------------- internal power
 
-test "header: the internal-power convention in full, and the deck's text (spice/deck.sp.tcl, spice/nldm.sp.tcl) holds the lines that compute it" {
+test "header: the internal-power convention in full, and the deck's text (spice/edges.sp.tcl, spice/nldm.sp.tcl) holds the lines that compute it" {
     foreach phrase {
         {VPWR and VPB on one ideal source}
-        {within 1 % of VDD of its DC level}
-        {I_leak is the DC current the VPWR source delivers with the input}
-        {at the new state's level over the whole window}
-        {the old state's leakage is\s+\*\s+not used}
+        {starts from the DC state with the input at its old}
+        {1.5 x the index_1 value plus 2 x the sum of}
+        {within 1 % of VDD of its DC}
+        {I_leak is\s+\*\s+the DC current the VPWR source delivers with the input}
+        {at the new\s+\*\s+state's level over the whole window}
+        {the old state's leakage is not used}
         {less\s+\*\s+C_load x VDD\^2}
-        {fall_power = E of the half period in which the output falls}
+        {fall_power = E of the edge in which the output falls}
     } {
         assert_match $phrase $::tttext "header phrase /$phrase/"
     }
-    # The deck's text only (spice/deck.sp.tcl and the NLDM runs it sources,
-    # spice/nldm.sp.tcl): the lines that take the energy less the leakage of
-    # the vector the half period ends in times its length, rise less C_load x
-    # VDD^2, the window from one ramp's start to the next, the NLDM bench's
+    # The deck's text only (spice/edges.sp.tcl, which every measured edge
+    # goes through, and the NLDM runs, spice/nldm.sp.tcl): the lines that
+    # take the energy over the window less the leakage of the vector the
+    # edge ends in times the window, the window from the ramp's start, rise
+    # less C_load x VDD^2, the window's length per point, the NLDM bench's
     # cell on its own supply source. This reads the templates' text; it runs
     # no simulation and measures no energy.
     set deck [folis::readfile [file join $::T(root) spice deck.sp.tcl]]
+    set edges [folis::readfile [file join $::T(root) spice edges.sp.tcl]]
     set nldm [folis::readfile [file join $::T(root) spice nldm.sp.tcl]]
     foreach {line text} [list \
-        {let ${pre}_e$h = -$vdd * (${pre}_q$h + \$s_lk_$k * \$s_${tpre}_$w)} $deck \
-        {foreach h {1 2} from {t1 t2} to {t2 te} w {h h2} k [list $k1 $k2] } $deck \
+        {lappend c "let ${m}_e$half = -$vdd * (${m}_q$half + \$s_lk_$k * \$s_${p}_w)"} $edges \
+        {lappend c "meas tran ${m}_q$half INTEG i($supply) FROM=\$s_${p}_t1 TO=\$s_${p}_te"} $edges \
+        {lappend c "let k_te = k_ts - k_h / 1000" "let k_w = k_te - k_t1"} $edges \
         {set map [dict create VGND 0 VNB 0 VPB vns VPWR vns]} $deck \
-        {::folis::spice::deck::energy_meas m_$pre $pre vns $out $k1 $k2} $nldm \
+        {"1.5 * \$s_n${b}_slew$i + 2 * \$s_n${b}_e$j"} $nldm \
+        {[list ::folis::spice::deck::set_inputs vn $bench] nin_$rel $out [expr {!$neg}] vns $k1 $k2} $nldm \
         {lappend c "let m_${pre}_pr = m_${pre}_e$hr - \$s_cl$j * $vdd * $vdd"} $nldm \
         {lappend c "let m_${pre}_pf = m_${pre}_e$hf"} $nldm \
     ] {

@@ -66,44 +66,42 @@ proc folis::liberty::arc_name {rel out when} {
 # ---------------------------------------------------------------- writer
 
 # The header's statement of how the internal_power tables were measured:
-# what spice/deck.sp.tcl does (its energy_meas and the NLDM benches), as
-# comment lines. The separate bench (tests/bench) takes the old state's
-# leakage out up to the input's 50 % point instead of the new state's over
-# the whole half period; its fall_power of inv_1 was 1-14 % away from the
-# Liberty's at its points (tests/test_bench.tcl's checks.txt, tt and ss, in
-# the run made with this text), so the file says which method was used.
+# what spice/deck.sp.tcl, spice/nldm.sp.tcl and spice/edges.sp.tcl do, as
+# comment lines, with the window each energy is integrated over (the
+# energy a stack's inner nodes draw after it is not counted, so the window
+# decides part of fall_power).
 proc folis::liberty::internal_power_convention {} {
     return {
         {internal_power tables (rise_power, fall_power): the internal energy per}
         {output transition in pJ (capacitance unit x voltage unit squared =}
         {1 pF x 1 V x 1 V), measured by the characteriser's deck}
-        {(spice/deck.sp.tcl) with one ngspice transient per table point:}
+        {(spice/deck.sp.tcl, spice/nldm.sp.tcl, spice/edges.sp.tcl) with two}
+        {ngspice transients per table point, one per input edge:}
         {  - the cell alone, VPWR and VPB on one ideal source, VGND and VNB at 0;}
         {    the related input driven by an ideal ramp whose 10-90 % time is the}
         {    index_1 value (0-100 % in 1/0.8 of it), the other inputs held at the}
         {    arc's side values, an ideal capacitor of the index_2 value on the}
         {    output;}
-        {  - two half periods of equal length, each starting with an input edge}
-        {    (the output edge of the arc follows it), each long enough for the}
-        {    output to end within 1 % of VDD of its DC level (checked; a point}
-        {    that has not settled is could-not-run);}
-        {  - E of a half period = VDD x the charge the VPWR source delivers from}
-        {    the start of its input ramp to the start of the next ramp (the}
-        {    second half period: to 1/1000 of a half period before the end of the}
-        {    transient), less VDD x I_leak x the length of that window, where}
-        {    I_leak is the DC current the VPWR source delivers with the input}
-        {    vector the half period ends in (a DC operating point of the same}
-        {    cell, each output loaded by four inv_1 inputs). Leakage is taken out}
-        {    at the new state's level over the whole window, also before the}
-        {    input's 50 % point and during the edge; the old state's leakage is}
-        {    not used. (The project's separate bench, tests/bench, counts the old}
-        {    state's leakage up to the input's 50 % point and the new state's}
-        {    after it; at its points on inv_1 its fall_power was up to 14 % away}
-        {    from the Liberty's: the method decides the number.)}
-        {  - rise_power = E of the half period in which the output rises, less}
+        {  - each transient starts from the DC state with the input at its old}
+        {    level (the inner nodes of stacks settled), then one input edge (the}
+        {    output edge of the arc follows it); its window runs from the start}
+        {    of the input ramp for 1.5 x the index_1 value plus 2 x the sum of}
+        {    both edges' delays and output transitions at that load with the FO4}
+        {    slew (taken linearly in the load between FO1 and FO16), less 1/1000}
+        {    of that, and must see the output end within 1 % of VDD of its DC}
+        {    level (checked; a point that has not settled is could-not-run);}
+        {  - E of an edge = VDD x the charge the VPWR source delivers over its}
+        {    window, less VDD x I_leak x the window's length, where I_leak is}
+        {    the DC current the VPWR source delivers with the input vector the}
+        {    edge ends in (a DC operating point of the same cell, each output}
+        {    loaded by four inv_1 inputs). Leakage is taken out at the new}
+        {    state's level over the whole window, also before the input's 50 %}
+        {    point and during the edge; the old state's leakage is not used.}
+        {    Charge a stack's inner nodes draw after the window is not counted.}
+        {  - rise_power = E of the edge in which the output rises, less}
         {    C_load x VDD^2 (the energy drawn to charge the load capacitor);}
-        {    fall_power = E of the half period in which the output falls, which}
-        {    can be negative (the input's edge pushes charge back into VPWR).}
+        {    fall_power = E of the edge in which the output falls, which can be}
+        {    negative (the input's edge pushes charge back into VPWR).}
         {    The current of the related input's ideal source is in neither.}
     }
 }
