@@ -73,12 +73,16 @@ proc bench::table {m arc kind} {
 # transition with the greatest load (k = m) for the max_transition check.
 # Each point: {k K slew S load L} in the Liberty's units.
 proc bench::points {m cell {out Y} {in A}} {
-    set t [table $m [arc $m $cell $out $in] cell_rise]
+    return [grid_points [table $m [arc $m $cell $out $in] cell_rise] "[dict get $m file]: cell_rise of $cell"]
+}
+
+# The measuring points of table T (WHAT names it in errors).
+proc bench::grid_points {t what} {
     set s [bench::lib::slew_index $t]
     set l [bench::lib::load_index $t]
     set ns [llength $s]; set nl [llength $l]
     if {$ns < 3 || $nl < 3} {
-        error "[dict get $m file]: cell_rise of $cell has $ns x $nl points; the bench needs at least 3 x 3" {} {FOLIS CANNOTRUN}
+        error "$what has $ns x $nl points; the bench needs at least 3 x 3" {} {FOLIS CANNOTRUN}
     }
     set cells [list {0 0} [list 1 [expr {$nl-3}]] [list [expr {$ns-3}] 1] [list [expr {$ns-2}] [expr {$nl-2}]]]
     set out {}
@@ -387,14 +391,33 @@ proc bench::when_state {w file} {
     error "$file: leakage_power when '$w' is not a state of the one input A" {} {FOLIS CANNOTRUN}
 }
 
-# Every comparison of CELL (inv_1: pin A, pin Y) at CORNER between the Liberty
-# model M and the bench's figures B. Returns a list of result dicts.
-proc bench::checks {m cell corner b} {
-    variable tol
+# default_max_transition: the least greatest slew index over every table of
+# every cell in the file.
+proc bench::default_max_check {m} {
     set f [dict get $m file]
+    set all {}
+    dict for {cn cd} [dict get $m cells] {
+        dict for {pn pd} [dict get $cd pins] {
+            foreach g [concat [dict get $pd timing] [dict get $pd internal_power]] {
+                dict for {kind t} [dict get $g tables] { lappend all [bench::lib::greatest [bench::lib::slew_index $t]] }
+            }
+        }
+    }
+    set a [dict get $m attrs]
+    if {![dict exists $a default_max_transition]} {
+        return [verdict default_max_transition 0 "$f: the library has no default_max_transition"]
+    } else {
+        set v [bench::lib::number [dict get $a default_max_transition] $f 0 default_max_transition]
+        set want [bench::lib::least $all]
+        return [verdict default_max_transition [expr {abs($v - $want) <= 1e-6 * abs($want)}] \
+            "Liberty default_max_transition $v; the least greatest slew index over the file's tables $want"]
+    }
+}
+
+# The header's checks: the thresholds of §6 and the corner's supply.
+proc bench::header_checks {m corner} {
     set cd [folis::spec corners $corner]
     set res {}
-    # The header: thresholds of §6 and the corner's supply.
     set th [dict get $m thresholds]
     set dp [folis::spec delay_points]
     set tp [folis::spec transition_points]
@@ -409,6 +432,15 @@ proc bench::checks {m cell corner b} {
     lappend res [verdict nom_voltage [expr {abs([dict get $m nom_voltage] - [dict get $cd vdd]) < 1e-9}] \
         "Liberty nom_voltage [dict get $m nom_voltage], corner $corner VDD [dict get $cd vdd]"]
 
+    return $res
+}
+
+# Every comparison of CELL (inv_1: pin A, pin Y) at CORNER between the Liberty
+# model M and the bench's figures B. Returns a list of result dicts.
+proc bench::checks {m cell corner b} {
+    variable tol
+    set f [dict get $m file]
+    set res [header_checks $m $corner]
     set arc [arc $m $cell Y A]
     set pw [power_arc $m $cell Y A]
     # timing_sense against the simulation's own: Y moved opposite to A.
@@ -516,23 +548,7 @@ proc bench::checks {m cell corner b} {
         lappend res [verdict "max_transition A" [expr {abs($v - $want) <= 1e-6 * abs($want)}] \
             "Liberty max_transition of A $v; the least greatest slew index of the tables related to A $want"]
     }
-    set all {}
-    dict for {cn cd} [dict get $m cells] {
-        dict for {pn pd} [dict get $cd pins] {
-            foreach g [concat [dict get $pd timing] [dict get $pd internal_power]] {
-                dict for {kind t} [dict get $g tables] { lappend all [bench::lib::greatest [bench::lib::slew_index $t]] }
-            }
-        }
-    }
-    set a [dict get $m attrs]
-    if {![dict exists $a default_max_transition]} {
-        lappend res [verdict default_max_transition 0 "$f: the library has no default_max_transition"]
-    } else {
-        set v [bench::lib::number [dict get $a default_max_transition] $f 0 default_max_transition]
-        set want [bench::lib::least $all]
-        lappend res [verdict default_max_transition [expr {abs($v - $want) <= 1e-6 * abs($want)}] \
-            "Liberty default_max_transition $v; the least greatest slew index over the file's tables $want"]
-    }
+    lappend res [default_max_check $m]
     if {[dict exists $b points m] && [dict exists $py max_transition]} {
         set p [dict get $b points m]
         set mt [dict get $py max_transition]

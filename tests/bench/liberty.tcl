@@ -255,9 +255,10 @@ proc bench::lib::table {g templates file} {
 #          pins {PIN {direction D capacitance C rise_capacitance ..
 #                fall_capacitance .. function F max_transition ..
 #                max_capacitance .. line L
-#                timing {{related_pin R timing_sense S timing_type T line L
+#                timing {{related_pin R timing_sense S timing_type T when W line L
 #                         tables {cell_rise TABLE ...}} ..}
-#                internal_power {{related_pin R tables {rise_power TABLE ..}} ..}}}}}
+#                internal_power {{related_pin R when W tables {rise_power TABLE ..}} ..}}}}}
+# (when: "" when the group has none)
 # A pin attribute that is absent is absent from its dict.
 proc bench::lib::read {file} {
     if {![file readable $file]} {
@@ -329,8 +330,8 @@ proc bench::lib::read_text {text file} {
             }
             foreach tg [groups $pg timing] {
                 set t [dict create line [dict get $tg line] tables {}]
-                foreach k {related_pin timing_sense timing_type} {
-                    dict set t $k [attr $tg $k $file ""]
+                foreach k {related_pin timing_sense timing_type when} {
+                    dict set t $k [string trim [attr $tg $k $file ""]]
                 }
                 foreach kind {cell_rise cell_fall rise_transition fall_transition} {
                     set tabs [groups $tg $kind]
@@ -340,7 +341,8 @@ proc bench::lib::read_text {text file} {
                 dict lappend p timing $t
             }
             foreach ig [groups $pg internal_power] {
-                set t [dict create line [dict get $ig line] related_pin [attr $ig related_pin $file ""] tables {}]
+                set t [dict create line [dict get $ig line] related_pin [attr $ig related_pin $file ""] \
+                    when [string trim [attr $ig when $file ""]] tables {}]
                 foreach kind {rise_power fall_power} {
                     set tabs [groups $ig $kind]
                     if {[llength $tabs] > 1} { error "$file line [dict get $ig line]: $cn/$pn internal_power gives $kind twice" }

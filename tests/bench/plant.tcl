@@ -177,3 +177,98 @@ proc bench::plant::swap {body a b cell} {
     if {$na != 1 || $nb != 1} { error "plant: $cell has $na $a and $nb $b tables, not one each" }
     return $body
 }
+
+# ---------------------------------------------------------------------------
+# Edits of one arc or one pin of a multi-input cell (tests/test_bench_arcs.tcl).
+#
+#   bench::plant::arc_edit TEXT CELL KIND ARGS  -> the edited text
+#   KIND and ARGS:
+#     x2 REL TABLE         every value of TABLE in the group related to REL
+#                          (timing, or internal_power for rise/fall_power) x 2
+#     swap REL1 REL2 TABLE the TABLE groups (indices and values) of the
+#                          groups related to REL1 and REL2 exchanged
+#     when REL WHEN        `when : "WHEN";` added to the timing group of REL
+#     least PIN ATTR       ATTR (max_transition, max_capacitance) of PIN
+#                          written as the least slew (load) index of the
+#                          tables of PIN (output) or related to PIN (input)
+
+# {start end} of the one group `TYPE () {..}` in BODY whose related_pin is REL.
+proc bench::plant::group_span {body type rel cell} {
+    set hits {}
+    set i 0
+    while {[regexp -indices -start $i "\\m$type\\s*\\(\\s*\\)\\s*\\\{" $body m]} {
+        set gs [lindex $m 1]
+        set ge [close_brace $body $gs]
+        set g [string range $body $gs [expr {$ge-1}]]
+        if {[regexp "related_pin\\s*:\\s*\"?$rel\"?\\s*;" $g]} { lappend hits [list $gs $ge] }
+        set i $ge
+    }
+    if {[llength $hits] != 1} { error "plant: $cell has [llength $hits] $type groups related to $rel, not 1" }
+    return [lindex $hits 0]
+}
+
+# The group type that holds TABLE.
+proc bench::plant::holder {table} { return [expr {[string match *power $table] ? "internal_power" : "timing"}] }
+
+# {start end} of table group TABLE inside group span SP of BODY.
+proc bench::plant::table_span {body sp table cell} {
+    lassign $sp gs ge
+    if {![regexp -indices -start $gs "\\m$table\\s*\\(\[^)\]*\\)\\s*\\\{" $body m] || [lindex $m 0] >= $ge} {
+        error "plant: no $table table in that group of $cell"
+    }
+    return [list [lindex $m 0] [close_brace $body [lindex $m 1]]]
+}
+
+proc bench::plant::arc_edit {text cell kind args} {
+    lassign [cell_span $text $cell] s e
+    set head [string range $text 0 [expr {$s-1}]]
+    set body [string range $text $s [expr {$e-1}]]
+    set tail [string range $text $e end]
+    switch -- $kind {
+        x2 {
+            lassign $args rel table
+            lassign [group_span $body [holder $table] $rel $cell] gs ge
+            set grp [x2 [string range $body $gs [expr {$ge-1}]] $table $cell]
+            set body [string replace $body $gs [expr {$ge-1}] $grp]
+        }
+        swap {
+            lassign $args r1 r2 table
+            set t1 [table_span $body [group_span $body [holder $table] $r1 $cell] $table $cell]
+            set t2 [table_span $body [group_span $body [holder $table] $r2 $cell] $table $cell]
+            if {[lindex $t1 0] > [lindex $t2 0]} { lassign [list $t1 $t2] t2 t1 }
+            set a [string range $body [lindex $t1 0] [expr {[lindex $t1 1]-1}]]
+            set b [string range $body [lindex $t2 0] [expr {[lindex $t2 1]-1}]]
+            if {$a eq $b} { error "plant: the $table tables of $r1 and $r2 in $cell are the same text" }
+            set body [string replace $body [lindex $t2 0] [expr {[lindex $t2 1]-1}] $a]
+            set body [string replace $body [lindex $t1 0] [expr {[lindex $t1 1]-1}] $b]
+        }
+        when {
+            lassign $args rel when
+            lassign [group_span $body timing $rel $cell] gs ge
+            set grp [string range $body $gs [expr {$ge-1}]]
+            if {[regexp {\mwhen\s*:} $grp]} { error "plant: the timing group of $rel in $cell has a when already" }
+            set n [regsub {(related_pin\s*:\s*[^;]+;)} $grp "\\1\n                when : \"$when\";" grp]
+            if {$n != 1} { error "plant: no related_pin line in the timing group of $rel" }
+            set body [string replace $body $gs [expr {$ge-1}] $grp]
+        }
+        least {
+            lassign $args pin attr
+            set m [bench::lib::read_text $text plant]
+            set c [dict get $m cells $cell]
+            set out [expr {[dict get $c pins $pin direction] eq "output"}]
+            set tabs {}
+            dict for {pn pd} [dict get $c pins] {
+                foreach g [concat [dict get $pd timing] [dict get $pd internal_power]] {
+                    if {($out && $pn eq $pin) || (!$out && [dict get $g related_pin] eq $pin)} {
+                        dict for {k t} [dict get $g tables] { lappend tabs $t }
+                    }
+                }
+            }
+            set idx [expr {$attr eq "max_capacitance" ? "load_index" : "slew_index"}]
+            set least [bench::lib::least [concat {*}[lmap t $tabs {bench::lib::$idx $t}]]]
+            set body [pin_attr $body $cell $pin $attr {v} [list return $least]]
+        }
+        default { error "plant: unknown arc edit '$kind'" }
+    }
+    return "$head$body$tail"
+}
