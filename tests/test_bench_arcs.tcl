@@ -82,9 +82,11 @@ test "when: a sound when gives its side vector; a wrong one, one naming the rela
         assert_match $pat [dict get [bench::cell::side_of $nand A Y {A B C} $w] problem] "when $w"
     }
     set aoi [bench::bf::parse {!((A1&A2)|B1)}]
-    assert_match {3 side vectors let A1 through} [dict get [bench::cell::side_of $aoi A1 Y {A1 A2 B1} ""] problem] "a21oi without when"
-    set r [bench::cell::side_of $aoi A1 Y {A1 A2 B1} "A2&!B1"]
-    assert_eq [list [dict get $r side] [dict get $r problem]] {{A2 1 B1 0} {}} "a21oi with when"
+    assert_match {3 side vectors let B1 through} [dict get [bench::cell::side_of $aoi B1 Y {A1 A2 B1} ""] problem] "a21oi's B1 without when"
+    set r [bench::cell::side_of $aoi B1 Y {A1 A2 B1} "!A1&A2"]
+    assert_eq [list [dict get $r side] [dict get $r problem]] {{A1 0 A2 1} {}} "a21oi's B1 with when"
+    set r [bench::cell::side_of $aoi A1 Y {A1 A2 B1} ""]
+    assert_eq [list [dict get $r side] [dict get $r problem]] {{A2 1 B1 0} {}} "a21oi's A1 without when"
     set xor [bench::bf::parse {A^B}]
     assert_eq [dict get [bench::cell::side_of $xor A X {A B} "B"] esense] negative_unate "xor when B"
     assert_eq [dict get [bench::cell::side_of $xor A X {A B} "!B"] esense] positive_unate "xor when !B"
@@ -147,4 +149,160 @@ foreach cell $::CELLS {
             assert_all_pass $res
         }} $cell $corner]
     }
+}
+
+# The generic bench on inv_1 too (one arc, no side input).
+foreach corner $::CORNERS {
+    test "real $corner: inv_1 through the generic bench" [list apply {{corner} {
+        lassign [real folis__inv_1 $corner] m b
+        set res [bench::cell::checks $m folis__inv_1 $corner $b]
+        folis::writefile [folis::rundir bench folis__inv_1 $corner checks.txt] [bench::report $res]
+        assert_all_pass $res
+    }} $corner]
+}
+
+test "bench: its time step (1/200 of the estimated transition) agrees with 1/800 on nand3_1's C->Y within 1 %" {
+    set cell folis__nand3_1
+    lassign [real $cell tt_025C_0v45] m b
+    set plan [bench::cell::plan $m $cell]
+    set key "C->Y A=1,B=1"
+    set raw [bench::cell::simulate [cellnet $cell] tt_025C_0v45 $m $plan [folis::mkrundir bench step800] \
+        -load [extracted inv_1] -stepdiv 800 -arcs [list $key] -name step800]
+    set fine [bench::cell::figures $raw]
+    dict for {k p} [dict get $fine arcs $key points] {
+        set q [dict get $b arcs $key points $k]
+        foreach kind {cell_rise cell_fall rise_transition fall_transition rise_power cap_rise cap_fall} {
+            assert_near [dict get $q $kind] [dict get $p $kind] 0.01 "$kind@$k"
+        }
+        # fall_power is a small difference: within 1 % of rise_power.
+        set d [expr {abs([dict get $q fall_power] - [dict get $p fall_power])}]
+        assert {$d <= 0.01 * abs([dict get $p rise_power])} "fall_power@$k: [dict get $q fall_power] against [dict get $p fall_power]"
+    }
+}
+
+# ---------------------------------------------------------------------------
+# 3. Planted cases on a copy of the real Liberty: each fails the checks of
+# the arc or pin it names, and nothing else.
+
+# The checks of the real Liberty of CELL at CORNER edited by
+# bench::plant::arc_edit ARGS (or bench::plant::edit when ARGS starts with
+# -old), without the checks that the unedited file fails already (those
+# are failures of the real test above; a planted case shows itself only
+# through checks the unedited file passes).
+proc planted {cell corner args} {
+    lassign [real $cell $corner] m b
+    set clean [failed_names [bench::cell::checks $m $cell $corner $b]]
+    set text [folis::readfile [libfile $corner]]
+    if {[lindex $args 0] eq "-old"} {
+        set text [bench::plant::edit $text $cell [lindex $args 1]]
+    } else {
+        set text [bench::plant::arc_edit $text $cell {*}$args]
+    }
+    set f [folis::writefile [file join [scratch plant_${cell}_${corner}_[join $args _]] folis__$corner.lib] $text]
+    set res [bench::cell::checks [bench::lib::read $f] $cell $corner $b]
+    return [lmap r $res {expr {[dict get $r check] in $clean ? [continue] : $r}}]
+}
+
+# A's and C's cell_fall differ by more than the timing tolerance at one of
+# A's points at least (the stack position), so their exchange shows.
+proc assert_tables_differ {cell corner r1 r2 kind} {
+    lassign [real $cell $corner] m b
+    set plan [bench::cell::plan $m $cell]
+    set g {}
+    foreach a [dict get $plan arcs] { dict set g [dict get $a related] [dict get $a timing tables $kind] }
+    set most 0
+    foreach p [dict get [lindex [dict get $plan arcs] [lsearch -exact [lmap a [dict get $plan arcs] {dict get $a related}] $r1]] points] {
+        # (A point outside the other table's indices is left out.)
+        if {[catch {bench::lib::lookup [dict get $g $r2] [dict get $p slew] [dict get $p load]} v2]} continue
+        set v1 [bench::lib::lookup [dict get $g $r1] [dict get $p slew] [dict get $p load]]
+        set most [expr {max($most, abs($v2 - $v1) / $v1)}]
+    }
+    assert {$most > [dict get $bench::tol timing]} "$r1 and $r2 $kind differ by [format %.1f [expr {100*$most}]] % at most, not past the tolerance"
+}
+
+foreach cell $::CELLS {
+    set wrong [dict get {folis__nand3_1 {!B&C} folis__nor3_1 {B&!C}} $cell]
+    foreach corner $::CORNERS {
+        foreach {what edit pattern} [list \
+            "B's cell_rise x 2"         {x2 B cell_rise}            {^B->Y cell_rise@} \
+            "C's fall_transition x 2"   {x2 C fall_transition}      {^C->Y fall_transition@} \
+            "A's rise_power x 2"        {x2 A rise_power}           {^A->Y rise_power@} \
+            "A's and C's cell_fall exchanged" {swap A C cell_fall}  {^((A|C)->Y cell_fall@|max_transition (A|C)$)} \
+            "a wrong when on A ($wrong)" [list when A $wrong]       "^A->Y when [string map {! \\! & \\&} $wrong] (side inputs|tables)\$" \
+            "Y's max_transition the least index" {least Y max_transition} {^(max_transition Y|.->Y max_transition holds at the greatest load)$} \
+            "Y's max_capacitance the least index" {least Y max_capacitance} {^max_capacitance Y$} \
+            "B's max_transition the least index" {least B max_transition} {^max_transition B$} \
+            "default_max_transition the least index" {-old default_maxtrans_min} {^default_max_transition$} \
+        ] {
+            test "planted on the real $corner $cell: $what fails that check only" [list apply {{cell corner edit pattern} {
+                if {[lindex $edit 0] eq "swap"} { assert_tables_differ $cell $corner {*}[lrange $edit 1 end] }
+                assert_only_fails [planted $cell $corner {*}$edit] $pattern
+            }} $cell $corner $edit $pattern]
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# 4. bench::fo4_cell
+
+test "fo4_cell: inv_1 agrees with the inv_1 bench's FO4 circuit within 1 %" {
+    set e [extracted inv_1]
+    set f [bench::fo4_cell $e folis__inv_1 tt_025C_0v45 -outdir [folis::mkrundir bench fo4cell_inv]]
+    assert_eq [llength [dict get $f arcs]] 1 "arcs"
+    set a [lindex [dict get $f arcs] 0]
+    assert_eq [list [dict get $a label] [dict get $a sense]] {A->Y negative_unate} "label and sense"
+    set old [bench::fo4 [bench::simulate $e tt_025C_0v45 [bench::spec_model] {} [folis::mkrundir bench fo4old] -fo4 1 -name fo4]]
+    foreach {k ok scale} {delay_rise cell_rise 1e9 delay_fall cell_fall 1e9 transition_rise rise_transition 1e9
+                          transition_fall fall_transition 1e9 energy_rise supply_rise 1e12} {
+        assert_near [dict get $a $k] [expr {[dict get $old $ok] * $scale}] 0.01 $k
+    }
+}
+
+# The characteriser's FO4 figures (-full fo4) of a cell against
+# bench::fo4_cell: delays and transitions within 10 %, energies within 15 %.
+proc fo4_against_characteriser {cell corner fn} {
+    set net [cellnet $cell]
+    set f [bench::fo4_cell $net $cell $corner -load [extracted inv_1] -function $fn -outdir [folis::mkrundir bench fo4cell $cell]]
+    set mc [folis::spice::characterise $cell $net $corner [folis::mkrundir bench char $cell] -full fo4 -load [extracted inv_1] -function $fn]
+    set res {}
+    set labels {}
+    foreach ca [dict get $mc fo4 arcs] {
+        set l [dict get $ca label]
+        set ba [lsearch -inline -exact -index 1 [lmap x [dict get $f arcs] {list $x [dict get $x label]}] $l]
+        if {$ba eq ""} { lappend res [bench::verdict "$l" 0 "the bench has no arc labelled $l"]; continue }
+        set ba [lindex $ba 0]
+        lappend labels $l
+        foreach {k tol} {delay_rise 0.10 delay_fall 0.10 transition_rise 0.10 transition_fall 0.10 energy 0.15 ecycle 0.15} {
+            lappend res [bench::within "$l $k" [dict get $ba $k] [dict get $ca $k] $tol 0 characteriser]
+        }
+    }
+    lappend res [bench::verdict "arcs" [expr {[lsort $labels] eq [lsort [lmap x [dict get $f arcs] {dict get $x label}]]}] \
+        "characteriser {[lsort $labels]}, bench {[lsort [lmap x [dict get $f arcs] {dict get $x label}]]}"]
+    set w [dict get $mc fo4 worst]
+    lappend res [bench::verdict "worst" [expr {[dict get $w label] eq [dict get $f worst label] && [dict get $w edge] eq [dict get $f worst edge]}] \
+        "characteriser {$w}, bench {[dict get $f worst]}"]
+    return [list $res $f $mc]
+}
+
+test "fo4_cell: nand3_1 at tt, each arc's FO4 figures against the characteriser's (-full fo4)" {
+    lassign [fo4_against_characteriser folis__nand3_1 tt_025C_0v45 {Y {!(A&B&C)}}] res f
+    folis::writefile [folis::rundir bench fo4cell folis__nand3_1 checks.txt] [bench::report $res]
+    assert_eq [lmap a [dict get $f arcs] {dict get $a label}] {A->Y B->Y C->Y} labels
+    assert_all_pass $res
+}
+
+test "fo4_cell: without -function the arcs come from the bench's DC run; a21oi_t's C has three side vectors, each labelled with its when" {
+    set net [file join $::T(root) tests cases cells folis__a21oi_t.sch.spice]
+    set f [bench::fo4_cell $net folis__a21oi_t tt_025C_0v45 -load [extracted inv_1] -outdir [folis::mkrundir bench fo4cell a21oi]]
+    assert_eq [lsort [lmap a [dict get $f arcs] {dict get $a label}]] \
+        [lsort {{A->Y} {B->Y} {C->Y when !A&!B} {C->Y when !A&B} {C->Y when A&!B}}] labels
+    foreach a [dict get $f arcs] {
+        assert_eq [dict get $a sense] negative_unate "[dict get $a label] sense"
+        assert {[dict get $a delay_rise] > 0 && [dict get $a delay_fall] > 0 && [dict get $a energy] > 0} "[dict get $a label] figures"
+    }
+}
+
+test "fo4_cell: a netlist without the cell, or an unknown option, is refused" {
+    assert_error {no .subckt folis__nand3_1} { bench::fo4_cell [extracted inv_1] folis__nand3_1 tt_025C_0v45 -load [extracted inv_1] -outdir [scratch nocell] } {FOLIS CANNOTRUN}
+    assert_error {unknown option -nokit} { bench::fo4_cell [extracted inv_1] folis__inv_1 tt_025C_0v45 -nokit 1 } {FOLIS USAGE}
 }

@@ -87,7 +87,11 @@ proc bench::cell::arc_checks {m arc b pd} {
 # One table of group G at point P against the bench.
 proc bench::cell::table_check {l kind at g p tol floor} {
     if {![dict exists $g tables $kind]} { return [bench::verdict "$l $kind" 0 "the group (line [dict get $g line]) has no $kind table"] }
-    set v [bench::lib::lookup [dict get $g tables $kind] [dict get $p slew] [dict get $p load]]
+    # A point outside the table's indices (another arc's table written in
+    # its place, say) fails that table.
+    if {[catch {bench::lib::lookup [dict get $g tables $kind] [dict get $p slew] [dict get $p load]} v]} {
+        return [bench::verdict "$l $kind$at" 0 $v]
+    }
     return [bench::within "$l $kind$at" [dict get $p $kind] $v $tol $floor]
 }
 

@@ -247,7 +247,7 @@ proc bench::plant::arc_edit {text cell kind args} {
             lassign [group_span $body timing $rel $cell] gs ge
             set grp [string range $body $gs [expr {$ge-1}]]
             if {[regexp {\mwhen\s*:} $grp]} { error "plant: the timing group of $rel in $cell has a when already" }
-            set n [regsub {(related_pin\s*:\s*[^;]+;)} $grp "\\1\n                when : \"$when\";" grp]
+            set n [regsub {(related_pin\s*:\s*[^;]+;)} $grp "\\1\n                when : \"[string map {& \\& \\ \\\\} $when]\";" grp]
             if {$n != 1} { error "plant: no related_pin line in the timing group of $rel" }
             set body [string replace $body $gs [expr {$ge-1}] $grp]
         }
