@@ -11,7 +11,9 @@
 #      cellnet (the extracted C netlist of cells/CELL when the layout is
 #      there, else the schematic in tests/cases/cells/; the extracted inv_1
 #      as the window-sizing inverter). A missing Liberty or cell is
-#      could-not-run.
+#      could-not-run. Also inv_1 through the generic bench, and the test-only
+#      a21oi_t and xor2_t (arcs written with `when`) when the Liberty
+#      holds them (tests/bench/schematic_lib.tcl writes one that does).
 #   3. Planted cases as structural edits of a copy of the real Liberty, each
 #      failing its check on the arc or pin it names while the others pass.
 #   4. bench::fo4_cell: on inv_1 against the inv_1 bench's FO4 circuit, and
@@ -159,6 +161,32 @@ foreach corner $::CORNERS {
         folis::writefile [folis::rundir bench folis__inv_1 $corner checks.txt] [bench::report $res]
         assert_all_pass $res
     }} $corner]
+}
+
+# Arcs written with `when`: the test-only a21oi_t (C let through by three
+# side vectors, the worst kept with its when) and xor2_t (each input's arc
+# once per state of the other, each with its own sense).
+foreach {cell want} {folis__a21oi_t {^C->Y when } folis__xor2_t {^A->Y when !?B$}} {
+    foreach corner $::CORNERS {
+        test "real $corner: $cell (arcs written with when) against the bench" [list apply {{cell corner want} {
+            lassign [real $cell $corner] m b
+            set res [bench::cell::checks $m $cell $corner $b]
+            folis::writefile [folis::rundir bench $cell $corner checks.txt] [bench::report $res]
+            set labels [lmap a [dict get [bench::cell::plan $m $cell] arcs] {dict get $a label}]
+            assert {[lsearch -regexp $labels $want] >= 0} "no arc /$want/ in {$labels}"
+            assert_all_pass $res
+        }} $cell $corner $want]
+    }
+}
+
+test "bench: a garbled netlist (a device's model name changed) is could-not-run" {
+    set d [scratch garbled]
+    set text [folis::readfile [file join $::T(root) tests cases cells folis__nand3_1.sch.spice]]
+    assert_eq [regsub -all {sky130_fd_pr__nfet_01v8_lvt } $text {sky130_fd_pr__nfet_nokit } text] 3 "model names changed"
+    set f [folis::writefile [file join $d folis__nand3_1.spice] $text]
+    assert_error {ngspice reported errors|measure .* missing|did not finish} {
+        bench::fo4_cell $f folis__nand3_1 tt_025C_0v45 -load [extracted inv_1] -function {Y {!(A&B&C)}} -outdir $d
+    } {FOLIS CANNOTRUN}
 }
 
 test "bench: its time step (1/200 of the estimated transition) agrees with 1/800 on nand3_1's C->Y within 1 %" {

@@ -7,10 +7,15 @@
 #
 #   bench::cell::plan M CELL      the cell's pins, functions and arcs
 #   bench::cell::simulate NETLIST CORNER M PLAN OUTDIR ?-load F? ?-inv NAME?
-#                 ?-stepdiv N? ?-fo4 0|1? ?-tables 0|1? ?-name N? ?-points {ARCKEY ..}?
-#                                 runs the session; returns the raw measures
-#   bench::cell::figures RAW      the bench's figures (cell_checks.tcl)
+#                 ?-stepdiv N? ?-fo4 0|1? ?-tables 0|1? ?-name N? ?-arcs {KEY ..}?
+#                                 runs the session (cell_sim.tcl); returns the
+#                                 raw measures. -load: the netlist of the
+#                                 inverter NAME (default folis__inv_1) that
+#                                 sizes the windows and drives and loads the
+#                                 FO4 copies; -arcs: only these arcs
+#   bench::cell::figures RAW      the bench's figures (cell_figures.tcl)
 #   bench::cell::checks M CELL CORNER B   every comparison (cell_checks.tcl)
+#   bench::fo4_cell ...           FO4 figures of any cell (fo4.tcl)
 #
 # An arc: related PIN pin OUT when W lsense S (the Liberty's) label L
 #   timing GROUP power GROUP side {PIN 0|1 ..} esense S (the function's)

@@ -20,8 +20,15 @@
 # takes the old vector's leakage out up to the input's 50 % point instead:
 # on nand3_1, whose leakage is 28 times greater with every input high,
 # that method put fall_power at the greatest point 6e-6 pJ from the
-# Liberty's, past its limit, by the method alone.) The sense is the
-# simulation's: the output's swing on each input edge.
+# Liberty's, past its limit, by the method alone.) Each run ends once the
+# output is within 0.05 % of its rail after the ramp; a stack's inner nodes
+# can still be settling then: on the schematic nor3_1 at ss, runs of 400
+# times the estimated transition instead moved fall_power of A->Y by +6e-5 pJ
+# and of B->Y by +3e-5 pJ (10 % and 6 % of their rise_power; C->Y by less
+# than 1e-7), the Liberty's values lying between the two. The Liberty's
+# header does not state its half period, so that part of fall_power is not
+# fixed by the file. The sense is the simulation's: the output's swing on
+# each input edge.
 
 # The value of KEY in RAW, or an error naming it (caught per point).
 proc bench::cell::m {raw key} {

@@ -2,7 +2,8 @@
 # the drawn nand3_1 and nor3_1 are on main: the characteriser
 # (folis::spice::prepare + run_jobs, -full 1) on the extracted C netlist of
 # cells/inv_1 and on the schematic netlists tests/cases/cells/folis__nand3_1
-# and folis__nor3_1 (devices only, no parasitics), written by
+# and folis__nor3_1 (devices only, no parasitics), and the test-only
+# folis__a21oi_t and folis__xor2_t (arcs written with `when`), written by
 # folis::liberty::write. The bench (bench.tcl, liberty.tcl, cell*.tcl,
 # *.sp.in) stays separate from both.
 #
@@ -105,7 +106,9 @@ set inv [folis::cellname inv_1]
 set ext [dict get [folis::extract::run $inv [file join $root cells inv_1] [file join $outdir ext]] c]
 set cells [list $inv $ext {} \
     [folis::cellname nand3_1] [file join $root tests cases cells folis__nand3_1.sch.spice] {Y {!(A&B&C)}} \
-    [folis::cellname nor3_1] [file join $root tests cases cells folis__nor3_1.sch.spice] {Y {!(A|B|C)}}]
+    [folis::cellname nor3_1] [file join $root tests cases cells folis__nor3_1.sch.spice] {Y {!(A|B|C)}} \
+    folis__a21oi_t [file join $root tests cases cells folis__a21oi_t.sch.spice] {Y {!((A&B)|C)}} \
+    folis__xor2_t [file join $root tests cases cells folis__xor2_t.sch.spice] {Y {A^B}}]
 set area 5.0048
 set failed 0
 foreach corner $corners {
