@@ -95,6 +95,88 @@ test "when: a sound when gives its side vector; a wrong one, one naming the rela
 }
 
 # ---------------------------------------------------------------------------
+# 1b. The comparisons on a hand-written NAND2 (tests/cases/bench/
+# fixture_nand2_tt.lib) against stand-in bench figures made from the
+# fixture's own formulas: every check passes; each edit fails the checks of
+# the arc or pin it names and nothing else.
+
+set ::N2 [file join $::T(root) tests cases bench fixture_nand2_tt.lib]
+set ::N2F {
+    A {cell_rise {20 0.5 8000 2} cell_fall {30 0.6 10000 0} rise_transition {30 0.1 20000 0}
+       fall_transition {40 0.12 25000 0} rise_power {3e-4 1e-8 1e-3 0} fall_power {5e-5 2e-8 5e-4 0} cap 0.0017}
+    B {cell_rise {24 0.5 8500 2} cell_fall {45 0.7 14000 0} rise_transition {32 0.1 21000 0}
+       fall_transition {50 0.13 30000 0} rise_power {3.5e-4 1e-8 1.2e-3 0} fall_power {6e-5 2e-8 6e-4 0} cap 0.0018}
+}
+proc n2fx {rel kind s l} {
+    lassign [dict get $::N2F $rel $kind] a b c d
+    return [expr {$a + $b*$s + $c*$l + $d*$s*$l}]
+}
+# Stand-in figures at the bench's points of the unedited fixture.
+proc n2_figures {} {
+    set m [bench::lib::read $::N2]
+    set b [dict create vdd 0.45 states {00 {A 0 B 0} 01 {A 0 B 1} 10 {A 1 B 0} 11 {A 1 B 1}} \
+        leakage {00 0.0001 01 0.0002 10 0.0003 11 0.004} levels {00 {Y 0.45} 01 {Y 0.45} 10 {Y 0.45} 11 {Y 0.0}} arcs {}]
+    dict for {key a} [bench::cell::measured [bench::cell::plan $m folis__nand2_1]] {
+        set rel [dict get $a related]
+        set r [dict create related $rel pin Y side [dict get $a side] label [dict get $a label] sense negative_unate points {}]
+        foreach p [dict get $a points] {
+            set s [dict get $p slew]; set l [dict get $p load]
+            set f [dict create slew $s load $l cap_rise [dict get $::N2F $rel cap] cap_fall [dict get $::N2F $rel cap]]
+            foreach kind {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} { dict set f $kind [n2fx $rel $kind $s $l] }
+            dict set r points [dict get $p k] $f
+        }
+        dict set b arcs $key $r
+    }
+    return $b
+}
+# The checks of the fixture edited by EDIT (a script on TEXT, the file's text).
+proc n2_checks {edit {b {}}} {
+    if {$b eq ""} { set b [n2_figures] }
+    set text [folis::readfile $::N2]
+    set text [apply [list {text} $edit] $text]
+    set f [folis::writefile [file join [scratch n2edit] fixture_nand2_tt.lib] $text]
+    return [bench::cell::checks [bench::lib::read $f] folis__nand2_1 tt_025C_0v45 $b]
+}
+
+test "fixture nand2: every check passes against the fixture's own formulas" {
+    set res [n2_checks {return $text}]
+    assert_all_pass $res
+    assert {[llength $res] >= 60} "only [llength $res] checks"
+}
+
+foreach {what edit pattern} {
+    "B's cell_rise x 2"              {bench::plant::arc_edit $text folis__nand2_1 x2 B cell_rise}         {^B->Y cell_rise@}
+    "A's fall_power x 2"             {bench::plant::arc_edit $text folis__nand2_1 x2 A fall_power}        {^A->Y fall_power@}
+    "A's and B's cell_fall exchanged" {bench::plant::arc_edit $text folis__nand2_1 swap A B cell_fall}    {^(A|B)->Y cell_fall@}
+    "a wrong when on A"              {bench::plant::arc_edit $text folis__nand2_1 when A !B}              {^A->Y when !B (side inputs|tables)$}
+    "Y's max_transition the least"   {bench::plant::arc_edit $text folis__nand2_1 least Y max_transition} {^(max_transition Y|.->Y max_transition holds at the greatest load)$}
+    "Y's max_capacitance the least"  {bench::plant::arc_edit $text folis__nand2_1 least Y max_capacitance} {^max_capacitance Y$}
+    "B's max_transition the least"   {bench::plant::arc_edit $text folis__nand2_1 least B max_transition} {^max_transition B$}
+    "default_max_transition the least" {bench::plant::edit $text folis__nand2_1 default_maxtrans_min}     {^default_max_transition$}
+    "B's rise_capacitance x 2"       {string map {{rise_capacitance : 0.0018;} {rise_capacitance : 0.0036;}} $text} {^rise_capacitance B$}
+    "B's capacitance left out"       {bench::plant::pin_attr $text folis__nand2_1 B capacitance {v} {}}   {^capacitance B$}
+    "B's timing_sense positive"      {regsub {(related_pin : "B";\s*timing_sense : )negative_unate} $text {\1positive_unate}} {^B->Y timing_sense$}
+    "the function NOR2"              {string map {{"!(A&B)"} {"!(A|B)"}} $text}                           {^(function Y|(A|B)->Y measured)$}
+    "a leakage when of two vectors"  {string map {{when : "A&!B";} {when : "A";}} $text}                  {^leakage (when 'A'|states)$}
+    "two leakage values exchanged"   {string map {{value : 0.0002;} {value : 0.004;} {value : 0.004;} {value : 0.0002;}} $text} {^leakage A=(0,B=1|1,B=1)$}
+    "cell_leakage_power x 2"         {string map {{cell_leakage_power : 0.00115;} {cell_leakage_power : 0.0023;}} $text} {^cell_leakage_power}
+} {
+    test "fixture nand2: $what fails that check only" [list apply {{edit pattern} {
+        assert_only_fails [n2_checks $edit] $pattern
+    }} $edit $pattern]
+}
+
+test "fixture nand2: B->Y cell_fall 10.1 % off fails, 9.9 % passes, on each side, A->Y untouched" {
+    foreach {d want} {0.101 fail -0.101 fail 0.099 pass -0.099 pass} {
+        set b [n2_figures]
+        set key "B->Y A=1"
+        dict set b arcs $key points 2 cell_fall [expr {[dict get $b arcs $key points 2 cell_fall] / (1 + $d)}]
+        set res [n2_checks {return $text} $b]
+        if {$want eq "pass"} { assert_all_pass $res } else { assert_only_fails $res {^B->Y cell_fall@2 } }
+    }
+}
+
+# ---------------------------------------------------------------------------
 # 2. The real Liberty against the bench
 
 proc libdir {} {

@@ -19,6 +19,10 @@
 #   bench::checks M CELL CORNER B
 #                                every comparison, as a list of results
 #                                {check NAME status pass|fail detail TEXT}
+#   bench::grid_points T WHAT    the measuring points of one table
+#   bench::header_checks M CORNER, bench::default_max_check M
+#                                the library-level checks (also used by the
+#                                bench of any cell, tests/bench/cell.tcl)
 #
 # Tolerances (relative to the bench's value; why these numbers):
 #   timing 10 %: a factor of 2 is 50 % or 100 % off. At tt the inverter's

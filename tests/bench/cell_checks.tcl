@@ -53,7 +53,9 @@ proc bench::cell::arc_checks {m arc b pd} {
     }
     set res [list [bench::verdict "$l side inputs" 1 [bench::bf::vector_text [dict get $arc side]]]]
     set key [dict get $arc key]
-    if {![dict exists $b arcs $key]} { error "bench figures hold no arc $key" {} {FOLIS CANNOTRUN} }
+    if {![dict exists $b arcs $key]} {
+        return [lappend res [bench::verdict "$l measured" 0 "the bench measured no arc $key (its side vector comes from the Liberty's function or when)"]]
+    }
     set ba [dict get $b arcs $key]
     set ls [dict get $arc lsense]
     lappend res [bench::verdict "$l timing_sense" [expr {$ls eq [dict get $ba sense] && $ls ne "none"}] \
