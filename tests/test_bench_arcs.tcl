@@ -366,6 +366,17 @@ test "fo4_cell: inv_1 agrees with the inv_1 bench's FO4 circuit within 1 %" {
                           transition_fall fall_transition 1e9 energy_rise supply_rise 1e12} {
         assert_near [dict get $a $k] [expr {[dict get $old $ok] * $scale}] 0.01 $k
     }
+    # The same inverter as a load netlist of its own (as the kit comparison
+    # gives the kit's inv_1 for a kit cell): it goes in renamed, and the
+    # figures do not change.
+    set copy [file join [scratch loadcopy] inv_1_load.spice]
+    file copy -force $e $copy
+    set f2 [bench::fo4_cell $e folis__inv_1 tt_025C_0v45 -load $copy -outdir [folis::mkrundir bench fo4cell_inv_load]]
+    set a2 [lindex [dict get $f2 arcs] 0]
+    assert_match {XF1A \S+ \S+ \S+ \S+ \S+ \S+ folis__inv_1_benchload} [folis::readfile "[file rootname [dict get $f2 log]].sp"] "renamed load in the deck"
+    foreach k {delay_rise delay_fall transition_rise transition_fall energy} {
+        assert_near [dict get $a2 $k] [dict get $a $k] 1e-3 "$k with the load copy"
+    }
 }
 
 # The characteriser's FO4 figures (-full fo4) of a cell against

@@ -121,7 +121,7 @@ proc bench::cell::load_include {netlist load inv cell outdir} {
     if {$inv ne $cell} { return [list ".include \"$load\"" $inv] }
     set new ${inv}_benchload
     set text [folis::readfile $load]
-    set n [regsub -all -line -nocase "^(\\.subckt\\s+|\\.ends\\s+)$inv(\\s|\$)" $text "\\1$new\\2" text]
+    set n [regsub -all -line -nocase "^(\\.subckt\\s+|\\.ends\\s+)${inv}(\\s|\$)" $text "\\1$new\\2" text]
     if {$n == 0} { error "$load: no .subckt $inv line" {} {FOLIS CANNOTRUN} }
     set f [folis::writefile [file join $outdir $new.spice] $text]
     return [list ".include \"$f\"" $new]
