@@ -12,8 +12,8 @@
 #      there, else the schematic in tests/cases/cells/; the extracted inv_1
 #      as the window-sizing inverter). A missing Liberty or cell is
 #      could-not-run. Also inv_1 through the generic bench, and the test-only
-#      a21oi_t and xor2_t (arcs written with `when`) when the Liberty
-#      holds them (tests/bench/schematic_lib.tcl writes one that does).
+#      a21oi_t and xor2_t (arcs written with `when`), characterised by the
+#      test at tt into its run folder.
 #   3. Planted cases as structural edits of a copy of the real Liberty, each
 #      failing its check on the arc or pin it names while the others pass.
 #   4. bench::fo4_cell: on inv_1 against the inv_1 bench's FO4 circuit, and
@@ -202,12 +202,14 @@ proc cellnet {cell} {
 }
 
 # The bench's figures of CELL at CORNER on the real Liberty's arcs and
-# points: one session, kept for every test below (an error is kept too).
-proc real {cell corner} {
+# points (or on LIB's): one session, kept for every test below (an error is
+# kept too).
+proc real {cell corner {lib {}}} {
     set k $cell,$corner
+    if {$lib eq ""} { set lib [libfile $corner] }
     if {![info exists ::REAL($k)]} {
         set c [catch {
-            set m [bench::lib::read [libfile $corner]]
+            set m [bench::lib::read $lib]
             set plan [bench::cell::plan $m $cell]
             set raw [bench::cell::simulate [cellnet $cell] $corner $m $plan [folis::mkrundir bench $cell $corner] -load [extracted inv_1]]
             list $m [bench::cell::figures $raw]
@@ -247,18 +249,40 @@ foreach corner $::CORNERS {
 
 # Arcs written with `when`: the test-only a21oi_t (C let through by three
 # side vectors, the worst kept with its when) and xor2_t (each input's arc
-# once per state of the other, each with its own sense).
-foreach {cell want} {folis__a21oi_t {^C->Y when } folis__xor2_t {^A->Y when !?B$}} {
-    foreach corner $::CORNERS {
-        test "real $corner: $cell (arcs written with when) against the bench" [list apply {{cell corner want} {
-            lassign [real $cell $corner] m b
-            set res [bench::cell::checks $m $cell $corner $b]
-            folis::writefile [folis::rundir bench $cell $corner checks.txt] [bench::report $res]
-            set labels [lmap a [dict get [bench::cell::plan $m $cell] arcs] {dict get $a label}]
-            assert {[lsearch -regexp $labels $want] >= 0} "no arc /$want/ in {$labels}"
-            assert_all_pass $res
-        }} $cell $corner $want]
+# once per state of the other, each with its own sense), characterised here
+# from their schematics (tests/cases/cells/) at tt by the characteriser with
+# the extracted inv_1 and written by folis::liberty::write into this run's
+# folder (three sessions, two at once), then run through the bench.
+proc when_lib {} {
+    if {![info exists ::WHENLIB]} {
+        set d [folis::mkrundir bench whenlib]
+        set jobs {}
+        # (inv_1 too: the writer reads the library's FO1 load from it.)
+        foreach {cell fn} {folis__a21oi_t {Y {!((A&B)|C)}} folis__xor2_t {Y {A^B}} folis__inv_1 {}} {
+            set o [list -full 1 -load [extracted inv_1]]
+            if {$fn ne ""} { lappend o -function $fn }
+            lappend jobs [folis::spice::prepare $cell [cellnet $cell] tt_025C_0v45 [file join $d $cell] {*}$o]
+        }
+        set ms {}
+        foreach j $jobs r [folis::spice::run_jobs $jobs 2] {
+            if {[lindex $r 0] ne "ok"} { error "characterise [dict get $j log]: [lindex $r end]" {} {FOLIS CANNOTRUN} }
+            lappend ms [lindex $r 1]
+        }
+        set ::WHENLIB [folis::liberty::write [file join $d folis__tt_025C_0v45.lib] tt_025C_0v45 $ms \
+            -area {folis__a21oi_t 5.0048 folis__xor2_t 10.0096}]
     }
+    return $::WHENLIB
+}
+
+foreach {cell want} {folis__a21oi_t {^C->Y when } folis__xor2_t {^A->Y when !?B$}} {
+    test "real tt_025C_0v45: $cell (arcs written with when, characterised here) against the bench" [list apply {{cell want} {
+        lassign [real $cell tt_025C_0v45 [when_lib]] m b
+        set res [bench::cell::checks $m $cell tt_025C_0v45 $b]
+        folis::writefile [folis::rundir bench $cell tt_025C_0v45 checks.txt] [bench::report $res]
+        set labels [lmap a [dict get [bench::cell::plan $m $cell] arcs] {dict get $a label}]
+        assert {[lsearch -regexp $labels $want] >= 0} "no arc /$want/ in {$labels}"
+        assert_all_pass $res
+    }} $cell $want]
 }
 
 test "bench: a garbled netlist (a device's model name changed) is could-not-run" {

@@ -30,6 +30,14 @@
 # fixed by the file. The sense is the simulation's: the output's swing on
 # each input edge.
 
+# Each run starts from the DC operating point of the old input vector (every
+# inner node settled). The characteriser's second half period follows its
+# first after a fixed time instead: on the drawn nor3_1 at ss, A->Y's
+# rise_transition at slew 2823 ns and load 2.85 fF read 603 ns from the DC
+# start and 657 ns in the Liberty; a preceding input pulse of 16 us before
+# the measured edge gave 646 ns, one of 160 us 604 ns (the pfet stack's
+# inner nodes still settling after 16 us).
+
 # The value of KEY in RAW, or an error naming it (caught per point).
 proc bench::cell::m {raw key} {
     if {![dict exists $raw $key]} { error "measure $key missing" }
