@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 
 CELLS := inv_1 fill_1
 
-.PHONY: all help setup build block test unmet views spec benchmark lab1-sweep inw-sweep clean
+.PHONY: all help setup build block test unmet views spec benchmark lab1-sweep inw-sweep kit-report clean
 
 all: build block
 
@@ -23,6 +23,7 @@ help:
 	@echo 'make views      build, then copy the published small views into views/, reports/, labs/'
 	@echo 'make lab1-sweep Lab 1 P/N sweep of inv_1 into reports/lab1_pn_sweep.md'
 	@echo 'make inw-sweep  Lab 1 inverse-narrow-width sweep (§9) into reports/inw_sweep.md and .csv, then the cost estimate reports/inw_cost.md (about 5 min)'
+	@echo 'make kit-report each cell beside its sky130_fd_sc_hd twin (extracted, same FO4 bench, tt and ss) into reports/kit_comparison.md'
 	@echo 'make benchmark  wall times of build inv_1, grade lab1 (one, and 8 folders -j 4) and the block (not a test)'
 	@echo 'make spec       copy the specification values (../shared/spec/values.tcl) into spec/'
 	@echo 'make setup      install what is missing (.ci/setup.sh)'
@@ -64,6 +65,9 @@ lab1-sweep: setup
 inw-sweep: setup
 	$(TCLSH) labs/lab1/inw_sweep.tcl
 	$(TCLSH) labs/lab1/inw_cost.tcl
+
+kit-report: setup
+	$(TCLSH) folis.tcl kit
 
 clean:
 	rm -rf run

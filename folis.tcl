@@ -9,6 +9,8 @@
 #                                          grade submissions; gradebook in the run folder
 #   tclsh folis.tcl block                  the tiny block, through every check
 #   tclsh folis.tcl unmet                  the unmet list
+#   tclsh folis.tcl kit [-corner C] [CELL ...]
+#                                          Folis beside the kit: reports/kit_comparison.md
 #   tclsh folis.tcl views                  the last build's small views into views/
 #
 # Exit status: 0 done, 1 usage error or a failed gate, 2 could not run.
@@ -27,6 +29,9 @@ proc usage_text {} {
                                 (with several DIRs: LOGDIR/NAME, NAME each DIR's last name)
   block                         the tiny block: synthesis, place and route, DRC, LVS, STA
   unmet                         print the unmet list
+  kit [-corner C] [CELL ...]    each cell beside its sky130_fd_sc_hd twin, extracted against extracted, by
+                                the same FO4 bench at the library corners (or corner C): written to
+                                reports/kit_comparison.md (default: every built cell with outputs and a kit_twin)
   views                         copy the last build's published views into views/ (to commit)
   help                          this text (also -h, --help)
 Run folder: $FOLIS_RUN, or run/ here. $FOLIS_RUN must lie outside the repository,
@@ -46,7 +51,7 @@ if {$cmd in {help -h --help}} {
     puts [usage_text]
     exit 0
 }
-if {$cmd ni {build sim grade block unmet views}} { usage "unknown command '$cmd'" }
+if {$cmd ni {build sim grade block unmet views kit}} { usage "unknown command '$cmd'" }
 
 # The kit's default, the same as the Makefile's.
 foreach {v d} {PDK_ROOT /opt/pdk PDK sky130A} {
@@ -59,7 +64,7 @@ if {[catch {package require folis} err]} {
 }
 
 # Long commands end their tool processes when interrupted (SIGINT, SIGTERM).
-if {$cmd in {build sim grade block}} {
+if {$cmd in {build sim grade block kit}} {
     set why [folis::trap_interrupts]
     if {$why ne ""} {
         puts stderr "folis: could not run: $why; without it an interrupt would leave ngspice, Magic or Netgen running"
@@ -75,6 +80,7 @@ set code [catch {
         block { folis::block::main {*}$args }
         unmet { folis::unmet::main {*}$args }
         views { folis::build::views {*}$args }
+        kit   { folis::kit::main {*}$args }
     }
 } res opt]
 if {$code == 1} {

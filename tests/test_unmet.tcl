@@ -8,11 +8,11 @@ source [file join [file dirname [info script]] lib.tcl]
 
 set ::U(cases) [file join $::T(root) tests cases unmet]
 
-# A copy of the tree's cells, views, block, labs and test files.
+# A copy of the tree's cells, views, block, labs, reports and test files.
 proc fake_root {tag} {
     set d [file join [scratch $tag] tree]
     file mkdir [file join $d tests]
-    foreach x {cells views block labs} { file copy [file join $::T(root) $x] [file join $d $x] }
+    foreach x {cells views block labs reports} { file copy [file join $::T(root) $x] [file join $d $x] }
     foreach f [glob -directory [file join $::T(root) tests] test_*.tcl] { file copy $f [file join $d tests] }
     return $d
 }
@@ -132,9 +132,75 @@ test unmet_phase2_rows_4_libraries_4_blocks_sweeps_and_mc {
         assert_eq [expr {"lib_$c" in $k}] [expr {!$phys}] "row lib_$c"
     }
     foreach x {liberty_tt_025C_0v45 liberty_ss_025C_0v45 lab_lab1 lab_lab5 fault_1 fault_2 fault_3 fault_4 fault_5
-               inw_sweep kit_comparison lab1_pn_sweep checker8 block_repair} {
+               inw_sweep lab1_pn_sweep checker8 block_repair} {
         assert {$x in $k} "row $x"
     }
+}
+
+# ---- the kit comparison: one row per cell ----------------------------------
+
+# The report's sections of CELL at every library corner, as the writer heads them.
+proc kit_sections {cell} {
+    set t ""
+    foreach c [folis::corners liberty] { append t "\n## $cell at $c (made up for test_unmet)\n" }
+    return $t
+}
+test unmet_kit_rows_one_per_cell_with_outputs_no_single_row {
+    set k [keys_of $::T(root)]
+    assert {"kit_comparison" ni $k} "the single kit_comparison row is gone"
+    foreach c [folis::spec_cells] {
+        assert_eq [expr {"kit_$c" in $k}] [expr {$c ne "fill_1"}] "row kit_$c"
+    }
+    set root [fake_root kitrows]
+    write_results $root [all_pass $root]
+    foreach c [folis::spec_cells] {
+        if {$c eq "fill_1" || [file isdirectory [file join $root cells $c]]} continue
+        assert_stays $root kit_$c "^not built: $c does not exist yet(; no test proves it yet)?\$"
+    }
+}
+test unmet_kit_inv_1_clears_on_its_tests_and_both_sections {
+    set root [fake_root kitinv]
+    set f [file join $root reports kit_comparison.md]
+    write_results $root [all_pass $root]
+    folis::writefile $f [kit_sections inv_1]
+    assert_clears $root kit_inv_1
+    # A section missing (each corner), the report missing: the row stays.
+    foreach c [folis::corners liberty] {
+        folis::writefile $f [string map [list "## inv_1 at $c " "## inv_x at $c "] [kit_sections inv_1]]
+        assert_stays $root kit_inv_1 "^reports/kit_comparison.md holds no section '## inv_1 at $c'\$"
+    }
+    file delete $f
+    assert_stays $root kit_inv_1 {^reports/kit_comparison.md missing}
+    # Each proving test failed or not run (first and last): the row stays.
+    folis::writefile $f [kit_sections inv_1]
+    set keys [tests_of $root kit_inv_1]
+    assert {[llength $keys] >= 4} "kit_inv_1's proving tests: $keys"
+    foreach k [list [lindex $keys 0] [lindex $keys end]] {
+        set q [regsub -all {[][().*+?]} $k {\\&}]
+        write_results $root [lmap l [all_pass $root] {expr {$l eq "PASS $k" ? "FAIL $k: planted" : $l}}]
+        assert_stays $root kit_inv_1 "^failed in the last test run: $q: planted\$"
+        write_results $root [lsearch -all -inline -not -exact [all_pass $root] "PASS $k"]
+        assert_stays $root kit_inv_1 "^not run in the last test run: $q\$"
+    }
+}
+test unmet_kit_nand3_1_waits_until_built_then_needs_its_comparison {
+    set root [fake_root kitnand]
+    set f [file join $root reports kit_comparison.md]
+    folis::writefile $f "[kit_sections inv_1][kit_sections nand3_1]"
+    write_results $root [all_pass $root]
+    if {![file isdirectory [file join $root cells nand3_1]]} {
+        assert_stays $root kit_nand3_1 {^not built: nand3_1 does not exist yet$}
+        # Built (a description with an output is enough for the row).
+        folis::writefile [file join $root cells nand3_1 cell.tcl] "cell nand3_1\nfunction {Y {!(A&B&C)}}\ninputs {A B C}\noutputs {Y}\npower {VPWR VGND}\nbody {VPB VNB}\nkit_twin sky130_fd_sc_hd__nand3_1\n"
+    }
+    assert_clears $root kit_nand3_1
+    set k {test_kit/real nand3_1 tt_025C_0v45: the comparison against reports/kit_comparison.md within 1 %}
+    assert {$k in [tests_of $root kit_nand3_1]} "the real comparison proves kit_nand3_1"
+    write_results $root [lmap l [all_pass $root] {expr {$l eq "PASS $k" ? "FAIL $k: planted" : $l}}]
+    assert_stays $root kit_nand3_1 {^failed in the last test run: test_kit/real nand3_1}
+    write_results $root [all_pass $root]
+    folis::writefile $f [kit_sections inv_1]
+    assert_stays $root kit_nand3_1 {holds no section '## nand3_1 at tt_025C_0v45'}
 }
 
 # ---- the three findings: a file is no proof -----------------------------

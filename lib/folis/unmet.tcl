@@ -4,7 +4,8 @@
 #
 # The rows: every cell of §1 (its cell row and its LEF, Liberty and Verilog
 # view rows), the Liberty of each library corner, every lab's grader, the
-# fixed rows of unmet_rows.tcl (the §9 sweep, the kit comparison, the Lab 1
+# kit comparison's rows (one per cell), the fixed rows of unmet_rows.tcl
+# (the §9 sweep, the Lab 1
 # P/N sweep, faults 1 to 5, the block, its repair steps, phase 2), one phase-2
 # row per library and corner and one for the block at each, and every known
 # miss of the tests.
@@ -61,6 +62,7 @@ proc folis::unmet::table {{root ""}} {
         set wait [expr {[file exists [file join $root labs $lab lab.tcl]] ? "" : "not built"}]
         lappend out [row lab_$lab §7 "$lab grader for [join $cells {, }]" $wait]
     }
+    lappend out {*}[kit_rows $root]
     foreach {key sec what wait} $fixed {
         lappend out [row $key $sec $what $wait]
     }
@@ -92,6 +94,26 @@ proc folis::unmet::table {{root ""}} {
             error "lib/folis/unmet_rows.tcl: the proofs name a row '$k' that the unmet list does not have; correct its key" {} {FOLIS CANNOTRUN}
         }
         lset out $i [dict replace [lindex $out $i] tests $tests]
+    }
+    return $out
+}
+
+# The kit comparison (§6 Reporting), one row per cell of the specification
+# with outputs (a fill cell has no figure to compare): kit_CELL. A cell not
+# built waits (and that is its one reason); a built one needs its section at every library corner in
+# reports/kit_comparison.md and its proving tests (unmet_rows.tcl).
+proc folis::unmet::kit_rows {root} {
+    set out {}
+    foreach c [folis::spec_cells] {
+        if {[physical_only $root $c]} continue
+        set n [folis::cellname $c]
+        set built [file isdirectory [file join $root cells $c]]
+        set h {}
+        foreach corner [expr {$built ? [folis::corners liberty] : {}}] {
+            lappend h [list reports/kit_comparison.md "(?n)^## $c at $corner " "section '## $c at $corner'"]
+        }
+        lappend out [row kit_$c §6 "$n beside its sky130_fd_sc_hd twin, extracted against extracted (kit comparison)" \
+            [expr {$built ? "" : "not built: $c does not exist yet"}] $h]
     }
     return $out
 }

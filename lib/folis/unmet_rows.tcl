@@ -17,8 +17,6 @@ namespace eval folis::unmet {
     variable fixed {
         inw_sweep {§9} {inverse-narrow-width sweep (nfet_01v8, nfet_01v8_lvt, pfet_01v8; |VDS| 0.45 and 0.05 V, tt)}
             {}
-        kit_comparison {§6} {each figure beside the nearest sky130_fd_sc_hd cell, extracted against extracted}
-            {not built: the kit's inv_1 is not yet extracted and measured by the same bench}
         lab1_pn_sweep {§7} {Lab 1 P/N sweep of inv_1 (1/1 to 6/1) with PDP at FO4, 100 kHz, tt and ss}
             {}
         fault_1 {§8.1} {fault 1: a contact on xnor2_1's internal transmission-gate node removed, caught by LVS}
@@ -57,7 +55,10 @@ namespace eval folis::unmet {
         none    {DRC extract LVS LEF GDS publish}
     }
 
-    # The test cases that prove a row: {key} {test keys}. A row of the
+    # The test cases that prove a row: {key} {test keys}. A kit_CELL row
+    # (unmet.tcl) is proved by its cell's real comparison at tt against the
+    # committed report and the report writer's tests (inv_1: also the kit's
+    # extraction in place and the separate bench). A row of the
     # specification with no entry here has no test that proves it yet and
     # stays (a cell row may still clear by its build's results). Generated rows
     # are cell_CELL, lef_CELL, lib_CELL, verilog_CELL,
@@ -141,6 +142,23 @@ namespace eval folis::unmet {
         }
         inw_sweep {
             test_inw/*
+        }
+        kit_inv_1 {
+            {test_kit/writer: ratios, worst and mean of made-up measures}
+            {test_kit/writer: worst and mean are the same with the arcs in reverse order}
+            {test_kit/extraction: the kit's inv_1 in place, nothing written under PDK_ROOT}
+            {test_kit/real inv_1 tt_025C_0v45: the comparison against reports/kit_comparison.md within 1 %}
+            {test_kit/bench tt_025C_0v45: the kit inv_1's FO4 delays in the report against tests/bench}
+        }
+        kit_nand3_1 {
+            {test_kit/writer: ratios, worst and mean of made-up measures}
+            {test_kit/writer: worst and mean are the same with the arcs in reverse order}
+            {test_kit/real nand3_1 tt_025C_0v45: the comparison against reports/kit_comparison.md within 1 %}
+        }
+        kit_nor3_1 {
+            {test_kit/writer: ratios, worst and mean of made-up measures}
+            {test_kit/writer: worst and mean are the same with the arcs in reverse order}
+            {test_kit/real nor3_1 tt_025C_0v45: the comparison against reports/kit_comparison.md within 1 %}
         }
         lab1_pn_sweep {
             test_pn_sweep/*
