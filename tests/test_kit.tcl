@@ -128,14 +128,12 @@ test "writer: fo4's own worst or mean that is not its arcs' is refused" {
     assert_match {delay 200 ns is not the mean over its arcs} [must_fail { folis::kit::figures $bad } {FOLIS CANNOTRUN}]
 }
 
-test "writer: one-arc measures without fo4 arcs give that arc" {
-    set m [dict create cell folis__inv_1 corner tt_025C_0v45 arcs {{related A pin Y sense negative_unate}} \
-        fo4 {delay_rise 150 delay_fall 170 delay 160 transition_rise 190 transition_fall 270 energy 0.0007 ecycle 0.0015 leakage 0.0016 pdp 2.4e-05}]
-    set f [folis::kit::figures $m]
-    assert_eq [dict get $f worst] {label A->Y edge fall delay 170} worst
-    assert_near [dict get $f pdp] [expr {0.0015 / 1e-5 * 160e-9}] 1e-9 pdp
-    dict set m arcs {{related A pin Y} {related B pin Y}}
-    assert_match {fo4 has no arcs list and the cell has 2 arcs} [must_fail { folis::kit::figures $m } {FOLIS CANNOTRUN}]
+test "writer: measures without fo4 arcs, worst or mean delay are refused" {
+    set m [dict get [made_row] folis measures]
+    foreach k {arcs worst delay} {
+        set bad [dict replace $m fo4 [dict remove [dict get $m fo4] $k]]
+        must_fail { folis::kit::figures $bad } {FOLIS CANNOTRUN}
+    }
 }
 
 test "writer: a kit cell without one of Folis's arcs is could-not-run" {

@@ -15,8 +15,8 @@
 # sessions go through one run_jobs call, 2 at a time.
 # Areas: the FIXED_BBOX of each library's .mag (folis::liberty::mag_area).
 # The report's figures are computed here from the per-arc FO4 figures of
-# the measures dict (worst edge, means over the arcs, PDP); where the
-# measures carry their own worst and mean delay, the two must agree.
+# the measures dict (worst edge, means over the arcs, PDP); the measures'
+# own worst edge and mean delay must agree with them.
 
 namespace eval folis::kit {
     variable lib sky130_fd_sc_hd
@@ -234,48 +234,35 @@ proc folis::kit::figures {m} {
     return $f
 }
 
-# The FO4 arcs of M: fo4's arcs list (the multi-arc measures), or for a
-# measures dict of one arc without it, that arc from fo4's own figures.
+# The FO4 arcs of M (fo4's arcs list, the measures contract's), each with
+# its label.
 proc folis::kit::fo4_arcs {m what} {
     set fo [dict get $m fo4]
-    if {[dict exists $fo arcs]} {
-        set arcs [dict get $fo arcs]
-    } else {
-        set ma [expr {[dict exists $m arcs] ? [dict get $m arcs] : {}}]
-        if {[llength $ma] != 1} {
-            error "$what: fo4 has no arcs list and the cell has [llength $ma] arcs: run the sessions again with the characteriser that writes fo4 arcs" \
-                {} {FOLIS CANNOTRUN}
-        }
-        set a [lindex $ma 0]
-        set arc [dict create label "[dict get $a related]->[dict get $a pin]"]
-        foreach k {delay_rise delay_fall transition_rise transition_fall energy ecycle} {
-            if {[dict exists $fo $k]} { dict set arc $k [dict get $fo $k] }
-        }
-        set arcs [list $arc]
+    if {![dict exists $fo arcs] || [llength [dict get $fo arcs]] == 0} {
+        error "$what: fo4 holds no arcs list: run the sessions again with the characteriser that writes one (folis::spice, -full fo4)" \
+            {} {FOLIS CANNOTRUN}
     }
-    if {[llength $arcs] == 0} { error "$what: fo4 holds no arc" {} {FOLIS CANNOTRUN} }
     set out {}
-    foreach a $arcs {
-        if {![dict exists $a label]} {
-            dict set a label "[dict get $a related]->[dict get $a pin]"
-        }
+    foreach a [dict get $fo arcs] {
+        if {![dict exists $a label]} { error "$what: an FO4 arc without a label: $a" {} {FOLIS CANNOTRUN} }
         lappend out $a
     }
     return $out
 }
 
-# Where fo4 carries its own worst edge and mean delay, they must be the
-# ones computed here (within 1e-4).
+# fo4's own worst edge and mean delay must be the ones computed here
+# (within 1e-4): a characteriser that kept the least edge, say, is refused.
 proc folis::kit::agree {f fo what} {
-    if {[dict exists $fo worst]} {
-        set w [dict get $fo worst]
-        set mine [dict get $f worst]
-        if {[dict get $w label] ne [dict get $mine label] || [dict get $w edge] ne [dict get $mine edge] ||
-            abs([dict get $w delay] - [dict get $mine delay]) > 1e-4 * abs([dict get $mine delay])} {
-            error "$what: fo4's worst edge {$w} is not the greatest edge delay of its arcs {$mine}" {} {FOLIS CANNOTRUN}
-        }
+    foreach k {worst delay} {
+        if {![dict exists $fo $k]} { error "$what: fo4 has no $k" {} {FOLIS CANNOTRUN} }
     }
-    if {[dict exists $fo delay] && abs([dict get $fo delay] - [dict get $f delay]) > 1e-4 * abs([dict get $f delay])} {
+    set w [dict get $fo worst]
+    set mine [dict get $f worst]
+    if {[dict get $w label] ne [dict get $mine label] || [dict get $w edge] ne [dict get $mine edge] ||
+        abs([dict get $w delay] - [dict get $mine delay]) > 1e-4 * abs([dict get $mine delay])} {
+        error "$what: fo4's worst edge {$w} is not the greatest edge delay of its arcs {$mine}" {} {FOLIS CANNOTRUN}
+    }
+    if {abs([dict get $fo delay] - [dict get $f delay]) > 1e-4 * abs([dict get $f delay])} {
         error "$what: fo4's delay [dict get $fo delay] ns is not the mean over its arcs, [dict get $f delay] ns" {} {FOLIS CANNOTRUN}
     }
 }

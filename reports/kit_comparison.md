@@ -54,7 +54,7 @@ Devices of kit's extracted netlist: nfet sky130_fd_pr__nfet_01v8; pfet sky130_fd
 The aim: every cell a lead of 20x or more on its worst arc (kit worst delay over Folis worst
 delay) in no more area than its kit twin.
 
-- inv_1 at tt_025C_0v45: worst delay kit/Folis 28.08 (kit A->Y rise 4890 ns, Folis A->Y fall 174.2 ns): the lead of 20x or more is kept; area Folis 3.754 um², kit 3.754 um²: no more than the kit's. Leakage 1.655 pW against the kit's 0.005568 pW: 297.2 times the kit's.
+- inv_1 at tt_025C_0v45: worst delay kit/Folis 28.08 (kit A->Y rise 4890 ns, Folis A->Y fall 174.2 ns): the lead of 20x or more is kept; on Folis's worst arc A->Y edge by edge, kit/Folis rise 34.02, fall 16.44 (the fall under 20x); area Folis 3.754 um², kit 3.754 um²: no more than the kit's. Leakage 1.655 pW against the kit's 0.005568 pW: 297.2 times the kit's.
 
 ## Where Folis loses
 
