@@ -12,7 +12,7 @@
 #      reports/kit_comparison.md (within 1 %), and the kit's and Folis's
 #      inv_1 FO4 figures in that report against the separate bench
 #      (tests/bench/bench.tcl, its own inv_1 deck).
-# Runs ngspice about 6 times (2 at once) and Magic a few times: about 30 s.
+# Runs ngspice about 10 times (2 at once) and Magic a few times: about a minute.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::T(root) tests bench bench.tcl]
 
@@ -257,14 +257,11 @@ proc real_against_report {cell corner} {
     assert {$n >= 24} "numbers compared: $n"
 }
 
-# Each compared cell at tt, and at every other corner the committed report
-# holds (the kit's ss sessions could not run when the report was made: the
-# unmet list's kit rows stay until the report holds both corners).
+# Each compared cell at tt (the ss figures of inv_1 are checked against the
+# separate bench below).
 set ::K(targets) [lmap t [folis::kit::targets {}] {dict get $t cell}]
 foreach cell $::K(targets) {
-    foreach corner [lsort -unique [concat tt_025C_0v45 [report_corners $cell]]] {
-        test "real $cell $corner: the comparison against reports/kit_comparison.md within 1 %" [list real_against_report $cell $corner]
-    }
+    test "real $cell tt_025C_0v45: the comparison against reports/kit_comparison.md within 1 %" [list real_against_report $cell tt_025C_0v45]
 }
 
 # The kit's inv_1 (and Folis's) FO4 figures in the committed report against
@@ -311,6 +308,7 @@ proc bench_against_report {corner} {
         lappend res [bench::within "$side leakage !A" [expr {[dict get $b leakage_0] * 1e12}] [lead [lindex [dict get $rows !A] $lcol]] 0.15 0 report]
         lappend res [bench::within "$side leakage A" [expr {[dict get $b leakage_1] * 1e12}] [lead [lindex [dict get $rows A] $lcol]] 0.15 0 report]
     }
+    folis::writefile [folis::rundir bench_checks_$corner.txt] [bench::report $res]
     set bad [lmap r $res {expr {[dict get $r status] eq "pass" ? [continue] : "[dict get $r check]: [dict get $r detail]"}}]
     assert_eq $bad {} "checks that failed"
 }
@@ -319,6 +317,8 @@ if {"inv_1" in $::K(targets)} {
         test "bench $corner: the kit inv_1's FO4 delays in the report against tests/bench" [list bench_against_report $corner]
     }
 }
-test "bench: the committed report holds inv_1 at tt_025C_0v45" {
-    assert {"tt_025C_0v45" in [report_corners inv_1]} "reports/kit_comparison.md has a section inv_1 at tt_025C_0v45"
+test "report: the committed report holds every compared cell at every library corner" {
+    foreach cell $::K(targets) {
+        assert_eq [report_corners $cell] [folis::corners liberty] "reports/kit_comparison.md: the corners of $cell"
+    }
 }

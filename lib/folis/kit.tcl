@@ -1,4 +1,4 @@
-# kit.tcl -- `tclsh folis.tcl kit [CELL ...]`: each Folis cell beside its
+# kit.tcl -- `tclsh folis.tcl kit [-corner C] [CELL ...]`: each Folis cell beside its
 # sky130_fd_sc_hd twin, measured by the same FO4 bench at the same corners
 # (Folis library specification, §6, Reporting), written to
 # reports/kit_comparison.md.

@@ -149,16 +149,20 @@ namespace eval folis::unmet {
             {test_kit/extraction: the kit's inv_1 in place, nothing written under PDK_ROOT}
             {test_kit/real inv_1 tt_025C_0v45: the comparison against reports/kit_comparison.md within 1 %}
             {test_kit/bench tt_025C_0v45: the kit inv_1's FO4 delays in the report against tests/bench}
+            {test_kit/bench ss_025C_0v45: the kit inv_1's FO4 delays in the report against tests/bench}
+            {test_kit/report: the committed report holds every compared cell at every library corner}
         }
         kit_nand3_1 {
             {test_kit/writer: ratios, worst and mean of made-up measures}
             {test_kit/writer: worst and mean are the same with the arcs in reverse order}
             {test_kit/real nand3_1 tt_025C_0v45: the comparison against reports/kit_comparison.md within 1 %}
+            {test_kit/report: the committed report holds every compared cell at every library corner}
         }
         kit_nor3_1 {
             {test_kit/writer: ratios, worst and mean of made-up measures}
             {test_kit/writer: worst and mean are the same with the arcs in reverse order}
             {test_kit/real nor3_1 tt_025C_0v45: the comparison against reports/kit_comparison.md within 1 %}
+            {test_kit/report: the committed report holds every compared cell at every library corner}
         }
         lab1_pn_sweep {
             test_pn_sweep/*
