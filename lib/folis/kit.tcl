@@ -465,26 +465,40 @@ proc folis::kit::loss_lines {row} {
     return $out
 }
 
-# The leakage by state and the devices that are off in it: in a cell whose
-# every device gate is an input (one stage), a low output has its pfets off
-# and a high output its nfets.
+# The leakage by output level (the states of the table above, grouped) and
+# the devices that are off at that level: in a cell whose every device gate
+# is an input (one stage), a low output has its pfets off and a high output
+# its nfets.
 proc folis::kit::leak_detail {row} {
     set one 1
     foreach side {folis kit} {
         set d [dict get $row $side devices]
         foreach gnode [dict get $d gates] { if {$gnode ni [dict get $d inputs]} { set one 0 } }
     }
+    set groups {}
+    foreach s [states $row] { dict lappend groups [dict get $s out] $s }
     set parts {}
-    foreach s [states $row] {
-        set p "[dict get $s when] ([dict get $s out]"
-        if {$one && [regexp {^\S+ (low|high)$} [dict get $s out] -> lv]} {
+    dict for {out ss} $groups {
+        set p "$out"
+        if {$one && [regexp {^\S+ (low|high)$} $out -> lv]} {
             set kind [expr {$lv eq "low" ? "pfet" : "nfet"}]
-            append p ", its ${kind}s off: Folis [join [dict get $row folis devices $kind] {, }], kit [join [dict get $row kit devices $kind] {, }]"
+            append p " (its ${kind}s off: Folis [join [dict get $row folis devices $kind] {, }], kit [join [dict get $row kit devices $kind] {, }])"
         }
-        append p ") Folis [g [dict get $s folis]] pW, kit [g [dict get $s kit]] pW, Folis [g [div [dict get $s folis] [dict get $s kit]]] times the kit's"
+        set n [llength $ss]
+        append p " in $n state[expr {$n > 1 ? "s" : " ([dict get [lindex $ss 0] when])"}]:"
+        foreach {w key} {Folis folis kit kit} {
+            append p " $w [span [lmap x $ss {dict get $x $key}]] pW,"
+        }
+        append p " Folis [span [lmap x $ss {div [dict get $x folis] [dict get $x kit]}]] times the kit's"
         lappend parts $p
     }
-    return "; by input state: [join $parts {; }]"
+    return "; by output level: [join $parts {; }]"
+}
+# "A" for one value or equal ones, else "A to B" (least to greatest).
+proc folis::kit::span {vals} {
+    set lo [tcl::mathfunc::min {*}$vals]
+    set hi [tcl::mathfunc::max {*}$vals]
+    return [expr {[g $lo] eq [g $hi] ? [g $lo] : "[g $lo] to [g $hi]"}]
 }
 
 # Writes the report of ROWS (run_sessions) to FILE. MADE_BY: the command.

@@ -90,5 +90,5 @@ delay) in no more area than its kit twin.
 
 Every figure where Folis's is the greater (kit/Folis under 1), from the tables above:
 
-- inv_1 at tt_025C_0v45, leakage, pW: Folis 1.655, kit 0.005568; kit/Folis 0.003364, Folis 297.2 times the kit's; by input state: !A (Y high, its nfets off: Folis sky130_fd_pr__nfet_01v8_lvt, kit sky130_fd_pr__nfet_01v8) Folis 0.09662 pW, kit 0.01036 pW, Folis 9.328 times the kit's; A (Y low, its pfets off: Folis sky130_fd_pr__pfet_01v8, kit sky130_fd_pr__pfet_01v8_hvt) Folis 3.213 pW, kit 0.0007775 pW, Folis 4133 times the kit's.
-- inv_1 at ss_025C_0v45, leakage, pW: Folis 0.2366, kit 0.001764; kit/Folis 0.007457, Folis 134.1 times the kit's; by input state: !A (Y high, its nfets off: Folis sky130_fd_pr__nfet_01v8_lvt, kit sky130_fd_pr__nfet_01v8) Folis 0.009056 pW, kit 0.00318 pW, Folis 2.848 times the kit's; A (Y low, its pfets off: Folis sky130_fd_pr__pfet_01v8, kit sky130_fd_pr__pfet_01v8_hvt) Folis 0.4641 pW, kit 0.0003482 pW, Folis 1333 times the kit's.
+- inv_1 at tt_025C_0v45, leakage, pW: Folis 1.655, kit 0.005568; kit/Folis 0.003364, Folis 297.2 times the kit's; by output level: Y high (its nfets off: Folis sky130_fd_pr__nfet_01v8_lvt, kit sky130_fd_pr__nfet_01v8) in 1 state (!A): Folis 0.09662 pW, kit 0.01036 pW, Folis 9.328 times the kit's; Y low (its pfets off: Folis sky130_fd_pr__pfet_01v8, kit sky130_fd_pr__pfet_01v8_hvt) in 1 state (A): Folis 3.213 pW, kit 0.0007775 pW, Folis 4133 times the kit's.
+- inv_1 at ss_025C_0v45, leakage, pW: Folis 0.2366, kit 0.001764; kit/Folis 0.007457, Folis 134.1 times the kit's; by output level: Y high (its nfets off: Folis sky130_fd_pr__nfet_01v8_lvt, kit sky130_fd_pr__nfet_01v8) in 1 state (!A): Folis 0.009056 pW, kit 0.00318 pW, Folis 2.848 times the kit's; Y low (its pfets off: Folis sky130_fd_pr__pfet_01v8, kit sky130_fd_pr__pfet_01v8_hvt) in 1 state (A): Folis 0.4641 pW, kit 0.0003482 pW, Folis 1333 times the kit's.
