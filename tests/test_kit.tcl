@@ -101,7 +101,7 @@ test "writer: ratios, worst and mean of made-up measures" {
     set t [report_text $f]
     assert_match {(?n)^- nand3_1 at tt_025C_0v45: worst delay kit/Folis 16.67 .*misses the aim on speed.*edge by edge, kit/Folis rise 40, fall 6.667 \(the fall under 20x\).*misses the aim on area} $t "aim line"
     assert_match {(?n)^- nand3_1 at tt_025C_0v45, leakage, pW: Folis 4, kit 0.02375; kit/Folis 0.00593[78], Folis 168.4 times} $t "leakage loss"
-    assert_match {by output level: Y high \(its nfets off: Folis sky130_fd_pr__nfet_01v8_lvt, kit sky130_fd_pr__nfet_01v8\) in 7 states: Folis 1 to 3 pW, kit 0.01 to 0.04 pW, Folis 25 to 300 times the kit's; Y low \(its pfets off: Folis sky130_fd_pr__pfet_01v8, kit sky130_fd_pr__pfet_01v8_hvt\) in 1 state \(A&B&C\): Folis 16 pW, kit 0.06 pW, Folis 266.7 times the kit's\.} $t "leakage by output level"
+    assert_match {by output level: Y high \(the nfet network off: Folis sky130_fd_pr__nfet_01v8_lvt, kit sky130_fd_pr__nfet_01v8\) in 7 states: Folis 1 to 3 pW, kit 0.01 to 0.04 pW, Folis 25 to 300 times the kit's; Y low \(the pfet network off: Folis sky130_fd_pr__pfet_01v8, kit sky130_fd_pr__pfet_01v8_hvt\) in 1 state \(A&B&C\): Folis 16 pW, kit 0.06 pW, Folis 266.7 times the kit's\.} $t "leakage by output level"
     assert_match {(?n)^- nand3_1 at tt_025C_0v45, area, um²: Folis 6.256, kit 5.005; kit/Folis 0.8} $t "area loss"
     assert {![regexp {(?n)^- nand3_1 at tt_025C_0v45, (worst|mean) delay} $t]} "no delay loss"
     assert_match {Made by a test;} $t "made by"

@@ -467,8 +467,8 @@ proc folis::kit::loss_lines {row} {
 
 # The leakage by output level (the states of the table above, grouped) and
 # the devices that are off at that level: in a cell whose every device gate
-# is an input (one stage), a low output has its pfets off and a high output
-# its nfets.
+# is an input (one stage), a low output has its pfet network (pull-up) off
+# and a high output its nfet network (pull-down).
 proc folis::kit::leak_detail {row} {
     set one 1
     foreach side {folis kit} {
@@ -482,7 +482,7 @@ proc folis::kit::leak_detail {row} {
         set p "$out"
         if {$one && [regexp {^\S+ (low|high)$} $out -> lv]} {
             set kind [expr {$lv eq "low" ? "pfet" : "nfet"}]
-            append p " (its ${kind}s off: Folis [join [dict get $row folis devices $kind] {, }], kit [join [dict get $row kit devices $kind] {, }])"
+            append p " (the $kind network off: Folis [join [dict get $row folis devices $kind] {, }], kit [join [dict get $row kit devices $kind] {, }])"
         }
         set n [llength $ss]
         append p " in $n state[expr {$n > 1 ? "s" : " ([dict get [lindex $ss 0] when])"}]:"
