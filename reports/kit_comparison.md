@@ -156,28 +156,28 @@ Devices of kit's extracted netlist: nfet sky130_fd_pr__nfet_01v8; pfet sky130_fd
 
 | figure | Folis folis__nor3_1 | kit sky130_fd_sc_hd__nor3_1 | kit/Folis |
 | --- | ---: | ---: | ---: |
-| worst delay (ns) | 309.8 (A->Y fall) | 2.278e+04 (A->Y rise) | 73.51 |
-| mean delay (ns) | 252.3 | 1.262e+04 | 50 |
-| mean rise transition (ns) | 229.5 | 3.873e+04 | 168.7 |
-| mean fall transition (ns) | 389.6 | 2088 | 5.358 |
-| energy per transition (fJ) | 1.142 | 1.08 | 0.9458 |
+| worst delay (ns) | 313.3 (A->Y fall) | 2.372e+04 (A->Y rise) | 75.71 |
+| mean delay (ns) | 259.9 | 1.287e+04 | 49.52 |
+| mean rise transition (ns) | 233.4 | 3.873e+04 | 166 |
+| mean fall transition (ns) | 388 | 2088 | 5.38 |
+| energy per transition (fJ) | 1.125 | 1.084 | 0.9642 |
 | leakage (pW) | 3.908 | 0.004403 | 0.001127 |
-| PDP at 100 kHz (aJ) | 58.63 | 2726 | 46.49 |
-| area (um²) | 12.51 | 5.005 | 0.4 |
+| PDP at 100 kHz (aJ) | 59.47 | 2791 | 46.93 |
+| area (um²) | 11.26 | 5.005 | 0.4444 |
 
 Delays per arc, 50 % to 50 %:
 
 | arc | Folis rise (ns) | Folis fall (ns) | kit rise (ns) | kit fall (ns) | kit/Folis rise | kit/Folis fall |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| A->Y | 256.4 | 309.8 | 2.278e+04 | 3122 | 88.83 | 10.08 |
-| B->Y | 230 | 286.3 | 2.272e+04 | 3205 | 98.77 | 11.19 |
-| C->Y | 180 | 251.5 | 2.084e+04 | 3045 | 115.8 | 12.11 |
+| A->Y | 261.2 | 313.3 | 2.372e+04 | 3122 | 90.8 | 9.964 |
+| B->Y | 237.5 | 295 | 2.328e+04 | 3205 | 98.05 | 10.86 |
+| C->Y | 189.1 | 263.2 | 2.084e+04 | 3045 | 110.2 | 11.57 |
 
 Leakage per input state (pW, DC power from VPWR, FO4 load on the output):
 
 | input state | output | Folis | kit | kit/Folis |
 | --- | --- | ---: | ---: | ---: |
-| !A&!B&!C | Y high | 0.2898 | 0.03068 | 0.1059 |
+| !A&!B&!C | Y high | 0.2896 | 0.03068 | 0.106 |
 | !A&!B&C | Y low | 9.623 | 0.0007728 | 8.031e-05 |
 | !A&B&!C | Y low | 6.888 | 0.0008134 | 0.0001181 |
 | !A&B&C | Y low | 2.295 | 0.0004926 | 0.0002146 |
@@ -193,35 +193,35 @@ Devices of kit's extracted netlist: nfet sky130_fd_pr__nfet_01v8; pfet sky130_fd
 
 | figure | Folis folis__nor3_1 | kit sky130_fd_sc_hd__nor3_1 | kit/Folis |
 | --- | ---: | ---: | ---: |
-| worst delay (ns) | 1880 (A->Y fall) | 1.591e+05 (A->Y rise) | 84.62 |
-| mean delay (ns) | 1234 | 8.618e+04 | 69.82 |
-| mean rise transition (ns) | 635.6 | 2.655e+05 | 417.8 |
-| mean fall transition (ns) | 2636 | 9882 | 3.748 |
-| energy per transition (fJ) | 1.127 | 1.08 | 0.9588 |
-| leakage (pW) | 0.6114 | 0.001493 | 0.002441 |
-| PDP at 100 kHz (aJ) | 278.9 | 1.862e+04 | 66.76 |
-| area (um²) | 12.51 | 5.005 | 0.4 |
+| worst delay (ns) | 1840 (A->Y fall) | 1.648e+05 (A->Y rise) | 89.57 |
+| mean delay (ns) | 1254 | 8.774e+04 | 69.95 |
+| mean rise transition (ns) | 668.7 | 2.655e+05 | 397.1 |
+| mean fall transition (ns) | 2608 | 9882 | 3.789 |
+| energy per transition (fJ) | 1.106 | 1.083 | 0.9792 |
+| leakage (pW) | 0.6113 | 0.001493 | 0.002442 |
+| PDP at 100 kHz (aJ) | 278.3 | 1.901e+04 | 68.31 |
+| area (um²) | 11.26 | 5.005 | 0.4444 |
 
 Delays per arc, 50 % to 50 %:
 
 | arc | Folis rise (ns) | Folis fall (ns) | kit rise (ns) | kit fall (ns) | kit/Folis rise | kit/Folis fall |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| A->Y | 938.9 | 1880 | 1.591e+05 | 1.739e+04 | 169.5 | 9.249 |
-| B->Y | 857 | 1658 | 1.59e+05 | 1.79e+04 | 185.5 | 10.79 |
-| C->Y | 696.7 | 1375 | 1.467e+05 | 1.703e+04 | 210.5 | 12.39 |
+| A->Y | 970.1 | 1840 | 1.648e+05 | 1.739e+04 | 169.9 | 9.452 |
+| B->Y | 919.7 | 1639 | 1.626e+05 | 1.79e+04 | 176.8 | 10.92 |
+| C->Y | 742.4 | 1415 | 1.467e+05 | 1.703e+04 | 197.6 | 12.04 |
 
 Leakage per input state (pW, DC power from VPWR, FO4 load on the output):
 
 | input state | output | Folis | kit | kit/Folis |
 | --- | --- | ---: | ---: | ---: |
-| !A&!B&!C | Y high | 0.02711 | 0.009154 | 0.3377 |
-| !A&!B&C | Y low | 1.391 | 0.000345 | 0.0002481 |
+| !A&!B&!C | Y high | 0.02685 | 0.009154 | 0.3409 |
+| !A&!B&C | Y low | 1.391 | 0.000345 | 0.000248 |
 | !A&B&!C | Y low | 1.07 | 0.0004512 | 0.0004215 |
 | !A&B&C | Y low | 0.3937 | 0.0003325 | 0.0008446 |
-| A&!B&!C | Y low | 1.019 | 0.0005511 | 0.0005406 |
-| A&!B&C | Y low | 0.3938 | 0.000338 | 0.0008582 |
+| A&!B&!C | Y low | 1.019 | 0.0005511 | 0.0005407 |
+| A&!B&C | Y low | 0.3938 | 0.000338 | 0.0008583 |
 | A&B&!C | Y low | 0.3692 | 0.0004356 | 0.00118 |
-| A&B&C | Y low | 0.2264 | 0.0003341 | 0.001476 |
+| A&B&C | Y low | 0.2263 | 0.0003341 | 0.001476 |
 
 Devices of Folis's extracted netlist: nfet sky130_fd_pr__nfet_01v8_lvt; pfet sky130_fd_pr__pfet_01v8.
 Devices of kit's extracted netlist: nfet sky130_fd_pr__nfet_01v8; pfet sky130_fd_pr__pfet_01v8_hvt.
@@ -235,8 +235,8 @@ delay) in no more area than its kit twin.
 - inv_1 at ss_025C_0v45: worst delay kit/Folis 35.72 (kit A->Y rise 3.538e+04 ns, Folis A->Y fall 990.2 ns): the lead of 20x or more is kept; on Folis's worst arc A->Y edge by edge, kit/Folis rise 60.59, fall 16.2 (the fall under 20x); area Folis 3.754 um², kit 3.754 um²: no more than the kit's. Leakage 0.2366 pW against the kit's 0.001764 pW: 134.1 times the kit's.
 - nand3_1 at tt_025C_0v45: worst delay kit/Folis 19.18 (kit C->Y rise 6249 ns, Folis C->Y fall 325.8 ns): misses the aim on speed (under 20x); on Folis's worst arc C->Y edge by edge, kit/Folis rise 28.09, fall 18.24 (the fall under 20x); area Folis 8.758 um², kit 5.005 um²: misses the aim on area (more than the kit's). Leakage 1.346 pW against the kit's 0.005159 pW: 261 times the kit's.
 - nand3_1 at ss_025C_0v45: worst delay kit/Folis 31.83 (kit C->Y rise 4.677e+04 ns, Folis C->Y fall 1469 ns): the lead of 20x or more is kept; on Folis's worst arc C->Y edge by edge, kit/Folis rise 52.17, fall 17.11 (the fall under 20x); area Folis 8.758 um², kit 5.005 um²: misses the aim on area (more than the kit's). Leakage 0.1953 pW against the kit's 0.001818 pW: 107.4 times the kit's.
-- nor3_1 at tt_025C_0v45: worst delay kit/Folis 73.51 (kit A->Y rise 2.278e+04 ns, Folis A->Y fall 309.8 ns): the lead of 20x or more is kept; on Folis's worst arc A->Y edge by edge, kit/Folis rise 88.83, fall 10.08 (the fall under 20x); area Folis 12.51 um², kit 5.005 um²: misses the aim on area (more than the kit's). Leakage 3.908 pW against the kit's 0.004403 pW: 887.6 times the kit's.
-- nor3_1 at ss_025C_0v45: worst delay kit/Folis 84.62 (kit A->Y rise 1.591e+05 ns, Folis A->Y fall 1880 ns): the lead of 20x or more is kept; on Folis's worst arc A->Y edge by edge, kit/Folis rise 169.5, fall 9.249 (the fall under 20x); area Folis 12.51 um², kit 5.005 um²: misses the aim on area (more than the kit's). Leakage 0.6114 pW against the kit's 0.001493 pW: 409.6 times the kit's.
+- nor3_1 at tt_025C_0v45: worst delay kit/Folis 75.71 (kit A->Y rise 2.372e+04 ns, Folis A->Y fall 313.3 ns): the lead of 20x or more is kept; on Folis's worst arc A->Y edge by edge, kit/Folis rise 90.8, fall 9.964 (the fall under 20x); area Folis 11.26 um², kit 5.005 um²: misses the aim on area (more than the kit's). Leakage 3.908 pW against the kit's 0.004403 pW: 887.6 times the kit's.
+- nor3_1 at ss_025C_0v45: worst delay kit/Folis 89.57 (kit A->Y rise 1.648e+05 ns, Folis A->Y fall 1840 ns): the lead of 20x or more is kept; on Folis's worst arc A->Y edge by edge, kit/Folis rise 169.9, fall 9.452 (the fall under 20x); area Folis 11.26 um², kit 5.005 um²: misses the aim on area (more than the kit's). Leakage 0.6113 pW against the kit's 0.001493 pW: 409.5 times the kit's.
 
 ## Where Folis loses
 
@@ -248,9 +248,9 @@ Every figure where Folis's is the greater (kit/Folis under 1), from the tables a
 - nand3_1 at tt_025C_0v45, area, um²: Folis 8.758, kit 5.005; kit/Folis 0.5714, Folis 1.75 times the kit's.
 - nand3_1 at ss_025C_0v45, leakage, pW: Folis 0.1953, kit 0.001818; kit/Folis 0.009308, Folis 107.4 times the kit's; by output level: Y high (the nfet network off: Folis sky130_fd_pr__nfet_01v8_lvt, kit sky130_fd_pr__nfet_01v8) in 7 states: Folis 0.00936 to 0.04164 pW, kit 0.0009539 to 0.003183 pW, Folis 9.812 to 13.08 times the kit's; Y low (the pfet network off: Folis sky130_fd_pr__pfet_01v8, kit sky130_fd_pr__pfet_01v8_hvt) in 1 state (A&B&C): Folis 1.392 pW, kit 0.0005488 pW, Folis 2536 times the kit's.
 - nand3_1 at ss_025C_0v45, area, um²: Folis 8.758, kit 5.005; kit/Folis 0.5714, Folis 1.75 times the kit's.
-- nor3_1 at tt_025C_0v45, energy per transition, fJ: Folis 1.142, kit 1.08; kit/Folis 0.9458, Folis 1.057 times the kit's.
-- nor3_1 at tt_025C_0v45, leakage, pW: Folis 3.908, kit 0.004403; kit/Folis 0.001127, Folis 887.6 times the kit's; by output level: Y high (the nfet network off: Folis sky130_fd_pr__nfet_01v8_lvt, kit sky130_fd_pr__nfet_01v8) in 1 state (!A&!B&!C): Folis 0.2898 pW, kit 0.03068 pW, Folis 9.445 times the kit's; Y low (the pfet network off: Folis sky130_fd_pr__pfet_01v8, kit sky130_fd_pr__pfet_01v8_hvt) in 7 states: Folis 1.279 to 9.623 pW, kit 0.0004512 to 0.000904 pW, Folis 2835 to 1.245e+04 times the kit's.
-- nor3_1 at tt_025C_0v45, area, um²: Folis 12.51, kit 5.005; kit/Folis 0.4, Folis 2.5 times the kit's.
-- nor3_1 at ss_025C_0v45, energy per transition, fJ: Folis 1.127, kit 1.08; kit/Folis 0.9588, Folis 1.043 times the kit's.
-- nor3_1 at ss_025C_0v45, leakage, pW: Folis 0.6114, kit 0.001493; kit/Folis 0.002441, Folis 409.6 times the kit's; by output level: Y high (the nfet network off: Folis sky130_fd_pr__nfet_01v8_lvt, kit sky130_fd_pr__nfet_01v8) in 1 state (!A&!B&!C): Folis 0.02711 pW, kit 0.009154 pW, Folis 2.961 times the kit's; Y low (the pfet network off: Folis sky130_fd_pr__pfet_01v8, kit sky130_fd_pr__pfet_01v8_hvt) in 7 states: Folis 0.2264 to 1.391 pW, kit 0.0003325 to 0.0005511 pW, Folis 677.6 to 4031 times the kit's.
-- nor3_1 at ss_025C_0v45, area, um²: Folis 12.51, kit 5.005; kit/Folis 0.4, Folis 2.5 times the kit's.
+- nor3_1 at tt_025C_0v45, energy per transition, fJ: Folis 1.125, kit 1.084; kit/Folis 0.9642, Folis 1.037 times the kit's.
+- nor3_1 at tt_025C_0v45, leakage, pW: Folis 3.908, kit 0.004403; kit/Folis 0.001127, Folis 887.6 times the kit's; by output level: Y high (the nfet network off: Folis sky130_fd_pr__nfet_01v8_lvt, kit sky130_fd_pr__nfet_01v8) in 1 state (!A&!B&!C): Folis 0.2896 pW, kit 0.03068 pW, Folis 9.437 times the kit's; Y low (the pfet network off: Folis sky130_fd_pr__pfet_01v8, kit sky130_fd_pr__pfet_01v8_hvt) in 7 states: Folis 1.279 to 9.623 pW, kit 0.0004512 to 0.000904 pW, Folis 2834 to 1.245e+04 times the kit's.
+- nor3_1 at tt_025C_0v45, area, um²: Folis 11.26, kit 5.005; kit/Folis 0.4444, Folis 2.25 times the kit's.
+- nor3_1 at ss_025C_0v45, energy per transition, fJ: Folis 1.106, kit 1.083; kit/Folis 0.9792, Folis 1.021 times the kit's.
+- nor3_1 at ss_025C_0v45, leakage, pW: Folis 0.6113, kit 0.001493; kit/Folis 0.002442, Folis 409.5 times the kit's; by output level: Y high (the nfet network off: Folis sky130_fd_pr__nfet_01v8_lvt, kit sky130_fd_pr__nfet_01v8) in 1 state (!A&!B&!C): Folis 0.02685 pW, kit 0.009154 pW, Folis 2.934 times the kit's; Y low (the pfet network off: Folis sky130_fd_pr__pfet_01v8, kit sky130_fd_pr__pfet_01v8_hvt) in 7 states: Folis 0.2263 to 1.391 pW, kit 0.0003325 to 0.0005511 pW, Folis 677.3 to 4031 times the kit's.
+- nor3_1 at ss_025C_0v45, area, um²: Folis 11.26, kit 5.005; kit/Folis 0.4444, Folis 2.25 times the kit's.
