@@ -17,6 +17,8 @@ namespace eval folis::unmet {
     variable fixed {
         inw_sweep {§9} {inverse-narrow-width sweep (nfet_01v8, nfet_01v8_lvt, pfet_01v8; |VDS| 0.45 and 0.05 V, tt)}
             {}
+        kit_aim {guide} {the guide's aim for every cell beside its kit twin: 20 x or more on its worst arc, in no more area (the kit comparison report, `tclsh folis.tcl kit`, tt and ss)}
+            {not met: nand3_1's worst arc leads the kit's by 19.18 x at tt; nand3_1 is 1.75 x and nor3_1 2.25 x their twins' area (7 and 9 sites against 4: the logical-effort stacks need fingers); the fall edge alone of each cell's worst arc leads by less than 20 x (inv_1 16.4 x, nor3_1 10.0 x at tt)}
         lab1_pn_sweep {§7} {Lab 1 P/N sweep of inv_1 (1/1 to 6/1) with PDP at FO4, 100 kHz, tt and ss}
             {}
         lab2_le_sweep {§7} {Lab 2 report: logical-effort stacks against minimum stacks of nand3_1 and nor3_1 at P/N 2/1 and 5/1, PDP at FO4, 100 kHz, tt and ss}
