@@ -3,6 +3,7 @@
 # a pass mark. Runs in its own run folder. Targets it prints beside the
 # figures: build inv_1, grade lab1 of the reference and the block each under
 # 60 s on 2 cores; grade lab1 of the reference under 30 s on 2 cores; grade
+# lab2 of the reference pair (nand3_1 and nor3_1) under 60 s on 2 cores; grade
 # lab1 of 8 folders with -j 4 on 8 cores under 2.5 x one grade on the same
 # cores (Folis library specification, §7).
 set -u
@@ -11,6 +12,9 @@ export FOLIS_RUN="$PWD/run/benchmark"
 rm -rf "$FOLIS_RUN"; mkdir -p "$FOLIS_RUN"
 ref="$FOLIS_RUN/submission"; mkdir -p "$ref"
 cp cells/inv_1/folis__inv_1.mag cells/inv_1/folis__inv_1.cdl "$ref/"
+# The Lab 2 reference pair in one folder (when both cells are in the tree).
+pair="$FOLIS_RUN/pair"; mkdir -p "$pair"
+for c in nand3_1 nor3_1; do cp "cells/$c/folis__$c.mag" "cells/$c/folis__$c.cdl" "$pair/" 2>/dev/null; done
 # Eight submission folders, copies of the reference.
 subs=()
 for i in 1 2 3 4 5 6 7 8; do
@@ -37,6 +41,7 @@ echo "benchmark, $(date -u +%Y-%m-%dT%H:%MZ); machine load: $(cut -d' ' -f1-3 /p
 echo "on $cores:"
 t "build inv_1 (target < 60 s)" "${pin2[@]}" -- tclsh folis.tcl build inv_1
 t "grade lab1 reference (target < 30 s)" "${pin2[@]}" -- tclsh folis.tcl grade lab1 "$ref"
+t "grade lab2 reference pair (target < 60 s)" "${pin2[@]}" -- tclsh folis.tcl grade lab2 "$pair"
 t "block (target < 60 s)" "${pin2[@]}" -- tclsh folis.tcl block
 echo "on $(nproc) cores:"
 t "grade lab1 reference, one grade" -- tclsh folis.tcl grade lab1 "$ref"

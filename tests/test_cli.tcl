@@ -55,8 +55,8 @@ test unknown_lab_names_labs_exit_1 {
     assert_eq $st 1 "exit"
     assert_match {lab1} $out
     assert_eq $files {} "files written"
-    lassign [fresh_cmd grade lab2 [file join $::T(root) cells inv_1]] st out files
-    assert_eq $st 1 "exit for lab2"
+    lassign [fresh_cmd grade lab3 [file join $::T(root) cells inv_1]] st out files
+    assert_eq $st 1 "exit for lab3"
     assert_match {not built yet} $out
     lassign [fresh_cmd grade lab1 /nonexistent/folder] st out files
     assert_eq $st 1 "exit for a missing folder"

@@ -23,7 +23,19 @@ test lab1_data_has_the_specs_weights {
         assert_eq [dict get $d share inv_1 $c] [expr {double($w)}] "share of $c"
     }
     assert {"lab1" in [folis::lab::built]} "lab1 is built"
-    assert {"lab2" ni [folis::lab::built]} "lab2 has no data yet"
+}
+# Lab 2's data: its two cells, the specification's weights, each split
+# evenly (12.5 / 12.5 / 10 / 10 / 5 per cell).
+test lab2_data_splits_the_specs_weights_per_cell {
+    assert {"lab2" in [folis::lab::built]} "lab2 is built"
+    set d [folis::lab::load lab2]
+    assert_eq [lsort [dict get $d cells]] {nand3_1 nor3_1} cells
+    assert_eq [dict get $d checks] {DRC LVS swing delay LEF} checks
+    foreach cell {nand3_1 nor3_1} {
+        foreach {c w} {DRC 12.5 LVS 12.5 swing 10.0 delay 10.0 LEF 5.0} {
+            assert_eq [dict get $d share $cell $c] $w "share of $c for $cell"
+        }
+    }
 }
 test two_cell_lab_splits_each_weight_evenly {
     set d [folis::lab::load lab2 [file join $::cases grade_lab_two_cells.tcl]]
@@ -161,9 +173,11 @@ test gradebook_csv_and_json {
     lassign [folis::gradebook::write $two $recs [file join $d gb]] csv json
     set lines [split [string trim [folis::readfile $csv]] \n]
     assert_eq [llength $lines] 3 "header and two rows"
-    assert_eq [lindex $lines 0] "folder,total,max,exit,DRC_score,DRC_status,LVS_score,LVS_status,swing_score,swing_status,delay_score,delay_status,LEF_score,LEF_status,could_not_run,work,report"
-    assert_match {^/x/sub,87.5,100,0,12.5,fail,25,pass,} [lindex $lines 1] "row 1"
-    assert_match {^"/x/=odd, ""name""",87.5,100,2,25,pass,12.5,cannot-run,} [lindex $lines 2] "row 2, quoted"
+    set head folder,total,max,exit
+    foreach c {DRC LVS swing delay LEF} { append head ",${c}_score,${c}_status,${c}_nand3_1_score,${c}_nand3_1_status,${c}_nor3_1_score,${c}_nor3_1_status" }
+    assert_eq [lindex $lines 0] "$head,could_not_run,work,report" "header: per check, then per check and cell"
+    assert_match {^/x/sub,87.5,100,0,12.5,fail,0,fail,12.5,pass,25,pass,12.5,pass,12.5,pass,} [lindex $lines 1] "row 1"
+    assert_match {^"/x/=odd, ""name""",87.5,100,2,25,pass,12.5,pass,12.5,pass,12.5,cannot-run,12.5,pass,0,cannot-run,} [lindex $lines 2] "row 2, quoted"
     assert_match {,LVS: nand3_1: nand3_1 LVS ok; nor3_1: nor3_1 LVS cannot-run,/x/w,} [lindex $lines 2] "row 2's could-not-run reasons"
     set j [json::json2dict [folis::readfile $json]]
     assert_eq [dict get $j lab] lab2
@@ -174,6 +188,10 @@ test gradebook_csv_and_json {
     assert_eq [dict get $s2 checks LVS status] cannot-run "LVS status"
     assert_eq [dict get $s2 checks LVS score] 12.5 "LVS score"
     assert_eq [dict get $s2 total] 87.5 total
+    assert_eq [dict get $s2 checks LVS cells nor3_1 status] cannot-run "nor3_1's LVS status"
+    assert_eq [dict get $s2 checks LVS cells nor3_1 score] 0 "nor3_1's LVS score"
+    assert_eq [dict get $s2 checks LVS cells nand3_1 score] 12.5 "nand3_1's LVS score"
+    assert_eq [dict get $s2 checks LVS cells nand3_1 max] 12.5 "nand3_1's LVS share"
     assert_eq [llength [dict get $s2 could_not_run]] 1 "could-not-run reasons"
 }
 test csv_field_guards_formulas {

@@ -30,7 +30,10 @@ proc folis::gradebook::rank {status} {
 proc folis::gradebook::num {x} { return [format %g $x] }
 
 # The scores of a record under the lab data LABD. Returns a dict:
-#   checks  CHECK -> {score S max W status ST reason R}
+#   checks  CHECK -> {score S max W status ST reason R
+#                     cells {CELL {score S max W status ST reason R} ...}}
+#           (the check's reason joins its cells' as "CELL: R; ..." in a lab
+#           of several cells)
 #   total   sum of the scores;  max  sum of the weights
 #   cannot  {CHECK REASON ...} of the checks that could not run
 #   exit    2 when a check could not run, else 0
@@ -46,19 +49,16 @@ proc folis::gradebook::score {labd rec} {
         set s 0.0
         set worst pass
         set whys {}
+        set per {}
         foreach cell $cells {
-            if {[catch {dict get $res $cell $check} r] || [catch {dict get $r status} st] ||
-                $st ni {pass fail cannot-run}} {
-                set st cannot-run
-                set r [folis::result $check cannot-run "the grade gave no result for $check of $cell"]
-            }
-            if {$st eq "pass"} { set s [expr {$s + [dict get $labd share $cell $check]}] }
-            if {[rank $st] > [rank $worst]} { set worst $st }
-            set why [expr {[dict exists $r reason] ? [dict get $r reason] : ""}]
-            lappend whys [expr {[llength $cells] > 1 ? "$cell: $why" : $why}]
+            set c [cell_score $labd $res $cell $check]
+            dict set per $cell $c
+            set s [expr {$s + [dict get $c score]}]
+            if {[rank [dict get $c status]] > [rank $worst]} { set worst [dict get $c status] }
+            lappend whys [expr {[llength $cells] > 1 ? "$cell: [dict get $c reason]" : [dict get $c reason]}]
         }
         set why [join $whys "; "]
-        dict set out checks $check [dict create score $s max $w status $worst reason $why]
+        dict set out checks $check [dict create score $s max $w status $worst reason $why cells $per]
         set total [expr {$total + $s}]
         set max [expr {$max + $w}]
         if {$worst eq "cannot-run"} { lappend cannot $check $why }
@@ -70,6 +70,20 @@ proc folis::gradebook::score {labd rec} {
     return $out
 }
 
+# One cell's part of CHECK in the results RES: {score S max W status ST
+# reason R}, W the cell's share of the check's weight (folis::lab::load), S
+# W when it passed, else 0. A missing or garbled result could not run.
+proc folis::gradebook::cell_score {labd res cell check} {
+    if {[catch {dict get $res $cell $check} r] || [catch {dict get $r status} st] ||
+        $st ni {pass fail cannot-run}} {
+        set st cannot-run
+        set r [folis::result $check cannot-run "the grade gave no result for $check of $cell"]
+    }
+    set w [dict get $labd share $cell $check]
+    set why [expr {[dict exists $r reason] ? [dict get $r reason] : ""}]
+    return [dict create score [expr {$st eq "pass" ? $w : 0.0}] max $w status $st reason $why]
+}
+
 # A reason on one line, cut to short_max characters; a cut one names FILE.
 proc folis::gradebook::short {why file} {
     variable short_max
@@ -79,18 +93,32 @@ proc folis::gradebook::short {why file} {
 }
 
 # Prints one line per check, the total, what could not run, and where the
-# work folder and report are, on CH; returns the exit status.
+# work folder and report are, on CH; returns the exit status. In a lab of
+# several cells, one line per check and cell ("DRC nand3_1 12.5/12.5 pass
+# ..."), each with the cell's share of the weight, and the could-not-run
+# list per check and cell.
 proc folis::gradebook::print {labd rec {ch stdout}} {
     set sc [score $labd $rec]
     set rep [dict get $rec report]
+    set multi [expr {[llength [dict get $labd cells]] > 1}]
+    set cannot {}
     dict for {check c} [dict get $sc checks] {
-        puts $ch [format "%-6s %3s/%-3s %-10s %s" $check [num [dict get $c score]] [num [dict get $c max]] \
-            [dict get $c status] [short [dict get $c reason] $rep]]
+        if {!$multi} {
+            puts $ch [format "%-6s %3s/%-3s %-10s %s" $check [num [dict get $c score]] [num [dict get $c max]] \
+                [dict get $c status] [short [dict get $c reason] $rep]]
+            if {[dict get $c status] eq "cannot-run"} { lappend cannot $check [dict get $c reason] }
+            continue
+        }
+        dict for {cell p} [dict get $c cells] {
+            puts $ch [format "%-6s %-8s %4s/%-4s %-10s %s" $check $cell [num [dict get $p score]] [num [dict get $p max]] \
+                [dict get $p status] [short [dict get $p reason] $rep]]
+            if {[dict get $p status] eq "cannot-run"} { lappend cannot "$check $cell" [dict get $p reason] }
+        }
     }
     puts $ch "total  [num [dict get $sc total]]/[num [dict get $sc max]]"
-    if {[llength [dict get $sc cannot]]} {
+    if {[llength $cannot]} {
         puts $ch "could not run:"
-        foreach {check why} [dict get $sc cannot] { puts $ch "  $check: [short $why $rep]" }
+        foreach {what why} $cannot { puts $ch "  $what: [short $why $rep]" }
     } else {
         puts $ch "could not run: none"
     }
@@ -111,8 +139,8 @@ proc folis::gradebook::report {labd rec} {
         set c [dict get $sc checks $check]
         lappend t "" "== $check: [num [dict get $c score]]/[num [dict get $c max]] [dict get $c status]"
         foreach cell [dict get $labd cells] {
-            set r [expr {[dict exists $rec results $cell $check] ? [dict get $rec results $cell $check] : {status cannot-run reason {no result}}}]
-            lappend t "-- $cell: [dict get $r status]" [dict get $r reason]
+            set p [dict get $c cells $cell]
+            lappend t "-- $cell: [num [dict get $p score]]/[num [dict get $p max]] [dict get $p status]" [dict get $p reason]
         }
     }
     folis::writefile [dict get $rec report] "[join $t \n]\n"
@@ -131,11 +159,17 @@ proc folis::gradebook::csv_field {s} {
 }
 
 # Writes BASE.csv and BASE.json from RECORDS (in the order given); returns
-# the two paths.
+# the two paths. Columns per check: CHECK_score, CHECK_status, and in a lab
+# of several cells CHECK_CELL_score, CHECK_CELL_status for each cell; the
+# JSON gives each check its cells' score, max, status and reason.
 proc folis::gradebook::write {labd records base} {
     set checks [dict get $labd checks]
+    set cells [expr {[llength [dict get $labd cells]] > 1 ? [dict get $labd cells] : {}}]
     set head {folder total max exit}
-    foreach c $checks { lappend head ${c}_score ${c}_status }
+    foreach c $checks {
+        lappend head ${c}_score ${c}_status
+        foreach cell $cells { lappend head ${c}_${cell}_score ${c}_${cell}_status }
+    }
     lappend head could_not_run work report
     set rows [list [join $head ,]]
     set jsubs {}
@@ -146,8 +180,12 @@ proc folis::gradebook::write {labd records base} {
         foreach c $checks {
             set d [dict get $sc checks $c]
             lappend row [num [dict get $d score]] [dict get $d status]
-            dict set jchecks $c [json::write object score [num [dict get $d score]] max [num [dict get $d max]] \
-                status [json::write string [dict get $d status]] reason [json::write string [dict get $d reason]]]
+            foreach cell $cells {
+                lappend row [num [dict get $d cells $cell score]] [dict get $d cells $cell status]
+            }
+            set jcells {}
+            dict for {cell p} [dict get $d cells] { dict set jcells $cell [json_part $p] }
+            dict set jchecks $c [json::write object {*}[json_part $d 1] cells [json::write object {*}$jcells]]
         }
         set cn [lmap {c w} [dict get $sc cannot] {string cat "$c: " $w}]
         lappend row [csv_field [join $cn "; "]] [csv_field [dict get $rec work]] [csv_field [dict get $rec report]]
@@ -166,6 +204,14 @@ proc folis::gradebook::write {labd records base} {
         weights $weights submissions [json::write array {*}$jsubs]]
     set json [folis::writefile $base.json "$j\n"]
     return [list $csv $json]
+}
+
+# A score part {score max status reason} as JSON members (a list of key and
+# JSON value); the JSON object itself unless PAIRS is 1.
+proc folis::gradebook::json_part {p {pairs 0}} {
+    set l [list score [num [dict get $p score]] max [num [dict get $p max]] \
+        status [json::write string [dict get $p status]] reason [json::write string [dict get $p reason]]]
+    return [expr {$pairs ? $l : [json::write object {*}$l]}]
 }
 
 # The gradebook's path without extension: RUN/grade/LAB/gradebook-TIME-PID

@@ -145,32 +145,52 @@ proc folis::judge::not_switching {m} {
 }
 
 # Delay (§7): each arc and edge of the submission at each corner of REF is
-# at most RATIO x the reference's. SUB and REF: dicts corner -> {arc value}.
+# at most RATIO x the reference's. SUB and REF: dicts corner -> {"LABEL EDGE"
+# ns}. The verdict names the slowest arc, edge and corner (the greatest ratio
+# to the reference's; the first of equal ratios in REF's order) in pass and
+# fail alike, and a fail lists every arc, edge and corner past RATIO. An
+# arc, edge or corner of REF that SUB lacks, or one of SUB that REF lacks, or
+# a value that is not a positive number, could not run. The result carries
+# slowest {arc LABEL edge EDGE corner C ratio R}.
 proc folis::judge::delay_verdict {sub ref ratio} {
     set why {}
     set n 0
+    set slow {}
     dict for {corner arcs} $ref {
         if {![dict exists $sub $corner]} {
             return [folis::result delay cannot-run "no delay of the submission at $corner"]
         }
-        dict for {arc rv} $arcs {
-            if {![dict exists $sub $corner $arc]} {
-                return [folis::result delay cannot-run "no delay of arc $arc at $corner"]
+        foreach key [dict keys [dict get $sub $corner]] {
+            if {![dict exists $arcs $key]} {
+                return [folis::result delay cannot-run "the submission's arc $key at $corner has no reference figure"]
             }
-            set sv [dict get $sub $corner $arc]
+        }
+        dict for {key rv} $arcs {
+            if {![dict exists $sub $corner $key]} {
+                return [folis::result delay cannot-run "no delay of arc $key at $corner"]
+            }
+            set sv [dict get $sub $corner $key]
             if {![positive $sv] || ![positive $rv]} {
-                return [folis::result delay cannot-run "arc $arc at $corner: delay '$sv' against '$rv' is not a positive number"]
+                return [folis::result delay cannot-run "arc $key at $corner: delay '$sv' against '$rv' is not a positive number"]
             }
             incr n
             set r [expr {$sv / $rv}]
+            if {$slow eq "" || $r > [dict get $slow ratio]} {
+                set slow [dict create arc [string range $key 0 [string last " " $key]-1] \
+                    edge [lindex [split $key] end] corner $corner ratio $r]
+            }
             if {$r > $ratio} {
-                lappend why [format "%s at %s: %.4g ns is %.3f x the reference's %.4g ns (limit %.2f)" $arc $corner $sv $r $rv $ratio]
+                lappend why [format "%s at %s: %.4g ns is %.3f x the reference's %.4g ns (limit %.2f)" $key $corner $sv $r $rv $ratio]
             }
         }
     }
     if {$n == 0} { return [folis::result delay cannot-run "the reference has no arc"] }
-    if {[llength $why]} { return [folis::result delay fail [join $why {; }]] }
-    return [folis::result delay pass "$n delays (arc, edge and corner) within [format %.2f $ratio] x the reference's"]
+    set named [format "slowest: %s %s at %s, %.3f x" [dict get $slow arc] [dict get $slow edge] \
+        [dict get $slow corner] [dict get $slow ratio]]
+    if {[llength $why]} {
+        return [folis::result delay fail "$named; [llength $why] of $n past [format %.2f $ratio] x: [join $why {; }]" slowest $slow]
+    }
+    return [folis::result delay pass "$named; $n delays (arc, edge and corner) within [format %.2f $ratio] x the reference's" slowest $slow]
 }
 
 proc folis::judge::positive {x} {

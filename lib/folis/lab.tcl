@@ -111,28 +111,62 @@ proc folis::lab::reference_file {f} {
 }
 
 # Arc delays of a cell's measures, as the delay check judges them: the FO4
-# delay of each edge. Returns {arc value}.
+# delay of each arc and edge. Returns {"LABEL EDGE" ns ...}, LABEL the arc's
+# label ("A->Y", or "A->Y when B&!C" for an arc written with a `when`).
+# Multi-arc measures (the measures contract of lib/folis/spice.tcl) hold
+# fo4 arcs, one entry per arc with its label and delay_rise, delay_fall;
+# one-arc measures without them give their one arc from fo4's delay_rise and
+# delay_fall. A cell of several arcs without per-arc FO4 figures, an arc
+# without a delay, or two arcs of one label could not run.
 proc folis::lab::arc_delays {m} {
-    set out {}
-    # The FO4 bench measures the first arc only: a cell of more arcs needs
-    # each arc's own FO4 delay, which the characteriser does not give yet.
     foreach k {cell corner arcs fo4} {
         if {![dict exists $m $k]} {
             error "the session's measures have no '$k' (not a measures dict of folis::spice; grade again without -logs)" {} {FOLIS CANNOTRUN}
         }
     }
+    set where "[dict get $m cell] at [dict get $m corner]"
+    set fo4 [dict get $m fo4]
+    if {[dict exists $fo4 arcs]} { return [fo4_arc_delays $where [dict get $m arcs] [dict get $fo4 arcs]] }
     foreach k {delay_rise delay_fall} {
-        if {![dict exists $m fo4 $k]} {
-            error "[dict get $m cell] at [dict get $m corner]: the FO4 figures have no $k" {} {FOLIS CANNOTRUN}
+        if {![dict exists $fo4 $k]} {
+            error "$where: the FO4 figures have no $k" {} {FOLIS CANNOTRUN}
         }
     }
     if {[llength [dict get $m arcs]] != 1} {
-        error "[dict get $m cell] has [llength [dict get $m arcs]] arcs; the delay check reads one FO4 delay per edge and handles one-arc cells only" {} {FOLIS CANNOTRUN}
+        error "$where: [llength [dict get $m arcs]] arcs, and the FO4 figures have no arcs (one delay per arc and edge is needed)" {} {FOLIS CANNOTRUN}
     }
-    foreach arc [dict get $m arcs] {
-        set from [dict get $arc related]; set to [dict get $arc pin]
+    set out {}
+    set arc [lindex [dict get $m arcs] 0]
+    foreach edge {rise fall} {
+        dict set out "[arc_label $arc] $edge" [dict get $fo4 delay_$edge]
+    }
+    return $out
+}
+
+# An arc's label: its own label key when it has one, else "A->Y" or
+# "A->Y when WHEN" from related, pin and when.
+proc folis::lab::arc_label {arc} {
+    if {[dict exists $arc label]} { return [dict get $arc label] }
+    set l "[dict get $arc related]->[dict get $arc pin]"
+    if {[dict exists $arc when] && [dict get $arc when] ne ""} { append l " when [dict get $arc when]" }
+    return $l
+}
+
+# The delays of the fo4 arcs FARCS of a cell whose arcs are ARCS (WHERE
+# names the cell and corner): one entry per arc, each with both edges.
+proc folis::lab::fo4_arc_delays {where arcs farcs} {
+    if {[llength $farcs] != [llength $arcs]} {
+        error "$where: the FO4 figures hold [llength $farcs] arcs, the cell [llength $arcs]" {} {FOLIS CANNOTRUN}
+    }
+    set out {}
+    foreach a $farcs {
+        if {[catch {dict size $a}] || [catch {arc_label $a} label]} {
+            error "$where: an FO4 arc is not {related .. pin .. label ..}: [string range $a 0 80]" {} {FOLIS CANNOTRUN}
+        }
         foreach edge {rise fall} {
-            dict set out "$from->$to $edge" [dict get $m fo4 delay_$edge]
+            if {[dict exists $out "$label $edge"]} { error "$where: two FO4 arcs labelled $label" {} {FOLIS CANNOTRUN} }
+            if {![dict exists $a delay_$edge]} { error "$where: FO4 arc $label has no delay_$edge" {} {FOLIS CANNOTRUN} }
+            dict set out "$label $edge" [dict get $a delay_$edge]
         }
     }
     return $out
@@ -161,13 +195,28 @@ proc folis::lab::write_reference {cell name by {stage ""}} {
         append t "# `tclsh folis.tcl views`.\n"
         dict for {n cd} $ref {
             append t "$n \{\n"
-            dict for {corner arcs} $cd {
-                append t "    $corner \{"
-                dict for {arc v} $arcs { append t " [list $arc] $v" }
-                append t " \}\n"
-            }
+            dict for {corner arcs} $cd { append t [reference_corner $corner $arcs] }
             append t "\}\n"
         }
         folis::writefile $f $t
     }
+}
+
+# One corner's entry of a reference file: on one line for one arc (two
+# edges), else one line per arc.
+proc folis::lab::reference_corner {corner arcs} {
+    if {[dict size $arcs] <= 2} {
+        set t "    $corner \{"
+        dict for {arc v} $arcs { append t " [list $arc] $v" }
+        return "$t \}\n"
+    }
+    set t "    $corner \{\n"
+    set n 0
+    dict for {arc v} $arcs {
+        if {$n % 2 == 0} { append t "       " }
+        append t " [list $arc] $v"
+        if {[incr n] % 2 == 0} { append t "\n" }
+    }
+    if {$n % 2} { append t "\n" }
+    return "$t    \}\n"
 }
