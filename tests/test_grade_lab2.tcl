@@ -287,3 +287,123 @@ test per_cell_split_unequal_both_orders {
         assert_eq [dict get $sc checks delay score] 10.0 "delay score ($a first)"
     }
 }
+
+# --- Whole grades of the reference pair (Magic, Netgen, ngspice) ------------------
+# The reference submission: cells/nand3_1 and cells/nor3_1's .mag and CDL in
+# one folder; a planted case is a copy of it patched by
+# tests/patches/PATCH.patch.
+set cellsrc [file join [folis::rundir] scratch pair_src]
+proc pair_source {} {
+    file delete -force $::cellsrc
+    file mkdir $::cellsrc
+    foreach c {nand3_1 nor3_1} {
+        foreach ext {mag cdl} {
+            set f [file join $::T(root) cells $c folis__$c.$ext]
+            if {![file exists $f]} { error "the reference cell file $f is missing" }
+            file copy $f $::cellsrc
+        }
+    }
+    return $::cellsrc
+}
+proc pair {tag {patch ""}} {
+    set d [file join [scratch $tag] sub]
+    if {$patch eq ""} {
+        file copy [pair_source] $d
+    } else {
+        apply_patch $patch.patch [pair_source] $d
+    }
+    return $d
+}
+proc grade2 {dir args} { return [folis_cmd grade lab2 $dir {*}$args] }
+proc total2 {out} {
+    if {![regexp -line {^total +(\S+)/100$} $out -> t]} { error "no total in: $out" }
+    return $t
+}
+# Asserts the status of every check and cell: WANT is {CHECK CELL STATUS ...};
+# the lines not named must pass.
+proc assert_cells {out want} {
+    foreach c {DRC LVS swing delay LEF} {
+        foreach cell {nand3_1 nor3_1} {
+            set st pass
+            foreach {wc wcell wst} $want { if {$wc eq $c && $wcell eq $cell} { set st $wst } }
+            lassign [cell_line $out $c $cell] s m got
+            assert_eq $got $st "$c $cell ([lindex [regexp -inline -line "^$c +$cell .*\$" $out] 0])"
+        }
+    }
+}
+# The delay line of CELL.
+proc delay_line {out cell} { return [lindex [regexp -inline -line "^delay +$cell .*\$" $out] 0] }
+# The whole delay reason of CELL from the grade's report.
+proc delay_reason {out cell} {
+    if {![regexp -line {^report: (.+)$} $out -> rep]} { error "no report line in: $out" }
+    set t [folis::readfile $rep]
+    if {![regexp "== delay:\[^\\n\]*\\n-- $cell: \[^\\n\]*\\n(\[^\\n\]*)" $t -> why]} { error "no delay reason of $cell in $rep" }
+    return $why
+}
+
+# Every delay ratio of CELL to the reference, read from the measures the
+# grade's sessions wrote (WORK/CELL/sim/CORNER/measures.tcl): a dict
+# "LABEL EDGE at CORNER" -> ratio.
+proc ratios {out cell} {
+    if {![regexp -line {^work folder: (.+)$} $out -> w]} { error "no work folder line in: $out" }
+    set ref [dict get [folis::lab::reference lab2] [folis::cellname $cell]]
+    set r {}
+    foreach c [folis::corners liberty] {
+        set m [folis::readfile [file join $w $cell sim $c measures.tcl]]
+        dict for {k v} [folis::lab::arc_delays $m] { dict set r "$k at $c" [expr {$v / [dict get $ref $c $k]}] }
+    }
+    return $r
+}
+
+test reference_pair_scores_100 {
+    lassign [grade2 [pair refpair]] st out
+    assert_eq $st 0 "exit status ($out)"
+    assert_cells $out {}
+    assert_eq [total2 $out] 100 total
+    assert_match {could not run: none} $out
+    foreach cell {nand3_1 nor3_1} {
+        assert_match "slowest: \[ABC\]->Y (rise|fall) at (tt|ss)_025C_0v45, 1\\.000 x; 12 delays" [delay_line $out $cell] "$cell's delay line"
+    }
+}
+
+# A series nfet of nand3_1 narrowed in the .mag only (the CDL keeps its
+# width): LVS fails on nand3_1 alone; every other check of both cells passes.
+test planted_lab2_nand3_series_nfet_narrow_mag_lvs_fails_on_nand3_1_alone {
+    lassign [grade2 [pair lvsnarrow lab2_nand3_series_nfet_narrow_mag]] st out
+    assert_eq $st 0 "exit status ($out)"
+    assert_cells $out {LVS nand3_1 fail}
+    assert_eq [total2 $out] 87.5 "total: 100 - nand3_1's LVS share"
+}
+
+# One input's devices made slower in the layout, its CDL matched (LVS
+# passes): delay fails on that arc's edge alone, at the library corners,
+# and every other arc, edge and check passes. Rise: a parallel pfet of
+# nand3_1 narrowed; fall: a parallel nfet of nor3_1 slowed.
+foreach {patch cell arc edge} {
+    lab2_nand3_pfet_a_narrow nand3_1 A->Y rise
+    lab2_nor3_nfet_a_slow    nor3_1  A->Y fall
+} {
+    test "planted_${patch}_delay_fails_on_${arc}_${edge}_alone" [list apply {{patch cell arc edge} {
+        lassign [grade2 [pair $patch $patch]] st out
+        assert_eq $st 0 "exit status ($out)"
+        assert_cells $out [list delay $cell fail]
+        assert_eq [total2 $out] 90 "total: 100 - $cell's delay share"
+        set why [delay_reason $out $cell]
+        assert_match "^slowest: [string map {> \\>} $arc] $edge at " $why "the slowest is the slowed arc's edge"
+        # Every failure listed is that arc's edge.
+        set listed [regexp -all -inline {[ABC]->Y (?:rise|fall) at [a-z]+_025C_0v45: } $why]
+        assert {[llength $listed] >= 1} "failures listed: $why"
+        foreach l $listed {
+            assert_match "^[string map {> \\>} $arc] $edge at " $l "only $arc $edge fails: $why"
+        }
+        # By a clear margin: the slowed edge at least 1.20 x at each library
+        # corner, every other arc and edge at most 1.05 x.
+        dict for {k r} [ratios $out $cell] {
+            if {[string match "$arc $edge at *" $k]} {
+                assert {$r >= 1.20} "$k: [format %.3f $r] x, not past 1.10 x by a clear margin"
+            } else {
+                assert {$r <= 1.05} "$k: [format %.3f $r] x, not inside 1.10 x by a clear margin"
+            }
+        }
+    }} $patch $cell $arc $edge]
+}

@@ -139,6 +139,21 @@ namespace eval folis::unmet {
             test_grade_judge/*
             test_grade_book/*
         }
+        lab_lab2 {
+            test_grade_lab2/arc_delays_every_arc_and_edge
+            test_grade_lab2/delay_verdict_names_the_slowest_arc_both_orders
+            test_grade_lab2/judge_one_arc_edge_slow_fails_that_arc_alone
+            test_grade_lab2/swing_one_vector_failing_at_one_corner
+            test_grade_lab2/per_cell_split_unequal_both_orders
+            test_grade_lab2/reference_pair_scores_100
+            test_grade_lab2/planted_lab2_nand3_series_nfet_narrow_mag_lvs_fails_on_nand3_1_alone
+            test_grade_lab2/planted_lab2_nand3_pfet_a_narrow_delay_fails_on_A->Y_rise_alone
+            test_grade_lab2/planted_lab2_nor3_nfet_a_slow_delay_fails_on_A->Y_fall_alone
+            test_grade_lab2/*
+            test_grade_judge/*
+            test_grade_book/*
+            test_grade/*
+        }
         inw_sweep {
             test_inw/*
         }
