@@ -109,6 +109,31 @@ test arc_delays_faults_could_not_run {
     assert_match {two FO4 arcs labelled A->Y} [must_fail {folis::lab::arc_delays $m} {FOLIS CANNOTRUN}]
 }
 
+# The build's writer of the reference figures for multi-arc cells: every
+# arc and edge at the library corners into RUN/labs/lab2/reference.tcl, read
+# back as written; the other cell's published figures are kept.
+test write_reference_multi_arc_round_trip {
+    set f [folis::rundir labs lab2 reference.tcl]
+    file delete -force $f
+    foreach name {folis__nand3_1 folis__nor3_1} k {1.0 1.5} {
+        set by {}
+        foreach c [folis::corners liberty] {
+            set d {}
+            dict for {l rf} [ref_arcs $c] { dict set d $l [lmap x $rf {expr {$x * $k}}] }
+            dict set by $c [meas $name $c {} $d]
+        }
+        folis::lab::write_reference [string range $name 7 end] $name $by
+    }
+    set r [folis::lab::reference_file $f]
+    assert_eq [dict keys $r] {folis__nand3_1 folis__nor3_1} "both cells kept"
+    dict for {c d} [ref_figures] {
+        assert_eq [dict keys [dict get $r folis__nand3_1 $c]] [dict keys $d] "nand3_1's arcs at $c"
+        dict for {k v} $d { assert_eq [dict get $r folis__nand3_1 $c $k] $v "nand3_1 $k at $c" }
+    }
+    assert_eq [dict get $r folis__nor3_1 ss_025C_0v45 {C->Y fall}] 570.0 "nor3_1 C->Y fall at ss"
+    assert_eq [dict size [dict get $r folis__nor3_1 tt_025C_0v45]] 6 "nor3_1: six delays at tt"
+}
+
 # --- Delay: the slowest arc, every failing arc ---------------------------------
 # Unequal ratios in both orders of the arcs and corners: a pick of the least
 # ratio (or of the first or last) in place of the greatest names another arc.

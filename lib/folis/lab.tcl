@@ -191,7 +191,11 @@ proc folis::lab::write_reference {cell name by {stage ""}} {
             dict set ref $name $corner [arc_delays [dict get $by $corner]]
         }
         set t "# The reference's FO4 delays (ns) of $lab, per cell, corner, arc and edge,\n"
-        append t "# read by its grader. Written by `tclsh folis.tcl build $cell`; copied here by\n"
+        if {[llength [dict get $d cells]] == 1} {
+            append t "# read by its grader. Written by `tclsh folis.tcl build $cell`; copied here by\n"
+        } else {
+            append t "# read by its grader. Written by the build of each cell ([join [lmap c [dict get $d cells] {string cat "`tclsh folis.tcl build $c`"}] {, }]); copied here by\n"
+        }
         append t "# `tclsh folis.tcl views`.\n"
         dict for {n cd} $ref {
             append t "$n \{\n"
