@@ -8,6 +8,12 @@ source [file join [file dirname [info script]] lib.tcl]
 
 set vdd 0.45
 set fns {folis__nand3_1 {!(A&B&C)} folis__nor3_1 {!(A|B|C)}}
+# Y of NAME for inputs A B C (0 or 1), written out here so that the made-up
+# levels do not depend on the characteriser's function reader.
+proc y_of {name a b c} {
+    if {$name eq "folis__nand3_1"} { return [expr {!($a && $b && $c)}] }
+    return [expr {!($a || $b || $c)}]
+}
 
 # Made-up measures of NAME at CORNER: every vector of A, B, C with Y at
 # 0.001 V where the function is 0 and 0.449 V where it is 1, then LEVELS
@@ -19,7 +25,7 @@ proc meas {name corner {levels {}} {delays {}}} {
     set rows {}
     foreach a {0 1} { foreach b {0 1} { foreach c {0 1} {
         set vec [list A $a B $b C $c]
-        set v [expr {[folis::spice::eval_fn $fn $vec] ? 0.449 : 0.001}]
+        set v [expr {[y_of $name $a $b $c] ? 0.449 : 0.001}]
         set vn "A=$a,B=$b,C=$c"
         if {[dict exists $levels $vn]} { set v [dict get $levels $vn] }
         lappend rows [list inputs $vec outputs [list Y $v]]
