@@ -142,7 +142,11 @@ proc folis::grade::workdir {lab dir} {
 }
 
 # Grades the submission in DIR; returns its record (gradebook.tcl) and
-# writes its report.
+# writes its report. The layout checks (DRC, LEF, extraction, LVS) run cell
+# by cell; then the ngspice sessions of every cell run in one pool, the
+# library corners' (the longer FO4 sessions) first, so that no slot waits
+# for one cell's last session while another cell's could run; then swing
+# and delay are judged per cell.
 proc folis::grade::grade_one {labd dir logs} {
     set lab [dict get $labd lab]
     set dir [file normalize $dir]
@@ -154,6 +158,7 @@ proc folis::grade::grade_one {labd dir logs} {
         set referr $ref
         set ref ""
     }
+    set cells {}
     foreach cell [dict get $labd cells] {
         set name [folis::cellname $cell]
         set refd ""
@@ -165,11 +170,19 @@ proc folis::grade::grade_one {labd dir logs} {
                 set why "[folis::lab::reference_path $lab] has no figures of $name: build it and run `tclsh folis.tcl views`"
             }
         }
-        set r [grade_cell $labd $cell $name $dir [file join $work $cell] $logs $refd]
+        set c [grade_layout $labd $cell $name $dir [file join $work $cell]]
+        dict set c refd $refd
+        dict set c refwhy $why
+        dict set cells $cell $c
+    }
+    set entries [sessions_of $cells [file join $work reference] $logs]
+    dict for {cell c} $cells {
+        set e [expr {[dict exists $entries $cell] ? [dict get $entries $cell] : {error {no ngspice session was run}}}]
+        set r [judge_cell $c $e]
         # Without reference figures delay could not run, unless it failed on
         # its own (an output that does not switch).
-        if {$why ne "" && [dict get $r delay status] ne "fail"} {
-            dict set r delay [folis::result delay cannot-run $why]
+        if {[dict get $c refwhy] ne "" && [dict exists $r delay] && [dict get $r delay status] ne "fail"} {
+            dict set r delay [folis::result delay cannot-run [dict get $c refwhy]]
         }
         dict set rec results $cell $r
     }
@@ -188,10 +201,18 @@ proc folis::grade::reference_load {dir} {
     return [dict get [folis::extract::run [dict get $src name] [dict get $src dir] [file join $dir ext]] c]
 }
 
-# The checks of the lab on one cell; returns CHECK -> result for each of the
-# lab's checks. CW: the cell's part of the work folder.
-proc folis::grade::grade_cell {labd cell name dir cw logs refd} {
+# The checks of the lab on one cell that read its layout and CDL (DRC, LEF,
+# extraction, LVS). CW: the cell's part of the work folder. Returns a dict:
+#   r      CHECK -> result for each of the lab's checks (swing and delay
+#          could-not-run until judged)
+#   sims   the lab's checks that read the sessions (swing, delay)
+#   name cw   the cell's name and work folder
+#   net    the extracted C netlist the sessions run on ("" when none)
+#   why    "" when the sessions can run, else why swing and delay could not
+proc folis::grade::grade_layout {labd cell name dir cw} {
     set checks [dict get $labd checks]
+    set out [dict create name $name cw $cw net "" why "" sims {}]
+    foreach g {swing delay} { if {$g in $checks} { dict lappend out sims $g } }
     set src [file join $cw src]
     file mkdir $src
     set mag [file join $dir $name.mag]
@@ -210,7 +231,7 @@ proc folis::grade::grade_cell {labd cell name dir cw logs refd} {
     foreach g $checks { dict set r $g [folis::result $g cannot-run "the grader did not reach this check"] }
     if {$magwhy ne ""} {
         foreach g $checks { dict set r $g [folis::result $g cannot-run "layout refused: $magwhy"] }
-        return $r
+        return [dict merge $out [dict create r $r why "layout refused: $magwhy"]]
     }
     # DRC and LEF read the layout only.
     if {"DRC" in $checks} {
@@ -224,9 +245,7 @@ proc folis::grade::grade_cell {labd cell name dir cw logs refd} {
             }
         }]
     }
-    set sims {}
-    foreach g {swing delay} { if {$g in $checks} { lappend sims $g } }
-    if {"LVS" ni $checks && [llength $sims] == 0} { return $r }
+    if {"LVS" ni $checks && [llength [dict get $out sims]] == 0} { return [dict merge $out [dict create r $r]] }
     set nets ""
     set exterr ""
     folis::step "\[grade\] extraction of $name" {
@@ -246,59 +265,114 @@ proc folis::grade::grade_cell {labd cell name dir cw logs refd} {
             }]
         }
     }
-    if {[llength $sims] == 0} { return $r }
     set why ""
     if {$logwhy ne ""} {
         set why "log refused: $logwhy"
     } elseif {$nets eq ""} {
         set why "ngspice: extraction: $exterr"
     }
-    if {$why eq ""} {
-        set entries [folis::step "\[grade\] swing and delay of $name: [llength [folis::corners swing]] ngspice sessions[expr {$logs ne "" ? " read from $logs" : ""}]" {
-            sessions $name [dict get $nets c] $cw $logs
-        }]
-        if {[lindex $entries 0] eq "error"} {
-            set why [lindex $entries 1]
-        } else {
-            set v [folis::judge::sessions $entries $refd [folis::spec grade_delay_ratio_max]]
-            foreach g $sims { dict set r $g [dict get $v $g] }
-        }
-    }
+    return [dict merge $out [dict create r $r why $why net [expr {$nets eq "" ? "" : [dict get $nets c]}]]]
+}
+
+# Swing and delay of one cell (C: grade_layout's dict with refd, the
+# reference's delays) from its session entries E (corner -> entry, or
+# {error REASON}); returns the cell's results, every check of the lab.
+proc folis::grade::judge_cell {c e} {
+    set r [dict get $c r]
+    set sims [dict get $c sims]
+    if {[llength $sims] == 0} { return $r }
+    set why [dict get $c why]
+    if {$why eq "" && [lindex $e 0] eq "error"} { set why [lindex $e 1] }
     if {$why ne ""} {
         foreach g $sims { dict set r $g [folis::result $g cannot-run $why] }
+        return $r
     }
+    set v [folis::judge::sessions $e [dict get $c refd] [folis::spec grade_delay_ratio_max]]
+    foreach g $sims { dict set r $g [dict get $v $g] }
     return $r
 }
 
-# The sessions of NAME (C netlist NET), one per corner of §4, loaded by the
-# reference load cell (§6), two at once; or, with LOGS, read from the logs
-# there. At the library corners a session is -full fo4 (folis::spice::
-# characterise): the DC benches and the FO4 bench, which give every figure
-# the checks read (swing: DC levels; delay: folis::lab::arc_delays, the FO4
-# delays), with the numbers a -full 1 session gives (the build's, which
-# wrote the reference figures); the NLDM tables are not run. Elsewhere DC
-# only. Returns corner -> entry (judge.tcl), or {error REASON} when no
-# session could be prepared.
-proc folis::grade::sessions {name net cw logs} {
-    variable sessions
-    if {[catch {reference_load [file join [file dirname $cw] reference]} load]} {
-        return [list error "ngspice: the reference [folis::spec load cell] could not be extracted for the load: $load"]
+# The sessions of every cell of CELLS (CELL -> grade_layout's dict) whose
+# swing and delay can run: one per corner of §4, loaded by the reference
+# load cell (§6, extracted into LOADDIR), run in one pool of `sessions` at
+# once, the library corners' first; or, with LOGS, read from the logs there.
+# At the library corners a session is -full fo4 (folis::spice::
+# characterise): the DC benches and the FO4 bench of every arc, which give
+# every figure the checks read (swing: DC levels; delay: folis::lab::
+# arc_delays, the FO4 delays of each arc), with the numbers a -full 1
+# session gives (the build's, which wrote the reference figures); the NLDM
+# tables are not run. Elsewhere DC only. Returns CELL -> entries (corner ->
+# entry, judge.tcl) or {error REASON} when no session could be prepared.
+proc folis::grade::sessions_of {cells loaddir logs} {
+    set out {}
+    set todo {}
+    dict for {cell c} $cells {
+        if {[llength [dict get $c sims]] && [dict get $c why] eq ""} { lappend todo $cell }
     }
+    if {[llength $todo] == 0} { return $out }
+    if {[catch {reference_load $loaddir} load]} {
+        foreach cell $todo { dict set out $cell [list error "ngspice: the reference [folis::spec load cell] could not be extracted for the load: $load"] }
+        return $out
+    }
+    set jobs {}
+    foreach cell $todo {
+        set c [dict get $cells $cell]
+        if {[catch {prepare_cell [dict get $c name] [dict get $c net] [dict get $c cw] $load} j]} {
+            dict set out $cell [list error $j]
+        } else {
+            dict set jobs $cell $j
+        }
+    }
+    if {[dict size $jobs] == 0} { return $out }
+    set names [join [lmap cell [dict keys $jobs] {dict get $cells $cell name}] {, }]
+    set n [expr {[dict size $jobs] * [llength [folis::corners swing]]}]
+    folis::step "\[grade\] swing and delay of $names: $n ngspice sessions[expr {$logs ne "" ? " read from $logs" : ""}]" {
+        if {$logs eq ""} {
+            set out [dict merge $out [run_pool $jobs]]
+        } else {
+            dict for {cell j} $jobs { dict set out $cell [read_logs [dict get $cells $cell name] [dict get $cells $cell cw] $logs $j] }
+        }
+    }
+    return $out
+}
+
+# The jobs of NAME (C netlist NET), one per corner of §4 in that order, in
+# CW/sim/CORNER; errors with the reason when one cannot be prepared.
+proc folis::grade::prepare_cell {name net cw load} {
     set joblist {}
     foreach corner [folis::corners swing] {
         set full [expr {"liberty" in [folis::spec corners $corner use] ? "fo4" : 0}]
         if {[catch {folis::spice::prepare $name $net $corner [file join $cw sim $corner] -full $full -load $load} job]} {
-            return [list error "ngspice: $corner: $job"]
+            error "ngspice: $corner: $job"
         }
         lappend joblist $job
     }
-    set out {}
-    if {$logs eq ""} {
-        foreach corner [folis::corners swing] e [folis::spice::run_jobs $joblist $sessions] {
-            dict set out $corner $e
+    return $joblist
+}
+
+# Runs JOBS (CELL -> its jobs, one per corner of §4) in one pool, the
+# library corners' first; returns CELL -> corner -> entry.
+proc folis::grade::run_pool {jobs} {
+    variable sessions
+    set order {}
+    foreach first {1 0} {
+        dict for {cell jl} $jobs {
+            foreach corner [folis::corners swing] job $jl {
+                if {("liberty" in [folis::spec corners $corner use]) == $first} { lappend order [list $cell $corner $job] }
+            }
         }
-        return $out
     }
+    set out {}
+    foreach o $order e [folis::spice::run_jobs [lmap o $order {lindex $o 2}] $sessions] {
+        dict set out [lindex $o 0] [lindex $o 1] $e
+    }
+    return $out
+}
+
+# The entries of NAME's jobs JOBLIST read from the logs in LOGS (CW: the
+# cell's work folder, whose last name is the cell): corner -> entry.
+proc folis::grade::read_logs {name cw logs joblist} {
+    set out {}
     set cell [file tail $cw]
     foreach corner [folis::corners swing] job $joblist {
         set flat [file join $logs $name.$corner.log]

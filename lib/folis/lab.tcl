@@ -143,13 +143,11 @@ proc folis::lab::arc_delays {m} {
     return $out
 }
 
-# An arc's label: its own label key when it has one, else "A->Y" or
-# "A->Y when WHEN" from related, pin and when.
+# An arc's label: its own label key when it has one, else the
+# characteriser's (folis::spice::arc_label: "A->Y" or "A->Y when WHEN").
 proc folis::lab::arc_label {arc} {
     if {[dict exists $arc label]} { return [dict get $arc label] }
-    set l "[dict get $arc related]->[dict get $arc pin]"
-    if {[dict exists $arc when] && [dict get $arc when] ne ""} { append l " when [dict get $arc when]" }
-    return $l
+    return [folis::spice::arc_label $arc]
 }
 
 # The delays of the fo4 arcs FARCS of a cell whose arcs are ARCS (WHERE
