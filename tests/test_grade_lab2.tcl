@@ -380,7 +380,7 @@ proc ratios {out cell} {
     set ref [dict get [folis::lab::reference lab2] [folis::cellname $cell]]
     set r {}
     foreach c [folis::corners liberty] {
-        set m [folis::readfile [file join $w $cell sim $c measures.tcl]]
+        set m [folis::lab::read_dict [file join $w $cell sim $c measures.tcl]]
         dict for {k v} [folis::lab::arc_delays $m] { dict set r "$k at $c" [expr {$v / [dict get $ref $c $k]}] }
     }
     return $r
