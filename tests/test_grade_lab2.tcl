@@ -409,35 +409,39 @@ test planted_lab2_nand3_series_nfet_narrow_mag_lvs_fails_on_nand3_1_alone {
 
 # One input's devices made slower in the layout, its CDL matched (LVS
 # passes): delay fails on that arc's edge alone, at the library corners,
-# and every other arc, edge and check passes. Rise: a parallel pfet of
-# nand3_1 narrowed; fall: a parallel nfet of nor3_1 slowed.
-foreach {patch cell arc edge} {
-    lab2_nand3_pfet_a_narrow nand3_1 A->Y rise
-    lab2_nor3_nfet_a_slow    nor3_1  A->Y fall
-} {
-    test "planted_${patch}_delay_fails_on_${arc}_${edge}_alone" [list apply {{patch cell arc edge} {
-        lassign [grade2 [pair $patch $patch]] st out
-        assert_eq $st 0 "exit status ($out)"
-        assert_cells $out [list delay $cell fail]
-        assert_eq [total2 $out] 90 "total: 100 - $cell's delay share"
-        set why [delay_reason $out $cell]
-        assert_match "^slowest: [string map {> \\>} $arc] $edge at " $why "the slowest is the slowed arc's edge"
-        # Every failure listed is that arc's edge.
-        set listed [regexp -all -inline {[ABC]->Y (?:rise|fall) at [a-z]+_025C_0v45: } $why]
-        assert {[llength $listed] >= 1} "failures listed: $why"
-        foreach l $listed {
-            assert_match "^[string map {> \\>} $arc] $edge at " $l "only $arc $edge fails: $why"
+# and every other arc, edge and check passes. Rise: nand3_1's A pfet, one of
+# the parallel pull-ups, narrowed. Fall: one of nor3_1's parallel pull-downs
+# made slower; no patch of the 9-site nor3_1 does that yet, so that case is
+# kept as a known miss (its reason says why).
+proc planted_delay {patch cell arc edge} {
+    lassign [grade2 [pair $patch $patch]] st out
+    assert_eq $st 0 "exit status ($out)"
+    assert_cells $out [list delay $cell fail]
+    assert_eq [total2 $out] 90 "total: 100 - $cell's delay share"
+    set why [delay_reason $out $cell]
+    assert_match "^slowest: [string map {> \\>} $arc] $edge at " $why "the slowest is the slowed arc's edge"
+    # Every failure listed is that arc's edge.
+    set listed [regexp -all -inline {[ABC]->Y (?:rise|fall) at [a-z]+_025C_0v45: } $why]
+    assert {[llength $listed] >= 1} "failures listed: $why"
+    foreach l $listed {
+        assert_match "^[string map {> \\>} $arc] $edge at " $l "only $arc $edge fails: $why"
+    }
+    # By a clear margin: the slowed edge at least 1.20 x at each library
+    # corner, every other arc and edge at most 1.06 x.
+    dict for {k r} [ratios $out $cell] {
+        if {[string match "$arc $edge at *" $k]} {
+            assert {$r >= 1.20} "$k: [format %.3f $r] x, not past 1.10 x by a clear margin"
+        } else {
+            assert {$r <= 1.06} "$k: [format %.3f $r] x, not inside 1.10 x by a clear margin"
         }
-        # By a clear margin: the slowed edge at least 1.20 x at each library
-        # corner, every other arc and edge at most 1.06 x (nor3_1's A->Y rise
-        # read 1.053 x at ss when the patch was made: the series A nfet's gate
-        # loads A's driver).
-        dict for {k r} [ratios $out $cell] {
-            if {[string match "$arc $edge at *" $k]} {
-                assert {$r >= 1.20} "$k: [format %.3f $r] x, not past 1.10 x by a clear margin"
-            } else {
-                assert {$r <= 1.06} "$k: [format %.3f $r] x, not inside 1.10 x by a clear margin"
-            }
-        }
-    }} $patch $cell $arc $edge]
+    }
+}
+test "planted_lab2_nand3_pfet_a_narrow_delay_fails_on_A->Y_rise_alone" {
+    planted_delay lab2_nand3_pfet_a_narrow nand3_1 A->Y rise
+}
+known_miss "planted_lab2_nor3_nfet_slow_delay_fails_on_one_fall_alone" \
+    "no patch of the 9-site nor3_1 slows one input's pull-down alone yet: its nfets are 0.42 um, the least width the models accept; a longer lvt channel is faster at 0.45 V; a regular nfet that fits loses the swing at fs; a second nfet in series fits only under B's poly bar, at 0.42 um, which leaves VOL at 9.5 % of VDD at fs" {
+    set p [file join $::T(root) tests patches lab2_nor3_nfet_slow.patch]
+    if {![file exists $p]} { error "$p does not exist" }
+    planted_delay lab2_nor3_nfet_slow nor3_1 B->Y fall
 }
