@@ -410,9 +410,9 @@ test planted_lab2_nand3_series_nfet_narrow_mag_lvs_fails_on_nand3_1_alone {
 # One input's devices made slower in the layout, its CDL matched (LVS
 # passes): delay fails on that arc's edge alone, at the library corners,
 # and every other arc, edge and check passes. Rise: nand3_1's A pfet, one of
-# the parallel pull-ups, narrowed. Fall: one of nor3_1's parallel pull-downs
-# made slower; no patch of the 9-site nor3_1 does that yet, so that case is
-# kept as a known miss (its reason says why).
+# the parallel pull-ups, narrowed. Fall: nor3_1's B pull-down given a
+# series pair of B nfets (its nfets are at the least width already; the
+# patch's header says why this and not another change).
 proc planted_delay {patch cell arc edge} {
     lassign [grade2 [pair $patch $patch]] st out
     assert_eq $st 0 "exit status ($out)"
@@ -439,9 +439,6 @@ proc planted_delay {patch cell arc edge} {
 test "planted_lab2_nand3_pfet_a_narrow_delay_fails_on_A->Y_rise_alone" {
     planted_delay lab2_nand3_pfet_a_narrow nand3_1 A->Y rise
 }
-known_miss "planted_lab2_nor3_nfet_slow_delay_fails_on_one_fall_alone" \
-    "no patch of the 9-site nor3_1 slows one input's pull-down alone yet: its nfets are 0.42 um, the least width the models accept; a longer lvt channel is faster at 0.45 V; a regular nfet that fits loses the swing at fs; a second nfet in series fits only under B's poly bar, at 0.42 um, which leaves VOL at 9.5 % of VDD at fs" {
-    set p [file join $::T(root) tests patches lab2_nor3_nfet_slow.patch]
-    if {![file exists $p]} { error "$p does not exist" }
-    planted_delay lab2_nor3_nfet_slow nor3_1 B->Y fall
+test "planted_lab2_nor3_nfet_b_slow_delay_fails_on_B->Y_fall_alone" {
+    planted_delay lab2_nor3_nfet_b_slow nor3_1 B->Y fall
 }

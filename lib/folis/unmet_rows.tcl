@@ -191,7 +191,7 @@ namespace eval folis::unmet {
             test_grade_lab2/reference_pair_scores_100
             test_grade_lab2/planted_lab2_nand3_series_nfet_narrow_mag_lvs_fails_on_nand3_1_alone
             test_grade_lab2/planted_lab2_nand3_pfet_a_narrow_delay_fails_on_A->Y_rise_alone
-            test_grade_lab2/planted_lab2_nor3_nfet_slow_delay_fails_on_one_fall_alone
+            test_grade_lab2/planted_lab2_nor3_nfet_b_slow_delay_fails_on_B->Y_fall_alone
             test_grade_lab2/*
             test_grade_judge/*
             test_grade_book/*
