@@ -15,18 +15,30 @@ cells/inv_1/folis__inv_1.mag; written by folis::spice::fo4_report.
 - E/cycle: one rising and one falling edge plus the leakage over one period at
   100 kHz. P_avg = E/cycle x 100 kHz. PDP = P_avg x tpd (nW x ns = aJ).
 - Leakage: DC power from the cell's VPWR, mean of the input states, FO4 load on the output.
+- One FO4 bench per arc (every input of the cell driven through its own inv_1 pair, the
+  side inputs held at the values that let the arc's input through), all in one session.
 
 ## Corner tt_025C_0v45 (tt, 25 C, VDD 0.45 V)
 
-| cell | tpLH (ns) | tpHL (ns) | tpd (ns) | tr Y (ns) | tf Y (ns) | E/transition (fJ) | E/cycle (fJ) | leakage (pW) | P_avg (nW) | PDP (aJ) | FO4 load (fF) |
+One row per arc, then the mean over the arcs (its PDP: P_avg of the mean E/cycle x the mean tpd).
+
+| arc | tpLH (ns) | tpHL (ns) | tpd (ns) | tr Y (ns) | tf Y (ns) | E/transition (fJ) | E/cycle (fJ) | leakage (pW) | P_avg (nW) | PDP (aJ) | FO4 load (fF) |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| inv_1 | 143.8 | 174.2 | 159 | 189.4 | 272 | 0.7426 | 1.502 | 1.655 | 0.1502 | 23.87 | 5.932 |
+| A->Y | 143.8 | 174.2 | 159 | 189.4 | 272 | 0.7426 | 1.502 | 1.655 | 0.1502 | 23.87 | 5.932 |
+| mean | 143.8 | 174.2 | 159 | 189.4 | 272 | 0.7426 | 1.502 | 1.655 | 0.1502 | 23.87 | 5.932 |
+
+Worst arc: A->Y, fall edge, 174.2 ns.
 
 ## Corner ss_025C_0v45 (ss, 25 C, VDD 0.45 V)
 
-| cell | tpLH (ns) | tpHL (ns) | tpd (ns) | tr Y (ns) | tf Y (ns) | E/transition (fJ) | E/cycle (fJ) | leakage (pW) | P_avg (nW) | PDP (aJ) | FO4 load (fF) |
-| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| inv_1 | 583.9 | 990.2 | 787 | 536 | 1815 | 0.7208 | 1.444 | 0.2366 | 0.1444 | 113.7 | 5.704 |
+One row per arc, then the mean over the arcs (its PDP: P_avg of the mean E/cycle x the mean tpd).
 
-The comparison with the kit's sky130_fd_sc_hd__inv_1, extracted and measured by the same
-bench (§6 Reporting), is not in this report yet: it is a row of the unmet list (kit_comparison).
+| arc | tpLH (ns) | tpHL (ns) | tpd (ns) | tr Y (ns) | tf Y (ns) | E/transition (fJ) | E/cycle (fJ) | leakage (pW) | P_avg (nW) | PDP (aJ) | FO4 load (fF) |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| A->Y | 583.9 | 990.2 | 787 | 535.9 | 1815 | 0.7208 | 1.444 | 0.2366 | 0.1444 | 113.6 | 5.707 |
+| mean | 583.9 | 990.2 | 787 | 535.9 | 1815 | 0.7208 | 1.444 | 0.2366 | 0.1444 | 113.6 | 5.707 |
+
+Worst arc: A->Y, fall edge, 990.2 ns.
+
+The comparison with the cell's kit twin, both extracted and measured by the same bench
+(§6 Reporting), is the kit comparison report, made by `tclsh folis.tcl kit`.
