@@ -59,53 +59,70 @@ test swing_garbled_fails {
     must_fail { folis::pnsweep::swing_ok 0.1 nan9 } {FOLIS CANNOTRUN}
 }
 
-# --- the ngspice log reader ------------------------------------------------------
-# A log in the form the sweep's decks print: every measure of every ratio.
-proc fake_log {proc ratios tran} {
-    set L {"Circuit: * fake" "No. of Data Rows : 1"}
+# --- the ngspice log reader (the shared one: folis::ngspice::parse, require) ----------
+# A log in the form the sweep's decks print: its title on the "Circuit:"
+# line, every measure of every ratio as FOLIS-MEAS <name>.<ratio> VALUE, the
+# sentinel last.
+proc fake_log {corner ratios tran} {
+    set L [list "Circuit: [folis::pnsweep::title $corner $ratios]" "No. of Data Rows : 1"]
     foreach k $ratios {
         foreach n [folis::pnsweep::names $tran] {
             switch -glob $n { vy_a0 { set v 0.4499 } vy_a1 { set v 1.2E-05 } idd* { set v -2.1E-13 } q { set v -3.6E-15 } default { set v [format %.4g [expr {1.5e-7 + $k * 1e-9}]] } }
-            lappend L "FOLIS-MEAS $proc $n $k $v"
+            lappend L "FOLIS-MEAS $n.$k $v"
         }
     }
-    lappend L [folis::sentinel pn_sweep_$proc] "ngspice-45 done"
+    lappend L [folis::sentinel sim] "ngspice-45 done"
     return [join $L \n]\n
 }
+proc tt_title {} { return [folis::pnsweep::title tt_025C_0v45 $::ratios] }
 test log_complete_parses {
-    set m [folis::pnsweep::parse_log [fake_log tt $ratios 1] tt $ratios 1 fake.log]
+    set m [folis::pnsweep::parse_log [fake_log tt_025C_0v45 $ratios 1] [tt_title] $ratios 1 fake.log]
     assert_eq [dict keys $m] $ratios "ratios"
-    assert_eq [dict get $m 3 q] -3.6E-15 "q of ratio 3"
-    set m [folis::pnsweep::parse_log [fake_log fs $ratios 0] fs $ratios 0 fake.log]
+    assert_eq [dict get $m 3 q] -3.6e-15 "q of ratio 3"
+    set m [folis::pnsweep::parse_log [fake_log fs_025C_0v45 $ratios 0] [folis::pnsweep::title fs_025C_0v45 $ratios] $ratios 0 fake.log]
     assert_eq [dict keys [dict get $m 6]] {vy_a0 idd_a0 vy_a1 idd_a1} "DC-only measures"
 }
 test log_truncated_fails {
-    set t [fake_log tt $ratios 1]
+    set t [fake_log tt_025C_0v45 $ratios 1]
     set t [string range $t 0 [expr {[string length $t] / 2}]]
-    assert_match {did not finish} [must_fail { folis::pnsweep::parse_log $t tt $ratios 1 fake.log } {FOLIS CANNOTRUN}]
+    assert_match {did not finish} [must_fail { folis::pnsweep::parse_log $t [tt_title] $ratios 1 fake.log } {FOLIS CANNOTRUN}]
 }
 test log_garbled_measure_fails {
-    set t [string map {"FOLIS-MEAS tt tphl 4 1.54e-07" "FOLIS-MEAS tt tphl 4 1.5x4e-07"} [fake_log tt $ratios 1]]
-    assert {$t ne [fake_log tt $ratios 1]} "the log was changed"
-    assert_match {tphl of ratio 4} [must_fail { folis::pnsweep::parse_log $t tt $ratios 1 fake.log } {FOLIS CANNOTRUN}]
+    set t [string map {"FOLIS-MEAS tphl.4 1.54e-07" "FOLIS-MEAS tphl.4 1.5x4e-07"} [fake_log tt_025C_0v45 $ratios 1]]
+    assert {$t ne [fake_log tt_025C_0v45 $ratios 1]} "the log was changed"
+    assert_match {tphl\.4 is not a number} [must_fail { folis::pnsweep::parse_log $t [tt_title] $ratios 1 fake.log } {FOLIS CANNOTRUN}]
 }
 test log_blank_measure_fails {
     # A measure that failed in ngspice echoes an empty value.
-    set t [string map {"FOLIS-MEAS tt q 2 -3.6E-15" "FOLIS-MEAS tt q 2 "} [fake_log tt $ratios 1]]
-    assert {$t ne [fake_log tt $ratios 1]} "the log was changed"
-    must_fail { folis::pnsweep::parse_log $t tt $ratios 1 fake.log } {FOLIS CANNOTRUN}
+    set t [string map {"FOLIS-MEAS q.2 -3.6E-15" "FOLIS-MEAS q.2 "} [fake_log tt_025C_0v45 $ratios 1]]
+    assert {$t ne [fake_log tt_025C_0v45 $ratios 1]} "the log was changed"
+    assert_match {q\.2 has no value} [must_fail { folis::pnsweep::parse_log $t [tt_title] $ratios 1 fake.log } {FOLIS CANNOTRUN}]
 }
 test log_missing_measure_fails {
-    set t [string map {"FOLIS-MEAS tt tplh 6 1.56e-07\n" ""} [fake_log tt $ratios 1]]
-    assert {$t ne [fake_log tt $ratios 1]} "the log was changed"
-    assert_match {tplh of ratio 6 is missing} [must_fail { folis::pnsweep::parse_log $t tt $ratios 1 fake.log } {FOLIS CANNOTRUN}]
+    set t [string map {"FOLIS-MEAS tplh.6 1.56e-07\n" ""} [fake_log tt_025C_0v45 $ratios 1]]
+    assert {$t ne [fake_log tt_025C_0v45 $ratios 1]} "the log was changed"
+    assert_match {tplh\.6 missing} [must_fail { folis::pnsweep::parse_log $t [tt_title] $ratios 1 fake.log } {FOLIS CANNOTRUN}]
+}
+test log_measure_of_an_unknown_ratio_fails {
+    set t [string map {"FOLIS-MEAS tplh.6 " "FOLIS-MEAS tplh.7 "} [fake_log tt_025C_0v45 $ratios 1]]
+    assert {$t ne [fake_log tt_025C_0v45 $ratios 1]} "the log was changed"
+    assert_match {tplh\.7} [must_fail { folis::pnsweep::parse_log $t [tt_title] $ratios 1 fake.log } {FOLIS CANNOTRUN}]
+}
+test log_old_four_field_line_fails {
+    set t [string map {"FOLIS-MEAS tplh.6 " "FOLIS-MEAS tt tplh 6 "} [fake_log tt_025C_0v45 $ratios 1]]
+    assert {$t ne [fake_log tt_025C_0v45 $ratios 1]} "the log was changed"
+    must_fail { folis::pnsweep::parse_log $t [tt_title] $ratios 1 fake.log } {FOLIS CANNOTRUN}
 }
 test log_ngspice_error_line_fails {
-    set t [string map {"No. of Data Rows : 1" "Error: &tplh1: no such variable."} [fake_log tt $ratios 1]]
-    must_fail { folis::pnsweep::parse_log $t tt $ratios 1 fake.log } {FOLIS CANNOTRUN}
+    set t [string map {"No. of Data Rows : 1" "Error: &tplh1: no such variable."} [fake_log tt_025C_0v45 $ratios 1]]
+    assert_match {ngspice reported} [must_fail { folis::pnsweep::parse_log $t [tt_title] $ratios 1 fake.log } {FOLIS CANNOTRUN}]
 }
 test log_of_another_corner_fails {
-    must_fail { folis::pnsweep::parse_log [fake_log ss $ratios 1] tt $ratios 1 fake.log } {FOLIS CANNOTRUN}
+    assert_match {log of another deck} [must_fail { folis::pnsweep::parse_log [fake_log ss_025C_0v45 $ratios 1] [tt_title] $ratios 1 fake.log } {FOLIS CANNOTRUN}]
+}
+test log_after_the_sentinel_fails {
+    set t "[fake_log tt_025C_0v45 $ratios 1]FOLIS-MEAS q.2 -3.6E-15\n"
+    must_fail { folis::pnsweep::parse_log $t [tt_title] $ratios 1 fake.log } {FOLIS CANNOTRUN}
 }
 
 # --- the DUT copy ------------------------------------------------------------------
@@ -143,7 +160,9 @@ test deck_has_threads_gmin_step_and_sentinel {
     assert_match {(?n)^\.lib \S+/libs\.tech/combined/sky130\.lib\.spice tt$} $t "tt section"
     # 1/4000 of the half period of 100 kHz.
     assert_match {(?n)^tran 1\.25e-09 \S+ 0 1\.25e-09$} $t "max step"
-    assert_match {(?n)^echo FOLIS-END pn_sweep_tt$} $t "sentinel"
+    assert_match {(?n)^echo FOLIS-END sim$} $t "sentinel"
+    assert_eq [lindex [split $t \n] 0] [tt_title] "title, the deck's first line"
+    assert_match {(?n)^echo FOLIS-MEAS tplh\.3 \$&tplh3$} $t "measure line of ratio 3"
     foreach k $ratios { assert_match "(?n)^VDUT$k vdut$k 0 0.45$" $t "own supply of ratio $k" }
     set t [folis::pnsweep::deck fs_025C_0v45 [folis::spec corners fs_025C_0v45] $ratios rc.spice duts.spice 0]
     assert {![regexp {(?n)^tran } $t]} "fs is DC only"
@@ -235,9 +254,11 @@ test sweep_edges_move_the_right_way_with_wp {
 test sweep_real_log_truncated_fails {
     set log [folis::rundir lab1_pn_sweep tt_025C_0v45.ngspice.log]
     set t [folis::readfile $log]
-    folis::pnsweep::parse_log $t tt $::ratios 1 $log
-    set cut [string range $t 0 [expr {[string first "FOLIS-MEAS tt q 3" $t] - 1}]]
-    must_fail { folis::pnsweep::parse_log $cut tt $::ratios 1 $log } {FOLIS CANNOTRUN}
+    folis::pnsweep::parse_log $t [tt_title] $::ratios 1 $log
+    set i [string first "FOLIS-MEAS q.3 " $t]
+    assert {$i > 0} "the log has q of ratio 3"
+    set cut [string range $t 0 [expr {$i - 1}]]
+    must_fail { folis::pnsweep::parse_log $cut [tt_title] $::ratios 1 $log } {FOLIS CANNOTRUN}
 }
 
 # --- every row of the committed report against the separate bench ---------------------------

@@ -21,9 +21,12 @@
 #    supply VDUT<k>, the drivers and loads on other supplies; and, per ratio,
 #    a DC copy: DUT with an ideal input source and 4 x inv_1 on its output,
 #    on its own supply VSW<k>. sf and fs hold the DC copies only.
-#  - Each session prints one "FOLIS-MEAS corner name ratio value" line per
-#    measure and "FOLIS-END pn_sweep_<process>" last; this script reads both
-#    and stops on a missing, unparsed or non-numeric measure.
+#  - Each session prints one "FOLIS-MEAS <name>.<ratio> value" line per
+#    measure and "FOLIS-END sim" last, and its title (the deck's first line)
+#    names the corner and the ratios; the log is read by the shared log
+#    reader (folis::ngspice::parse and require: sentinel, title, every key),
+#    and a missing, unparsed or non-numeric measure or an ngspice error line
+#    stops the sweep (could not run).
 
 namespace eval folis::pnsweep {
     variable here [file dirname [file normalize [info script]]]
@@ -124,7 +127,8 @@ proc folis::pnsweep::deck {corner cdict ratios rcfile dutfile tran} {
     set thi [dict get [folis::spec transition_points] high]
     set models [folis::pdkfile libs.tech combined sky130.lib.spice]
     set L {}
-    lappend L "* Folis Lab 1 P/N sweep, corner $corner (written by labs/lab1/pn_sweep.tcl)"
+    lappend L [title $corner $ratios]
+    lappend L "* written by labs/lab1/pn_sweep.tcl"
     lappend L ".lib $models $proc"
     lappend L ".temp [dict get $cdict temp]"
     # gmin 1e-18 (tool-facts: the default inflates leakage). A run of this
@@ -165,7 +169,7 @@ proc folis::pnsweep::deck {corner cdict ratios rcfile dutfile tran} {
         foreach k $ratios {
             set t [tag $k]
             lappend L "let vy = v(ys$t)" "let iy = i(vsw$t)"
-            lappend L "echo FOLIS-MEAS $proc vy_a$state $k \$&vy" "echo FOLIS-MEAS $proc idd_a$state $k \$&iy"
+            lappend L "echo FOLIS-MEAS vy_a$state.$k \$&vy" "echo FOLIS-MEAS idd_a$state.$k \$&iy"
         }
     }
     if {$tran} {
@@ -185,11 +189,11 @@ proc folis::pnsweep::deck {corner cdict ratios rcfile dutfile tran} {
             lappend L "meas tran tfa$t trig v(a$t) val=$v2 fall=1 targ v(a$t) val=$v1 fall=1"
             lappend L "meas tran q$t integ i(vdut$t) from=[format %g $t_start] to=[format %g $tend]"
             foreach m {tplh tphl tr tf tra tfa q} {
-                lappend L "echo FOLIS-MEAS $proc $m $k \$&$m$t"
+                lappend L "echo FOLIS-MEAS $m.$k \$&$m$t"
             }
         }
     }
-    lappend L "echo [folis::sentinel pn_sweep_$proc]"
+    lappend L "echo [folis::sentinel sim]"
     lappend L "quit"
     lappend L ".endc"
     lappend L ".end"
@@ -203,37 +207,32 @@ proc folis::pnsweep::names {tran} {
     return $n
 }
 
-# Reads one session's log. Returns a dict ratio -> name -> value. Errors
-# (could-not-run) on: no closing sentinel; an ngspice "Error" or a failed
-# measure; a FOLIS-MEAS line that does not parse or whose value is not a
-# number; a measure missing for any ratio; a measure given twice.
-proc folis::pnsweep::parse_log {text proc ratios tran log} {
-    folis::require_sentinel $text pn_sweep_$proc $log
+# A session's title, the deck's first line (ngspice echoes it on its
+# "Circuit:" line; the log reader compares the two).
+proc folis::pnsweep::title {corner ratios} {
+    return "* Folis Lab 1 P/N sweep, corner $corner, ratios [join $ratios /]"
+}
+
+# The measure keys of one session: <name>.<ratio> for every name and ratio.
+proc folis::pnsweep::keys {ratios tran} {
     set out {}
-    set n 0
-    foreach l [split $text \n] {
-        incr n
-        if {[regexp {Error|failed!|could not find a valid modelname} $l]} {
-            error "$log line $n: ngspice reports an error: [string trim $l]" {} {FOLIS CANNOTRUN}
-        }
-        if {![string match FOLIS-MEAS* $l]} continue
-        if {![regexp {^FOLIS-MEAS (\S+) (\S+) (\S+) (\S+)\s*$} $l -> c name k v]} {
-            error "$log line $n: measure line does not parse (want 'FOLIS-MEAS corner name ratio value'): [string trim $l]" \
-                {} {FOLIS CANNOTRUN}
-        }
-        if {$c ne $proc} { error "$log line $n: measure of corner $c in the $proc session" {} {FOLIS CANNOTRUN} }
-        if {$k ni $ratios} { error "$log line $n: measure of ratio $k, not one of $ratios" {} {FOLIS CANNOTRUN} }
-        if {$name ni [names $tran]} { error "$log line $n: unknown measure '$name'" {} {FOLIS CANNOTRUN} }
-        num $v "$log line $n: $name of ratio $k"
-        if {[dict exists $out $k $name]} { error "$log line $n: $name of ratio $k given twice" {} {FOLIS CANNOTRUN} }
-        dict set out $k $name $v
-    }
+    foreach k $ratios { foreach name [names $tran] { lappend out $name.$k } }
+    return $out
+}
+
+# Reads one session's log through the shared log reader
+# (folis::ngspice::parse, then require). Returns a dict ratio -> name ->
+# value. Could-not-run (error FOLIS CANNOTRUN, the reason naming LOG) on: no
+# closing sentinel, or lines after it; a title that is not TITLE (the log of
+# another corner's deck); a FOLIS-MEAS line that does not parse or names a
+# key this session does not print; a measure missing, failed or not a
+# number; an ngspice error line.
+proc folis::pnsweep::parse_log {text title ratios tran log} {
+    set keys [keys $ratios $tran]
+    set meas [folis::ngspice::require [folis::ngspice::parse $text $log $keys $title] $log]
+    set out {}
     foreach k $ratios {
-        foreach name [names $tran] {
-            if {![dict exists $out $k $name]} {
-                error "$log: measure $name of ratio $k is missing" {} {FOLIS CANNOTRUN}
-            }
-        }
+        foreach name [names $tran] { dict set out $k $name [dict get $meas $name.$k] }
     }
     return $out
 }
@@ -539,7 +538,7 @@ proc folis::pnsweep::main {args} {
     set res {}
     foreach c $corners {
         lassign [dict get $kinds $c] p tran cd
-        set m [parse_log [dict get $logs $p] $p $ratios $tran [file join $out $c.ngspice.log]]
+        set m [parse_log [dict get $logs $p] [title $c $ratios] $ratios $tran [file join $out $c.ngspice.log]]
         foreach k $ratios {
             dict set res $c $k [figures [dict get $m $k] [dict get $cd vdd] $f $tran "$c ratio $k"]
         }
