@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 
 CELLS := inv_1 fill_1
 
-.PHONY: all help setup build block test unmet views spec benchmark lab1-sweep inw-sweep clean
+.PHONY: all help setup build block test unmet views spec benchmark lab1-sweep lab2-sweep inw-sweep clean
 
 all: build block
 
@@ -22,6 +22,7 @@ help:
 	@echo 'make unmet      print the unmet list'
 	@echo 'make views      build, then copy the published small views into views/, reports/, labs/'
 	@echo 'make lab1-sweep Lab 1 P/N sweep of inv_1 into reports/lab1_pn_sweep.md'
+	@echo 'make lab2-sweep Lab 2 sizing sweep of nand3_1 and nor3_1 (LE and minimum stacks, P/N 2/1 and 5/1, tt and ss) into reports/lab2_le_sweep.md and .csv'
 	@echo 'make inw-sweep  Lab 1 inverse-narrow-width sweep (§9) into reports/inw_sweep.md and .csv, then the cost estimate reports/inw_cost.md (about 5 min)'
 	@echo 'make benchmark  wall times of build inv_1, grade lab1 (one, and 8 folders -j 4) and the block (not a test)'
 	@echo 'make spec       copy the specification values (../shared/spec/values.tcl) into spec/'
@@ -60,6 +61,9 @@ benchmark: setup
 
 lab1-sweep: setup
 	$(TCLSH) labs/lab1/pn_sweep.tcl
+
+lab2-sweep: setup
+	$(TCLSH) labs/lab2/le_sweep.tcl
 
 inw-sweep: setup
 	$(TCLSH) labs/lab1/inw_sweep.tcl
