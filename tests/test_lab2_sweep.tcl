@@ -312,6 +312,18 @@ test committed_report_has_every_row {
                 if {$v ne "drawn"} { dict set rows $v [dict create pdp [dict get $row {PDP (aJ)}]] }
             }
             assert_eq [dict get $r least $cell $c] [folis::lesweep::least_pdp $rows] "$cell $c least PDP line"
+            # The ratio lines, from the table's own (rounded) figures.
+            set t [dict get $r tables $cell $c]
+            foreach k {21 51} lab {2/1 5/1} {
+                assert {[regexp "at $lab LE/min PDP (\\S+), worst delay (\\S+)(;|\$)" [dict get $r lines $cell $c le_min] -> p w]} "$cell $c LE/min at $lab"
+                assert_near $p [expr {[dict get $t le$k {PDP (aJ)}] / [dict get $t min$k {PDP (aJ)}]}] 0.005 "$cell $c LE/min PDP at $lab"
+                assert_near $w [expr {[dict get $t le$k {worst delay (ns)}] / [dict get $t min$k {worst delay (ns)}]}] 0.005 "$cell $c LE/min worst at $lab"
+            }
+            foreach {what h} {{worst delay} {worst delay (ns)} {mean delay} {mean delay (ns)} E/transition {E/transition (fJ)} leakage {leakage (pW)} PDP {PDP (aJ)}} {
+                assert {[regexp "(?:^|, )$what (\\S+) %" [dict get $r lines $cell $c drawn] -> pc]} "$cell $c drawn line has $what"
+                set want [expr {100.0 * ([dict get $t drawn $h] / [dict get $t le21 $h] - 1)}]
+                assert {abs($pc - $want) <= 0.1 + 0.002 * abs($want)} "$cell $c drawn $what: line $pc %, table gives $want %"
+            }
         }
     }
 }

@@ -219,6 +219,13 @@ proc folis::lesweep::corner_table {cell corner rows} {
     } else {
         lappend L "Least PDP at $corner: not judged, only [join [lmap v [dict keys $sch] {row_label $v}] {, }] ran."
     }
+    set parts {}
+    foreach k {21 51} lab {2/1 5/1} {
+        if {[dict exists $sch le$k] && [dict exists $sch min$k]} {
+            lappend parts "at $lab LE/min PDP [format %.3g [expr {[dict get $sch le$k pdp] / [dict get $sch min$k pdp]}]], worst delay [format %.3g [expr {[dict get $sch le$k worst] / [dict get $sch min$k worst]}]]"
+        }
+    }
+    if {[llength $parts]} { lappend L "Logical effort against minimum stacks: [join $parts {; }]." }
     if {[dict exists $rows drawn] && [dict exists $rows le21]} {
         set d [dict get $rows drawn]; set s [dict get $rows le21]
         set parts {}
@@ -249,10 +256,11 @@ proc folis::lesweep::csv {res} {
 }
 
 # Reads a report back: dict tables (cell -> corner -> variant -> header ->
-# cell text, in file order) and least (cell -> corner -> variant named on
-# its "Least PDP" line). Errors name the file and line.
+# cell text, in file order), least (cell -> corner -> variant named on its
+# "Least PDP" line) and lines (cell -> corner -> le_min|drawn -> the text
+# after the colon of those lines). Errors name the file and line.
 proc folis::lesweep::parse_report {file} {
-    set out [dict create tables {} least {}]
+    set out [dict create tables {} least {} lines {}]
     set cell {}; set corner {}; set hdr {}; set n 0
     foreach l [split [folis::readfile $file] \n] {
         incr n
@@ -260,6 +268,10 @@ proc folis::lesweep::parse_report {file} {
         if {[regexp {^### (\S+) } $l -> c]} { set corner $c; set hdr {}; continue }
         if {[regexp {^Least PDP at (\S+): (.*) \(\S+ aJ\)\.$} $l -> c lab]} {
             dict set out least $cell $c [label_variant $lab]
+            continue
+        }
+        if {[regexp {^(Logical effort against minimum stacks|Drawn LE 2/1 \(extracted\) against its schematic): (.*)\.$} $l -> what rest]} {
+            dict set out lines $cell $corner [expr {[string match Logical* $what] ? "le_min" : "drawn"}] $rest
             continue
         }
         if {![string match "|*" $l] || $corner eq ""} continue

@@ -160,7 +160,7 @@ proc folis::lesweep::main {args} {
     folis::writefile $rep $text
     set csvf "[file rootname $rep].csv"
     folis::writefile $csvf [csv $res]
-    foreach l [split $text \n] { if {[string match "Least PDP*" $l] || [string match "Drawn LE*" $l] || [string match "## *" $l] || [string match "### *" $l]} { puts "le_sweep: $l" } }
+    foreach l [split $text \n] { if {[string match "Least PDP*" $l] || [string match "Logical effort*" $l] || [string match "Drawn LE*" $l] || [string match "## *" $l] || [string match "### *" $l]} { puts "le_sweep: $l" } }
     puts "le_sweep: wrote $rep and $csvf"
     return 0
 }
