@@ -205,6 +205,7 @@ proc made_up_meta {} {
     foreach v {le21 le51 min21 min51 drawn} {
         dict set meta files nand3_1 $v "file of $v"
         dict set meta gate nand3_1 $v 0.945
+        dict set meta devices nand3_1 $v "3 x nfet_01v8_lvt 1.26, 3 x pfet_01v8 0.84"
     }
     return $meta
 }
@@ -227,7 +228,7 @@ test report_of_made_up_measures {
     assert_match {gate area is the sum of W x L} $text "area kind stated"
     set csv [split [string trim [folis::lesweep::csv [made_up_res]]] \n]
     assert_eq [llength $csv] 6 "CSV lines"
-    assert_match {^folis__nand3_1,tt_025C_0v45,min 5/1,schematic,361,"B->Y",rise,260\.833,} [lindex $csv 4] "CSV row"
+    assert_match {^folis__nand3_1,tt_025C_0v45,"min 5/1","schematic",361,"B->Y",rise,260\.833,} [lindex $csv 4] "CSV row"
 }
 test report_least_line_needs_all_four_schematic_variants {
     set res [made_up_res]
@@ -272,11 +273,20 @@ test real_log_truncated_or_garbled_is_could_not_run {
 }
 
 # --- the command itself ------------------------------------------------------------------
+# Runs the command in a child with ENVD's variables set; each is restored
+# alone afterwards (unsetting the whole env array cuts Tcl's link to the
+# process environment, and later children lose their variables).
 proc sweep_cmd {envd args} {
-    set saved [array get ::env]
-    dict for {k v} $envd { set ::env($k) $v }
+    set saved {}
+    dict for {k v} $envd {
+        dict set saved $k [expr {[info exists ::env($k)] ? [list 1 $::env($k)] : [list 0 {}]}]
+        set ::env($k) $v
+    }
     set code [catch {exec [info nameofexecutable] [file join $::T(root) labs lab2 le_sweep.tcl] {*}$args </dev/null 2>@1} out opt]
-    array unset ::env; array set ::env $saved
+    dict for {k sv} $saved {
+        lassign $sv had v
+        if {$had} { set ::env($k) $v } else { unset -nocomplain ::env($k) }
+    }
     set st 0
     if {$code} { set ec [dict get $opt -errorcode]; set st [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}] }
     return [list $st $out]
@@ -306,10 +316,10 @@ test committed_report_has_every_row {
     set r [committed]
     foreach cell {folis__nand3_1 folis__nor3_1} {
         foreach c {tt_025C_0v45 ss_025C_0v45} {
-            assert_eq [dict keys [dict get $r tables $cell $c]] {le21 le51 min21 min51 drawn} "$cell $c rows"
+            assert_eq [dict keys [dict get $r tables $cell $c]] {le21 le51 min21 min51 drawn drawn_dev} "$cell $c rows"
             set rows {}
             dict for {v row} [dict get $r tables $cell $c] {
-                if {$v ne "drawn"} { dict set rows $v [dict create pdp [dict get $row {PDP (aJ)}]] }
+                if {$v ni {drawn drawn_dev}} { dict set rows $v [dict create pdp [dict get $row {PDP (aJ)}]] }
             }
             assert_eq [dict get $r least $cell $c] [folis::lesweep::least_pdp $rows] "$cell $c least PDP line"
             # The ratio lines, from the table's own (rounded) figures.
@@ -319,10 +329,12 @@ test committed_report_has_every_row {
                 assert_near $p [expr {[dict get $t le$k {PDP (aJ)}] / [dict get $t min$k {PDP (aJ)}]}] 0.005 "$cell $c LE/min PDP at $lab"
                 assert_near $w [expr {[dict get $t le$k {worst delay (ns)}] / [dict get $t min$k {worst delay (ns)}]}] 0.005 "$cell $c LE/min worst at $lab"
             }
-            foreach {what h} {{worst delay} {worst delay (ns)} {mean delay} {mean delay (ns)} E/transition {E/transition (fJ)} leakage {leakage (pW)} PDP {PDP (aJ)}} {
-                assert {[regexp "(?:^|, )$what (\\S+) %" [dict get $r lines $cell $c drawn] -> pc]} "$cell $c drawn line has $what"
-                set want [expr {100.0 * ([dict get $t drawn $h] / [dict get $t le21 $h] - 1)}]
-                assert {abs($pc - $want) <= 0.1 + 0.002 * abs($want)} "$cell $c drawn $what: line $pc %, table gives $want %"
+            foreach {line a b} {drawn drawn le21 drawn_dev drawn_dev le21 wiring drawn drawn_dev} {
+                foreach {what h} {{worst delay} {worst delay (ns)} {mean delay} {mean delay (ns)} E/transition {E/transition (fJ)} leakage {leakage (pW)} PDP {PDP (aJ)}} {
+                    assert {[regexp "(?:^|, )$what (\\S+) %" [dict get $r lines $cell $c $line] -> pc]} "$cell $c $line line has $what"
+                    set want [expr {100.0 * ([dict get $t $a $h] / [dict get $t $b $h] - 1)}]
+                    assert {abs($pc - $want) <= 0.1 + 0.002 * abs($want)} "$cell $c $line line, $what: $pc %, the table gives $want %"
+                }
             }
         }
     }
@@ -392,9 +404,12 @@ proc lab2_bench {} {
                 set name folis__$cell
                 set mag [file join $::T(root) cells $cell $name.mag]
                 set drawn [dict get [folis::extract::run $name [file dirname $mag] [file join $out ext_$cell]] c]
-                foreach v {le21 le51 min21 min51 drawn} {
-                    if {$v eq "drawn"} {
-                        set f $drawn; set sub $name
+                # The drawn cell's devices alone: its capacitor lines taken out here.
+                set dev [folis::writefile [file join $out ext_$cell $name.nocap.spice] \
+                    [join [lsearch -all -inline -not -regexp [split [folis::readfile $drawn] \n] {^[Cc]}] \n]]
+                foreach v {le21 le51 min21 min51 drawn drawn_dev} {
+                    if {$v in {drawn drawn_dev}} {
+                        set f [expr {$v eq "drawn" ? $drawn : $dev}]; set sub $name
                         set gate 0.0
                         dict for {n d} [xdevs [folis::readfile $f]] { set gate [expr {$gate + [dict get $d w] * [dict get $d l]}] }
                         regexp -line {^string\s+FIXED_BBOX\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)} [folis::readfile $mag] -> x1 y1 x2 y2
@@ -460,10 +475,10 @@ proc lab2_checks {report} {
     foreach cell {nand3_1 nor3_1} {
         foreach c {tt_025C_0v45 ss_025C_0v45} {
             set pdps {}
-            foreach v {le21 le51 min21 min51 drawn} {
+            foreach v {le21 le51 min21 min51 drawn drawn_dev} {
                 set row [dict get $r tables folis__$cell $c $v]
                 lappend res {*}[row_checks "$cell $c [folis::lesweep::row_label $v]" $row [dict get $b $cell $c $v]]
-                if {$v ne "drawn"} {
+                if {$v ni {drawn drawn_dev}} {
                     set bb [dict get $b $cell $c $v arcs]
                     set sd 0; set sc 0
                     dict for {lab a} $bb { set sd [expr {$sd + [dict get $a cell_rise] + [dict get $a cell_fall]}]; set sc [expr {$sc + [dict get $a energy_cycle]}] }
@@ -486,8 +501,8 @@ test bench_every_row_of_the_committed_report {
     folis::writefile [folis::rundir lab2_bench checks.txt] [bench::report $res]
     set f [bench::failures $res]
     if {$f ne ""} { error "failed checks:\n$f" }
-    # 2 cells x 2 corners x 5 rows x 8 checks, and 4 least-PDP lines.
-    assert {[llength $res] == 2 * 2 * 5 * 8 + 4} "[llength $res] checks"
+    # 2 cells x 2 corners x 6 rows x 8 checks, and 4 least-PDP lines.
+    assert {[llength $res] == 2 * 2 * 6 * 8 + 4} "[llength $res] checks"
 }
 # Planted report errors (copies of the committed report), each must fail.
 proc plant {edit} {
@@ -513,7 +528,7 @@ proc plant {edit} {
         if {$how eq "greatest" && $sec eq "folis__$cell" && [regexp "^Least PDP at $corner: " $l]} {
             set t [dict get [folis::lesweep::parse_report $::report] tables folis__$cell $corner]
             set g {}
-            dict for {v row} $t { if {$v ne "drawn" && ($g eq "" || [dict get $row {PDP (aJ)}] > $gp)} { set g $v; set gp [dict get $row {PDP (aJ)}] } }
+            dict for {v row} $t { if {$v ni {drawn drawn_dev} && ($g eq "" || [dict get $row {PDP (aJ)}] > $gp)} { set g $v; set gp [dict get $row {PDP (aJ)}] } }
             set l "Least PDP at $corner: [folis::lesweep::row_label $g] ($gp aJ)."
             incr done
         }
@@ -528,6 +543,7 @@ foreach {name pattern edit} {
     edge_swapped {nor3_1 ss_025C_0v45 LE 5/1 worst arc and edge} {nor3_1 ss_025C_0v45 {LE 5/1} {worst edge} edge}
     energy_x2    {nand3_1 tt_025C_0v45 LE 2/1 drawn E/transition} {nand3_1 tt_025C_0v45 {LE 2/1 drawn} {E/transition (fJ)} x2}
     pdp_half     {nor3_1 ss_025C_0v45 min 2/1 PDP}               {nor3_1 ss_025C_0v45 {min 2/1} {PDP (aJ)} half}
+    nowire_x2    {nor3_1 tt_025C_0v45 LE 2/1 drawn, no wiring C mean delay} {nor3_1 tt_025C_0v45 {LE 2/1 drawn, no wiring C} {mean delay (ns)} x2}
     least_greatest {nand3_1 tt_025C_0v45 least PDP}              {nand3_1 tt_025C_0v45 {} {} greatest}
 } {
     test "bench_planted_report_$name" [list apply {{name pattern edit} {

@@ -157,3 +157,16 @@ proc folis::lesweep::inv_ld {text file} {
     }
     return $out
 }
+
+# The devices of a netlist as text: "COUNT x MODEL W" groups (model without
+# its sky130_fd_pr__ prefix, W in um), in the order first seen.
+proc folis::lesweep::device_summary {text file} {
+    set groups {}
+    foreach l [split $text \n] {
+        if {![regexp {^X\S*\s.*\ssky130_fd_pr__(\S+)\s} $l -> model]} continue
+        if {![regexp {\sw=([-+0-9.eE]+)(\s|$)} $l -> w]} { error "$file: a device line without w=: $l" {} {FOLIS CANNOTRUN} }
+        dict incr groups "$model [format %g $w]"
+    }
+    if {[dict size $groups] == 0} { error "$file: no device line" {} {FOLIS CANNOTRUN} }
+    return [join [lmap {g n} $groups {string cat "$n x " $g}] ", "]
+}

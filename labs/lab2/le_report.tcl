@@ -97,13 +97,16 @@ proc folis::lesweep::fmt {v} {
     return [format %.4g $v]
 }
 
-# The row's label in the report: LE 2/1, ..., "LE 2/1 drawn" for the drawn cell.
+# The row's label in the report: LE 2/1, ..., "LE 2/1 drawn" for the drawn
+# cell, "LE 2/1 drawn, no wiring C" for its devices alone.
 proc folis::lesweep::row_label {v} {
     if {$v eq "drawn"} { return "LE 2/1 drawn" }
+    if {$v eq "drawn_dev"} { return "LE 2/1 drawn, no wiring C" }
     return [variant $v label]
 }
 proc folis::lesweep::label_variant {label} {
     if {$label eq "LE 2/1 drawn"} { return drawn }
+    if {$label eq "LE 2/1 drawn, no wiring C"} { return drawn_dev }
     foreach v [variant_names] { if {[variant $v label] eq $label} { return $v } }
     return ""
 }
@@ -162,7 +165,9 @@ proc folis::lesweep::method_lines {meta} {
         "  ad = as = W x Ld, pd = ps = 2 x (W + Ld), Ld = the extracted inv_1's ad/w (nfet [dict get $ld nfet] um," \
         "  pfet [dict get $ld pfet] um); internal stack nodes are not shared as in a layout. No wiring capacitance." \
         "- Drawn: the C netlist (devices and parasitic capacitance) Magic extracts from the cell's .mag" \
-        "  (the LE 2/1 layout), the netlist the characteriser reads for the library." \
+        "  (the LE 2/1 layout), the netlist the characteriser reads for the library; and the same netlist" \
+        "  with its capacitors taken out (\"no wiring C\": the devices as drawn, their fingers and junctions)," \
+        "  which tells the wiring capacitance's share from the devices' (a finger's width sets its model bin)." \
         "- Bench: the characteriser's (folis::spice::prepare and run_jobs, -full fo4; one ngspice session per" \
         "  netlist and corner, one thread, sessions read by folis::ngspice::parse): per arc, an ideal ramp ->" \
         "  inv_1 -> driver inv_1 -> the cell's input, side inputs at the values that let it through, Y driving" \
@@ -175,26 +180,17 @@ proc folis::lesweep::method_lines {meta} {
         "  8 input states, FO4 load on Y." \
         "- Area: gate area is the sum of W x L over the netlist's devices (not a cell area: a schematic has" \
         "  no layout); cell area is the drawn cell's boundary (FIXED_BBOX of its .mag)." \
-        "- Least PDP is judged among the four schematic variants (same netlist kind); the drawn row shows" \
-        "  what the layout's parasitics change against its schematic, LE 2/1."]
+        "- Least PDP is judged among the four schematic variants (same netlist kind); the drawn rows show" \
+        "  what the layout changes against its schematic, LE 2/1."]
 }
 
-# The table of device widths of each variant of CELL.
+# The table of the devices of each variant of CELL.
 proc folis::lesweep::device_table {cell meta} {
     set L {}
-    lappend L "| variant | series devices W (um) | parallel devices W (um) | gate area (um2) | netlist |"
-    lappend L "| --- | --- | --- | --- | --- |"
+    lappend L "| variant | devices (count x model W um) | gate area (um2) | netlist |"
+    lappend L "| --- | --- | --- | --- |"
     dict for {v file} [dict get $meta files $cell] {
-        if {$v eq "drawn"} {
-            lappend L "| [row_label $v] | as drawn | as drawn | [fmt [dict get $meta gate $cell $v]] | $file |"
-            continue
-        }
-        set ds [devices $cell $v]
-        set sw [lsort -unique [lmap d [lrange $ds 0 2] {dict get $d w}]]
-        set pw [lsort -unique [lmap d [lrange $ds 3 5] {dict get $d w}]]
-        set st "3 x [dict get [lindex $ds 0] type] [join $sw /]"
-        set pt "3 x [dict get [lindex $ds 3] type] [join $pw /]"
-        lappend L "| [row_label $v] | $st | $pt | [fmt [dict get $meta gate $cell $v]] | $file |"
+        lappend L "| [row_label $v] | [dict get $meta devices $cell $v] | [fmt [dict get $meta gate $cell $v]] | $file |"
     }
     return $L
 }
@@ -226,13 +222,16 @@ proc folis::lesweep::corner_table {cell corner rows} {
         }
     }
     if {[llength $parts]} { lappend L "Logical effort against minimum stacks: [join $parts {; }]." }
-    if {[dict exists $rows drawn] && [dict exists $rows le21]} {
-        set d [dict get $rows drawn]; set s [dict get $rows le21]
+    foreach {a b what} {drawn le21 {Drawn LE 2/1 (extracted) against its schematic}
+                        drawn_dev le21 {Drawn LE 2/1 devices, no wiring C, against the schematic}
+                        drawn drawn_dev {Drawn LE 2/1, the wiring capacitance's share (extracted against no wiring C)}} {
+        if {![dict exists $rows $a] || ![dict exists $rows $b]} continue
+        set d [dict get $rows $a]; set s [dict get $rows $b]
         set parts {}
-        foreach {k what} {worst {worst delay} mean {mean delay} energy E/transition leakage leakage pdp PDP} {
-            lappend parts "$what [format %+.1f [expr {100.0 * ([dict get $d $k] / [dict get $s $k] - 1)}]] %"
+        foreach {k w} {worst {worst delay} mean {mean delay} energy E/transition leakage leakage pdp PDP} {
+            lappend parts "$w [format %+.1f [expr {100.0 * ([dict get $d $k] / [dict get $s $k] - 1)}]] %"
         }
-        lappend L "Drawn LE 2/1 (extracted) against its schematic: [join $parts {, }]."
+        lappend L "$what: [join $parts {, }]."
     }
     return $L
 }
@@ -243,7 +242,7 @@ proc folis::lesweep::csv {res} {
     dict for {cell corners} $res {
         dict for {corner rows} $corners {
             dict for {v r} $rows {
-                set l [list [folis::cellname $cell] $corner [row_label $v] [dict get $r netlist]]
+                set l [list [folis::cellname $cell] $corner "\"[row_label $v]\"" "\"[dict get $r netlist]\""]
                 foreach k {worst} { lappend l [format %.6g [dict get $r $k]] }
                 lappend l "\"[dict get $r worst_label]\"" [dict get $r worst_edge]
                 foreach k {mean energy ecycle leakage pdp gate_area} { lappend l [format %.6g [dict get $r $k]] }
@@ -257,8 +256,8 @@ proc folis::lesweep::csv {res} {
 
 # Reads a report back: dict tables (cell -> corner -> variant -> header ->
 # cell text, in file order), least (cell -> corner -> variant named on its
-# "Least PDP" line) and lines (cell -> corner -> le_min|drawn -> the text
-# after the colon of those lines). Errors name the file and line.
+# "Least PDP" line) and lines (cell -> corner -> le_min|drawn|drawn_dev|wiring
+# -> the text after the colon of those lines). Errors name the file and line.
 proc folis::lesweep::parse_report {file} {
     set out [dict create tables {} least {} lines {}]
     set cell {}; set corner {}; set hdr {}; set n 0
@@ -270,8 +269,12 @@ proc folis::lesweep::parse_report {file} {
             dict set out least $cell $c [label_variant $lab]
             continue
         }
-        if {[regexp {^(Logical effort against minimum stacks|Drawn LE 2/1 \(extracted\) against its schematic): (.*)\.$} $l -> what rest]} {
-            dict set out lines $cell $corner [expr {[string match Logical* $what] ? "le_min" : "drawn"}] $rest
+        if {[regexp {^(Logical effort against minimum stacks|Drawn LE 2/1 .*?): (.*)\.$} $l -> what rest]} {
+            set k [dict get {{Logical effort against minimum stacks} le_min
+                {Drawn LE 2/1 (extracted) against its schematic} drawn
+                {Drawn LE 2/1 devices, no wiring C, against the schematic} drawn_dev
+                {Drawn LE 2/1, the wiring capacitance's share (extracted against no wiring C)} wiring} $what]
+            dict set out lines $cell $corner $k $rest
             continue
         }
         if {![string match "|*" $l] || $corner eq ""} continue

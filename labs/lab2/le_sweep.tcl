@@ -6,7 +6,7 @@
 #
 #   tclsh labs/lab2/le_sweep.tcl            writes reports/lab2_le_sweep.md and .csv
 #   tclsh labs/lab2/le_sweep.tcl -report FILE.md   the same, to FILE.md and FILE.csv
-#   options: -cells {nand3_1 nor3_1} -variants {le21 le51 min21 min51 drawn}
+#   options: -cells {nand3_1 nor3_1} -variants {le21 le51 min21 min51 drawn drawn_dev}
 #            -corners {tt_025C_0v45 ss_025C_0v45}
 # Exit status: 0 written, 1 usage error, 2 could not run (every reason
 # printed; no report is written when any session could not run).
@@ -14,7 +14,9 @@
 # What is run:
 #  - Magic extracts folis__inv_1 (cells/inv_1), the FO4 driver and load, and
 #    each drawn cell (cells/CELL/folis__CELL.mag) into the run folder
-#    ($FOLIS_RUN/lab2_le_sweep).
+#    ($FOLIS_RUN/lab2_le_sweep); the drawn cell runs as extracted and, to
+#    tell the wiring capacitance from the devices as drawn, once more with
+#    its capacitors taken out.
 #  - The schematic netlists of labs/lab2/le_netlist.tcl are written there.
 #  - Each netlist at each corner is one session of the characteriser:
 #    folis::spice::prepare with -full fo4 -load <extracted inv_1>, all
@@ -33,29 +35,47 @@ proc folis::lesweep::root {} {
     return [file normalize [file join $here .. ..]]
 }
 
+# The drawn variants: drawn, the C netlist Magic extracts from
+# cells/CELL/folis__CELL.mag; drawn_dev, the same netlist without its
+# capacitors (the drawn devices, fingers and junctions, with no wiring
+# capacitance). Extracted once per cell.
+proc folis::lesweep::drawn_variants {} { return {drawn drawn_dev} }
+proc folis::lesweep::drawn_netlist {cell v out} {
+    set name [folis::cellname $cell]
+    set magdir [file join [root] cells $cell]
+    set mag [file join $magdir $name.mag]
+    if {![file readable $mag]} {
+        error "the drawn $name is missing: no $mag" {} {FOLIS CANNOTRUN}
+    }
+    set f [file join $out ext $name.spice]
+    if {![file exists $f]} { set f [dict get [folis::extract::run $name $magdir [file join $out ext]] c] }
+    set shown "extracted from cells/$cell/$name.mag (Magic, C netlist)"
+    if {$v eq "drawn_dev"} {
+        set lines [split [folis::readfile $f] \n]
+        set keep [lsearch -all -inline -not -regexp $lines {^[Cc]}]
+        if {[llength $keep] == [llength $lines]} { error "$f: no capacitor line to take out" {} {FOLIS CANNOTRUN} }
+        set f [folis::writefile [file join $out ext $name.devices.spice] "[join $keep \n]\n"]
+        set shown "$shown, its [expr {[llength $lines] - [llength $keep]}] capacitors taken out"
+    }
+    set text [folis::readfile $f]
+    return [dict create file $f name $name kind [expr {$v eq "drawn" ? "extracted" : "extracted, no C"}] \
+        shown $shown gate [gate_area $text $f] cell_area [folis::liberty::mag_area $mag] devices [device_summary $text $f]]
+}
+
 # The netlists of CELL's variants VARIANTS in OUT: dict variant -> {file F
-# shown S gate A cell_area C name N kind K}. LD: Ld of each device type.
+# shown S gate A cell_area C name N kind K devices D}. LD: Ld of each device type.
 proc folis::lesweep::netlists {cell variants out ld} {
     set d {}
     file mkdir $out
     foreach v $variants {
-        if {$v eq "drawn"} {
-            set name [folis::cellname $cell]
-            set magdir [file join [root] cells $cell]
-            set mag [file join $magdir $name.mag]
-            if {![file readable $mag]} {
-                error "the drawn $name is missing: no $mag (the drawn cells come with main's Lab 2 cells)" {} {FOLIS CANNOTRUN}
-            }
-            set f [dict get [folis::extract::run $name $magdir [file join $out ext]] c]
-            dict set d $v [dict create file $f name $name kind extracted \
-                shown "extracted from cells/$cell/$name.mag (Magic, C netlist)" \
-                gate [gate_area [folis::readfile $f] $f] cell_area [folis::liberty::mag_area $mag]]
+        if {$v in [drawn_variants]} {
+            dict set d $v [drawn_netlist $cell $v $out]
             continue
         }
         set name [subckt_name $cell $v]
         set text [netlist $cell $v $ld]
         set f [folis::writefile [file join $out $name.spice] $text]
-        dict set d $v [dict create file $f name $name kind schematic \
+        dict set d $v [dict create file $f name $name kind schematic devices [device_summary $text $f] \
             shown "schematic, run folder lab2_le_sweep/$cell/$name.spice" gate [gate_area $text $f] cell_area ""]
     }
     return $d
@@ -128,14 +148,14 @@ proc folis::lesweep::run_all {cells variants corners out} {
 proc folis::lesweep::main {args} {
     set rep [file join [root] reports lab2_le_sweep.md]
     set cells [cell_names]
-    set variants [concat [variant_names] drawn]
+    set variants [concat [variant_names] [drawn_variants]]
     set corners [folis::corners liberty]
     if {[llength $args] % 2} { folis::usage_error "option [lindex $args end] has no value" }
     foreach {o v} $args {
         switch -- $o {
             -report { set rep [file normalize $v] }
             -cells { foreach c $v { if {$c ni [cell_names]} { folis::usage_error "unknown cell '$c' (cells: [cell_names])" } }; set cells $v }
-            -variants { foreach x $v { if {$x ne "drawn"} { variant $x } }; set variants $v }
+            -variants { foreach x $v { if {$x ni [drawn_variants]} { variant $x } }; set variants $v }
             -corners { set corners [lmap c $v {folis::corner_name $c}] }
             default { folis::usage_error "unknown option '$o' (options: -report FILE.md -cells L -variants L -corners L)" }
         }
@@ -154,6 +174,7 @@ proc folis::lesweep::main {args} {
         dict for {v n} $d {
             dict set meta files $cell $v [dict get $n shown]
             dict set meta gate $cell $v [dict get $n gate]
+            dict set meta devices $cell $v [dict get $n devices]
         }
     }
     set text [report $res $meta]

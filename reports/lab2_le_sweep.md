@@ -1,0 +1,124 @@
+# Lab 2: logical-effort stacks against minimum stacks
+
+Folis library specification, §7 (Lab 2) and §3 (sizing): nand3_1 and nor3_1 sized by
+logical effort and with minimum stacks, each at P/N 2/1 and 5/1, with the FO4 load of §6, PDP at
+100 kHz, at tt and ss. Every number below was written by the run.
+
+- Command: `tclsh labs/lab2/le_sweep.tcl`
+- Date: 2026-12-17; ngspice-45; models
+  `$PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice (sky130A)`
+- Schematic variants: netlists written by labs/lab2/le_netlist.tcl into the run folder, one
+  X-device per transistor with the kit's full names (nfet_01v8_lvt, pfet_01v8), L = 0.15 um, each
+  one finger. LE: a device in a stack of 3 is 3 x its reference width (Wn = 0.42 um, Wp = k x Wn at
+  P/N k/1), parallel devices keep it; min: every device at the reference widths. Series order: nand3_1
+  Y-A-B-C-VGND, nor3_1 VPWR-A-B-C-Y. Junctions: each drain and source its own W x Ld rectangle,
+  ad = as = W x Ld, pd = ps = 2 x (W + Ld), Ld = the extracted inv_1's ad/w (nfet 0.27 um,
+  pfet 0.26 um); internal stack nodes are not shared as in a layout. No wiring capacitance.
+- Drawn: the C netlist (devices and parasitic capacitance) Magic extracts from the cell's .mag
+  (the LE 2/1 layout), the netlist the characteriser reads for the library; and the same netlist
+  with its capacitors taken out ("no wiring C": the devices as drawn, their fingers and junctions),
+  which tells the wiring capacitance's share from the devices' (a finger's width sets its model bin).
+- Bench: the characteriser's (folis::spice::prepare and run_jobs, -full fo4; one ngspice session per
+  netlist and corner, one thread, sessions read by folis::ngspice::parse): per arc, an ideal ramp ->
+  inv_1 -> driver inv_1 -> the cell's input, side inputs at the values that let it through, Y driving
+  4 inv_1 inputs; drivers and loads the extracted folis__inv_1.
+- Worst delay: the greatest single edge delay (50 % to 50 %) over the three arcs, with its arc and
+  output edge. Mean delay: the mean over the arcs of (rise + fall) / 2.
+- E/transition: the mean over the arcs of the energy per output transition drawn from the cell's
+  VPWR, leakage taken out. E/cycle: the mean over the arcs of one rise, one fall and the leakage of
+  one period. PDP = E/cycle x f x mean delay (aJ). Leakage: the cell's DC leakage, mean over its
+  8 input states, FO4 load on Y.
+- Area: gate area is the sum of W x L over the netlist's devices (not a cell area: a schematic has
+  no layout); cell area is the drawn cell's boundary (FIXED_BBOX of its .mag).
+- Least PDP is judged among the four schematic variants (same netlist kind); the drawn rows show
+  what the layout changes against its schematic, LE 2/1.
+
+## folis__nand3_1
+
+| variant | devices (count x model W um) | gate area (um2) | netlist |
+| --- | --- | --- | --- |
+| LE 2/1 | 3 x nfet_01v8_lvt 1.26, 3 x pfet_01v8 0.84 | 0.945 | schematic, run folder lab2_le_sweep/nand3_1/folis__nand3_1_le21.spice |
+| LE 5/1 | 3 x nfet_01v8_lvt 1.26, 3 x pfet_01v8 2.1 | 1.512 | schematic, run folder lab2_le_sweep/nand3_1/folis__nand3_1_le51.spice |
+| min 2/1 | 3 x nfet_01v8_lvt 0.42, 3 x pfet_01v8 0.84 | 0.567 | schematic, run folder lab2_le_sweep/nand3_1/folis__nand3_1_min21.spice |
+| min 5/1 | 3 x nfet_01v8_lvt 0.42, 3 x pfet_01v8 2.1 | 1.134 | schematic, run folder lab2_le_sweep/nand3_1/folis__nand3_1_min51.spice |
+| LE 2/1 drawn | 6 x nfet_01v8_lvt 0.63, 3 x pfet_01v8 0.84 | 0.945 | extracted from cells/nand3_1/folis__nand3_1.mag (Magic, C netlist) |
+| LE 2/1 drawn, no wiring C | 6 x nfet_01v8_lvt 0.63, 3 x pfet_01v8 0.84 | 0.945 | extracted from cells/nand3_1/folis__nand3_1.mag (Magic, C netlist), its 45 capacitors taken out |
+
+### tt_025C_0v45 (tt, 25 C, VDD 0.45 V)
+
+| variant | worst delay (ns) | worst arc | worst edge | mean delay (ns) | E/transition (fJ) | E/cycle (fJ) | leakage (pW) | PDP (aJ) | gate area (um2) | cell area (um2) | netlist |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| LE 2/1 | 281.4 | C->Y | fall | 217.1 | 1.015 | 2.044 | 1.37 | 44.39 | 0.945 | - | schematic |
+| LE 5/1 | 343.1 | C->Y | fall | 243.3 | 1.236 | 2.486 | 1.455 | 60.48 | 1.512 | - | schematic |
+| min 2/1 | 638.3 | C->Y | fall | 375.7 | 0.847 | 1.707 | 1.254 | 64.12 | 0.567 | - | schematic |
+| min 5/1 | 824.5 | C->Y | fall | 468.8 | 1.066 | 2.146 | 1.338 | 100.6 | 1.134 | - | schematic |
+| LE 2/1 drawn | 325.8 | C->Y | fall | 244.6 | 1.006 | 2.025 | 1.346 | 49.55 | 0.945 | 8.758 | extracted |
+| LE 2/1 drawn, no wiring C | 287.5 | C->Y | fall | 216.0 | 0.9373 | 1.888 | 1.346 | 40.78 | 0.945 | 8.758 | extracted, no C |
+
+Least PDP at tt_025C_0v45: LE 2/1 (44.39 aJ).
+Logical effort against minimum stacks: at 2/1 LE/min PDP 0.692, worst delay 0.441; at 5/1 LE/min PDP 0.601, worst delay 0.416.
+Drawn LE 2/1 (extracted) against its schematic: worst delay +15.8 %, mean delay +12.7 %, E/transition -0.9 %, leakage -1.7 %, PDP +11.6 %.
+Drawn LE 2/1 devices, no wiring C, against the schematic: worst delay +2.2 %, mean delay -0.5 %, E/transition -7.7 %, leakage -1.7 %, PDP -8.1 %.
+Drawn LE 2/1, the wiring capacitance's share (extracted against no wiring C): worst delay +13.3 %, mean delay +13.2 %, E/transition +7.3 %, leakage +0.0 %, PDP +21.5 %.
+
+### ss_025C_0v45 (ss, 25 C, VDD 0.45 V)
+
+| variant | worst delay (ns) | worst arc | worst edge | mean delay (ns) | E/transition (fJ) | E/cycle (fJ) | leakage (pW) | PDP (aJ) | gate area (um2) | cell area (um2) | netlist |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| LE 2/1 | 1017.2 | C->Y | fall | 814.4 | 1.001 | 2.004 | 0.2094 | 163.2 | 0.945 | - | schematic |
+| LE 5/1 | 1231.3 | C->Y | fall | 951.3 | 1.232 | 2.465 | 0.1634 | 234.5 | 1.512 | - | schematic |
+| min 2/1 | 4495.1 | C->Y | fall | 2418.7 | 0.8293 | 1.66 | 0.1789 | 401.6 | 0.567 | - | schematic |
+| min 5/1 | 5831.2 | C->Y | fall | 3129.2 | 1.06 | 2.121 | 0.133 | 663.7 | 1.134 | - | schematic |
+| LE 2/1 drawn | 1469.4 | C->Y | fall | 1070.8 | 0.9826 | 1.967 | 0.1953 | 210.6 | 0.945 | 8.758 | extracted |
+| LE 2/1 drawn, no wiring C | 1327.2 | C->Y | fall | 942.8 | 0.9142 | 1.83 | 0.1953 | 172.6 | 0.945 | 8.758 | extracted, no C |
+
+Least PDP at ss_025C_0v45: LE 2/1 (163.2 aJ).
+Logical effort against minimum stacks: at 2/1 LE/min PDP 0.406, worst delay 0.226; at 5/1 LE/min PDP 0.353, worst delay 0.211.
+Drawn LE 2/1 (extracted) against its schematic: worst delay +44.5 %, mean delay +31.5 %, E/transition -1.8 %, leakage -6.7 %, PDP +29.1 %.
+Drawn LE 2/1 devices, no wiring C, against the schematic: worst delay +30.5 %, mean delay +15.8 %, E/transition -8.7 %, leakage -6.7 %, PDP +5.7 %.
+Drawn LE 2/1, the wiring capacitance's share (extracted against no wiring C): worst delay +10.7 %, mean delay +13.6 %, E/transition +7.5 %, leakage +0.0 %, PDP +22.1 %.
+
+## folis__nor3_1
+
+| variant | devices (count x model W um) | gate area (um2) | netlist |
+| --- | --- | --- | --- |
+| LE 2/1 | 3 x pfet_01v8 2.52, 3 x nfet_01v8_lvt 0.42 | 1.323 | schematic, run folder lab2_le_sweep/nor3_1/folis__nor3_1_le21.spice |
+| LE 5/1 | 3 x pfet_01v8 6.3, 3 x nfet_01v8_lvt 0.42 | 3.024 | schematic, run folder lab2_le_sweep/nor3_1/folis__nor3_1_le51.spice |
+| min 2/1 | 3 x pfet_01v8 0.84, 3 x nfet_01v8_lvt 0.42 | 0.567 | schematic, run folder lab2_le_sweep/nor3_1/folis__nor3_1_min21.spice |
+| min 5/1 | 3 x pfet_01v8 2.1, 3 x nfet_01v8_lvt 0.42 | 1.134 | schematic, run folder lab2_le_sweep/nor3_1/folis__nor3_1_min51.spice |
+| LE 2/1 drawn | 9 x pfet_01v8 0.84, 3 x nfet_01v8_lvt 0.42 | 1.323 | extracted from cells/nor3_1/folis__nor3_1.mag (Magic, C netlist) |
+| LE 2/1 drawn, no wiring C | 9 x pfet_01v8 0.84, 3 x nfet_01v8_lvt 0.42 | 1.323 | extracted from cells/nor3_1/folis__nor3_1.mag (Magic, C netlist), its 44 capacitors taken out |
+
+### tt_025C_0v45 (tt, 25 C, VDD 0.45 V)
+
+| variant | worst delay (ns) | worst arc | worst edge | mean delay (ns) | E/transition (fJ) | E/cycle (fJ) | leakage (pW) | PDP (aJ) | gate area (um2) | cell area (um2) | netlist |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| LE 2/1 | 378.5 | A->Y | rise | 283.4 | 1.074 | 2.162 | 1.43 | 61.28 | 1.323 | - | schematic |
+| LE 5/1 | 461.1 | A->Y | fall | 361.6 | 1.576 | 3.168 | 1.639 | 114.6 | 3.024 | - | schematic |
+| min 2/1 | 406.2 | A->Y | rise | 276.2 | 0.8456 | 1.704 | 1.327 | 47.08 | 0.567 | - | schematic |
+| min 5/1 | 386.3 | A->Y | rise | 280.9 | 1.017 | 2.048 | 1.338 | 57.52 | 1.134 | - | schematic |
+| LE 2/1 drawn | 309.8 | A->Y | fall | 252.3 | 1.142 | 2.323 | 3.908 | 58.63 | 1.323 | 12.51 | extracted |
+| LE 2/1 drawn, no wiring C | 271.4 | A->Y | fall | 216.7 | 1.012 | 2.064 | 3.908 | 44.71 | 1.323 | 12.51 | extracted, no C |
+
+Least PDP at tt_025C_0v45: min 2/1 (47.08 aJ).
+Logical effort against minimum stacks: at 2/1 LE/min PDP 1.3, worst delay 0.932; at 5/1 LE/min PDP 1.99, worst delay 1.19.
+Drawn LE 2/1 (extracted) against its schematic: worst delay -18.1 %, mean delay -11.0 %, E/transition +6.4 %, leakage +173.3 %, PDP -4.3 %.
+Drawn LE 2/1 devices, no wiring C, against the schematic: worst delay -28.3 %, mean delay -23.6 %, E/transition -5.7 %, leakage +173.3 %, PDP -27.0 %.
+Drawn LE 2/1, the wiring capacitance's share (extracted against no wiring C): worst delay +14.2 %, mean delay +16.5 %, E/transition +12.8 %, leakage +0.0 %, PDP +31.1 %.
+
+### ss_025C_0v45 (ss, 25 C, VDD 0.45 V)
+
+| variant | worst delay (ns) | worst arc | worst edge | mean delay (ns) | E/transition (fJ) | E/cycle (fJ) | leakage (pW) | PDP (aJ) | gate area (um2) | cell area (um2) | netlist |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| LE 2/1 | 1730.0 | A->Y | fall | 1273.2 | 1.058 | 2.118 | 0.1512 | 269.7 | 1.323 | - | schematic |
+| LE 5/1 | 2916.7 | A->Y | fall | 1812.5 | 1.566 | 3.133 | 0.1498 | 567.9 | 3.024 | - | schematic |
+| min 2/1 | 1220.3 | A->Y | fall | 1085.2 | 0.8299 | 1.662 | 0.2065 | 180.3 | 0.567 | - | schematic |
+| min 5/1 | 1599.3 | A->Y | fall | 1225.4 | 1.001 | 2.004 | 0.1478 | 245.6 | 1.134 | - | schematic |
+| LE 2/1 drawn | 1880.3 | A->Y | fall | 1234.3 | 1.127 | 2.259 | 0.6114 | 278.9 | 1.323 | 12.51 | extracted |
+| LE 2/1 drawn, no wiring C | 1661.6 | A->Y | fall | 1062.8 | 0.9968 | 2 | 0.6114 | 212.5 | 1.323 | 12.51 | extracted, no C |
+
+Least PDP at ss_025C_0v45: min 2/1 (180.3 aJ).
+Logical effort against minimum stacks: at 2/1 LE/min PDP 1.5, worst delay 1.42; at 5/1 LE/min PDP 2.31, worst delay 1.82.
+Drawn LE 2/1 (extracted) against its schematic: worst delay +8.7 %, mean delay -3.0 %, E/transition +6.4 %, leakage +304.3 %, PDP +3.4 %.
+Drawn LE 2/1 devices, no wiring C, against the schematic: worst delay -4.0 %, mean delay -16.5 %, E/transition -5.8 %, leakage +304.3 %, PDP -21.2 %.
+Drawn LE 2/1, the wiring capacitance's share (extracted against no wiring C): worst delay +13.2 %, mean delay +16.1 %, E/transition +13.0 %, leakage +0.0 %, PDP +31.2 %.
