@@ -22,7 +22,7 @@ help:
 	@echo 'make unmet      print the unmet list'
 	@echo 'make views      build, then copy the published small views into views/, reports/, labs/'
 	@echo 'make lab1-sweep Lab 1 P/N sweep of inv_1 into reports/lab1_pn_sweep.md'
-	@echo 'make lab2-sweep Lab 2 sizing sweep of nand3_1 and nor3_1 (LE and minimum stacks, P/N 2/1 and 5/1, tt and ss) into reports/lab2_le_sweep.md and .csv'
+	@echo 'make lab2-sweep Lab 2 sizing sweep of nand3_1 and nor3_1 (LE and minimum stacks, P/N 2/1 and 5/1, tt and ss) into reports/lab2_le_sweep.md and .csv (about 3 min)'
 	@echo 'make inw-sweep  Lab 1 inverse-narrow-width sweep (§9) into reports/inw_sweep.md and .csv, then the cost estimate reports/inw_cost.md (about 5 min)'
 	@echo 'make benchmark  wall times of build inv_1, grade lab1 (one, and 8 folders -j 4) and the block (not a test)'
 	@echo 'make spec       copy the specification values (../shared/spec/values.tcl) into spec/'

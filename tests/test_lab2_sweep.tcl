@@ -3,11 +3,15 @@
 # variant of both cells; the figures, the least-PDP picker and the report
 # writer on made-up measures (tests/cases/lab2_sweep/); sessions that could
 # not run (a truncated or garbled log, DC levels alone, measures without the
-# per-arc FO4 figures) give no row; the committed report's structure; one
+# per-arc FO4 figures) give no row; the command's usage and wrong-kit
+# errors; the committed report's rows, least-PDP and ratio lines; one
 # variant per cell run afresh at tt against the committed report (within
-# 1 %); and the committed report's rows against the separate bench of
-# tests/bench (inv_1.sp.in, its own FO4 deck, with the cell wrapped as a
-# one-input cell per arc, side inputs tied), several minutes.
+# 1 %); and every row of the committed report (both cells, tt and ss, the
+# four schematic variants, the drawn cell and its devices without wiring
+# capacitance) against the separate bench of tests/bench (inv_1.sp.in, its
+# own FO4 deck, with the cell wrapped as a one-input cell per arc, side
+# inputs tied): 72 bench sessions, one at a time, several minutes. The
+# leakage column waits for the multi-input bench (a MISS row until then).
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::T(root) labs lab2 le_sweep.tcl]
 
@@ -557,12 +561,20 @@ foreach {name pattern edit} {
     }} $name $pattern $edit]
 }
 # Leakage (the mean over all 8 input states) needs a bench that sets all
-# three inputs: the three-input bench another change adds to tests/bench.
-# It is called here as bench::fo4_3in NETLIST SUBCKT CORNER OUTDIR ->
-# dict with leakage (W, the mean over the 8 states); until it exists this
-# check is a MISS row, not a pass.
-known_miss bench3_leakage_of_every_row "tests/bench has no three-input bench yet (bench::fo4_3in)" {
-    if {[info commands bench::fo4_3in] eq ""} { error "no bench::fo4_3in in tests/bench/bench.tcl" }
+# three inputs: the multi-input bench another change adds to tests/bench,
+# whose report measure is to be bench::fo4_cell NETLIST CELL CORNER ?-load
+# NET -inv NAME? (per arc: FO4 delays, transitions, energy per transition).
+# fo4_cell_figures below is the one place that reads its result: it expects
+# a dict arc label -> {cell_rise s cell_fall s energy J} and a key leakage
+# (W, the mean over every input state); adjust it to the bench's final
+# interface. Until the bench gives leakage this case is a MISS row, not a
+# pass; the rest of each row is checked above with inv_1.sp.in.
+proc fo4_cell_figures {b} {
+    if {![dict exists $b leakage]} { error "bench::fo4_cell gives no leakage (keys: [dict keys $b])" }
+    return [dict get $b leakage]
+}
+known_miss bench_multi_input_leakage_of_every_row "tests/bench has no multi-input FO4 measure with leakage yet (bench::fo4_cell)" {
+    if {[info commands bench::fo4_cell] eq ""} { error "no bench::fo4_cell in tests/bench/bench.tcl" }
     set r [committed]
     set out [folis::mkrundir lab2_bench3]
     foreach cell {nand3_1 nor3_1} {
@@ -570,8 +582,8 @@ known_miss bench3_leakage_of_every_row "tests/bench has no three-input bench yet
             set sub folis__${cell}_$v
             set f [folis::writefile [file join $out $sub.spice] [folis::lesweep::netlist $cell $v [folis::lesweep::inv_ld $::invtext $::inv]]]
             foreach c {tt_025C_0v45 ss_025C_0v45} {
-                set b [bench::fo4_3in $f $sub $c $out]
-                set chk [bench::within "$cell $c $v leakage" [expr {[dict get $b leakage] * 1e12}] [dict get $r tables folis__$cell $c $v {leakage (pW)}] 0.15 0 report]
+                set leak [fo4_cell_figures [bench::fo4_cell $f $sub $c -load $::inv -inv folis__inv_1]]
+                set chk [bench::within "$cell $c $v leakage" [expr {$leak * 1e12}] [dict get $r tables folis__$cell $c $v {leakage (pW)}] 0.15 0 report]
                 if {[dict get $chk status] ne "pass"} { error "[dict get $chk check]: [dict get $chk detail]" }
             }
         }

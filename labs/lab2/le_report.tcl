@@ -269,7 +269,7 @@ proc folis::lesweep::parse_report {file} {
             dict set out least $cell $c [label_variant $lab]
             continue
         }
-        if {[regexp {^(Logical effort against minimum stacks|Drawn LE 2/1 .*?): (.*)\.$} $l -> what rest]} {
+        if {[regexp {^(Logical effort against minimum stacks|Drawn LE 2/1[ ,].*?): (.*)\.$} $l -> what rest]} {
             set k [dict get {{Logical effort against minimum stacks} le_min
                 {Drawn LE 2/1 (extracted) against its schematic} drawn
                 {Drawn LE 2/1 devices, no wiring C, against the schematic} drawn_dev
