@@ -312,6 +312,11 @@ test command_usage_errors {
 }
 
 # --- the committed report ---------------------------------------------------------------------
+# Half a unit of the last digit written in the number S: 1.058 -> 0.0005.
+proc halfunit {s} {
+    set d [expr {[string first . $s] < 0 ? 0 : [string length $s] - [string first . $s] - 1}]
+    return [expr {0.5 * 10.0 ** (-$d)}]
+}
 proc committed {} {
     if {![file exists $::report]} { error "no committed report $::report (made by make lab2-sweep once main has the cells)" }
     return [folis::lesweep::parse_report $::report]
@@ -336,8 +341,11 @@ test committed_report_has_every_row {
             foreach {line a b} {drawn drawn le21 drawn_dev drawn_dev le21 wiring drawn drawn_dev} {
                 foreach {what h} {{worst delay} {worst delay (ns)} {mean delay} {mean delay (ns)} E/transition {E/transition (fJ)} leakage {leakage (pW)} PDP {PDP (aJ)}} {
                     assert {[regexp "(?:^|, )$what (\\S+) %" [dict get $r lines $cell $c $line] -> pc]} "$cell $c $line line has $what"
-                    set want [expr {100.0 * ([dict get $t $a $h] / [dict get $t $b $h] - 1)}]
-                    assert {abs($pc - $want) <= 0.1 + 0.002 * abs($want)} "$cell $c $line line, $what: $pc %, the table gives $want %"
+                    set x [dict get $t $a $h]; set y [dict get $t $b $h]
+                    set want [expr {100.0 * ($x / $y - 1)}]
+                    # The table's rounding (half its last digit on each figure) and the line's (0.05 %).
+                    set tol [expr {0.05 + 100.0 * $x / $y * ([halfunit $x] / $x + [halfunit $y] / $y) + 1e-9}]
+                    assert {abs($pc - $want) <= $tol} "$cell $c $line line, $what: $pc %, the table gives $want % (within $tol)"
                 }
             }
         }
