@@ -8,10 +8,9 @@
 # variant per cell run afresh at tt against the committed report (within
 # 1 %); and every row of the committed report (both cells, tt and ss, the
 # four schematic variants, the drawn cell and its devices without wiring
-# capacitance) against the separate bench of tests/bench (inv_1.sp.in, its
-# own FO4 deck, with the cell wrapped as a one-input cell per arc, side
-# inputs tied): 72 bench sessions, one at a time, several minutes. The
-# leakage column waits for the multi-input bench (a MISS row until then).
+# capacitance) against the separate bench of tests/bench (bench::fo4_cell:
+# its own FO4 deck, arcs and log reader): 24 bench sessions, one at a time,
+# a few minutes.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::T(root) labs lab2 le_sweep.tcl]
 
@@ -373,40 +372,24 @@ test fresh_run_at_tt_agrees_with_the_committed_report {
 }
 
 # --- the committed report against the separate bench (tests/bench) ----------------------------
-# tests/bench/inv_1.sp.in is a one-input bench (its own FO4 circuit: ideal
-# ramp -> inv_1 -> inv_1 -> cell -> 4 x inv_1, run until the output
-# settles, its own measures and log reader). Each arc X->Y of a three-input
-# netlist is measured there as a one-input cell: a wrapper subcircuit whose
-# input A is X, the side inputs tied to the cell's own VPWR (nand3_1) or
-# VGND (nor3_1), the only values that let X through. Nothing of
-# le_report.tcl or of the characteriser is used; the netlists are the
-# report's (the schematic written by le_netlist.tcl, tested above for its
-# widths; the drawn cell extracted by Magic).
+# bench::fo4_cell (tests/bench/fo4.tcl): the bench's own FO4 deck
+# (tests/bench/cell.sp.in: ideal ramp -> inv_1 -> inv_1 -> the cell's input,
+# side inputs held, 4 x inv_1 on Y), its own arcs from the function, its own
+# log reader; per arc the delays, energies, leakage of every input vector.
+# Nothing of le_report.tcl or of the characteriser is used; the netlists
+# are the report's (the schematic written by le_netlist.tcl, tested above
+# for its widths; the drawn cell extracted by Magic, and that netlist with
+# its capacitor lines taken out here).
 # Compared per row (tt and ss): worst delay and mean delay (10 %), the
 # report's worst arc and edge (the bench's delay of that edge within 10 % of
-# its worst: a swapped edge or a minimum fails), E/transition, E/cycle and
-# PDP (15 %), the gate area (W x L from the sizing or the extracted devices)
-# and the drawn cell's boundary. Leakage (the mean over all 8 input states)
-# waits for the three-input bench: see bench3_leakage below.
+# its worst: a swapped edge or a minimum fails), E/transition, E/cycle, PDP
+# and leakage (15 %), the gate area (W x L from the sizing or the extracted
+# devices) and the drawn cell's boundary.
 source [file join $::T(root) tests bench bench.tcl]
+source [file join $::T(root) tests bench cell.tcl]
 
-proc wrapper {cell subckt x} {
-    set side [expr {$cell eq "nand3_1" ? "VPWR" : "VGND"}]
-    set pins [lmap p {A B C} {expr {$p eq $x ? "A" : $side}}]
-    return ".subckt lab2b_$x A VGND VNB VPB VPWR Y\nX1 [join $pins] VGND VNB VPB VPWR Y $subckt\n.ends lab2b_$x\n"
-}
-# The bench's figures of one netlist: dict arc label -> bench::fo4 dict.
-proc bench_arcs {cell v corner netfile subckt out} {
-    set arcs {}
-    foreach x {A B C} {
-        set f [folis::writefile [file join $out ${subckt}_$x.spice] "[folis::readfile $netfile]\n[wrapper $cell $subckt $x]"]
-        set raw [bench::simulate $::inv $corner [bench::spec_model] {} $out -fo4 1 -name lab2_${subckt}_$x -dut [list lab2b_$x $f]]
-        dict set arcs "$x->Y" [bench::fo4 $raw]
-    }
-    return $arcs
-}
 # Every row's bench figures, run once and kept (an error is kept and raised
-# again): cell -> corner -> variant -> {arcs ... gate G cell_area A}.
+# again): cell -> corner -> variant -> {fo4 FO4_CELL gate G cell_area A}.
 proc lab2_bench {} {
     if {![info exists ::LB]} {
         set c [catch {
@@ -414,6 +397,7 @@ proc lab2_bench {} {
             set res {}
             foreach cell {nand3_1 nor3_1} {
                 set name folis__$cell
+                set fn [dict get {nand3_1 {Y {!(A&B&C)}} nor3_1 {Y {!(A|B|C)}}} $cell]
                 set mag [file join $::T(root) cells $cell $name.mag]
                 set drawn [dict get [folis::extract::run $name [file dirname $mag] [file join $out ext_$cell]] c]
                 # The drawn cell's devices alone: its capacitor lines taken out here.
@@ -434,7 +418,8 @@ proc lab2_bench {} {
                         set ca ""
                     }
                     foreach corner {tt_025C_0v45 ss_025C_0v45} {
-                        dict set res $cell $corner $v [dict create arcs [bench_arcs $cell $v $corner $f $sub $out] gate $gate cell_area $ca]
+                        set b [bench::fo4_cell $f $sub $corner -load $::inv -function $fn -outdir [file join $out $cell $v $corner]]
+                        dict set res $cell $corner $v [dict create fo4 $b gate $gate cell_area $ca]
                     }
                 }
             }
@@ -446,31 +431,42 @@ proc lab2_bench {} {
     if {$c} { error "the bench of the Lab 2 sweep could not run: $r" {} $ec }
     return $r
 }
-# The checks of one report row ROW (header -> text) against bench figures B.
-proc row_checks {what row b} {
+# The bench's row figures (report units) from its per-arc FO4 figures:
+# worst, mean, energy, ecycle, pdp, leakage, and delay of each arc edge.
+proc bench_row {b} {
     set f [folis::spec pdp_frequency_hz]
-    set res {}
-    set worst 0; set sd 0; set se 0; set sc 0; set n 0
-    dict for {lab a} [dict get $b arcs] {
-        foreach e {rise fall} { set worst [expr {max($worst, [dict get $a cell_$e])}] }
-        set sd [expr {$sd + ([dict get $a cell_rise] + [dict get $a cell_fall]) / 2}]
-        set se [expr {$se + [dict get $a energy_cycle] / 2}]
-        set sc [expr {$sc + [dict get $a energy_cycle]}]
+    set worst 0; set sd 0; set se 0; set sc 0; set sl 0; set n 0; set edges {}
+    foreach a [dict get $b fo4 arcs] {
+        foreach e {rise fall} {
+            set worst [expr {max($worst, [dict get $a delay_$e])}]
+            dict set edges "[dict get $a label] $e" [dict get $a delay_$e]
+        }
+        set sd [expr {$sd + ([dict get $a delay_rise] + [dict get $a delay_fall]) / 2}]
+        set se [expr {$se + [dict get $a energy]}]
+        set sc [expr {$sc + [dict get $a ecycle]}]
+        set sl [expr {$sl + [dict get $a leakage]}]
         incr n
     }
+    if {$n != 3} { error "the bench found $n arcs, not 3" {} {FOLIS CANNOTRUN} }
     set mean [expr {$sd / $n}]
-    lappend res [bench::within "$what worst delay" [expr {$worst * 1e9}] [dict get $row {worst delay (ns)}] 0.10 0 report]
-    lappend res [bench::within "$what mean delay" [expr {$mean * 1e9}] [dict get $row {mean delay (ns)}] 0.10 0 report]
-    set lab [dict get $row {worst arc}]; set e [dict get $row {worst edge}]
-    if {![dict exists $b arcs $lab] || $e ni {rise fall}} {
-        lappend res [bench::verdict "$what worst arc and edge" 0 "the report names '$lab $e', not an arc edge"]
-    } else {
-        lappend res [bench::within "$what worst arc and edge ($lab $e): its bench delay against the bench's worst" \
-            [expr {$worst * 1e9}] [expr {[dict get $b arcs $lab cell_$e] * 1e9}] 0.10 0 report]
+    return [dict create worst $worst mean $mean energy [expr {$se / $n * 1e3}] ecycle [expr {$sc / $n * 1e3}] \
+        pdp [expr {$sc / $n * 1e-12 * $f * $mean * 1e-9 * 1e18}] leakage [expr {$sl / $n * 1e3}] edges $edges]
+}
+# The checks of one report row ROW (header -> text) against bench figures B.
+proc row_checks {what row b} {
+    set x [bench_row $b]
+    set res {}
+    foreach {h k tol} {{worst delay (ns)} worst 0.10 {mean delay (ns)} mean 0.10 {E/transition (fJ)} energy 0.15
+                       {E/cycle (fJ)} ecycle 0.15 {PDP (aJ)} pdp 0.15 {leakage (pW)} leakage 0.15} {
+        lappend res [bench::within "$what [string trim [lindex [split $h (] 0]]" [dict get $x $k] [dict get $row $h] $tol 0 report]
     }
-    lappend res [bench::within "$what E/transition" [expr {$se / $n * 1e15}] [dict get $row {E/transition (fJ)}] 0.15 0 report]
-    lappend res [bench::within "$what E/cycle" [expr {$sc / $n * 1e15}] [dict get $row {E/cycle (fJ)}] 0.15 0 report]
-    lappend res [bench::within "$what PDP" [expr {$sc / $n * $f * $mean * 1e18}] [dict get $row {PDP (aJ)}] 0.15 0 report]
+    set e "[dict get $row {worst arc}] [dict get $row {worst edge}]"
+    if {![dict exists $x edges $e]} {
+        lappend res [bench::verdict "$what worst arc and edge" 0 "the report names '$e', not an arc edge of the bench"]
+    } else {
+        lappend res [bench::within "$what worst arc and edge ($e): its bench delay against the bench's worst" \
+            [dict get $x worst] [dict get $x edges $e] 0.10 0 report]
+    }
     lappend res [bench::within "$what gate area" [dict get $b gate] [dict get $row {gate area (um2)}] 0.002 0 report]
     if {[dict get $b cell_area] ne ""} {
         lappend res [bench::within "$what cell area" [dict get $b cell_area] [dict get $row {cell area (um2)}] 0.002 0 report]
@@ -490,14 +486,9 @@ proc lab2_checks {report} {
             foreach v {le21 le51 min21 min51 drawn drawn_dev} {
                 set row [dict get $r tables folis__$cell $c $v]
                 lappend res {*}[row_checks "$cell $c [folis::lesweep::row_label $v]" $row [dict get $b $cell $c $v]]
-                if {$v ni {drawn drawn_dev}} {
-                    set bb [dict get $b $cell $c $v arcs]
-                    set sd 0; set sc 0
-                    dict for {lab a} $bb { set sd [expr {$sd + [dict get $a cell_rise] + [dict get $a cell_fall]}]; set sc [expr {$sc + [dict get $a energy_cycle]}] }
-                    dict set pdps $v [expr {$sd * $sc}]
-                }
+                if {$v ni {drawn drawn_dev}} { dict set pdps $v [dict get [bench_row [dict get $b $cell $c $v]] pdp] }
             }
-            # The bench's least PDP (same ordering as sum x sum).
+            # The bench's least PDP.
             set best {}
             dict for {v p} $pdps { if {$best eq "" || $p < $bp} { set best $v; set bp $p } }
             set named [dict get $r least folis__$cell $c]
@@ -513,8 +504,8 @@ test bench_every_row_of_the_committed_report {
     folis::writefile [folis::rundir lab2_bench checks.txt] [bench::report $res]
     set f [bench::failures $res]
     if {$f ne ""} { error "failed checks:\n$f" }
-    # 2 cells x 2 corners x 6 rows x 8 checks, and 4 least-PDP lines.
-    assert {[llength $res] == 2 * 2 * 6 * 8 + 4} "[llength $res] checks"
+    # 2 cells x 2 corners x 6 rows x 9 checks, and 4 least-PDP lines.
+    assert {[llength $res] == 2 * 2 * 6 * 9 + 4} "[llength $res] checks"
 }
 # Planted report errors (copies of the committed report), each must fail.
 proc plant {edit} {
@@ -555,6 +546,7 @@ foreach {name pattern edit} {
     edge_swapped {nor3_1 ss_025C_0v45 LE 5/1 worst arc and edge} {nor3_1 ss_025C_0v45 {LE 5/1} {worst edge} edge}
     energy_x2    {nand3_1 tt_025C_0v45 LE 2/1 drawn E/transition} {nand3_1 tt_025C_0v45 {LE 2/1 drawn} {E/transition (fJ)} x2}
     pdp_half     {nor3_1 ss_025C_0v45 min 2/1 PDP}               {nor3_1 ss_025C_0v45 {min 2/1} {PDP (aJ)} half}
+    leak_x2      {nand3_1 ss_025C_0v45 LE 5/1 leakage}           {nand3_1 ss_025C_0v45 {LE 5/1} {leakage (pW)} x2}
     nowire_x2    {nor3_1 tt_025C_0v45 LE 2/1 drawn, no wiring C mean delay} {nor3_1 tt_025C_0v45 {LE 2/1 drawn, no wiring C} {mean delay (ns)} x2}
     least_greatest {nand3_1 tt_025C_0v45 least PDP}              {nand3_1 tt_025C_0v45 {} {} greatest}
 } {
@@ -567,33 +559,4 @@ foreach {name pattern edit} {
         }
         error "no check '$pattern' failed:\n[bench::report $res]"
     }} $name $pattern $edit]
-}
-# Leakage (the mean over all 8 input states) needs a bench that sets all
-# three inputs: the multi-input bench another change adds to tests/bench,
-# whose report measure is to be bench::fo4_cell NETLIST CELL CORNER ?-load
-# NET -inv NAME? (per arc: FO4 delays, transitions, energy per transition).
-# fo4_cell_figures below is the one place that reads its result: it expects
-# a dict arc label -> {cell_rise s cell_fall s energy J} and a key leakage
-# (W, the mean over every input state); adjust it to the bench's final
-# interface. Until the bench gives leakage this case is a MISS row, not a
-# pass; the rest of each row is checked above with inv_1.sp.in.
-proc fo4_cell_figures {b} {
-    if {![dict exists $b leakage]} { error "bench::fo4_cell gives no leakage (keys: [dict keys $b])" }
-    return [dict get $b leakage]
-}
-known_miss bench_multi_input_leakage_of_every_row "tests/bench has no multi-input FO4 measure with leakage yet (bench::fo4_cell)" {
-    if {[info commands bench::fo4_cell] eq ""} { error "no bench::fo4_cell in tests/bench/bench.tcl" }
-    set r [committed]
-    set out [folis::mkrundir lab2_bench3]
-    foreach cell {nand3_1 nor3_1} {
-        foreach v {le21 le51 min21 min51} {
-            set sub folis__${cell}_$v
-            set f [folis::writefile [file join $out $sub.spice] [folis::lesweep::netlist $cell $v [folis::lesweep::inv_ld $::invtext $::inv]]]
-            foreach c {tt_025C_0v45 ss_025C_0v45} {
-                set leak [fo4_cell_figures [bench::fo4_cell $f $sub $c -load $::inv -inv folis__inv_1]]
-                set chk [bench::within "$cell $c $v leakage" [expr {$leak * 1e12}] [dict get $r tables folis__$cell $c $v {leakage (pW)}] 0.15 0 report]
-                if {[dict get $chk status] ne "pass"} { error "[dict get $chk check]: [dict get $chk detail]" }
-            }
-        }
-    }
 }

@@ -93,32 +93,32 @@ Drawn LE 2/1, the wiring capacitance's share (extracted against no wiring C): wo
 
 | variant | worst delay (ns) | worst arc | worst edge | mean delay (ns) | E/transition (fJ) | E/cycle (fJ) | leakage (pW) | PDP (aJ) | gate area (um2) | cell area (um2) | netlist |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| LE 2/1 | 378.5 | A->Y | rise | 283.4 | 1.074 | 2.162 | 1.43 | 61.28 | 1.323 | - | schematic |
-| LE 5/1 | 461.1 | A->Y | fall | 361.6 | 1.576 | 3.168 | 1.639 | 114.6 | 3.024 | - | schematic |
-| min 2/1 | 406.2 | A->Y | rise | 276.2 | 0.8456 | 1.704 | 1.327 | 47.08 | 0.567 | - | schematic |
-| min 5/1 | 386.3 | A->Y | rise | 280.9 | 1.017 | 2.048 | 1.338 | 57.52 | 1.134 | - | schematic |
-| LE 2/1 drawn | 309.8 | A->Y | fall | 252.3 | 1.142 | 2.323 | 3.908 | 58.63 | 1.323 | 12.51 | extracted |
-| LE 2/1 drawn, no wiring C | 271.4 | A->Y | fall | 216.7 | 1.012 | 2.064 | 3.908 | 44.71 | 1.323 | 12.51 | extracted, no C |
+| LE 2/1 | 400.6 | A->Y | rise | 288.5 | 1.077 | 2.168 | 1.43 | 62.54 | 1.323 | - | schematic |
+| LE 5/1 | 461.1 | A->Y | fall | 371.3 | 1.586 | 3.188 | 1.639 | 118.4 | 3.024 | - | schematic |
+| min 2/1 | 413.4 | A->Y | rise | 277.8 | 0.8458 | 1.705 | 1.327 | 47.36 | 0.567 | - | schematic |
+| min 5/1 | 405.9 | A->Y | rise | 285.4 | 1.019 | 2.052 | 1.338 | 58.56 | 1.134 | - | schematic |
+| LE 2/1 drawn | 309.8 | A->Y | fall | 253.9 | 1.144 | 2.328 | 3.908 | 59.09 | 1.323 | 11.26 | extracted |
+| LE 2/1 drawn, no wiring C | 271.4 | A->Y | fall | 217.9 | 1.014 | 2.067 | 3.908 | 45.03 | 1.323 | 11.26 | extracted, no C |
 
-Least PDP at tt_025C_0v45: min 2/1 (47.08 aJ).
-Logical effort against minimum stacks: at 2/1 LE/min PDP 1.3, worst delay 0.932; at 5/1 LE/min PDP 1.99, worst delay 1.19.
-Drawn LE 2/1 (extracted) against its schematic: worst delay -18.1 %, mean delay -11.0 %, E/transition +6.4 %, leakage +173.3 %, PDP -4.3 %.
-Drawn LE 2/1 devices, no wiring C, against the schematic: worst delay -28.3 %, mean delay -23.6 %, E/transition -5.7 %, leakage +173.3 %, PDP -27.0 %.
-Drawn LE 2/1, the wiring capacitance's share (extracted against no wiring C): worst delay +14.2 %, mean delay +16.5 %, E/transition +12.8 %, leakage +0.0 %, PDP +31.1 %.
+Least PDP at tt_025C_0v45: min 2/1 (47.36 aJ).
+Logical effort against minimum stacks: at 2/1 LE/min PDP 1.32, worst delay 0.969; at 5/1 LE/min PDP 2.02, worst delay 1.14.
+Drawn LE 2/1 (extracted) against its schematic: worst delay -22.7 %, mean delay -12.0 %, E/transition +6.3 %, leakage +173.3 %, PDP -5.5 %.
+Drawn LE 2/1 devices, no wiring C, against the schematic: worst delay -32.2 %, mean delay -24.5 %, E/transition -5.8 %, leakage +173.3 %, PDP -28.0 %.
+Drawn LE 2/1, the wiring capacitance's share (extracted against no wiring C): worst delay +14.2 %, mean delay +16.5 %, E/transition +12.9 %, leakage +0.0 %, PDP +31.2 %.
 
 ### ss_025C_0v45 (ss, 25 C, VDD 0.45 V)
 
 | variant | worst delay (ns) | worst arc | worst edge | mean delay (ns) | E/transition (fJ) | E/cycle (fJ) | leakage (pW) | PDP (aJ) | gate area (um2) | cell area (um2) | netlist |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| LE 2/1 | 1730.0 | A->Y | fall | 1273.2 | 1.058 | 2.118 | 0.1512 | 269.7 | 1.323 | - | schematic |
-| LE 5/1 | 2916.7 | A->Y | fall | 1812.5 | 1.566 | 3.133 | 0.1498 | 567.9 | 3.024 | - | schematic |
-| min 2/1 | 1220.3 | A->Y | fall | 1085.2 | 0.8299 | 1.662 | 0.2065 | 180.3 | 0.567 | - | schematic |
-| min 5/1 | 1599.3 | A->Y | fall | 1225.4 | 1.001 | 2.004 | 0.1478 | 245.6 | 1.134 | - | schematic |
-| LE 2/1 drawn | 1880.3 | A->Y | fall | 1234.3 | 1.127 | 2.259 | 0.6114 | 278.9 | 1.323 | 12.51 | extracted |
-| LE 2/1 drawn, no wiring C | 1661.6 | A->Y | fall | 1062.8 | 0.9968 | 2 | 0.6114 | 212.5 | 1.323 | 12.51 | extracted, no C |
+| LE 2/1 | 1730.0 | A->Y | fall | 1293.5 | 1.062 | 2.126 | 0.1512 | 275.0 | 1.323 | - | schematic |
+| LE 5/1 | 2916.7 | A->Y | fall | 1852.1 | 1.579 | 3.159 | 0.1498 | 585.0 | 3.024 | - | schematic |
+| min 2/1 | 1220.3 | A->Y | fall | 1091.7 | 0.8304 | 1.663 | 0.2065 | 181.5 | 0.567 | - | schematic |
+| min 5/1 | 1599.3 | A->Y | fall | 1243.3 | 1.004 | 2.01 | 0.1478 | 249.9 | 1.134 | - | schematic |
+| LE 2/1 drawn | 1880.3 | A->Y | fall | 1240.2 | 1.129 | 2.264 | 0.6114 | 280.7 | 1.323 | 11.26 | extracted |
+| LE 2/1 drawn, no wiring C | 1661.6 | A->Y | fall | 1067.6 | 0.9983 | 2.003 | 0.6114 | 213.8 | 1.323 | 11.26 | extracted, no C |
 
-Least PDP at ss_025C_0v45: min 2/1 (180.3 aJ).
-Logical effort against minimum stacks: at 2/1 LE/min PDP 1.5, worst delay 1.42; at 5/1 LE/min PDP 2.31, worst delay 1.82.
-Drawn LE 2/1 (extracted) against its schematic: worst delay +8.7 %, mean delay -3.0 %, E/transition +6.4 %, leakage +304.3 %, PDP +3.4 %.
-Drawn LE 2/1 devices, no wiring C, against the schematic: worst delay -4.0 %, mean delay -16.5 %, E/transition -5.8 %, leakage +304.3 %, PDP -21.2 %.
-Drawn LE 2/1, the wiring capacitance's share (extracted against no wiring C): worst delay +13.2 %, mean delay +16.1 %, E/transition +13.0 %, leakage +0.0 %, PDP +31.2 %.
+Least PDP at ss_025C_0v45: min 2/1 (181.5 aJ).
+Logical effort against minimum stacks: at 2/1 LE/min PDP 1.51, worst delay 1.42; at 5/1 LE/min PDP 2.34, worst delay 1.82.
+Drawn LE 2/1 (extracted) against its schematic: worst delay +8.7 %, mean delay -4.1 %, E/transition +6.3 %, leakage +304.3 %, PDP +2.1 %.
+Drawn LE 2/1 devices, no wiring C, against the schematic: worst delay -4.0 %, mean delay -17.5 %, E/transition -6.0 %, leakage +304.3 %, PDP -22.2 %.
+Drawn LE 2/1, the wiring capacitance's share (extracted against no wiring C): worst delay +13.2 %, mean delay +16.2 %, E/transition +13.1 %, leakage +0.0 %, PDP +31.3 %.
