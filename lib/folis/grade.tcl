@@ -27,6 +27,9 @@
 # submission folder's last name (LOGDIR/hand_in for .../a/hand_in); two DIRs
 # of the same last name, or a missing subfolder, is a usage error.
 #
+# The sessions (one pool per submission) and the swing and delay verdicts
+# are grade_sessions.tcl's.
+#
 # Exit status: 2 when any check of any grade could not run, else 0; 1 for a
 # usage error (nothing is graded then).
 
@@ -142,7 +145,11 @@ proc folis::grade::workdir {lab dir} {
 }
 
 # Grades the submission in DIR; returns its record (gradebook.tcl) and
-# writes its report.
+# writes its report. The layout checks (DRC, LEF, extraction, LVS) run cell
+# by cell; then the ngspice sessions of every cell run in one pool, the
+# library corners' (the longer FO4 sessions) first, so that no slot waits
+# for one cell's last session while another cell's could run; then swing
+# and delay are judged per cell.
 proc folis::grade::grade_one {labd dir logs} {
     set lab [dict get $labd lab]
     set dir [file normalize $dir]
@@ -154,6 +161,7 @@ proc folis::grade::grade_one {labd dir logs} {
         set referr $ref
         set ref ""
     }
+    set cells {}
     foreach cell [dict get $labd cells] {
         set name [folis::cellname $cell]
         set refd ""
@@ -165,11 +173,19 @@ proc folis::grade::grade_one {labd dir logs} {
                 set why "[folis::lab::reference_path $lab] has no figures of $name: build it and run `tclsh folis.tcl views`"
             }
         }
-        set r [grade_cell $labd $cell $name $dir [file join $work $cell] $logs $refd]
+        set c [grade_layout $labd $cell $name $dir [file join $work $cell]]
+        dict set c refd $refd
+        dict set c refwhy $why
+        dict set cells $cell $c
+    }
+    set entries [sessions_of $cells [file join $work reference] $logs]
+    dict for {cell c} $cells {
+        set e [expr {[dict exists $entries $cell] ? [dict get $entries $cell] : {error {no ngspice session was run}}}]
+        set r [judge_cell $c $e]
         # Without reference figures delay could not run, unless it failed on
         # its own (an output that does not switch).
-        if {$why ne "" && [dict get $r delay status] ne "fail"} {
-            dict set r delay [folis::result delay cannot-run $why]
+        if {[dict get $c refwhy] ne "" && [dict exists $r delay] && [dict get $r delay status] ne "fail"} {
+            dict set r delay [folis::result delay cannot-run [dict get $c refwhy]]
         }
         dict set rec results $cell $r
     }
@@ -188,10 +204,18 @@ proc folis::grade::reference_load {dir} {
     return [dict get [folis::extract::run [dict get $src name] [dict get $src dir] [file join $dir ext]] c]
 }
 
-# The checks of the lab on one cell; returns CHECK -> result for each of the
-# lab's checks. CW: the cell's part of the work folder.
-proc folis::grade::grade_cell {labd cell name dir cw logs refd} {
+# The checks of the lab on one cell that read its layout and CDL (DRC, LEF,
+# extraction, LVS). CW: the cell's part of the work folder. Returns a dict:
+#   r      CHECK -> result for each of the lab's checks (swing and delay
+#          could-not-run until judged)
+#   sims   the lab's checks that read the sessions (swing, delay)
+#   name cw   the cell's name and work folder
+#   net    the extracted C netlist the sessions run on ("" when none)
+#   why    "" when the sessions can run, else why swing and delay could not
+proc folis::grade::grade_layout {labd cell name dir cw} {
     set checks [dict get $labd checks]
+    set out [dict create name $name cw $cw net "" why "" sims {}]
+    foreach g {swing delay} { if {$g in $checks} { dict lappend out sims $g } }
     set src [file join $cw src]
     file mkdir $src
     set mag [file join $dir $name.mag]
@@ -210,7 +234,7 @@ proc folis::grade::grade_cell {labd cell name dir cw logs refd} {
     foreach g $checks { dict set r $g [folis::result $g cannot-run "the grader did not reach this check"] }
     if {$magwhy ne ""} {
         foreach g $checks { dict set r $g [folis::result $g cannot-run "layout refused: $magwhy"] }
-        return $r
+        return [dict merge $out [dict create r $r why "layout refused: $magwhy"]]
     }
     # DRC and LEF read the layout only.
     if {"DRC" in $checks} {
@@ -224,9 +248,7 @@ proc folis::grade::grade_cell {labd cell name dir cw logs refd} {
             }
         }]
     }
-    set sims {}
-    foreach g {swing delay} { if {$g in $checks} { lappend sims $g } }
-    if {"LVS" ni $checks && [llength $sims] == 0} { return $r }
+    if {"LVS" ni $checks && [llength [dict get $out sims]] == 0} { return [dict merge $out [dict create r $r]] }
     set nets ""
     set exterr ""
     folis::step "\[grade\] extraction of $name" {
@@ -246,84 +268,11 @@ proc folis::grade::grade_cell {labd cell name dir cw logs refd} {
             }]
         }
     }
-    if {[llength $sims] == 0} { return $r }
     set why ""
     if {$logwhy ne ""} {
         set why "log refused: $logwhy"
     } elseif {$nets eq ""} {
         set why "ngspice: extraction: $exterr"
     }
-    if {$why eq ""} {
-        set entries [folis::step "\[grade\] swing and delay of $name: [llength [folis::corners swing]] ngspice sessions[expr {$logs ne "" ? " read from $logs" : ""}]" {
-            sessions $name [dict get $nets c] $cw $logs
-        }]
-        if {[lindex $entries 0] eq "error"} {
-            set why [lindex $entries 1]
-        } else {
-            set v [folis::judge::sessions $entries $refd [folis::spec grade_delay_ratio_max]]
-            foreach g $sims { dict set r $g [dict get $v $g] }
-        }
-    }
-    if {$why ne ""} {
-        foreach g $sims { dict set r $g [folis::result $g cannot-run $why] }
-    }
-    return $r
-}
-
-# The sessions of NAME (C netlist NET), one per corner of §4, loaded by the
-# reference load cell (§6), two at once; or, with LOGS, read from the logs
-# there. At the library corners a session is -full fo4 (folis::spice::
-# characterise): the DC benches and the FO4 bench, which give every figure
-# the checks read (swing: DC levels; delay: folis::lab::arc_delays, the FO4
-# delays), with the numbers a -full 1 session gives (the build's, which
-# wrote the reference figures); the NLDM tables are not run. Elsewhere DC
-# only. Returns corner -> entry (judge.tcl), or {error REASON} when no
-# session could be prepared.
-proc folis::grade::sessions {name net cw logs} {
-    variable sessions
-    if {[catch {reference_load [file join [file dirname $cw] reference]} load]} {
-        return [list error "ngspice: the reference [folis::spec load cell] could not be extracted for the load: $load"]
-    }
-    set joblist {}
-    foreach corner [folis::corners swing] {
-        set full [expr {"liberty" in [folis::spec corners $corner use] ? "fo4" : 0}]
-        if {[catch {folis::spice::prepare $name $net $corner [file join $cw sim $corner] -full $full -load $load} job]} {
-            return [list error "ngspice: $corner: $job"]
-        }
-        lappend joblist $job
-    }
-    set out {}
-    if {$logs eq ""} {
-        foreach corner [folis::corners swing] e [folis::spice::run_jobs $joblist $sessions] {
-            dict set out $corner $e
-        }
-        return $out
-    }
-    set cell [file tail $cw]
-    foreach corner [folis::corners swing] job $joblist {
-        set flat [file join $logs $name.$corner.log]
-        set tree [file join $logs $cell sim $corner $name.$corner.log]
-        set have {}
-        foreach f [list $flat $tree] { if {![catch {file lstat $f st}]} { lappend have $f } }
-        if {[llength $have] == 0} {
-            dict set out $corner [list cannot-run "no log of $corner in $logs (looked for $flat and $tree)"]
-            continue
-        }
-        if {[llength $have] == 2} {
-            dict set out $corner [list cannot-run "two logs of $corner in $logs ($flat and $tree): keep one"]
-            continue
-        }
-        set log [lindex $have 0]
-        set why [folis::screen::log $log]
-        if {$why ne ""} { dict set out $corner [list cannot-run $why]; continue }
-        dict set job log $log
-        # The same reading as a session run here: ok, partial (DC levels
-        # read, transients failed) or could not run.
-        if {[catch {folis::spice::outcome $job [folis::readfile $log]} e]} {
-            dict set out $corner [list cannot-run $e]
-        } else {
-            dict set out $corner $e
-        }
-    }
-    return $out
+    return [dict merge $out [dict create r $r why $why net [expr {$nets eq "" ? "" : [dict get $nets c]}]]]
 }

@@ -17,8 +17,8 @@ namespace eval folis::unmet {
     variable fixed {
         inw_sweep {§9} {inverse-narrow-width sweep (nfet_01v8, nfet_01v8_lvt, pfet_01v8; |VDS| 0.45 and 0.05 V, tt)}
             {}
-        kit_comparison {§6} {each figure beside the nearest sky130_fd_sc_hd cell, extracted against extracted}
-            {not built: the kit's inv_1 is not yet extracted and measured by the same bench}
+        kit_aim {guide} {the guide's aim for every cell beside its kit twin: 20 x or more on its worst arc, in no more area (the kit comparison report, `tclsh folis.tcl kit`, tt and ss)}
+            {not met: nand3_1's worst arc leads the kit's by 19.18 x at tt; nand3_1 is 1.75 x and nor3_1 2.25 x their twins' area (7 and 9 sites against 4: the logical-effort stacks need fingers); the fall edge alone of each cell's worst arc leads by less than 20 x (inv_1 16.4 x, nor3_1 10.0 x at tt)}
         lab1_pn_sweep {§7} {Lab 1 P/N sweep of inv_1 (1/1 to 6/1) with PDP at FO4, 100 kHz, tt and ss}
             {}
         lab2_le_sweep {§7} {Lab 2 report: logical-effort stacks against minimum stacks of nand3_1 and nor3_1 at P/N 2/1 and 5/1, PDP at FO4, 100 kHz, tt and ss}
@@ -61,7 +61,10 @@ namespace eval folis::unmet {
         none    {DRC extract LVS LEF GDS publish}
     }
 
-    # The test cases that prove a row: {key} {test keys}. A row of the
+    # The test cases that prove a row: {key} {test keys}. A kit_CELL row
+    # (unmet.tcl) is proved by its cell's real comparison at tt against the
+    # committed report and the report writer's tests (inv_1: also the kit's
+    # extraction in place and the separate bench). A row of the
     # specification with no entry here has no test that proves it yet and
     # stays (a cell row may still clear by its build's results). Generated rows
     # are cell_CELL, lef_CELL, lib_CELL, verilog_CELL,
@@ -182,8 +185,44 @@ namespace eval folis::unmet {
             test_grade_judge/*
             test_grade_book/*
         }
+        lab_lab2 {
+            test_grade_lab2/arc_delays_every_arc_and_edge
+            test_grade_lab2/delay_verdict_names_the_slowest_arc_both_orders
+            test_grade_lab2/judge_one_arc_edge_slow_fails_that_arc_alone
+            test_grade_lab2/swing_one_vector_failing_at_one_corner
+            test_grade_lab2/per_cell_split_unequal_both_orders
+            test_grade_lab2/reference_pair_scores_100
+            test_grade_lab2/planted_lab2_nand3_series_nfet_narrow_mag_lvs_fails_on_nand3_1_alone
+            test_grade_lab2/planted_lab2_nand3_pfet_a_narrow_delay_fails_on_A->Y_rise_alone
+            test_grade_lab2/planted_lab2_nor3_nfet_b_slow_delay_fails_on_B->Y_fall_alone
+            test_grade_lab2/*
+            test_grade_judge/*
+            test_grade_book/*
+            test_grade/*
+        }
         inw_sweep {
             test_inw/*
+        }
+        kit_inv_1 {
+            {test_kit/writer: ratios, worst and mean of made-up measures}
+            {test_kit/writer: worst and mean are the same with the arcs in reverse order}
+            {test_kit/extraction: the kit's inv_1 in place, nothing written under PDK_ROOT}
+            {test_kit/real inv_1 tt_025C_0v45: the comparison against reports/kit_comparison.md within 1 %}
+            {test_kit/bench tt_025C_0v45: the kit inv_1's FO4 delays in the report against tests/bench}
+            {test_kit/bench ss_025C_0v45: the kit inv_1's FO4 delays in the report against tests/bench}
+            {test_kit/report: the committed report holds every compared cell at every library corner}
+        }
+        kit_nand3_1 {
+            {test_kit/writer: ratios, worst and mean of made-up measures}
+            {test_kit/writer: worst and mean are the same with the arcs in reverse order}
+            {test_kit/real nand3_1 tt_025C_0v45: the comparison against reports/kit_comparison.md within 1 %}
+            {test_kit/report: the committed report holds every compared cell at every library corner}
+        }
+        kit_nor3_1 {
+            {test_kit/writer: ratios, worst and mean of made-up measures}
+            {test_kit/writer: worst and mean are the same with the arcs in reverse order}
+            {test_kit/real nor3_1 tt_025C_0v45: the comparison against reports/kit_comparison.md within 1 %}
+            {test_kit/report: the committed report holds every compared cell at every library corner}
         }
         lab1_pn_sweep {
             test_pn_sweep/*
