@@ -1,8 +1,8 @@
 # ngspice.tcl -- the one ngspice session runner and the one log reader. The
-# characteriser (spice.tcl) and the inverse-narrow-width sweep run their
-# decks through `run` and read their logs with `parse`; Lab 1's P/N sweep
-# runs through `run` and still reads its own four-field measure lines
-# (labs/lab1/pn_sweep.tcl).
+# characteriser (spice.tcl, which the grader, the kit comparison and Lab 2's
+# sizing sweep use), the inverse-narrow-width sweep and Lab 1's P/N sweep
+# (labs/lab1/pn_sweep.tcl) run their decks through `run` and read their logs
+# with `parse` (and `require`).
 #
 # A deck prints each measure on a line of its own,
 #     FOLIS-MEAS <key> <value in SI units>
