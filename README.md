@@ -9,7 +9,7 @@ The numbers everything is judged by are in the Folis library specification
 ## Two commands on a fresh machine
 
 ```
-make          # the main job: build inv_1 and fill_1 (every view), then the tiny block
+make          # the main job: build inv_1, fill_1, nand3_1 and nor3_1 (every view), then the tiny block
 make test     # the tests; ends with "N passed, N failed"
 ```
 
@@ -27,7 +27,9 @@ tclsh folis.tcl sim inv_1 -corner ss -vdd 0.45
                                             the cell's ngspice session; prints its measures
 tclsh folis.tcl grade lab1 DIR [DIR ...] [-j N] [-logs LOGDIR]
                                             grade submissions, N at once; gradebook (CSV, JSON)
-                                            in the run folder's grade/lab1/ (see labs/lab1)
+                                            in the run folder's grade/LAB/ (labs/lab1, labs/lab2)
+tclsh folis.tcl kit [-corner C] [CELL ...]  each built cell beside its sky130_fd_sc_hd twin, both
+                                            extracted, same FO4 bench: reports/kit_comparison.md
 tclsh folis.tcl block                       the tiny block through every check
 tclsh folis.tcl unmet                       the unmet list
 tclsh folis.tcl views                       copy the published small views into views/, reports/, labs/
@@ -71,13 +73,13 @@ started before exiting (130 or 143); an interrupted build publishes nothing.
 | `cells/<cell>/` | a cell's sources: `folis__<cell>.mag` (layout), `.cdl` (hand-written netlist), `cell.tcl` (function and pins as data), `README.md` (function, pins, kit twin, sizing) |
 | `magic/` | one Magic batch script per view: `drc.tcl` (with `rails.tcl`, sourced by it: each row's VPWR/VGND nets from its li1-and-metal extraction), `extract.tcl`, `lef.tcl`, `gds.tcl`; each prints `FOLIS-END <step>` as its last act |
 | `netgen/` | the Netgen LVS script |
-| `spice/` | `deck.sp.tcl`, the template of the characterisation deck (one ngspice session per cell and corner) |
-| `lib/folis/` | the Tcl package behind `folis.tcl`, a module per thing it makes (`pkgIndex.tcl` lists them in load order): `common` (paths, the specification, the run folder), `tools` (running the tools, interrupts, progress lines), `ngspice` (the one session runner and log reader), `drc`, `extract`, `lvs`, `lef` (with `lef_mag`, the .mag's labels), `spice` (with `measures`, `swing`, `report`), `liberty` (with `liberty_measures`, `liberty_slew`, `liberty_func`, `liberty_read`, `liberty_contents`, `liberty_check`), `verilog`, `grade` (with `screen`, `lab`, `judge`, `gradebook`, `batch`), `block` (with `block_verdicts`, `block_sta`), `unmet` (with `unmet_rows`, `unmet_results`), `publish`, and `build` which runs them in order |
+| `spice/` | the characterisation deck's templates (one ngspice session per cell and corner): `deck.sp.tcl` (the benches, the DC and FO4 runs), `nldm.sp.tcl` (the NLDM runs of one arc), `edges.sp.tcl` (one transient per measured edge, from the DC state); `inw.sp.tcl` (Lab 1's threshold sweep) |
+| `lib/folis/` | the Tcl package behind `folis.tcl`, a module per thing it makes (`pkgIndex.tcl` lists them in load order): `common` (paths, the specification, the run folder), `tools` (running the tools, interrupts, progress lines), `ngspice` (the one session runner and log reader), `drc`, `extract`, `lvs`, `lef` (with `lef_mag`, the .mag's labels), `boolfn` (the one boolean-function module: functions, vectors, arcs, `when`), `spice` (with `measures`, `swing`, `report`), `kit` (with `kit_report`), `liberty` (with `liberty_measures`, `liberty_slew`, `liberty_read`, `liberty_contents`, `liberty_check`), `verilog`, `grade` (with `grade_sessions`, `screen`, `lab`, `judge`, `gradebook`, `batch`), `block` (with `block_verdicts`, `block_sta`), `unmet` (with `unmet_rows`, `unmet_results`), `publish`, and `build` which runs them in order |
 | `views/` | committed small views: `lef/`, `lib/` (Liberty), `verilog/` |
-| `labs/` | a folder per lab: its handout and the reference figures its grader uses |
+| `labs/` | a folder per lab: its data (`lab.tcl`: cells, checks), its handout (`README.md`), the reference figures its grader uses (`reference.tcl`), and its sweeps (Lab 1: P/N and inverse-narrow-width; Lab 2: logical-effort against minimum stacks) |
 | `block/` | the tiny block: RTL, SDC, and the OpenROAD, Magic and Netgen scripts |
 | `reports/` | short committed reports, each naming the command and corner that made it |
-| `tests/` | `run.tcl` (the runner), `lib.tcl` (the harness), `test_*.tcl`, `patches/` (planted faults applied to copies), `cases/` (test inputs the project writes itself), `bench/` (the separate ngspice bench), `fixtures/` (files taken from elsewhere; none today) |
+| `tests/` | `run.tcl` (the runner), `lib.tcl` (the harness), `test_*.tcl`, `patches/` (planted faults applied to copies), `cases/` (test inputs the project writes itself, among them schematics of nand3_1, nor3_1 and two test-only cells in `cases/cells/`), `bench/` (the separate ngspice bench), `fixtures/` (files taken from elsewhere; none today) |
 | `spec/values.tcl` | the specification's values, copied unchanged |
 
 ## How a gate decides
@@ -93,25 +95,82 @@ a pass and never a zero count.
 `tclsh folis.tcl build CELL` runs one ngspice session per corner of §4 (two
 at a time, one thread each) on the netlist that Magic extracts from the
 cell's `.mag` with every parasitic capacitance (`NAME.spice`). DC swing and
-leakage of every input vector at tt, ss, sf and fs; at tt and ss also the
-5 x 5 NLDM tables (input slews from half the fastest FO1 transition to 1.05 x
-the greater of its FO16 transition and the block's input transition; loads FO1 to FO16 of inv_1's input capacitance),
-internal energy, pin capacitance and the FO4 figures.
+leakage of every input vector at tt, ss, sf and fs; at tt and ss also, for
+every arc, the FO4 figures, the 5 x 5 NLDM tables (input slews from half
+the fastest FO1 transition to 1.05 x the greater of its FO16 transitions and
+the block's input transition; loads FO1 to FO16 of inv_1's input
+capacitance), internal energy and pin capacitance.
+
+- Arcs (§6): one per input to each output, from the cell's function
+  (`lib/folis/boolfn.tcl`). An input that one side-input vector lets through
+  (nand3_1, nor3_1) is written without `when`, as the kit writes NAND3; one
+  that several vectors let through is measured with each and the worst (by
+  FO4 delay) is kept with its `when`; an input whose sense depends on
+  another (XOR) gives one arc per state, each with its `when` and sense.
+  All arcs of a cell and corner run in one session.
+- Every measured edge (FO4 and NLDM) is a transient of its own that starts
+  from the DC state: a second edge one half period after the first found
+  the inner nodes of nor3_1's pfet stack unsettled at ss (its rise transition
+  9 % above the settled state's; the separate bench found it).
+- Before its FO4 runs each arc has a scale run (2 ms half periods) and a
+  coarse run whose window is 10 x the delays it finds, at least 20 us: the
+  kit's cells, 30 to 90 times slower at 0.45 V, fit the same bench.
 
 The R+C netlist (`NAME.rc.spice`) is written as well, but not simulated:
 Magic 8.3.629's `extresist` adds every coupling capacitor a second time to the
 substrate while keeping it (the Magic issue "`extresist` converts coupling
 capacitance to substrate capacitance and can double-count preserved coupling
-caps"). The build's extract step checks that this is the only difference
-between the two netlists. On inv_1 it adds 0.17 fF to A (about 11.5 % of its
-input capacitance) and 0.23 fF to Y; its largest resistor, 1.5 kOhm, is
-negligible against the devices' subthreshold on-resistance.
+caps"), and gives an uncontacted stack node (nand3_1's, labelled) its
+diffusion's area capacitance twice, which the C netlist holds in the devices'
+ad/pd. The build's extract step checks that these are the only differences
+between the two netlists. On inv_1 the first adds 0.17 fF to A (about 11.5 %
+of its input capacitance) and 0.23 fF to Y; its largest resistor, 1.5 kOhm,
+is negligible against the devices' subthreshold on-resistance.
 
-The FO4 figures of inv_1 are in `reports/inv_1_fo4.md`, written by
-`tclsh folis.tcl build inv_1` (tt_025C_0v45 and ss_025C_0v45) and copied by
-`tclsh folis.tcl views`; a separate ngspice bench (`tests/bench/`, no code
-shared with the characteriser) checks each figure and each Liberty entry type
-(`tests/test_bench.tcl`).
+The FO4 figures of each cell (every arc, the worst arc and the mean, tt and
+ss) are in `reports/CELL_fo4.md`, written by `tclsh folis.tcl build CELL`
+and copied by `tclsh folis.tcl views`; a separate ngspice bench
+(`tests/bench/`, no code shared with the characteriser) checks each figure
+and each Liberty entry type of every arc and pin (`tests/test_bench.tcl`,
+`tests/test_bench_arcs.tcl`).
+
+## The labs
+
+- Lab 1, inv_1 (`labs/lab1`): the P/N sweep (`make lab1-sweep`,
+  `reports/lab1_pn_sweep.md`) and the inverse-narrow-width sweep (`make
+  inw-sweep`, `reports/inw_sweep.md`, `reports/inw_cost.md`).
+- Lab 2, nand3_1 and nor3_1 (`labs/lab2`, the handout in its README): the
+  grader splits each check's weight evenly between the two cells and judges
+  delay per arc, edge and corner. Its report of logical-effort stacks
+  against minimum stacks at P/N 2/1 and 5/1 (`make lab2-sweep`,
+  `reports/lab2_le_sweep.md` and `.csv`) found, among the schematic
+  variants, the least PDP at LE 2/1 for nand3_1 (44.39 aJ at tt, 163.2 aJ at
+  ss) and at min 2/1 for nor3_1 (47.36 aJ at tt, 181.5 aJ at ss): nor3_1's
+  logical-effort pfet stack (2.52 um devices) has a worst delay 3 % shorter
+  than the minimum stack's at tt for 27 % more energy per transition, and a
+  42 % longer one at ss. The drawn nor3_1's devices (nine 0.84 um fingers,
+  its extraction with the wiring capacitance taken out) have a worst delay
+  32 % shorter than its one-finger schematic's at tt and 2.7 x its leakage:
+  a finger's width sets its model bin.
+
+The cells: `cells/nand3_1` (7 sites, 8.76 um², two separate series stacks of
+0.63 um fingers) and `cells/nor3_1` (9 sites, 11.26 um², three separate pfet
+stacks of 0.84 um fingers); each README says why that many sites.
+
+## Beside the kit
+
+`tclsh folis.tcl kit` (`make kit-report`) extracts each cell's
+`sky130_fd_sc_hd` twin from the kit's own layout, in place, with the same
+script and options, and measures both with the same FO4 bench, each library's
+own inv_1 as driver and load: `reports/kit_comparison.md`, tt and ss. From
+that report: the kit's worst delay over Folis's is 28.1 (inv_1), 19.2
+(nand3_1) and 75.7 (nor3_1) at tt, 35.7, 31.8 and 89.6 at ss. Where Folis
+loses: leakage (inv_1 297 times the kit's at tt: the kit's pull-up is a
+high-threshold pfet, Folis's a regular one against a low-threshold nfet),
+area (nand3_1 1.75 x and nor3_1 2.25 x their twins': the logical-effort
+stacks need fingers), nand3_1's worst arc under the guide's 20 x at tt, and
+the fall edge of every cell's worst arc under 20 x. Each is a row of the
+unmet list.
 
 ## Speed
 
