@@ -26,7 +26,7 @@ help:
 	@echo 'make lab2-sweep Lab 2 sizing sweep of nand3_1 and nor3_1 (LE and minimum stacks, P/N 2/1 and 5/1, tt and ss) into reports/lab2_le_sweep.md and .csv (about 3 min)'
 	@echo 'make inw-sweep  Lab 1 inverse-narrow-width sweep (§9) into reports/inw_sweep.md and .csv, then the cost estimate reports/inw_cost.md (about 5 min)'
 	@echo 'make kit-report each cell beside its sky130_fd_sc_hd twin (extracted, same FO4 bench, tt and ss) into reports/kit_comparison.md'
-	@echo 'make benchmark  wall times of build inv_1, grade lab1 (one, and 8 folders -j 4) and the block (not a test)'
+	@echo 'make benchmark  wall times of build inv_1 and nand3_1, grade lab1 (one, and 8 folders -j 4), grade lab2 and the block (not a test)'
 	@echo 'make spec       copy the specification values (../shared/spec/values.tcl) into spec/'
 	@echo 'make setup      install what is missing (.ci/setup.sh)'
 	@echo 'make clean      remove the run folder run/'
@@ -56,7 +56,7 @@ views: build
 spec:
 	cp ../shared/spec/values.tcl spec/values.tcl
 
-# The speed benchmark (not a test): build inv_1 (all views, both corners),
+# The speed benchmark (not a test): build inv_1 and nand3_1 (all views, both corners),
 # grade lab1 on the reference, and the tiny block, each timed.
 benchmark: setup
 	@bash tests/benchmark.sh

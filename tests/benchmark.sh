@@ -2,7 +2,8 @@
 # Speed benchmark (`make benchmark`): prints wall times; it is a figure, not
 # a pass mark. Runs in its own run folder. Targets it prints beside the
 # figures: build inv_1, grade lab1 of the reference and the block each under
-# 60 s on 2 cores; grade lab1 of the reference under 30 s on 2 cores; grade
+# 60 s on 2 cores; build nand3_1 (every view, both library corners) under
+# 90 s on 2 cores; grade lab1 of the reference under 30 s on 2 cores; grade
 # lab2 of the reference pair (nand3_1 and nor3_1) under 60 s on 2 cores; grade
 # lab1 of 8 folders with -j 4 on 8 cores under 2.5 x one grade on the same
 # cores (Folis library specification, §7).
@@ -40,6 +41,7 @@ t() {
 echo "benchmark, $(date -u +%Y-%m-%dT%H:%MZ); machine load: $(cut -d' ' -f1-3 /proc/loadavg)"
 echo "on $cores:"
 t "build inv_1 (target < 60 s)" "${pin2[@]}" -- tclsh folis.tcl build inv_1
+t "build nand3_1 (target < 90 s)" "${pin2[@]}" -- tclsh folis.tcl build nand3_1
 t "grade lab1 reference (target < 30 s)" "${pin2[@]}" -- tclsh folis.tcl grade lab1 "$ref"
 t "grade lab2 reference pair (target < 60 s)" "${pin2[@]}" -- tclsh folis.tcl grade lab2 "$pair"
 t "block (target < 60 s)" "${pin2[@]}" -- tclsh folis.tcl block

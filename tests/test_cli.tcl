@@ -129,7 +129,7 @@ test help_prints_usage_and_exits_0 {
 test make_help_lists_the_targets {
     set out [exec make --no-print-directory -C $::T(root) help]
     assert_match {(?n)^make {2,}\S} $out "make help lists the bare make"
-    foreach t {help test build block unmet views lab1-sweep inw-sweep benchmark spec setup clean} {
+    foreach t {help test build block unmet views lab1-sweep lab2-sweep inw-sweep kit-report benchmark spec setup clean} {
         assert_match "(?n)^make [string map {- \\-} $t] " $out "make help lists $t"
     }
 }
