@@ -590,11 +590,12 @@ foreach corner $::CORNERS {
     test "fo4 $corner: reports/inv_1_fo4.md against the bench" [list apply {{corner} {
         set f [file join $::T(root) reports inv_1_fo4.md]
         if {![file exists $f]} { error "$f is missing: the FO4 report cannot be compared" {} {FOLIS CANNOTRUN} }
-        set res [fo4_against $f inv_1 $corner {E/transition etrans_fJ 0.15}]
+        # inv_1's one arc, A->Y (the report's rows are its arcs, then their mean).
+        set res [fo4_against $f A->Y $corner {E/transition etrans_fJ 0.15}]
         # The FO4 load: four times the input capacitance the bench measures.
         lassign [real $corner] m pts b
         lappend res [bench::within "FO4 load" [expr {4 * [dict get $b capacitance] * 1e3}] \
-            [bench::md_num [bench::md_row $f $corner inv_1] "FO4 load" $f] 0.15 0 report]
+            [bench::md_num [bench::md_row $f $corner A->Y] "FO4 load" $f] 0.15 0 report]
         assert_all_pass $res
     }} $corner]
 }

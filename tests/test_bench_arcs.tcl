@@ -473,3 +473,49 @@ test "fo4_cell: a netlist without the cell, or an unknown option, is refused" {
     assert_error {no .subckt folis__nand3_1} { bench::fo4_cell [extracted inv_1] folis__nand3_1 tt_025C_0v45 -load [extracted inv_1] -outdir [scratch nocell] } {FOLIS CANNOTRUN}
     assert_error {unknown option -nokit} { bench::fo4_cell [extracted inv_1] folis__inv_1 tt_025C_0v45 -nokit 1 } {FOLIS USAGE}
 }
+
+# The committed FO4 reports of nand3_1 and nor3_1 (reports/CELL_fo4.md,
+# written by the build): every arc's row, the mean row and the worst arc
+# line, at tt and ss, against bench::fo4_cell on the cell's extraction
+# (delays and transitions within 10 %, energy per transition, E/cycle,
+# leakage and PDP within 15 %; the worst arc and edge the bench's).
+proc fo4_report_checks {short corner fn} {
+    set cell [folis::cellname $short]
+    set file [file join $::T(root) reports ${short}_fo4.md]
+    if {![file exists $file]} { error "$file is missing: the FO4 report cannot be compared" {} {FOLIS CANNOTRUN} }
+    set f [bench::fo4_cell [extracted $short] $cell $corner -load [extracted inv_1] -function $fn \
+        -outdir [folis::mkrundir bench fo4report $short $corner]]
+    set res {}
+    set rows [concat [dict get $f arcs] [list [dict merge [dict get $f mean] {label mean}]]]
+    set fr [folis::spec pdp_frequency_hz]
+    foreach a $rows {
+        set l [dict get $a label]
+        set row [bench::md_row $file $corner $l]
+        set leak [expr {[dict get [lindex [dict get $f arcs] 0] leakage] * 1e3}]
+        set tpd [dict get $a delay]
+        set ecyc [expr {[dict get $a ecycle] * 1e3}]
+        foreach {col v tol} [list tpLH [dict get $a delay_rise] 0.10 tpHL [dict get $a delay_fall] 0.10 tpd $tpd 0.10 \
+                {tr Y} [dict get $a transition_rise] 0.10 {tf Y} [dict get $a transition_fall] 0.10 \
+                E/transition [expr {[dict get $a energy] * 1e3}] 0.15 E/cycle $ecyc 0.15 leakage $leak 0.15 \
+                P_avg [expr {$ecyc * 1e-15 * $fr * 1e9}] 0.15 PDP [expr {$ecyc * 1e-15 * $fr * $tpd * 1e-9 * 1e18}] 0.15] {
+            lappend res [bench::within "$l $col" $v [bench::md_num $row $col $file] $tol 0 report]
+        }
+    }
+    set w [dict get $f worst]
+    set text [folis::readfile $file]
+    set want [format "Worst arc: %s, %s edge" [dict get $w label] [dict get $w edge]]
+    set sec [string range $text [string first "## Corner $corner" $text] end]
+    set next [string first "\n## " $sec 3]
+    if {$next > 0} { set sec [string range $sec 0 $next] }
+    lappend res [bench::verdict "worst arc" [expr {[string first $want $sec] >= 0}] "the bench's: $want; the report's section: [regexp -inline {Worst arc: [^\n]*} $sec]"]
+    return $res
+}
+foreach {short fn} {nand3_1 {Y {!(A&B&C)}} nor3_1 {Y {!(A|B|C)}}} {
+    foreach corner {tt_025C_0v45 ss_025C_0v45} {
+        test "fo4 report $corner: reports/${short}_fo4.md, every arc, the mean and the worst arc against the bench" [list apply {{short fn corner} {
+            set res [fo4_report_checks $short $corner $fn]
+            folis::writefile [folis::rundir bench fo4report $short $corner checks.txt] [bench::report $res]
+            assert_all_pass $res
+        }} $short $fn $corner]
+    }
+}

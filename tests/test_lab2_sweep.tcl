@@ -395,6 +395,8 @@ proc lab2_bench {} {
         set c [catch {
             set out [folis::mkrundir lab2_bench]
             set res {}
+            set reqs {}
+            set keys {}
             foreach cell {nand3_1 nor3_1} {
                 set name folis__$cell
                 set fn [dict get {nand3_1 {Y {!(A&B&C)}} nor3_1 {Y {!(A|B|C)}}} $cell]
@@ -418,10 +420,16 @@ proc lab2_bench {} {
                         set ca ""
                     }
                     foreach corner {tt_025C_0v45 ss_025C_0v45} {
-                        set b [bench::fo4_cell $f $sub $corner -load $::inv -function $fn -outdir [file join $out $cell $v $corner]]
-                        dict set res $cell $corner $v [dict create fo4 $b gate $gate cell_area $ca]
+                        lappend reqs [list $f $sub $corner -load $::inv -function $fn -outdir [file join $out $cell $v $corner]]
+                        lappend keys [list $cell $corner $v [dict create gate $gate cell_area $ca]]
                     }
                 }
+            }
+            # The bench's sessions, two at once (bench::fo4_cells).
+            foreach k $keys r [bench::fo4_cells $reqs 2] {
+                lassign $k cell corner v d
+                if {[lindex $r 0] ne "ok"} { error "$cell $v $corner: [lindex $r 1]" {} {FOLIS CANNOTRUN} }
+                dict set res $cell $corner $v [dict merge $d [dict create fo4 [lindex $r 1]]]
             }
             set res
         } r opt]

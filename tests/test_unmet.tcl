@@ -61,7 +61,7 @@ proc tests_of {root key} {
 set ::U(proved) {cell_inv_1 cell_fill_1 lef_inv_1 lef_fill_1 lib_inv_1 verilog_inv_1 verilog_fill_1
     liberty_tt_025C_0v45 liberty_ss_025C_0v45 lab_lab1 inw_sweep lab1_pn_sweep fault_3 fault_4 fault_5
     cell_nand3_1 cell_nor3_1 lef_nand3_1 lef_nor3_1 lib_nand3_1 lib_nor3_1 verilog_nand3_1 verilog_nor3_1
-    kit_inv_1 kit_nand3_1 kit_nor3_1 lab_lab2}
+    kit_inv_1 kit_nand3_1 kit_nor3_1 lab_lab2 lab2_le_sweep}
 
 # ---- the table -------------------------------------------------------------
 

@@ -144,7 +144,7 @@ proc bench::cell::ramps {p th ns} {
 proc bench::cell::simulate {netlist corner m plan outdir args} {
     variable dir
     set o [dict merge [dict create -load {} -inv [folis::cellname inv_1] -stepdiv 200 -fo4 0 -tables 1 \
-        -name bench_[dict get $plan cell] -arcs {}] $args]
+        -name bench_[dict get $plan cell] -arcs {} -prepare 0] $args]
     set cell [dict get $plan cell]
     set cd [folis::spec corners $corner]
     set vdd [dict get $cd vdd]
@@ -209,12 +209,21 @@ proc bench::cell::simulate {netlist corner m plan outdir args} {
     set name [dict get $o -name]
     set deckf [folis::writefile [file join $outdir ${name}_$corner.sp] $deck]
     set log [file join $outdir ${name}_$corner.log]
+    set ctx [dict create deck $deckf log $log vdd $vdd inputs $inputs outputs $outputs states $states \
+        arcs $arcs copies $copies fo4 [dict get $o -fo4] thresholds $th units [dict get $m units]]
+    if {[dict get $o -prepare]} { return $ctx }
     set out [folis::run $log [list [folis::tool ngspice] -b $deckf] -timeout 900]
+    return [finish $ctx $out]
+}
+
+# The raw measures of a session prepared by simulate -prepare 1 (CTX), from
+# its log's text OUT.
+proc bench::cell::finish {ctx out} {
+    set log [dict get $ctx log]
     folis::require_sentinel $out bench $log
     set raw [bench::parse $out $log]
     dict set raw errors [run_errors [dict get $raw errors] $log]
-    return [dict merge $raw [dict create vdd $vdd log $log inputs $inputs outputs $outputs states $states \
-        arcs $arcs copies $copies fo4 [dict get $o -fo4] thresholds $th units [dict get $m units]]]
+    return [dict merge $raw [dict remove $ctx deck]]
 }
 
 # The error lines of a session: a failed measure is kept (the figure it

@@ -7,6 +7,8 @@
 #   bench::fo4_cell NETLIST CELL CORNER ?-load NET? ?-inv NAME?
 #                   ?-function {OUT EXPR ..}? ?-outputs {OUT ..}?
 #                   ?-outdir DIR? ?-stepdiv N?
+#   bench::fo4_cells {{NETLIST CELL CORNER ?option value ..?} ..} ?JOBS?
+#                   several at once: {ok FIGURES} or {error REASON} each
 #
 # NETLIST holds .subckt CELL; NET (default NETLIST) holds .subckt NAME
 # (default folis__inv_1), the driver and load inverter, ports A VGND VNB VPB
@@ -35,6 +37,16 @@
 #   worst {label L edge rise|fall delay ns}     the greatest edge delay
 
 proc bench::fo4_cell {netlist cell corner args} {
+    set p [fo4_prepare $netlist $cell $corner {*}$args]
+    set ctx [dict get $p ctx]
+    set out [folis::run [dict get $ctx log] [list [folis::tool ngspice] -b [dict get $ctx deck]] -timeout 900]
+    return [fo4_finish $p $out]
+}
+
+# fo4_cell in two halves, for several sessions at once (fo4_cells): the plan
+# and the deck written (fo4_prepare, options as fo4_cell), then the figures
+# from the log's text (fo4_finish).
+proc bench::fo4_prepare {netlist cell corner args} {
     set o [dict merge [dict create -load {} -inv [folis::cellname inv_1] -function {} -outputs {Y} \
         -outdir [folis::mkrundir bench fo4_cell] -stepdiv 200] $args]
     foreach k [dict keys $o] {
@@ -43,8 +55,42 @@ proc bench::fo4_cell {netlist cell corner args} {
     set m [spec_model]
     set sim [list -load [dict get $o -load] -inv [dict get $o -inv] -stepdiv [dict get $o -stepdiv]]
     set plan [fo4_plan $netlist $cell $corner $m $o $sim]
-    set raw [bench::cell::simulate $netlist $corner $m $plan [dict get $o -outdir] {*}$sim -fo4 1 -tables 0 -name fo4_$cell]
-    return [fo4_figures_of $raw $plan $cell $corner]
+    set ctx [bench::cell::simulate $netlist $corner $m $plan [dict get $o -outdir] {*}$sim -fo4 1 -tables 0 -name fo4_$cell -prepare 1]
+    return [dict create plan $plan cell $cell corner $corner ctx $ctx]
+}
+proc bench::fo4_finish {p out} {
+    set raw [bench::cell::finish [dict get $p ctx] $out]
+    return [fo4_figures_of $raw [dict get $p plan] [dict get $p cell] [dict get $p corner]]
+}
+
+# Several fo4_cell sessions, JOBS ngspice processes at once (the project's
+# runner, folis::ngspice::run, one thread each). REQUESTS: a list of
+# {NETLIST CELL CORNER ?option value ...?}. Returns one entry per request:
+# {ok FIGURES} or {error REASON}.
+proc bench::fo4_cells {requests {jobs 2}} {
+    set preps {}
+    foreach r $requests {
+        if {[catch {fo4_prepare {*}$r} p]} { lappend preps [list error $p] } else { lappend preps [list ok $p] }
+    }
+    set runs {}
+    foreach p $preps {
+        if {[lindex $p 0] eq "ok"} {
+            set ctx [dict get [lindex $p 1] ctx]
+            lappend runs [dict create deck [dict get $ctx deck] log [dict get $ctx log] timeout 900]
+        }
+    }
+    set outs [folis::ngspice::run $runs $jobs]
+    set res {}
+    set k 0
+    foreach p $preps {
+        if {[lindex $p 0] ne "ok"} { lappend res $p; continue }
+        lassign [lindex $outs $k] st text
+        incr k
+        set log [dict get [lindex $p 1] ctx log]
+        if {$st ne "ok"} { lappend res [list error "bench: $log: $text"]; continue }
+        if {[catch {fo4_finish [lindex $p 1] $text} f]} { lappend res [list error $f] } else { lappend res [list ok $f] }
+    }
+    return $res
 }
 
 # The plan of fo4_cell: its inputs, outputs, functions (from -function or
