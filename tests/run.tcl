@@ -1,12 +1,18 @@
 # tests/run.tcl -- runs every tests/test_*.tcl (or the files named) and ends
 # with the line "N passed, N failed". Each file runs in its own tclsh with its
-# own run folder (run/tests/FILE); up to FOLIS_JOBS files at once.
+# own run folder (run/tests/FILE); up to FOLIS_JOBS files at once (default:
+# half the cores, 2 to 4).
 # Results go to run/tests/results.txt, which the unmet list reads.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set files $argv
 if {[llength $files] == 0} { set files [lsort [glob -directory [file join $root tests] test_*.tcl]] }
-set jobs 2
+# Files at once: FOLIS_JOBS, else half the cores, at least 2 and at most 4
+# (a file runs up to two ngspice processes of one thread each).
+set cores 2
+catch { set cores [exec nproc] }
+if {![string is integer -strict $cores] || $cores < 1} { set cores 2 }
+set jobs [expr {max(2, min(4, $cores / 2))}]
 if {[info exists env(FOLIS_JOBS)]} { set jobs $env(FOLIS_JOBS) }
 set base [file join $root run tests]
 if {[info exists env(FOLIS_RUN)] && $env(FOLIS_RUN) ne ""} { set base [file join $env(FOLIS_RUN) tests] }
