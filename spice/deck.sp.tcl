@@ -22,9 +22,9 @@
 #     values (spice/nldm.sp.tcl). With -full fo4 the bench is in the
 #     netlist too, idle (see "full" and "fo4" below).
 # The control section runs: one op per vector; per bench a scale run (2 ms
-# half periods, 1 us largest step) that gives the order of the delays, a
+# half periods, 4 us largest step) that gives the order of the delays, a
 # coarse FO4 transient (half periods of 10 x its delays and transitions, at
-# least 20 us, largest step 1/2000 of that: 20 us and 10 ns for Folis's
+# least 20 us, largest step 1/500 of that: 20 us and 40 ns for Folis's
 # cells) that sets its FO4 windows and step, and its two FO4 transients,
 # one per input edge, each from the DC state (spice/edges.sp.tcl; -full fo4
 # ends here); then per bench the NLDM runs of spice/nldm.sp.tcl, every
@@ -301,23 +301,26 @@ if {$fo4} {
         set fout fu_$lo
         set neg [expr {[dict get $bench sense] eq "negative_unate"}]
         lassign [bench_vectors $bench $inputs] k1 k2
-        # Scale run: 2 ms half periods, 1 us largest step (ngspice's own
+        # Scale run: 2 ms half periods, 4 us largest step (ngspice's own
         # step control resolves the edges roughly): the order of the FO4
         # delays, so that a cell many times slower than Folis's (the kit's
         # at ss) fits the coarse run's window.
         lappend c "* bench $b ([dict get $bench related] -> [dict get $bench pin], side {[dict get $bench side]}): scale run"
-        pulse_times v$b 100e-9 100e-9 2e-3 1e-6
+        pulse_times v$b 100e-9 100e-9 2e-3 4e-6
         set_inputs vfin $bench v$b
         tran v$b
         edge_meas m_v$b f1_$rel $fout [expr {!$neg}]
         # Coarse half period: 10 x (both delays and transitions), at least 20 us.
         lappend c "let k_hp = 10 * (m_v${b}_d1 + m_v${b}_d2 + m_v${b}_t1 + m_v${b}_t2)"
         lappend c "if k_hp < 20e-6" "  let k_hp = 20e-6" "end"
-        lappend c "let k_hs = k_hp / 2000"
+        lappend c "let k_hs = k_hp / 500"
         foreach v {hp hs} { keep s_v${b}_$v k_$v }
         lappend c "destroy all"
-        # Coarse FO4 run: that half period (20 us for Folis's cells), 1/2000
-        # of it as the largest step (10 ns): sets the FO4 run's window.
+        # Coarse FO4 run: that half period (20 us for Folis's cells), 1/500
+        # of it as the largest step (40 ns): sets the FO4 runs' window and
+        # step (nand3_1's FO4 figures at tt moved by less than 0.01 % from
+        # those of a 1/2000 step and a 1 us scale step, and its FO4-only
+        # session took 9.0 s instead of 13.8 s).
         lappend c "* bench $b: coarse FO4 run"
         pulse_times c$b 100e-9 100e-9 "\$s_v${b}_hp" "\$s_v${b}_hs"
         set_inputs vfin $bench c$b
