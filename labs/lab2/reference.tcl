@@ -3,25 +3,25 @@
 # `tclsh folis.tcl views`.
 folis__nand3_1 {
     tt_025C_0v45 {
-        {A->Y rise} 189.067 {A->Y fall} 234.905
-        {B->Y rise} 207.056 {B->Y fall} 288.527
-        {C->Y rise} 222.474 {C->Y fall} 325.768
+        {A->Y rise} 189.061 {A->Y fall} 234.91
+        {B->Y rise} 207.057 {B->Y fall} 288.516
+        {C->Y rise} 222.467 {C->Y fall} 325.773
     }
     ss_025C_0v45 {
-        {A->Y rise} 791.106 {A->Y fall} 1094.41
-        {B->Y rise} 840.709 {B->Y fall} 1332.45
-        {C->Y rise} 896.514 {C->Y fall} 1469.43
+        {A->Y rise} 791.085 {A->Y fall} 1094.43
+        {B->Y rise} 840.724 {B->Y fall} 1332.45
+        {C->Y rise} 896.491 {C->Y fall} 1469.42
     }
 }
 folis__nor3_1 {
     tt_025C_0v45 {
-        {A->Y rise} 261.232 {A->Y fall} 313.289
-        {B->Y rise} 237.463 {B->Y fall} 295.021
-        {C->Y rise} 189.109 {C->Y fall} 263.224
+        {A->Y rise} 261.223 {A->Y fall} 313.282
+        {B->Y rise} 237.465 {B->Y fall} 295.022
+        {C->Y rise} 189.107 {C->Y fall} 263.247
     }
     ss_025C_0v45 {
-        {A->Y rise} 970.098 {A->Y fall} 1840.05
-        {B->Y rise} 919.686 {B->Y fall} 1638.84
-        {C->Y rise} 742.442 {C->Y fall} 1414.79
+        {A->Y rise} 970.063 {A->Y fall} 1839.88
+        {B->Y rise} 919.711 {B->Y fall} 1638.86
+        {C->Y rise} 742.427 {C->Y fall} 1414.77
     }
 }

@@ -38,8 +38,8 @@ module folis__inv_1 (
     assign Y = ~A;
 `endif
     specify
-        // A -> Y: rise = cell_rise, fall = cell_fall at 196.999 ns, 0.00593164 pF (tt_025C_0v45); 764.363 ns, 0.005707 pF (ss_025C_0v45)
-        (A -=> Y) = (190.186:190.186:605.046, 238.178:238.178:1317.470);
+        // A -> Y: rise = cell_rise, fall = cell_fall at 197.012 ns, 0.005933 pF (tt_025C_0v45); 764.361 ns, 0.00570696 pF (ss_025C_0v45)
+        (A -=> Y) = (190.211:190.211:605.043, 238.210:238.210:1317.470);
     endspecify
 endmodule
 `endcelldefine
@@ -70,12 +70,12 @@ module folis__nand3_1 (
     assign Y = ~((A & B) & C);
 `endif
     specify
-        // A -> Y: rise = cell_rise, fall = cell_fall at 245.384 ns, 0.00593268 pF (tt_025C_0v45); 880.986 ns, 0.00570736 pF (ss_025C_0v45)
-        (A -=> Y) = (234.658:234.658:720.580, 301.321:301.321:1396.980);
-        // B -> Y: rise = cell_rise, fall = cell_fall at 260.095 ns, 0.00593268 pF (tt_025C_0v45); 925.937 ns, 0.00570736 pF (ss_025C_0v45)
-        (B -=> Y) = (257.503:257.503:777.119, 357.310:357.310:1661.140);
-        // C -> Y: rise = cell_rise, fall = cell_fall at 270.86 ns, 0.00593268 pF (tt_025C_0v45); 959.591 ns, 0.00570736 pF (ss_025C_0v45)
-        (C -=> Y) = (273.380:273.380:815.017, 390.421:390.421:1805.710);
+        // A -> Y: rise = cell_rise, fall = cell_fall at 245.347 ns, 0.00593284 pF (tt_025C_0v45); 880.45 ns, 0.0057002 pF (ss_025C_0v45)
+        (A -=> Y) = (234.645:234.645:720.080, 301.309:301.309:1395.930);
+        // B -> Y: rise = cell_rise, fall = cell_fall at 260.1 ns, 0.00593284 pF (tt_025C_0v45); 925.242 ns, 0.0057002 pF (ss_025C_0v45)
+        (B -=> Y) = (257.508:257.508:776.544, 357.316:357.316:1659.990);
+        // C -> Y: rise = cell_rise, fall = cell_fall at 270.88 ns, 0.00593284 pF (tt_025C_0v45); 958.896 ns, 0.0057002 pF (ss_025C_0v45)
+        (C -=> Y) = (273.391:273.391:814.434, 390.434:390.434:1804.530);
     endspecify
 endmodule
 `endcelldefine
@@ -106,12 +106,12 @@ module folis__nor3_1 (
     assign Y = ~((A | B) | C);
 `endif
     specify
-        // A -> Y: rise = cell_rise, fall = cell_fall at 260.615 ns, 0.00593292 pF (tt_025C_0v45); 1057.73 ns, 0.0057072 pF (ss_025C_0v45)
-        (A -=> Y) = (293.758:293.758:885.904, 373.389:373.389:2230.140);
-        // B -> Y: rise = cell_rise, fall = cell_fall at 256.229 ns, 0.00593292 pF (tt_025C_0v45); 1038.54 ns, 0.0057072 pF (ss_025C_0v45)
-        (B -=> Y) = (263.397:263.397:803.454, 344.639:344.639:2003.130);
-        // C -> Y: rise = cell_rise, fall = cell_fall at 254.748 ns, 0.00593292 pF (tt_025C_0v45); 1010.22 ns, 0.0057072 pF (ss_025C_0v45)
-        (C -=> Y) = (220.174:220.174:679.078, 314.565:314.565:1767.110);
+        // A -> Y: rise = cell_rise, fall = cell_fall at 260.643 ns, 0.00593268 pF (tt_025C_0v45); 1057.22 ns, 0.00570236 pF (ss_025C_0v45)
+        (A -=> Y) = (293.765:293.765:885.543, 373.398:373.398:2229.230);
+        // B -> Y: rise = cell_rise, fall = cell_fall at 256.224 ns, 0.00593268 pF (tt_025C_0v45); 1038.03 ns, 0.00570236 pF (ss_025C_0v45)
+        (B -=> Y) = (263.392:263.392:803.090, 344.632:344.632:2002.240);
+        // C -> Y: rise = cell_rise, fall = cell_fall at 254.736 ns, 0.00593268 pF (tt_025C_0v45); 1010.09 ns, 0.00570236 pF (ss_025C_0v45)
+        (C -=> Y) = (220.167:220.167:678.865, 314.556:314.556:1766.410);
     endspecify
 endmodule
 `endcelldefine

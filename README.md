@@ -150,7 +150,7 @@ and each Liberty entry type of every arc and pin (`tests/test_bench.tcl`,
   than the minimum stack's at tt for 27 % more energy per transition, and a
   42 % longer one at ss. The drawn nor3_1's devices (nine 0.84 um fingers,
   its extraction with the wiring capacitance taken out) have a worst delay
-  32 % shorter than its one-finger schematic's at tt and 2.7 x its leakage:
+  34 % shorter than its one-finger schematic's at tt and 2.7 x its leakage:
   a finger's width sets its model bin.
 
 The cells: `cells/nand3_1` (7 sites, 8.76 um², two separate series stacks of

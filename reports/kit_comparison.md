@@ -26,9 +26,9 @@ Made by `tclsh folis.tcl kit` (every built cell with outputs and a kit_twin: inv
 | --- | ---: | ---: | ---: |
 | worst delay (ns) | 174.2 (A->Y fall) | 4890 (A->Y rise) | 28.08 |
 | mean delay (ns) | 159 | 3876 | 24.39 |
-| mean rise transition (ns) | 189.4 | 1.012e+04 | 53.42 |
-| mean fall transition (ns) | 272 | 1853 | 6.812 |
-| energy per transition (fJ) | 0.7426 | 0.8995 | 1.211 |
+| mean rise transition (ns) | 189.3 | 1.012e+04 | 53.44 |
+| mean fall transition (ns) | 272 | 1853 | 6.811 |
+| energy per transition (fJ) | 0.7425 | 0.8995 | 1.211 |
 | leakage (pW) | 1.655 | 0.005568 | 0.003364 |
 | PDP at 100 kHz (aJ) | 23.87 | 697.4 | 29.22 |
 | area (um²) | 3.754 | 3.754 | 1 |
@@ -37,7 +37,7 @@ Delays per arc, 50 % to 50 %:
 
 | arc | Folis rise (ns) | Folis fall (ns) | kit rise (ns) | kit fall (ns) | kit/Folis rise | kit/Folis fall |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| A->Y | 143.8 | 174.2 | 4890 | 2862 | 34.02 | 16.44 |
+| A->Y | 143.8 | 174.2 | 4890 | 2863 | 34.02 | 16.44 |
 
 Leakage per input state (pW, DC power from VPWR, FO4 load on the output):
 
@@ -53,10 +53,10 @@ Devices of kit's extracted netlist: nfet sky130_fd_pr__nfet_01v8; pfet sky130_fd
 
 | figure | Folis folis__inv_1 | kit sky130_fd_sc_hd__inv_1 | kit/Folis |
 | --- | ---: | ---: | ---: |
-| worst delay (ns) | 990.2 (A->Y fall) | 3.538e+04 (A->Y rise) | 35.72 |
-| mean delay (ns) | 787 | 2.571e+04 | 32.66 |
-| mean rise transition (ns) | 535.9 | 6.963e+04 | 129.9 |
-| mean fall transition (ns) | 1815 | 9087 | 5.005 |
+| worst delay (ns) | 990.2 (A->Y fall) | 3.538e+04 (A->Y rise) | 35.73 |
+| mean delay (ns) | 787.1 | 2.571e+04 | 32.66 |
+| mean rise transition (ns) | 536.1 | 6.963e+04 | 129.9 |
+| mean fall transition (ns) | 1815 | 9089 | 5.007 |
 | energy per transition (fJ) | 0.7208 | 0.8955 | 1.242 |
 | leakage (pW) | 0.2366 | 0.001764 | 0.007457 |
 | PDP at 100 kHz (aJ) | 113.7 | 4604 | 40.51 |
@@ -66,7 +66,7 @@ Delays per arc, 50 % to 50 %:
 
 | arc | Folis rise (ns) | Folis fall (ns) | kit rise (ns) | kit fall (ns) | kit/Folis rise | kit/Folis fall |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| A->Y | 583.9 | 990.2 | 3.538e+04 | 1.604e+04 | 60.59 | 16.2 |
+| A->Y | 583.9 | 990.2 | 3.538e+04 | 1.604e+04 | 60.58 | 16.2 |
 
 Leakage per input state (pW, DC power from VPWR, FO4 load on the output):
 
@@ -84,8 +84,8 @@ Devices of kit's extracted netlist: nfet sky130_fd_pr__nfet_01v8; pfet sky130_fd
 | --- | ---: | ---: | ---: |
 | worst delay (ns) | 325.8 (C->Y fall) | 6249 (C->Y rise) | 19.18 |
 | mean delay (ns) | 244.6 | 5757 | 23.53 |
-| mean rise transition (ns) | 249.5 | 1.196e+04 | 47.92 |
-| mean fall transition (ns) | 346.4 | 5464 | 15.78 |
+| mean rise transition (ns) | 249.5 | 1.196e+04 | 47.93 |
+| mean fall transition (ns) | 346.4 | 5465 | 15.78 |
 | energy per transition (fJ) | 1.006 | 1.098 | 1.091 |
 | leakage (pW) | 1.346 | 0.005159 | 0.003832 |
 | PDP at 100 kHz (aJ) | 49.55 | 1264 | 25.51 |
@@ -95,8 +95,8 @@ Delays per arc, 50 % to 50 %:
 
 | arc | Folis rise (ns) | Folis fall (ns) | kit rise (ns) | kit fall (ns) | kit/Folis rise | kit/Folis fall |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| A->Y | 189.1 | 234.9 | 5692 | 4891 | 30.1 | 20.82 |
-| B->Y | 207.1 | 288.5 | 6093 | 5677 | 29.43 | 19.67 |
+| A->Y | 189.1 | 234.9 | 5691 | 4891 | 30.1 | 20.82 |
+| B->Y | 207.1 | 288.5 | 6093 | 5676 | 29.43 | 19.67 |
 | C->Y | 222.5 | 325.8 | 6249 | 5944 | 28.09 | 18.24 |
 
 Leakage per input state (pW, DC power from VPWR, FO4 load on the output):
@@ -122,10 +122,10 @@ Devices of kit's extracted netlist: nfet sky130_fd_pr__nfet_01v8; pfet sky130_fd
 | worst delay (ns) | 1469 (C->Y fall) | 4.677e+04 (C->Y rise) | 31.83 |
 | mean delay (ns) | 1071 | 3.39e+04 | 31.66 |
 | mean rise transition (ns) | 710.1 | 8.344e+04 | 117.5 |
-| mean fall transition (ns) | 1753 | 1.601e+04 | 9.137 |
-| energy per transition (fJ) | 0.9826 | 1.102 | 1.122 |
+| mean fall transition (ns) | 1753 | 1.602e+04 | 9.139 |
+| energy per transition (fJ) | 0.9827 | 1.102 | 1.122 |
 | leakage (pW) | 0.1953 | 0.001818 | 0.009308 |
-| PDP at 100 kHz (aJ) | 210.6 | 7472 | 35.47 |
+| PDP at 100 kHz (aJ) | 210.7 | 7472 | 35.47 |
 | area (um²) | 8.758 | 5.005 | 0.5714 |
 
 Delays per arc, 50 % to 50 %:
@@ -159,7 +159,7 @@ Devices of kit's extracted netlist: nfet sky130_fd_pr__nfet_01v8; pfet sky130_fd
 | worst delay (ns) | 313.3 (A->Y fall) | 2.372e+04 (A->Y rise) | 75.71 |
 | mean delay (ns) | 259.9 | 1.287e+04 | 49.52 |
 | mean rise transition (ns) | 233.4 | 3.873e+04 | 166 |
-| mean fall transition (ns) | 388 | 2088 | 5.38 |
+| mean fall transition (ns) | 388 | 2090 | 5.386 |
 | energy per transition (fJ) | 1.125 | 1.084 | 0.9642 |
 | leakage (pW) | 3.908 | 0.004403 | 0.001127 |
 | PDP at 100 kHz (aJ) | 59.47 | 2791 | 46.93 |
@@ -169,9 +169,9 @@ Delays per arc, 50 % to 50 %:
 
 | arc | Folis rise (ns) | Folis fall (ns) | kit rise (ns) | kit fall (ns) | kit/Folis rise | kit/Folis fall |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| A->Y | 261.2 | 313.3 | 2.372e+04 | 3122 | 90.8 | 9.964 |
-| B->Y | 237.5 | 295 | 2.328e+04 | 3205 | 98.05 | 10.86 |
-| C->Y | 189.1 | 263.2 | 2.084e+04 | 3045 | 110.2 | 11.57 |
+| A->Y | 261.2 | 313.3 | 2.372e+04 | 3123 | 90.8 | 9.968 |
+| B->Y | 237.5 | 295 | 2.328e+04 | 3206 | 98.05 | 10.87 |
+| C->Y | 189.1 | 263.2 | 2.084e+04 | 3047 | 110.2 | 11.57 |
 
 Leakage per input state (pW, DC power from VPWR, FO4 load on the output):
 
@@ -193,10 +193,10 @@ Devices of kit's extracted netlist: nfet sky130_fd_pr__nfet_01v8; pfet sky130_fd
 
 | figure | Folis folis__nor3_1 | kit sky130_fd_sc_hd__nor3_1 | kit/Folis |
 | --- | ---: | ---: | ---: |
-| worst delay (ns) | 1840 (A->Y fall) | 1.648e+05 (A->Y rise) | 89.57 |
-| mean delay (ns) | 1254 | 8.774e+04 | 69.95 |
+| worst delay (ns) | 1840 (A->Y fall) | 1.648e+05 (A->Y rise) | 89.58 |
+| mean delay (ns) | 1254 | 8.774e+04 | 69.96 |
 | mean rise transition (ns) | 668.7 | 2.655e+05 | 397.1 |
-| mean fall transition (ns) | 2608 | 9882 | 3.789 |
+| mean fall transition (ns) | 2608 | 9900 | 3.796 |
 | energy per transition (fJ) | 1.106 | 1.083 | 0.9792 |
 | leakage (pW) | 0.6113 | 0.001493 | 0.002442 |
 | PDP at 100 kHz (aJ) | 278.3 | 1.901e+04 | 68.31 |
@@ -206,9 +206,9 @@ Delays per arc, 50 % to 50 %:
 
 | arc | Folis rise (ns) | Folis fall (ns) | kit rise (ns) | kit fall (ns) | kit/Folis rise | kit/Folis fall |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| A->Y | 970.1 | 1840 | 1.648e+05 | 1.739e+04 | 169.9 | 9.452 |
+| A->Y | 970.1 | 1840 | 1.648e+05 | 1.74e+04 | 169.9 | 9.456 |
 | B->Y | 919.7 | 1639 | 1.626e+05 | 1.79e+04 | 176.8 | 10.92 |
-| C->Y | 742.4 | 1415 | 1.467e+05 | 1.703e+04 | 197.6 | 12.04 |
+| C->Y | 742.4 | 1415 | 1.467e+05 | 1.704e+04 | 197.6 | 12.04 |
 
 Leakage per input state (pW, DC power from VPWR, FO4 load on the output):
 
@@ -232,11 +232,11 @@ The aim: every cell a lead of 20x or more on its worst arc (kit worst delay over
 delay) in no more area than its kit twin.
 
 - inv_1 at tt_025C_0v45: worst delay kit/Folis 28.08 (kit A->Y rise 4890 ns, Folis A->Y fall 174.2 ns): the lead of 20x or more is kept; on Folis's worst arc A->Y edge by edge, kit/Folis rise 34.02, fall 16.44 (the fall under 20x); area Folis 3.754 um², kit 3.754 um²: no more than the kit's. Leakage 1.655 pW against the kit's 0.005568 pW: 297.2 times the kit's.
-- inv_1 at ss_025C_0v45: worst delay kit/Folis 35.72 (kit A->Y rise 3.538e+04 ns, Folis A->Y fall 990.2 ns): the lead of 20x or more is kept; on Folis's worst arc A->Y edge by edge, kit/Folis rise 60.59, fall 16.2 (the fall under 20x); area Folis 3.754 um², kit 3.754 um²: no more than the kit's. Leakage 0.2366 pW against the kit's 0.001764 pW: 134.1 times the kit's.
+- inv_1 at ss_025C_0v45: worst delay kit/Folis 35.73 (kit A->Y rise 3.538e+04 ns, Folis A->Y fall 990.2 ns): the lead of 20x or more is kept; on Folis's worst arc A->Y edge by edge, kit/Folis rise 60.58, fall 16.2 (the fall under 20x); area Folis 3.754 um², kit 3.754 um²: no more than the kit's. Leakage 0.2366 pW against the kit's 0.001764 pW: 134.1 times the kit's.
 - nand3_1 at tt_025C_0v45: worst delay kit/Folis 19.18 (kit C->Y rise 6249 ns, Folis C->Y fall 325.8 ns): misses the aim on speed (under 20x); on Folis's worst arc C->Y edge by edge, kit/Folis rise 28.09, fall 18.24 (the fall under 20x); area Folis 8.758 um², kit 5.005 um²: misses the aim on area (more than the kit's). Leakage 1.346 pW against the kit's 0.005159 pW: 261 times the kit's.
 - nand3_1 at ss_025C_0v45: worst delay kit/Folis 31.83 (kit C->Y rise 4.677e+04 ns, Folis C->Y fall 1469 ns): the lead of 20x or more is kept; on Folis's worst arc C->Y edge by edge, kit/Folis rise 52.17, fall 17.11 (the fall under 20x); area Folis 8.758 um², kit 5.005 um²: misses the aim on area (more than the kit's). Leakage 0.1953 pW against the kit's 0.001818 pW: 107.4 times the kit's.
-- nor3_1 at tt_025C_0v45: worst delay kit/Folis 75.71 (kit A->Y rise 2.372e+04 ns, Folis A->Y fall 313.3 ns): the lead of 20x or more is kept; on Folis's worst arc A->Y edge by edge, kit/Folis rise 90.8, fall 9.964 (the fall under 20x); area Folis 11.26 um², kit 5.005 um²: misses the aim on area (more than the kit's). Leakage 3.908 pW against the kit's 0.004403 pW: 887.6 times the kit's.
-- nor3_1 at ss_025C_0v45: worst delay kit/Folis 89.57 (kit A->Y rise 1.648e+05 ns, Folis A->Y fall 1840 ns): the lead of 20x or more is kept; on Folis's worst arc A->Y edge by edge, kit/Folis rise 169.9, fall 9.452 (the fall under 20x); area Folis 11.26 um², kit 5.005 um²: misses the aim on area (more than the kit's). Leakage 0.6113 pW against the kit's 0.001493 pW: 409.5 times the kit's.
+- nor3_1 at tt_025C_0v45: worst delay kit/Folis 75.71 (kit A->Y rise 2.372e+04 ns, Folis A->Y fall 313.3 ns): the lead of 20x or more is kept; on Folis's worst arc A->Y edge by edge, kit/Folis rise 90.8, fall 9.968 (the fall under 20x); area Folis 11.26 um², kit 5.005 um²: misses the aim on area (more than the kit's). Leakage 3.908 pW against the kit's 0.004403 pW: 887.6 times the kit's.
+- nor3_1 at ss_025C_0v45: worst delay kit/Folis 89.58 (kit A->Y rise 1.648e+05 ns, Folis A->Y fall 1840 ns): the lead of 20x or more is kept; on Folis's worst arc A->Y edge by edge, kit/Folis rise 169.9, fall 9.456 (the fall under 20x); area Folis 11.26 um², kit 5.005 um²: misses the aim on area (more than the kit's). Leakage 0.6113 pW against the kit's 0.001493 pW: 409.5 times the kit's.
 
 ## Where Folis loses
 

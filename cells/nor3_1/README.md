@@ -146,6 +146,10 @@ of its own):
 | tt | 258.8 (10 sites: 252.3, +2.6 %) | 1.123 (1.142) | 59.17 (58.63) |
 | ss | 1250 (1234, +1.3 %) | 1.105 (1.127) | 277.0 (278.9) |
 
+(Both columns were made before the characteriser measured each edge in a
+transient of its own from the DC state; with it, the FO4 report of the
+9-site cell gives a mean tpd of 259.9 ns at tt and 1254 ns at ss.)
+
 ## Gates of the last build
 
 `tclsh folis.tcl build nor3_1` (run on 2026-12-17, after inv_1 in the same
