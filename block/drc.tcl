@@ -11,6 +11,11 @@
 # and its last line is the sentinel FOLIS-END blockdrc, as is the log's.
 # A style Magic does not take is one line "ERROR DRC style in force is ..."
 # before the sentinel.
+
+# The .mag files are only read: Magic's file locks (one per .mag it loads)
+# made one of eight grades run at once print "...sky130_fd_sc_hd__inv_1.mag:
+# Resource temporarily unavailable" after its sentinel line.
+locking disable
 set top    $env(FOLIS_TOP)
 set gdsf   $env(FOLIS_GDSFILE)
 set report $env(FOLIS_REPORT)

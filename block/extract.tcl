@@ -4,6 +4,11 @@
 #   FOLIS_OUTDIR (folder for the .ext files and TOP.lvs.spice).
 # The top's labels become its ports, flattened to devices (ext2spice lvs,
 # hierarchy off). Last act: the sentinel FOLIS-END blockext.
+
+# The .mag files are only read: Magic's file locks (one per .mag it loads)
+# made one of eight grades run at once print "...sky130_fd_sc_hd__inv_1.mag:
+# Resource temporarily unavailable" after its sentinel line.
+locking disable
 set top  $env(FOLIS_TOP)
 set gdsf $env(FOLIS_GDSFILE)
 set outdir $env(FOLIS_OUTDIR)

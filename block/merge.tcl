@@ -9,6 +9,11 @@
 #   FOLIS_OUT    GDS file to write
 # The kit's tap is found on the kit's .mag search path of the rc file (it is
 # placed, not copied). Last act: the sentinel line FOLIS-END merge.
+
+# The .mag files are only read: Magic's file locks (one per .mag it loads)
+# made one of eight grades run at once print "...sky130_fd_sc_hd__inv_1.mag:
+# Resource temporarily unavailable" after its sentinel line.
+locking disable
 set top $env(FOLIS_TOP)
 set out $env(FOLIS_OUT)
 drc off

@@ -15,6 +15,11 @@
 # The rows' flat extractions go to the folder REPORT without its extension,
 # plus .rows.
 
+# The .mag files are only read: Magic's file locks (one per .mag it loads)
+# made one of eight grades run at once print "...sky130_fd_sc_hd__inv_1.mag:
+# Resource temporarily unavailable" after its sentinel line.
+locking disable
+
 set cell   $env(FOLIS_CELL)
 set magdir $env(FOLIS_MAGDIR)
 set report $env(FOLIS_REPORT)
