@@ -41,8 +41,6 @@ namespace eval folis::unmet {
             {phase 2, not started}
         phase2_monte_carlo {§10} {phase 2: 100-run Monte Carlo delay lab for nand3_1 and nor3_1, seed 1}
             {phase 2, not started}
-        speed_grade_batch {benchmark} {`grade lab1` of 8 folders with -j 4 on 8 cores under 2.5 x one grade (`make benchmark`): 57.6 s against 19.2 s, 3.00 x, on 2026-12-17}
-            {not met: eight ngspice sessions at once on this machine's 8 cores each ran 1.45 x slower than one alone (sf DC deck: 7.2 s alone, 8.4-11.2 s eight at once), and 8 grades at 4 at once are two rounds of one grade each}
         notes_rails {tool-facts} {"Tool facts on this machine", Found since the spine: a cut rail shows only in the row's nets of an extraction of li1 and the metals (magic/rails.tcl); a full extraction of a tapped row joins the cut VGND through the taps' substrate and VPWR through the nwell}
             {a find for "Tool facts on this machine", a document this repository cannot change}
         notes_netgen_tolerance {tool-facts} {"Tool facts on this machine", Netgen: the setup's 1 % on W and L is |a - b| over the mean of the two, so a CDL value 1.0 % below the layout's (1.005 %) fails while 1.0 % above (0.995 %) passes}

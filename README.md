@@ -174,13 +174,20 @@ unmet list.
 
 ## Speed
 
-`make benchmark` prints the wall time of `build inv_1` (every view, both
-library corners), `grade lab1` of the reference and the tiny block, each
-pinned to two cores, then one grade and 8 folders graded with `-j 4` on all
-cores. It is a benchmark, not a test. One run (`make benchmark`, 2026-12-17,
-8-core machine, load 1.9 at its start): build inv_1 39.4 s, grade of the
-reference 18.2 s, block 6.9 s; one grade 19.2 s, 8 folders with `-j 4`
-57.6 s (3.00 x one grade: the 2.5 x target is a row of the unmet list).
+`make benchmark` prints the wall time of `build inv_1` and `build nand3_1`
+(every view, both library corners), `grade lab1` of the reference, `grade
+lab2` of the reference pair and the tiny block, each pinned to two cores,
+then one grade and 8 folders graded with `-j 4` on all cores. It is a
+benchmark, not a test. One run (`make benchmark`, 2026-12-17 16:32 UTC,
+8-core machine, load 2.7 at its start): build inv_1 25.3 s, build nand3_1
+68.1 s (target 90 s), grade lab1 of the reference 20.1 s, grade lab2 of the
+reference pair 47.6 s (target 60 s), block 7.8 s; one grade 16.4 s, 8 folders
+with `-j 4` 34.5 s (2.10 x one grade; target 2.5 x). The run before it, at
+16:28 UTC, gave 58.7 s, 43.3 s and 2.10 x; the one before that (16:15 UTC,
+before the FO4 bench's scale and coarse runs were made cheaper) 66.7 s,
+62.7 s and 1.88 x, and one of its eight grades could not run DRC: Magic
+printed a file-lock error on the kit's inv_1 after its closing line, which
+the Magic scripts now prevent (`locking disable`).
 
 The grader runs its sessions at tt and ss in FO4-only form (`-full fo4`: the
 full deck cut after its FO4 run, no NLDM tables), which the delay judge
