@@ -6,7 +6,8 @@
 #                             list (it does not fail CI); a pass prints PASS
 # Each case prints one line: PASS name | FAIL name: why | MISS name: why.
 # Helpers: assert, assert_eq, assert_near, assert_match, must_fail,
-# same_text, scratch, folis_cmd, apply_patch.
+# same_text, scratch, folis_cmd, apply_patch, assert_all_pass (the bench's
+# results).
 
 set ::T(root) [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $::T(root) lib]
@@ -130,4 +131,12 @@ proc same_text {a b} {
         return "'$x' against '$y'"
     }
     return ""
+}
+
+# Every result of the separate bench's checks RES ({check NAME status
+# pass|fail detail TEXT} each; tests/bench) passed, and at least one ran.
+proc assert_all_pass {res} {
+    set f [bench::failures $res]
+    if {$f ne ""} { error "failed checks:\n$f" }
+    if {[llength $res] == 0} { error "no check ran" }
 }

@@ -43,11 +43,6 @@ proc failed_matching {res pattern} {
     }
     return $out
 }
-proc assert_all_pass {res} {
-    set f [bench::failures $res]
-    if {$f ne ""} { error "failed checks:\n$f" }
-    if {[llength $res] == 0} { error "no check ran" }
-}
 proc assert_fails {res pattern} {
     set f [failed_matching $res $pattern]
     if {[llength $f] == 0} {

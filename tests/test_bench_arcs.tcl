@@ -41,11 +41,6 @@ proc failed_names {res} {
     foreach r $res { if {[dict get $r status] ne "pass"} { lappend out [dict get $r check] } }
     return $out
 }
-proc assert_all_pass {res} {
-    set f [bench::failures $res]
-    if {$f ne ""} { error "failed checks:\n$f" }
-    if {[llength $res] == 0} { error "no check ran" }
-}
 # Every failed check matches PATTERN, and at least one failed.
 proc assert_only_fails {res pattern} {
     set f [failed_names $res]

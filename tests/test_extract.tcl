@@ -264,7 +264,7 @@ test extract_two_subckts_cannot_run {
 }
 
 # --- a floating stack node (nand3_1's uncontacted diffusion between two gates)
-# A C netlist and an R+C netlist written by hand in the form Magic writes
+# A C netlist and an R+C netlist written in this test in the form Magic writes
 # for nand3_1: the stack node n1 has couplings only in C; in R+C extresist
 # gives it its diffusion's area capacitance twice (on n1 and split over
 # n1.t0 and n1.t1, each "$ **FLOATING"). Each of the rule's terms just past

@@ -1,9 +1,10 @@
 # test_grade_lab2.tcl -- the Lab 2 grader (Folis library specification, §7):
 # two cells, each check's weight split evenly between them, one line per
 # check and cell; delay judged per arc, edge and corner at 1.10 x the
-# reference's, the slowest arc named. The cases here read made-up measures
-# (written below, not measured: the numbers are chosen by hand); no tool
-# runs.
+# reference's, the slowest arc named. The judge's and the split's cases
+# read made-up measures (written below, not measured: the numbers are chosen
+# in the test) and run no tool; the last cases run the whole grader on a
+# copy of the reference pair and on each planted patch.
 source [file join [file dirname [info script]] lib.tcl]
 
 set vdd 0.45
