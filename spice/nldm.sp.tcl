@@ -28,19 +28,30 @@ set neg [expr {[dict get $bench sense] eq "negative_unate"}]
 set lo [string tolower [dict get $bench pin]]
 set out no_$lo
 lassign [::folis::spice::deck::bench_vectors $bench $inputs] k1 k2
+
+# One slew-range point Q of this bench (lo, hi, h2, f): the load CL, an
+# input ramp of RAMP (0-100 %) from RAMP on, each edge's window H, largest
+# step TMAX (ngspice expressions): its two edges (edges.sp.tcl), their
+# settle checks, m_q<b><Q>_t1/_t2 printed as n<b>.range_<Q>.t1/.t2, and
+# k_tmin, k_tmax2 the lesser and the greater of them.
+proc range_run {q cl ramp h tmax} {
+    upvar c c keys keys b b bench bench rel rel out out neg neg k1 k1 k2 k2 lo lo \
+        vmid vmid vlo vlo vhi vhi vdd vdd inputs inputs
+    lappend c "alter cn_$lo = $cl"
+    ::folis::spice::deck::edges q$b$q $ramp $ramp $h $tmax \
+        [list ::folis::spice::deck::set_inputs vn $bench] nin_$rel $out [expr {!$neg}] vns $k1 $k2
+    ::folis::spice::deck::echo_meas settle.q$b${q}_1.$k1.$lo m_q$b${q}_v1
+    ::folis::spice::deck::echo_meas settle.q$b${q}_2.$k2.$lo m_q$b${q}_v2
+    lappend c {*}[::folis::spice::deck::minmax_lines m_q$b${q}_t1 m_q$b${q}_t2 k_tmin k_tmax2]
+    ::folis::spice::deck::echo_meas n$b.range_$q.t1 m_q$b${q}_t1
+    ::folis::spice::deck::echo_meas n$b.range_$q.t2 m_q$b${q}_t2
+}
 # Slew range: FO1 and FO16 with the FO4 slew.
 foreach q [list lo hi] cl [list {$s_cl1} "\$s_cl$nf"] hf [list 2 [expr {2.0 * $fmax / $fan}]] div [list [expr {24 * $steps}] [expr {8 * $steps}]] {
     lappend c "* bench $b: slew range, load $q"
-    lappend c "alter cn_$lo = $cl"
-    ::folis::spice::deck::edges q$b$q "\$s_f${b}_fslew / 0.8" "\$s_f${b}_fslew / 0.8" "1.5 * \$s_f${b}_fslew + $hf * \$s_f${b}_fest" "\$s_f${b}_ftrh / $div" \
-        [list ::folis::spice::deck::set_inputs vn $bench] nin_$rel $out [expr {!$neg}] vns $k1 $k2
-    ::folis::spice::deck::echo_meas settle.q${b}${q}_1.$k1.$lo m_q${b}${q}_v1
-    ::folis::spice::deck::echo_meas settle.q${b}${q}_2.$k2.$lo m_q${b}${q}_v2
+    range_run $q $cl "\$s_f${b}_fslew / 0.8" "1.5 * \$s_f${b}_fslew + $hf * \$s_f${b}_fest" "\$s_f${b}_ftrh / $div"
     lappend c "let k_est = m_q${b}${q}_d1 + m_q${b}${q}_d2 + m_q${b}${q}_t1 + m_q${b}${q}_t2"
     lappend c "let k_trh = m_q${b}${q}_t1 * m_q${b}${q}_t2 / (m_q${b}${q}_t1 + m_q${b}${q}_t2)"
-    lappend c {*}[::folis::spice::deck::minmax_lines m_q${b}${q}_t1 m_q${b}${q}_t2 k_tmin k_tmax2]
-    ::folis::spice::deck::echo_meas n$b.range_$q.t1 m_q${b}${q}_t1
-    ::folis::spice::deck::echo_meas n$b.range_$q.t2 m_q${b}${q}_t2
     foreach v {est trh tmin tmax2} { ::folis::spice::deck::keep s_q${b}${q}_$v k_$v }
     lappend c "destroy all"
 }
@@ -54,14 +65,7 @@ lappend c "let k_s2 = [folis::spice::slew_margin] * \$s_q${b}hi_tmax2"
 lappend c "if k_s2 < [folis::spice::slew_floor]" "  let k_s2 = [folis::spice::slew_floor]" "end"
 ::folis::spice::deck::keep s_q${b}s2 k_s2
 lappend c "* bench $b: slew range, load hi, slow input"
-lappend c "alter cn_$lo = \$s_cl$nf"
-::folis::spice::deck::edges q${b}h2 "\$s_q${b}s2 / 0.8" "\$s_q${b}s2 / 0.8" "1.5 * \$s_q${b}s2 / 0.8 + [expr {2.0 * $fmax / $fan}] * \$s_f${b}_fest" "\$s_f${b}_ftrh / [expr {8 * $steps}]" \
-    [list ::folis::spice::deck::set_inputs vn $bench] nin_$rel $out [expr {!$neg}] vns $k1 $k2
-::folis::spice::deck::echo_meas settle.q${b}h2_1.$k1.$lo m_q${b}h2_v1
-::folis::spice::deck::echo_meas settle.q${b}h2_2.$k2.$lo m_q${b}h2_v2
-lappend c {*}[::folis::spice::deck::minmax_lines m_q${b}h2_t1 m_q${b}h2_t2 k_tmin k_tmax2]
-::folis::spice::deck::echo_meas n$b.range_h2.t1 m_q${b}h2_t1
-::folis::spice::deck::echo_meas n$b.range_h2.t2 m_q${b}h2_t2
+range_run h2 "\$s_cl$nf" "\$s_q${b}s2 / 0.8" "1.5 * \$s_q${b}s2 / 0.8 + [expr {2.0 * $fmax / $fan}] * \$s_f${b}_fest" "\$s_f${b}_ftrh / [expr {8 * $steps}]"
 ::folis::spice::deck::keep s_q${b}h2_tmax2 k_tmax2
 lappend c "destroy all"
 # The fastest output transition at FO1: one more FO1 run whose input is
@@ -70,15 +74,7 @@ lappend c "destroy all"
 # first index above the cell's own FO1 transitions). Its largest step is
 # 1/40 of that least transition.
 lappend c "* bench $b: fastest output transition at FO1 (fast input)"
-lappend c "alter cn_$lo = \$s_cl1"
-::folis::spice::deck::edges q${b}f "\$s_q${b}lo_tmin / 4 / 0.8" "\$s_q${b}lo_tmin / 4 / 0.8" \
-    "1.5 * \$s_f${b}_fslew + 2 * \$s_f${b}_fest" "\$s_q${b}lo_tmin / [expr {40 * $steps}]" \
-    [list ::folis::spice::deck::set_inputs vn $bench] nin_$rel $out [expr {!$neg}] vns $k1 $k2
-::folis::spice::deck::echo_meas settle.q${b}f_1.$k1.$lo m_q${b}f_v1
-::folis::spice::deck::echo_meas settle.q${b}f_2.$k2.$lo m_q${b}f_v2
-lappend c {*}[::folis::spice::deck::minmax_lines m_q${b}f_t1 m_q${b}f_t2 k_tmin k_tmax2]
-::folis::spice::deck::echo_meas n$b.range_f.t1 m_q${b}f_t1
-::folis::spice::deck::echo_meas n$b.range_f.t2 m_q${b}f_t2
+range_run f "\$s_cl1" "\$s_q${b}lo_tmin / 4 / 0.8" "1.5 * \$s_f${b}_fslew + 2 * \$s_f${b}_fest" "\$s_q${b}lo_tmin / [expr {40 * $steps}]"
 ::folis::spice::deck::keep s_q${b}f_tmin k_tmin
 lappend c "destroy all"
 # Slews: the first at half the fastest FO1 output transition (Folis library
