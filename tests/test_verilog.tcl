@@ -52,7 +52,7 @@ proc run_tb {dir vfile rise fall {opts {}}} {
     file delete -force $exe
     set settle [expr {int(10 * max($rise, $fall)) + 100}]
     if {[catch {exec $iv -gspecify {*}$opts -DRISE=$rise -DFALL=$fall -DSETTLE=$settle \
-            -o $exe $::TB $vfile 2>@1} out]} {
+            -I [file dirname $::TB] -o $exe $::TB $vfile 2>@1} out]} {
         error "iverilog failed on $vfile: $out"
     }
     if {[catch {exec $vvp -n $exe 2>@1} out]} { error "vvp failed: $out" }
@@ -353,7 +353,7 @@ proc run_cell_tb {dir vfile cell steps {opts {}}} {
     set exe [file join $dir tb.vvp]
     file delete -force $exe
     if {[catch {exec [folis::tool iverilog] -gspecify {*}$opts {*}$three -DCELL=folis__$cell -DSETTLE=$settle \
-            -I $dir -o $exe $::TBC $vfile 2>@1} out]} {
+            -I $dir -I [file dirname $::TBC] -o $exe $::TBC $vfile 2>@1} out]} {
         error "iverilog failed on $vfile: $out"
     }
     if {[catch {exec [folis::tool vvp] -n $exe 2>@1} out]} { error "vvp failed: $out" }

@@ -6,7 +6,7 @@
 // per vector, VECTOR = {A, B, C} (three inputs) or {1'b0, A, B} (two);
 // WANT_DELAY_NS < 0 checks the level only. Command line:
 //   iverilog -gspecify -DCELL=<module> [-DTHREE] -DSETTLE=<ns>
-//            -I <folder of steps.vh> [-DUSE_POWER_PINS] [-Tmin|-Ttyp|-Tmax]
+//            -I <folder of steps.vh> -I tests/verilog (tb_end.vh) [-DUSE_POWER_PINS] [-Tmin|-Ttyp|-Tmax]
 // Prints one "FOLIS-TB ok|FAIL" line per check, then "FOLIS-TB PASS n
 // checks" or "FOLIS-TB FAIL ...", and "FOLIS-END tb_cell" as its last line.
 `timescale 1ns/1ps
@@ -67,21 +67,7 @@ module tb_cell;
         VGND = 0; VNB = 0; VPB = 1; VPWR = 1;
 `endif
 `include "steps.vh"
-`ifdef USE_POWER_PINS
-        VPWR = 0;
-        #(`SETTLE);
-        checks = checks + 1;
-        if (Y !== 1'bx) begin
-            errors = errors + 1;
-            $display("FOLIS-TB FAIL VPWR=0: Y=%b, want x", Y);
-        end else
-            $display("FOLIS-TB ok VPWR=0: Y=x");
-        VPWR = 1;
-`endif
-        if (errors == 0)
-            $display("FOLIS-TB PASS %0d checks", checks);
-        else
-            $display("FOLIS-TB FAIL %0d of %0d checks", errors, checks);
+`include "tb_end.vh"
         $display("FOLIS-END tb_cell");
         $finish;
     end

@@ -1,7 +1,7 @@
 // tb_inv_1.v -- drives every input vector of folis__inv_1 and checks Y and
 // the delay from each A change to the Y change against the values given on
 // the iverilog command line (ns, taken by the test from the Liberty file):
-//   -DRISE=<ns> -DFALL=<ns> -DSETTLE=<ns>   [-DUSE_POWER_PINS]
+//   -DRISE=<ns> -DFALL=<ns> -DSETTLE=<ns>   [-DUSE_POWER_PINS] -I tests/verilog (tb_end.vh)
 // Compile with -gspecify so that the model's specify delays apply. Prints
 // one "FOLIS-TB ok|FAIL" line per check, then "FOLIS-TB PASS n checks" or
 // "FOLIS-TB FAIL ...", and "FOLIS-END tb_inv_1" as its last line.
@@ -50,21 +50,7 @@ module tb_inv_1;
         step(1, 1'b0, `FALL);     // A rises, Y falls: cell_fall
         step(0, 1'b1, `RISE);     // A falls, Y rises: cell_rise
         step(1, 1'b0, `FALL);
-`ifdef USE_POWER_PINS
-        VPWR = 0;
-        #(`SETTLE);
-        checks = checks + 1;
-        if (Y !== 1'bx) begin
-            errors = errors + 1;
-            $display("FOLIS-TB FAIL VPWR=0: Y=%b, want x", Y);
-        end else
-            $display("FOLIS-TB ok VPWR=0: Y=x");
-        VPWR = 1;
-`endif
-        if (errors == 0)
-            $display("FOLIS-TB PASS %0d checks", checks);
-        else
-            $display("FOLIS-TB FAIL %0d of %0d checks", errors, checks);
+`include "tb_end.vh"
         $display("FOLIS-END tb_inv_1");
         $finish;
     end
