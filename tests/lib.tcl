@@ -7,7 +7,7 @@
 # Each case prints one line: PASS name | FAIL name: why | MISS name: why.
 # Helpers: assert, assert_eq, assert_near, assert_match, must_fail,
 # same_text, scratch, folis_cmd, apply_patch, assert_all_pass (the bench's
-# results).
+# results), memo (one costly run kept for every case of a file).
 
 set ::T(root) [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $::T(root) lib]
@@ -139,4 +139,18 @@ proc assert_all_pass {res} {
     set f [bench::failures $res]
     if {$f ne ""} { error "failed checks:\n$f" }
     if {[llength $res] == 0} { error "no check ran" }
+}
+
+# The value of BODY (run in the caller's scope) the first time KEY is asked
+# for, kept for every later call; an error is kept too and raised again,
+# with WHAT (e.g. "the bench at tt could not run") before its message and
+# its error code. For a session several test cases read.
+proc memo {key what body} {
+    if {![info exists ::MEMO($key)]} {
+        set c [catch {uplevel 1 $body} r opt]
+        set ::MEMO($key) [list $c $r [expr {$c ? [dict get $opt -errorcode] : {}}]]
+    }
+    lassign $::MEMO($key) c r ec
+    if {$c} { error "$what: $r" {} $ec }
+    return $r
 }

@@ -365,18 +365,12 @@ proc netlist {} {
 # session per corner, kept for every test below. An error (missing Liberty,
 # failed run) is kept too and raised again by every test that needs it.
 proc real {corner} {
-    if {![info exists ::REAL($corner)]} {
-        set c [catch {
-            set m [bench::lib::read [libfile $corner]]
-            set pts [bench::points $m $::CELL]
-            set raw [bench::simulate [netlist] $corner $m $pts [folis::mkrundir bench $corner]]
-            list $m $pts [bench::figures $raw $m $pts]
-        } res opt]
-        set ::REAL($corner) [list $c $res [expr {$c ? [dict get $opt -errorcode] : {}}]]
+    memo real,$corner "bench at $corner could not run" {
+        set m [bench::lib::read [libfile $corner]]
+        set pts [bench::points $m $::CELL]
+        set raw [bench::simulate [netlist] $corner $m $pts [folis::mkrundir bench $corner]]
+        list $m $pts [bench::figures $raw $m $pts]
     }
-    lassign $::REAL($corner) c res ec
-    if {$c} { error "bench at $corner could not run: $res" {} $ec }
-    return $res
 }
 
 foreach corner $::CORNERS {

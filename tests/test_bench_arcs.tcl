@@ -202,18 +202,12 @@ proc cellnet {cell} {
 proc real {cell corner {lib {}}} {
     set k $cell,$corner
     if {$lib eq ""} { set lib [libfile $corner] }
-    if {![info exists ::REAL($k)]} {
-        set c [catch {
-            set m [bench::lib::read $lib]
-            set plan [bench::cell::plan $m $cell]
-            set raw [bench::cell::simulate [cellnet $cell] $corner $m $plan [folis::mkrundir bench $cell $corner] -load [extracted inv_1]]
-            list $m [bench::cell::figures $raw]
-        } res opt]
-        set ::REAL($k) [list $c $res [expr {$c ? [dict get $opt -errorcode] : {}}]]
+    memo real,$k "bench of $cell at $corner could not run" {
+        set m [bench::lib::read $lib]
+        set plan [bench::cell::plan $m $cell]
+        set raw [bench::cell::simulate [cellnet $cell] $corner $m $plan [folis::mkrundir bench $cell $corner] -load [extracted inv_1]]
+        list $m [bench::cell::figures $raw]
     }
-    lassign $::REAL($k) c res ec
-    if {$c} { error "bench of $cell at $corner could not run: $res" {} $ec }
-    return $res
 }
 
 foreach cell $::CELLS {

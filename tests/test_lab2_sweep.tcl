@@ -391,53 +391,47 @@ source [file join $::T(root) tests bench cell.tcl]
 # Every row's bench figures, run once and kept (an error is kept and raised
 # again): cell -> corner -> variant -> {fo4 FO4_CELL gate G cell_area A}.
 proc lab2_bench {} {
-    if {![info exists ::LB]} {
-        set c [catch {
-            set out [folis::mkrundir lab2_bench]
-            set res {}
-            set reqs {}
-            set keys {}
-            foreach cell {nand3_1 nor3_1} {
-                set name folis__$cell
-                set fn [dict get {nand3_1 {Y {!(A&B&C)}} nor3_1 {Y {!(A|B|C)}}} $cell]
-                set mag [file join $::T(root) cells $cell $name.mag]
-                set drawn [dict get [folis::extract::run $name [file dirname $mag] [file join $out ext_$cell]] c]
-                # The drawn cell's devices alone: its capacitor lines taken out here.
-                set dev [folis::writefile [file join $out ext_$cell $name.nocap.spice] \
-                    [join [lsearch -all -inline -not -regexp [split [folis::readfile $drawn] \n] {^[Cc]}] \n]]
-                foreach v {le21 le51 min21 min51 drawn drawn_dev} {
-                    if {$v in {drawn drawn_dev}} {
-                        set f [expr {$v eq "drawn" ? $drawn : $dev}]; set sub $name
-                        set gate 0.0
-                        dict for {n d} [xdevs [folis::readfile $f]] { set gate [expr {$gate + [dict get $d w] * [dict get $d l]}] }
-                        regexp -line {^string\s+FIXED_BBOX\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)} [folis::readfile $mag] -> x1 y1 x2 y2
-                        set ca [expr {($x2 - $x1) * ($y2 - $y1) * 0.005 * 0.005}]
-                    } else {
-                        set sub ${name}_$v
-                        set f [folis::writefile [file join $out $sub.spice] [folis::lesweep::netlist $cell $v [folis::lesweep::inv_ld $::invtext $::inv]]]
-                        lassign [dict get $::widths $cell $v] ws wp
-                        set gate [expr {3 * ($ws + $wp) * 0.15}]
-                        set ca ""
-                    }
-                    foreach corner {tt_025C_0v45 ss_025C_0v45} {
-                        lappend reqs [list $f $sub $corner -load $::inv -function $fn -outdir [file join $out $cell $v $corner]]
-                        lappend keys [list $cell $corner $v [dict create gate $gate cell_area $ca]]
-                    }
+    memo lb "the bench of the Lab 2 sweep could not run" {
+        set out [folis::mkrundir lab2_bench]
+        set res {}
+        set reqs {}
+        set keys {}
+        foreach cell {nand3_1 nor3_1} {
+            set name folis__$cell
+            set fn [dict get {nand3_1 {Y {!(A&B&C)}} nor3_1 {Y {!(A|B|C)}}} $cell]
+            set mag [file join $::T(root) cells $cell $name.mag]
+            set drawn [dict get [folis::extract::run $name [file dirname $mag] [file join $out ext_$cell]] c]
+            # The drawn cell's devices alone: its capacitor lines taken out here.
+            set dev [folis::writefile [file join $out ext_$cell $name.nocap.spice] \
+                [join [lsearch -all -inline -not -regexp [split [folis::readfile $drawn] \n] {^[Cc]}] \n]]
+            foreach v {le21 le51 min21 min51 drawn drawn_dev} {
+                if {$v in {drawn drawn_dev}} {
+                    set f [expr {$v eq "drawn" ? $drawn : $dev}]; set sub $name
+                    set gate 0.0
+                    dict for {n d} [xdevs [folis::readfile $f]] { set gate [expr {$gate + [dict get $d w] * [dict get $d l]}] }
+                    regexp -line {^string\s+FIXED_BBOX\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)} [folis::readfile $mag] -> x1 y1 x2 y2
+                    set ca [expr {($x2 - $x1) * ($y2 - $y1) * 0.005 * 0.005}]
+                } else {
+                    set sub ${name}_$v
+                    set f [folis::writefile [file join $out $sub.spice] [folis::lesweep::netlist $cell $v [folis::lesweep::inv_ld $::invtext $::inv]]]
+                    lassign [dict get $::widths $cell $v] ws wp
+                    set gate [expr {3 * ($ws + $wp) * 0.15}]
+                    set ca ""
+                }
+                foreach corner {tt_025C_0v45 ss_025C_0v45} {
+                    lappend reqs [list $f $sub $corner -load $::inv -function $fn -outdir [file join $out $cell $v $corner]]
+                    lappend keys [list $cell $corner $v [dict create gate $gate cell_area $ca]]
                 }
             }
-            # The bench's sessions, two at once (bench::fo4_cells).
-            foreach k $keys r [bench::fo4_cells $reqs 2] {
-                lassign $k cell corner v d
-                if {[lindex $r 0] ne "ok"} { error "$cell $v $corner: [lindex $r 1]" {} {FOLIS CANNOTRUN} }
-                dict set res $cell $corner $v [dict merge $d [dict create fo4 [lindex $r 1]]]
-            }
-            set res
-        } r opt]
-        set ::LB [list $c $r [expr {$c ? [dict get $opt -errorcode] : {}}]]
+        }
+        # The bench's sessions, two at once (bench::fo4_cells).
+        foreach k $keys r [bench::fo4_cells $reqs 2] {
+            lassign $k cell corner v d
+            if {[lindex $r 0] ne "ok"} { error "$cell $v $corner: [lindex $r 1]" {} {FOLIS CANNOTRUN} }
+            dict set res $cell $corner $v [dict merge $d [dict create fo4 [lindex $r 1]]]
+        }
+        set res
     }
-    lassign $::LB c r ec
-    if {$c} { error "the bench of the Lab 2 sweep could not run: $r" {} $ec }
-    return $r
 }
 # The bench's row figures (report units) from its per-arc FO4 figures:
 # worst, mean, energy, ecycle, pdp, leakage, and delay of each arc edge.

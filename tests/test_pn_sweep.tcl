@@ -273,36 +273,25 @@ source [file join $::T(root) tests bench pn.tcl]
 # The bench's results, run once and kept (an error is kept and raised again
 # by every test that needs them): {fo4 {CORNER {K FO4}} swing {K {CORNER SWING}} wn WN}.
 proc pn_bench {} {
-    if {![info exists ::PNB]} {
-        set c [catch {
-            set out [folis::mkrundir pn_bench]
-            set res [dict create fo4 {} swing {} wn {}]
-            set ramp [bench::pn::driver_ramp $::report]
-            foreach k $::ratios {
-                set d [bench::pn::dut $::rctext $::rc $k]
-                dict set res wn [dict get $d wn]
-                set f [folis::writefile [file join $out [dict get $d name].spice] "[dict get $d text]\n"]
-                set dut [list [dict get $d name] $f]
-                foreach corner [folis::corners liberty] {
-                    set raw [bench::simulate $::rc $corner [bench::spec_model] {} $out -fo4 1 -name fo4_[dict get $d name] -dut $dut -driver [list ramp $ramp]]
-                    dict set res fo4 $corner $k [bench::fo4 $raw]
-                }
-                foreach corner [folis::corners swing] {
-                    dict set res swing $k $corner [bench::swing $::rc $corner $out $dut]
-                }
+    memo pnb "the bench of the P/N sweep could not run" {
+        set out [folis::mkrundir pn_bench]
+        set res [dict create fo4 {} swing {} wn {}]
+        set ramp [bench::pn::driver_ramp $::report]
+        foreach k $::ratios {
+            set d [bench::pn::dut $::rctext $::rc $k]
+            dict set res wn [dict get $d wn]
+            set f [folis::writefile [file join $out [dict get $d name].spice] "[dict get $d text]\n"]
+            set dut [list [dict get $d name] $f]
+            foreach corner [folis::corners liberty] {
+                set raw [bench::simulate $::rc $corner [bench::spec_model] {} $out -fo4 1 -name fo4_[dict get $d name] -dut $dut -driver [list ramp $ramp]]
+                dict set res fo4 $corner $k [bench::fo4 $raw]
             }
-            set res
-        } r opt]
-        set ::PNB [list $c $r [expr {$c ? [dict get $opt -errorcode] : {}}]]
+            foreach corner [folis::corners swing] {
+                dict set res swing $k $corner [bench::swing $::rc $corner $out $dut]
+            }
+        }
+        set res
     }
-    lassign $::PNB c r ec
-    if {$c} { error "the bench of the P/N sweep could not run: $r" {} $ec }
-    return $r
-}
-proc pn_assert_pass {res} {
-    set f [bench::failures $res]
-    if {$f ne ""} { error "failed checks:\n$f" }
-    if {[llength $res] == 0} { error "no check ran" }
 }
 proc pn_assert_fails {res pattern} {
     foreach r $res {
@@ -348,7 +337,7 @@ test bench_dut_copy_has_the_pfet_the_report_states {
 test bench_every_row_of_the_committed_report {
     set res [pn_checks $::report]
     folis::writefile [folis::rundir pn_bench checks.txt] [bench::report $res]
-    pn_assert_pass $res
+    assert_all_pass $res
     # Every ratio at tt and ss (10 figures each), and every swing row (4
     # corners x 2 levels + its verdict).
     assert {[llength $res] >= 2 * [llength $::ratios] * 10 + [llength $::ratios] * 9} "only [llength $res] checks"
